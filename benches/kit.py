@@ -1,0 +1,58 @@
+# =============================================================================
+# kit.py    Corner headers and ngspice runs for hand benches
+# =============================================================================
+
+import os
+import shutil
+import subprocess
+import tomllib
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+LIMITS = os.path.join(ROOT, "signoff", "lapvane.limits.toml")
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+MODELS = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", "models")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner(name):
+    with open(LIMITS, "rb") as handle:
+        corners = tomllib.load(handle)["corner"]
+    for entry in corners:
+        if entry["name"] == name:
+            return entry
+    raise SimulationError(f"no corner named {name}")
+
+
+def header(name):
+    """Model, temperature and supply lines of a corner, as signoff writes them."""
+    entry = corner(name)
+    lines = [
+        f"* corner {name}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{entry['process']}",
+        f".lib {MODELS}/cornerRES.lib res_{entry.get('res', 'typ')}",
+        f".lib {MODELS}/cornerCAP.lib cap_{entry.get('cap', 'typ')}",
+        f".temp {entry['temp']}",
+        f".param vdd={entry['vdd']}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, folder):
+    """Runs one ngspice batch job in folder and returns its output."""
+    os.makedirs(folder, exist_ok=True)
+    init = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    shutil.copy(init, os.path.join(folder, ".spiceinit"))
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    with open(os.path.join(folder, os.path.basename(deck) + ".log"), "w") as handle:
+        handle.write(output)
+    failed = [line for line in output.splitlines()
+              if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()]
+    if result.returncode != 0 or failed:
+        raise SimulationError(f"ngspice failed on {deck}: {'; '.join(failed[:3]) or result.returncode}")
+    return output

@@ -1,0 +1,113 @@
+# =============================================================================
+# measure.py    Edge, phase-error and power measures of the loop
+# =============================================================================
+
+import math
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Waveform files
+# -----------------------------------------------------------------------------
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not header or not rows:
+        raise MeasureError(f"{path} holds no data")
+    columns = {name.lower(): index for index, name in enumerate(header)}
+    wanted = ["time"] + [name.lower() for name in names]
+    missing = [name for name in wanted if name not in columns]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    data = {name: [] for name in wanted}
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(header):
+            raise MeasureError(f"{path} line {number} has {len(row)} fields, not {len(header)}")
+        for name in wanted:
+            try:
+                value = float(row[columns[name]])
+            except ValueError as error:
+                raise MeasureError(f"{path} line {number}: {error}") from error
+            if not math.isfinite(value):
+                raise MeasureError(f"{path} line {number}: {name} is {value}")
+            data[name].append(value)
+    time = data["time"]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time does not increase")
+    return data
+
+
+# -----------------------------------------------------------------------------
+# Edges
+# -----------------------------------------------------------------------------
+
+def crossings(time, value, level, rising=True):
+    """Times at which value crosses level, linearly interpolated."""
+    if len(time) != len(value) or len(time) < 2:
+        raise MeasureError("waveform needs equal time and value vectors of two points or more")
+    found = []
+    for index in range(1, len(time)):
+        before, after = value[index - 1] - level, value[index] - level
+        if rising and before < 0 <= after or not rising and before >= 0 > after:
+            share = before / (before - after)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def paired_errors(reference_edges, divided_edges):
+    """Phase error of each cycle, divided edge minus reference edge, paired by count.
+
+    A positive error means the reference leads. Pairing by count keeps a slipped
+    cycle visible as a full period of error.
+    """
+    if not reference_edges or not divided_edges:
+        raise MeasureError("no reference or no divided edge to pair")
+    for edges in (reference_edges, divided_edges):
+        if any(later <= earlier for earlier, later in zip(edges, edges[1:])):
+            raise MeasureError("edge times must increase")
+    count = min(len(reference_edges), len(divided_edges))
+    return [divided_edges[k] - reference_edges[k] for k in range(count)]
+
+
+def worst_error(errors, first, last):
+    """Largest |error| over cycles first to last, counted from 1, with its sign."""
+    if first < 1 or last < first:
+        raise MeasureError(f"bad cycle range {first} to {last}")
+    if len(errors) < last:
+        raise MeasureError(f"only {len(errors)} paired cycles, {last} needed")
+    window = errors[first - 1:last]
+    return max(window, key=abs)
+
+
+# -----------------------------------------------------------------------------
+# Power
+# -----------------------------------------------------------------------------
+
+def average_power(time, current, supply, start, stop):
+    """Mean of supply times current over start to stop, by the trapezoid rule.
+
+    The current is the one delivered by the supply (positive out of its + node).
+    """
+    if len(time) != len(current) or len(time) < 2:
+        raise MeasureError("power needs equal time and current vectors")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start} to {stop} lies outside the run")
+    area = 0.0
+    for index in range(1, len(time)):
+        left, right = max(time[index - 1], start), min(time[index], stop)
+        if right <= left:
+            continue
+        span = time[index] - time[index - 1]
+        at_left = current[index - 1] + (current[index] - current[index - 1]) * (left - time[index - 1]) / span
+        at_right = current[index - 1] + (current[index] - current[index - 1]) * (right - time[index - 1]) / span
+        area += 0.5 * (at_left + at_right) * (right - left)
+    return supply * area / (stop - start)

@@ -1,0 +1,473 @@
+#!/usr/bin/env python3
+# =============================================================================
+# pump.py    Static phase error and reference spur of the pump
+# =============================================================================
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+import warnings
+
+import numpy as np
+
+# -----------------------------------------------------------------------------
+# Bench settings
+# -----------------------------------------------------------------------------
+F_REF       = 125e6
+PERIOD      = 1 / F_REF
+POINTS      = (0.25, 0.55, 0.85)      # vctrl, V
+KVCO_STEP   = 0.025                   # half span of the Kvco pair, V
+F_TARGET    = 4.0e9                   # band search target, Hz
+REF_EDGE    = 250e-12                 # 0 to 100 % ramp, 200 ps from 10 to 90 %
+FB_EDGE     = 75e-12                  # 0 to 100 % ramp of the divider output
+FIRST_EDGE  = 2e-9                    # first rising reference edge at 50 %
+WARM_CYCLES = 1
+OFFSETS     = (60e-12, 85e-12, 110e-12, 135e-12, 160e-12)   # planned at the sources, ref_buf adds about 110 ps
+SPUR_CYCLES = 5                       # the last two are measured
+STEP_MAX    = (4.9e-12, 4.7e-12)      # cycle charge within 0.1 fC, the second for a retry
+VCO_STOP    = 6.6e-9
+VCO_SETTLE  = 2.8e-9
+
+
+class MeasureError(ValueError):
+    pass
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Measurements
+# -----------------------------------------------------------------------------
+def _waveform(time, signal):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
+        raise MeasureError("time and signal must be equal 1-D arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError("waveform holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time does not increase")
+    return time, signal
+
+
+def cycle_charge(time, current, start, stop):
+    """Charge of a current over [start, stop] by the trapezoid rule."""
+    time, current = _waveform(time, current)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    edges = np.interp([start, stop], time, current)
+    t = np.concatenate(([start], time[inside], [stop]))
+    i = np.concatenate(([edges[0]], current[inside], [edges[1]]))
+    return float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)))
+
+
+def crossing_times(time, signal, level, rising=True):
+    """Times at which signal passes level in one direction, interpolated."""
+    time, signal = _waveform(time, signal)
+    above = signal >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def zero_crossing(offsets, charges):
+    """Offset at which the charge changes sign, linear between the bracketing pair."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size < 2:
+        raise MeasureError("offsets and charges must be equal 1-D arrays of two points or more")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise MeasureError("offsets or charges hold a value that is not finite")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(offsets) == 0):
+        raise MeasureError("two charges were given for one offset")
+    for k in range(offsets.size - 1):
+        q0, q1 = charges[k], charges[k + 1]
+        if q0 == 0:
+            return float(offsets[k])
+        if q0 * q1 < 0:
+            return float(offsets[k] - q0 * (offsets[k + 1] - offsets[k]) / (q1 - q0))
+    if charges[-1] == 0:
+        return float(offsets[-1])
+    raise MeasureError("the charge does not change sign over the offsets")
+
+
+def fourier_amplitude(time, signal, frequency, start, stop):
+    """Peak amplitude at frequency over a whole number of its periods.
+
+    The straight line through the window's end values is removed first, so a
+    slow drift of the signal does not leak into the fundamental.
+    """
+    time, signal = _waveform(time, signal)
+    if not frequency > 0:
+        raise MeasureError("frequency must be positive")
+    cycles = (stop - start) * frequency
+    if round(cycles) < 1 or abs(cycles - round(cycles)) > 1e-6:
+        raise MeasureError("window is not a whole number of periods")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    x = np.concatenate((np.interp([start], time, signal), signal[inside],
+                        np.interp([stop], time, signal)))
+    x = x - (x[0] + (x[-1] - x[0]) * (t - start) / (stop - start))
+    phase = 2 * np.pi * frequency * (t - start)
+    span = stop - start
+
+    def project(basis):
+        product = x * basis
+        return 2 / span * float(np.sum(0.5 * (product[1:] + product[:-1]) * np.diff(t)))
+
+    return float(math.hypot(project(np.cos(phase)), project(np.sin(phase))))
+
+
+def oscillation_frequency(time, signal, start):
+    """Mean frequency from the rising zero crossings after start."""
+    time, signal = _waveform(time, signal)
+    crossings = crossing_times(time, signal, 0.0, rising=True)
+    crossings = crossings[crossings >= start]
+    if crossings.size < 3:
+        raise MeasureError("fewer than three rising crossings after the start")
+    return float((crossings.size - 1) / (crossings[-1] - crossings[0]))
+
+
+def local_gain(f_low, f_high, v_low, v_high):
+    """Slope of frequency against control voltage, Hz/V."""
+    values = (f_low, f_high, v_low, v_high)
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("gain inputs must be finite")
+    if v_high == v_low:
+        raise MeasureError("the two control voltages are equal")
+    return (f_high - f_low) / (v_high - v_low)
+
+
+def largest_error(errors):
+    """The error of largest magnitude, with its sign."""
+    values = [float(error) for error in errors]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise MeasureError("largest_error needs finite errors")
+    return max(values, key=abs)
+
+
+def spur_dbc(kvco, ripple, f_ref):
+    """Reference spur of a narrow-band FM tone, 20 log10(Kvco V1 / 2 f_ref)."""
+    values = (kvco, ripple, f_ref)
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise MeasureError("Kvco, ripple and reference frequency must be positive")
+    return 20 * math.log10(kvco * ripple / (2 * f_ref))
+
+
+def read_columns(path, count):
+    """Time and count vectors from an ngspice wrdata file (time, value pairs)."""
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if table.shape[0] < 2 or table.shape[1] != 2 * count:
+        raise MeasureError(f"{path} does not hold {count} columns of points")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return table[:, 0], [table[:, 2 * k + 1] for k in range(count)]
+
+
+# -----------------------------------------------------------------------------
+# Stimulus
+# -----------------------------------------------------------------------------
+def clock_pwl(centres, ramp, high, stop):
+    """PWL points of a 50 % duty clock whose rising edges cross half swing at centres."""
+    points = [(0.0, 0.0)]
+    for centre in centres:
+        rise = centre - ramp / 2
+        fall = rise + PERIOD / 2
+        points += [(rise, 0.0), (rise + ramp, high), (fall, high), (fall + ramp, 0.0)]
+    points.append((stop, 0.0))
+    return " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in points)
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+class Bench:
+    def __init__(self):
+        try:
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.folder = os.environ["SIGNOFF_DIR"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except (KeyError, ValueError) as error:
+            raise SimulationError(f"signoff environment is incomplete: {error}") from error
+        self.coil = os.path.abspath(os.path.join("netlist", "coil.spice"))
+        os.makedirs(self.folder, exist_ok=True)
+        pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+        init = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+        shutil.copy(init, os.path.join(self.folder, ".spiceinit"))
+        self.environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk_root)
+        self.cpu = 0.0
+
+    def run(self, name, body, control, outputs):
+        # A run of equal steps can land a hair short of a clock breakpoint, where
+        # ngspice stops with "timestep too small", so such a run is repeated once
+        # with another step limit.
+        for attempt, step in enumerate(STEP_MAX):
+            try:
+                return self.attempt(name, body, control.format(step=step), outputs)
+            except SimulationError as error:
+                if "timestep too small" not in str(error).lower() or attempt == len(STEP_MAX) - 1:
+                    raise
+                print(f"pump: {name} stalled, repeated with a {STEP_MAX[attempt + 1] * 1e12:.1f} ps "
+                      "step limit", file=sys.stderr)
+
+    def attempt(self, name, body, control, outputs):
+        deck = os.path.join(self.folder, name + ".sp")
+        with open(deck, "w") as handle:
+            handle.write(f"Pump bench {name}\n")
+            handle.write(f".include {self.header}\n.include {self.netlist}\n")
+            handle.write(body)
+            handle.write("\n.options method=trap\n.control\nset num_threads=1\n")
+            handle.write(control)
+            handle.write("\n.endc\n.end\n")
+        for output in outputs:
+            path = os.path.join(self.folder, output)
+            if os.path.exists(path):
+                os.remove(path)
+        before = os.times()
+        result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, env=self.environment,
+                                capture_output=True, text=True)
+        after = os.times()
+        self.cpu += after.children_user - before.children_user
+        self.cpu += after.children_system - before.children_system
+        log = result.stdout + result.stderr
+        with open(os.path.join(self.folder, name + ".log"), "w") as handle:
+            handle.write(log)
+        failed = [line for line in log.splitlines()
+                  if line.lower().startswith(("error", "fatal"))
+                  or "simulation(s) aborted" in line.lower()
+                  or "timestep too small" in line.lower()]
+        if result.returncode != 0 or failed:
+            raise SimulationError(f"{name}: {'; '.join(failed[:3]) or result.returncode}")
+        for output in outputs:
+            if not os.path.exists(os.path.join(self.folder, output)):
+                raise SimulationError(f"{name} wrote no {output}")
+        return log
+
+    # -------------------------------------------------------------------------
+    # Detector and pump
+    # -------------------------------------------------------------------------
+    def loop_deck(self, point, offsets, filtered):
+        """Reference, detector, bias, pump and buffer; vctrl held or on the filter."""
+        cycles = len(offsets)
+        centres_ref = [FIRST_EDGE + k * PERIOD for k in range(cycles)]
+        centres_fb = [c + o for c, o in zip(centres_ref, offsets)]
+        stop = FIRST_EDGE + (cycles - 0.25) * PERIOD
+        lines = [
+            f"Vdd     vdd     0       {self.vdd}",
+            f"Vref    refsrc  0       pwl({clock_pwl(centres_ref, REF_EDGE, self.vdd, stop)})",
+            "Rref    refsrc  refin   50",
+            f"Vfb     fbsrc   0       pwl({clock_pwl(centres_fb, FB_EDGE, self.vdd, stop)})",
+            "Rfb     fbsrc   fb      50",
+            f"Ven     en      0       {self.vdd}",
+            "Vhold   hold    0       0",
+            "Xref    refin   ref     vdd     0       ref_buf",
+            "Xpfd    ref     fb      up      upb     dn      dnb     phase_ok vdd 0 pfd",
+            "Xbias   en      0       0       0       iout3   icp     vmid    vdd     0 bias",
+            "Xcp     up      upb     dn      dnb     hold    en      icp     idle    vmid vctrl vdd 0 cp",
+            "Xbuf    vctrl   idle    idle    iout3   vdd     0       cp_opamp",
+        ]
+        if filtered:
+            lines += [
+                "Xfilter vctrl   0       loop_filter",
+                f".ic v(vctrl)={point} v(xfilter.r3)={point}",
+            ]
+        else:
+            lines.append(f"Vpoint  vctrl   0       {point}")
+        return "\n".join(lines) + "\n", stop
+
+    def charge_curve(self, point):
+        """Cycle charge into a held vctrl at each planned fb offset."""
+        offsets = [OFFSETS[len(OFFSETS) // 2]] * WARM_CYCLES + list(OFFSETS)
+        body, stop = self.loop_deck(point, offsets, filtered=False)
+        name = f"charge_{point:.2f}"
+        control = (f"tran 10p {stop:.4e} 0 {{step}}\n"
+                   f"wrdata {name}.txt i(vpoint) v(ref) v(fb)")
+        self.run(name, body, control, [name + ".txt"])
+        time, (current, ref, fb) = read_columns(os.path.join(self.folder, name + ".txt"), 3)
+        ref_edges = crossing_times(time, ref, self.vdd / 2)
+        fb_edges = crossing_times(time, fb, self.vdd / 2)
+        if ref_edges.size != len(offsets) or fb_edges.size != len(offsets):
+            raise MeasureError(f"{name}: expected {len(offsets)} rising edges on ref and fb")
+        measured, charges = [], []
+        for k in range(WARM_CYCLES, len(offsets)):
+            start = FIRST_EDGE + (k - 0.25) * PERIOD
+            charges.append(cycle_charge(time, current, start, start + PERIOD))
+            measured.append(fb_edges[k] - ref_edges[k])
+        return measured, list(OFFSETS), charges
+
+    def ripple(self, point, planned):
+        """Fundamental of the ripple on vctrl with the real filter at the locked offset."""
+        offsets = [planned] * SPUR_CYCLES
+        body, stop = self.loop_deck(point, offsets, filtered=True)
+        name = f"ripple_{point:.2f}"
+        control = (f"tran 10p {stop:.4e} 0 {{step}}\n"
+                   f"wrdata {name}.txt v(vctrl) v(ref)")
+        self.run(name, body, control, [name + ".txt"])
+        time, (vctrl, ref) = read_columns(os.path.join(self.folder, name + ".txt"), 2)
+        edges = crossing_times(time, ref, self.vdd / 2)
+        if edges.size != SPUR_CYCLES:
+            raise MeasureError(f"{name}: expected {SPUR_CYCLES} rising reference edges")
+        start = FIRST_EDGE + (SPUR_CYCLES - 2.25) * PERIOD
+        return fourier_amplitude(time, vctrl, F_REF, start, start + 2 * PERIOD)
+
+    def currents(self, point):
+        """UP and DN currents into a held vctrl, switches driven static."""
+        high = self.vdd
+        body = "\n".join([
+            f"Vdd     vdd     0       {self.vdd}",
+            f"Ven     en      0       {self.vdd}",
+            "Vhold   hold    0       0",
+            f"Vup     up      0       {high}",
+            "Vupb    upb     0       0",
+            "Vdn     dn      0       0",
+            f"Vdnb    dnb     0       {high}",
+            f"Vpoint  vctrl   0       {point}",
+            "Xbias   en      0       0       0       iout3   icp     vmid    vdd     0 bias",
+            "Xcp     up      upb     dn      dnb     hold    en      icp     idle    vmid vctrl vdd 0 cp",
+            "Xbuf    vctrl   idle    idle    iout3   vdd     0       cp_opamp",
+        ]) + "\n"
+        name = f"currents_{point:.2f}"
+        control = "\n".join([
+            "op",
+            "let up_current = i(vpoint)",
+            "alter vup dc = 0",
+            f"alter vupb dc = {high}",
+            f"alter vdn dc = {high}",
+            "alter vdnb dc = 0",
+            "op",
+            "let dn_current = -i(vpoint)",
+            f"echo \"currents $&op1.up_current $&dn_current\" > {name}.txt",
+        ])
+        self.run(name, body, control, [name + ".txt"])
+        with open(os.path.join(self.folder, name + ".txt")) as handle:
+            fields = handle.read().split()
+        try:
+            if fields[0] != "currents" or len(fields) != 3:
+                raise ValueError(" ".join(fields))
+            up, dn = float(fields[1]), float(fields[2])
+        except (IndexError, ValueError) as error:
+            raise MeasureError(f"{name}: garbled currents: {error}") from error
+        return up, dn
+
+    # -------------------------------------------------------------------------
+    # Oscillator gain
+    # -------------------------------------------------------------------------
+    def frequency(self, code, vctrl):
+        bits = [(code >> k) & 1 for k in (3, 2, 1, 0)]
+        body = "\n".join([
+            f".include {self.coil}",
+            f"Vdd     vdd     0       {self.vdd}",
+            f"Ven     en      0       {self.vdd}",
+            f"Vctrl   vctrl   0       {vctrl}",
+            *[f"Vband{k} band{k} 0 {bit * self.vdd}" for k, bit in zip((3, 2, 1, 0), bits)],
+            "Xbias   en      itail   ibdiv   ibbuf   0       0       vmid    vdd     0 bias",
+            "Xvco    la      lb      vctrl   band3   band2   band1   band0   itail   vdd 0 vco_core",
+            "Xcoil   la      lb      0       coil",
+            "Xdiv    la      lb      divp    divn    ibdiv   vdd     0       div2_cml",
+            "Xconv   divp    divn    divout  vdd     0       cml2cmos",
+            "Xbuf    la      lb      ckp     ckn     ibbuf   vdd     0       clk_buf",
+            "Cckp    ckp     0       100f",
+            "Cckn    ckn     0       100f",
+            "Cwla    la      0       8f",
+            "Cwlb    lb      0       8f",
+            # A short current kick across the tank starts it from its DC point.
+            "Ikick   la      lb      pwl(0 0 10p 5m 50p 5m 60p 0)",
+        ]) + "\n"
+        name = f"vco_{code}_{vctrl * 1000:.0f}"
+        control = f"tran 5p {VCO_STOP} 0 {{step}}\nwrdata {name}.txt v(la)-v(lb)"
+        self.run(name, body, control, [name + ".txt"])
+        time, (swing,) = read_columns(os.path.join(self.folder, name + ".txt"), 1)
+        if time[-1] < VCO_STOP * 0.999:
+            raise SimulationError(f"{name} stopped at {time[-1]:g} s")
+        return oscillation_frequency(time, swing, VCO_SETTLE)
+
+    def nearest_band(self):
+        """Band whose frequency at vctrl 0.55 V lies nearest the target."""
+        known = {}
+
+        def at(code):
+            if code not in known:
+                known[code] = self.frequency(code, 0.55)
+            return known[code]
+
+        low, high = 0, 15
+        while high - low > 1:
+            middle = (low + high) // 2
+            if at(middle) > F_TARGET:
+                low = middle
+            else:
+                high = middle
+        return min((low, high), key=lambda code: abs(at(code) - F_TARGET))
+
+
+# -----------------------------------------------------------------------------
+# Main
+# -----------------------------------------------------------------------------
+def main():
+    bench = Bench()
+
+    # A mismatch sample serves only the static-error rows, because the spur
+    # rows are judged on the nominal run, so it skips the ripple and Kvco runs.
+    # Its statistic takes one value a sample: the worst over the window.
+    if os.environ.get("SIGNOFF_SEED"):
+        errors = []
+        for point in POINTS:
+            measured, planned, charges = bench.charge_curve(point)
+            errors.append(zero_crossing(measured, charges))
+            print(f"pump: vctrl {point:.2f} V, static error {errors[-1] * 1e12:.3f} ps", file=sys.stderr)
+        print(f"static_error_ps = {largest_error(errors) * 1e12:.3f}")
+        print(f"pump: {bench.cpu:.0f} s of ngspice CPU", file=sys.stderr)
+        return
+
+    results = []
+    for point in POINTS:
+        measured, planned, charges = bench.charge_curve(point)
+        error = zero_crossing(measured, charges)
+        locked = zero_crossing(planned, charges)
+        ripple = bench.ripple(point, locked)
+        up, dn = bench.currents(point)
+        results.append((point, error, ripple, up, dn))
+
+    band = bench.nearest_band()
+    figures = []
+    for point, error, ripple, up, dn in results:
+        f_low = bench.frequency(band, point - KVCO_STEP)
+        f_high = bench.frequency(band, point + KVCO_STEP)
+        kvco = local_gain(f_low, f_high, point - KVCO_STEP, point + KVCO_STEP)
+        figures.append((error, spur_dbc(kvco, ripple, F_REF), up, dn))
+        print(f"pump: vctrl {point:.2f} V, band {band}, Kvco {kvco / 1e6:.1f} MHz/V, "
+              f"ripple {ripple * 1e3:.3f} mV", file=sys.stderr)
+
+    for error, spur, up, dn in figures:
+        print(f"static_error_ps = {error * 1e12:.3f}")
+        print(f"spur_dbc = {spur:.2f}")
+        print(f"up_ua = {up * 1e6:.2f}")
+        print(f"dn_ua = {dn * 1e6:.2f}")
+    print(f"pump: {bench.cpu:.0f} s of ngspice CPU", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, SimulationError, OSError) as error:
+        print(f"pump: {error}", file=sys.stderr)
+        sys.exit(1)

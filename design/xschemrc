@@ -1,0 +1,5 @@
+# =============================================================================
+# xschemrc    Kit set-up and netlisting of the Lapvane leaves
+# =============================================================================
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]

@@ -1,0 +1,141 @@
+# =============================================================================
+# test_measure.py    Known-answer tests of the loop measures
+# =============================================================================
+
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+
+def square(period, delay, stop, step=1e-12, rise=50e-12, high=1.2):
+    """Trapezoid clock whose rising 50 % points are delay + k * period."""
+    time, value = [], []
+    t = 0.0
+    while t <= stop:
+        phase = (t - delay + rise / 2) % period
+        if phase < rise:
+            level = phase / rise
+        elif phase < period / 2:
+            level = 1.0
+        elif phase < period / 2 + rise:
+            level = 1.0 - (phase - period / 2) / rise
+        else:
+            level = 0.0
+        time.append(t)
+        value.append(high * level)
+        t += step
+    return time, value
+
+
+# edges
+
+def test_rising_edges_of_a_known_clock():
+    time, value = square(8e-9, 1e-9, 40e-9)
+    edges = measure.crossings(time, value, 0.6)
+    assert len(edges) == 5
+    for k, edge in enumerate(edges):
+        assert edge == pytest.approx(1e-9 + k * 8e-9, abs=0.5e-12)
+
+
+def test_falling_edges_are_not_rising_edges():
+    time, value = square(8e-9, 1e-9, 40e-9)
+    falling = measure.crossings(time, value, 0.6, rising=False)
+    assert falling[0] == pytest.approx(5e-9, abs=0.5e-12)
+    rising = measure.crossings(time, value, 0.6)
+    assert all(abs(f - r) > 3e-9 for f, r in zip(falling, rising))
+
+
+def test_crossing_needs_matching_vectors():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0, 1.0], [0.0], 0.5)
+
+
+# pairing and sign
+
+def test_reference_leading_gives_positive_error():
+    errors = measure.paired_errors([1e-9, 9e-9], [1.1e-9, 9.05e-9])
+    assert errors[0] == pytest.approx(100e-12)
+    assert errors[1] == pytest.approx(50e-12)
+
+
+def test_divided_leading_gives_negative_error():
+    errors = measure.paired_errors([1.1e-9, 9.05e-9], [1e-9, 9e-9])
+    assert errors[0] == pytest.approx(-100e-12)
+
+
+def test_slipped_cycle_shows_as_a_period():
+    reference = [k * 8e-9 for k in range(1, 6)]
+    divided = [8e-9, 16e-9, 32e-9, 40e-9]
+    errors = measure.paired_errors(reference, divided)
+    assert errors[2] == pytest.approx(8e-9)
+
+
+def test_pairing_refuses_missing_or_disordered_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.paired_errors([], [1e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.paired_errors([2e-9, 1e-9], [1e-9, 2e-9])
+
+
+# worst over a window
+
+def test_worst_error_in_both_orders():
+    errors = [100e-12] * 20 + [-30e-12, 20e-12, 5e-12, 0.0, 1e-12, 2e-12]
+    assert measure.worst_error(errors, 21, 26) == pytest.approx(-30e-12)
+    errors = [100e-12] * 20 + [20e-12, -30e-12, 5e-12, 0.0, 1e-12, 2e-12]
+    assert measure.worst_error(errors, 21, 26) == pytest.approx(-30e-12)
+    errors = [100e-12] * 20 + [-20e-12, 30e-12, 5e-12, 0.0, 1e-12, 2e-12]
+    assert measure.worst_error(errors, 21, 26) == pytest.approx(30e-12)
+
+
+def test_worst_error_ignores_cycles_outside_the_window():
+    errors = [0.0] * 20 + [1e-12] * 6 + [90e-12]
+    assert measure.worst_error(errors, 21, 26) == pytest.approx(1e-12)
+
+
+def test_worst_error_needs_the_whole_window():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_error([0.0] * 25, 21, 26)
+
+
+# power
+
+def test_power_of_a_known_current():
+    time = [0.0, 1e-9, 2e-9, 3e-9, 4e-9]
+    current = [10e-3, 10e-3, 30e-3, 10e-3, 10e-3]
+    assert measure.average_power(time, current, 1.2, 1e-9, 3e-9) == pytest.approx(1.2 * 20e-3)
+    assert measure.average_power(time, current, 1.2, 0.0, 1e-9) == pytest.approx(12e-3)
+
+
+def test_power_window_must_lie_inside_the_run():
+    with pytest.raises(measure.MeasureError):
+        measure.average_power([0.0, 1e-9], [1e-3, 1e-3], 1.2, 0.0, 2e-9)
+
+
+# files
+
+def test_wrdata_round_trip(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(a) v(b)\n0 0 1\n1e-9 0.5 1\n2e-9 1.0 1\n")
+    data = measure.read_wrdata(str(path), ["v(a)", "v(b)"])
+    assert data["v(a)"] == [0.0, 0.5, 1.0]
+
+
+def test_wrdata_refuses_garbled_or_missing_input(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(tmp_path / "absent.txt"), ["v(a)"])
+    path = tmp_path / "garbled.txt"
+    path.write_text("time v(a)\n0 0\n1e-9 nan\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(path), ["v(a)"])
+    path.write_text("time v(a)\n0 0\n1e-9\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(path), ["v(a)"])
+    path.write_text("time v(b)\n0 0\n1e-9 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(path), ["v(a)"])

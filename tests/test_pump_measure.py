@@ -1,0 +1,260 @@
+# =============================================================================
+# test_pump_measure.py    Known-answer tests of the pump bench measurements
+# =============================================================================
+
+import importlib.util
+import math
+import os
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+SPEC = importlib.util.spec_from_file_location(
+    "pump", os.path.join(HERE, "..", "benches", "pump.py"))
+pump = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(pump)
+
+ICP = 500e-6
+F_REF = 125e6
+
+
+def pulse(start, width, amplitude, step=1e-12, stop=8e-9):
+    time = np.arange(0, stop + step / 2, step)
+    current = np.where((time >= start) & (time < start + width), amplitude, 0.0)
+    return time, current
+
+
+# -----------------------------------------------------------------------------
+# Cycle charge
+# -----------------------------------------------------------------------------
+def test_charge_of_up_pulse():
+    time, current = pulse(1e-9, 150e-12, ICP)
+    assert pump.cycle_charge(time, current, 0, 8e-9) == pytest.approx(75e-15, rel=0.01)
+
+
+def test_charge_of_dn_pulse_is_negative():
+    time, current = pulse(1e-9, 150e-12, -ICP)
+    assert pump.cycle_charge(time, current, 0, 8e-9) == pytest.approx(-75e-15, rel=0.01)
+
+
+def test_charge_window_between_samples():
+    time = np.array([0.0, 1e-9, 3e-9, 8e-9])
+    current = np.full(4, 2e-6)
+    assert pump.cycle_charge(time, current, 0.5e-9, 2.5e-9) == pytest.approx(4e-15, rel=1e-9)
+
+
+def test_charge_counts_only_its_window():
+    time, current = pulse(5e-9, 100e-12, ICP)
+    assert abs(pump.cycle_charge(time, current, 0, 4e-9)) < 1e-18
+
+
+@pytest.mark.parametrize("time, current, start, stop", [
+    ([], [], 0, 1e-9),
+    ([0, 1e-9, 2e-9], [0, 1e-6], 0, 1e-9),
+    ([0, 1e-9, 2e-9], [0, float("nan"), 0], 0, 1e-9),
+    ([0, 2e-9, 1e-9], [0, 0, 0], 0, 1e-9),
+    ([0, 1e-9, 2e-9], [0, 0, 0], 0, 3e-9),
+    ([0, 1e-9, 2e-9], [0, 0, 0], 1e-9, 1e-9),
+])
+def test_charge_rejects_bad_input(time, current, start, stop):
+    with pytest.raises(pump.MeasureError):
+        pump.cycle_charge(time, current, start, stop)
+
+
+# -----------------------------------------------------------------------------
+# Edges and zero crossing
+# -----------------------------------------------------------------------------
+def test_crossing_times_by_direction():
+    time = np.linspace(0, 4e-9, 4001)
+    signal = 0.6 + 0.6 * np.sin(2 * np.pi * 0.5e9 * (time - 0.25e-9))
+    rising = pump.crossing_times(time, signal, 0.6, rising=True)
+    falling = pump.crossing_times(time, signal, 0.6, rising=False)
+    assert rising == pytest.approx([0.25e-9, 2.25e-9], abs=1e-13)
+    assert falling == pytest.approx([1.25e-9, 3.25e-9], abs=1e-13)
+
+
+def test_zero_crossing_of_a_line():
+    offsets = np.array([-40, -15, 10, 35, 60]) * 1e-12
+    charges = ICP * (offsets - 7e-12)
+    assert pump.zero_crossing(offsets, charges) == pytest.approx(7e-12, abs=1e-15)
+
+
+def test_zero_crossing_in_either_order():
+    offsets = np.array([-40, -15, 10, 35]) * 1e-12
+    charges = ICP * (offsets + 12e-12)
+    forward = pump.zero_crossing(offsets, charges)
+    backward = pump.zero_crossing(offsets[::-1], charges[::-1])
+    assert forward == pytest.approx(-12e-12, abs=1e-15)
+    assert backward == pytest.approx(forward, abs=1e-18)
+
+
+def test_zero_crossing_keeps_its_sign():
+    offsets = np.array([-20, 0, 20]) * 1e-12
+    assert pump.zero_crossing(offsets, -ICP * (offsets - 5e-12)) == pytest.approx(5e-12, abs=1e-15)
+    assert pump.zero_crossing(offsets, ICP * (offsets + 5e-12)) == pytest.approx(-5e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("offsets, charges", [
+    ([-20e-12, 0, 20e-12], [1e-15, 2e-15, 3e-15]),
+    ([-20e-12, 0], [1e-15]),
+    ([0], [0]),
+    ([-20e-12, 0, 20e-12], [-1e-15, float("nan"), 1e-15]),
+    ([0, 0], [-1e-15, 1e-15]),
+])
+def test_zero_crossing_rejects_bad_input(offsets, charges):
+    with pytest.raises(pump.MeasureError):
+        pump.zero_crossing(offsets, charges)
+
+
+# -----------------------------------------------------------------------------
+# Fourier fundamental
+# -----------------------------------------------------------------------------
+def test_fundamental_amplitude():
+    time = np.linspace(0, 32e-9, 8001)
+    signal = (0.55 + 1e-3 * np.cos(2 * np.pi * F_REF * time + 0.7)
+              + 3e-3 * np.cos(2 * np.pi * 2 * F_REF * time))
+    amplitude = pump.fourier_amplitude(time, signal, F_REF, 8e-9, 24e-9)
+    assert amplitude == pytest.approx(1e-3, rel=0.01)
+
+
+def test_fundamental_ignores_drift():
+    time = np.linspace(0, 32e-9, 8001)
+    signal = 0.55 + 1e-3 * np.sin(2 * np.pi * F_REF * time) + 2e5 * time * 1e-3
+    amplitude = pump.fourier_amplitude(time, signal, F_REF, 8e-9, 24e-9)
+    assert amplitude == pytest.approx(1e-3, rel=0.01)
+
+
+def test_fundamental_of_narrow_pulses():
+    # A train of 150 ps rectangles of height h has a fundamental of 2 h d sinc(d) / 1.
+    step = 1e-12
+    time = np.arange(0, 24e-9 + step / 2, step)
+    phase = np.mod(time, 8e-9)
+    signal = np.where((phase >= 1e-9) & (phase < 1.15e-9), 1e-3, 0.0)
+    duty = 150e-12 / 8e-9
+    expected = 2 * 1e-3 * duty * np.sinc(duty)
+    assert pump.fourier_amplitude(time, signal, F_REF, 0, 24e-9) == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("start, stop, frequency", [
+    (8e-9, 20e-9, F_REF),
+    (8e-9, 40e-9, F_REF),
+    (8e-9, 24e-9, 0),
+])
+def test_fundamental_rejects_bad_window(start, stop, frequency):
+    time = np.linspace(0, 32e-9, 801)
+    with pytest.raises(pump.MeasureError):
+        pump.fourier_amplitude(time, np.zeros_like(time), frequency, start, stop)
+
+
+def test_fundamental_rejects_garbled_signal():
+    time = np.linspace(0, 32e-9, 801)
+    signal = np.zeros_like(time)
+    signal[100] = np.inf
+    with pytest.raises(pump.MeasureError):
+        pump.fourier_amplitude(time, signal, F_REF, 8e-9, 24e-9)
+
+
+# -----------------------------------------------------------------------------
+# Oscillator frequency and gain
+# -----------------------------------------------------------------------------
+def test_oscillation_frequency():
+    time = np.sort(np.random.default_rng(1).uniform(0, 6.6e-9, 20000))
+    swing = 0.4 * np.sin(2 * np.pi * 4.0e9 * time + 0.3)
+    assert pump.oscillation_frequency(time, swing, 2.8e-9) == pytest.approx(4.0e9, rel=1e-3)
+
+
+def test_oscillation_frequency_needs_cycles():
+    time = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(pump.MeasureError):
+        pump.oscillation_frequency(time, np.sin(2 * np.pi * 1e9 * time), 0.5e-9)
+
+
+def test_local_gain_in_either_order():
+    assert pump.local_gain(3.99e9, 4.00e9, 0.525, 0.575) == pytest.approx(200e6)
+    assert pump.local_gain(4.00e9, 3.99e9, 0.575, 0.525) == pytest.approx(200e6)
+    assert pump.local_gain(4.00e9, 3.99e9, 0.525, 0.575) == pytest.approx(-200e6)
+
+
+@pytest.mark.parametrize("values", [
+    (3.99e9, 4.0e9, 0.55, 0.55),
+    (float("nan"), 4.0e9, 0.5, 0.6),
+])
+def test_local_gain_rejects_bad_input(values):
+    with pytest.raises(pump.MeasureError):
+        pump.local_gain(*values)
+
+
+# -----------------------------------------------------------------------------
+# Spur
+# -----------------------------------------------------------------------------
+def test_largest_error_in_both_orders():
+    assert pump.largest_error([-12e-12, 5e-12, 9e-12]) == pytest.approx(-12e-12)
+    assert pump.largest_error([9e-12, 5e-12, -12e-12]) == pytest.approx(-12e-12)
+    assert pump.largest_error([-9e-12, 12e-12, 5e-12]) == pytest.approx(12e-12)
+
+
+@pytest.mark.parametrize("errors", [[], [1e-12, float("nan")], ["x"]])
+def test_largest_error_rejects_bad_input(errors):
+    with pytest.raises((pump.MeasureError, ValueError)):
+        pump.largest_error(errors)
+
+
+def test_spur_of_known_ripple():
+    # 165 MHz/V and 1 mV give a peak deviation of 165 kHz, so beta/2 is 6.6e-4.
+    assert pump.spur_dbc(165e6, 1e-3, F_REF) == pytest.approx(20 * math.log10(6.6e-4), abs=0.01)
+    assert pump.spur_dbc(165e6, 1e-3, F_REF) == pytest.approx(-63.61, abs=0.01)
+
+
+def test_spur_doubles_with_ripple():
+    step = pump.spur_dbc(165e6, 2e-3, F_REF) - pump.spur_dbc(165e6, 1e-3, F_REF)
+    assert step == pytest.approx(6.02, abs=0.01)
+
+
+@pytest.mark.parametrize("values", [
+    (0, 1e-3, F_REF),
+    (165e6, -1e-3, F_REF),
+    (165e6, 1e-3, 0),
+    (float("nan"), 1e-3, F_REF),
+])
+def test_spur_rejects_bad_input(values):
+    with pytest.raises(pump.MeasureError):
+        pump.spur_dbc(*values)
+
+
+# -----------------------------------------------------------------------------
+# Simulator output and stimulus
+# -----------------------------------------------------------------------------
+def test_read_columns(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" 0.0 1.0 0.0 5.0\n 1e-9 2.0 1e-9 6.0\n")
+    time, (first, second) = pump.read_columns(str(path), 2)
+    assert list(time) == [0.0, 1e-9]
+    assert list(first) == [1.0, 2.0]
+    assert list(second) == [5.0, 6.0]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " 0.0 1.0 0.0\n 1e-9 2.0 1e-9\n",
+    " 0.0 1.0 0.0 5.0\n 1e-9 x 1e-9 6.0\n",
+    " 0.0 nan 0.0 5.0\n 1e-9 2.0 1e-9 6.0\n",
+])
+def test_read_columns_rejects_garbled_file(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(pump.MeasureError):
+        pump.read_columns(str(path), 2)
+
+
+def test_read_columns_rejects_missing_file(tmp_path):
+    with pytest.raises(pump.MeasureError):
+        pump.read_columns(str(tmp_path / "none.txt"), 1)
+
+
+def test_clock_edges_land_on_their_centres():
+    centres = [2e-9, 10.05e-9]
+    points = pump.clock_pwl(centres, pump.REF_EDGE, 1.2, 20e-9).split()
+    time = np.array([float(value[:-1]) * 1e-12 for value in points[0::2]])
+    level = np.array([float(value) for value in points[1::2]])
+    assert pump.crossing_times(time, level, 0.6, rising=True) == pytest.approx(centres, abs=1e-15)

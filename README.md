@@ -1,0 +1,153 @@
+<!-- ========================================================================
+     README.md    Lapvane 4.0 GHz charge-pump PLL
+     ======================================================================== -->
+
+# Lapvane
+
+Lapvane is a 4.0 GHz integer-N charge-pump PLL on IHP SG13G2 1.2 V CMOS. It is
+the sampling clock of a continuous-time delta-sigma ADC and multiplies a 122.5 to
+127.5 MHz reference by 32, giving 3.92 to 4.08 GHz, with a loop bandwidth near
+3 MHz. A monitor (still to be built) will flag lost lock and a lost reference.
+The pump steers its currents between the filter and an idle arm that a
+folded-cascode opamp holds at the filter voltage, so UP and DN see the same
+drain voltage over the whole control range.
+
+## 1 Block diagram
+
+```
+            50 ohm
+ REF ──/\/\──► ref_buf ─ref_clk─► pfd ─up/dn─► cp ──vctrl──┬──► vco_core ══ coil ══► clk_buf ══► CKP/CKN (100 fF each)
+                             ▲         │         ▲  ▲       │         ║
+                             │       phase_ok  hold cp_en  loop_filter ║
+                             │         ▼         │  │                  ║
+                             │     ┌─────────────┴──┴───────┐          ▼
+                             │     │ lapvane_ctrl (logic,   │◄─div_clk─ div23_tspc x4 ◄─ cml2cmos ◄─ div2_cml
+                             │     │ not built yet)         │                              (held at 16)
+                             └─────┤                        ├─band[3:0]─► vco_core
+                          div_clk  └────────────────────────┘
+                    bias ──► currents for vco_core, div2_cml, clk_buf, cp, cp_opamp, and vmid
+```
+
+## 2 Results
+
+The table below gives the figures measured so far. Every figure is a schematic
+simulation in ngspice (no layout exists yet) at the typical corner (tt, 1.20 V,
+27 °C) unless stated, and names the run that made it. Rows marked pending are
+listed with their reasons in `signoff/pending`.
+
+| Row | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| Lowest frequency (GHz) | ≤ 3.92 | 3.641 | 3.514 | 3.785 | osc bench, schematic |
+| Highest frequency (GHz) | ≥ 4.08 | 4.383 | 4.252 | 4.517 | osc bench, schematic |
+| Band overlap (steps) | ≥ 0.333 | 1.13 | 0.99 | 1.35 | osc bench, schematic |
+| Kvco over the window in the 4.0 GHz band (MHz/V) | (plan 130 to 215) | 146 to 173 | 145 to 191 | 144 to 171 | osc bench, schematic |
+| Static phase error at 0.25 / 0.55 / 0.85 V (ps) | ±25 | −4.3 / −8.2 / −7.6 | −9.5 / −7.2 / +2.8 | −2.4 / −7.2 / −10.9 | pump bench, schematic |
+| Static phase error, mean ± 3σ of 10 samples, worst point (ps) | ±25 | −24.8 to +11.7 | −43.2 to +38.2 (pending) | −26.3 to +8.3 (pending) | pump bench, schematic, mismatch |
+| Reference spur, worst of the three points (dBc) | ≤ −42 | −71.5 | −67.7 | −73.7 | pump bench, schematic |
+| Duty cycle, mean ± 3σ of 10 samples (%) | 47 to 53 | 48.9 to 51.0 | 48.8 to 51.0 | 48.9 to 51.0 | buffer bench, schematic, mismatch |
+| Lock error, cycles 21 to 26 (ps) | ≤ 30 | 59.0 (pending) | no lock: divider does not start (pending) | 93.4 (pending) | loop bench, schematic, before the start fix |
+| Power while locked (mW) | ≤ 35 | 9.06 | not run | 9.51 | loop bench, schematic |
+| cp_opamp follow error over 0.25 to 0.85 V (mV) | (plan 10) | 2.2 | 0.8 | 2.8 | `make opamp-bench`, schematic |
+| Icp·R1 drift from −40 to 125 °C (%) | (plan ±5) | 0.22 | 0.27 | 0.15 | `make bias-bench`, schematic |
+
+The loop figures come from `signoff sim signoff/lapvane.toml loop --corner tt,slow,fast`
+run before the closed run returned the detector to idle at its start. In that
+run each divided edge of the settling time set DN with no reference to clear
+it, so the first cycle pulled vctrl down for a whole reference period and the
+error rose to 189 ps before the loop brought it back. The fix (one more
+reference pulse after the last divided edge of the settling time) is in the
+bench, and its figures are those of the last `signoff run` in CI. One loop run
+takes about 40 minutes of CPU at typical (2397 s), so the two-run scheme of
+the specification applies to the corners. Bandwidth, phase margin, jitter,
+lock time, the monitor rows, the logic and the flow have no bench yet. Every
+figure is a schematic simulation, because no block is drawn yet.
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Until then
+`signoff run signoff/lapvane.toml` ends in `SIGNOFF OPEN`, with every unmet row,
+cell and fault listed in `signoff/pending`.
+
+## 3 Use
+
+Two commands do all the set-up on a fresh machine and run the work:
+
+| Command | What it does |
+|---|---|
+| `make loop` | installs the Python packages, builds the leaf netlists and runs the closed transistor loop at typical, printing its figures (about 40 minutes of CPU) |
+| `make test` | the same set-up, then the unit tests and `signoff run` on every configuration in `signoff/` (called by `.ci/run`) |
+
+The project needs these tools on the machine: ngspice 45 with the IHP SG13G2
+models under `$PDK_ROOT`, xschem, Python 3.11 with pip, and `signoff`, the
+sign-off command of this machine, which judges every row. The longer bench
+sweeps are make targets whose output is recorded in `doc/records/`:
+`make bias-bench`, `opamp-bench`, `startup-bench`, `pfd-bench`,
+`divider-bench` and `refbuf-bench`.
+
+## 4 Design
+
+Each analog block is one xschem leaf schematic in `design/` with its symbol,
+and the reason for each device size is written beside the device. Every pin is
+connected by a net label. `make netlist` turns the leaves into
+`build/netlist/*.spice` and holds each port list to `design/ports`. The top
+level (`netlist/lapvane_pll.spice`) and the coil (`netlist/coil.spice`, a pi
+model of 1.2 nH with a Q of 10 at 4 GHz, because the kit has no inductor model)
+are hand-written SPICE. The kit's transistor subcircuits compute junction areas
+and perimeters from the width and finger count, and nets longer than 20 µm
+carry estimated wire capacitance.
+
+The blocks are listed below.
+
+| Block | Function |
+|---|---|
+| ref_buf | inverter chain squaring the reference that arrives through 50 Ω |
+| pfd | three-state detector of matched true single-phase flip-flops, reset pulse about 170 ps, with the phase_ok pulse-width check |
+| cp | current-steering pump, 500 µA mirrored 1:10 from the bias, idle arm, hold switch to vmid |
+| cp_opamp | folded-cascode unity-gain buffer with complementary long-channel input pairs |
+| loop_filter | R1 of three rppd units in series with C1, and C2, all kit devices |
+| bias | beta multiplier with start-up for the 50 µA outputs, pump current as a fixed fraction of VDD across rppd units matched to R1, buffered vmid |
+| vco_core | complementary cross-coupled LC core, 2 mA tail, 4-bit binary cap_cmim bank, three MOS varactor groups |
+| div2_cml | CML master-slave divide-by-2, AC-coupled to the tank |
+| cml2cmos | AC-coupled self-biased inverters with a cross-coupled keeper |
+| div23_tspc | TSPC 2/3 cell, four in a modular chain held at 16 |
+| clk_buf | AC-coupled CML pre-driver and driver into the ADC's 100 fF per side |
+
+div_clk is taken from modout of the first TSPC cell, a 0.5 ns pulse retimed by
+the 2 GHz clock, and only its rising edge is used.
+
+The controller lapvane_ctrl is not built yet. When it is, a loss of lock
+declared on phase misses must run one fresh frequency-check window and set
+freq_err from its result before band search takes the shared counter.
+
+## 5 Benches
+
+The benches are listed below with the rows they serve.
+
+| Bench | Form | Figures |
+|---|---|---|
+| osc | deck `benches/osc.sp`: vco_core with the coil, div2_cml, cml2cmos and clk_buf loads, all 16 bands over 0.25 to 0.85 V | fmin_ghz, fmax_ghz, overlap_steps, Kvco |
+| pump | command `benches/pump.py`: ref_buf, pfd, bias, cp, cp_opamp and loop_filter, with the VCO for the local Kvco | static_error_ps and spur_dbc at vctrl of 0.25, 0.55 and 0.85 V, UP and DN currents |
+| buffer | deck `benches/buffer.sp`: clk_buf into 100 fF each side | duty_pct |
+| loop | command `benches/loop.py`: the whole transistor loop | lock_error_ps, power_mw |
+
+The loop bench works in three steps at the corner it is given. A binary search
+at vctrl = 0.55 V picks the band nearest 4.0 GHz. A secant search on vctrl,
+with 64 ns start runs read after 40 ns (the varactor bias settles slowly),
+finds the control voltage for 4.0 GHz. The closed loop then repeats the last
+start run, which kicks the tank, lets it settle with the pump off and leaves
+the detector idle, and from 50 ns on enables the pump and sends a 125 MHz
+reference through 50 Ω with 200 ps edges. Because the run repeats the start
+run up to that point, the first reference edge is placed 100 ps ahead of a
+divided edge known to the picosecond, and the bench fails unless the first
+paired error is 100 ± 10 ps. Edges are paired by count, and the figures are
+the largest |error| over cycles 21 to 26 and the supply power over those
+cycles.
+
+## 6 Repository
+
+| Folder | Contents |
+|---|---|
+| design/ | xschem leaves and symbols, port lists, xschemrc |
+| netlist/ | top level and coil |
+| benches/ | bench decks, bench scripts and measurement code |
+| signoff/ | configuration, locked limits copy, pending list |
+| doc/ | design review, design notes, recorded runs |
+| tests/ | unit tests, test decks in tests/cases/ |

@@ -1,0 +1,62 @@
+# divider
+
+## 1 Design
+
+The divider chain turns the 4.0 GHz tank into div_clk at 125 MHz. It is div2_cml (tank to 2 GHz), cml2cmos (2 GHz CML to CMOS) and four div23_tspc cells of the modular 2/3 chain with p = 0, so the total ratio is exactly 32. Each leaf is an xschem schematic in design/ and is simulated as a schematic with estimated wire loads.
+
+div2_cml is a master-slave pair of CML latches with rppd loads. The tank is AC-coupled to the clock switches through 40 fF cap_cmim, and 10 kohm rppd resistors bias the switch gates at about 0.9 V from a diode-connected NMOS fed from vdd. This keeps the tail mirrors near 0.2 V, where the tank's common mode of 0.6 V would leave them in triode. The 50 uA into ibias ends in XMB, which each tail (XMTA, XMTB) mirrors 10:1 to 500 uA. The outputs are taken from the latch that tracks while inp is above inn, so outp and outn change after the rising differential crossing of the tank. One load (XRLA1) is 2 % longer than the others so that a noiseless simulation leaves the balanced state.
+
+cml2cmos AC-couples each CML side into a self-biased inverter (rppd feedback of 20 kohm) and squares it with a second inverter. A weak cross-coupled pair ties the two sides together and holds them complementary. The A side is buffered to out, and the B side drives an equal dummy. out is high while inp is above inn.
+
+div23_tspc follows the modular 2/3 cell described in 'A 90nm Digital Phase-Locked Loop based on a Multi-Delay Coarse-Fine Time to Digital Converter' (ch. 5) and 'Design of an 800 MHz Clock Generator for High-Speed Delta-Sigma ADC' (ch. 3). Two positive-edge TSPC flip-flops on clk hold the state. Their first stages are clocked NAND gates, so the logic costs no extra stage:
+
+    q(next)  = not q or (p and m)
+    m(next)  = modin and not q and not m
+    out      = q,  modout = m
+
+With p low, q toggles on every clk edge whatever the state of m. With p high, the cell holds q high for one extra clk period once in each cycle of modin. Four cells give N = 16 + p0 + 2 p1 + 4 p2 + 8 p3, where cell 0 is clocked by cml2cmos.
+
+div_clk is taken from modout of the first cell rather than from out of the fourth. The first cell retimes it with the 2 GHz clock, so its delay does not add up the four cells and it carries no ripple jitter from them. It is high for one 2 GHz period (0.5 ns, 6 % duty cycle), so the PFD and the logic must use its rising edge only. out of the fourth cell is a 50 % duty-cycle alternative with about 0.5 ns more delay.
+
+## 2 Ports
+
+The ports of the three leaves are listed below in the order of the subcircuits. Loads were measured in benches/divider.sp where a figure is given.
+
+| Block | Port | Direction | Function | Load or drive |
+|---|---|---|---|---|
+| div2_cml | inp, inn | in | tank la, lb | 11.8 fF each, fundamental at 0.38 V amplitude |
+| div2_cml | outp, outn | out | 2 GHz CML, outp high after a rising tank crossing | 0.34 to 0.38 V swing each side over corners |
+| div2_cml | ibias | in | 50 uA sourced by bias iout1 | diode, 0.39 V at tt |
+| cml2cmos | inp, inn | in | div2_cml outp, outn | 30 fF in series with an inverter gate |
+| cml2cmos | out | out | 2 GHz CMOS clock of cell 0 | 41 ps rise (10 to 90 %) into cell 0 |
+| div23_tspc | clk | in | clock, rising edge | eight clocked gates (w=0.6u to 1u) |
+| div23_tspc | p | in | 1 adds one clk period per cycle | one NAND input (w=0.5u p, 0.5u n) |
+| div23_tspc | modin | in | modout of the next cell, vdd on the last | one NAND input (w=1u p, 0.8u n) |
+| div23_tspc | out | out | clock of the next cell | inverter w=2u/1u |
+| div23_tspc | modout | out | modin of the previous cell, div_clk on cell 0 | inverter w=3u/1.5u |
+
+## 3 Performance
+
+The figures below come from benches/divider.sp run by hand on the schematic netlists at 4.0 GHz, with a 0.38 V sine on each tank side through 150 ohm, 50 uA into ibias and 23 fF on div_clk (PFD fb, logic clock input and wire, all estimates). The supply currents leave out the 50 uA of ibias, which the bias leaf supplies.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Division ratio | 32 | 32 | 32 |
+| div2_cml supply current (mA) | 0.92 | 0.87 | 0.96 |
+| cml2cmos supply current (mA) | 0.22 | 0.19 | 0.27 |
+| div23_tspc, four cells (mA) | 0.14 | 0.13 | 0.16 |
+| Power of the chain (mW) | 1.54 | 1.36 | 1.75 |
+| Delay, tank rising crossing to div_clk rising (ps) | 395 | 550 | 283 |
+| Input capacitance of inp or inn (fF) | 11.8 | 11.9 | 11.7 |
+
+At tt the ratio is also 32 at 3.6 and 4.4 GHz. clk0 has a duty cycle of 50.6 % and out of the fourth cell 49.8 %, both at 4.0 GHz and tt. One 40 ns run at 4.0 GHz takes about 65 s of CPU time, of which about 7 s is the load of the kit's models.
+
+## 4 Start
+
+The chain divides from any state of the TSPC nodes. With q, mb and the dynamic nodes of the four cells set at random to 0, 0.6 or 1.2 V (four fixed seeds), out of the fourth cell and div_clk settle to a period of 16 clk periods within one output period. The first div_clk period after the start can be short or long, and the first valid edge comes about one output period after clk0 starts, because the modulus chain must flush once. A run with p = 1, 1, 0, 1 divides by 27, as the formula above gives.
+
+The operating point of the chain needs `rshunt=1e12`, because the TSPC cells leave nodes floating at DC. A loop deck that starts from initial conditions must set the state of div2_cml (outp, outn, bp, bn) and of each cell (q, mb) with the rest, to get a known first edge.
+
+## 5 Open items
+
+The bench feeds ibias from a 50 uA source, not from the bias leaf, whose iout1 is 58.6 uA at slow and 45.2 uA at fast. A hand run of div2_cml with those currents and cml2cmos as its load gives swings of 0.38 V and 0.34 V. At slow, div2_cml leaves its balanced state slowly (a growth of about 1.3 per tank cycle from a noiseless start). The 3.6 and 4.4 GHz cases were run at tt only, and no mismatch run was made.
