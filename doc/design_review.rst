@@ -108,7 +108,7 @@ is listed in ``signoff/pending``.
        the divider state is known when the reference starts 100 ps ahead of
        the next divided edge.
      - Built: the loop bench fails unless the first paired error is
-       100 ± 10 ps (it read 101.1 ps at tt and 102.7 ps at fast).
+       100 ± 10 ps (it read 99.3 ps at tt and 102.7 ps at fast in CI).
 
 2 Cases from the second review
 ==============================

@@ -45,21 +45,19 @@ listed with their reasons in `signoff/pending`.
 | Static phase error, mean ± 3σ of 10 samples, worst point (ps) | ±25 | −24.8 to +11.7 | −43.2 to +38.2 (pending) | −26.3 to +8.3 (pending) | pump bench, schematic, mismatch |
 | Reference spur, worst of the three points (dBc) | ≤ −42 | −71.5 | −67.7 | −73.7 | pump bench, schematic |
 | Duty cycle, mean ± 3σ of 10 samples (%) | 47 to 53 | 48.9 to 51.0 | 48.8 to 51.0 | 48.9 to 51.0 | buffer bench, schematic, mismatch |
-| Lock error, cycles 21 to 26 (ps) | ≤ 30 | 59.0 (pending) | no lock: divider does not start (pending) | 93.4 (pending) | loop bench, schematic, before the start fix |
+| First paired error (ps) | 100 ± 10 | 99.3 | no lock: divider does not start | 102.7 | loop bench, schematic |
+| Lock error, cycles 21 to 26 (ps) | ≤ 30 | 55.7 (pending) | no lock (pending) | 90.2 (pending) | loop bench, schematic |
 | Power while locked (mW) | ≤ 35 | 9.06 | not run | 9.51 | loop bench, schematic |
 | cp_opamp follow error over 0.25 to 0.85 V (mV) | (plan 10) | 2.2 | 0.8 | 2.8 | `make opamp-bench`, schematic |
 | Icp·R1 drift from −40 to 125 °C (%) | (plan ±5) | 0.22 | 0.27 | 0.15 | `make bias-bench`, schematic |
 
-The loop figures come from `signoff sim signoff/lapvane.toml loop --corner tt,slow,fast`
-run before the closed run returned the detector to idle at its start. In that
-run each divided edge of the settling time set DN with no reference to clear
-it, so the first cycle pulled vctrl down for a whole reference period and the
-error rose to 189 ps before the loop brought it back. The fix (one more
-reference pulse after the last divided edge of the settling time) is in the
-bench, and its figures are those of the last `signoff run` in CI. One loop run
-takes about 40 minutes of CPU at typical (2397 s), so the two-run scheme of
-the specification applies to the corners. Bandwidth, phase margin, jitter,
-lock time, the monitor rows, the logic and the flow have no bench yet. Every
+The loop figures come from the `signoff run` of `make test` on a clean clone.
+At typical the error falls from 99 ps to zero by cycle 8, then undershoots to
+−57 ps and recovers slowly (−35 ps at cycle 40) while vco_core is still
+drifting up after its start, so the lock row is not met yet. One loop run
+takes about 37 minutes of CPU at typical (2217 s), so the two-run scheme of the
+specification applies to the corners. Bandwidth, phase margin, jitter, lock
+time, the monitor rows, the logic and the flow have no bench yet. Every
 figure is a schematic simulation, because no block is drawn yet.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Until then
@@ -72,7 +70,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages, builds the leaf netlists and runs the closed transistor loop at typical, printing its figures (about 40 minutes of CPU) |
+| `make loop` | installs the Python packages, builds the leaf netlists and runs the closed transistor loop at typical, printing its figures (about 37 minutes of CPU) |
 | `make test` | the same set-up, then the unit tests and `signoff run` on every configuration in `signoff/` (called by `.ci/run`) |
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2
