@@ -23,13 +23,39 @@ CYCLES      = 40
 WINDOW      = (21, 26)
 STEP        = 1 / F_TARGET / 50
 VMID        = 0.55
+KVCO_PLAN   = 165e6
 SEARCH_STOP = 6e-9
 SEARCH_FROM = 3.5e-9
-PRE_STOP    = 64e-9
-PRE_FROM    = 40e-9
-LOOP_FROM   = 50e-9
-F_TOLERANCE = 0.3e6
+SETTLE_STOP = 240e-9
+TRIM_STOP   = 48e-9
+TRIM_FROM   = 24e-9
+MEAN_CYCLES = 40
+JUMP_CYCLES = 4
+LOOP_FROM   = 30e-9
+F_TOLERANCE = 0.15e6
+DRIFT_LIMIT = 0.2e6
+DRIFT_SPAN  = 2 * T_REF
 FIRST_ERROR = (90e-12, 110e-12)
+
+# The oscillator side of the top level runs alone for the band and vctrl
+# search and for the open check, because the detector and the divider cells
+# neither load the tank nor move vctrl while the pump is off.
+CORE_OMIT = ("xref_buf", "xpfd", "xdiv23_1", "xdiv23_2", "xdiv23_3", "xdiv23_4")
+
+# the pump's inputs held at the levels of an idle detector
+IDLE_TIES = ["rtie_up  up  VSS 1", "rtie_upb upb VDD 1", "rtie_dn  dn  VSS 1", "rtie_dnb dnb VDD 1"]
+
+# Nodes that settle slowly after a start from the operating point: the
+# coupling and bias nodes of the varactors and the bank, the tail and its
+# filtered gate, and the loop filter. The AC-coupled inputs of the loads
+# settle within a few nanoseconds and are left to the operating point,
+# because a held input of the self-biased converter stops source stepping.
+FILTER_NODES = ("xloop_filter.r1", "xloop_filter.r2", "xloop_filter.r3")
+SLOW_NODES = (
+    ["xvco_core." + node for node in ("tgate", "tail", "ga1", "gb1", "ga2", "gb2", "ga3", "gb3")]
+    + [f"xvco_core.s{bit}{side}" for bit in range(4) for side in "ab"]
+    + ["vctrl", *FILTER_NODES]
+)
 
 
 # -----------------------------------------------------------------------------
@@ -56,14 +82,45 @@ def pwl_pulse(start, width, vdd):
     return f"0 0 {rise:.6e} 0 {rise + EDGE:.6e} {vdd} {rise + width:.6e} {vdd} {rise + width + EDGE:.6e} 0"
 
 
-def bench(setup, band, reference, cp_enable):
+def core_subckt(omit=CORE_OMIT):
+    """The top level without the given instances, as subckt lapvane_core.
+
+    Wire loads left on a net that no remaining instance touches are dropped.
+    """
+    with open(TOP) as handle:
+        lines = []
+        for line in handle:
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            else:
+                lines.append(line.rstrip("\n"))
+    start = next(k for k, line in enumerate(lines) if line.lower().startswith(".subckt lapvane_pll"))
+    stop = next(k for k, line in enumerate(lines) if k > start and line.lower().startswith(".ends"))
+    body = [line.split(";")[0].strip() for line in lines[start + 1:stop]]
+    body = [line for line in body if line and not line.startswith("*")]
+    kept = [line for line in body if line.split()[0].lower() not in omit]
+    devices = [line.split() for line in kept if not line.lower().startswith("cw_")]
+    used = {net.lower() for fields in devices for net in fields[1:-1]}
+    kept = [line for line in kept
+            if not line.lower().startswith("cw_") or line.split()[1].lower() in used]
+    if len(devices) + len(omit) != len([line for line in body if not line.lower().startswith("cw_")]):
+        raise kit.SimulationError("the top level does not hold every instance that the core omits")
+    header = lines[start].replace("lapvane_pll", "lapvane_core", 1)
+    return [header, *kept, *IDLE_TIES, ".ends lapvane_core"]
+
+
+def bench(setup, band, reference, cp_enable, cell="lapvane_pll"):
     vdd = setup["vdd"]
     bits = [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
     lines = [
-        "* lapvane_pll closed-loop bench",
+        f"* {cell} bench",
         f".include {setup['header']}",
         f".include {setup['netlist']}",
         f".include {TOP}",
+    ]
+    if cell == "lapvane_core":
+        lines += core_subckt()
+    lines += [
         "",
         "* supplies and controls",
         f"vdd vdd 0 {vdd}",
@@ -77,7 +134,7 @@ def bench(setup, band, reference, cp_enable):
         "rref refsrc ref 50",
         "",
         "* loop",
-        "xpll ref ckp ckn band3 band2 band1 band0 hold cp_en bias_en ref_clk div_clk phase_ok vdd 0 lapvane_pll",
+        f"xpll ref ckp ckn band3 band2 band1 band0 hold cp_en bias_en ref_clk div_clk phase_ok vdd 0 {cell}",
         "",
         "* receiver and logic loads",
         "cckp ckp 0 100f",
@@ -92,6 +149,17 @@ def bench(setup, band, reference, cp_enable):
     return lines
 
 
+def initial_lines(start):
+    """.ic lines of a start state: node voltages by name, the tank kick first."""
+    pairs = [f"v(xpll.{node})={value:.6f}" for node, value in start.items()]
+    return [".ic " + " ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6)]
+
+
+def kicked(vctrl):
+    """A start from the operating point with 20 mV across the coil."""
+    return {"la": 0.61, "lb": 0.59, "vctrl": vctrl, "xloop_filter.r3": vctrl}
+
+
 def control(run_lines, after):
     return [".control", "set num_threads=1", *run_lines, *after, ".endc", ".end", ""]
 
@@ -103,116 +171,199 @@ def write(folder, name, lines):
     return path
 
 
-# -----------------------------------------------------------------------------
-# Oscillator at a band and control voltage
-# -----------------------------------------------------------------------------
-
-def tank_frequency(setup, band, vctrl, tag):
-    folder = setup["dir"]
-    lines = bench(setup, band, "0 0 1 0", 0)
-    lines += [
-        f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.la)=0.61 v(xpll.lb)=0.59",
-        ".save v(xpll.la) v(xpll.lb)",
-        f".tran {STEP:.3e} {SEARCH_STOP:.3e} 0 {STEP:.3e}",
-    ]
-    lines += control(["run", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"],
-                     [f"wrdata {tag}.txt v(xpll.la) v(xpll.lb)"])
-    deck = write(folder, f"{tag}.sp", lines)
-    kit.run(deck, folder)
-    data = measure.read_wrdata(os.path.join(folder, f"{tag}.txt"), ["v(xpll.la)", "v(xpll.lb)"])
-    difference = [a - b for a, b in zip(data["v(xpll.la)"], data["v(xpll.lb)"])]
-    edges = [t for t in measure.crossings(data["time"], difference, 0.0) if t >= SEARCH_FROM]
-    if len(edges) < 5:
-        raise kit.SimulationError(f"the tank does not oscillate at band {band}, vctrl {vctrl:.3f} V")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
-
-
-def find_band(setup):
-    # a higher code switches more capacitance in, so the frequency falls
-    low, high = 0, 15
-    tried = {}
-    while low < high:
-        middle = (low + high + 1) // 2
-        tried[middle] = tank_frequency(setup, middle, VMID, f"search_b{middle}")
-        if tried[middle] >= F_TARGET:
-            low = middle
-        else:
-            high = middle - 1
-    candidates = [low, low + 1] if low < 15 else [low]
-    for band in candidates:
-        if band not in tried:
-            tried[band] = tank_frequency(setup, band, VMID, f"search_b{band}")
-    band = min(candidates, key=lambda code: abs(tried[code] - F_TARGET))
-    return band, tried[band]
-
-
-# -----------------------------------------------------------------------------
-# Start state
-# -----------------------------------------------------------------------------
-
-def start_lines(setup, band, vctrl, reference, enable, stop, saves):
-    """The loop with the tank kicked, one reference pulse and the pump held off.
-
-    The pulse arrives before or after the first divided edge, and either way it
-    leaves the detector idle. The varactor bias settles with an 18 ns time
-    constant, so the tank frequency is read after 40 ns and the closed loop
-    starts after 50 ns, from the same run.
-    """
-    lines = bench(setup, band, reference, enable)
-    lines += [f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.la)=0.61 v(xpll.lb)=0.59", saves,
-              f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}"]
-    return lines
-
-
-def settled_run(setup, band, vctrl, tag):
-    """Settled tank frequency, reference buffer delay and divided edges of a start run."""
-    vdd = setup["vdd"]
-    names = ["v(ref)", "v(ref_clk)", "v(div_clk)", "v(xpll.la)", "v(xpll.lb)"]
-    lines = start_lines(setup, band, vctrl, pwl_pulse(1e-9, 4e-9, vdd), "0", PRE_STOP,
-                        ".save " + " ".join(names))
+def simulate(setup, tag, lines, stop, names):
+    """Runs a transient to stop and returns the named vectors."""
+    lines = lines + [".save " + " ".join(names), f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}"]
     lines += control(["run"], ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
                                f"wrdata {tag}.txt " + " ".join(names)])
     kit.run(write(setup["dir"], f"{tag}.sp", lines), setup["dir"])
     data = measure.read_wrdata(os.path.join(setup["dir"], f"{tag}.txt"), names)
+    if data["time"][-1] < stop * 0.999:
+        raise kit.SimulationError(f"{tag} stopped at {data['time'][-1]:g} s")
+    return data
+
+
+# -----------------------------------------------------------------------------
+# Oscillator side alone
+# -----------------------------------------------------------------------------
+
+TANK = ["v(xpll.la)", "v(xpll.lb)", "v(xpll.xcoil.mid)"]
+
+
+def tank_edges(data):
     difference = [a - b for a, b in zip(data["v(xpll.la)"], data["v(xpll.lb)"])]
-    edges = [t for t in measure.crossings(data["time"], difference, 0.0) if t >= PRE_FROM]
-    source = measure.crossings(data["time"], data["v(ref)"], vdd / 2)
-    buffered = measure.crossings(data["time"], data["v(ref_clk)"], vdd / 2)
-    divided = measure.crossings(data["time"], data["v(div_clk)"], vdd / 2)
-    if len(edges) < 20 or not source or not buffered or len(divided) < 2:
-        raise kit.SimulationError(f"start run {tag} shows no steady tank, reference or divided clock")
-    frequency = (len(edges) - 1) / (edges[-1] - edges[0])
-    return frequency, buffered[0] - source[0], divided
+    return measure.crossings(data["time"], difference, 0.0)
+
+
+def core_run(setup, band, start, stop, tag):
+    """The oscillator side from a start state, pump off and no reference."""
+    lines = bench(setup, band, "0 0 1 0", 0, cell="lapvane_core") + initial_lines(start)
+    names = TANK + ["v(xpll.clk1)"] + [f"v(xpll.{node})" for node in SLOW_NODES]
+    return simulate(setup, tag, lines, stop, names)
+
+
+def check_division(data, vdd, start, stop):
+    """The converter's output must run at half the tank frequency."""
+    try:
+        tank = measure.frequency(tank_edges(data), start, stop)
+        divided = measure.frequency(measure.crossings(data["time"], data["v(xpll.clk1)"], vdd / 2),
+                                    start, stop)
+    except measure.MeasureError as error:
+        raise kit.SimulationError(f"div2_cml and cml2cmos do not divide the tank: {error}") from error
+    if abs(tank / divided - 2) > 0.01:
+        raise kit.SimulationError(f"div2_cml and cml2cmos divide the tank by {tank / divided:.3f}, not 2")
+
+
+def settled_state(data, vctrl, correction):
+    """Start state from the last MEAN_CYCLES tank cycles of a run, and its targets.
+
+    The tank starts at its common mode with the peak voltage across the coil's
+    series loss between la and lb, so the operating point puts the peak coil
+    current through the coil and the tank starts at full swing. Every slow node
+    targets its mean and starts at it plus its share of that offset, found by
+    regression on the tank voltage, less the correction that earlier starts
+    measured. vctrl and the filter target the given control voltage.
+    """
+    edges = tank_edges(data)
+    if len(edges) < MEAN_CYCLES + 1:
+        raise kit.SimulationError("the tank does not sustain to the end of the run")
+    first, last = edges[-MEAN_CYCLES - 1], edges[-1]
+    time = data["time"]
+    la, lb = data["v(xpll.la)"], data["v(xpll.lb)"]
+    half = [(a - b) / 2 for a, b in zip(la, lb)]
+    power = measure.mean(time, [h * h for h in half], first, last)
+    loss = [a - m for a, m, t in zip(la, data["v(xpll.xcoil.mid)"], time) if t >= first]
+    offset = (max(loss) - min(loss)) / 4
+    common = measure.mean(time, [(a + b) / 2 for a, b in zip(la, lb)], first, last)
+    state, targets = {"la": common + offset, "lb": common - offset}, {}
+    for node in SLOW_NODES:
+        value = data[f"v(xpll.{node})"]
+        if node in FILTER_NODES:
+            targets[node] = state[node] = vctrl
+            continue
+        average = vctrl if node == "vctrl" else measure.mean(time, value, first, last)
+        share = measure.mean(time, [(v - average) * h for v, h in zip(value, half)], first, last) / power
+        targets[node] = average
+        state[node] = average + share * offset - correction.get(node, 0.0)
+    return state, targets
+
+
+def start_correction(data, targets, correction):
+    """Correction of each start, from its slow nodes over the first JUMP_CYCLES cycles.
+
+    A node that the release moves away from its target (vctrl takes charge
+    from the varactors once the tank swings, for example) has that move added
+    to its correction. The first cycles are much shorter than the time
+    constants of the slow nodes.
+    """
+    edges = tank_edges(data)
+    if len(edges) < JUMP_CYCLES + 1:
+        raise kit.SimulationError("the tank does not start")
+    updated = dict(correction)
+    for node, target in targets.items():
+        if node in FILTER_NODES:
+            continue
+        early = measure.mean(data["time"], data[f"v(xpll.{node})"], edges[0], edges[JUMP_CYCLES])
+        updated[node] = correction.get(node, 0.0) + early - target
+    return updated
+
+
+def find_band(setup):
+    """Band nearest the target at vmid; a higher code switches more capacitance in."""
+    tried = {}
+
+    def at(code):
+        if code not in tried:
+            data = core_run(setup, code, kicked(VMID), SEARCH_STOP, f"search_b{code}")
+            edges = [t for t in tank_edges(data) if t >= SEARCH_FROM]
+            if len(edges) < 5:
+                raise kit.SimulationError(f"the tank does not oscillate in band {code}")
+            tried[code] = measure.frequency(edges, SEARCH_FROM, SEARCH_STOP)
+        return tried[code]
+
+    low, high = 0, 15
+    while low < high:
+        middle = (low + high + 1) // 2
+        if at(middle) >= F_TARGET:
+            low = middle
+        else:
+            high = middle - 1
+    candidates = [low, low + 1] if low < 15 else [low]
+    band = min(candidates, key=lambda code: abs(at(code) - F_TARGET))
+    return band, tried[band]
 
 
 def start_point(setup, band, f_vmid):
-    """vctrl for the target, and the time of the first divided edge after 50 ns."""
-    v_now, f_now = VMID, f_vmid
-    v_new = v_now + (F_TARGET - f_now) / 165e6
+    """vctrl for the target and the settled start state there.
+
+    A long first run settles every slow node. Each further run starts from the
+    state that the one before ended in, corrected by what the starts before
+    it measured, so a short run reads a settled frequency. The first short
+    run only measures the correction, so every frequency that the search
+    uses comes from a corrected start.
+    """
+    v_now = VMID + (F_TARGET - f_vmid) / KVCO_PLAN
+    data = core_run(setup, band, kicked(v_now), SETTLE_STOP, "settle")
+    check_division(data, setup["vdd"], SETTLE_STOP - TRIM_STOP + TRIM_FROM, SETTLE_STOP)
+    f_now = measure.frequency(tank_edges(data), SETTLE_STOP - TRIM_STOP + TRIM_FROM, SETTLE_STOP)
+    start, targets = settled_state(data, v_now, {})
+    data = core_run(setup, band, start, TRIM_STOP, "trim")
+    correction = start_correction(data, targets, {})
+    slope = KVCO_PLAN
     for attempt in range(5):
-        v_new = min(max(v_new, 0.2), 0.9)
-        f_new, delay, divided = settled_run(setup, band, v_new, f"prerun{attempt}")
+        v_new = min(max(v_now + (F_TARGET - f_now) / slope, 0.2), 0.9)
+        start, targets = settled_state(data, v_new, correction)
+        data = core_run(setup, band, start, TRIM_STOP, f"trim{attempt}")
+        correction = start_correction(data, targets, correction)
+        f_new = measure.frequency(tank_edges(data), TRIM_FROM, TRIM_STOP)
+        print(f"loop: band {band}, vctrl {v_new:.4f} V, {f_new / 1e9:.6f} GHz, vctrl start "
+              f"{correction['vctrl'] * 1e3:.2f} mV low", file=sys.stderr)
         if abs(f_new - F_TARGET) < F_TOLERANCE:
-            later = [t for t in divided if t > LOOP_FROM]
-            if not later:
-                raise kit.SimulationError("the start run is too short to reach a settled divided edge")
-            return v_new, f_new, later[0], delay
-        slope = (f_new - f_now) / (v_new - v_now)
-        if slope <= 0:
-            raise kit.SimulationError("the oscillator frequency does not rise with vctrl")
+            return v_new, f_new, settled_state(data, v_new, correction)[0]
+        if abs(v_new - v_now) > 1e-4:
+            slope = (f_new - f_now) / (v_new - v_now)
+            if slope <= 0:
+                raise kit.SimulationError("the oscillator frequency does not rise with vctrl")
         v_now, f_now = v_new, f_new
-        v_new = v_now + (F_TARGET - f_now) / slope
     raise kit.SimulationError(f"no vctrl gives {F_TARGET / 1e9} GHz in band {band}")
+
+
+def open_drift(setup, band, start, stop):
+    """Largest move of the free-running tank from its first window after LOOP_FROM."""
+    data = core_run(setup, band, start, stop, "open")
+    frequencies = measure.window_frequencies(tank_edges(data), LOOP_FROM, stop, DRIFT_SPAN)
+    return measure.largest_deviation(frequencies[1:], frequencies[0]), frequencies
 
 
 # -----------------------------------------------------------------------------
 # Closed loop
 # -----------------------------------------------------------------------------
 
-def closed_loop(setup, band, vctrl, next_edge, delay):
-    """Same start as the settled run, then the pump and the reference clock.
+LOOP_NAMES = ["v(ref_clk)", "v(div_clk)", "v(xpll.vctrl)", "i(vdd)"]
 
-    Up to the pump's enable the run repeats the settled run, so the reference
+
+def start_run(setup, band, start):
+    """The whole loop from the start state, one reference pulse and the pump off.
+
+    The pulse arrives before or after the first divided edge, and either way it
+    leaves the detector idle. Returns the reference buffer delay and the first
+    divided edge after LOOP_FROM.
+    """
+    vdd = setup["vdd"]
+    lines = bench(setup, band, pwl_pulse(1e-9, 4e-9, vdd), "0") + initial_lines(start)
+    data = simulate(setup, "prerun", lines, LOOP_FROM + T_REF + 2e-9, ["v(ref)", "v(ref_clk)", "v(div_clk)"])
+    source = measure.crossings(data["time"], data["v(ref)"], vdd / 2)
+    buffered = measure.crossings(data["time"], data["v(ref_clk)"], vdd / 2)
+    later = [t for t in measure.crossings(data["time"], data["v(div_clk)"], vdd / 2) if t > LOOP_FROM]
+    if not source or not buffered or not later:
+        raise kit.SimulationError("the start run shows no reference or no divided edge after the start")
+    return buffered[0] - source[0], later[0]
+
+
+def closed_loop(setup, band, start, next_edge, delay):
+    """Same start as the start run, then the pump and the reference clock.
+
+    Up to the pump's enable the run repeats the start run, so the reference
     is placed LEAD ahead of a divided edge known to the picosecond. Every
     divided edge without a reference edge leaves DN high, so one more
     reference pulse 1 ns after the last divided edge before the start returns
@@ -226,17 +377,18 @@ def closed_loop(setup, band, vctrl, next_edge, delay):
     clock = pwl_clock(first, stop, vdd).split(" ", 2)[2]
     reference = " ".join([pwl_pulse(1e-9, 4e-9, vdd), idle, clock])
     enable = f"pwl(0 0 {on:.6e} 0 {on + 50e-12:.6e} {vdd})"
-    names = ["v(ref_clk)", "v(div_clk)", "v(xpll.vctrl)", "i(vdd)"]
-    lines = start_lines(setup, band, vctrl, reference, enable, stop, ".save " + " ".join(names))
-    lines += control(["run"], ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-                               "wrdata loop.txt " + " ".join(names)])
-    kit.run(write(setup["dir"], "loop.sp", lines), setup["dir"])
+    lines = bench(setup, band, reference, enable) + initial_lines(start)
+    simulate(setup, "loop", lines, stop, LOOP_NAMES)
     return os.path.join(setup["dir"], "loop.txt"), first - T_REF / 2
+
+
+def loop_stop(next_edge, delay):
+    return next_edge - LEAD - delay + CYCLES * T_REF
 
 
 def figures(path, vdd, after=0.0):
     """Errors of the cycles after a time, the worst over the window, and the power."""
-    data = measure.read_wrdata(path, ["v(ref_clk)", "v(div_clk)", "v(xpll.vctrl)", "i(vdd)"])
+    data = measure.read_wrdata(path, LOOP_NAMES)
     reference = [t for t in measure.crossings(data["time"], data["v(ref_clk)"], vdd / 2) if t > after]
     divided = [t for t in measure.crossings(data["time"], data["v(div_clk)"], vdd / 2) if t > after]
     errors = measure.paired_errors(reference, divided)
@@ -273,10 +425,16 @@ def main():
 
     try:
         band, f_vmid = find_band(setup)
-        vctrl, frequency, next_edge, delay = start_point(setup, band, f_vmid)
-        print(f"loop: band {band}, vctrl {vctrl:.4f} V, {frequency / 1e9:.5f} GHz settled, "
-              f"reference buffer {delay * 1e12:.0f} ps", file=sys.stderr)
-        path, after = closed_loop(setup, band, vctrl, next_edge, delay)
+        vctrl, frequency, start = start_point(setup, band, f_vmid)
+        delay, next_edge = start_run(setup, band, start)
+        drift, windows = open_drift(setup, band, start, loop_stop(next_edge, delay))
+        print("loop: open tank " + " ".join(f"{f / 1e6:.2f}" for f in windows) + " MHz", file=sys.stderr)
+        print(f"open_drift_mhz = {drift / 1e6:.3f}")
+        if abs(drift) > DRIFT_LIMIT:
+            print(f"loop: the open tank moves {drift / 1e6:.3f} MHz from its start, more than "
+                  f"{DRIFT_LIMIT / 1e6:.1f} MHz", file=sys.stderr)
+            return 1
+        path, after = closed_loop(setup, band, start, next_edge, delay)
         errors, worst, power = figures(path, setup["vdd"], after)
     except (kit.SimulationError, measure.MeasureError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)

@@ -89,16 +89,43 @@ def worst_error(errors, first, last):
 
 
 # -----------------------------------------------------------------------------
-# Power
+# Oscillator
 # -----------------------------------------------------------------------------
 
-def average_power(time, current, supply, start, stop):
-    """Mean of supply times current over start to stop, by the trapezoid rule.
+def frequency(edges, start, stop):
+    """Mean frequency of the rising edges that fall between start and stop."""
+    inside = [t for t in edges if start <= t <= stop]
+    if len(inside) < 3:
+        raise MeasureError(f"fewer than three edges between {start:.4g} s and {stop:.4g} s")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
 
-    The current is the one delivered by the supply (positive out of its + node).
-    """
-    if len(time) != len(current) or len(time) < 2:
-        raise MeasureError("power needs equal time and current vectors")
+
+def window_frequencies(edges, start, stop, width):
+    """Frequency in each whole window of a width from start to stop."""
+    if not width > 0 or stop - start < width:
+        raise MeasureError(f"no window of {width} fits between {start} and {stop}")
+    count = int((stop - start) / width + 1e-9)
+    return [frequency(edges, start + k * width, start + (k + 1) * width) for k in range(count)]
+
+
+def largest_deviation(values, reference):
+    """The deviation from reference of largest magnitude, with its sign."""
+    if not values:
+        raise MeasureError("no values to compare")
+    deviations = [value - reference for value in values]
+    if not all(math.isfinite(deviation) for deviation in deviations):
+        raise MeasureError("a value is not finite")
+    return max(deviations, key=abs)
+
+
+# -----------------------------------------------------------------------------
+# Averages and power
+# -----------------------------------------------------------------------------
+
+def mean(time, value, start, stop):
+    """Mean of value over start to stop, by the trapezoid rule."""
+    if len(time) != len(value) or len(time) < 2:
+        raise MeasureError("a mean needs equal time and value vectors")
     if not time[0] <= start < stop <= time[-1]:
         raise MeasureError(f"window {start} to {stop} lies outside the run")
     area = 0.0
@@ -107,7 +134,15 @@ def average_power(time, current, supply, start, stop):
         if right <= left:
             continue
         span = time[index] - time[index - 1]
-        at_left = current[index - 1] + (current[index] - current[index - 1]) * (left - time[index - 1]) / span
-        at_right = current[index - 1] + (current[index] - current[index - 1]) * (right - time[index - 1]) / span
+        at_left = value[index - 1] + (value[index] - value[index - 1]) * (left - time[index - 1]) / span
+        at_right = value[index - 1] + (value[index] - value[index - 1]) * (right - time[index - 1]) / span
         area += 0.5 * (at_left + at_right) * (right - left)
-    return supply * area / (stop - start)
+    return area / (stop - start)
+
+
+def average_power(time, current, supply, start, stop):
+    """Mean power of a supply over start to stop.
+
+    The current is the one delivered by the supply (positive out of its + node).
+    """
+    return supply * mean(time, current, start, stop)

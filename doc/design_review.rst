@@ -167,3 +167,122 @@ shortest run that shows it.
        takes the counter (about 2.1 us, inside the 5 us limit). The offset
        row must see freq_err itself.
      - To come: the controller and its bench, listed in ``signoff/pending``.
+
+3 Findings on the first closed loop
+===================================
+
+The first closed transistor loop (schematic, typical, 55.7 ps at cycles 21 to
+26) was read as a design review: every leaf netlist, the benches with their
+measurement code, and the waveforms of a typical loop run. Each finding below
+names its failing case and the test or run that covers it. A row marked *to
+come* is not repaired yet and its row or part stays in ``signoff/pending``.
+
+.. list-table:: Findings on the first closed loop
+   :header-rows: 1
+   :widths: 3 20 28 6 22 21
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The loop closes while the tank is still drifting
+     - The tank rose by 2 to 3.5 MHz after the pump started at 50 ns, which
+       the loop followed as a frequency ramp (−57 ps undershoot).
+     - high
+     - The loop bench settles the oscillator side alone for 240 ns and starts
+       every later run, the closed loop included, from the state that a run
+       before it ended in: slow nodes at their means plus their share of the
+       tank kick, less the move that the previous start showed (vctrl about
+       5.8 mV). Note ``doc/notes/loop-start-drift.md``.
+     - Built: the loop bench runs the same start open to the loop's end and
+       fails unless the tank stays within 0.2 MHz (printed as
+       open_drift_mhz). lock_typical.
+   * - L2
+     - The core's tail is in triode at slow
+     - Band 2 at slow: the tail node averages 0.094 V, the core draws 1.51 of
+       2.34 mA and the swing is 0.46 to 0.57 V differential peak.
+     - high
+     - To come: resize the pairs and the tail for headroom at 1.14 V and
+       125 °C.
+     - To come: osc bench smallest swing over the bands at slow.
+   * - L3
+     - div2_cml needs about the swing that the slow tank gives
+     - At slow the divider stays balanced below 0.52 V differential peak, so
+       the loop's 0.46 V never starts it.
+     - high
+     - To come: latch redesigned for the slow corner, product kept
+       symmetric.
+     - Built in part: the loop bench fails when div2_cml and cml2cmos do not
+       divide the settled tank by two. To come: divider run at half the
+       smallest slow swing, and the osc bench's division check.
+   * - L4
+     - Divider, buffer and osc benches drive their blocks harder than the
+       product does
+     - Ideal 0.38 V sines and ideal 50 µA, where the slow tank gives 0.23 to
+       0.29 V a side and the bias leaf 45 to 59 µA.
+     - medium
+     - To come: drive the blocks from vco_core, the coil and the bias leaf.
+     - To come: buffer duty_pct at the real slow swing.
+   * - L5
+     - The osc bench reads a frequency from a dying ring
+     - A passive tank kicked as in osc.sp reads 4.069 GHz with 94 µV left.
+     - high
+     - Built in the loop bench: the search and start runs fail unless the
+       tank sustains to the end of the run. To come: osc and pump benches.
+     - ``tests/test_loop_start.py`` (a decaying tank fails). To come: osc
+       and pump benches.
+   * - L6
+     - The detector's skew comes from unequal input edges
+     - ref leaves ref_buf with a 34 ps edge while fb is a 60 ps ramp, so UP
+       rises 7 ps before DN.
+     - medium
+     - LOOP_L6_FIX
+     - LOOP_L6_RUN
+   * - L7
+     - The pump leaves saturation at the window ends at slow, and the reset
+       pulse is long
+     - DN is 4.3 % low at 0.25 V at slow, and the reset pulse is 163 ps at
+       typical and 232 ps at slow.
+     - medium
+     - To come: current matching over the window and a reset pulse near
+       100 ps.
+     - To come: pump bench at slow.
+   * - L8
+     - cp_opamp's offset and its one-sided output
+     - 2.6 to 3.4 mV of offset sigma, and an output that sources only its
+       80 µA load.
+     - medium
+     - To come: larger mirror, folding sources and pair, class-AB output.
+     - To come: opamp bench offset over mismatch samples.
+   * - L9
+     - The mismatch figure flips sign between samples
+     - At slow the worst of three points changes sign from sample to sample,
+       so three sigma reads ±40 ps.
+     - medium
+     - To come: each point printed beside the row's figure, and L6 and L7
+       centre the points.
+     - To come: static_error_mismatch at the three corners.
+   * - L10
+     - pip into the system Python fails on an externally managed Python
+     - ``pip install -r requirements.txt`` stops on an EXTERNALLY-MANAGED
+       interpreter.
+     - low
+     - To come: a virtual environment under build/.
+     - To come: .ci/run on a clean clone of such an image.
+   * - L11
+     - The loop figure tests cannot catch a one-cycle shift of the window
+     - Windows of 20 to 25 or 22 to 27 pass the tests.
+     - low
+     - The known run puts ±60 ps at cycles 20 and 27 and steps the supply
+       current exactly at the reference edges of cycles 21 and 27.
+     - Built: ``tests/test_loop_figures.py`` (a window of 22 to 27 fails it).
+   * - L12
+     - The closed loop balances near −40 ps, not at the pump bench's −8 ps
+     - vctrl held still to 0.03 mV a cycle from cycle 27 to 39 while the error
+       stayed between −48 and −35 ps.
+     - high
+     - LOOP_L12_FIX
+     - LOOP_L12_RUN

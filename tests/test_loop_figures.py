@@ -39,16 +39,21 @@ def write_run(path, errors, current):
 
 
 def test_worst_error_and_power_of_a_known_run(tmp_path):
-    errors = [100e-12 - 4e-12 * k for k in range(20)] + [-12e-12, 18e-12, -25e-12, 3e-12, 0.0, 7e-12]
-    errors += [1e-12] * 14
+    # the largest errors sit at cycles 20 and 27, just outside the window
+    errors = [100e-12 - 4e-12 * k for k in range(19)] + [60e-12]
+    errors += [-12e-12, 18e-12, -25e-12, 3e-12, 0.0, 7e-12]
+    errors += [-60e-12] + [1e-12] * 13
     path = str(tmp_path / "loop.txt")
-    # supply current flows out of the + node, so ngspice reports it negative
-    write_run(path, errors, lambda t: -10e-3 if t < 150e-9 else -20e-3)
+
+    # the current steps exactly at the reference edges of cycles 21 and 27,
+    # and supply current flows out of the + node, so ngspice reports it negative
+    start, stop = 1e-9 + 20 * T_REF, 1e-9 + 26 * T_REF
+    write_run(path, errors, lambda t: -20e-3 if start <= t < stop else -10e-3)
     paired, worst, power = loop.figures(path, VDD)
     assert len(paired) == 40
     assert paired[0] == pytest.approx(100e-12, abs=0.5e-12)
     assert worst == pytest.approx(-25e-12, abs=0.5e-12)
-    assert power == pytest.approx(VDD * 20e-3, rel=1e-3)
+    assert power == pytest.approx(VDD * 20e-3, rel=2e-3)
 
 
 def test_divided_leading_reads_negative(tmp_path):

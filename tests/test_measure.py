@@ -139,3 +139,51 @@ def test_wrdata_refuses_garbled_or_missing_input(tmp_path):
     path.write_text("time v(b)\n0 0\n1e-9 1\n")
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(str(path), ["v(a)"])
+
+
+# oscillator frequency and drift
+
+def test_frequency_of_known_edges():
+    edges = [k * 0.25e-9 for k in range(200)]
+    assert measure.frequency(edges, 10e-9, 40e-9) == pytest.approx(4.0e9, rel=1e-9)
+
+
+def test_frequency_needs_edges_in_its_window():
+    with pytest.raises(measure.MeasureError):
+        measure.frequency([1e-9, 2e-9, 3e-9], 10e-9, 20e-9)
+
+
+def test_windows_follow_a_frequency_step():
+    # 4.0 GHz for 16 ns, then 4.001 GHz
+    edges = [k * 0.25e-9 for k in range(65)]
+    edges += [edges[-1] + k / 4.001e9 for k in range(1, 200)]
+    low, high = measure.window_frequencies(edges, 0.0, 32e-9, 16e-9)
+    assert low == pytest.approx(4.0e9, abs=1e3)
+    assert high == pytest.approx(4.001e9, abs=1e3)
+
+
+def test_windows_need_room_for_one():
+    with pytest.raises(measure.MeasureError):
+        measure.window_frequencies([k * 0.25e-9 for k in range(100)], 0.0, 10e-9, 16e-9)
+
+
+def test_largest_deviation_in_both_orders():
+    assert measure.largest_deviation([4.0001e9, 3.9997e9], 4.0e9) == pytest.approx(-0.3e6)
+    assert measure.largest_deviation([3.9997e9, 4.0001e9], 4.0e9) == pytest.approx(-0.3e6)
+    assert measure.largest_deviation([3.9999e9, 4.0003e9], 4.0e9) == pytest.approx(0.3e6)
+
+
+def test_largest_deviation_refuses_empty_or_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.largest_deviation([], 4.0e9)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_deviation([math.nan], 4.0e9)
+
+
+# means
+
+def test_mean_of_a_sine_with_offset():
+    time = [k * 1e-12 for k in range(4001)]
+    value = [0.6 + 0.4 * math.sin(2 * math.pi * 1e9 * t) for t in time]
+    assert measure.mean(time, value, 0.0, 3e-9) == pytest.approx(0.6, abs=1e-6)
+    assert measure.mean(time, value, 0.0, 0.5e-9) == pytest.approx(0.6 + 0.8 / math.pi, abs=1e-5)

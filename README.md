@@ -126,18 +126,30 @@ The benches are listed below with the rows they serve.
 | buffer | deck `benches/buffer.sp`: clk_buf into 100 fF each side | duty_pct |
 | loop | command `benches/loop.py`: the whole transistor loop | lock_error_ps, power_mw |
 
-The loop bench works in three steps at the corner it is given. A binary search
-at vctrl = 0.55 V picks the band nearest 4.0 GHz. A secant search on vctrl,
-with 64 ns start runs read after 40 ns (the varactor bias settles slowly),
-finds the control voltage for 4.0 GHz. The closed loop then repeats the last
-start run, which kicks the tank, lets it settle with the pump off and leaves
-the detector idle, and from 50 ns on enables the pump and sends a 125 MHz
-reference through 50 Ω with 200 ps edges. Because the run repeats the start
-run up to that point, the first reference edge is placed 100 ps ahead of a
-divided edge known to the picosecond, and the bench fails unless the first
-paired error is 100 ± 10 ps. Edges are paired by count, and the figures are
-the largest |error| over cycles 21 to 26 and the supply power over those
-cycles.
+The loop bench starts the loop settled at the corner it is given. The
+oscillator side of the top level (bias, vco_core with the coil, div2_cml,
+cml2cmos, clk_buf, the pump held off and the filter) runs alone for the search,
+because the detector and the divider cells neither load the tank nor move vctrl
+while the pump is off. A binary search at vctrl = 0.55 V picks the band nearest
+4.0 GHz. A 240 ns run then settles every slow node of the tank, whose varactor
+and bank coupling settles with a time constant of about 50 ns. Each later run
+starts from the state that a run before it ended in, with every slow node at its
+mean plus its share of the tank kick, less the move that the previous start
+showed over its first four cycles, so 48 ns runs find the control voltage for
+4.0 GHz by secant. From the final state the oscillator side runs open (pump off,
+no reference) to the end of the loop run, and the bench fails unless the tank
+stays within 0.2 MHz of its first 16 ns window after 30 ns. The bench also fails
+when div2_cml and cml2cmos do not divide the settled tank by two.
+
+The whole loop then starts from the same state. A start run finds the first
+divided edge after 30 ns, and the closed run repeats it, enables the pump and
+sends a 125 MHz reference through 50 Ω with 200 ps edges, placed 100 ps ahead
+of that edge. A reference pulse before the first divided edge and another after
+the last one before the start leave the detector idle. The bench fails unless
+the first paired error is 100 ± 10 ps. Edges are paired by count, and the
+figures are the largest |error| over cycles 21 to 26 and the supply power over
+those cycles. `benches/plot_loop.py` draws the lock transient of a run
+(`doc/lock_transient_tt.png`).
 
 ## 6 Repository
 
