@@ -5,6 +5,7 @@ pfd testbench
 
 .param period = 8n
 .param edge   = 40p
+.param fbedge = 40p
 .param lead   = 0
 
 * -----------------------------------------------------------------------------
@@ -12,7 +13,7 @@ pfd testbench
 * -----------------------------------------------------------------------------
 Vsupply vdd      0   {vdd}
 Vref    ref_src  0   PULSE(0 {vdd} {1n}      {edge} {edge} {period/2-edge} {period})
-Vfb     fb_src   0   PULSE(0 {vdd} {1n+lead} {edge} {edge} {period/2-edge} {period})
+Vfb     fb_src   0   PULSE(0 {vdd} {1n+lead-(fbedge-edge)/2} {fbedge} {fbedge} {period/2-fbedge} {period})
 Rref    ref_src  ref 200
 Rfb     fb_src   fb  200
 
@@ -97,6 +98,20 @@ foreach lead $leads
     echo "phase_ok_{$name}_v = $&ok"
   end
 end
+
+* aligned at half swing, fb with the 105 ps edge (10 to 90 %) of div_clk
+alterparam lead = 0
+alterparam fbedge = 131p
+reset
+tran 5p 32n
+let half  = vecmax(v(vdd))/2
+let start = 16n
+let up_on = 1
+let dn_on = 0
+meas tran up_on when v(up)=half rise=1 td=start > /dev/null
+meas tran dn_on when v(dn)=half rise=1 td=start > /dev/null
+let skew_slow = (up_on - dn_on)*1e12
+echo "skew_slow_fb_ps = $&skew_slow"
 .endc
 
 .end

@@ -24,7 +24,7 @@ C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {cuts the precharge while reset is high} 40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 30 0 1 {name=l5 sig_type=std_logic lab=up_pre}
-C {lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=ref_edge}
 C {lab_pin.sym} 540 -30 0 1 {name=l7 sig_type=std_logic lab=up_top}
 C {lab_pin.sym} 540 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {precharge has the whole low half-cycle} 560 50 0 0 0.2 0.2 {}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 1580 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {sets the UP falling edge} 1600 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l17 sig_type=std_logic lab=up_eval}
-C {lab_pin.sym} -20 200 0 0 {name=l18 sig_type=std_logic lab=ref}
+C {lab_pin.sym} -20 200 0 0 {name=l18 sig_type=std_logic lab=ref_edge}
 C {lab_pin.sym} 20 230 0 1 {name=l19 sig_type=std_logic lab=up_mid}
 C {lab_pin.sym} 20 200 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {clock on top, sets the UP rising edge} 40 250 0 0 0.2 0.2 {}
@@ -138,7 +138,7 @@ C {lab_pin.sym} 1580 800 0 1 {name=l80 sig_type=std_logic lab=vdd}
 T {as on the up side} 1600 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 1 {name=l81 sig_type=std_logic lab=dn_pre}
-C {lab_pin.sym} -20 1000 0 0 {name=l82 sig_type=std_logic lab=fb}
+C {lab_pin.sym} -20 1000 0 0 {name=l82 sig_type=std_logic lab=fb_edge}
 C {lab_pin.sym} 20 970 0 1 {name=l83 sig_type=std_logic lab=dn_top}
 C {lab_pin.sym} 20 1000 0 1 {name=l84 sig_type=std_logic lab=vdd}
 T {as on the up side} 40 1050 0 0 0.2 0.2 {}
@@ -156,7 +156,7 @@ C {lab_pin.sym} 1060 1000 0 1 {name=l92 sig_type=std_logic lab=vdd}
 T {as on the up side} 1080 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1000 0 0 {name=M24 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 970 0 1 {name=l93 sig_type=std_logic lab=dn_eval}
-C {lab_pin.sym} 1540 1000 0 0 {name=l94 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 1540 1000 0 0 {name=l94 sig_type=std_logic lab=fb_edge}
 C {lab_pin.sym} 1580 1030 0 1 {name=l95 sig_type=std_logic lab=dn_mid}
 C {lab_pin.sym} 1580 1000 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {as on the up side} 1600 1050 0 0 0.2 0.2 {}
@@ -294,13 +294,13 @@ C {lab_pin.sym} 540 2200 0 1 {name=l184 sig_type=std_logic lab=vss}
 T {as above} 560 2250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2200 0 0 {name=M47 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 2230 0 1 {name=l185 sig_type=std_logic lab=ref_bar}
-C {lab_pin.sym} 1020 2200 0 0 {name=l186 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 1020 2200 0 0 {name=l186 sig_type=std_logic lab=ref_edge}
 C {lab_pin.sym} 1060 2170 0 1 {name=l187 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 2200 0 1 {name=l188 sig_type=std_logic lab=vdd}
 T {clock for the phase check} 1080 2250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 2200 0 0 {name=M48 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 2170 0 1 {name=l189 sig_type=std_logic lab=ref_bar}
-C {lab_pin.sym} 1540 2200 0 0 {name=l190 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 1540 2200 0 0 {name=l190 sig_type=std_logic lab=ref_edge}
 C {lab_pin.sym} 1580 2230 0 1 {name=l191 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 2200 0 1 {name=l192 sig_type=std_logic lab=vss}
 T {as above} 1600 2250 0 0 0.2 0.2 {}
@@ -318,13 +318,13 @@ C {lab_pin.sym} 540 2400 0 1 {name=l200 sig_type=std_logic lab=vss}
 T {as above} 560 2450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2400 0 0 {name=M51 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 2430 0 1 {name=l201 sig_type=std_logic lab=fb_bar}
-C {lab_pin.sym} 1020 2400 0 0 {name=l202 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 1020 2400 0 0 {name=l202 sig_type=std_logic lab=fb_edge}
 C {lab_pin.sym} 1060 2370 0 1 {name=l203 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 2400 0 1 {name=l204 sig_type=std_logic lab=vdd}
-T {dummy, loads fb as ref is loaded} 1080 2450 0 0 0.2 0.2 {}
+T {dummy, loads fb_edge as ref_edge is loaded} 1080 2450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 2400 0 0 {name=M52 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 2370 0 1 {name=l205 sig_type=std_logic lab=fb_bar}
-C {lab_pin.sym} 1540 2400 0 0 {name=l206 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 1540 2400 0 0 {name=l206 sig_type=std_logic lab=fb_edge}
 C {lab_pin.sym} 1580 2430 0 1 {name=l207 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 2400 0 1 {name=l208 sig_type=std_logic lab=vss}
 T {as above} 1600 2450 0 0 0.2 0.2 {}
@@ -588,3 +588,99 @@ C {capa.sym} 520 4800 0 0 {name=C4 m=1 value=2.3f footprint=1206 device="wire es
 C {lab_pin.sym} 520 4770 0 1 {name=l375 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 520 4830 0 1 {name=l376 sig_type=std_logic lab=vss}
 T {wire 30 um} 560 4850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 4800 0 0 {name=M91 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 4830 0 1 {name=l377 sig_type=std_logic lab=ref_stage1}
+C {lab_pin.sym} 1020 4800 0 0 {name=l378 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 1060 4770 0 1 {name=l379 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 4800 0 1 {name=l380 sig_type=std_logic lab=vdd}
+T {1:10 with M92, trips near VTN, so a slow edge is not seen late} 1080 4850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 4800 0 0 {name=M92 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 4830 0 1 {name=l381 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1540 4800 0 0 {name=l382 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 1580 4770 0 1 {name=l383 sig_type=std_logic lab=ref_stage1}
+C {lab_pin.sym} 1580 4800 0 1 {name=l384 sig_type=std_logic lab=vss}
+T {strong against a light load, two fingers halve the drain} 1600 4850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5000 0 0 {name=M93 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 5030 0 1 {name=l385 sig_type=std_logic lab=ref_stage2}
+C {lab_pin.sym} -20 5000 0 0 {name=l386 sig_type=std_logic lab=ref_stage1}
+C {lab_pin.sym} 20 4970 0 1 {name=l387 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 5000 0 1 {name=l388 sig_type=std_logic lab=vdd}
+T {minimum, the lightest load on the first stage} 40 5050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 5000 0 0 {name=M94 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 5030 0 1 {name=l389 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 5000 0 0 {name=l390 sig_type=std_logic lab=ref_stage1}
+C {lab_pin.sym} 540 4970 0 1 {name=l391 sig_type=std_logic lab=ref_stage2}
+C {lab_pin.sym} 540 5000 0 1 {name=l392 sig_type=std_logic lab=vss}
+T {as above} 560 5050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 5000 0 0 {name=M95 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 5030 0 1 {name=l393 sig_type=std_logic lab=ref_stage3}
+C {lab_pin.sym} 1020 5000 0 0 {name=l394 sig_type=std_logic lab=ref_stage2}
+C {lab_pin.sym} 1060 4970 0 1 {name=l395 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 5000 0 1 {name=l396 sig_type=std_logic lab=vdd}
+T {fanout of two} 1080 5050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 5000 0 0 {name=M96 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 5030 0 1 {name=l397 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1540 5000 0 0 {name=l398 sig_type=std_logic lab=ref_stage2}
+C {lab_pin.sym} 1580 4970 0 1 {name=l399 sig_type=std_logic lab=ref_stage3}
+C {lab_pin.sym} 1580 5000 0 1 {name=l400 sig_type=std_logic lab=vss}
+T {as above} 1600 5050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5200 0 0 {name=M97 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 5230 0 1 {name=l401 sig_type=std_logic lab=ref_edge}
+C {lab_pin.sym} -20 5200 0 0 {name=l402 sig_type=std_logic lab=ref_stage3}
+C {lab_pin.sym} 20 5170 0 1 {name=l403 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 5200 0 1 {name=l404 sig_type=std_logic lab=vdd}
+T {both flip-flops and the phase check, 42 ps edge} 40 5250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 5200 0 0 {name=M98 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 5230 0 1 {name=l405 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 5200 0 0 {name=l406 sig_type=std_logic lab=ref_stage3}
+C {lab_pin.sym} 540 5170 0 1 {name=l407 sig_type=std_logic lab=ref_edge}
+C {lab_pin.sym} 540 5200 0 1 {name=l408 sig_type=std_logic lab=vss}
+T {as above} 560 5250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 5200 0 0 {name=M99 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 5230 0 1 {name=l409 sig_type=std_logic lab=fb_stage1}
+C {lab_pin.sym} 1020 5200 0 0 {name=l410 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 1060 5170 0 1 {name=l411 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 5200 0 1 {name=l412 sig_type=std_logic lab=vdd}
+T {as on the ref side} 1080 5250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 5200 0 0 {name=M100 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 5230 0 1 {name=l413 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1540 5200 0 0 {name=l414 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 1580 5170 0 1 {name=l415 sig_type=std_logic lab=fb_stage1}
+C {lab_pin.sym} 1580 5200 0 1 {name=l416 sig_type=std_logic lab=vss}
+T {as on the ref side} 1600 5250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5400 0 0 {name=M101 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 5430 0 1 {name=l417 sig_type=std_logic lab=fb_stage2}
+C {lab_pin.sym} -20 5400 0 0 {name=l418 sig_type=std_logic lab=fb_stage1}
+C {lab_pin.sym} 20 5370 0 1 {name=l419 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 5400 0 1 {name=l420 sig_type=std_logic lab=vdd}
+T {as on the ref side} 40 5450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 5400 0 0 {name=M102 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 5430 0 1 {name=l421 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 5400 0 0 {name=l422 sig_type=std_logic lab=fb_stage1}
+C {lab_pin.sym} 540 5370 0 1 {name=l423 sig_type=std_logic lab=fb_stage2}
+C {lab_pin.sym} 540 5400 0 1 {name=l424 sig_type=std_logic lab=vss}
+T {as on the ref side} 560 5450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 5400 0 0 {name=M103 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 5430 0 1 {name=l425 sig_type=std_logic lab=fb_stage3}
+C {lab_pin.sym} 1020 5400 0 0 {name=l426 sig_type=std_logic lab=fb_stage2}
+C {lab_pin.sym} 1060 5370 0 1 {name=l427 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 5400 0 1 {name=l428 sig_type=std_logic lab=vdd}
+T {as on the ref side} 1080 5450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 5400 0 0 {name=M104 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 5430 0 1 {name=l429 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1540 5400 0 0 {name=l430 sig_type=std_logic lab=fb_stage2}
+C {lab_pin.sym} 1580 5370 0 1 {name=l431 sig_type=std_logic lab=fb_stage3}
+C {lab_pin.sym} 1580 5400 0 1 {name=l432 sig_type=std_logic lab=vss}
+T {as on the ref side} 1600 5450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5600 0 0 {name=M105 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 5630 0 1 {name=l433 sig_type=std_logic lab=fb_edge}
+C {lab_pin.sym} -20 5600 0 0 {name=l434 sig_type=std_logic lab=fb_stage3}
+C {lab_pin.sym} 20 5570 0 1 {name=l435 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 5600 0 1 {name=l436 sig_type=std_logic lab=vdd}
+T {as on the ref side} 40 5650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 5600 0 0 {name=M106 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 5630 0 1 {name=l437 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 5600 0 0 {name=l438 sig_type=std_logic lab=fb_stage3}
+C {lab_pin.sym} 540 5570 0 1 {name=l439 sig_type=std_logic lab=fb_edge}
+C {lab_pin.sym} 540 5600 0 1 {name=l440 sig_type=std_logic lab=vss}
+T {as on the ref side} 560 5650 0 0 0.2 0.2 {}

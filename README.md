@@ -97,7 +97,7 @@ The blocks are listed below.
 | Block | Function |
 |---|---|
 | ref_buf | inverter chain squaring the reference that arrives through 50 Ω |
-| pfd | three-state detector of matched true single-phase flip-flops, reset pulse about 170 ps, with the phase_ok pulse-width check |
+| pfd | three-state detector of matched true single-phase flip-flops behind identical four-inverter input buffers, reset pulse about 170 ps, with the phase_ok pulse-width check |
 | cp | current-steering pump, 500 µA mirrored 1:10 from the bias, idle arm, hold switch to vmid |
 | cp_opamp | folded-cascode unity-gain buffer with complementary long-channel input pairs |
 | loop_filter | R1 of three rppd units in series with C1, and C2, all kit devices |
@@ -122,7 +122,7 @@ The benches are listed below with the rows they serve.
 | Bench | Form | Figures |
 |---|---|---|
 | osc | deck `benches/osc.sp`: vco_core with the coil, div2_cml, cml2cmos and clk_buf loads, all 16 bands over 0.25 to 0.85 V | fmin_ghz, fmax_ghz, overlap_steps, Kvco |
-| pump | command `benches/pump.py`: ref_buf, pfd, bias, cp, cp_opamp and loop_filter, with the VCO for the local Kvco | static_error_ps and spur_dbc at vctrl of 0.25, 0.55 and 0.85 V, UP and DN currents |
+| pump | command `benches/pump.py`: ref_buf, pfd, bias, cp, cp_opamp and loop_filter, fb from cml2cmos and the first div23_tspc cell with their top-level loads, with the VCO for the local Kvco | static_error_ps and spur_dbc at vctrl of 0.25, 0.55 and 0.85 V, UP and DN currents |
 | buffer | deck `benches/buffer.sp`: clk_buf into 100 fF each side | duty_pct |
 | loop | command `benches/loop.py`: the whole transistor loop | lock_error_ps, power_mw |
 
