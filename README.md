@@ -41,9 +41,9 @@ listed with their reasons in `signoff/pending`.
 | Highest frequency (GHz) | ≥ 4.08 | 4.383 | 4.252 | 4.517 | osc bench, schematic |
 | Band overlap (steps) | ≥ 0.333 | 1.13 | 0.99 | 1.35 | osc bench, schematic |
 | Kvco over the window in the 4.0 GHz band (MHz/V) | (plan 130 to 215) | 146 to 173 | 145 to 191 | 144 to 171 | osc bench, schematic |
-| Static phase error at 0.25 / 0.55 / 0.85 V (ps) | ±25 | −4.3 / −8.2 / −7.6 | −9.5 / −7.2 / +2.8 | −2.4 / −7.2 / −10.9 | pump bench, schematic |
-| Static phase error, mean ± 3σ of 10 samples, worst point (ps) | ±25 | −24.8 to +11.7 | −43.2 to +38.2 (pending) | −26.3 to +8.3 (pending) | pump bench, schematic, mismatch |
-| Reference spur, worst of the three points (dBc) | ≤ −42 | −71.5 | −67.7 | −73.7 | pump bench, schematic |
+| Static phase error at 0.25 / 0.55 / 0.85 V (ps) | ±25 | −1.4 / −5.5 / −4.6 | not rerun | not rerun | pump bench with fb from the divider cell, schematic |
+| Static phase error, mean ± 3σ of 10 samples, worst point (ps) | ±25 | not rerun | not rerun (pending) | not rerun (pending) | pump bench, schematic, mismatch |
+| Reference spur, worst of the three points (dBc) | ≤ −42 | −70.3 | not rerun | not rerun | pump bench with fb from the divider cell, schematic |
 | Duty cycle, mean ± 3σ of 10 samples (%) | 47 to 53 | 48.9 to 51.0 | 48.8 to 51.0 | 48.9 to 51.0 | buffer bench, schematic, mismatch |
 | First paired error (ps) | 100 ± 10 | 99.3 | no lock: divider does not start | 102.7 | loop bench, schematic |
 | Lock error, cycles 21 to 26 (ps) | ≤ 30 | 55.7 (pending) | no lock (pending) | 90.2 (pending) | loop bench, schematic |
