@@ -41,9 +41,9 @@ listed with their reasons in `signoff/pending`.
 | Highest frequency (GHz) | ≥ 4.08 | 4.383 | 4.252 | 4.517 | osc bench, schematic |
 | Band overlap (steps) | ≥ 0.333 | 1.13 | 0.99 | 1.35 | osc bench, schematic |
 | Kvco over the window in the 4.0 GHz band (MHz/V) | (plan 130 to 215) | 146 to 173 | 145 to 191 | 144 to 171 | osc bench, schematic |
-| Static phase error at 0.25 / 0.55 / 0.85 V (ps) | ±25 | −4.3 / −8.2 / −7.6 | −9.5 / −7.2 / +2.8 | −2.4 / −7.2 / −10.9 | pump bench, schematic |
-| Static phase error, mean ± 3σ of 10 samples, worst point (ps) | ±25 | −24.8 to +11.7 | −43.2 to +38.2 (pending) | −26.3 to +8.3 (pending) | pump bench, schematic, mismatch |
-| Reference spur, worst of the three points (dBc) | ≤ −42 | −71.5 | −67.7 | −73.7 | pump bench, schematic |
+| Static phase error at 0.25 / 0.55 / 0.85 V (ps) | ±25 | −1.4 / −5.5 / −4.6 | not rerun | not rerun | pump bench with fb from the divider cell, schematic |
+| Static phase error, mean ± 3σ of 10 samples, worst point (ps) | ±25 | not rerun | not rerun (pending) | not rerun (pending) | pump bench, schematic, mismatch |
+| Reference spur, worst of the three points (dBc) | ≤ −42 | −70.3 | not rerun | not rerun | pump bench with fb from the divider cell, schematic |
 | Duty cycle, mean ± 3σ of 10 samples (%) | 47 to 53 | 48.9 to 51.0 | 48.8 to 51.0 | 48.9 to 51.0 | buffer bench, schematic, mismatch |
 | First paired error (ps) | 100 ± 10 | 99.3 | no lock: divider does not start | 102.7 | loop bench, schematic |
 | Lock error, cycles 21 to 26 (ps) | ≤ 30 | 55.7 (pending) | no lock (pending) | 90.2 (pending) | loop bench, schematic |
@@ -97,7 +97,7 @@ The blocks are listed below.
 | Block | Function |
 |---|---|
 | ref_buf | inverter chain squaring the reference that arrives through 50 Ω |
-| pfd | three-state detector of matched true single-phase flip-flops, reset pulse about 170 ps, with the phase_ok pulse-width check |
+| pfd | three-state detector of matched true single-phase flip-flops behind identical four-inverter input buffers, reset pulse about 170 ps, with the phase_ok pulse-width check |
 | cp | current-steering pump, 500 µA mirrored 1:10 from the bias, idle arm, hold switch to vmid |
 | cp_opamp | folded-cascode unity-gain buffer with complementary long-channel input pairs |
 | loop_filter | R1 of three rppd units in series with C1, and C2, all kit devices |
@@ -122,7 +122,7 @@ The benches are listed below with the rows they serve.
 | Bench | Form | Figures |
 |---|---|---|
 | osc | deck `benches/osc.sp`: vco_core with the coil, div2_cml, cml2cmos and clk_buf loads, all 16 bands over 0.25 to 0.85 V | fmin_ghz, fmax_ghz, overlap_steps, Kvco |
-| pump | command `benches/pump.py`: ref_buf, pfd, bias, cp, cp_opamp and loop_filter, with the VCO for the local Kvco | static_error_ps and spur_dbc at vctrl of 0.25, 0.55 and 0.85 V, UP and DN currents |
+| pump | command `benches/pump.py`: ref_buf, pfd, bias, cp, cp_opamp and loop_filter, fb from cml2cmos and the first div23_tspc cell with their top-level loads, with the VCO for the local Kvco | static_error_ps and spur_dbc at vctrl of 0.25, 0.55 and 0.85 V, UP and DN currents |
 | buffer | deck `benches/buffer.sp`: clk_buf into 100 fF each side | duty_pct |
 | loop | command `benches/loop.py`: the whole transistor loop | lock_error_ps, power_mw |
 
