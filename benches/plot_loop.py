@@ -34,6 +34,7 @@ def main(folder, output, title):
     upper.axvspan(loop.WINDOW[0] - 0.5, loop.WINDOW[1] + 0.5, color="0.9")
     for limit in (30, -30):
         upper.axhline(limit, color="0.5", linestyle="--", linewidth=0.8)
+    upper.set_ylim(min(min(errors), -30) - 10, max(max(errors), 30) + 10)
     upper.set_ylabel("phase error (ps)")
     upper.set_title(title, fontsize=9)
     lower.plot(time, vctrl, linewidth=0.6)

@@ -239,8 +239,15 @@ come* is not repaired yet and its row or part stays in ``signoff/pending``.
      - ref leaves ref_buf with a 34 ps edge while fb is a 60 ps ramp, so UP
        rises 7 ps before DN.
      - medium
-     - LOOP_L6_FIX
-     - LOOP_L6_RUN
+     - Each pfd input now has four identical inverters, the first tripping
+       near the NMOS threshold, so both flip-flops and the phase check see
+       42 ps edges and equal loads. The pump bench drives fb from cml2cmos
+       and a div23_tspc cell with the loop's loads. Notes
+       ``doc/notes/pfd-input-edge-skew.md`` and
+       ``doc/notes/pump-divider-drive.md``.
+     - Built: pfd bench skew_slow_fb_ps (−20.4 ps before, −5.7 ps after at
+       tt), pump bench static_error_ps at tt −1.4, −5.5 and −4.6 ps at 0.25,
+       0.55 and 0.85 V, so 0.55 V misses the ±5 ps target by 0.5 ps.
    * - L7
      - The pump leaves saturation at the window ends at slow, and the reset
        pulse is long
@@ -284,5 +291,13 @@ come* is not repaired yet and its row or part stays in ``signoff/pending``.
      - vctrl held still to 0.03 mV a cycle from cycle 27 to 39 while the error
        stayed between −48 and −35 ps.
      - high
-     - LOOP_L12_FIX
-     - LOOP_L12_RUN
+     - No balance point was found there. DN was still 21 to 32 ps wider than
+       UP, and vctrl stood still only because the drop across R1 shrank as
+       the error decayed. The detector saw div_clk's slow edge late (L6), and
+       the drifting start (L1) made the undershoot. Note
+       ``doc/notes/loop-balance-point.md``.
+     - Built in part: the typical loop with the buffered pfd and the settled
+       start ends at −13.7 ps at cycle 40 (tail_error_ps 15.5), and a fit of
+       one exponential to cycles 25 to 40 ends near −9.2 ps, against −5.5 ps
+       from the pump bench at 0.55 V. That is 3.7 ps apart, so the 3 ps
+       agreement is not shown yet.

@@ -45,20 +45,25 @@ listed with their reasons in `signoff/pending`.
 | Static phase error, mean ± 3σ of 10 samples, worst point (ps) | ±25 | not rerun | not rerun (pending) | not rerun (pending) | pump bench, schematic, mismatch |
 | Reference spur, worst of the three points (dBc) | ≤ −42 | −70.3 | not rerun | not rerun | pump bench with fb from the divider cell, schematic |
 | Duty cycle, mean ± 3σ of 10 samples (%) | 47 to 53 | 48.9 to 51.0 | 48.8 to 51.0 | 48.9 to 51.0 | buffer bench, schematic, mismatch |
-| First paired error (ps) | 100 ± 10 | 99.3 | no lock: divider does not start | 102.7 | loop bench, schematic |
-| Lock error, cycles 21 to 26 (ps) | ≤ 30 | 55.7 (pending) | no lock (pending) | 90.2 (pending) | loop bench, schematic |
-| Power while locked (mW) | ≤ 35 | 9.06 | not run | 9.51 | loop bench, schematic |
+| Open tank drift over the loop run (MHz) | (bench ±0.2) | −0.008 | no run: divider does not divide | −0.020 | loop bench, schematic |
+| First paired error (ps) | 100 ± 10 | 99.7 | no run | 99.6 | loop bench, schematic |
+| Lock error, cycles 21 to 26 (ps) | ≤ 30 | 23.5 | no run (pending) | 14.3 | loop bench, schematic |
+| Power while locked (mW) | ≤ 35 | 9.07 | not run | 9.51 | loop bench, schematic |
 | cp_opamp follow error over 0.25 to 0.85 V (mV) | (plan 10) | 2.2 | 0.8 | 2.8 | `make opamp-bench`, schematic |
 | Icp·R1 drift from −40 to 125 °C (%) | (plan ±5) | 0.22 | 0.27 | 0.15 | `make bias-bench`, schematic |
 
-The loop figures come from the `signoff run` of `make test` on a clean clone.
-At typical the error falls from 99 ps to zero by cycle 8, then undershoots to
-−57 ps and recovers slowly (−35 ps at cycle 40) while vco_core is still
-drifting up after its start, so the lock row is not met yet. One loop run
-takes about 37 minutes of CPU at typical (2217 s), so the two-run scheme of the
-specification applies to the corners. Bandwidth, phase margin, jitter, lock
-time, the monitor rows, the logic and the flow have no bench yet. Every
-figure is a schematic simulation, because no block is drawn yet.
+The loop figures come from hand runs of `benches/loop.py` at tt and fast with
+the signoff corner headers (the same command as `make loop`), before the clean
+clone's CI run. At typical the error falls from 100 ps to zero by cycle 10,
+undershoots to −24 ps at cycle 19 and recovers to −13.7 ps at cycle 40
+(`doc/lock_transient_tt.png`). A fit of one exponential to cycles 25 to 40 ends
+near −9 ps, against −5.5 ps from the pump bench at 0.55 V. At slow div2_cml and
+cml2cmos do not divide the settled tank, so the loop bench stops. One loop run
+takes 40 to 42 minutes of CPU (2417 s at tt, 2510 s at fast, on a loaded
+machine), so the two-run scheme of the specification applies to the corners.
+Bandwidth, phase margin, jitter, lock time, the monitor rows, the logic and the
+flow have no bench yet. Every figure is a schematic simulation, because no block
+is drawn yet.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Until then
 `signoff run signoff/lapvane.toml` ends in `SIGNOFF OPEN`, with every unmet row,
@@ -70,7 +75,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages, builds the leaf netlists and runs the closed transistor loop at typical, printing its figures (about 37 minutes of CPU) |
+| `make loop` | installs the Python packages, builds the leaf netlists and runs the closed transistor loop at typical, printing its figures (about 40 minutes of CPU) |
 | `make test` | the same set-up, then the unit tests and `signoff run` on every configuration in `signoff/` (called by `.ci/run`) |
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2
