@@ -30,10 +30,13 @@ MODIN_R        = 1000                   # output resistance of the next cell's m
 MODIN_OPEN     = (-0.05e-9, 0.5e-9)     # modin high around the retiming edge, after cml2cmos
 DIVIDER_DELAY  = 350e-12                # clock crossing at the source to fb at VDD/2
 FIRST_EDGE     = 2e-9                   # first rising reference edge at 50 %
-WARM_CYCLES    = 1
-OFFSETS        = (60e-12, 85e-12, 110e-12, 135e-12, 160e-12)   # planned at the sources, ref_buf adds about 110 ps
+# The offsets stay on the 25 ps grid of the earlier five-point sweep, because
+# the charge curve bends near zero offset and its interpolated zero moves by
+# about 1 ps when the grid moves.
+OFFSETS        = (85e-12, 110e-12, 135e-12)   # planned at the sources, the pins see about 120 ps less at tt
 SPUR_CYCLES    = 5                      # the last two are measured
 STEP_MAX       = (4.9e-12, 4.7e-12)     # cycle charge within 0.1 fC, the second for a retry
+QUICK_OP       = ".options noopiter gminsteps=0"
 VCO_STOP       = 6.6e-9
 VCO_SETTLE     = 2.8e-9
 
@@ -251,6 +254,16 @@ def pulse_pwl(starts, width, ramp, low, high, stop):
     return points
 
 
+def warm_schedule(offsets, spacing):
+    """fb offsets of a charge run, with a warm cycle one spacing ahead of the first."""
+    offsets = [float(offset) for offset in offsets]
+    if not offsets or not all(math.isfinite(value) for value in offsets + [spacing]) or not spacing > 0:
+        raise MeasureError("a charge run needs finite offsets and a positive spacing")
+    if not np.allclose(np.diff(offsets), spacing, rtol=1e-6, atol=0):
+        raise MeasureError("offsets must rise by the spacing")
+    return [offsets[0] - spacing] + offsets
+
+
 def pwl_text(points):
     return " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in points)
 
@@ -278,15 +291,18 @@ class Bench:
     def run(self, name, body, control, outputs):
         # A run of equal steps can land a hair short of a clock breakpoint, where
         # ngspice stops with "timestep too small", so such a run is repeated once
-        # with another step limit.
-        for attempt, step in enumerate(STEP_MAX):
-            try:
-                return self.attempt(name, body, control.format(step=step), outputs)
-            except SimulationError as error:
-                if "timestep too small" not in str(error).lower() or attempt == len(STEP_MAX) - 1:
-                    raise
-                print(f"pump: {name} stalled, repeated with a {STEP_MAX[attempt + 1] * 1e12:.1f} ps "
-                      "step limit", file=sys.stderr)
+        # with another step limit. A deck that skips straight to source stepping
+        # is repeated with the full operating-point search if it fails at all.
+        try:
+            return self.attempt(name, body, control.format(step=STEP_MAX[0]), outputs)
+        except SimulationError as error:
+            stalled = "timestep too small" in str(error).lower()
+            if not (stalled or QUICK_OP in body):
+                raise
+            print(f"pump: {name} {'stalled' if stalled else 'failed'}, repeated with a "
+                  f"{STEP_MAX[1] * 1e12:.1f} ps step limit and the full operating-point search",
+                  file=sys.stderr)
+        return self.attempt(name, body.replace(QUICK_OP, ""), control.format(step=STEP_MAX[1]), outputs)
 
     def attempt(self, name, body, control, outputs):
         deck = os.path.join(self.folder, name + ".sp")
@@ -305,8 +321,10 @@ class Bench:
         result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, env=self.environment,
                                 capture_output=True, text=True)
         after = os.times()
-        self.cpu += after.children_user - before.children_user
-        self.cpu += after.children_system - before.children_system
+        seconds = after.children_user - before.children_user
+        seconds += after.children_system - before.children_system
+        self.cpu += seconds
+        print(f"pump: {name}, {seconds:.1f} s of ngspice CPU", file=sys.stderr)
         log = result.stdout + result.stderr
         with open(os.path.join(self.folder, name + ".log"), "w") as handle:
             handle.write(log)
@@ -368,6 +386,9 @@ class Bench:
             "",
             "* the dynamic nodes of the TSPC cells float at DC",
             ".options rshunt=1e12",
+            # Gmin stepping fails on this deck at tt before source stepping
+            # converges, so the search starts with source stepping.
+            QUICK_OP,
             "",
             "Xbias   en      0       0       0       iout3   icp     vmid    vdd     0 bias",
             "Xcp     up      upb     dn      dnb     hold    en      icp     idle    vmid vctrl vdd 0 cp",
@@ -383,24 +404,43 @@ class Bench:
         return "\n".join(lines) + "\n", stop
 
     def charge_curve(self, point):
-        """Cycle charge into a held vctrl at each planned fb offset."""
-        offsets = [OFFSETS[len(OFFSETS) // 2]] * WARM_CYCLES + list(OFFSETS)
-        body, stop = self.loop_deck(point, offsets, filtered=False)
+        """Cycle charge into a held vctrl at each planned fb offset.
+
+        A charge of one sign over OFFSETS adds one offset a spacing beyond them
+        on the side of the zero, in a short run whose warm cycle repeats the end
+        offset, so every counted cycle follows one a spacing earlier.
+        """
+        spacing = OFFSETS[1] - OFFSETS[0]
         name = f"charge_{point:.2f}"
+        measured, planned, charges = self.charge_run(name, point, OFFSETS, spacing)
+        if max(charges) < 0:
+            extra = OFFSETS[-1] + spacing
+        elif min(charges) > 0:
+            extra = OFFSETS[0] - spacing
+        else:
+            return measured, planned, charges
+        print(f"pump: {name} keeps its sign, adding {extra * 1e12:.0f} ps", file=sys.stderr)
+        more = self.charge_run(name + "_extra", point, [extra], spacing)
+        return measured + more[0], planned + more[1], charges + more[2]
+
+    def charge_run(self, name, point, offsets, spacing):
+        offsets = list(offsets)
+        schedule = warm_schedule(offsets, spacing)
+        body, stop = self.loop_deck(point, schedule, filtered=False)
         control = (f"tran 10p {stop:.4e} 0 {{step}}\n"
                    f"wrdata {name}.txt i(vpoint) v(ref) v(fb)")
         self.run(name, body, control, [name + ".txt"])
         time, (current, ref, fb) = read_columns(os.path.join(self.folder, name + ".txt"), 3)
         ref_edges = crossing_times(time, ref, self.vdd / 2)
         fb_edges = crossing_times(time, fb, self.vdd / 2)
-        if ref_edges.size != len(offsets) or fb_edges.size != len(offsets):
-            raise MeasureError(f"{name}: expected {len(offsets)} rising edges on ref and fb")
+        if ref_edges.size != len(schedule) or fb_edges.size != len(schedule):
+            raise MeasureError(f"{name}: expected {len(schedule)} rising edges on ref and fb")
         measured, charges = [], []
-        for k in range(WARM_CYCLES, len(offsets)):
+        for k in range(1, len(schedule)):
             start = FIRST_EDGE + (k - 0.25) * PERIOD
             charges.append(cycle_charge(time, current, start, start + PERIOD))
             measured.append(fb_edges[k] - ref_edges[k])
-        return measured, list(OFFSETS), charges
+        return measured, offsets, charges
 
     def ripple(self, point, planned):
         """Fundamental of the ripple on vctrl with the real filter at the locked offset."""

@@ -318,3 +318,113 @@ def test_pulses_rise_on_their_starts():
     points = pump.pulse_pwl([1.5e-9, 9.5e-9], 0.6e-9, 100e-12, 0.0, 1.2, 12e-9)
     assert pwl_crossings(points, 0.6, True) == pytest.approx([1.5e-9, 9.5e-9], abs=1e-15)
     assert pwl_crossings(points, 0.6, False) == pytest.approx([2.1e-9, 10.1e-9], abs=1e-15)
+
+
+# -----------------------------------------------------------------------------
+# Charge run schedule and operating point
+# -----------------------------------------------------------------------------
+def test_warm_cycle_leads_by_one_spacing():
+    schedule = pump.warm_schedule([85e-12, 110e-12, 135e-12], 25e-12)
+    assert schedule == pytest.approx([60e-12, 85e-12, 110e-12, 135e-12], abs=1e-18)
+    assert pump.warm_schedule([160e-12], 25e-12) == pytest.approx([135e-12, 160e-12], abs=1e-18)
+
+
+@pytest.mark.parametrize("offsets, spacing", [
+    ([], 25e-12),
+    ([85e-12, 110e-12, 160e-12], 25e-12),
+    ([135e-12, 110e-12, 85e-12], 25e-12),
+    ([85e-12, float("nan"), 135e-12], 25e-12),
+    ([85e-12], 0),
+    ([85e-12, 110e-12], 30e-12),
+])
+def test_warm_schedule_rejects_bad_offsets(offsets, spacing):
+    with pytest.raises(pump.MeasureError):
+        pump.warm_schedule(offsets, spacing)
+
+
+def curve_bench(monkeypatch, line):
+    """A bench whose charge runs return line(offset) at each offset."""
+    bench = pump.Bench.__new__(pump.Bench)
+    runs = []
+
+    def charge_run(name, point, offsets, spacing):
+        runs.append((name, list(offsets)))
+        offsets = list(offsets)
+        return [offset - 120e-12 for offset in offsets], offsets, [line(offset) for offset in offsets]
+
+    monkeypatch.setattr(bench, "charge_run", charge_run)
+    return bench, runs
+
+
+def test_bracketed_curve_needs_one_run(monkeypatch):
+    bench, runs = curve_bench(monkeypatch, lambda offset: ICP * (offset - 115e-12))
+    measured, planned, charges = bench.charge_curve(0.55)
+    assert len(runs) == 1 and planned == list(pump.OFFSETS)
+    assert pump.zero_crossing(measured, charges) == pytest.approx(-5e-12, abs=1e-15)
+
+
+def test_late_zero_adds_an_offset_above(monkeypatch):
+    bench, runs = curve_bench(monkeypatch, lambda offset: ICP * (offset - 150e-12))
+    measured, planned, charges = bench.charge_curve(0.55)
+    assert runs[1] == ("charge_0.55_extra", [pytest.approx(160e-12, abs=1e-18)])
+    assert pump.zero_crossing(measured, charges) == pytest.approx(30e-12, abs=1e-15)
+
+
+def test_early_zero_adds_an_offset_below(monkeypatch):
+    bench, runs = curve_bench(monkeypatch, lambda offset: ICP * (offset - 70e-12))
+    measured, planned, charges = bench.charge_curve(0.25)
+    assert runs[1] == ("charge_0.25_extra", [pytest.approx(60e-12, abs=1e-18)])
+    assert pump.zero_crossing(measured, charges) == pytest.approx(-50e-12, abs=1e-15)
+
+
+def test_zero_beyond_the_added_offset_fails(monkeypatch):
+    bench, runs = curve_bench(monkeypatch, lambda offset: ICP * (offset - 170e-12))
+    measured, planned, charges = bench.charge_curve(0.85)
+    assert len(runs) == 2
+    with pytest.raises(pump.MeasureError):
+        pump.zero_crossing(measured, charges)
+
+
+def bare_bench(monkeypatch, outcomes):
+    bench = pump.Bench.__new__(pump.Bench)
+    calls = []
+
+    def attempt(name, body, control, outputs):
+        calls.append((body, control))
+        outcome = outcomes[len(calls) - 1]
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+    monkeypatch.setattr(bench, "attempt", attempt)
+    return bench, calls
+
+
+def test_failed_quick_operating_point_repeats_with_full_search(monkeypatch):
+    bench, calls = bare_bench(monkeypatch, [pump.SimulationError("charge: 1"), "log"])
+    body = f"R1 a 0 1k\n{pump.QUICK_OP}\n"
+    assert bench.run("charge", body, "tran 10p 1n 0 {step}", []) == "log"
+    assert pump.QUICK_OP in calls[0][0] and pump.QUICK_OP not in calls[1][0]
+    assert calls[0][1].endswith(str(pump.STEP_MAX[0]))
+    assert calls[1][1].endswith(str(pump.STEP_MAX[1]))
+
+
+def test_stall_repeats_with_the_second_step(monkeypatch):
+    bench, calls = bare_bench(monkeypatch, [pump.SimulationError("vco: timestep too small"), "log"])
+    assert bench.run("vco", "R1 a 0 1k\n", "tran 5p 1n 0 {step}", []) == "log"
+    assert calls[1][1].endswith(str(pump.STEP_MAX[1]))
+
+
+def test_other_failure_of_a_full_search_deck_is_raised(monkeypatch):
+    bench, calls = bare_bench(monkeypatch, [pump.SimulationError("vco: 1"), "log"])
+    with pytest.raises(pump.SimulationError):
+        bench.run("vco", "R1 a 0 1k\n", "tran 5p 1n 0 {step}", [])
+    assert len(calls) == 1
+
+
+def test_second_failure_is_raised(monkeypatch):
+    error = pump.SimulationError("charge: timestep too small")
+    bench, calls = bare_bench(monkeypatch, [error, error])
+    with pytest.raises(pump.SimulationError):
+        bench.run("charge", f"{pump.QUICK_OP}\n", "tran 10p 1n 0 {step}", [])
+    assert len(calls) == 2
