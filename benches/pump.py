@@ -287,22 +287,29 @@ class Bench:
         shutil.copy(init, os.path.join(self.folder, ".spiceinit"))
         self.environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk_root)
         self.cpu = 0.0
+        self.quick_op = True
 
     def run(self, name, body, control, outputs):
         # A run of equal steps can land a hair short of a clock breakpoint, where
         # ngspice stops with "timestep too small", so such a run is repeated once
-        # with another step limit. A deck that skips straight to source stepping
-        # is repeated with the full operating-point search if it fails at all.
+        # with another step limit. A deck that starts its operating point with
+        # source stepping alone is first repeated with the full search, and the
+        # later runs of the bench keep the full search.
+        if not self.quick_op:
+            body = body.replace(QUICK_OP, "")
         try:
             return self.attempt(name, body, control.format(step=STEP_MAX[0]), outputs)
         except SimulationError as error:
-            stalled = "timestep too small" in str(error).lower()
-            if not (stalled or QUICK_OP in body):
+            if QUICK_OP in body:
+                print(f"pump: {name} failed from source stepping, repeated with the full "
+                      "operating-point search", file=sys.stderr)
+                self.quick_op = False
+                return self.run(name, body, control, outputs)
+            if "timestep too small" not in str(error).lower():
                 raise
-            print(f"pump: {name} {'stalled' if stalled else 'failed'}, repeated with a "
-                  f"{STEP_MAX[1] * 1e12:.1f} ps step limit and the full operating-point search",
+            print(f"pump: {name} stalled, repeated with a {STEP_MAX[1] * 1e12:.1f} ps step limit",
                   file=sys.stderr)
-        return self.attempt(name, body.replace(QUICK_OP, ""), control.format(step=STEP_MAX[1]), outputs)
+        return self.attempt(name, body, control.format(step=STEP_MAX[1]), outputs)
 
     def attempt(self, name, body, control, outputs):
         deck = os.path.join(self.folder, name + ".sp")

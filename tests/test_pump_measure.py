@@ -387,6 +387,7 @@ def test_zero_beyond_the_added_offset_fails(monkeypatch):
 
 def bare_bench(monkeypatch, outcomes):
     bench = pump.Bench.__new__(pump.Bench)
+    bench.quick_op = True
     calls = []
 
     def attempt(name, body, control, outputs):
@@ -401,12 +402,23 @@ def bare_bench(monkeypatch, outcomes):
 
 
 def test_failed_quick_operating_point_repeats_with_full_search(monkeypatch):
-    bench, calls = bare_bench(monkeypatch, [pump.SimulationError("charge: 1"), "log"])
+    bench, calls = bare_bench(monkeypatch, [pump.SimulationError("charge: 1"), "log", "next"])
     body = f"R1 a 0 1k\n{pump.QUICK_OP}\n"
     assert bench.run("charge", body, "tran 10p 1n 0 {step}", []) == "log"
     assert pump.QUICK_OP in calls[0][0] and pump.QUICK_OP not in calls[1][0]
     assert calls[0][1].endswith(str(pump.STEP_MAX[0]))
-    assert calls[1][1].endswith(str(pump.STEP_MAX[1]))
+    assert calls[1][1].endswith(str(pump.STEP_MAX[0]))
+    assert bench.run("ripple", body, "tran 10p 1n 0 {step}", []) == "next"
+    assert pump.QUICK_OP not in calls[2][0]
+
+
+def test_quick_failure_then_stall_takes_the_second_step(monkeypatch):
+    stall = pump.SimulationError("charge: timestep too small")
+    bench, calls = bare_bench(monkeypatch, [stall, stall, "log"])
+    assert bench.run("charge", f"{pump.QUICK_OP}\n", "tran 10p 1n 0 {step}", []) == "log"
+    assert [control[-len(str(pump.STEP_MAX[0])):] for _, control in calls[:2]] == [str(pump.STEP_MAX[0])] * 2
+    assert calls[2][1].endswith(str(pump.STEP_MAX[1]))
+    assert pump.QUICK_OP not in calls[2][0]
 
 
 def test_stall_repeats_with_the_second_step(monkeypatch):
@@ -422,9 +434,9 @@ def test_other_failure_of_a_full_search_deck_is_raised(monkeypatch):
     assert len(calls) == 1
 
 
-def test_second_failure_is_raised(monkeypatch):
+def test_last_failure_is_raised(monkeypatch):
     error = pump.SimulationError("charge: timestep too small")
-    bench, calls = bare_bench(monkeypatch, [error, error])
+    bench, calls = bare_bench(monkeypatch, [error, error, error])
     with pytest.raises(pump.SimulationError):
         bench.run("charge", f"{pump.QUICK_OP}\n", "tran 10p 1n 0 {step}", [])
-    assert len(calls) == 2
+    assert len(calls) == 3
