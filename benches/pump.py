@@ -254,14 +254,26 @@ def pulse_pwl(starts, width, ramp, low, high, stop):
     return points
 
 
-def warm_schedule(offsets, spacing):
-    """fb offsets of a charge run, with a warm cycle one spacing ahead of the first."""
+def cycle_window(cycle, end):
+    """Start and stop of the charge window of a cycle in a run that ends at end."""
+    start = FIRST_EDGE + (cycle - 0.25) * PERIOD
+    stop = start + PERIOD
+    # A run that ends on the last window can end a rounding error short of it.
+    if 0 < stop - end < 1e-15:
+        stop = end
+    return start, stop
+
+
+def warm_schedule(offsets, spacing, warm):
+    """fb offsets of a charge run, led by warm cycles a spacing apart."""
     offsets = [float(offset) for offset in offsets]
     if not offsets or not all(math.isfinite(value) for value in offsets + [spacing]) or not spacing > 0:
         raise MeasureError("a charge run needs finite offsets and a positive spacing")
     if not np.allclose(np.diff(offsets), spacing, rtol=1e-6, atol=0):
         raise MeasureError("offsets must rise by the spacing")
-    return [offsets[0] - spacing] + offsets
+    if warm < 1:
+        raise MeasureError("a charge run needs a warm cycle")
+    return [offsets[0] - k * spacing for k in range(warm, 0, -1)] + offsets
 
 
 def pwl_text(points):
@@ -414,12 +426,12 @@ class Bench:
         """Cycle charge into a held vctrl at each planned fb offset.
 
         A charge of one sign over OFFSETS adds one offset a spacing beyond them
-        on the side of the zero, in a short run whose warm cycle repeats the end
-        offset, so every counted cycle follows one a spacing earlier.
+        on the side of the zero, in a short run whose two warm cycles continue
+        the sweep, so every counted cycle follows one a spacing earlier.
         """
         spacing = OFFSETS[1] - OFFSETS[0]
         name = f"charge_{point:.2f}"
-        measured, planned, charges = self.charge_run(name, point, OFFSETS, spacing)
+        measured, planned, charges = self.charge_run(name, point, OFFSETS, spacing, 1)
         if max(charges) < 0:
             extra = OFFSETS[-1] + spacing
         elif min(charges) > 0:
@@ -427,12 +439,15 @@ class Bench:
         else:
             return measured, planned, charges
         print(f"pump: {name} keeps its sign, adding {extra * 1e12:.0f} ps", file=sys.stderr)
-        more = self.charge_run(name + "_extra", point, [extra], spacing)
+        # The first cycles after the operating point still carry a few tenths
+        # of a femtocoulomb of start-up charge, so the added offset is counted
+        # in the third cycle.
+        more = self.charge_run(name + "_extra", point, [extra], spacing, 2)
         return measured + more[0], planned + more[1], charges + more[2]
 
-    def charge_run(self, name, point, offsets, spacing):
+    def charge_run(self, name, point, offsets, spacing, warm):
         offsets = list(offsets)
-        schedule = warm_schedule(offsets, spacing)
+        schedule = warm_schedule(offsets, spacing, warm)
         body, stop = self.loop_deck(point, schedule, filtered=False)
         control = (f"tran 10p {stop:.4e} 0 {{step}}\n"
                    f"wrdata {name}.txt i(vpoint) v(ref) v(fb)")
@@ -443,9 +458,8 @@ class Bench:
         if ref_edges.size != len(schedule) or fb_edges.size != len(schedule):
             raise MeasureError(f"{name}: expected {len(schedule)} rising edges on ref and fb")
         measured, charges = [], []
-        for k in range(1, len(schedule)):
-            start = FIRST_EDGE + (k - 0.25) * PERIOD
-            charges.append(cycle_charge(time, current, start, start + PERIOD))
+        for k in range(warm, len(schedule)):
+            charges.append(cycle_charge(time, current, *cycle_window(k, time[-1])))
             measured.append(fb_edges[k] - ref_edges[k])
         return measured, offsets, charges
 

@@ -323,23 +323,37 @@ def test_pulses_rise_on_their_starts():
 # -----------------------------------------------------------------------------
 # Charge run schedule and operating point
 # -----------------------------------------------------------------------------
-def test_warm_cycle_leads_by_one_spacing():
-    schedule = pump.warm_schedule([85e-12, 110e-12, 135e-12], 25e-12)
+def test_warm_cycles_lead_a_spacing_apart():
+    schedule = pump.warm_schedule([85e-12, 110e-12, 135e-12], 25e-12, 1)
     assert schedule == pytest.approx([60e-12, 85e-12, 110e-12, 135e-12], abs=1e-18)
-    assert pump.warm_schedule([160e-12], 25e-12) == pytest.approx([135e-12, 160e-12], abs=1e-18)
+    schedule = pump.warm_schedule([160e-12], 25e-12, 2)
+    assert schedule == pytest.approx([110e-12, 135e-12, 160e-12], abs=1e-18)
 
 
-@pytest.mark.parametrize("offsets, spacing", [
-    ([], 25e-12),
-    ([85e-12, 110e-12, 160e-12], 25e-12),
-    ([135e-12, 110e-12, 85e-12], 25e-12),
-    ([85e-12, float("nan"), 135e-12], 25e-12),
-    ([85e-12], 0),
-    ([85e-12, 110e-12], 30e-12),
+@pytest.mark.parametrize("offsets, spacing, warm", [
+    ([], 25e-12, 1),
+    ([85e-12, 110e-12, 160e-12], 25e-12, 1),
+    ([135e-12, 110e-12, 85e-12], 25e-12, 1),
+    ([85e-12, float("nan"), 135e-12], 25e-12, 1),
+    ([85e-12], 0, 1),
+    ([85e-12, 110e-12], 30e-12, 1),
+    ([85e-12, 110e-12], 25e-12, 0),
 ])
-def test_warm_schedule_rejects_bad_offsets(offsets, spacing):
+def test_warm_schedule_rejects_bad_offsets(offsets, spacing, warm):
     with pytest.raises(pump.MeasureError):
-        pump.warm_schedule(offsets, spacing)
+        pump.warm_schedule(offsets, spacing, warm)
+
+
+def test_cycle_window_spans_a_period_around_its_edge():
+    assert pump.cycle_window(0, 1e-6) == pytest.approx((0, 8e-9), abs=1e-21)
+    assert pump.cycle_window(3, 1e-6) == pytest.approx((24e-9, 32e-9), abs=1e-21)
+
+
+def test_cycle_window_meets_a_run_that_ends_a_rounding_short():
+    start, stop = pump.cycle_window(2, 24e-9 - 1e-16)
+    assert stop == 24e-9 - 1e-16
+    start, stop = pump.cycle_window(2, 23.9e-9)
+    assert stop == pytest.approx(24e-9, abs=1e-21)
 
 
 def curve_bench(monkeypatch, line):
@@ -347,8 +361,8 @@ def curve_bench(monkeypatch, line):
     bench = pump.Bench.__new__(pump.Bench)
     runs = []
 
-    def charge_run(name, point, offsets, spacing):
-        runs.append((name, list(offsets)))
+    def charge_run(name, point, offsets, spacing, warm):
+        runs.append((name, list(offsets), warm))
         offsets = list(offsets)
         return [offset - 120e-12 for offset in offsets], offsets, [line(offset) for offset in offsets]
 
@@ -366,14 +380,15 @@ def test_bracketed_curve_needs_one_run(monkeypatch):
 def test_late_zero_adds_an_offset_above(monkeypatch):
     bench, runs = curve_bench(monkeypatch, lambda offset: ICP * (offset - 150e-12))
     measured, planned, charges = bench.charge_curve(0.55)
-    assert runs[1] == ("charge_0.55_extra", [pytest.approx(160e-12, abs=1e-18)])
+    assert runs[0][2] == 1
+    assert runs[1] == ("charge_0.55_extra", [pytest.approx(160e-12, abs=1e-18)], 2)
     assert pump.zero_crossing(measured, charges) == pytest.approx(30e-12, abs=1e-15)
 
 
 def test_early_zero_adds_an_offset_below(monkeypatch):
     bench, runs = curve_bench(monkeypatch, lambda offset: ICP * (offset - 70e-12))
     measured, planned, charges = bench.charge_curve(0.25)
-    assert runs[1] == ("charge_0.25_extra", [pytest.approx(60e-12, abs=1e-18)])
+    assert runs[1] == ("charge_0.25_extra", [pytest.approx(60e-12, abs=1e-18)], 2)
     assert pump.zero_crossing(measured, charges) == pytest.approx(-50e-12, abs=1e-15)
 
 
