@@ -41,8 +41,8 @@ listed with their reasons in `signoff/pending`.
 | Highest frequency (GHz) | ≥ 4.08 | 4.383 | 4.252 | 4.517 | osc bench, schematic |
 | Band overlap (steps) | ≥ 0.333 | 1.13 | 0.99 | 1.35 | osc bench, schematic |
 | Kvco over the window in the 4.0 GHz band (MHz/V) | (plan 130 to 215) | 146 to 173 | 145 to 191 | 144 to 171 | osc bench, schematic |
-| Static phase error at 0.25 / 0.55 / 0.85 V (ps) | ±25 | −1.4 / −5.5 / −4.6 | not rerun | not rerun | pump bench with fb from the divider cell, schematic |
-| Static phase error, mean ± 3σ of 10 samples, worst point (ps) | ±25 | not rerun | not rerun (pending) | not rerun (pending) | pump bench, schematic, mismatch |
+| Static phase error at 0.25 / 0.55 / 0.85 V (ps) | ±25 | −1.4 / −5.6 / −4.7 | no value: fb never rises | no value: zero beyond the offsets | pump bench with fb from the divider cell, schematic |
+| Static phase error, mean ± 3σ of 10 samples, worst point (ps) | ±25 | −2.1 ± 25.6 (missed) | not rerun (pending) | not rerun (pending) | pump bench, schematic, mismatch |
 | Reference spur, worst of the three points (dBc) | ≤ −42 | −70.3 | not rerun | not rerun | pump bench with fb from the divider cell, schematic |
 | Duty cycle, mean ± 3σ of 10 samples (%) | 47 to 53 | 48.9 to 51.0 | 48.8 to 51.0 | 48.9 to 51.0 | buffer bench, schematic, mismatch |
 | First paired error (ps) | 100 ± 10 | 99.3 | no lock: divider does not start | 102.7 | loop bench, schematic |
@@ -59,6 +59,12 @@ takes about 37 minutes of CPU at typical (2217 s), so the two-run scheme of the
 specification applies to the corners. Bandwidth, phase margin, jitter, lock
 time, the monitor rows, the logic and the flow have no bench yet. Every
 figure is a schematic simulation, because no block is drawn yet.
+
+The pump figures come from `signoff sim signoff/lapvane.toml pump`. At typical
+the bench takes 2708 s of ngspice CPU for its nominal run and ten samples. At
+slow and fast it stops without a value, because its divider drive and planned
+fb offsets were set at typical (fb never rises at slow, and at fast the zero
+lies beyond the offsets).
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Until then
 `signoff run signoff/lapvane.toml` ends in `SIGNOFF OPEN`, with every unmet row,

@@ -1,0 +1,30 @@
+# Pump bench CPU over the CI budget
+
+At tt the pump bench took 806 s of ngspice CPU for its nominal run and 326 to 394 s for each of its ten mismatch samples, 4467 s in all, so the bench alone would use most of the CI budget at three corners.
+
+Every charge run was an operating point and six 8 ns cycles. The 4.9 ps step limit sets about 1700 steps a cycle whatever the circuit does, which is about 21 s of CPU a cycle at tt. The operating point took about 8 s, because dynamic and true gmin stepping both fail on this deck before source stepping converges.
+
+A charge run now counts three offsets (85, 110 and 135 ps at the sources) after a warm cycle at 60 ps, so each counted cycle follows one 25 ps earlier, as in the five-point sweep. A charge that keeps its sign over the three adds 60 or 160 ps in a three-cycle run whose two warm cycles continue the sweep, and the bench still fails beyond those. The loop decks start the operating point with source stepping. At fast this fails, so the run is repeated with the full search at the same step limit, and the later runs keep the full search.
+
+The following were tried at tt and dropped.
+
+- One run over all three control voltages, with vctrl moved in a warm cycle. cp_opamp slews the idle arm, which is still 7 mV off two cycles after a 0.3 V step, and the cycle charge still moves by 0.1 fC a cycle five cycles later.
+- A larger step limit. 10 ps moves the static error at 0.25 V by 0.24 ps, and 20 ps by 1.0 ps.
+- Four ripple cycles in place of five. The spur moves by up to 0.26 dB.
+- Offsets centred on zero (95, 120 and 145 ps). The charge curve bends near zero offset (+1.3 fC at -0.4 ps, where the line between the old points at -10.6 and +14.4 ps gives +0.6 fC), so the zero moved by 1.0 ps at 0.25 V.
+
+The table below compares two runs of `signoff sim signoff/lapvane.toml pump --corner tt -j 2`, before and after the change. Sample 2 of the run before was repeated by hand with the old bench, because that run had picked up an unfinished copy of the bench for it.
+
+| Figure | Before | After |
+|---|---|---|
+| Nominal run CPU (s) | 806 | 574 |
+| Sample CPU, mean of 10 (s) | 366 | 213 |
+| Bench CPU at tt (s) | 4467 | 2708 |
+| static_error_ps at 0.25 / 0.55 / 0.85 V | −1.358 / −5.548 / −4.648 | −1.420 / −5.569 / −4.683 |
+| spur_dbc at 0.25 / 0.55 / 0.85 V | −77.23 / −80.56 / −70.25 | −77.00 / −80.72 / −70.31 |
+| up_ua and dn_ua | 501.91, 494.31 / 501.76, 502.65 / 500.13, 503.95 | the same |
+| Worst static error of 10 samples, mean and 3σ (ps) | −2.03 and 25.81 | −2.09 and 25.64 |
+
+Every sample agrees within 0.08 ps except sample 8 (10.871 against 11.164 ps), the only one that added an offset. That run counted the added offset in its second cycle, and a scratch rerun of sample 8 at 0.25 V with the two warm cycles now used gives 10.982 ps. The spur at 0.25 V moves by 0.23 dB because the locked offset moves by 0.06 ps, and a ripple run at the old locked offset gives the old ripple (0.2272 mV) with either operating-point search.
+
+The bench fails at slow and at fast, before and after the change. At slow fb never rises. At fast the zero lies beyond 160 ps, and the cycle charges at 85 to 135 ps differ from the five-point sweep by 16 to 28 fC, so the first cycles after the operating point have not settled there.
