@@ -21,19 +21,13 @@ POINTS         = (0.25, 0.55, 0.85)     # vctrl, V
 KVCO_STEP      = 0.025                  # half span of the Kvco pair, V
 F_TARGET       = 4.0e9                  # band search target, Hz
 REF_EDGE       = 250e-12                # 0 to 100 % ramp, 200 ps from 10 to 90 %
-CLOCK_RATIO    = 16                     # 2 GHz divider clock periods a reference period
-CLOCK_EDGE     = 100e-12                # 0 to 100 % ramp of each side of the CML clock
-CLOCK_SWING    = 0.35                   # CML swing of each side, V
-CLOCK_R        = 900                    # div2_cml load resistor
-MODIN_EDGE     = 100e-12                # 0 to 100 % ramp of modin
-MODIN_R        = 1000                   # output resistance of the next cell's modout driver
-MODIN_OPEN     = (-0.05e-9, 0.5e-9)     # modin high around the retiming edge, after cml2cmos
-DIVIDER_DELAY  = 350e-12                # clock crossing at the source to fb at VDD/2
+FB_EDGE        = 75e-12                 # 0 to 100 % ramp of the divider output
 FIRST_EDGE     = 2e-9                   # first rising reference edge at 50 %
 # The offsets stay on the 25 ps grid of the earlier five-point sweep, because
 # the charge curve bends near zero offset and its interpolated zero moves by
 # about 1 ps when the grid moves.
-OFFSETS        = (85e-12, 110e-12, 135e-12)   # planned at the sources, the pins see about 120 ps less at tt
+OFFSETS        = (85e-12, 110e-12, 135e-12)   # planned at the sources, ref_buf adds about 110 ps
+SHIFT_LIMIT    = 2                      # spacings the offsets may move to follow the zero
 SPUR_CYCLES    = 5                      # the last two are measured
 STEP_MAX       = (4.9e-12, 4.7e-12)     # cycle charge within 0.1 fC, the second for a retry
 QUICK_OP       = ".options noopiter gminsteps=0"
@@ -206,54 +200,6 @@ def clock_pwl(centres, ramp, high, stop):
     return " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in points)
 
 
-def divider_clock_pwl(retiming, period, ramp, low, high, stop):
-    """PWL points of a clock whose rising crossings fall on every retiming time.
-
-    Between two retiming times the clock keeps a whole number of periods, each
-    stretched by the same amount, and before the first and after the last it
-    runs at period. Falling crossings lie halfway between rising ones. An even
-    count of periods ahead of the first retiming time keeps a divide-by-2 in
-    one known phase on every retiming edge.
-    """
-    retiming = np.asarray(retiming, dtype=float)
-    values = (period, ramp, low, high, stop)
-    if retiming.ndim != 1 or retiming.size < 1 or not np.all(np.isfinite(retiming)):
-        raise MeasureError("retiming times must be a finite 1-D list")
-    if not all(math.isfinite(value) for value in values) or not (period > 0 and ramp > 0 and high > low):
-        raise MeasureError("clock period, ramp and levels are not valid")
-    if not ramp < period / 2:
-        raise MeasureError("the ramp does not fit in half a period")
-    lead = 2 * int((retiming[0] - ramp) // (2 * period))
-    rising = list(retiming[0] - period * np.arange(lead, 0, -1))
-    for first, second in zip(retiming[:-1], retiming[1:]):
-        count = round((second - first) / period)
-        if count < 1 or abs(second - first - count * period) > period / 4:
-            raise MeasureError("retiming times are not a whole number of periods apart")
-        rising += list(first + (second - first) * np.arange(count) / count)
-    last = retiming[-1]
-    rising += list(last + period * np.arange(int((stop - last - ramp) // period) + 1))
-    crossings = []
-    for now, after in zip(rising, rising[1:] + [rising[-1] + period]):
-        crossings += [(now, low, high), ((now + after) / 2, high, low)]
-    points = [(0.0, low)]
-    for centre, start, end in crossings:
-        if centre + ramp / 2 >= stop:
-            break
-        points += [(centre - ramp / 2, start), (centre + ramp / 2, end)]
-    points.append((stop, points[-1][1]))
-    return points
-
-
-def pulse_pwl(starts, width, ramp, low, high, stop):
-    """PWL points of pulses whose rising half-swing crossings fall on starts."""
-    points = [(0.0, low)]
-    for start in starts:
-        points += [(start - ramp / 2, low), (start + ramp / 2, high),
-                   (start + width - ramp / 2, high), (start + width + ramp / 2, low)]
-    points.append((stop, low))
-    return points
-
-
 def cycle_window(cycle, end):
     """Start and stop of the charge window of a cycle in a run that ends at end."""
     start = FIRST_EDGE + (cycle - 0.25) * PERIOD
@@ -262,6 +208,15 @@ def cycle_window(cycle, end):
     if 0 < stop - end < 1e-15:
         stop = end
     return start, stop
+
+
+def centred_offsets(zero):
+    """OFFSETS moved by whole spacings, at most SHIFT_LIMIT, to centre a planned zero."""
+    if not math.isfinite(zero):
+        raise MeasureError("the planned zero is not finite")
+    spacing = OFFSETS[1] - OFFSETS[0]
+    shift = max(-SHIFT_LIMIT, min(SHIFT_LIMIT, round((zero - OFFSETS[1]) / spacing)))
+    return tuple(offset + shift * spacing for offset in OFFSETS)
 
 
 def warm_schedule(offsets, spacing, warm):
@@ -274,10 +229,6 @@ def warm_schedule(offsets, spacing, warm):
     if warm < 1:
         raise MeasureError("a charge run needs a warm cycle")
     return [offsets[0] - k * spacing for k in range(warm, 0, -1)] + offsets
-
-
-def pwl_text(points):
-    return " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in points)
 
 
 # -----------------------------------------------------------------------------
@@ -362,51 +313,30 @@ class Bench:
     # Detector and pump
     # -------------------------------------------------------------------------
     def loop_deck(self, point, offsets, filtered):
-        """Reference, divider cell, detector, bias, pump and buffer; vctrl held or on the filter."""
+        """Reference, detector, bias, pump and buffer; vctrl held or on the filter."""
         cycles = len(offsets)
         centres_ref = [FIRST_EDGE + k * PERIOD for k in range(cycles)]
         centres_fb = [c + o for c, o in zip(centres_ref, offsets)]
         stop = FIRST_EDGE + (cycles - 0.25) * PERIOD
-        retiming = [centre - DIVIDER_DELAY for centre in centres_fb]
-        low = self.vdd - CLOCK_SWING
-        clock = divider_clock_pwl(retiming, PERIOD / CLOCK_RATIO, CLOCK_EDGE, low, self.vdd, stop)
-        clock_bar = [(t, low + self.vdd - v) for t, v in clock]
-        modin = pulse_pwl([t + MODIN_OPEN[0] for t in retiming], MODIN_OPEN[1] - MODIN_OPEN[0],
-                          MODIN_EDGE, 0.0, self.vdd, stop)
         lines = [
             f"Vdd     vdd     0       {self.vdd}",
             f"Vref    refsrc  0       pwl({clock_pwl(centres_ref, REF_EDGE, self.vdd, stop)})",
             "Rref    refsrc  refin   50",
+            f"Vfb     fbsrc   0       pwl({clock_pwl(centres_fb, FB_EDGE, self.vdd, stop)})",
+            "Rfb     fbsrc   fb      50",
             f"Ven     en      0       {self.vdd}",
             "Vhold   hold    0       0",
             "Xref    refin   ref     vdd     0       ref_buf",
             "Xpfd    ref     fb      up      upb     dn      dnb     phase_ok vdd 0 pfd",
             "",
-            "* fb from the first divider cell, as in the top level",
-            f"Vclkp   clkpsrc 0       pwl({pwl_text(clock)})",
-            f"Vclkn   clknsrc 0       pwl({pwl_text(clock_bar)})",
-            f"Rclkp   clkpsrc d2p     {CLOCK_R}",
-            f"Rclkn   clknsrc d2n     {CLOCK_R}",
-            f"Vmodin  modsrc  0       pwl({pwl_text(modin)})",
-            f"Rmodin  modsrc  modin   {MODIN_R}",
-            "Xconv   d2p     d2n     clk1    vdd     0       cml2cmos",
-            "Xdiv1   clk1    0       modin   clk2    fb      vdd     0       div23_tspc",
-            "Xdiv2   clk2    0       0       clk3    mod2    vdd     0       div23_tspc",
-            # The Q latch starts with q low, so every retiming edge finds qb high.
-            ".ic v(xdiv1.q)=0",
-            "",
             "* wire and logic loads of ref_clk and div_clk",
-            "Cwd2p   d2p     0       3f",
-            "Cwd2n   d2n     0       3f",
             "Cwref   ref     0       10f",
             "Clref   ref     0       5f",
             "Cwfb    fb      0       10f",
             "Clfb    fb      0       5f",
             "",
-            "* the dynamic nodes of the TSPC cells float at DC",
-            ".options rshunt=1e12",
-            # Gmin stepping fails on this deck at tt before source stepping
-            # converges, so the search starts with source stepping.
+            # The search starts with source stepping, and a run that fails is
+            # repeated with the full search.
             QUICK_OP,
             "",
             "Xbias   en      0       0       0       iout3   icp     vmid    vdd     0 bias",
@@ -422,20 +352,20 @@ class Bench:
             lines.append(f"Vpoint  vctrl   0       {point}")
         return "\n".join(lines) + "\n", stop
 
-    def charge_curve(self, point):
+    def charge_curve(self, point, offsets=OFFSETS):
         """Cycle charge into a held vctrl at each planned fb offset.
 
-        A charge of one sign over OFFSETS adds one offset a spacing beyond them
-        on the side of the zero, in a short run whose two warm cycles continue
-        the sweep, so every counted cycle follows one a spacing earlier.
+        A charge of one sign over the offsets adds one offset a spacing beyond
+        them on the side of the zero, in a short run whose two warm cycles
+        continue the sweep, so every counted cycle follows one a spacing earlier.
         """
-        spacing = OFFSETS[1] - OFFSETS[0]
+        spacing = offsets[1] - offsets[0]
         name = f"charge_{point:.2f}"
-        measured, planned, charges = self.charge_run(name, point, OFFSETS, spacing, 1)
+        measured, planned, charges = self.charge_run(name, point, offsets, spacing, 1)
         if max(charges) < 0:
-            extra = OFFSETS[-1] + spacing
+            extra = offsets[-1] + spacing
         elif min(charges) > 0:
-            extra = OFFSETS[0] - spacing
+            extra = offsets[0] - spacing
         else:
             return measured, planned, charges
         print(f"pump: {name} keeps its sign, adding {extra * 1e12:.0f} ps", file=sys.stderr)
@@ -577,21 +507,25 @@ def main():
     # A mismatch sample serves only the static-error rows, because the spur
     # rows are judged on the nominal run, so it skips the ripple and Kvco runs.
     # Its statistic takes one value a sample: the worst over the window.
+    # Each point starts from offsets centred on the zero of the point before,
+    # which at slow saves the added run that the first point needs.
     if os.environ.get("SIGNOFF_SEED"):
-        errors = []
+        errors, offsets = [], OFFSETS
         for point in POINTS:
-            measured, planned, charges = bench.charge_curve(point)
+            measured, planned, charges = bench.charge_curve(point, offsets)
+            offsets = centred_offsets(zero_crossing(planned, charges))
             errors.append(zero_crossing(measured, charges))
             print(f"pump: vctrl {point:.2f} V, static error {errors[-1] * 1e12:.3f} ps", file=sys.stderr)
         print(f"static_error_ps = {largest_error(errors) * 1e12:.3f}")
         print(f"pump: {bench.cpu:.0f} s of ngspice CPU", file=sys.stderr)
         return
 
-    results = []
+    results, offsets = [], OFFSETS
     for point in POINTS:
-        measured, planned, charges = bench.charge_curve(point)
+        measured, planned, charges = bench.charge_curve(point, offsets)
         error = zero_crossing(measured, charges)
         locked = zero_crossing(planned, charges)
+        offsets = centred_offsets(locked)
         ripple = bench.ripple(point, locked)
         up, dn = bench.currents(point)
         results.append((point, error, ripple, up, dn))

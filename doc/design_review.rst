@@ -192,7 +192,7 @@ come* is not repaired yet and its row or part stays in ``signoff/pending``.
      - The tank rose by 2 to 3.5 MHz after the pump started at 50 ns, which
        the loop followed as a frequency ramp (−57 ps undershoot).
      - high
-     - The loop bench settles the oscillator side alone for 240 ns and starts
+     - The loop bench settles the oscillator side alone for 200 ns and starts
        every later run, the closed loop included, from the state that a run
        before it ended in: slow nodes at their means plus their share of the
        tank kick, less the move that the previous start showed (vctrl about
@@ -241,13 +241,12 @@ come* is not repaired yet and its row or part stays in ``signoff/pending``.
      - medium
      - Each pfd input now has four identical inverters, the first tripping
        near the NMOS threshold, so both flip-flops and the phase check see
-       42 ps edges and equal loads. The pump bench drives fb from cml2cmos
-       and a div23_tspc cell with the loop's loads. Notes
-       ``doc/notes/pfd-input-edge-skew.md`` and
-       ``doc/notes/pump-divider-drive.md``.
+       42 ps edges and equal loads. Note ``doc/notes/pfd-input-edge-skew.md``.
      - Built: pfd bench skew_slow_fb_ps (−20.4 ps before, −5.7 ps after at
-       tt), pump bench static_error_ps at tt −1.4, −5.5 and −4.6 ps at 0.25,
-       0.55 and 0.85 V, so 0.55 V misses the ±5 ps target by 0.5 ps.
+       tt). The pump bench gives +2.4, −1.7 and −0.9 ps at tt with a driven
+       fb and the loop's loads. A pump bench with fb from cml2cmos and a
+       div23_tspc cell gave −1.4, −5.5 and −4.6 ps at tt but failed at slow
+       and fast, so it is to come (``doc/notes/pump-divider-drive.md``).
    * - L7
      - The pump leaves saturation at the window ends at slow, and the reset
        pulse is long
@@ -298,6 +297,6 @@ come* is not repaired yet and its row or part stays in ``signoff/pending``.
        ``doc/notes/loop-balance-point.md``.
      - Built in part: the typical loop with the buffered pfd and the settled
        start ends at −13.7 ps at cycle 40 (tail_error_ps 15.5), and a fit of
-       one exponential to cycles 25 to 40 ends near −9.2 ps, against −5.5 ps
-       from the pump bench at 0.55 V. That is 3.7 ps apart, so the 3 ps
-       agreement is not shown yet.
+       one exponential to cycles 25 to 40 ends near −9.2 ps, against −1.7 ps
+       from the pump bench at 0.55 V (−5.5 ps with fb from the divider
+       cell). The 3 ps agreement is not shown yet.

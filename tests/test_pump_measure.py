@@ -261,66 +261,6 @@ def test_clock_edges_land_on_their_centres():
 
 
 # -----------------------------------------------------------------------------
-# Divider clock
-# -----------------------------------------------------------------------------
-def pwl_crossings(points, level, rising):
-    time = np.array([t for t, _ in points])
-    signal = np.array([v for _, v in points])
-    return pump.crossing_times(time, signal, level, rising=rising)
-
-
-def test_divider_clock_lands_on_retiming_times():
-    retiming = [1.9e-9, 9.925e-9, 17.95e-9]
-    points = pump.divider_clock_pwl(retiming, 0.5e-9, 100e-12, 0.85, 1.2, 20e-9)
-    rising = pwl_crossings(points, 1.025, True)
-    for time in retiming:
-        assert np.min(np.abs(rising - time)) < 1e-15
-    between = rising[(rising > retiming[0] - 1e-12) & (rising < retiming[1] + 1e-12)]
-    assert between.size == 17
-    assert np.diff(between) == pytest.approx(np.full(16, 8.025e-9 / 16), abs=1e-15)
-
-
-def test_divider_clock_keeps_its_period_outside():
-    points = pump.divider_clock_pwl([2.2e-9, 10.2e-9], 0.5e-9, 100e-12, 0.85, 1.2, 14e-9)
-    rising = pwl_crossings(points, 1.025, True)
-    falling = pwl_crossings(points, 1.025, False)
-    assert rising[0] == pytest.approx(0.2e-9, abs=1e-15)
-    odd = pwl_crossings(pump.divider_clock_pwl([1.7e-9], 0.5e-9, 100e-12, 0.85, 1.2, 4e-9), 1.025, True)
-    assert odd[0] == pytest.approx(0.7e-9, abs=1e-15)
-    assert np.diff(rising) == pytest.approx(np.full(rising.size - 1, 0.5e-9), abs=1e-15)
-    assert falling[:3] == pytest.approx([0.45e-9, 0.95e-9, 1.45e-9], abs=1e-15)
-    assert points[0] == (0.0, 0.85)
-
-
-def test_divider_clock_stretch_has_its_sign():
-    early = pwl_crossings(pump.divider_clock_pwl([2e-9, 9.9e-9], 0.5e-9, 100e-12, 0, 1, 12e-9), 0.5, True)
-    late = pwl_crossings(pump.divider_clock_pwl([2e-9, 10.1e-9], 0.5e-9, 100e-12, 0, 1, 12e-9), 0.5, True)
-    third = int(np.argmin(np.abs(early - 2e-9))) + 3
-    assert early[third] - 2e-9 == pytest.approx(1.5e-9 - 100e-12 * 3 / 16, abs=1e-15)
-    assert late[third] - 2e-9 == pytest.approx(1.5e-9 + 100e-12 * 3 / 16, abs=1e-15)
-
-
-@pytest.mark.parametrize("retiming, period, ramp", [
-    ([], 0.5e-9, 100e-12),
-    ([2e-9, 2.1e-9], 0.5e-9, 100e-12),
-    ([2e-9, 10.2e-9], 0.5e-9, 100e-12),
-    ([10e-9, 2e-9], 0.5e-9, 100e-12),
-    ([2e-9, float("nan")], 0.5e-9, 100e-12),
-    ([2e-9], 0, 100e-12),
-    ([2e-9], 0.5e-9, 300e-12),
-])
-def test_divider_clock_rejects_bad_input(retiming, period, ramp):
-    with pytest.raises(pump.MeasureError):
-        pump.divider_clock_pwl(retiming, period, ramp, 0.85, 1.2, 20e-9)
-
-
-def test_pulses_rise_on_their_starts():
-    points = pump.pulse_pwl([1.5e-9, 9.5e-9], 0.6e-9, 100e-12, 0.0, 1.2, 12e-9)
-    assert pwl_crossings(points, 0.6, True) == pytest.approx([1.5e-9, 9.5e-9], abs=1e-15)
-    assert pwl_crossings(points, 0.6, False) == pytest.approx([2.1e-9, 10.1e-9], abs=1e-15)
-
-
-# -----------------------------------------------------------------------------
 # Charge run schedule and operating point
 # -----------------------------------------------------------------------------
 def test_warm_cycles_lead_a_spacing_apart():
@@ -455,3 +395,21 @@ def test_last_failure_is_raised(monkeypatch):
     with pytest.raises(pump.SimulationError):
         bench.run("charge", f"{pump.QUICK_OP}\n", "tran 10p 1n 0 {step}", [])
     assert len(calls) == 3
+
+
+def test_offsets_follow_the_zero_by_whole_spacings():
+    assert pump.centred_offsets(110e-12) == pytest.approx(pump.OFFSETS, abs=1e-18)
+    assert pump.centred_offsets(122e-12) == pytest.approx(pump.OFFSETS, abs=1e-18)
+    assert pump.centred_offsets(150e-12) == pytest.approx((135e-12, 160e-12, 185e-12), abs=1e-18)
+    assert pump.centred_offsets(80e-12) == pytest.approx((60e-12, 85e-12, 110e-12), abs=1e-18)
+    assert pump.centred_offsets(70e-12) == pytest.approx((35e-12, 60e-12, 85e-12), abs=1e-18)
+
+
+def test_offsets_move_two_spacings_at_most():
+    assert pump.centred_offsets(1e-9) == pytest.approx((135e-12, 160e-12, 185e-12), abs=1e-18)
+    assert pump.centred_offsets(-1e-9) == pytest.approx((35e-12, 60e-12, 85e-12), abs=1e-18)
+
+
+def test_offsets_refuse_a_garbled_zero():
+    with pytest.raises(pump.MeasureError):
+        pump.centred_offsets(float("nan"))

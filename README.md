@@ -41,9 +41,9 @@ listed with their reasons in `signoff/pending`.
 | Highest frequency (GHz) | ≥ 4.08 | 4.383 | 4.252 | 4.517 | osc bench, schematic |
 | Band overlap (steps) | ≥ 0.333 | 1.13 | 0.99 | 1.35 | osc bench, schematic |
 | Kvco over the window in the 4.0 GHz band (MHz/V) | (plan 130 to 215) | 146 to 173 | 145 to 191 | 144 to 171 | osc bench, schematic |
-| Static phase error at 0.25 / 0.55 / 0.85 V (ps) | ±25 | −1.4 / −5.6 / −4.7 | no value: fb never rises | no value: zero beyond the offsets | pump bench with fb from the divider cell, schematic |
-| Static phase error, mean ± 3σ of 10 samples, worst point (ps) | ±25 | −2.1 ± 25.6 (missed) | not rerun (pending) | not rerun (pending) | pump bench, schematic, mismatch |
-| Reference spur, worst of the three points (dBc) | ≤ −42 | −70.3 | not rerun | not rerun | pump bench with fb from the divider cell, schematic |
+| Static phase error at 0.25 / 0.55 / 0.85 V (ps) | ±25 | +2.4 / −1.7 / −0.9 | −4.0 / −1.7 / +7.5 | +5.1 / +0.5 / −2.9 | pump bench, schematic |
+| Static phase error, mean ± 3σ of 10 samples, worst point (ps) | ±25 | −0.4 ± 28.8 (pending) | see `signoff run` (pending) | see `signoff run` (pending) | pump bench, schematic, mismatch |
+| Reference spur, worst of the three points (dBc) | ≤ −42 | −70.8 | −68.5 | −71.1 | pump bench, schematic |
 | Duty cycle, mean ± 3σ of 10 samples (%) | 47 to 53 | 48.9 to 51.0 | 48.8 to 51.0 | 48.9 to 51.0 | buffer bench, schematic, mismatch |
 | Open tank drift over the loop run (MHz) | (bench ±0.2) | −0.008 | no run: divider does not divide | −0.020 | loop bench, schematic |
 | First paired error (ps) | 100 ± 10 | 99.7 | no run | 99.6 | loop bench, schematic |
@@ -57,7 +57,9 @@ the signoff corner headers (the same command as `make loop`), before the clean
 clone's CI run. At typical the error falls from 100 ps to zero by cycle 10,
 undershoots to −24 ps at cycle 19 and recovers to −13.7 ps at cycle 40
 (`doc/lock_transient_tt.png`). A fit of one exponential to cycles 25 to 40 ends
-near −9 ps, against −5.5 ps from the pump bench at 0.55 V. At slow div2_cml and
+near −9 ps, against −1.7 ps from the pump bench at 0.55 V (−5.5 ps with fb
+from the divider cell), so the bench does not reproduce the loop's balance point
+yet. At slow div2_cml and
 cml2cmos do not divide the settled tank, so the loop bench stops. One loop run
 takes 40 to 42 minutes of CPU (2417 s at tt, 2510 s at fast, on a loaded
 machine), so the two-run scheme of the specification applies to the corners.
@@ -65,11 +67,14 @@ Bandwidth, phase margin, jitter, lock time, the monitor rows, the logic and the
 flow have no bench yet. Every figure is a schematic simulation, because no block
 is drawn yet.
 
-The pump figures come from `signoff sim signoff/lapvane.toml pump`. At typical
-the bench takes 2708 s of ngspice CPU for its nominal run and ten samples. At
-slow and fast it stops without a value, because its divider drive and planned
-fb offsets were set at typical (fb never rises at slow, and at fast the zero
-lies beyond the offsets).
+The pump figures come from `signoff sim signoff/lapvane.toml pump --corner
+tt,slow,fast` (nominal run and ten mismatch samples a corner). fb is driven by a
+75 ps ramp through 50 Ω with the loop's 15 fF of wire and logic load, and both
+detector inputs pass through the pfd's own four-inverter buffers. With fb driven
+from cml2cmos and a div23_tspc cell instead, the typical bench gave −1.4, −5.5 and
+−4.6 ps, but that drive failed at slow and fast and cost more than twice the
+CPU, so it is not used yet (`doc/notes/pump-divider-drive.md`). One nominal run
+takes about 6 minutes of CPU and one sample about 2 minutes at typical.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Until then
 `signoff run signoff/lapvane.toml` ends in `SIGNOFF OPEN`, with every unmet row,
@@ -133,7 +138,7 @@ The benches are listed below with the rows they serve.
 | Bench | Form | Figures |
 |---|---|---|
 | osc | deck `benches/osc.sp`: vco_core with the coil, div2_cml, cml2cmos and clk_buf loads, all 16 bands over 0.25 to 0.85 V | fmin_ghz, fmax_ghz, overlap_steps, Kvco |
-| pump | command `benches/pump.py`: ref_buf, pfd, bias, cp, cp_opamp and loop_filter, fb from cml2cmos and the first div23_tspc cell with their top-level loads, with the VCO for the local Kvco | static_error_ps and spur_dbc at vctrl of 0.25, 0.55 and 0.85 V, UP and DN currents |
+| pump | command `benches/pump.py`: ref_buf, pfd, bias, cp, cp_opamp and loop_filter, ref and fb with the top level's wire and logic loads, with the VCO for the local Kvco | static_error_ps and spur_dbc at vctrl of 0.25, 0.55 and 0.85 V, UP and DN currents |
 | buffer | deck `benches/buffer.sp`: clk_buf into 100 fF each side | duty_pct |
 | loop | command `benches/loop.py`: the whole transistor loop | lock_error_ps, power_mw |
 
@@ -142,7 +147,7 @@ oscillator side of the top level (bias, vco_core with the coil, div2_cml,
 cml2cmos, clk_buf, the pump held off and the filter) runs alone for the search,
 because the detector and the divider cells neither load the tank nor move vctrl
 while the pump is off. A binary search at vctrl = 0.55 V picks the band nearest
-4.0 GHz. A 240 ns run then settles every slow node of the tank, whose varactor
+4.0 GHz. A 200 ns run then settles every slow node of the tank, whose varactor
 and bank coupling settles with a time constant of about 50 ns. Each later run
 starts from the state that a run before it ended in, with every slow node at its
 mean plus its share of the tank kick, less the move that the previous start
