@@ -230,10 +230,12 @@ come* is not repaired yet and its row or part stays in ``signoff/pending``.
      - The osc bench reads a frequency from a dying ring
      - A passive tank kicked as in osc.sp reads 4.069 GHz with 94 µV left.
      - high
-     - Built in the loop bench: the search and start runs fail unless the
-       tank sustains to the end of the run. To come: osc and pump benches.
-     - ``tests/test_loop_start.py`` (a decaying tank fails). To come: osc
-       and pump benches.
+     - Built in part: the loop bench fails when the chosen band does not
+       sustain to the end of its 200 ns settling run, because the start state
+       needs 40 whole cycles there. The band search itself still reads 6 ns
+       runs. To come: a swing check in the osc and pump benches.
+     - ``tests/test_loop_start.py`` (a tank of 20 cycles fails). To come:
+       osc and pump benches with a decaying-ring test.
    * - L6
      - The detector's skew comes from unequal input edges
      - ref leaves ref_buf with a 34 ps edge while fb is a 60 ps ramp, so UP
