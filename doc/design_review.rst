@@ -198,8 +198,8 @@ come* is not repaired yet and its row or part stays in ``signoff/pending``.
        tank kick, less the move that the previous start showed (vctrl about
        5.8 mV). Note ``doc/notes/loop-start-drift.md``.
      - Built: the loop bench runs the same start open to the loop's end and
-       fails unless the tank stays within 0.2 MHz (printed as
-       open_drift_mhz). lock_typical.
+       fails unless the tank stays within 0.2 MHz (open_drift_mhz −0.003 at
+       tt and fast in CI). lock_typical reads 23.9 ps in CI.
    * - L2
      - The core's tail is in triode at slow
      - Band 2 at slow: the tail node averages 0.094 V, the core draws 1.51 of
@@ -297,8 +297,9 @@ come* is not repaired yet and its row or part stays in ``signoff/pending``.
        the error decayed. The detector saw div_clk's slow edge late (L6), and
        the drifting start (L1) made the undershoot. Note
        ``doc/notes/loop-balance-point.md``.
-     - Built in part: the typical loop with the buffered pfd and the settled
-       start ends at −13.7 ps at cycle 40 (tail_error_ps 15.5), and a fit of
-       one exponential to cycles 25 to 40 ends near −9.2 ps, against −1.7 ps
-       from the pump bench at 0.55 V (−5.5 ps with fb from the divider
-       cell). The 3 ps agreement is not shown yet.
+     - Built in part: the typical loop in CI with the buffered pfd and the
+       settled start reads lock_error_ps 23.9 and ends at −13.9 ps at cycle
+       40 (tail_error_ps 15.7). A fit of one exponential to cycles 25 to 40
+       ends near −9.3 ps, against −1.8 ps from the pump bench at 0.55 V
+       (−5.5 ps with fb from the divider cell). The 3 ps agreement is not
+       shown yet.

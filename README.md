@@ -41,34 +41,34 @@ listed with their reasons in `signoff/pending`.
 | Highest frequency (GHz) | ≥ 4.08 | 4.383 | 4.252 | 4.517 | osc bench, schematic |
 | Band overlap (steps) | ≥ 0.333 | 1.13 | 0.99 | 1.35 | osc bench, schematic |
 | Kvco over the window in the 4.0 GHz band (MHz/V) | (plan 130 to 215) | 146 to 173 | 145 to 191 | 144 to 171 | osc bench, schematic |
-| Static phase error at 0.25 / 0.55 / 0.85 V (ps) | ±25 | +2.4 / −1.7 / −0.9 | −4.0 / −1.7 / +7.5 | +5.1 / +0.5 / −2.9 | pump bench, schematic |
-| Static phase error, mean ± 3σ of 10 samples, worst point (ps) | ±25 | −0.4 ± 28.8 (pending) | see `signoff run` (pending) | see `signoff run` (pending) | pump bench, schematic, mismatch |
-| Reference spur, worst of the three points (dBc) | ≤ −42 | −70.8 | −68.5 | −71.1 | pump bench, schematic |
+| Static phase error at 0.25 / 0.55 / 0.85 V (ps) | ±25 | +2.4 / −1.8 / −0.9 | −4.0 / −1.7 / +7.4 | +5.1 / +0.5 / −2.9 | pump bench, schematic |
+| Static phase error, mean ± 3σ of 10 samples, worst point (ps) | ±25 | −29.2 to 28.4 (pending) | −39.4 to 35.5, 9 samples, one stopped (pending) | −28.5 to 29.7 (pending) | pump bench, schematic, mismatch |
+| Reference spur, worst of the three points (dBc) | ≤ −42 | −70.8 | −68.6 | −71.1 | pump bench, schematic |
 | Duty cycle, mean ± 3σ of 10 samples (%) | 47 to 53 | 48.9 to 51.0 | 48.8 to 51.0 | 48.9 to 51.0 | buffer bench, schematic, mismatch |
-| Open tank drift over the loop run (MHz) | (bench ±0.2) | −0.008 | no run: divider does not divide | −0.020 | loop bench, schematic |
-| First paired error (ps) | 100 ± 10 | 99.7 | no run | 99.6 | loop bench, schematic |
-| Lock error, cycles 21 to 26 (ps) | ≤ 30 | 23.5 | no run (pending) | 14.3 | loop bench, schematic |
-| Power while locked (mW) | ≤ 35 | 9.07 | not run | 9.51 | loop bench, schematic |
+| Open tank drift over the loop run (MHz) | (bench ±0.2) | −0.003 | no run: divider does not divide | −0.003 | loop bench, schematic |
+| First paired error (ps) | 100 ± 10 | 99.7 | no run | 99.7 | loop bench, schematic |
+| Lock error, cycles 21 to 26 (ps) | ≤ 30 | 23.9 | no run (pending) | 13.6 | loop bench, schematic |
+| Power while locked (mW) | ≤ 35 | 9.07 | no run | 9.51 | loop bench, schematic |
 | cp_opamp follow error over 0.25 to 0.85 V (mV) | (plan 10) | 2.2 | 0.8 | 2.8 | `make opamp-bench`, schematic |
 | Icp·R1 drift from −40 to 125 °C (%) | (plan ±5) | 0.22 | 0.27 | 0.15 | `make bias-bench`, schematic |
 
-The loop figures come from hand runs of `benches/loop.py` at tt and fast with
-the signoff corner headers (the same command as `make loop`), before the clean
-clone's CI run. At typical the error falls from 100 ps to zero by cycle 10,
-undershoots to −24 ps at cycle 19 and recovers to −13.7 ps at cycle 40
+The loop, pump, osc and buffer figures come from the `signoff run` of `make test`
+on a clean clone (SIGNOFF OPEN, 52.6 minutes on 8 cores, 177.7 minutes of CPU).
+At typical the error falls from 100 ps to zero by cycle 10, undershoots to
+−24.5 ps at cycle 19 and recovers to −13.9 ps at cycle 40
 (`doc/lock_transient_tt.png`). A fit of one exponential to cycles 25 to 40 ends
-near −9 ps, against −1.7 ps from the pump bench at 0.55 V (−5.5 ps with fb
+near −9.3 ps, against −1.8 ps from the pump bench at 0.55 V (−5.5 ps with fb
 from the divider cell), so the bench does not reproduce the loop's balance point
-yet. At slow div2_cml and
-cml2cmos do not divide the settled tank, so the loop bench stops. One loop run
-takes 40 to 42 minutes of CPU (2417 s at tt, 2510 s at fast, on a loaded
-machine), so the two-run scheme of the specification applies to the corners.
+yet. At slow div2_cml and cml2cmos do not divide the settled tank, so the loop
+bench stops. One loop run takes 37 to 41 minutes of CPU (2211 s at tt, 2445 s at
+fast), so the two-run scheme of the specification applies to the corners.
 Bandwidth, phase margin, jitter, lock time, the monitor rows, the logic and the
 flow have no bench yet. Every figure is a schematic simulation, because no block
 is drawn yet.
 
-The pump figures come from `signoff sim signoff/lapvane.toml pump --corner
-tt,slow,fast` (nominal run and ten mismatch samples a corner). fb is driven by a
+The pump bench runs once nominally and ten times under mismatch at each corner.
+At slow, sample 7 stops because its zero at 0.25 V lies beyond the added offset
+of 160 ps. fb is driven by a
 75 ps ramp through 50 Ω with the loop's 15 fF of wire and logic load, and both
 detector inputs pass through the pfd's own four-inverter buffers. With fb driven
 from cml2cmos and a div23_tspc cell instead, the typical bench gave −1.4, −5.5 and

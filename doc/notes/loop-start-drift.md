@@ -6,4 +6,4 @@ Scratch runs of the oscillator side alone (bias, vco_core, coil, div2_cml, cml2c
 
 The loop bench now starts settled. A 200 ns run of the oscillator side settles the slow nodes, and every later run, the closed loop included, starts from the state that a run before it ended in: each slow node at its mean plus its share of the tank kick, less the move that the previous start showed over its first four cycles (vctrl about 5.8 mV). An open run from that state, pump off and no reference, must hold the tank within 0.2 MHz over the whole loop. Before the start correction it moved -0.21 MHz (scratch run of the bench, 4000.02 falling to 3999.81 MHz in 60 ns).
 
-The figures above (open drift -0.008 MHz at tt and -0.020 MHz at fast, lock_error 23.5 and 14.3 ps) come from hand runs of the bench with a 240 ns first run. It was then cut to 200 ns to save CPU, which leaves the slowest node about 2 % further from its end value before the 48 ns runs; the CI run of the bench gives the figures of that setting.
+The figures above (open drift -0.008 MHz at tt and -0.020 MHz at fast, lock_error 23.5 and 14.3 ps) come from hand runs of the bench with a 240 ns first run. It was then cut to 200 ns to save CPU, which leaves the slowest node about 2 % further from its end value before the 48 ns runs. The clean-clone CI run at 200 ns read an open drift of -0.003 MHz at tt and fast, and lock_error 23.9 ps at tt and 13.6 ps at fast.

@@ -28,3 +28,5 @@ The table below compares two runs of `signoff sim signoff/lapvane.toml pump --co
 Every sample agrees within 0.08 ps except sample 8 (10.871 against 11.164 ps), the only one that added an offset. That run counted the added offset in its second cycle, and a scratch rerun of sample 8 at 0.25 V with the two warm cycles now used gives 10.982 ps. The spur at 0.25 V moves by 0.23 dB because the locked offset moves by 0.06 ps, and a ripple run at the old locked offset gives the old ripple (0.2272 mV) with either operating-point search.
 
 The bench fails at slow and at fast, before and after the change. At slow fb never rises. At fast the zero lies beyond 160 ps, and the cycle charges at 85 to 135 ps differ from the five-point sweep by 16 to 28 fC, so the first cycles after the operating point have not settled there.
+
+With fb driven by a ramp again (doc/notes/pump-divider-drive.md) and the offsets of each point centred on the zero of the point before, the clean-clone CI run took about 370 s for the nominal run at tt and 130 to 150 s a sample, and the whole CI run 177.7 minutes of CPU.
