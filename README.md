@@ -68,9 +68,9 @@ is drawn yet.
 
 The pump bench runs once nominally and ten times under mismatch at each corner.
 At slow, sample 7 stops because its zero at 0.25 V lies beyond the added offset
-of 160 ps. fb is driven by a
-75 ps ramp through 50 Ω with the loop's 15 fF of wire and logic load, and both
-detector inputs pass through the pfd's own four-inverter buffers. With fb driven
+of 160 ps. fb is driven by a 75 ps ramp through 50 Ω with the loop's 15 fF of
+wire and logic load, and both detector inputs pass through the pfd's own
+four-inverter buffers. With fb driven
 from cml2cmos and a div23_tspc cell instead, the typical bench gave −1.4, −5.5 and
 −4.6 ps, but that drive failed at slow and fast and cost more than twice the
 CPU, so it is not used yet (`doc/notes/pump-divider-drive.md`). One nominal run
