@@ -360,6 +360,10 @@ def start_run(setup, band, start):
     return buffered[0] - source[0], later[0]
 
 
+def loop_stop(next_edge, delay):
+    return next_edge - LEAD - delay + CYCLES * T_REF
+
+
 def closed_loop(setup, band, start, next_edge, delay):
     """Same start as the start run, then the pump and the reference clock.
 
@@ -371,7 +375,7 @@ def closed_loop(setup, band, start, next_edge, delay):
     """
     vdd = setup["vdd"]
     first = next_edge - LEAD - delay
-    stop = first + CYCLES * T_REF
+    stop = loop_stop(next_edge, delay)
     on = first - 1.5e-9
     idle = pwl_pulse(next_edge - T_REF + 1e-9, 4e-9, vdd).split(" ", 2)[2]
     clock = pwl_clock(first, stop, vdd).split(" ", 2)[2]
@@ -380,10 +384,6 @@ def closed_loop(setup, band, start, next_edge, delay):
     lines = bench(setup, band, reference, enable) + initial_lines(start)
     simulate(setup, "loop", lines, stop, LOOP_NAMES)
     return os.path.join(setup["dir"], "loop.txt"), first - T_REF / 2
-
-
-def loop_stop(next_edge, delay):
-    return next_edge - LEAD - delay + CYCLES * T_REF
 
 
 def figures(path, vdd, after=0.0):
