@@ -146,3 +146,33 @@ def average_power(time, current, supply, start, stop):
     The current is the one delivered by the supply (positive out of its + node).
     """
     return supply * mean(time, current, start, stop)
+
+
+# -----------------------------------------------------------------------------
+# Sustained oscillation
+# -----------------------------------------------------------------------------
+
+def peak_to_peak(time, value, start, stop):
+    """Peak-to-peak swing of value between start and stop."""
+    inside = [v for t, v in zip(time, value) if start <= t <= stop]
+    if len(inside) < 2:
+        raise MeasureError(f"fewer than two samples between {start:.4g} s and {stop:.4g} s")
+    if not all(math.isfinite(v) for v in inside):
+        raise MeasureError("a sample is not finite")
+    return max(inside) - min(inside)
+
+
+def sustained_swing(time, value, stop, span, least, most_decay=0.05):
+    """Swing over the last span before stop, when the ring holds up.
+
+    A tank that does not sustain still rings for nanoseconds after a kick, so
+    a band is judged dead when the swing over the last span is below least or
+    has fallen by more than most_decay against the span before it.
+    """
+    last = peak_to_peak(time, value, stop - span, stop)
+    before = peak_to_peak(time, value, stop - 2 * span, stop - span)
+    if last < least:
+        raise MeasureError(f"swing {last:.4g} below {least:.4g} over the last {span:.3g} s")
+    if last < (1 - most_decay) * before:
+        raise MeasureError(f"swing falls from {before:.4g} to {last:.4g} over the last {span:.3g} s")
+    return last

@@ -187,3 +187,49 @@ def test_mean_of_a_sine_with_offset():
     value = [0.6 + 0.4 * math.sin(2 * math.pi * 1e9 * t) for t in time]
     assert measure.mean(time, value, 0.0, 3e-9) == pytest.approx(0.6, abs=1e-6)
     assert measure.mean(time, value, 0.0, 0.5e-9) == pytest.approx(0.6 + 0.8 / math.pi, abs=1e-5)
+
+
+# sustained oscillation
+
+def ring(amplitude, decay_per_ns, stop=6e-9):
+    time = [k * 2e-12 for k in range(int(stop / 2e-12) + 1)]
+    value = [amplitude * math.exp(-decay_per_ns * t * 1e9) * math.sin(2 * math.pi * 4e9 * t)
+             for t in time]
+    return time, value
+
+
+def test_sustained_ring_gives_its_swing():
+    time, value = ring(0.4, 0.0)
+    assert measure.sustained_swing(time, value, 6e-9, 1e-9, 0.1) == pytest.approx(0.8, rel=1e-3)
+
+
+def test_peak_to_peak_is_not_halved():
+    time, value = ring(0.4, 0.0)
+    assert measure.peak_to_peak(time, value, 5e-9, 6e-9) == pytest.approx(0.8, rel=1e-3)
+
+
+def test_decaying_ring_is_dead():
+    # a passive tank with Q near 10 at 4 GHz loses about 27 % a nanosecond
+    time, value = ring(0.4, 0.3)
+    with pytest.raises(measure.MeasureError):
+        measure.sustained_swing(time, value, 6e-9, 1e-9, 1e-4)
+
+
+def test_small_ring_is_dead():
+    time, value = ring(0.01, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.sustained_swing(time, value, 6e-9, 1e-9, 0.1)
+
+
+def test_growing_ring_is_alive():
+    time, value = ring(0.05, -0.2)
+    assert measure.sustained_swing(time, value, 6e-9, 1e-9, 0.1) > 0.1
+
+
+def test_swing_refuses_missing_or_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.sustained_swing([], [], 6e-9, 1e-9, 0.1)
+    time, value = ring(0.4, 0.0)
+    value[-10] = math.nan
+    with pytest.raises(measure.MeasureError):
+        measure.sustained_swing(time, value, 6e-9, 1e-9, 0.1)
