@@ -4,7 +4,9 @@
 
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
-PYTHON          ?= python3
+BASE_PYTHON     ?= python3
+VENV            := build/venv
+PYTHON          := $(VENV)/bin/python
 CONFIG          := signoff/lapvane.toml
 
 LEAVES   := $(basename $(notdir $(wildcard design/*.sch)))
@@ -20,8 +22,10 @@ all: netlist
 
 setup: build/.setup
 
+# a virtual environment, because an externally managed python3 refuses pip
 build/.setup: requirements.txt
 	@mkdir -p build
+	$(BASE_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
 

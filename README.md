@@ -86,12 +86,13 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages, builds the leaf netlists and runs the closed transistor loop at typical, printing its figures (about 40 minutes of CPU) |
+| `make loop` | installs the Python packages in a virtual environment (`build/venv`), builds the leaf netlists and runs the closed transistor loop at typical, printing its figures (about 40 minutes of CPU) |
 | `make test` | the same set-up, then the unit tests and `signoff run` on every configuration in `signoff/` (called by `.ci/run`) |
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2
-models under `$PDK_ROOT`, xschem, Python 3.11 with pip, and `signoff`, the
-sign-off command of this machine, which judges every row. The longer bench
+models under `$PDK_ROOT`, xschem, Python 3.11 with its venv module, and `signoff`,
+the sign-off command of this machine, which judges every row. Only a last line
+of SIGNOFF PASS from it is signed off. The longer bench
 sweeps are make targets whose output is recorded in `doc/records/`:
 `make bias-bench`, `opamp-bench`, `startup-bench`, `pfd-bench`,
 `divider-bench` and `refbuf-bench`.
