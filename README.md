@@ -91,8 +91,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2
 models under `$PDK_ROOT`, xschem, Python 3.11 with its venv module, and `signoff`,
-the sign-off command of this machine, which judges every row. Only a last line
-of SIGNOFF PASS from it is signed off. The longer bench
+the sign-off command of this machine, which judges every row. The longer bench
 sweeps are make targets whose output is recorded in `doc/records/`:
 `make bias-bench`, `opamp-bench`, `startup-bench`, `pfd-bench`,
 `divider-bench` and `refbuf-bench`.
