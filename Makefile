@@ -12,7 +12,7 @@ CONFIG          := signoff/lapvane.toml
 LEAVES   := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist test unit signoff loop bias-bench opamp-bench startup-bench pfd-bench divider-bench refbuf-bench clean
+.PHONY: all setup netlist test unit signoff loop crossings bias-bench opamp-bench startup-bench pfd-bench divider-bench refbuf-bench clean
 
 all: netlist
 
@@ -65,6 +65,17 @@ loop: setup netlist
 bias-bench opamp-bench startup-bench pfd-bench divider-bench refbuf-bench: %-bench: setup netlist
 	@mkdir -p doc/records
 	$(PYTHON) benches/handrun.py --record doc/records/$*.txt benches/$*.sp tt slow fast
+
+
+# shortest bench of each block at the crossings of supply, temperature and passives
+CROSSING_BENCHES := osc.sp buffer.sp divider.sp pfd.sp refbuf.sp bias.sp opamp.sp startup.sp pump.py
+CROSSING_CORNERS := slow_cold fast_hot_low slow_passives fast_passives
+
+crossings: $(CROSSING_BENCHES:%=crossings-%)
+
+crossings-%: setup netlist
+	@mkdir -p doc/records
+	-$(PYTHON) benches/handrun.py --record doc/records/crossings-$(basename $*).txt benches/$* $(CROSSING_CORNERS)
 
 clean:
 	rm -rf build

@@ -17,9 +17,18 @@ class SimulationError(RuntimeError):
     pass
 
 
+# crossings that the supply and temperature ranges allow, run outside sign-off
+CROSSINGS = [
+    {"name": "slow_cold",     "process": "ss", "vdd": 1.14, "temp": -40, "res": "wcs", "cap": "wcs"},
+    {"name": "fast_hot_low",  "process": "ff", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs"},
+    {"name": "slow_passives", "process": "ss", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs"},
+    {"name": "fast_passives", "process": "ff", "vdd": 1.26, "temp": -40, "res": "wcs", "cap": "wcs"},
+]
+
+
 def corner(name):
     with open(LIMITS, "rb") as handle:
-        corners = tomllib.load(handle)["corner"]
+        corners = tomllib.load(handle)["corner"] + CROSSINGS
     for entry in corners:
         if entry["name"] == name:
             return entry
