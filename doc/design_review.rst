@@ -278,8 +278,11 @@ come* is not repaired yet and its row or part stays in ``signoff/pending``.
      - ``pip install -r requirements.txt`` stops on an EXTERNALLY-MANAGED
        interpreter.
      - low
-     - To come: a virtual environment under build/.
-     - To come: .ci/run on a clean clone of such an image.
+     - The Makefile makes a virtual environment in ``build/venv`` and
+       installs requirements.txt there, and every command bench runs
+       ``build/venv/bin/python``. .ci/run installs python3-venv.
+     - .ci/run on a clean clone (this machine's python3 is not externally
+       managed, so the refused install itself was not reproduced here).
    * - L11
      - The loop figure tests cannot catch a one-cycle shift of the window
      - Windows of 20 to 25 or 22 to 27 pass the tests.
