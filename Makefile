@@ -10,7 +10,7 @@ CONFIG          := signoff/lapvane.toml
 LEAVES   := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist test unit signoff loop bias-bench opamp-bench startup-bench pfd-bench divider-bench refbuf-bench clean
+.PHONY: all setup netlist test unit signoff loop bias-bench opamp-bench startup-bench pfd-bench divider-bench refbuf-bench clean model-sim logic
 
 all: netlist
 
@@ -61,6 +61,25 @@ loop: setup netlist
 bias-bench opamp-bench startup-bench pfd-bench divider-bench refbuf-bench: %-bench: setup netlist
 	@mkdir -p doc/records
 	$(PYTHON) benches/handrun.py --record doc/records/$*.txt benches/$*.sp tt slow fast
+
+# -----------------------------------------------------------------------------
+# Real-number model and logic
+# -----------------------------------------------------------------------------
+
+MODEL_SOURCES := model/lapvane_model_pkg.sv model/reference.sv model/pfd.sv model/cp.sv \
+                 model/loop_filter.sv model/vco.sv model/divider.sv rtl/lapvane_ctrl.sv \
+                 tb/model_top.sv
+
+model-sim: build/model/Vmodel_top
+
+build/model/Vmodel_top: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	verilator --binary --timing -Wno-ZERODLY --timescale 1fs/1fs --top-module model_top \
+	  -Mdir build/model -o Vmodel_top $(MODEL_SOURCES) > build/model/build.log 2>&1 \
+	  || { cat build/model/build.log; exit 1; }
+
+logic: setup
+	$(PYTHON) benches/logic.py
 
 clean:
 	rm -rf build
