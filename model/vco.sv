@@ -19,7 +19,6 @@ module vco (
   input  logic       segment_held,
   input  int         segment_count,
   input  real        target_cycles,
-  input  logic       locked,
   output int         crossings,
   output logic       running,
   output real        fmin_hz,
@@ -197,17 +196,16 @@ module vco (
   endfunction
 
   // A locked loop must sit where the table was measured, because the clamp
-  // beyond its ends is no measurement. Acquisition may pass through it.
-  task automatic check_table(input real now_s);
-    real volts;
+  // beyond its ends is no measurement. The harness calls this once a cycle in
+  // lock, since acquisition and a phase jump may pass through the clamp.
+  task automatic check_table(input real volts, input logic [3:0] b, input real when_s);
     int last;
-    volts = vctrl_at(now_s);
-    last = points[band_now] - 1;
-    if (volts < table_v[band_now][0] || volts > table_v[band_now][last]) begin
+    last = points[b] - 1;
+    if (volts < table_v[b][0] || volts > table_v[b][last]) begin
       failures++;
       if (failures <= 10)
         $display("model assertion: vctrl %0.3f V beyond the table of band %0d at %0.3f us",
-                 volts, band_now, now_s * 1e6);
+                 volts, b, when_s * 1e6);
     end
   endtask
 
@@ -249,7 +247,6 @@ module vco (
     seg_v2 = segment_v2;
     seg_a = segment_a;
     seg_held = segment_held;
-    if (running && locked) check_table($realtime * FS);
     predict();
   end
 

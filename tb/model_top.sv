@@ -118,8 +118,7 @@ module model_top;
     .band(model_band), .bias_en(model_bias_en), .start_s(start_s), .r1_ohm(r1_ohm),
     .c1_f(c1_f), .c2_f(c2_f), .vmid_v(vmid_v), .segment_start_s(seg_start_s),
     .segment_v1(seg_v1), .segment_v2(seg_v2), .segment_a(seg_a), .segment_held(seg_held),
-    .segment_count(seg_count), .target_cycles(target_cycles), .locked(step_mode || locked),
-    .crossings(crossings),
+    .segment_count(seg_count), .target_cycles(target_cycles), .crossings(crossings),
     .running(running), .fmin_hz(fmin_hz), .fmax_hz(fmax_hz), .failures(vco_failures));
 
   divider u_divider (
@@ -172,6 +171,25 @@ module model_top;
   always @(posedge div_clk) begin
     if (div_count < MAX_EDGES) div_edges[div_count] = $realtime * FS;
     div_count++;
+  end
+
+  // Lock point inside the table. A reference edge's sample is judged one
+  // cycle later, once the detector has reported on the pulse around it, and
+  // only after four cycles without a miss so that the kick of a long pulse
+  // has decayed.
+  int         good_cycles = 0;
+  bit         sample_valid = 1'b0;
+  real        sample_v, sample_s;
+  logic [3:0] sample_band;
+
+  always @(posedge ref_clk) begin
+    #(50e-12 / FS);
+    good_cycles = phase_ok ? good_cycles + 1 : 0;
+    if (sample_valid && good_cycles >= 4) u_vco.check_table(sample_v, sample_band, sample_s);
+    sample_valid = (step_mode || locked) && running;
+    sample_s = $realtime * FS;
+    sample_v = u_filter.vctrl_at(sample_s);
+    sample_band = model_band;
   end
 
   function automatic int assertion_count();

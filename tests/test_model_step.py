@@ -148,3 +148,11 @@ def test_missing_files_fail(tmp_path):
     result, _ = run(tmp_path, "+mode=step", "+band=7", "+vctrl=0.41", "+step_s=1e-10",
                     "+cycles=2", table=tmp_path / "none.vco")
     assert result.returncode != 0
+
+
+def test_a_lock_point_beyond_the_table_is_an_assertion(tmp_path):
+    result, _ = run(tmp_path, "+mode=step", "+band=7", "+vctrl=0.20", "+step_s=0",
+                    "+cycles=10")
+    assert result.returncode == 0
+    assert "model.assertions = 0" not in result.stdout
+    assert "beyond the table of band 7" in result.stdout

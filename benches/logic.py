@@ -1,0 +1,310 @@
+#!/usr/bin/env python3
+# =============================================================================
+# logic.py    Self-checking lapvane_ctrl bench around the real-number model
+# =============================================================================
+
+import os
+import random
+import resource
+import subprocess
+import sys
+
+ROOT   = os.getcwd()
+BUILD  = os.path.join(ROOT, "build", "logic")
+MODEL  = os.path.join(ROOT, "build", "model", "Vmodel_top")
+PARAMS = os.path.join(ROOT, "tests", "cases", "model_nominal.params")
+
+N_DIVIDE     = 32
+COUNT_CYCLES = 256
+VMID         = 0.55
+WINDOW       = (0.25, 0.85)
+LOCK_LIMIT   = 20e-6
+SEED         = 7
+
+TOP_HZ       = 4.35e9
+STEP_HZ      = 0.70e9 / 15
+KVCO         = 165e6
+TABLE_V      = (0.25, 0.40, 0.55, 0.70, 0.85)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Oscillator tables and parameters
+# -----------------------------------------------------------------------------
+
+def nominal_centres():
+    return [TOP_HZ - band * STEP_HZ for band in range(16)]
+
+
+def write_table(name, centres, kvco=KVCO):
+    path = os.path.join(BUILD, f"{name}.vco")
+    with open(path, "w") as handle:
+        handle.write(f"# {name}.vco    written by benches/logic.py\n")
+        for band, centre in enumerate(centres):
+            for volts in TABLE_V:
+                handle.write(f"{band} {volts:.2f} {centre + kvco * (volts - VMID):.1f}\n")
+    return path
+
+
+def write_params(name, ref_hz):
+    path = os.path.join(BUILD, f"{name}.params")
+    with open(PARAMS) as source, open(path, "w") as handle:
+        for line in source:
+            fields = line.split()
+            if fields and fields[0] == "ref_hz":
+                line = f"ref_hz {ref_hz!r}\n"
+            handle.write(line)
+    return path
+
+
+# -----------------------------------------------------------------------------
+# Model runs
+# -----------------------------------------------------------------------------
+
+class Run:
+    def __init__(self, text):
+        self.status = []
+        self.resets = []
+        self.figures = {}
+        self.end_vctrl = None
+        for line in text.splitlines():
+            fields = line.split()
+            if not fields:
+                continue
+            if fields[0] == "trace":
+                self.read_trace(fields)
+            elif len(fields) == 3 and fields[1] == "=" and fields[0].startswith("model."):
+                self.figures[fields[0][6:]] = float(fields[2])
+        if "assertions" not in self.figures or "cal_fail" not in self.figures \
+                or self.end_vctrl is None:
+            raise BenchError("the model run ended without its summary:\n" + text[-2000:])
+
+    def read_trace(self, fields):
+        time = float(fields[1]) * 1e-6
+        if fields[2] == "reset":
+            self.resets.append(time)
+        elif fields[2] == "end":
+            self.end_vctrl = float(fields[3].split("=")[1])
+        elif fields[2] == "status":
+            values = dict(field.split("=") for field in fields[3:])
+            self.status.append((time, {key: float(value) for key, value in values.items()}))
+        else:
+            raise BenchError(f"unreadable trace line: {' '.join(fields)}")
+
+    def final(self, key):
+        return self.status[-1][1][key] if self.status else None
+
+    def first(self, key, value, after=0.0):
+        for time, values in self.status:
+            if time >= after and values[key] == value:
+                return time
+        return None
+
+    def ever(self, key, value, after=0.0):
+        return self.first(key, value, after) is not None
+
+
+def simulate(name, params, table, time_s, *extra):
+    command = [MODEL, f"+params={params}", f"+vco={table}", "+mode=powerup", "+trace",
+               f"+time_s={time_s!r}", *extra]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: the model stopped\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return Run(result.stdout)
+
+
+# -----------------------------------------------------------------------------
+# Checks
+# -----------------------------------------------------------------------------
+
+def bracket(centres, target):
+    """Codes whose vmid frequencies bracket the target, with their expected counts."""
+    counts = [COUNT_CYCLES * centre / target for centre in centres]
+    above = [band for band in range(16) if counts[band] >= COUNT_CYCLES]
+    below = [band for band in range(16) if counts[band] < COUNT_CYCLES]
+    pair = ([max(above)] if above else []) + ([min(below)] if below else [])
+    return pair, counts
+
+
+def band_choices(centres, target):
+    """Codes that the search may end on: the nearer of the bracketing pair, or
+    either when the two misses differ by less than two counts, which the window
+    phase of each count can swap."""
+    pair, counts = bracket(centres, target)
+    misses = {band: abs(counts[band] - COUNT_CYCLES) for band in pair}
+    if len(pair) == 2 and abs(misses[pair[0]] - misses[pair[1]]) < 2.0:
+        return set(pair)
+    return {min(pair, key=lambda band: misses[band])}
+
+
+def check_lock(run, centres, target):
+    faults = []
+    if run.figures["assertions"] != 0:
+        faults.append(f"{run.figures['assertions']:.0f} model assertions")
+    if run.figures["cal_fail"] != 0:
+        faults.append("cal_fail set")
+    if "lock_us" not in run.figures:
+        faults.append("never locked")
+    elif run.figures["lock_us"] * 1e-6 > LOCK_LIMIT:
+        faults.append(f"locked after {run.figures['lock_us']:.2f} us")
+    if run.final("locked") != 1:
+        faults.append("not locked at the end")
+    choices = band_choices(centres, target)
+    if run.figures.get("band") not in choices:
+        faults.append(f"band {run.figures.get('band'):.0f}, expected {sorted(choices)}")
+    if not WINDOW[0] <= run.end_vctrl <= WINDOW[1]:
+        faults.append(f"lock point {run.end_vctrl:.3f} V outside the window")
+    return faults
+
+
+def check_no_lock(run):
+    faults = []
+    if run.figures["assertions"] != 0:
+        faults.append(f"{run.figures['assertions']:.0f} model assertions")
+    if run.ever("locked", 1):
+        faults.append("lock claimed")
+    failed = run.first("cal_fail", 1)
+    if failed is None:
+        faults.append("no cal_fail")
+    elif failed > LOCK_LIMIT:
+        faults.append(f"cal_fail only at {failed * 1e6:.2f} us")
+    if run.final("hold") != 1:
+        faults.append("hold released after cal_fail")
+    return faults
+
+
+# -----------------------------------------------------------------------------
+# Cases
+# -----------------------------------------------------------------------------
+
+def cases(rng):
+    nominal = write_table("nominal", nominal_centres())
+
+    # targets across bands 7 and 8 in twentieths of a step
+    for index in range(21):
+        centres = nominal_centres()
+        target = centres[7] - index * (centres[7] - centres[8]) / 20
+        params = write_params(f"sweep_{index}", target / N_DIVIDE)
+        first = rng.uniform(0.5e-9, 8.5e-9)
+        run = simulate(f"sweep {index}", params, nominal, 24e-6, f"+ref_first_s={first!r}")
+        yield f"sweep {index:2d}/20 at {target / 1e9:.4f} GHz", check_lock(run, centres, target)
+
+    # the ends and the centre of the output range
+    for target in (3.92e9, 4.00e9, 4.08e9):
+        params = write_params(f"range_{target:.0f}", target / N_DIVIDE)
+        first = rng.uniform(0.5e-9, 8.5e-9)
+        run = simulate(f"range {target}", params, nominal, 24e-6, f"+ref_first_s={first!r}")
+        yield f"lock at {target / 1e9:.2f} GHz", check_lock(run, nominal_centres(), target)
+
+    # below every band, and in a hole between bands 7 and 8
+    params = write_params("below", 3.50e9 / N_DIVIDE)
+    run = simulate("below", params, nominal, 24e-6)
+    yield "3.50 GHz, below every band", check_no_lock(run)
+
+    centres = [centre + (200e6 if band <= 7 else 0.0) for band, centre in enumerate(nominal_centres())]
+    gap = write_table("gap", centres)
+    params = write_params("gap", 4.10e9 / N_DIVIDE)
+    run = simulate("gap", params, gap, 24e-6)
+    yield "4.10 GHz in a hole between bands 7 and 8", check_no_lock(run)
+
+    # The count passes but 5 MHz/V cannot pull 18 MHz, so only the
+    # acquisition time-out can end it.
+    weak = write_table("weak", nominal_centres(), kvco=5e6)
+    target = nominal_centres()[7] * (1 + 1.2 / COUNT_CYCLES)
+    params = write_params("weak", target / N_DIVIDE)
+    run = simulate("weak", params, weak, 24e-6)
+    faults = check_no_lock(run)
+    if run.first("cal_fail", 1) is not None and run.first("cal_fail", 1) < run.first("hold", 0):
+        faults.append("cal_fail before acquisition")
+    yield "acquisition time-out at 5 MHz/V", faults
+
+    # a 3 ns phase jump of the reference after lock
+    params = write_params("jump", 4.0e9 / N_DIVIDE)
+    run = simulate("jump", params, nominal, 44e-6, "+ref_jump_at_s=20e-6", "+ref_jump_s=3e-9")
+    faults = []
+    locked = run.first("locked", 1)
+    if locked is None or locked > 20e-6:
+        faults.append("no lock before the jump")
+    lost = run.first("locked", 0, after=20e-6)
+    if lost is None or lost > 20.2e-6:
+        faults.append("lock not lost within 25 cycles of the jump")
+    elif not run.ever("searching", 1, after=lost):
+        faults.append("no new search after the loss")
+    elif run.first("locked", 1, after=lost) is None:
+        faults.append("no lock after the new search")
+    faults += [fault for fault in check_lock(run, nominal_centres(), 4.0e9)
+               if not fault.startswith("locked after")]
+    yield "3 ns reference jump after lock", faults
+
+    # reset in the middle of the search
+    params = write_params("reset", 4.0e9 / N_DIVIDE)
+    run = simulate("reset", params, nominal, 30e-6, "+rst_at_s=5e-6", "+rst_len_s=20e-9")
+    faults = []
+    if not run.ever("searching", 1) or run.first("searching", 1) > 5e-6:
+        faults.append("not searching when reset")
+    if not run.resets:
+        faults.append("no reset applied")
+    else:
+        again = run.first("searching", 1, after=run.resets[0] + 0.5e-6)
+        if run.first("searching", 0, after=run.resets[0]) is None or again is None:
+            faults.append("search not restarted after reset")
+        elif run.first("locked", 1, after=again) is None:
+            faults.append("no lock after the restarted search")
+        elif run.first("locked", 1, after=again) - run.resets[0] > LOCK_LIMIT:
+            faults.append("lock after reset took too long")
+    faults += [fault for fault in check_lock(run, nominal_centres(), 4.0e9)
+               if not fault.startswith("locked after")]
+    yield "reset at 5 us in band search", faults
+
+
+# -----------------------------------------------------------------------------
+# Icarus reset test
+# -----------------------------------------------------------------------------
+
+def reset_unknowns():
+    image = os.path.join(BUILD, "ctrl_reset")
+    subprocess.run(["iverilog", "-g2012", "-o", image, "rtl/lapvane_ctrl.sv",
+                    "tb/ctrl_reset_tb.sv"], check=True, capture_output=True)
+    result = subprocess.run(["vvp", "-n", image], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"the Icarus reset test stopped\n{result.stdout}{result.stderr}")
+    values = [line.split()[2] for line in result.stdout.splitlines()
+              if line.startswith("logic.unknowns = ")]
+    if len(values) != 1:
+        raise BenchError(f"the Icarus reset test printed no count\n{result.stdout}")
+    for line in result.stdout.splitlines():
+        if line.startswith("unknown outputs"):
+            print(line)
+    return int(values[0])
+
+
+# -----------------------------------------------------------------------------
+# Main
+# -----------------------------------------------------------------------------
+
+def main():
+    os.makedirs(BUILD, exist_ok=True)
+    subprocess.run(["make", "-s", "model-sim"], check=True)
+
+    failures = 0
+    rng = random.Random(SEED)
+    for name, faults in cases(rng):
+        print(f"{'miss' if faults else 'pass'}  {name}" + (f": {'; '.join(faults)}" if faults else ""))
+        failures += bool(faults)
+    unknowns = reset_unknowns()
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"logic bench CPU {usage.ru_utime + usage.ru_stime:.1f} s")
+    print(f"logic.failures = {failures}")
+    print(f"logic.unknowns = {unknowns}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, subprocess.CalledProcessError, OSError) as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        sys.exit(1)
