@@ -3,6 +3,7 @@
 # logic.py    Self-checking lapvane_ctrl bench around the real-number model
 # =============================================================================
 
+import math
 import os
 import random
 import resource
@@ -19,6 +20,8 @@ COUNT_CYCLES = 256
 VMID         = 0.55
 WINDOW       = (0.25, 0.85)
 LOCK_LIMIT   = 20e-6
+CAL_LIMIT    = 3
+START        = 1e-6
 SEED         = 7
 
 TOP_HZ       = 4.35e9
@@ -49,13 +52,14 @@ def write_table(name, centres, kvco=KVCO):
     return path
 
 
-def write_params(name, ref_hz):
+def write_params(name, ref_hz, start_s=START):
     path = os.path.join(BUILD, f"{name}.params")
+    changes = {"ref_hz": ref_hz, "start_s": start_s}
     with open(PARAMS) as source, open(path, "w") as handle:
         for line in source:
             fields = line.split()
-            if fields and fields[0] == "ref_hz":
-                line = f"ref_hz {ref_hz!r}\n"
+            if fields and fields[0] in changes:
+                line = f"{fields[0]} {changes[fields[0]]!r}\n"
             handle.write(line)
     return path
 
@@ -120,24 +124,45 @@ def simulate(name, params, table, time_s, *extra):
 # Checks
 # -----------------------------------------------------------------------------
 
-def bracket(centres, target):
-    """Codes whose vmid frequencies bracket the target, with their expected counts."""
-    counts = [COUNT_CYCLES * centre / target for centre in centres]
-    above = [band for band in range(16) if counts[band] >= COUNT_CYCLES]
-    below = [band for band in range(16) if counts[band] < COUNT_CYCLES]
-    pair = ([max(above)] if above else []) + ([min(below)] if below else [])
-    return pair, counts
+def search_outcomes(centres, target):
+    """Codes the search may end on, over every count that the window phase allows.
 
+    A trial counts floor(x) or ceil(x) div_clk edges, x = 256 f / f_target at
+    vmid. The search looks for the highest code that still counts 256, counts
+    code 0 when every trial was rejected, and ends on the nearer of the last
+    accepted and the last rejected code (the accepted one on a tie).
+    """
+    exact = [COUNT_CYCLES * centre / target for centre in centres]
+    outcomes = set()
 
-def band_choices(centres, target):
-    """Codes that the search may end on: the nearer of the bracketing pair, or
-    either when the two misses differ by less than two counts, which the window
-    phase of each count can swap."""
-    pair, counts = bracket(centres, target)
-    misses = {band: abs(counts[band] - COUNT_CYCLES) for band in pair}
-    if len(pair) == 2 and abs(misses[pair[0]] - misses[pair[1]]) < 2.0:
-        return set(pair)
-    return {min(pair, key=lambda band: misses[band])}
+    def reads(code):
+        return {math.floor(exact[code]), math.ceil(exact[code])}
+
+    def finish(accepted, rejected):
+        pair = [trial for trial in (accepted, rejected) if trial is not None]
+        code, count = min(pair, key=lambda trial: abs(trial[1] - COUNT_CYCLES))
+        outcomes.add((code, abs(count - COUNT_CYCLES) > CAL_LIMIT))
+
+    def trial(result, bit, accepted, rejected):
+        if bit == 0:
+            if accepted is None:
+                for count in reads(0):
+                    if count >= COUNT_CYCLES:
+                        finish((0, count), rejected)
+                    else:
+                        finish(None, (0, count))
+            else:
+                finish(accepted, rejected)
+            return
+        code = result | bit
+        for count in reads(code):
+            if count >= COUNT_CYCLES:
+                trial(code, bit >> 1, (code, count), rejected)
+            else:
+                trial(result, bit >> 1, accepted, (code, count))
+
+    trial(0, 8, None, None)
+    return outcomes
 
 
 def check_lock(run, centres, target):
@@ -152,9 +177,9 @@ def check_lock(run, centres, target):
         faults.append(f"locked after {run.figures['lock_us']:.2f} us")
     if run.final("locked") != 1:
         faults.append("not locked at the end")
-    choices = band_choices(centres, target)
+    choices = sorted(code for code, failed in search_outcomes(centres, target) if not failed)
     if run.figures.get("band") not in choices:
-        faults.append(f"band {run.figures.get('band'):.0f}, expected {sorted(choices)}")
+        faults.append(f"band {run.figures.get('band'):.0f}, expected {choices}")
     if not WINDOW[0] <= run.end_vctrl <= WINDOW[1]:
         faults.append(f"lock point {run.end_vctrl:.3f} V outside the window")
     return faults
@@ -180,6 +205,12 @@ def check_no_lock(run):
 # Cases
 # -----------------------------------------------------------------------------
 
+# The tank starts a fixed time after bias_en, which rises on a reference edge,
+# so the phase of the count window against div_clk is set by the start time.
+def window_phase(rng):
+    return START - rng.uniform(0.0, 8e-9)
+
+
 def cases(rng):
     nominal = write_table("nominal", nominal_centres())
 
@@ -187,16 +218,14 @@ def cases(rng):
     for index in range(21):
         centres = nominal_centres()
         target = centres[7] - index * (centres[7] - centres[8]) / 20
-        params = write_params(f"sweep_{index}", target / N_DIVIDE)
-        first = rng.uniform(0.5e-9, 8.5e-9)
-        run = simulate(f"sweep {index}", params, nominal, 24e-6, f"+ref_first_s={first!r}")
+        params = write_params(f"sweep_{index}", target / N_DIVIDE, window_phase(rng))
+        run = simulate(f"sweep {index}", params, nominal, 24e-6)
         yield f"sweep {index:2d}/20 at {target / 1e9:.4f} GHz", check_lock(run, centres, target)
 
     # the ends and the centre of the output range
     for target in (3.92e9, 4.00e9, 4.08e9):
-        params = write_params(f"range_{target:.0f}", target / N_DIVIDE)
-        first = rng.uniform(0.5e-9, 8.5e-9)
-        run = simulate(f"range {target}", params, nominal, 24e-6, f"+ref_first_s={first!r}")
+        params = write_params(f"range_{target:.0f}", target / N_DIVIDE, window_phase(rng))
+        run = simulate(f"range {target}", params, nominal, 24e-6)
         yield f"lock at {target / 1e9:.2f} GHz", check_lock(run, nominal_centres(), target)
 
     # below every band, and in a hole between bands 7 and 8
@@ -297,9 +326,9 @@ def main():
     unknowns = reset_unknowns()
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"logic bench CPU {usage.ru_utime + usage.ru_stime:.1f} s")
-    print(f"logic.failures = {failures}")
-    print(f"logic.unknowns = {unknowns}")
+    print(f"logic: {usage.ru_utime + usage.ru_stime:.1f} s of simulator CPU", file=sys.stderr)
+    print(f"failures = {failures}")
+    print(f"unknowns = {unknowns}")
 
 
 if __name__ == "__main__":
