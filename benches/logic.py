@@ -22,6 +22,9 @@ WINDOW       = (0.25, 0.85)
 LOCK_LIMIT   = 20e-6
 CAL_LIMIT    = 3
 START        = 1e-6
+CTRL_ENABLE  = 1 << 0
+CTRL_MANUAL  = 1 << 1
+CTRL_RESTART = 1 << 8
 SEED         = 7
 
 TOP_HZ       = 4.35e9
@@ -72,6 +75,7 @@ class Run:
     def __init__(self, text):
         self.status = []
         self.resets = []
+        self.writes = []
         self.figures = {}
         self.end_vctrl = None
         for line in text.splitlines():
@@ -90,6 +94,8 @@ class Run:
         time = float(fields[1]) * 1e-6
         if fields[2] == "reset":
             self.resets.append(time)
+        elif fields[2] == "write":
+            self.writes.append(time)
         elif fields[2] == "end":
             self.end_vctrl = float(fields[3].split("=")[1])
         elif fields[2] == "status":
@@ -267,6 +273,40 @@ def cases(rng):
     faults += [fault for fault in check_lock(run, nominal_centres(), 4.0e9)
                if not fault.startswith("locked after")]
     yield "3 ns reference jump after lock", faults
+
+    # search restart through CTRL after lock
+    params = write_params("restart", 4.0e9 / N_DIVIDE)
+    run = simulate("restart", params, nominal, 40e-6, "+write_at_s=20e-6",
+                   f"+write_ctrl={CTRL_ENABLE | CTRL_RESTART}")
+    faults = []
+    if not run.writes:
+        faults.append("no register write")
+    elif run.first("locked", 1) is None or run.first("locked", 1) > run.writes[0]:
+        faults.append("no lock before the restart")
+    elif run.first("searching", 1, after=run.writes[0]) is None \
+            or run.first("searching", 1, after=run.writes[0]) > run.writes[0] + 0.1e-6:
+        faults.append("no search right after the restart")
+    faults += [fault for fault in check_lock(run, nominal_centres(), 4.0e9)
+               if not fault.startswith("locked after")]
+    yield "search restart through CTRL after lock", faults
+
+    # manual band written before the bias start ends
+    target = 4.06e9
+    params = write_params("manual", target / N_DIVIDE)
+    run = simulate("manual", params, nominal, 24e-6, "+write_at_s=0.5e-6",
+                   f"+write_ctrl={CTRL_ENABLE | CTRL_MANUAL | 6 << 2}")
+    faults = []
+    if run.ever("searching", 1):
+        faults.append("searched with a manual band")
+    if run.figures.get("band") != 6:
+        faults.append(f"band {run.figures.get('band'):.0f}, not the manual 6")
+    if run.final("locked") != 1 or run.figures["cal_fail"] != 0:
+        faults.append("no lock on the manual band")
+    if not WINDOW[0] <= run.end_vctrl <= WINDOW[1]:
+        faults.append(f"lock point {run.end_vctrl:.3f} V outside the window")
+    if run.figures["assertions"] != 0:
+        faults.append(f"{run.figures['assertions']:.0f} model assertions")
+    yield "manual band 6 at 4.06 GHz", faults
 
     # reset in the middle of the search
     params = write_params("reset", 4.0e9 / N_DIVIDE)

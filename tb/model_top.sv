@@ -150,10 +150,36 @@ module model_top;
   assign model_cp_en   = step_mode ? 1'b1 : ctrl_cp_en;
   assign model_bias_en = step_mode ? 1'b1 : ctrl_bias_en;
 
-  assign locked      = bus_rdata[0];
-  assign searching   = bus_rdata[1];
-  assign cal_fail    = bus_rdata[2];
-  assign status_band = bus_rdata[7:4];
+  localparam logic [1:0] ADDR_CTRL   = 2'd0;
+  localparam logic [1:0] ADDR_STATUS = 2'd2;
+
+  // bus_rdata holds the register addressed at the last edge
+  logic [1:0]  read_addr = ADDR_STATUS;
+  logic [15:0] status = '0;
+
+  always @(posedge ref_clk) read_addr <= bus_addr;
+
+  always_latch
+    if (read_addr == ADDR_STATUS) status = bus_rdata;
+
+  assign locked      = status[0];
+  assign searching   = status[1];
+  assign cal_fail    = status[2];
+  assign status_band = status[7:4];
+
+  // one register write, between reference edges
+  task automatic bus_write_at(input real when_s, input logic [1:0] address,
+                              input logic [15:0] data);
+    #(when_s / FS - $realtime);
+    @(negedge ref_clk);
+    bus_addr  = address;
+    bus_wdata = data;
+    bus_write = 1'b1;
+    @(negedge ref_clk);
+    bus_write = 1'b0;
+    bus_addr  = ADDR_STATUS;
+    if (trace) $display("trace %0.4f write address=%0d data=%0d", $realtime * FS * 1e6, address, data);
+  endtask
 
   // ---------------------------------------------------------------------------
   // Edge records
@@ -242,12 +268,15 @@ module model_top;
   endtask
 
   task automatic run_powerup();
-    real time_s, reset_at_s, reset_length_s;
+    real time_s, reset_at_s, reset_length_s, write_at_s;
+    logic [15:0] write_data;
 
     time_s         = plus_real("time_s", 40e-6);
     ref_first_s    = plus_real("ref_first_s", 1e-9);
     reset_at_s     = plus_real("rst_at_s", 0.0);
     reset_length_s = plus_real("rst_len_s", 20e-9);
+    write_at_s     = plus_real("write_at_s", 0.0);
+    write_data     = 16'(int'(plus_real("write_ctrl", 0.0)));
 
     u_filter.preset(0.0);
     u_divider.align();
@@ -264,6 +293,11 @@ module model_top;
           #(reset_length_s / FS);
           rst_n = 1'b1;
         end
+      join_none
+
+    if (write_at_s > 0.0)
+      fork
+        bus_write_at(write_at_s, ADDR_CTRL, write_data);
       join_none
 
     #(time_s / FS - $realtime);
@@ -297,7 +331,7 @@ module model_top;
     ref_run = 1'b0;
     rst_n = 1'b0;
     bus_write = 1'b0;
-    bus_addr = 2'd2;
+    bus_addr = ADDR_STATUS;
     bus_wdata = '0;
     step_mode = 1'b0;
     step_band = '0;
