@@ -66,6 +66,14 @@ module model_top;
     return value;
   endfunction
 
+  function automatic real plus_required(input string name);
+    string text;
+    real value;
+    if (!$value$plusargs({name, "=%s"}, text)) $fatal(1, "model: +%s is missing", name);
+    if (!parse_real(text, value)) $fatal(1, "model: +%s=%s is not a number", name, text);
+    return value;
+  endfunction
+
   function automatic string plus_string(input string name);
     string text;
     if (!$value$plusargs({name, "=%s"}, text)) $fatal(1, "model: +%s is missing", name);
@@ -234,36 +242,47 @@ module model_top;
     $finish;
   endtask
 
+  real step_limit_s;
+
   task automatic run_step();
-    int   cycles, fd, status;
-    real  step_s, first_div_s;
+    int   cycles, fd;
+    real  band_code, vctrl, step_s, first_div_s;
     string errors_path;
 
-    step_band = 4'(int'(plus_real("band", -1.0)));
-    if (plus_real("band", -1.0) < 0.0 || plus_real("band", -1.0) > 15.0)
-      $fatal(1, "model: +band must be 0 to 15");
-    step_s = plus_real("step_s", 0.0);
-    cycles = int'(plus_real("cycles", 0.0));
+    band_code = plus_required("band");
+    if (band_code < 0.0 || band_code > 15.0 || band_code != $floor(band_code))
+      $fatal(1, "model: +band must be a code from 0 to 15");
+    step_band = 4'(int'(band_code));
+    vctrl = plus_required("vctrl");
+    step_s = plus_required("step_s");
+    cycles = int'(plus_required("cycles"));
     if (cycles < 1 || cycles >= MAX_EDGES) $fatal(1, "model: +cycles must be 1 to %0d", MAX_EDGES - 1);
     errors_path = plus_string("errors");
 
     // Both capacitors start at vctrl and the divider is aligned, so the first
     // divided edge falls after ratio tank cycles at the preset frequency.
-    u_filter.preset(plus_real("vctrl", -1.0));
+    u_filter.preset(vctrl);
     u_divider.align();
     #1;
-    first_div_s = ratio / u_vco.tank_hz(step_band, plus_real("vctrl", -1.0));
+    first_div_s = ratio / u_vco.tank_hz(step_band, vctrl);
     ref_first_s = first_div_s - step_s;
     if (ref_first_s <= 2 * FS) $fatal(1, "model: +step_s leaves no time before the first edge");
     ref_run = 1'b1;
 
+    // a loop that loses its divided edges must not hang the run
+    step_limit_s = ref_first_s + (cycles + 16) * ref_period_s;
+    fork
+      begin
+        #(step_limit_s / FS);
+        $fatal(1, "model: %0d divided edges in %0d reference cycles", div_count, ref_count);
+      end
+    join_none
     wait (ref_count >= cycles && div_count >= cycles);
     fd = $fopen(errors_path, "w");
     if (fd == 0) $fatal(1, "model: cannot write %s", errors_path);
     for (int k = 0; k < cycles; k++)
       $fdisplay(fd, "%0d %0.6f", k + 1, (div_edges[k] - ref_edges[k]) * 1e12);
     $fclose(fd);
-    status = 0;
     finish_run();
   endtask
 

@@ -156,3 +156,11 @@ def test_a_lock_point_beyond_the_table_is_an_assertion(tmp_path):
     assert result.returncode == 0
     assert "model.assertions = 0" not in result.stdout
     assert "beyond the table of band 7" in result.stdout
+
+
+def test_a_missing_step_setting_fails(tmp_path):
+    result, _ = run(tmp_path, "+mode=step", "+band=7", "+step_s=1e-10", "+cycles=2")
+    assert result.returncode != 0
+    result, _ = run(tmp_path, "+mode=step", "+band=7.5", "+vctrl=0.41", "+step_s=1e-10",
+                    "+cycles=2")
+    assert result.returncode != 0
