@@ -330,6 +330,22 @@ def cases(rng):
 
 
 # -----------------------------------------------------------------------------
+# Lint and synthesis
+# -----------------------------------------------------------------------------
+
+def static_checks():
+    lint = subprocess.run(["verilator", "--lint-only", "-Wall", "rtl/lapvane_ctrl.sv"],
+                          capture_output=True, text=True)
+    yield "verilator lint -Wall", [] if lint.returncode == 0 else [lint.stderr.strip()[:400]]
+
+    log = os.path.join(BUILD, "synth.log")
+    synth = subprocess.run(["yosys", "-q", "-l", log, "-p",
+                            "read_slang rtl/lapvane_ctrl.sv; synth -top lapvane_ctrl; check -assert"],
+                           capture_output=True, text=True)
+    yield "yosys read_slang and synth", [] if synth.returncode == 0 else [f"see {log}"]
+
+
+# -----------------------------------------------------------------------------
 # Icarus reset test
 # -----------------------------------------------------------------------------
 
@@ -360,7 +376,7 @@ def main():
 
     failures = 0
     rng = random.Random(SEED)
-    for name, faults in cases(rng):
+    for name, faults in [*static_checks(), *cases(rng)]:
         print(f"{'miss' if faults else 'pass'}  {name}" + (f": {'; '.join(faults)}" if faults else ""))
         failures += bool(faults)
     unknowns = reset_unknowns()
