@@ -74,7 +74,7 @@ model-sim: build/model/Vmodel_top
 
 build/model/Vmodel_top: $(MODEL_SOURCES)
 	@mkdir -p build/model
-	verilator --binary --timing -Wno-ZERODLY --timescale 1fs/1fs --top-module model_top \
+	verilator --binary --timing -Wno-ZERODLY --unroll-count 1 --timescale 1fs/1fs --top-module model_top \
 	  -Mdir build/model -o Vmodel_top $(MODEL_SOURCES) > build/model/build.log 2>&1 \
 	  || { cat build/model/build.log; exit 1; }
 

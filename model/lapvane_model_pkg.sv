@@ -24,6 +24,7 @@ package lapvane_model_pkg;
   function automatic void filter_state(input real r1, c1, c2, vmid, input bit held,
                               input real v1, v2, current, dt,
                               output real v1_out, v2_out);
+    /* verilator no_inline_task */
     real csum, tau, vd_inf, vd, charge;
     if (held) begin
       v2_out = vmid;
@@ -42,6 +43,7 @@ package lapvane_model_pkg;
   // integral of vctrl over [0, dt]
   function automatic real filter_integral(input real r1, c1, c2, vmid, input bit held,
                                           input real v1, v2, current, dt);
+    /* verilator no_inline_task */
     real csum, tau, vd_inf;
     if (held) return vmid * dt;
     csum   = c1 + c2;

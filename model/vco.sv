@@ -146,10 +146,14 @@ module vco (
   // Phase
   // ---------------------------------------------------------------------------
   //
-  // Within one interval f = f(v_a) + K (v - v_a), with v_a the control voltage
-  // where the step starts and K the table slope there, so
-  //   phase(t) = phase_a + f(v_a) dt + K (integral of v over dt - v_a dt).
-  // This is exact while vctrl stays inside one table segment.
+  // On table segment k the frequency is the line f = f_k + K_k (v - v_k), so
+  // over an interval on that segment
+  //   phase gain = f_k dt + K_k (integral of vctrl over dt - v_k dt),
+  // which is exact because the integral of vctrl is. An interval in which
+  // vctrl crosses a table point is split there, the point found by bisection.
+
+  localparam int CROSSINGS  = 8;
+  localparam int BISECTIONS = 60;
 
   function automatic real vctrl_at(input real time_s);
     real v1, v2;
@@ -165,28 +169,62 @@ module vco (
                            from_s - seg_start_s);
   endfunction
 
-  task automatic advance(input real now_s);
-    real volts, hertz, slope, dt;
-    dt = now_s - phase_time_s;
-    if (running && dt > 0.0) begin
-      volts = vctrl_at(phase_time_s);
-      tank(band_now, volts, hertz, slope);
-      phase_cycles += hertz * dt + slope * (vctrl_integral(phase_time_s, now_s) - volts * dt);
+  // 0 below the table, points[b] above it, else k with v_(k-1) < v <= v_k
+  function automatic int segment_of(input logic [3:0] b, input real volts);
+    for (int k = 0; k < points[b]; k++)
+      if (volts <= table_v[b][k]) return k;
+    return points[b];
+  endfunction
+
+  function automatic real line_gain(input logic [3:0] b, input int k,
+                                    input real from_s, input real to_s);
+    int last;
+    real slope, dt;
+    last = points[b] - 1;
+    dt = to_s - from_s;
+    if (k == 0) return table_hz[b][0] * dt;
+    if (k > last) return table_hz[b][last] * dt;
+    slope = (table_hz[b][k] - table_hz[b][k - 1]) / (table_v[b][k] - table_v[b][k - 1]);
+    return table_hz[b][k - 1] * dt
+         + slope * (vctrl_integral(from_s, to_s) - table_v[b][k - 1] * dt);
+  endfunction
+
+  function automatic real phase_gain(input real from_s, input real to_s);
+    real gain, start_s, low_s, high_s, middle_s;
+    int k;
+    gain = 0.0;
+    start_s = from_s;
+    for (int crossing = 0; crossing < CROSSINGS; crossing++) begin
+      if (to_s <= start_s) return gain;
+      k = segment_of(band_now, vctrl_at(start_s + 1e-9 * (to_s - start_s)));
+      middle_s = 0.5 * (start_s + to_s);
+      if (segment_of(band_now, vctrl_at(middle_s)) != k) high_s = middle_s;
+      else if (segment_of(band_now, vctrl_at(to_s)) != k) high_s = to_s;
+      else return gain + line_gain(band_now, k, start_s, to_s);
+      low_s = start_s;
+      for (int step = 0; step < BISECTIONS; step++) begin
+        middle_s = 0.5 * (low_s + high_s);
+        if (segment_of(band_now, vctrl_at(middle_s)) == k) low_s = middle_s;
+        else high_s = middle_s;
+      end
+      gain += line_gain(band_now, k, start_s, high_s);
+      start_s = high_s;
     end
+    return gain + line_gain(band_now, segment_of(band_now, vctrl_at(to_s)), start_s, to_s);
+  endfunction
+
+  task automatic advance(input real now_s);
+    if (running && now_s > phase_time_s) phase_cycles += phase_gain(phase_time_s, now_s);
     phase_time_s = now_s;
   endtask
 
   // time after now at which the phase reaches target_cycles
   function automatic real time_to_target(input real now_s);
-    real volts, hertz, slope, dt, error, rate, step;
-    volts = vctrl_at(now_s);
-    tank(band_now, volts, hertz, slope);
-    dt = (target_cycles - phase_cycles) / hertz;
+    real dt, error, rate, step;
+    dt = (target_cycles - phase_cycles) / tank_hz(band_now, vctrl_at(now_s));
     for (int k = 0; k < NEWTON_STEPS; k++) begin
-      error = phase_cycles + hertz * dt
-            + slope * (vctrl_integral(now_s, now_s + dt) - volts * dt) - target_cycles;
-      rate = hertz + slope * (vctrl_at(now_s + dt) - volts);
-      if (rate < 0.1 * hertz) rate = 0.1 * hertz;
+      error = phase_cycles + phase_gain(now_s, now_s + dt) - target_cycles;
+      rate = tank_hz(band_now, vctrl_at(now_s + dt));
       step = error / rate;
       dt -= step;
       if (dt < 0.0) dt = 0.0;

@@ -6,6 +6,7 @@ import math
 import os
 import subprocess
 
+import numpy as np
 import pytest
 
 ROOT   = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
@@ -164,3 +165,65 @@ def test_a_missing_step_setting_fails(tmp_path):
     result, _ = run(tmp_path, "+mode=step", "+band=7.5", "+vctrl=0.41", "+step_s=1e-10",
                     "+cycles=2")
     assert result.returncode != 0
+
+
+# an independent integration of the first two cycles
+
+def reference_errors(table, v0, step_s, icp=ICP):
+    """First two paired errors from the filter and phase equations integrated
+    numerically, with the pump on from each reference edge to its divided edge."""
+    from scipy.integrate import solve_ivp
+
+    volts, hertz = zip(*table)
+
+    def tank(v):
+        return float(np.interp(v, volts, hertz))
+
+    def slope(t, state, current):
+        v1, v2, _ = state
+        flow = (v2 - v1) / R1
+        return [flow / C1, (current - flow) / C2, tank(v2)]
+
+    def crossing(target):
+        def event(t, state, current):
+            return state[2] - target
+        event.terminal = True
+        return event
+
+    first_div = N / tank(v0)
+    ref_1 = first_div - step_s
+    ref_2 = ref_1 + 1 / F_REF
+    state = [v0, v0, tank(v0) * ref_1]
+    options = dict(method="DOP853", rtol=1e-11, atol=[1e-12, 1e-12, 1e-10], max_step=2e-12)
+
+    pulse = solve_ivp(slope, (ref_1, ref_1 + 1e-9), state, args=(icp,), events=crossing(N), **options)
+    div_1 = pulse.t_events[0][0]
+    idle = solve_ivp(slope, (div_1, ref_2), pulse.y_events[0][0], args=(0.0,), **options)
+    pulse = solve_ivp(slope, (ref_2, ref_2 + 2e-9), idle.y[:, -1], args=(icp,), events=crossing(2 * N),
+                      **options)
+    div_2 = pulse.t_events[0][0]
+    return (div_1 - ref_1) * 1e12, (div_2 - ref_2) * 1e12
+
+
+def kinked_table(tmp_path, v0, kink_v, slope_above):
+    """Band 7 at 4 GHz at v0 with 165 MHz/V up to kink_v and slope_above beyond."""
+    points = [(0.25, 4e9 + KVCO * (0.25 - v0)), (kink_v, 4e9 + KVCO * (kink_v - v0))]
+    points.append((0.85, points[1][1] + slope_above * (0.85 - kink_v)))
+    lines = [line for line in open(TABLE) if not line.startswith(" 7 ")]
+    lines += [f"7 {v:.6f} {f:.3f}\n" for v, f in points]
+    path = tmp_path / "kinked.vco"
+    path.write_text("".join(lines))
+    return path, points
+
+
+@pytest.mark.parametrize("slope_above", [KVCO, 2.5 * KVCO, 0.2 * KVCO])
+def test_two_cycles_agree_with_a_numerical_integration(tmp_path, slope_above):
+    v0 = 0.41
+    table, points = kinked_table(tmp_path, v0, v0 + 0.012, slope_above)
+    result, errors = run(tmp_path, "+mode=step", "+band=7", f"+vctrl={v0}", "+step_s=100e-12",
+                         "+cycles=2", table=table)
+    assert result.returncode == 0, result.stdout
+    model = [float(line.split()[1]) for line in errors.read_text().splitlines()]
+    expected = reference_errors(points, v0, 100e-12)
+    assert model[0] == pytest.approx(expected[0], abs=0.01)
+    assert model[1] == pytest.approx(expected[1], abs=0.01)

@@ -22,7 +22,7 @@ For a constant pump current i the filter obeys
     τ  = R1·C1·C2 / (C1 + C2),         vd∞   = i·R1·C1 / (C1 + C2)
     v2 = (Q + C1·vd) / (C1 + C2)
 
-and the integral of v2 over an interval follows in closed form. Within one table segment the tank frequency is f(v_a) + K·(v − v_a), so the phase gained over an interval is f(v_a)·Δt + K·(∫v2 dt − v_a·Δt). The next divided edge is found by Newton iteration on that expression and is scheduled. Every new interval, band change or divider target cancels the scheduled edge and predicts it again. The pump stops delivering when vctrl comes within 0.15 V of the rail it pushes towards, and the filter schedules that point as an event of its own. The 0.15 V is a model assumption.
+and the integral of v2 over an interval follows in closed form. On table segment k the tank frequency is the line f_k + K_k·(v − v_k), so the phase gained over an interval on that segment is f_k·Δt + K_k·(∫v2 dt − v_k·Δt). An interval in which vctrl crosses a table point is split at the crossing, found by bisection. The next divided edge is found by Newton iteration on that expression and is scheduled. Every new interval, band change or divider target cancels the scheduled edge and predicts it again. The pump stops delivering when vctrl comes within 0.15 V of the rail it pushes towards, and the filter schedules that point as an event of its own. The 0.15 V is a model assumption.
 
 ## 2 Interface
 
@@ -85,4 +85,4 @@ The figures below come from the model with the nominal parameters and table of `
 | same | band, final vctrl | 9 at 0.489 V, 7 at 0.409 V, 6 at 0.611 V |
 | power-up at 4.00 GHz, 100 µs | CPU | 0.11 s |
 
-tests/test_model_step.py checks the step mode against known answers. The first error equals the step within 0.1 ps. The second differs from it by the charge Icp·step_s shared from C2 to C1 and integrated by Kvco (−7.6 ps for 100 ps) within 3%, with the opposite sign for a lagging reference and half the change at half the current. With offset_s of ±10 ps the loop settles at ±10 ps within 0.5 ps. Broken parameter files and tables stop the run, and a step run started below the table counts assertions.
+tests/test_model_step.py checks the step mode against known answers. The first two errors agree within 0.01 ps with a numerical integration of the same loop (scipy, DOP853) for a straight table and for tables whose slope changes by a factor of 2.5 or 0.2 at 12 mV above the start. The first error equals the step within 0.1 ps. The second differs from it by the charge Icp·step_s shared from C2 to C1 and integrated by Kvco (−7.6 ps for 100 ps) within 3%, with the opposite sign for a lagging reference and half the change at half the current. With offset_s of ±10 ps the loop settles at ±10 ps within 0.5 ps. Broken parameter files and tables stop the run, and a step run started below the table counts assertions.
