@@ -266,10 +266,7 @@ module vco (
     fork
       begin
         #(wait_s / FS);
-        if (mine == generation) begin
-          advance($realtime * FS);
-          crossings++;
-        end
+        if (mine == generation) crossings++;
       end
     join_none
   endtask
@@ -278,38 +275,33 @@ module vco (
   // Events
   // ---------------------------------------------------------------------------
 
-  always @(segment_count) begin
+  // the tank starts start_s after the bias
+  int starts = 0;
+  int starts_seen = 0;
+
+  always @(posedge bias_en) begin
+    #(start_s / FS);
+    if (bias_en) starts++;
+  end
+
+  // One block takes every change, so that the phase is advanced under the old
+  // interval, band and state before the new ones are taken. It is also the
+  // only caller of the phase integration, which Verilator inlines.
+  always @(segment_count, band, target_cycles, bias_en, starts) begin
     advance($realtime * FS);
     seg_start_s = segment_start_s;
     seg_v1 = segment_v1;
     seg_v2 = segment_v2;
     seg_a = segment_a;
     seg_held = segment_held;
-    predict();
-  end
-
-  always @(band) begin
-    advance($realtime * FS);
     band_now = band;
-    predict();
-  end
-
-  always @(target_cycles) predict();
-
-  // the tank starts start_s after the bias
-  always @(bias_en) begin
-    if (bias_en) begin
-      #(start_s / FS);
-      if (bias_en && !running) begin
-        phase_time_s = $realtime * FS;
-        running = 1'b1;
-        predict();
-      end
-    end else begin
-      advance($realtime * FS);
-      running = 1'b0;
-      generation++;
+    if (!bias_en) running = 1'b0;
+    else if (!running && starts != starts_seen) begin
+      running = 1'b1;
+      phase_time_s = $realtime * FS;
     end
+    starts_seen = starts;
+    predict();
   end
 
 endmodule
