@@ -68,10 +68,10 @@ An Icarus test (`tb/ctrl_reset_tb.sv`, iverilog -g2012) holds every input but th
 
 The bench also runs Verilator lint with -Wall and yosys (read_slang, synth, check -assert), each counted as one check. yosys maps the design to 345 flip-flops and about 1400 gates, of which 192 flip-flops keep the trial counts.
 
-The results are shown below. They come from `signoff sim signoff/lapvane.toml logic --corner tt` on RTL and the model, which took 4.3 s of CPU once the model was built (the Verilator build of the model takes about 50 s of CPU).
+The results are shown below. They come from `signoff sim signoff/lapvane.toml logic --corner tt` on RTL and the model, which took 4.3 s of CPU once the model was built (the Verilator build of the model takes about 22 s of CPU).
 
 | Figure | Value |
 |---|---|
 | failures | 0 of 33 checks |
 | unknowns | 0 |
- The planted fault `tests/faults/search_ends_on_accepted.patch` makes the bench read failures = 6.
+ The planted fault `tests/faults/search_ends_on_accepted.patch` makes the bench read failures = 7 (six cases, and lint for the signal it leaves unused).
