@@ -85,6 +85,8 @@ module model_top;
   // ---------------------------------------------------------------------------
 
   real  ref_period_s, ref_first_s, ref_jump_at_s, ref_jump_s, ref_stop_s;
+  real  ref_scale_at_s, ref_scale, open_at_s;
+  logic opened;
   real  offset_s, reset_s, start_s, icp_up_a, icp_dn_a;
   real  r1_ohm, c1_f, c2_f, vmid_v, vdd_v;
   logic ref_run, ref_stop_level;
@@ -106,7 +108,8 @@ module model_top;
 
   reference u_reference (
     .run(ref_run), .period_s(ref_period_s), .first_s(ref_first_s), .jump_at_s(ref_jump_at_s),
-    .jump_s(ref_jump_s), .stop_s(ref_stop_s), .stop_level(ref_stop_level), .ref_clk(ref_clk));
+    .jump_s(ref_jump_s), .stop_s(ref_stop_s), .scale_at_s(ref_scale_at_s), .scale(ref_scale),
+    .stop_level(ref_stop_level), .ref_clk(ref_clk));
 
   pfd u_pfd (
     .ref_clk(ref_clk), .div_clk(div_clk), .offset_s(offset_s), .reset_s(reset_s),
@@ -155,7 +158,7 @@ module model_top;
   // the step mode drives the analog side directly
   assign model_band    = step_mode ? step_band : ctrl_band;
   assign model_hold    = step_mode ? 1'b0 : ctrl_hold;
-  assign model_cp_en   = step_mode ? 1'b1 : ctrl_cp_en;
+  assign model_cp_en   = (step_mode || ctrl_cp_en) && !opened;
   assign model_bias_en = step_mode ? 1'b1 : ctrl_bias_en;
 
   localparam logic [1:0] ADDR_CTRL   = 2'd0;
@@ -348,6 +351,7 @@ module model_top;
     // every block sets its own start first
     #1;
     ref_run = 1'b0;
+    opened = 1'b0;
     rst_n = 1'b0;
     bus_write = 1'b0;
     bus_addr = ADDR_STATUS;
@@ -380,9 +384,22 @@ module model_top;
     ref_jump_s     = plus_real("ref_jump_s", 0.0);
     ref_stop_s     = plus_real("ref_stop_s", 0.0);
     ref_stop_level = plus_real("ref_stop_level", 0.0) > 0.5;
+    ref_scale_at_s = plus_real("ref_scale_at_s", 0.0);
+    ref_scale      = plus_real("ref_scale", 1.0);
+    open_at_s      = plus_real("open_at_s", -1.0);
+    if (ref_scale <= 0.0) $fatal(1, "model: +ref_scale must be positive");
     ref_first_s    = 1e-9;
     if (ratio < 1 || r1_ohm <= 0.0 || c1_f <= 0.0 || c2_f <= 0.0 || params["ref_hz"] <= 0.0)
       $fatal(1, "model: n, ref_hz, r1_ohm, c1_f and c2_f must be positive");
+
+    // the pump stays off from open_at_s, and vctrl keeps its charge
+    if (open_at_s >= 0.0)
+      fork
+        begin
+          if (open_at_s / FS > $realtime) #(open_at_s / FS - $realtime);
+          opened = 1'b1;
+        end
+      join_none
 
     if (mode == "step") begin
       step_mode = 1'b1;

@@ -227,3 +227,17 @@ def test_two_cycles_agree_with_a_numerical_integration(tmp_path, slope_above):
     expected = reference_errors(points, v0, 100e-12)
     assert model[0] == pytest.approx(expected[0], abs=0.01)
     assert model[1] == pytest.approx(expected[1], abs=0.01)
+
+
+@pytest.mark.parametrize("scale", [1.01, 0.99])
+def test_an_open_loop_drifts_by_the_period_difference(tmp_path, scale):
+    vctrl = 0.55 + (N * F_REF - BAND_HZ) / KVCO
+    result, errors = run(tmp_path, "+mode=step", f"+band={BAND}", f"+vctrl={vctrl}",
+                         "+step_s=100e-12", "+cycles=6", "+open_at_s=0",
+                         "+ref_scale_at_s=0", f"+ref_scale={scale}")
+    assert result.returncode == 0, result.stdout
+    values = [float(line.split()[1]) for line in errors.read_text().splitlines()]
+    drift = (1 / F_REF - 1 / F_REF / scale) * 1e12
+    assert values[0] == pytest.approx(100.0, abs=0.01)
+    for cycle, value in enumerate(values):
+        assert value == pytest.approx(100.0 + cycle * drift, abs=0.01)
