@@ -274,6 +274,24 @@ def cases(rng):
                if not fault.startswith("locked after")]
     yield "3 ns reference jump after lock", faults
 
+    # Loop opened after lock with the reference off by a fraction of a
+    # percent, so div_clk lags or leads. Lock must be lost and not claimed again.
+    for offset in (0.003, -0.003, 0.010, -0.010, 0.013, -0.013):
+        params = write_params("open", 4.0e9 / N_DIVIDE)
+        run = simulate("open", params, nominal, 30e-6, "+open_at_s=16e-6", "+ref_scale_at_s=16e-6",
+                       f"+ref_scale={1 + offset!r}")
+        faults = []
+        if run.first("locked", 1) is None or run.first("locked", 1) > 16e-6:
+            faults.append("no lock before the loop was opened")
+        lost = run.first("locked", 0, after=16e-6)
+        if lost is None or lost > 17e-6:
+            faults.append("lock not lost within 1 us")
+        elif run.ever("locked", 1, after=lost):
+            faults.append("lock claimed again with the loop open")
+        if run.figures["assertions"] != 0:
+            faults.append(f"{run.figures['assertions']:.0f} model assertions")
+        yield f"loop opened with the reference {offset * 100:+.1f} % off", faults
+
     # search restart through CTRL after lock
     params = write_params("restart", 4.0e9 / N_DIVIDE)
     run = simulate("restart", params, nominal, 40e-6, "+write_at_s=20e-6",

@@ -60,6 +60,7 @@ The logic bench (`python3 benches/logic.py`, command bench `logic`) closes the l
 | 4.10 GHz with bands 0 to 7 moved 200 MHz up, between bands 7 and 8 | as above |
 | a 5 MHz/V table 1.2 counts off band 7 | as above, by the acquisition time-out |
 | 3 ns reference jump 20 µs after power-up | lock lost within 200 ns, a new search, lock again |
+| loop opened 16 µs after power-up, reference ±0.3, ±1.0 and ±1.3 % off | lock lost within 1 µs and never claimed again |
 | search restart written to CTRL after lock | a search right after the write, lock again |
 | manual band 6 written before the bias start ends, 4.06 GHz | no search, lock on band 6 inside the window |
 | reset of 20 ns at 5 µs, in the search | the search starts again and locks |
@@ -68,10 +69,10 @@ An Icarus test (`tb/ctrl_reset_tb.sv`, iverilog -g2012) holds every input but th
 
 The bench also runs Verilator lint with -Wall and yosys (read_slang, synth, check -assert), each counted as one check. yosys maps the design to 345 flip-flops and about 1400 gates, of which 192 flip-flops keep the trial counts.
 
-The results are shown below. They come from `signoff sim signoff/lapvane.toml logic --corner tt` on RTL and the model, which took 4.3 s of CPU once the model was built (the Verilator build of the model takes about 22 s of CPU).
+The results are shown below. They come from `signoff sim signoff/lapvane.toml logic --corner tt` on RTL and the model, which took 4.4 s of CPU once the model was built (the Verilator build of the model takes about 22 s of CPU).
 
 | Figure | Value |
 |---|---|
-| failures | 0 of 33 checks |
+| failures | 0 of 39 checks |
 | unknowns | 0 |
  The planted fault `tests/faults/search_ends_on_accepted.patch` makes the bench read failures = 7 (six cases, and lint for the signal it leaves unused).

@@ -87,4 +87,4 @@ The figures below come from the model with the nominal parameters and table of `
 | same | band, final vctrl | 9 at 0.489 V, 7 at 0.409 V, 6 at 0.611 V |
 | power-up at 4.00 GHz, 100 µs | CPU | 0.14 s |
 
-tests/test_model_step.py checks the step mode against known answers. The first two errors agree within 0.01 ps with a numerical integration of the same loop (scipy, DOP853) for a straight table and for tables whose slope changes by a factor of 2.5 or 0.2 at 12 mV above the start. The first error equals the step within 0.1 ps. The second differs from it by the charge Icp·step_s shared from C2 to C1 and integrated by Kvco (−7.6 ps for 100 ps) within 3%, with the opposite sign for a lagging reference and half the change at half the current. With offset_s of ±10 ps the loop settles at ±10 ps within 0.5 ps, and an open loop with a reference 1% fast or slow drifts by the period difference (±79.2 and −80.8 ps a cycle) within 0.01 ps. Broken parameter files and tables stop the run, and a step run started below the table counts assertions.
+tests/test_model_step.py checks the step mode against known answers. The first two errors agree within 0.01 ps with a numerical integration of the same loop (scipy, DOP853) for a straight table and for tables whose slope changes by a factor of 2.5 or 0.2 at 12 mV above the start. The first error equals the step within 0.1 ps. The second differs from it by the charge Icp·step_s shared from C2 to C1 and integrated by Kvco (−7.6 ps for 100 ps) within 3%, with the opposite sign for a lagging reference and half the change at half the current. With offset_s of ±10 ps the loop settles at ±10 ps within 0.5 ps, and an open loop with a reference 1% fast or slow drifts by the period difference (+79.2 and −80.8 ps a cycle) within 0.01 ps. Broken parameter files and tables stop the run, and a step run started below the table counts assertions.
