@@ -26,6 +26,8 @@ module loop_filter (
   // both capacitor voltages there, the current and the hold switch. The
   // oscillator integrates vctrl over the same interval.
 
+  int generation = 0;
+
   initial begin
     start_s = 0.0;
     v1_v = 0.0;
@@ -41,6 +43,7 @@ module loop_filter (
     v1_v = volts;
     v2_v = volts;
     segment_count++;
+    generation++;
   endtask
 
   function automatic real vctrl_at(input real time_s);
@@ -61,8 +64,6 @@ module loop_filter (
   localparam real COMPLIANCE_V = 0.15;
   localparam int  SCAN_STEPS   = 64;
   localparam int  BISECTIONS   = 60;
-
-  int generation = 0;
 
   function automatic bit pushing_out(input real volts, input real current);
     return (current > 0.0 && volts >= vdd_v - COMPLIANCE_V)

@@ -27,9 +27,9 @@ module vco (
 );
   import lapvane_model_pkg::*;
 
-  localparam int  BANDS       = 16;
-  localparam int  MAX_POINTS  = 64;
-  localparam int  NEWTON_STEPS = 40;
+  localparam int BANDS        = 16;
+  localparam int MAX_POINTS   = 64;
+  localparam int NEWTON_STEPS = 40;
 
   real table_v [BANDS][MAX_POINTS];
   real table_hz[BANDS][MAX_POINTS];
@@ -116,30 +116,15 @@ module vco (
   endtask
 
   // linear in vctrl, clamped at the ends
-  function automatic void tank(input logic [3:0] b, input real volts, output real hertz, output real slope);
+  function automatic real tank_hz(input logic [3:0] b, input real volts);
     int last;
     last = points[b] - 1;
-    slope = 0.0;
-    if (volts <= table_v[b][0]) begin
-      hertz = table_hz[b][0];
-      return;
-    end
-    if (volts >= table_v[b][last]) begin
-      hertz = table_hz[b][last];
-      return;
-    end
+    if (volts <= table_v[b][0]) return table_hz[b][0];
     for (int k = 1; k <= last; k++)
-      if (volts <= table_v[b][k]) begin
-        slope = (table_hz[b][k] - table_hz[b][k - 1]) / (table_v[b][k] - table_v[b][k - 1]);
-        hertz = table_hz[b][k - 1] + slope * (volts - table_v[b][k - 1]);
-        return;
-      end
-  endfunction
-
-  function automatic real tank_hz(input logic [3:0] b, input real volts);
-    real hertz, slope;
-    tank(b, volts, hertz, slope);
-    return hertz;
+      if (volts <= table_v[b][k])
+        return table_hz[b][k - 1] + (table_hz[b][k] - table_hz[b][k - 1])
+               * (volts - table_v[b][k - 1]) / (table_v[b][k] - table_v[b][k - 1]);
+    return table_hz[b][last];
   endfunction
 
   // ---------------------------------------------------------------------------
