@@ -10,7 +10,7 @@ CONFIG          := signoff/lapvane.toml
 LEAVES   := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist test unit signoff loop bias-bench opamp-bench startup-bench pfd-bench divider-bench refbuf-bench clean model-sim logic
+.PHONY: all setup netlist test unit signoff loop bias-bench opamp-bench startup-bench pfd-bench divider-bench refbuf-bench clean
 
 all: netlist
 
@@ -65,6 +65,8 @@ bias-bench opamp-bench startup-bench pfd-bench divider-bench refbuf-bench: %-ben
 # -----------------------------------------------------------------------------
 # Real-number model and logic
 # -----------------------------------------------------------------------------
+
+.PHONY: model-sim logic
 
 MODEL_SOURCES := model/lapvane_model_pkg.sv model/reference.sv model/pfd.sv model/cp.sv \
                  model/loop_filter.sv model/vco.sv model/divider.sv rtl/lapvane_ctrl.sv \
