@@ -367,10 +367,10 @@ def static_checks():
 # Icarus reset test
 # -----------------------------------------------------------------------------
 
-def reset_unknowns():
-    image = os.path.join(BUILD, "ctrl_reset")
-    subprocess.run(["iverilog", "-g2012", "-o", image, "rtl/lapvane_ctrl.sv",
-                    "tb/ctrl_reset_tb.sv"], check=True, capture_output=True)
+def reset_unknowns(source="rtl/lapvane_ctrl.sv", build=BUILD):
+    image = os.path.join(build, "ctrl_reset")
+    subprocess.run(["iverilog", "-g2012", "-o", image, source,
+                    os.path.join(ROOT, "tb", "ctrl_reset_tb.sv")], check=True, capture_output=True)
     result = subprocess.run(["vvp", "-n", image], capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"the Icarus reset test stopped\n{result.stdout}{result.stderr}")

@@ -101,3 +101,27 @@ def test_a_claimed_lock_fails_the_no_lock_check():
 def test_a_broken_run_is_refused(text):
     with pytest.raises(logic.BenchError):
         logic.Run(text)
+
+
+# Icarus reset test
+
+PROJECT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+RTL     = os.path.join(PROJECT, "rtl", "lapvane_ctrl.sv")
+
+
+@pytest.fixture(autouse=True)
+def project_root(monkeypatch):
+    monkeypatch.setattr(logic, "ROOT", PROJECT)
+
+
+def test_the_controller_has_no_unknown_output(tmp_path):
+    assert logic.reset_unknowns(RTL, str(tmp_path)) == 0
+
+
+def test_an_unreset_band_is_counted(tmp_path):
+    text = open(RTL).read()
+    line = "      band           <= 4'b1000;\n"
+    assert text.count(line) == 1
+    source = tmp_path / "lapvane_ctrl.sv"
+    source.write_text(text.replace(line, ""))
+    assert logic.reset_unknowns(str(source), str(tmp_path)) == 3
