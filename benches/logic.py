@@ -234,6 +234,19 @@ def cases(rng):
         run = simulate(f"range {target}", params, nominal, 24e-6)
         yield f"lock at {target / 1e9:.2f} GHz", check_lock(run, nominal_centres(), target)
 
+    # a tank that starts late, and one that never starts
+    target = 3.92e9
+    params = write_params("late", target / N_DIVIDE, 2e-6)
+    run = simulate("late", params, nominal, 24e-6)
+    yield "tank starting 2 us after bias_en, 3.92 GHz", check_lock(run, nominal_centres(), target)
+
+    params = write_params("dead", 4.0e9 / N_DIVIDE, 1.0)
+    run = simulate("dead", params, nominal, 24e-6)
+    faults = check_no_lock(run)
+    if run.ever("searching", 1):
+        faults.append("searched without a running tank")
+    yield "tank that never starts", faults
+
     # below every band, and in a hole between bands 7 and 8
     params = write_params("below", 3.50e9 / N_DIVIDE)
     run = simulate("below", params, nominal, 24e-6)

@@ -4,6 +4,9 @@
 
 module lapvane_ctrl #(
   parameter int BIAS_CYCLES    = 128,
+  parameter int START_CYCLES   = 32,
+  parameter int START_EDGES    = 16,
+  parameter int START_TRIES    = 32,
   parameter int SETTLE_CYCLES  = 32,
   parameter int COUNT_CYCLES   = 256,
   parameter int ACQUIRE_CYCLES = 1000,
@@ -195,9 +198,14 @@ module lapvane_ctrl #(
   // Sequencer
   // ---------------------------------------------------------------------------
 
-  logic bias_done, start_search, lock_lost;
+  // The search must not count before the tank runs, so the bias start ends
+  // only once div_clk gave START_EDGES edges in the last START_CYCLES cycles.
+  logic       bias_done, bias_retry, tank_running, start_search, lock_lost;
+  logic [4:0] start_tries;
 
-  assign bias_done    = state == BIAS && timer == 10'(BIAS_CYCLES - 1);
+  assign tank_running = window_count >= COUNT_BITS'(START_EDGES);
+  assign bias_retry   = state == BIAS && timer == 10'(BIAS_CYCLES - 1) && !tank_running;
+  assign bias_done    = state == BIAS && timer == 10'(BIAS_CYCLES - 1) && tank_running;
   assign lock_lost    = state == LOCKED && !phase_good && miss_count == 3'(MISS_CYCLES - 1);
   assign start_search = bias_done || lock_lost
                      || (restart && state != IDLE && state != BIAS);
@@ -220,6 +228,7 @@ module lapvane_ctrl #(
       rejected_valid <= 1'b0;
       lock_count     <= '0;
       miss_count     <= '0;
+      start_tries    <= '0;
       for (int i = 0; i < 16; i++) trial_count[i] <= '0;
     end else begin
       timer <= timer + 1'b1;
@@ -256,9 +265,19 @@ module lapvane_ctrl #(
         case (state)
 
           IDLE: begin
-            timer   <= '0;
-            bias_en <= 1'b1;
-            state   <= BIAS;
+            timer       <= '0;
+            start_tries <= '0;
+            bias_en     <= 1'b1;
+            state       <= BIAS;
+          end
+
+          BIAS: begin
+            if (timer == 10'(BIAS_CYCLES - START_CYCLES - 1)) window_start <= count_now;
+            if (bias_retry) begin
+              timer       <= 10'(BIAS_CYCLES - START_CYCLES - 1);
+              start_tries <= start_tries + 1'b1;
+              if (start_tries == 5'(START_TRIES - 1)) state <= FAILED;
+            end
           end
 
           // vctrl tied to vmid while the new code settles

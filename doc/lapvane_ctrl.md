@@ -4,7 +4,7 @@
 
 lapvane_ctrl starts the PLL, picks the oscillator band, enables the loop and watches the lock. It is synthesisable SystemVerilog (`rtl/lapvane_ctrl.sv`) with two clock domains. Everything except the div_clk edge counter runs on ref_clk. Each domain has its own reset synchroniser (asynchronous assertion, release after two clock edges), the div_clk count crosses in Gray code through two flip-flops, and phase_ok passes a two-flop synchroniser.
 
-After reset the sequencer asserts bias_en and waits 128 reference cycles for the bias and the tank to start. The band search then holds vctrl at vmid (hold asserted, cp_en low) and runs a 4-bit binary search from code 8. Each trial waits 32 reference cycles for the code to settle and counts div_clk edges over the next 256. A count of 256 or more accepts the code, because a higher code adds bank capacitance and lowers the frequency. Every trial's count is kept. When every trial was rejected, code 0 is counted as a fifth trial. The search ends on whichever of the last accepted and the last rejected code counted nearer to 256 (the accepted one on a tie). A search takes 9.2 µs, or 11.5 µs with code 0.
+After reset the sequencer asserts bias_en and waits at least 128 reference cycles for the bias and the tank to start. The wait ends only when div_clk has given 16 or more edges over its last 32 reference cycles, and it is extended in steps of 32 cycles until it does. After 32 such steps (about 9.2 µs) cal_fail is set. The band search then holds vctrl at vmid (hold asserted, cp_en low) and runs a 4-bit binary search from code 8. Each trial waits 32 reference cycles for the code to settle and counts div_clk edges over the next 256. A count of 256 or more accepts the code, because a higher code adds bank capacitance and lowers the frequency. Every trial's count is kept. When every trial was rejected, code 0 is counted as a fifth trial. The search ends on whichever of the last accepted and the last rejected code counted nearer to 256 (the accepted one on a tie). A search takes 9.2 µs, or 11.5 µs with code 0.
 
 If the final count misses 256 by more than 3 (one band step), cal_fail is set, vctrl stays at vmid and lock is never claimed. Otherwise acquisition releases hold and enables the pump. Lock is declared after 64 consecutive reference cycles with phase_ok. If 1000 reference cycles (8 µs at 125 MHz) pass without lock, cal_fail is set and the loop is parked at vmid. In lock, four consecutive cycles without phase_ok declare the lock lost and start a new search. cal_fail is left by a search restart or a reset.
 
@@ -56,6 +56,8 @@ The logic bench (`python3 benches/logic.py`, command bench `logic`) closes the l
 |---|---|
 | 21 targets from band 7 to band 8 in twentieths of a step | locked within 20 µs on an allowed code, lock point inside 0.25 to 0.85 V, no cal_fail, no model assertion |
 | 3.92, 4.00 and 4.08 GHz | as above |
+| tank starting 2 µs after bias_en, 3.92 GHz | as for the targets above |
+| tank that never starts | cal_fail within 20 µs without a search, lock never claimed, hold asserted |
 | 3.50 GHz, below every band | cal_fail within 20 µs, lock never claimed, hold asserted |
 | 4.10 GHz with bands 0 to 7 moved 200 MHz up, between bands 7 and 8 | as above |
 | a 5 MHz/V table 1.2 counts off band 7 | as above, by the acquisition time-out |
@@ -67,12 +69,12 @@ The logic bench (`python3 benches/logic.py`, command bench `logic`) closes the l
 
 An Icarus test (`tb/ctrl_reset_tb.sv`, iverilog -g2012) holds every input but the clocks unknown through reset and counts the outputs that are unknown while reset is asserted, after its release and in the band search.
 
-The bench also runs Verilator lint with -Wall and yosys (read_slang, synth, check -assert), each counted as one check. yosys maps the design to 345 flip-flops and about 1400 gates, of which 192 flip-flops keep the trial counts.
+The bench also runs Verilator lint with -Wall and yosys (read_slang, synth, check -assert), each counted as one check. yosys maps the design to 350 flip-flops and about 1430 gates, of which 192 flip-flops keep the trial counts.
 
-The results are shown below. They come from `signoff sim signoff/lapvane.toml logic --corner tt` on RTL and the model, which took 4.4 s of CPU once the model was built (the Verilator build of the model takes about 22 s of CPU).
+The results are shown below. They come from `signoff sim signoff/lapvane.toml logic --corner tt` on RTL and the model, which took 5.0 s of CPU once the model was built (the Verilator build of the model takes about 22 s of CPU).
 
 | Figure | Value |
 |---|---|
-| failures | 0 of 39 checks |
+| failures | 0 of 41 checks |
 | unknowns | 0 |
  The planted fault `tests/faults/search_ends_on_accepted.patch` makes the bench read failures = 7 (six cases, and lint for the signal it leaves unused).

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The real-number model runs the Lapvane loop as events in Verilator, one SystemVerilog module a block, around the real lapvane_ctrl. Time has a resolution of 1 fs. Between two events the pump current is constant, so the loop filter and the oscillator phase are integrated exactly over each interval, and a 100 µs run takes about 0.15 s of CPU.
+The real-number model runs the Lapvane loop as events in Verilator, one SystemVerilog module a block, around the real lapvane_ctrl. Time has a resolution of 1 fs. Between two events the pump current is constant, so the loop filter and the oscillator phase are integrated exactly over each interval, and a 100 µs run takes under 0.2 s of CPU.
 
 The blocks are listed below with the equations they hold.
 
@@ -83,8 +83,8 @@ The figures below come from the model with the nominal parameters and table of `
 | step, band 7, vctrl 0.4086 V (4.000 GHz), step_s 100 ps | errors at cycles 1, 2 and 10 | 99.94, 92.31, 12.09 ps |
 | same | largest error over cycles 21 to 26 | −15.21 ps |
 | same | error at cycle 40 | −9.60 ps |
-| power-up at 3.92, 4.00, 4.08 GHz | lock_us | 11.21, 11.74, 11.34 µs |
+| power-up at 3.92, 4.00, 4.08 GHz | lock_us | 12.03, 11.77, 10.93 µs |
 | same | band, final vctrl | 9 at 0.489 V, 7 at 0.409 V, 6 at 0.611 V |
-| power-up at 4.00 GHz, 100 µs | CPU | 0.14 s |
+| power-up at 4.00 GHz, 100 µs | CPU | 0.15 to 0.18 s |
 
 tests/test_model_step.py checks the step mode against known answers. The first two errors agree within 0.01 ps with a numerical integration of the same loop (scipy, DOP853) for a straight table and for tables whose slope changes by a factor of 2.5 or 0.2 at 12 mV above the start. The first error equals the step within 0.1 ps. The second differs from it by the charge Icp·step_s shared from C2 to C1 and integrated by Kvco (−7.6 ps for 100 ps) within 3%, with the opposite sign for a lagging reference and half the change at half the current. With offset_s of ±10 ps the loop settles at ±10 ps within 0.5 ps, and an open loop with a reference 1% fast or slow drifts by the period difference (+79.2 and −80.8 ps a cycle) within 0.01 ps. Broken parameter files and tables stop the run, and a step run started below the table counts assertions.
