@@ -77,4 +77,5 @@ The results are shown below. They come from `signoff sim signoff/lapvane.toml lo
 |---|---|
 | failures | 0 of 41 checks |
 | unknowns | 0 |
- The planted fault `tests/faults/search_ends_on_accepted.patch` makes the bench read failures = 7 (six cases, and lint for the signal it leaves unused).
+
+The planted fault `tests/faults/search_ends_on_accepted.patch` makes the bench read failures = 7 (six cases, and lint for the signal it leaves unused).
