@@ -267,7 +267,7 @@ module model_top;
     u_filter.preset(vctrl);
     u_divider.align();
     #1;
-    first_div_s = ratio / u_vco.tank_hz(step_band, vctrl);
+    first_div_s = u_vco.phase_time_s + (ratio - u_vco.phase_cycles) / u_vco.tank_hz(step_band, vctrl);
     ref_first_s = first_div_s - step_s;
     if (ref_first_s <= 2 * FS) $fatal(1, "model: +step_s leaves no time before the first edge");
     ref_run = 1'b1;
