@@ -77,5 +77,26 @@ crossings-%: setup netlist
 	@mkdir -p doc/records
 	-$(PYTHON) benches/handrun.py --record doc/records/crossings-$(basename $*).txt benches/$* $(CROSSING_CORNERS)
 
+# -----------------------------------------------------------------------------
+# Real-number model and logic
+# -----------------------------------------------------------------------------
+
+.PHONY: model-sim logic
+
+MODEL_SOURCES := model/lapvane_model_pkg.sv model/reference.sv model/pfd.sv model/cp.sv \
+                 model/loop_filter.sv model/vco.sv model/divider.sv rtl/lapvane_ctrl.sv \
+                 tb/model_top.sv
+
+model-sim: build/model/Vmodel_top
+
+build/model/Vmodel_top: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	verilator --binary --timing -Wno-ZERODLY --unroll-count 1 --timescale 1fs/1fs --top-module model_top \
+	  -Mdir build/model -o Vmodel_top $(MODEL_SOURCES) > build/model/build.log 2>&1 \
+	  || { cat build/model/build.log; exit 1; }
+
+logic: setup
+	$(PYTHON) benches/logic.py
+
 clean:
 	rm -rf build
