@@ -35,8 +35,12 @@ is listed in ``signoff/pending``.
        last accepted and last rejected code. Code 0 is counted when it was
        never tried. cal_fail is judged on the final count and an 8 us
        acquisition time-out.
-     - To come: logic bench around the model sweeping the target across two
-       bands, and model lock_us at 3.92, 4.00 and 4.08 GHz.
+     - Built: the logic bench (``benches/logic.py``) sweeps the target across
+       bands 7 and 8 in twentieths of a step at seeded window phases and
+       accepts only the codes that the search allows for each count. It also
+       runs 3.92, 4.00 and 4.08 GHz, a target below every band and one in a
+       hole between bands (cal_fail, no lock) and an acquisition time-out.
+       The fault ``search_ends_on_accepted`` must be caught by it.
    * - 2
      - A beta-multiplier pump current makes Icp·R1 follow T/R
      - Icp·R1 moves to 1.3 to 1.8 of nominal at slow and 0.6 to 0.8 at fast,
