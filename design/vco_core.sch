@@ -17,42 +17,42 @@ C {ipin.sym} -400 240 0 0 {name=p7 lab=band0}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=itail}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=la}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {40u, low Vgs keeps the tail out of triode} 40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MN2 l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {80u, Vgs low enough for 0.17 V of tail at ss/125C} 40 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MN2 l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l5 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=la}
 C {lab_pin.sym} 540 30 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 540 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {40u, low Vgs keeps the tail out of triode} 560 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MP1 l=0.13u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {80u, Vgs low enough for 0.17 V of tail at ss/125C} 560 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MP1 l=0.13u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 30 0 1 {name=l9 sig_type=std_logic lab=la}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 1060 -30 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {64u, tank common mode near 0.65 V} 1080 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MP2 l=0.13u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {128u, 1.6x the NMOS pair, tank common mode near 0.65 V} 1080 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MP2 l=0.13u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 30 0 1 {name=l13 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 1540 0 0 0 {name=l14 sig_type=std_logic lab=la}
 C {lab_pin.sym} 1580 -30 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {64u, tank common mode near 0.65 V} 1600 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MB0 l=0.5u w=4u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {128u, 1.6x the NMOS pair, tank common mode near 0.65 V} 1600 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MB0 l=0.5u w=4u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l17 sig_type=std_logic lab=itail}
 C {lab_pin.sym} -20 200 0 0 {name=l18 sig_type=std_logic lab=itail}
 C {lab_pin.sym} 20 230 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {2 units of 25 uA} 40 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MT l=0.5u w=4u ng=2 m=80 model=sg13_lv_nmos spiceprefix=X}
+T {4 units of 12.5 uA} 40 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MT l=0.5u w=4u ng=2 m=160 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 170 0 1 {name=l21 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 500 200 0 0 {name=l22 sig_type=std_logic lab=tgate}
 C {lab_pin.sym} 540 230 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 200 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {80 units, 40x mirror to 2.0 mA} 560 250 0 0 0.2 0.2 {}
+T {160 units, 40x mirror to 2.0 mA at low overdrive} 560 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 200 0 0 {name=RF w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 170 0 1 {name=l25 sig_type=std_logic lab=itail}
 C {lab_pin.sym} 1040 230 0 1 {name=l26 sig_type=std_logic lab=tgate}
@@ -65,10 +65,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CT model=cap_cmim w=20u l=20u m=1 spi
 C {lab_pin.sym} 0 370 0 1 {name=l29 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 0 430 0 1 {name=l30 sig_type=std_logic lab=vss}
 T {0.6 pF, shorts the tail at 2f} 40 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 400 0 0 {name=CX model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 400 0 0 {name=CX model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 370 0 1 {name=l31 sig_type=std_logic lab=la}
 C {lab_pin.sym} 520 430 0 1 {name=l32 sig_type=std_logic lab=lb}
-T {0.8 pF, puts band 7 near 4.0 GHz} 560 450 0 0 0.2 0.2 {}
+T {0.66 pF, puts band 7 near 4.0 GHz} 560 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 400 0 0 {name=CCA1 model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 370 0 1 {name=l33 sig_type=std_logic lab=la}
 C {lab_pin.sym} 1040 430 0 1 {name=l34 sig_type=std_logic lab=ga1}
