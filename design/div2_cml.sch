@@ -14,60 +14,38 @@ C {opin.sym} -400 120 0 0 {name=p4 lab=outn}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=ibias}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MR l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {diode end of ibias, long L for mirror accuracy} 40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MTA l=0.5u w=8u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 -30 0 1 {name=l5 sig_type=std_logic lab=taila}
-C {lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 540 30 0 1 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {10x mirror, 500 uA tail of latch A} 560 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MTB l=0.5u w=8u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 1 {name=l9 sig_type=std_logic lab=tailb}
-C {lab_pin.sym} 1020 0 0 0 {name=l10 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1060 30 0 1 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {10x mirror, 500 uA tail of latch B} 1080 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1560 0 0 0 {name=RVB w=0.5u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1560 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1560 30 0 1 {name=l14 sig_type=std_logic lab=vbias}
-T {8 kohm, 35 uA into the clock bias diode} 1600 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MVB l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l15 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} -20 200 0 0 {name=l16 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 20 230 0 1 {name=l17 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 200 0 1 {name=l18 sig_type=std_logic lab=vss}
-T {clock gates near 0.9 V keep the tails near 0.2 V} 40 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 200 0 0 {name=CP model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+T {replica of a clock switch at 1:4, gates near 0.6 V} 40 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 200 0 0 {name=CP model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 170 0 1 {name=l19 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 520 230 0 1 {name=l20 sig_type=std_logic lab=clkp}
-T {40 fF, 3x the clock gates, 70 % of the tank swing arrives} 560 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 200 0 0 {name=CN model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+T {150 fF, 6x the clock gates, 85 % of the tank swing arrives} 560 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 200 0 0 {name=CN model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 170 0 1 {name=l21 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1040 230 0 1 {name=l22 sig_type=std_logic lab=clkn}
-T {40 fF, matches XCP} 1080 250 0 0 0.2 0.2 {}
+T {150 fF, matches XCP} 1080 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1560 200 0 0 {name=RP w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1560 170 0 1 {name=l23 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 1560 170 0 1 {name=l23 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1560 230 0 1 {name=l24 sig_type=std_logic lab=clkp}
-T {10 kohm, high-pass corner near 0.3 GHz} 1600 250 0 0 0.2 0.2 {}
+T {10 kohm, high-pass corner near 0.1 GHz} 1600 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RN w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 370 0 1 {name=l25 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 0 370 0 1 {name=l25 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 0 430 0 1 {name=l26 sig_type=std_logic lab=clkn}
 T {10 kohm, matches XRP} 40 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 400 0 0 {name=MCA1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 400 0 0 {name=MCA1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 370 0 1 {name=l27 sig_type=std_logic lab=sensea}
 C {lab_pin.sym} 500 400 0 0 {name=l28 sig_type=std_logic lab=clkp}
-C {lab_pin.sym} 540 430 0 1 {name=l29 sig_type=std_logic lab=taila}
+C {lab_pin.sym} 540 430 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 400 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {clock switch, narrow to keep the tank load low} 560 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 400 0 0 {name=MCA2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clock switch to ground, 4x the replica, no tail to need headroom} 560 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 400 0 0 {name=MCA2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 370 0 1 {name=l31 sig_type=std_logic lab=holda}
 C {lab_pin.sym} 1020 400 0 0 {name=l32 sig_type=std_logic lab=clkn}
-C {lab_pin.sym} 1060 430 0 1 {name=l33 sig_type=std_logic lab=taila}
+C {lab_pin.sym} 1060 430 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 400 0 1 {name=l34 sig_type=std_logic lab=vss}
 T {clock switch, matches XMCA1} 1080 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 400 0 0 {name=MDA1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -94,24 +72,24 @@ C {lab_pin.sym} 1020 600 0 0 {name=l48 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1060 630 0 1 {name=l49 sig_type=std_logic lab=holda}
 C {lab_pin.sym} 1060 600 0 1 {name=l50 sig_type=std_logic lab=vss}
 T {latch pair, matches XMXA1} 1080 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1560 600 0 0 {name=RLA1 w=1u l=3.47u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1560 600 0 0 {name=RLA1 w=1u l=3.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 570 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1560 630 0 1 {name=l52 sig_type=std_logic lab=outp}
-T {2 % above XRLA2 so a noiseless simulation leaves the balanced state} 1600 650 0 0 0.2 0.2 {}
+T {920 ohm, matches XRLA2} 1600 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RLA2 w=1u l=3.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 770 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 830 0 1 {name=l54 sig_type=std_logic lab=outn}
-T {920 ohm, 0.31 to 0.38 V swing over corners} 40 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 800 0 0 {name=MCB1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {920 ohm, 0.4 V swing at the smallest slow drive} 40 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 800 0 0 {name=MCB1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 770 0 1 {name=l55 sig_type=std_logic lab=senseb}
 C {lab_pin.sym} 500 800 0 0 {name=l56 sig_type=std_logic lab=clkn}
-C {lab_pin.sym} 540 830 0 1 {name=l57 sig_type=std_logic lab=tailb}
+C {lab_pin.sym} 540 830 0 1 {name=l57 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 800 0 1 {name=l58 sig_type=std_logic lab=vss}
 T {clock switch, matches XMCA1} 560 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 800 0 0 {name=MCB2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 800 0 0 {name=MCB2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 770 0 1 {name=l59 sig_type=std_logic lab=holdb}
 C {lab_pin.sym} 1020 800 0 0 {name=l60 sig_type=std_logic lab=clkp}
-C {lab_pin.sym} 1060 830 0 1 {name=l61 sig_type=std_logic lab=tailb}
+C {lab_pin.sym} 1060 830 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 800 0 1 {name=l62 sig_type=std_logic lab=vss}
 T {clock switch, matches XMCA1} 1080 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 800 0 0 {name=MDB1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
