@@ -65,30 +65,30 @@ C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CT model=cap_cmim w=20u l=20u m=1 spi
 C {lab_pin.sym} 0 370 0 1 {name=l29 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 0 430 0 1 {name=l30 sig_type=std_logic lab=vss}
 T {0.6 pF, shorts the tail at 2f} 40 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 400 0 0 {name=CX model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 400 0 0 {name=CX model=cap_cmim w=20.8u l=20.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 370 0 1 {name=l31 sig_type=std_logic lab=la}
 C {lab_pin.sym} 520 430 0 1 {name=l32 sig_type=std_logic lab=lb}
-T {0.66 pF, puts band 7 near 4.0 GHz} 560 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 400 0 0 {name=CCA1 model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
+T {0.65 pF, puts band 6 near 4.0 GHz} 560 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 400 0 0 {name=CCA1 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 370 0 1 {name=l33 sig_type=std_logic lab=la}
 C {lab_pin.sym} 1040 430 0 1 {name=l34 sig_type=std_logic lab=ga1}
-T {0.73 pF, 5x the varactor Cmax} 1080 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 400 0 0 {name=CCB1 model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
+T {0.94 pF, 5x the varactor Cmax} 1080 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 400 0 0 {name=CCB1 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 370 0 1 {name=l35 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 1560 430 0 1 {name=l36 sig_type=std_logic lab=gb1}
-T {0.73 pF, 5x the varactor Cmax} 1600 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 600 0 0 {name=VA1 l=0.5u w=7u ng=7 m=2 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
+T {0.94 pF, 5x the varactor Cmax} 1600 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 600 0 0 {name=VA1 l=0.5u w=9u ng=9 m=2 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
 C {lab_pin.sym} 20 570 0 1 {name=l37 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} -20 600 0 0 {name=l38 sig_type=std_logic lab=ga1}
 C {lab_pin.sym} 20 630 0 1 {name=l39 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 20 600 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {high group, gate at vdd} 40 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 520 600 0 0 {name=VB1 l=0.5u w=7u ng=7 m=2 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
+T {high group, gate at vdd, widest for Kvco at the top of the window} 40 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 520 600 0 0 {name=VB1 l=0.5u w=9u ng=9 m=2 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
 C {lab_pin.sym} 540 570 0 1 {name=l41 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 500 600 0 0 {name=l42 sig_type=std_logic lab=gb1}
 C {lab_pin.sym} 540 630 0 1 {name=l43 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 540 600 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {high group, gate at vdd} 560 650 0 0 0.2 0.2 {}
+T {high group, gate at vdd, widest for Kvco at the top of the window} 560 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 600 0 0 {name=RGA1 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 570 0 1 {name=l45 sig_type=std_logic lab=ga1}
 C {lab_pin.sym} 1040 630 0 1 {name=l46 sig_type=std_logic lab=vdd}
