@@ -6,10 +6,14 @@ Lapvane oscillator range and gain bench
 * -----------------------------------------------------------------------------
 * Supplies and bias
 * -----------------------------------------------------------------------------
+* The bias leaf doubles the run time, so its outputs are stood in for by the
+* currents that it gives at each corner (make bias-bench), told apart here by
+* the supply: 58.6 uA at slow, 49.9 uA at tt and 45.2 uA at fast.
+.param ibias = {vdd < 1.17 ? 58.6u : vdd > 1.23 ? 45.2u : 49.9u}
 VDD      vdd      0        {vdd}
-ITAIL    vdd      itail    50u
-IDIV     vdd      ibdiv    50u
-IBUF     vdd      ibbuf    50u
+ITAIL    vdd      itail    {ibias}
+IDIV     vdd      ibdiv    {ibias}
+IBUF     vdd      ibbuf    {ibias}
 
 * -----------------------------------------------------------------------------
 * Control inputs
@@ -34,12 +38,17 @@ IKICK    la       lb       pwl(0 0 10p 5m 50p 5m 60p 0)
 * Loads
 * -----------------------------------------------------------------------------
 XDIV     la       lb       divp     divn     ibdiv    vdd      0        div2_cml
-XCONV    divp     divn     divout   vdd      0        cml2cmos
+XCONV    divp     divn     clk0     vdd      0        cml2cmos
 XBUF     la       lb       ckp      ckn      ibbuf    vdd      0        clk_buf
 CCKP     ckp      0        100f     ; ADC clock receiver
 CCKN     ckn      0        100f     ; ADC clock receiver
+CCLK0    clk0     0        10f      ; first div23_tspc cell and wire
 CWLA     la       0        8f       ; wire 100 um to the loads
 CWLB     lb       0        8f       ; wire 100 um to the loads
+
+* div2_cml is symmetric, so 2 mV across its outputs stands in for the noise
+* that leaves the balanced state.
+.ic v(divp)={vdd-0.199} v(divn)={vdd-0.201}
 
 .options method=trap
 
@@ -97,6 +106,15 @@ let t_end   = 0
 let t_span  = 0
 let curve_f = 0*vector(9)
 let curve_v = 0*vector(9)
+let run_swing    = 0*vector(runs)
+let swing_least  = 0.4
+let swing_keep   = 0.95
+let swing_min    = 0
+let swing_band   = 0
+let swing_vctrl  = 0
+let ratio        = 0
+let vhalf        = 0
+let t_stop       = 0
 
 op
 let supply = v(vdd)
@@ -150,27 +168,58 @@ while k < runs
 
   * The kit's NQS varactor model can stall the first time step at isolated
   * bias points, so a run that stops early is repeated with a 4.9 ps limit.
-  tran 5p 6.6n 0 5p
+  let t_stop = 6.6e-9
+  tran 5p $&t_stop 0 5p
   let t_end = time[length(time)-1]
-  if t_end < 6.59e-9
+  if t_end < t_stop - 1e-11
     echo "osc: band $&code vctrl $&vnow stalled, repeated with 4.9 ps steps"
     destroy all
-    tran 5p 6.6n 0 4.9p
+    tran 5p $&t_stop 0 4.9p
     let t_end = time[length(time)-1]
   end
 
+  * frequency over 11 cycles once it has settled
   let t_first = 0
   let t_last  = 0
   meas tran t_first when v(la)=v(lb) rise=1  td=2.8n > /dev/null
   meas tran t_last  when v(la)=v(lb) rise=12 td=2.8n > /dev/null
   let t_span = t_last - t_first
-  if t_end < 6.59e-9 | t_first < 2.8e-9 | t_span <= 0
+  if t_end < t_stop - 1e-11 | t_first < 2.8e-9 | t_span <= 0
     echo "osc: no frequency in band $&code at vctrl $&vnow"
     let failed = 1
     let run_freq[k] = 0
   else
     let run_freq[k] = 11/t_span/1e9
   end
+
+  * A tank that does not sustain still rings after the kick, so the swing of
+  * the last nanosecond must be large and must not fall against the one before.
+  let vtank        = v(la) - v(lb)
+  let swing_last   = 0
+  let swing_before = 0
+  meas tran swing_last   pp vtank from=5.6n to=6.6n > /dev/null
+  meas tran swing_before pp vtank from=4.6n to=5.6n > /dev/null
+  let run_swing[k] = swing_last/2
+  if swing_last < swing_least | swing_last < swing_keep*swing_before
+    echo "osc: no sustained swing in band $&code at vctrl $&vnow"
+    let failed = 1
+  end
+
+  * div2_cml and cml2cmos divide by 2 over three clk0 periods after 4 ns
+  let vhalf   = supply/2
+  let ratio   = 0
+  let t_clock = 0
+  let t_later = 0
+  meas tran t_clock when v(clk0)=$&vhalf rise=1 td=4n > /dev/null
+  meas tran t_later when v(clk0)=$&vhalf rise=4 td=4n > /dev/null
+  if t_clock > 0 & t_later > t_clock & run_freq[k] > 0
+    let ratio = (t_later - t_clock)*run_freq[k]*1e9/3
+  end
+  if abs(ratio - 2) > 0.1
+    echo "osc: div2_cml divides band $&code at vctrl $&vnow by $&ratio, not 2"
+    let failed = 1
+  end
+
   destroy all
   let k = k + 1
 end
@@ -253,6 +302,19 @@ while j < 6
   let j = j + 1
 end
 
+* smallest differential peak swing over the window runs
+let swing_min = 1e12
+let j = 0
+while j < window_runs
+  if run_swing[j] < swing_min
+    let swing_min   = run_swing[j]
+    let swing_band  = run_code[j]
+    let swing_vctrl = run_vctrl[j]
+  end
+  let j = j + 1
+end
+echo "osc: smallest swing in band $&swing_band at vctrl $&swing_vctrl"
+
 let f_chosen = curve_f[4]
 echo "osc: band $&chosen is nearest 4.0 GHz, $&f_chosen GHz at 0.55 V"
 
@@ -263,6 +325,7 @@ if failed = 0
   echo "kvco_mhz_per_v = $&kvco"
   echo "kvco_min_mhz_per_v = $&kvco_min"
   echo "kvco_max_mhz_per_v = $&kvco_max"
+  echo "swing_min_v = $&swing_min"
 else
   echo "osc: a measure failed, no figures printed"
   quit 1
