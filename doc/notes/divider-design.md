@@ -4,7 +4,7 @@
 
 The divider chain turns the 4.0 GHz tank into div_clk at 125 MHz. It is div2_cml (tank to 2 GHz), cml2cmos (2 GHz CML to CMOS) and four div23_tspc cells of the modular 2/3 chain with p = 0, so the total ratio is exactly 32. Each leaf is an xschem schematic in design/ and is simulated as a schematic with estimated wire loads.
 
-div2_cml is a master-slave pair of CML latches with rppd loads. The tank is AC-coupled to the clock switches through 40 fF cap_cmim, and 10 kohm rppd resistors bias the switch gates at about 0.9 V from a diode-connected NMOS fed from vdd. This keeps the tail mirrors near 0.2 V, where the tank's common mode of 0.6 V would leave them in triode. The 50 uA into ibias ends in XMB, which each tail (XMTA, XMTB) mirrors 10:1 to 500 uA. The outputs are taken from the latch that tracks while inp is above inn, so outp and outn change after the rising differential crossing of the tank. One load (XRLA1) is 2 % longer than the others so that a noiseless simulation leaves the balanced state.
+div2_cml is a master-slave pair of CML latches with rppd loads. Each latch has two clock switches to ground, one under its data pair and one under its cross-coupled pair, and no tail source, so the latch needs no headroom for a mirror at 1.14 V. The tank is AC-coupled to the switch gates through 150 fF cap_cmim, so about 85 % of its swing arrives, and 10 kohm rppd resistors bias the gates from a diode replica (XMR) that carries the 50 uA of ibias. Each 8 um switch is four times the 2 um replica, so it carries about 200 uA at balance and more at the peaks of the clock. The gates sit near 0.6 V over the corners. The outputs are taken from the latch that tracks while inp is above inn, so outp and outn change after the rising differential crossing of the tank. The four loads are equal, so the circuit is symmetric, and a simulation must start it off balance by an initial condition.
 
 cml2cmos AC-couples each CML side into a self-biased inverter (rppd feedback of 20 kohm) and squares it with a second inverter. A weak cross-coupled pair ties the two sides together and holds them complementary. The A side is buffered to out, and the B side drives an equal dummy. out is high while inp is above inn.
 
@@ -24,9 +24,9 @@ The ports of the three leaves are listed below in the order of the subcircuits. 
 
 | Block | Port | Direction | Function | Load or drive |
 |---|---|---|---|---|
-| div2_cml | inp, inn | in | tank la, lb | 11.8 fF each, fundamental at 0.38 V amplitude |
-| div2_cml | outp, outn | out | 2 GHz CML, outp high after a rising tank crossing | 0.34 to 0.38 V swing each side over corners |
-| div2_cml | ibias | in | 50 uA sourced by bias iout1 | diode, 0.39 V at tt |
+| div2_cml | inp, inn | in | tank la, lb | about 20 fF each (150 fF in series with the clock gates) |
+| div2_cml | outp, outn | out | 2 GHz CML, outp high after a rising tank crossing | 0.39 to 0.42 V swing each side at 0.16 V of drive a side, growing with the drive |
+| div2_cml | ibias | in | 50 uA sourced by bias iout1 | replica diode, 0.61 V at tt |
 | cml2cmos | inp, inn | in | div2_cml outp, outn | 30 fF in series with an inverter gate |
 | cml2cmos | out | out | 2 GHz CMOS clock of cell 0 | 41 ps rise (10 to 90 %) into cell 0 |
 | div23_tspc | clk | in | clock, rising edge | eight clocked gates (w=0.6u to 1u) |
