@@ -3,35 +3,48 @@ Lapvane clk_buf duty cycle bench
 * buffer.sp    Output buffer duty cycle, swing and power
 * =============================================================================
 
-.param freq   = 4.0g
-.param amp    = 0.38
-.param vcm    = 0.6
-.param rtank  = 150
-.param ibias  = 50u
-.param cload  = 100f
-
 * -----------------------------------------------------------------------------
 * Supplies and bias
 * -----------------------------------------------------------------------------
-Vdd      vdd       0  {vdd}
-Vmirror  vdd_bias  0  {vdd}
-Ibias    vdd_bias  ibias  {ibias}
+* The bias leaf would double the run time, so its outputs are stood in for by
+* the currents that it gives at each corner (make bias-bench), told apart here
+* by the supply: 58.6 uA at slow, 49.9 uA at tt and 45.2 uA at fast.
+.param ibias = {vdd < 1.17 ? 58.6u : vdd > 1.23 ? 45.2u : 49.9u}
+Vdd      vdd      0        {vdd}
+Itail    vdd      itail    {ibias}
+Idiv     vdd      ibdiv    {ibias}
+Ibuf     vdd      ibuf     {ibias}
 
 * -----------------------------------------------------------------------------
-* Tank stand-in
+* Oscillator and coil
 * -----------------------------------------------------------------------------
-* The series resistor is the tank's parallel loss per side at 4 GHz (Q of 10 on 1.2 nH).
-Vtankp   tankp  0  sin({vcm} {amp}  {freq})
-Vtankn   tankn  0  sin({vcm} {-amp} {freq})
-Rtankp   tankp  la  {rtank}
-Rtankn   tankn  lb  {rtank}
+* Band 6 at 0.55 V lies within 4 % of 4.0 GHz at every corner.
+Vctrl    vctrl    0        0.55
+Vb3      band3    0        0
+Vb2      band2    0        {vdd}
+Vb1      band1    0        {vdd}
+Vb0      band0    0        0
+Xvco     la       lb       vctrl    band3    band2    band1    band0    itail    vdd      0        vco_core
+Xcoil    la       lb       0        coil
+Xdiv     la       lb       divp     divn     ibdiv    vdd      0        div2_cml
+Xconv    divp     divn     divout   vdd      0        cml2cmos
+Cwla     la       0        8f       ; wire 100 um to the loads
+Cwlb     lb       0        8f       ; wire 100 um to the loads
+
+* The tank starts at its common mode with about its peak coil current, which
+* the operating point sets through the coil's 3 ohm when la and lb are held
+* 85 mV apart, so the AC-coupled loads start at their own bias.
+* div2_cml starts 10 mV off the balance that a noiseless run would keep.
+.ic v(la)={vdd/2+0.092} v(lb)={vdd/2+0.008}
+.ic v(divp)={vdd-0.195} v(divn)={vdd-0.205}
 
 * -----------------------------------------------------------------------------
 * Buffer and ADC clock receiver
 * -----------------------------------------------------------------------------
-Xbuffer  la lb ckp ckn ibias vdd 0 clk_buf
-Cckp     ckp  0  {cload}
-Cckn     ckn  0  {cload}
+Vbuf     vdd      vdd_buf  0
+Xbuffer  la       lb       ckp      ckn      ibuf     vdd_buf  0        clk_buf
+Cckp     ckp      0        100f
+Cckn     ckn      0        100f
 
 .options method=trap
 
@@ -39,8 +52,8 @@ Cckn     ckn  0  {cload}
 set num_threads=1
 let failures = 0
 
-* 200 steps a cycle at 4 GHz, 3 ns of settling, then 10 cycles measured
-tran 1.25p 6.5n 0 1.25p
+* 200 steps a cycle at 4 GHz, 1.5 ns of settling, then 10 cycles measured
+tran 1.25p 4.5n 0 1.25p
 let diff = v(ckp) - v(ckn)
 
 * crossings of the differential output
@@ -48,15 +61,15 @@ let k = 1
 let rise_sum = 0
 let fall_sum = 0
 let t_first = -1
-meas tran t_first when diff=0 rise=1 td=3n > /dev/null
+meas tran t_first when diff=0 rise=1 td=1.5n > /dev/null
 if t_first < 0
   let failures = failures + 1
-  let t_first = 3n
+  let t_first = 1.5n
 end
 while k <= 10
   let t_rise = -1
   let t_fall = -1
-  meas tran t_rise when diff=0 rise=$&k td=3n > /dev/null
+  meas tran t_rise when diff=0 rise=$&k td=1.5n > /dev/null
   meas tran t_fall when diff=0 fall=$&k td=$&t_first > /dev/null
   if t_rise < 0
     let failures = failures + 1
@@ -69,7 +82,7 @@ while k <= 10
   let k = k + 1
 end
 let t_last = -1
-meas tran t_last when diff=0 rise=11 td=3n > /dev/null
+meas tran t_last when diff=0 rise=11 td=1.5n > /dev/null
 if t_last <= t_first
   let failures = failures + 1
 end
@@ -80,20 +93,20 @@ let ckp_max = -1
 let ckp_min = -1
 let ckn_max = -1
 let ckn_min = -1
-let current = 1
-meas tran ckp_max max v(ckp) from=3n to=5.5n > /dev/null
-meas tran ckp_min min v(ckp) from=3n to=5.5n > /dev/null
-meas tran ckn_max max v(ckn) from=3n to=5.5n > /dev/null
-meas tran ckn_min min v(ckn) from=3n to=5.5n > /dev/null
-meas tran current avg i(vdd) from=3n to=5.5n > /dev/null
-if ckp_min < 0 or ckn_min < 0 or ckp_max < 0 or ckn_max < 0 or current > 0
+let current = -1
+meas tran ckp_max max v(ckp) from=1.5n to=4n > /dev/null
+meas tran ckp_min min v(ckp) from=1.5n to=4n > /dev/null
+meas tran ckn_max max v(ckn) from=1.5n to=4n > /dev/null
+meas tran ckn_min min v(ckn) from=1.5n to=4n > /dev/null
+meas tran current avg i(vbuf) from=1.5n to=4n > /dev/null
+if ckp_min < 0 or ckn_min < 0 or ckp_max < 0 or ckn_max < 0 or current < 0
   let failures = failures + 1
 end
 let swing_mv = 1000 * (ckp_max - ckp_min)
 if ckn_max - ckn_min < ckp_max - ckp_min
   let swing_mv = 1000 * (ckn_max - ckn_min)
 end
-let power_mw = -1000 * current * v(vdd)[0]
+let power_mw = 1000 * current * v(vdd)[0]
 
 * report, or fail loudly on a lost measure
 if failures > 0
