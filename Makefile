@@ -10,7 +10,7 @@ CONFIG          := signoff/lapvane.toml
 LEAVES   := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist test unit signoff loop bias-bench opamp-bench startup-bench pfd-bench divider-bench refbuf-bench clean
+.PHONY: all setup netlist test unit signoff loop bias-bench opamp-bench startup-bench pfd-bench divider-bench refbuf-bench divider-start clean
 
 all: netlist
 
@@ -61,6 +61,11 @@ loop: setup netlist
 bias-bench opamp-bench startup-bench pfd-bench divider-bench refbuf-bench: %-bench: setup netlist
 	@mkdir -p doc/records
 	$(PYTHON) benches/handrun.py --record doc/records/$*.txt benches/$*.sp tt slow fast
+
+# the divider chain from balance at half the smallest slow tank swing
+divider-start: setup netlist
+	@mkdir -p doc/records
+	$(PYTHON) benches/handrun.py --record doc/records/divider-start.txt benches/divider_start.sp tt slow fast
 
 clean:
 	rm -rf build
