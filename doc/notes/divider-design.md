@@ -37,19 +37,20 @@ The ports of the three leaves are listed below in the order of the subcircuits. 
 
 ## 3 Performance
 
-The figures below come from benches/divider.sp run by hand on the schematic netlists at 4.0 GHz, with a 0.38 V sine on each tank side through 150 ohm, 50 uA into ibias and 23 fF on div_clk (PFD fb, logic clock input and wire, all estimates). The supply currents leave out the 50 uA of ibias, which the bias leaf supplies.
+The figures below come from `make divider-bench` (doc/records/divider.txt, schematic), which drives the chain from vco_core and the coil with clk_buf on the tank and the bias leaf's currents, and loads div_clk with 23 fF (PFD fb, logic clock input and wire, all estimates). Power, delay and input capacitance are taken in band 7 at vctrl 0.55 V, and the ratio at the lowest (band 15, 0.25 V) and highest (band 0, 0.85 V) tank frequencies as well. The supply currents leave out the 50 uA of ibias, which the bias leaf supplies.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Division ratio | 32 | 32 | 32 |
-| div2_cml supply current (mA) | 0.92 | 0.87 | 0.96 |
-| cml2cmos supply current (mA) | 0.22 | 0.19 | 0.27 |
-| div23_tspc, four cells (mA) | 0.14 | 0.13 | 0.16 |
-| Power of the chain (mW) | 1.54 | 1.36 | 1.75 |
-| Delay, tank rising crossing to div_clk rising (ps) | 395 | 550 | 283 |
-| Input capacitance of inp or inn (fF) | 11.8 | 11.9 | 11.7 |
+| Division ratio, lowest to highest frequency | 31.99 to 32.00 | 32.00 | 31.98 to 31.99 |
+| Tank frequencies covered (GHz) | 3.64 to 4.37 | 3.54 to 4.27 | 3.74 to 4.44 |
+| Smallest tank swing of the three points (V, differential peak) | 0.74 | 0.67 | 0.81 |
+| div2_cml power (mW) | 2.02 | 1.62 | 2.43 |
+| cml2cmos power (mW) | 0.28 | 0.23 | 0.34 |
+| div23_tspc, four cells (mW) | 0.17 | 0.14 | 0.20 |
+| Delay, tank rising crossing to div_clk rising (ps) | 355 | 493 | 265 |
+| Input capacitance of inp (fF) | 23.6 | 23.2 | 24.0 |
 
-At tt the ratio is also 32 at 3.6 and 4.4 GHz. clk0 has a duty cycle of 50.6 % and out of the fourth cell 49.8 %, both at 4.0 GHz and tt. One 40 ns run at 4.0 GHz takes about 65 s of CPU time, of which about 7 s is the load of the kit's models.
+The ratio is read over two div_clk periods against the tank cycles counted in them, so a deviation of a few thousandths is the tank's drift over the count. One corner of the bench takes about 5 minutes of CPU. `make divider-start` (doc/records/divider-start.txt) runs the same chain from balance with the tank swing cut to about 0.31 V differential peak at the divider inputs by a cap_cmim divider, which is half the smallest slow swing (0.647 V in band 15 at 0.25 V), and divides by 32 at both ends of the range at tt, slow and fast.
 
 ## 4 Start
 
@@ -59,4 +60,4 @@ The operating point of the chain needs `rshunt=1e12`, because the TSPC cells lea
 
 ## 5 Open items
 
-The bench feeds ibias from a 50 uA source, not from the bias leaf, whose iout1 is 58.6 uA at slow and 45.2 uA at fast. A hand run of div2_cml with those currents and cml2cmos as its load gives swings of 0.38 V and 0.34 V. At slow, div2_cml leaves its balanced state slowly (a growth of about 1.3 per tank cycle from a noiseless start). The 3.6 and 4.4 GHz cases were run at tt only, and no mismatch run was made.
+No mismatch run of the divider has been made. The ratio check of the osc bench covers div2_cml and cml2cmos in every band at both ends of the window, while the four TSPC cells are run only by the two make targets.
