@@ -22,13 +22,13 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=la}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {80u, Vgs low enough for 0.17 V of tail at ss/125C} 40 50 0 0 0.2 0.2 {}
+T {80u, Vgs low enough for 0.18 V of tail at ss/125C} 40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MN2 l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l5 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=la}
 C {lab_pin.sym} 540 30 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 540 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {80u, Vgs low enough for 0.17 V of tail at ss/125C} 560 50 0 0 0.2 0.2 {}
+T {80u, Vgs low enough for 0.18 V of tail at ss/125C} 560 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MP1 l=0.13u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 30 0 1 {name=l9 sig_type=std_logic lab=la}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 sig_type=std_logic lab=lb}
