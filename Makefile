@@ -12,7 +12,7 @@ CONFIG          := signoff/lapvane.toml
 LEAVES   := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist test unit signoff loop crossings bias-bench opamp-bench startup-bench pfd-bench divider-bench refbuf-bench clean
+.PHONY: all setup netlist test unit signoff loop crossings bias-bench opamp-bench startup-bench pfd-bench divider-bench refbuf-bench divider-start clean
 
 all: netlist
 
@@ -97,6 +97,11 @@ build/model/Vmodel_top: $(MODEL_SOURCES)
 
 logic: setup
 	$(PYTHON) benches/logic.py
+
+# the divider chain from balance at half the smallest slow tank swing
+divider-start: setup netlist
+	@mkdir -p doc/records
+	$(PYTHON) benches/handrun.py --record doc/records/divider-start.txt benches/divider_start.sp tt slow fast
 
 clean:
 	rm -rf build
