@@ -1,0 +1,276 @@
+# =============================================================================
+# test_model_bench.py    Known-answer tests of the model bench measures
+# =============================================================================
+
+import importlib.util
+import math
+import os
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+SPEC = importlib.util.spec_from_file_location(
+    "model_bench", os.path.join(HERE, "..", "benches", "model.py"))
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+MeasureError = bench.measure.MeasureError
+
+R1, C1, C2 = 7.7e3, 31e-12, 1.6e-12
+FREQUENCY = np.logspace(4, 8, 81)
+
+
+def admittance(r1, c1, c2, frequency=FREQUENCY):
+    omega = 2 * np.pi * frequency
+    return 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r1 * c1)
+
+
+# -----------------------------------------------------------------------------
+# Filter and capacitance
+# -----------------------------------------------------------------------------
+
+def test_filter_fit_returns_the_planned_filter():
+    r1, c1, c2, error = bench.filter_fit(FREQUENCY, admittance(R1, C1, C2))
+    assert r1 == pytest.approx(R1, rel=1e-4)
+    assert c1 == pytest.approx(C1, rel=1e-4)
+    assert c2 == pytest.approx(C2, rel=1e-4)
+    assert error < 1e-6
+
+
+def test_filter_fit_tells_c1_from_c2():
+    r1, c1, c2, _ = bench.filter_fit(FREQUENCY, admittance(2 * R1, C2 * 10, C1 / 10))
+    assert (r1, c1, c2) == pytest.approx((2 * R1, C2 * 10, C1 / 10), rel=1e-4)
+
+
+def test_filter_fit_reports_a_poor_fit():
+    measured = admittance(R1, C1, C2) * (1 + 0.1 * np.sin(np.log(FREQUENCY)))
+    assert bench.filter_fit(FREQUENCY, measured)[3] > 0.02
+
+
+@pytest.mark.parametrize("frequency, values", [
+    (FREQUENCY[:4], admittance(R1, C1, C2, FREQUENCY[:4])),
+    (FREQUENCY, np.where(FREQUENCY > 1e6, np.nan, admittance(R1, C1, C2))),
+    (FREQUENCY, 1j * 2 * np.pi * FREQUENCY * 1e-12),
+    (FREQUENCY, -admittance(R1, C1, C2)),
+])
+def test_filter_fit_rejects_bad_input(frequency, values):
+    with pytest.raises(MeasureError):
+        bench.filter_fit(frequency, values)
+
+
+def test_capacitance_at_a_frequency():
+    values = 1j * 2 * np.pi * FREQUENCY * 0.5e-12
+    assert bench.capacitance_at(FREQUENCY, values, 3e6) == pytest.approx(0.5e-12, rel=1e-9)
+
+
+def test_capacitance_outside_the_sweep_fails():
+    with pytest.raises(MeasureError):
+        bench.capacitance_at(FREQUENCY, admittance(R1, C1, C2), 1e9)
+
+
+def test_wire_capacitance_from_a_netlist():
+    path = os.path.join(HERE, "cases", "wires.spice")
+    assert bench.wire_capacitance(path, "cw_vctrl") == pytest.approx(10e-15)
+    assert bench.wire_capacitance(path, "cw_la") == pytest.approx(0.006e-12)
+    with pytest.raises(MeasureError):
+        bench.wire_capacitance(path, "cw_none")
+    with pytest.raises(MeasureError):
+        bench.wire_capacitance(path, "cw_bad")
+
+
+# -----------------------------------------------------------------------------
+# Detector
+# -----------------------------------------------------------------------------
+
+def pulses(edges_up, edges_dn, width_up, width_dn, step=1e-12, stop=20e-9):
+    time = np.arange(0, stop, step)
+    up = np.zeros_like(time)
+    dn = np.zeros_like(time)
+    for t in edges_up:
+        up[(time >= t) & (time < t + width_up)] = 1.2
+    for t in edges_dn:
+        dn[(time >= t) & (time < t + width_dn)] = 1.2
+    return time, up, dn
+
+
+def test_reset_pulse_is_the_overlap():
+    # UP leads DN by 50 ps and both fall together, so the overlap is DN's width
+    time, up, dn = pulses([2e-9, 10e-9], [2.05e-9, 10.05e-9], 220e-12, 170e-12)
+    widths = bench.overlap_times(time, up, dn, 0.6)
+    assert widths == pytest.approx([170e-12, 170e-12], abs=2e-12)
+
+
+def test_reset_pulse_with_dn_leading():
+    time, up, dn = pulses([2.08e-9], [2e-9], 170e-12, 250e-12)
+    assert bench.overlap_times(time, dn, up, 0.6) == pytest.approx([170e-12], abs=2e-12)
+    assert bench.overlap_times(time, up, dn, 0.6) == pytest.approx([170e-12], abs=2e-12)
+
+
+def test_no_overlap_gives_no_pulse():
+    time, up, dn = pulses([2e-9], [5e-9], 100e-12, 100e-12)
+    assert bench.overlap_times(time, up, dn, 0.6) == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_static_offset_of_a_known_charge_line(order):
+    errors = np.array([-20e-12, 30e-12])[::order]
+    charges = 500e-6 * (errors - (-4e-12))
+    assert bench.static_offset(errors, charges) == pytest.approx(-4e-12, abs=1e-15)
+
+
+def test_static_offset_sign_follows_the_reference_lead():
+    errors = np.array([-20e-12, 30e-12])
+    assert bench.static_offset(errors, 500e-6 * (errors - 6e-12)) == pytest.approx(6e-12)
+
+
+@pytest.mark.parametrize("errors, charges", [
+    ([10e-12], [1e-15]),
+    ([10e-12, 20e-12], [1e-15]),
+    ([10e-12, 20e-12], [2e-15, 1e-15]),
+    ([10e-12, math.nan], [1e-15, 2e-15]),
+])
+def test_static_offset_rejects_bad_input(errors, charges):
+    with pytest.raises(MeasureError):
+        bench.static_offset(errors, charges)
+
+
+# -----------------------------------------------------------------------------
+# Start-up
+# -----------------------------------------------------------------------------
+
+def tank(start, rate, final, stop=20e-9, frequency=4e9, step=5e-12):
+    """A tank whose envelope grows by the van der Pol law from 1 mV at start."""
+    time = np.arange(0, stop, step)
+    initial = 1e-3
+    since = np.clip(time - start, 0, None)
+    size = final / np.sqrt(1 + ((final / initial) ** 2 - 1) * np.exp(-2 * rate * since))
+    size[time < start] = 0.0
+    return time, size * np.sin(2 * np.pi * frequency * time)
+
+
+def test_established_tank_time():
+    time, swing = tank(1e-9, 1e9, 0.7)
+    expected = 1e-9 + math.log(((0.7 / 1e-3) ** 2 - 1) / (1 / 0.81 - 1)) / 2e9
+    assert bench.established(time, swing, 1e-9) == pytest.approx(expected, abs=0.15e-9)
+
+
+def test_dead_tank_never_starts():
+    time, swing = tank(1e-9, -1e9, 0.7)
+    with pytest.raises(MeasureError):
+        bench.established(time, swing, 1e-9)
+
+
+def test_late_tank_is_not_established():
+    time, swing = tank(1e-9, 0.4e9, 0.7)
+    with pytest.raises(MeasureError):
+        bench.established(time, swing, 1e-9)
+
+
+def test_first_time_of_a_ramp():
+    time = list(np.linspace(0, 1e-6, 1001))
+    current = [50e-6 * (1 - math.exp(-t / 100e-9)) for t in time]
+    assert bench.first_time(time, current, 45e-6) == pytest.approx(100e-9 * math.log(10), rel=1e-3)
+    with pytest.raises(MeasureError):
+        bench.first_time(time, current, 60e-6)
+
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 1e-6, 10001)
+    value = 0.55 * (1 - np.exp(-time / 50e-9))
+    assert bench.settle_time(time, value, 0.55, 0.02) == pytest.approx(50e-9 * math.log(50), rel=1e-3)
+    with pytest.raises(MeasureError):
+        bench.settle_time(time, value, 0.60, 0.02)
+
+
+# -----------------------------------------------------------------------------
+# Model files and output
+# -----------------------------------------------------------------------------
+
+VALUES = {"ref_hz": 125e6, "n": 32, "icp_up_a": 5e-4, "icp_dn_a": 5.01e-4, "r1_ohm": 7.7e3,
+          "c1_f": 31e-12, "c2_f": 1.6e-12, "offset_s": -2e-12, "reset_s": 165e-12,
+          "start_s": 0.39e-6, "vmid_v": 0.55, "window_low_v": 0.25, "window_high_v": 0.85}
+
+
+def test_parameter_file_holds_every_name_once():
+    lines = [line.split() for line in bench.parameter_text(VALUES).splitlines() if not line.startswith("#")]
+    assert [fields[0] for fields in lines] == list(bench.PARAMETERS)
+    assert {fields[0]: float(fields[1]) for fields in lines} == pytest.approx(VALUES, rel=1e-8)
+
+
+@pytest.mark.parametrize("change", [
+    {"reset_s": None},
+    {"spare": 1.0},
+    {"c2_f": math.nan},
+])
+def test_parameter_file_rejects_bad_values(change):
+    values = dict(VALUES)
+    for name, value in change.items():
+        if value is None:
+            del values[name]
+        else:
+            values[name] = value
+    with pytest.raises(MeasureError):
+        bench.parameter_text(values)
+
+
+def test_table_file_lists_every_band_in_order():
+    table = {b: [(0.85, 4.1e9 - b * 4e7), (0.25, 4.0e9 - b * 4e7), (0.55, 4.05e9 - b * 4e7)]
+             for b in range(16)}
+    rows = [line.split() for line in bench.table_text(table).splitlines() if not line.startswith("#")]
+    assert len(rows) == 48
+    assert rows[0] == ["0", "0.2500", "4000000000.000000"]
+    assert [int(r[0]) for r in rows] == sorted(int(r[0]) for r in rows)
+
+
+def test_table_file_rejects_a_missing_band():
+    table = {b: [(0.25, 4e9), (0.55, 4.05e9), (0.85, 4.1e9)] for b in range(15)}
+    with pytest.raises(MeasureError):
+        bench.table_text(table)
+
+
+def test_model_output_is_read():
+    output = "boot\nmodel.lock_us = 13.25\nmodel.band = 7\nmodel.cal_fail = 0\nmodel.assertions = 0\n"
+    figures = bench.model_figures(output)
+    assert figures == {"model.lock_us": 13.25, "model.band": 7, "model.cal_fail": 0, "model.assertions": 0}
+
+
+def test_garbled_model_output_fails():
+    with pytest.raises(MeasureError):
+        bench.model_figures("model.lock_us = 13.2x\n")
+
+
+# -----------------------------------------------------------------------------
+# Model runs
+# -----------------------------------------------------------------------------
+
+TABLE = {b: [(0.25, 4.0e9 - b * 4e7), (0.55, 4.05e9 - b * 4e7), (0.85, 4.1e9 - b * 4e7)] for b in range(16)}
+PARAMETERS = {name: value for name, value in VALUES.items() if name != "ref_hz"}
+
+
+@pytest.mark.parametrize("order", ["forward", "reverse"])
+def test_model_runs_give_the_worst_lock_and_the_sum(tmp_path, monkeypatch, order):
+    monkeypatch.setattr(bench, "SIMULATOR", os.path.join(HERE, "cases", "fake_model.py"))
+    monkeypatch.setenv("FAKE_ORDER", order)
+    lock, assertions = bench.run_model(str(tmp_path), PARAMETERS, TABLE)
+    assert lock == pytest.approx(14.25)
+    assert assertions == 3
+
+
+def test_failed_band_search_gives_no_lock_time(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "SIMULATOR", os.path.join(HERE, "cases", "fake_model.py"))
+    monkeypatch.setenv("FAKE_FAIL", "0")
+    lock, assertions = bench.run_model(str(tmp_path), PARAMETERS, TABLE)
+    assert math.isnan(lock)
+    assert assertions == 3
+
+
+def test_missing_model_is_reported(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "SIMULATOR", os.path.join(str(tmp_path), "Vmodel_top"))
+    with pytest.raises(bench.ModelMissing):
+        bench.run_model(str(tmp_path), PARAMETERS, TABLE)
+
+
+def test_model_without_figures_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "SIMULATOR", "/bin/true")
+    with pytest.raises(bench.SimulationError):
+        bench.run_model(str(tmp_path), PARAMETERS, TABLE)
