@@ -35,10 +35,10 @@ SIMULATOR    = os.path.join(ROOT, "build", "model", "Vmodel_top")
 # oscillator runs
 TANK_STEP    = 5e-12                   # 50 steps a cycle
 PROBE_BAND   = 8
-PROBE_STOP   = 4e-9
-TABLE_STOP   = 3e-9
-COUNT_FROM   = 1.5e-9
-SWING_SPAN   = 0.75e-9
+PROBE_STOP   = 3e-9
+TABLE_STOP   = 2e-9
+COUNT_FROM   = 0.5e-9
+SWING_SPAN   = 0.5e-9
 SWING_LEAST  = 0.2                     # differential peak to peak, V
 FIRST_GUESS  = {"common": 0.57, "loss": 0.03, "tail": 0.18}   # share of vdd, V, V
 
@@ -66,6 +66,10 @@ GROWTH_LAST    = 1e-9
 
 
 class SimulationError(RuntimeError):
+    pass
+
+
+class ModelMissing(RuntimeError):
     pass
 
 
@@ -630,7 +634,7 @@ def run_model(folder, parameters, table):
     Returns the worst lock time in us and the sum of failed assertions.
     """
     if not os.access(SIMULATOR, os.X_OK):
-        raise SimulationError(f"the real-number model {os.path.relpath(SIMULATOR, ROOT)} is not built "
+        raise ModelMissing(f"the real-number model {os.path.relpath(SIMULATOR, ROOT)} is not built "
                               "(make model-sim)")
     vco = os.path.join(folder, "model_vco.txt")
     with open(vco, "w") as handle:
@@ -658,9 +662,12 @@ def run_model(folder, parameters, table):
               f"lock {figures['model.lock_us']:.3f} us, cal_fail {figures['model.cal_fail']:.0f}, "
               f"{figures['model.assertions']:.0f} failed assertions", file=sys.stderr)
         if figures["model.cal_fail"] != 0:
-            raise SimulationError(f"band search fails at {reference / 1e6} MHz")
-        locks.append(figures["model.lock_us"])
-    return max(locks), assertions
+            print(f"model: band search fails at {reference / 1e6} MHz, so no lock time is printed",
+                  file=sys.stderr)
+            locks.append(math.nan)
+        else:
+            locks.append(figures["model.lock_us"])
+    return max(locks) if all(math.isfinite(lock) for lock in locks) else math.nan, assertions
 
 
 # -----------------------------------------------------------------------------
@@ -717,11 +724,17 @@ def main():
     with open(os.path.join(bench.folder, "model_vco.txt"), "w") as handle:
         handle.write(table_text(table))
     cpu = " ".join(f"{group} {seconds:.0f}" for group, seconds in bench.cpu.items())
+    print(f"cpu seconds: {sum(bench.cpu.values()):.0f} of ngspice ({cpu})")
+
+    # Without the model the two rows that read it have no figure and fail,
+    # while the linear rows above are still judged.
     try:
         lock, assertions = run_model(bench.folder, parameters, table)
-    finally:
-        print(f"cpu seconds: {sum(bench.cpu.values()):.0f} of ngspice ({cpu})")
-    print(f"lock_us = {lock:.3f}")
+    except ModelMissing as error:
+        print(f"model: {error}, so lock_us and assertions are not printed", file=sys.stderr)
+        return 0
+    if math.isfinite(lock):
+        print(f"lock_us = {lock:.3f}")
     print(f"assertions = {assertions}")
     return 0
 
