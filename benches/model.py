@@ -3,6 +3,7 @@
 # model.py    Block measurements and loop models at one corner
 # =============================================================================
 
+import fcntl
 import math
 import os
 import re
@@ -628,14 +629,25 @@ def wire_lines(path, nets):
 # Real-number model
 # -----------------------------------------------------------------------------
 
-def run_model(folder, parameters, table):
+def build_model():
+    """Builds the real-number model, one corner at a time."""
+    os.makedirs(os.path.dirname(SIMULATOR), exist_ok=True)
+    with open(os.path.join(os.path.dirname(SIMULATOR), ".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        result = subprocess.run(["make", "-s", "model-sim"], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0 or not os.access(SIMULATOR, os.X_OK):
+        last = (result.stdout + result.stderr).strip().splitlines()[-1:] or ["no output"]
+        raise ModelMissing(f"make model-sim does not build {os.path.relpath(SIMULATOR, ROOT)} ({last[0]})")
+
+
+def run_model(folder, parameters, table, vdd):
     """Power-up runs of the real-number model at each reference.
 
-    Returns the worst lock time in us and the sum of failed assertions.
+    Returns the worst lock time in us, NaN when a run never locks, and the
+    sum of failed assertions.
     """
     if not os.access(SIMULATOR, os.X_OK):
-        raise ModelMissing(f"the real-number model {os.path.relpath(SIMULATOR, ROOT)} is not built "
-                              "(make model-sim)")
+        raise ModelMissing(f"the real-number model {os.path.relpath(SIMULATOR, ROOT)} is not built")
     vco = os.path.join(folder, "model_vco.txt")
     with open(vco, "w") as handle:
         handle.write(table_text(table))
@@ -645,7 +657,7 @@ def run_model(folder, parameters, table):
         path = os.path.join(folder, f"model_{reference / 1e6:.1f}.params")
         with open(path, "w") as handle:
             handle.write(parameter_text(values))
-        result = subprocess.run([SIMULATOR, f"+params={path}", f"+vco={vco}", "+mode=powerup"],
+        result = subprocess.run([SIMULATOR, f"+params={path}", f"+vco={vco}", "+mode=powerup", f"+vdd={vdd}"],
                                 cwd=folder, capture_output=True, text=True)
         log = result.stdout + result.stderr
         with open(os.path.join(folder, f"model_{reference / 1e6:.1f}.log"), "w") as handle:
@@ -653,20 +665,18 @@ def run_model(folder, parameters, table):
         figures = model_figures(log)
         if result.returncode != 0:
             raise SimulationError(f"the model stops with code {result.returncode} at {reference / 1e6} MHz")
-        missing = [name for name in ("model.lock_us", "model.band", "model.cal_fail", "model.assertions")
-                   if name not in figures]
+        missing = [name for name in ("model.band", "model.cal_fail", "model.assertions") if name not in figures]
         if missing:
             raise SimulationError(f"the model run at {reference / 1e6} MHz prints no {', '.join(missing)}")
         assertions += int(figures["model.assertions"])
+        lock = figures.get("model.lock_us", math.nan)
         print(f"model: reference {reference / 1e6:.1f} MHz, band {figures['model.band']:.0f}, "
-              f"lock {figures['model.lock_us']:.3f} us, cal_fail {figures['model.cal_fail']:.0f}, "
+              f"lock {lock:.3f} us, cal_fail {figures['model.cal_fail']:.0f}, "
               f"{figures['model.assertions']:.0f} failed assertions", file=sys.stderr)
-        if figures["model.cal_fail"] != 0:
-            print(f"model: band search fails at {reference / 1e6} MHz, so no lock time is printed",
-                  file=sys.stderr)
-            locks.append(math.nan)
-        else:
-            locks.append(figures["model.lock_us"])
+        if figures["model.cal_fail"] != 0 or not math.isfinite(lock):
+            print(f"model: no lock at {reference / 1e6} MHz, so no lock time is printed", file=sys.stderr)
+            lock = math.nan
+        locks.append(lock)
     return max(locks) if all(math.isfinite(lock) for lock in locks) else math.nan, assertions
 
 
@@ -729,7 +739,8 @@ def main():
     # Without the model the two rows that read it have no figure and fail,
     # while the linear rows above are still judged.
     try:
-        lock, assertions = run_model(bench.folder, parameters, table)
+        build_model()
+        lock, assertions = run_model(bench.folder, parameters, table, bench.vdd)
     except ModelMissing as error:
         print(f"model: {error}, so lock_us and assertions are not printed", file=sys.stderr)
         return 0

@@ -251,7 +251,7 @@ PARAMETERS = {name: value for name, value in VALUES.items() if name != "ref_hz"}
 def test_model_runs_give_the_worst_lock_and_the_sum(tmp_path, monkeypatch, order):
     monkeypatch.setattr(bench, "SIMULATOR", os.path.join(HERE, "cases", "fake_model.py"))
     monkeypatch.setenv("FAKE_ORDER", order)
-    lock, assertions = bench.run_model(str(tmp_path), PARAMETERS, TABLE)
+    lock, assertions = bench.run_model(str(tmp_path), PARAMETERS, TABLE, 1.2)
     assert lock == pytest.approx(14.25)
     assert assertions == 3
 
@@ -259,7 +259,7 @@ def test_model_runs_give_the_worst_lock_and_the_sum(tmp_path, monkeypatch, order
 def test_failed_band_search_gives_no_lock_time(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "SIMULATOR", os.path.join(HERE, "cases", "fake_model.py"))
     monkeypatch.setenv("FAKE_FAIL", "0")
-    lock, assertions = bench.run_model(str(tmp_path), PARAMETERS, TABLE)
+    lock, assertions = bench.run_model(str(tmp_path), PARAMETERS, TABLE, 1.2)
     assert math.isnan(lock)
     assert assertions == 3
 
@@ -267,10 +267,10 @@ def test_failed_band_search_gives_no_lock_time(tmp_path, monkeypatch):
 def test_missing_model_is_reported(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "SIMULATOR", os.path.join(str(tmp_path), "Vmodel_top"))
     with pytest.raises(bench.ModelMissing):
-        bench.run_model(str(tmp_path), PARAMETERS, TABLE)
+        bench.run_model(str(tmp_path), PARAMETERS, TABLE, 1.2)
 
 
 def test_model_without_figures_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "SIMULATOR", "/bin/true")
     with pytest.raises(bench.SimulationError):
-        bench.run_model(str(tmp_path), PARAMETERS, TABLE)
+        bench.run_model(str(tmp_path), PARAMETERS, TABLE, 1.2)
