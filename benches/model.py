@@ -686,7 +686,14 @@ def run_model(folder, parameters, table, vdd):
 
 def main():
     bench = Bench()
+    try:
+        return measure_and_model(bench)
+    finally:
+        cpu = " ".join(f"{group} {seconds:.0f}" for group, seconds in bench.cpu.items())
+        print(f"cpu seconds: {sum(bench.cpu.values()):.0f} of ngspice ({cpu})")
 
+
+def measure_and_model(bench):
     currents, vmid = bench.pump_currents()
     for point, (up, dn) in currents.items():
         print(f"model: vctrl {point:.2f} V, UP {up * 1e6:.2f} uA, DN {dn * 1e6:.2f} uA", file=sys.stderr)
@@ -733,8 +740,6 @@ def main():
         handle.write(parameter_text(dict(parameters, ref_hz=REFERENCES[1])))
     with open(os.path.join(bench.folder, "model_vco.txt"), "w") as handle:
         handle.write(table_text(table))
-    cpu = " ".join(f"{group} {seconds:.0f}" for group, seconds in bench.cpu.items())
-    print(f"cpu seconds: {sum(bench.cpu.values()):.0f} of ngspice ({cpu})")
 
     # Without the model the two rows that read it have no figure and fail,
     # while the linear rows above are still judged.
