@@ -251,6 +251,16 @@ def model_figures(output):
 # ngspice runs
 # -----------------------------------------------------------------------------
 
+FAILURES = ("simulation(s) aborted", "timestep too small", "no such vector", "non-existent node")
+
+
+def log_failures(log):
+    """Lines of an ngspice log that void its run."""
+    return [line for line in log.splitlines()
+            if line.lower().lstrip().startswith(("error", "fatal"))
+            or any(text in line.lower() for text in FAILURES)]
+
+
 class Bench:
     def __init__(self):
         try:
@@ -292,11 +302,7 @@ class Bench:
         log = result.stdout + result.stderr
         with open(os.path.join(self.folder, name + ".log"), "w") as handle:
             handle.write(log)
-        failed = [line for line in log.splitlines()
-                  if line.lower().startswith(("error", "fatal"))
-                  or "simulation(s) aborted" in line.lower()
-                  or "timestep too small" in line.lower()
-                  or "no such vector" in line.lower()]
+        failed = log_failures(log)
         if result.returncode != 0 or failed:
             raise SimulationError(f"{name}: {'; '.join(failed[:3]) or result.returncode}")
         for output in outputs:

@@ -274,3 +274,22 @@ def test_model_without_figures_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "SIMULATOR", "/bin/true")
     with pytest.raises(bench.SimulationError):
         bench.run_model(str(tmp_path), PARAMETERS, TABLE, 1.2)
+
+
+# -----------------------------------------------------------------------------
+# ngspice logs
+# -----------------------------------------------------------------------------
+
+def test_clean_log_passes():
+    assert bench.log_failures("Circuit: Model bench tank\nNo. of Data Rows : 402\n") == []
+
+
+@pytest.mark.parametrize("line", [
+    "Error: no such vector v(xvco.tail)",
+    "Warning : IC on non-existent node - xvco.tail, ignored",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22: trouble with node",
+    "ngspice.c: simulation(s) aborted",
+    "  Fatal error in model",
+])
+def test_failed_runs_are_seen(line):
+    assert bench.log_failures(f"Circuit: Model bench tank\n{line}\nNo. of Data Rows : 2\n") == [line]
