@@ -45,7 +45,7 @@ test: setup netlist unit signoff
 unit: setup netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist model-sim
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	signoff run $(CONFIG)
