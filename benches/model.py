@@ -113,6 +113,27 @@ def filter_fit(frequency, admittance):
     return r1, c1, c2, error
 
 
+def running_state(data, edges, cycles=4):
+    """Common mode, tail, coil loss voltage and swing over the last whole cycles of a tank run.
+
+    loss is a quarter of the peak-to-peak voltage across the coil's series
+    resistor, so la and lb set that far either side of the common mode put the
+    peak coil current through the coil.
+    """
+    if len(edges) < cycles + 1:
+        raise measure.MeasureError(f"a running state needs {cycles + 1} rising edges")
+    time = data["time"]
+    first, last = edges[-cycles - 1], edges[-1]
+    inside = (time >= first) & (time <= last)
+    difference = data["v(la)"] - data["v(lb)"]
+    return {
+        "common": measure.mean(list(time), list(0.5 * (data["v(la)"] + data["v(lb)"])), first, last),
+        "tail": measure.mean(list(time), list(data["v(xvco.tail)"]), first, last),
+        "loss": float(np.ptp((data["v(la)"] - data["v(xcoil.mid)"])[inside])) / 4,
+        "swing": float(np.ptp(difference[inside])) / 2,
+    }
+
+
 def capacitance_at(frequency, admittance, at):
     """Capacitance Im(Y)/w at a frequency, log-interpolated."""
     frequency = np.asarray(frequency, dtype=float)
@@ -468,17 +489,10 @@ class Bench:
             raise measure.MeasureError(f"band {band} at {vctrl} V does not sustain: {error}") from error
         edges = measure.crossings(list(time), list(difference), 0.0)
         frequency = measure.frequency(edges, COUNT_FROM, stop)
-        first, last = edges[-1] - 4 / frequency, edges[-1]
-        inside = (time >= first) & (time <= last)
-        running = {
-            "common": measure.mean(list(time), list(0.5 * (data["v(la)"] + data["v(lb)"])), first, last),
-            "tail": measure.mean(list(time), list(data["v(xvco.tail)"]), first, last),
-            "loss": float(np.ptp((data["v(la)"] - data["v(xcoil.mid)"])[inside])) / 4,
-            "swing": float(np.ptp(difference[inside])) / 2,
-        }
+        running = running_state(data, edges)
         if currents is None:
-            running["currents"] = [measure.mean(list(time), list(data[f"i(vi{name})"]), first, last)
-                                   for name in ("tail", "bdiv", "bbuf")]
+            running["currents"] = [measure.mean(list(time), list(data[f"i(vi{source})"]), edges[-5], edges[-1])
+                                   for source in ("tail", "bdiv", "bbuf")]
         return frequency, running
 
     def oscillator_table(self):

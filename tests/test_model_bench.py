@@ -293,3 +293,34 @@ def test_clean_log_passes():
 ])
 def test_failed_runs_are_seen(line):
     assert bench.log_failures(f"Circuit: Model bench tank\n{line}\nNo. of Data Rows : 2\n") == [line]
+
+
+# -----------------------------------------------------------------------------
+# Tank state
+# -----------------------------------------------------------------------------
+
+def tank_data(common=0.685, swing=0.65, loss=0.032, tail=0.19, stop=2e-9, frequency=4e9, step=5e-12):
+    time = np.arange(0, stop + step / 2, step)
+    phase = 2 * np.pi * frequency * time
+    la = common + swing / 2 * np.sin(phase)
+    lb = common - swing / 2 * np.sin(phase)
+    return {"time": time, "v(la)": la, "v(lb)": lb,
+            "v(xcoil.mid)": la - 2 * loss * np.cos(phase),
+            "v(xvco.tail)": tail + 0.05 * np.cos(2 * phase)}
+
+
+def test_running_state_of_a_known_tank():
+    data = tank_data()
+    edges = bench.measure.crossings(list(data["time"]), list(data["v(la)"] - data["v(lb)"]), 0.0)
+    state = bench.running_state(data, edges)
+    assert state["common"] == pytest.approx(0.685, abs=1e-4)
+    assert state["tail"] == pytest.approx(0.19, abs=1e-4)
+    assert state["loss"] == pytest.approx(0.032, rel=0.01)
+    assert state["swing"] == pytest.approx(0.65, rel=0.01)
+
+
+def test_running_state_needs_whole_cycles():
+    data = tank_data(stop=0.8e-9)
+    edges = bench.measure.crossings(list(data["time"]), list(data["v(la)"] - data["v(lb)"]), 0.0)
+    with pytest.raises(MeasureError):
+        bench.running_state(data, edges)
