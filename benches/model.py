@@ -563,13 +563,16 @@ class Bench:
     # -------------------------------------------------------------------------
     # Start from power-up
     # -------------------------------------------------------------------------
-    def start_lines(self, supply):
+    def start_lines(self, supply, tank=True):
+        # A 1 ohm short in place of the coil gives the tank's DC point but no
+        # resonance, so a run without it cannot start ringing from numerical noise.
+        coil = "Xcoil   la      lb      0       coil" if tank else "Rcoil   la      lb      1"
         return [
             f"Vsupply vdd     0       {supply}",
             "Xbias   vdd     iout0   iout1   iout2   iout3   icp     vmid    vdd     0 bias",
             "Vitail  iout0   itail   0",
             "Xvco    la      lb      vmid    0       0       0       0       itail   vdd 0 vco_core",
-            "Xcoil   la      lb      0       coil",
+            coil,
             "Xdiv    la      lb      d2p     d2n     iout1   vdd     0       div2_cml",
             "Xconv   d2p     d2n     c2      vdd     0       cml2cmos",
             "Xbuf    la      lb      ckp     ckn     iout2   vdd     0       clk_buf",
@@ -582,10 +585,10 @@ class Bench:
     def start(self):
         """Start time from power-up: bias from a supply ramp, then the tank's growth.
 
-        The ramp run has no kick, so the tank stays balanced and the run takes
-        long steps. The tank's swing follows its tail current within
-        nanoseconds, so the bias is taken as started when the tail current
-        reaches 90 % of its settled value and vmid lies within 2 % of its own.
+        The ramp run has no coil, so it takes long steps. The tank's swing
+        follows its tail current within nanoseconds, so the bias is taken as
+        started when the tail current reaches 90 % of its settled value and
+        vmid lies within 2 % of its own.
         The growth run starts from the settled operating point with the 0.1 fC
         kick of the start-up testbench and adds the time to 90 % of its swing.
         """
@@ -600,7 +603,7 @@ class Bench:
         growth = established(data["time"], data["v(la)"] - data["v(lb)"], GROWTH_LAST) - KICK_AT
 
         names = ["i(vitail)", "v(vmid)"]
-        body = self.start_lines(f"pwl(0 0 {RAMP:.3e} {self.vdd})")
+        body = self.start_lines(f"pwl(0 0 {RAMP:.3e} {self.vdd})", tank=False)
         control = [f"tran 1n {RAMP_STOP:.3e}", "set wr_singlescale", "set wr_vecnames",
                    "option numdgt=10", "wrdata ramp.txt " + " ".join(names)]
         self.run("ramp", "start", body, control, ["ramp.txt"])

@@ -89,9 +89,10 @@ def search_candidates(centres, target):
     """Bands that the band search can end on for a target frequency.
 
     centres maps each band to its frequency at vmid. The search keeps the
-    nearer of the two bands that bracket the target, and it compares counts
-    of COUNT_WINDOW reference cycles, so a band up to one count further than
-    the nearer one can win as well.
+    nearer of the two bands that bracket the target by their counts over
+    COUNT_WINDOW reference cycles. Each count can lie one count either way of
+    its band's frequency, so a band up to two counts further than the nearer
+    one can win as well.
     """
     if not centres or not all(math.isfinite(f) and f > 0 for f in centres.values()):
         raise LoopError("band centres must be finite and positive")
@@ -104,7 +105,7 @@ def search_candidates(centres, target):
         bracket.append(max(below, key=lambda b: centres[b]))
     nearest = min(abs(centres[b] - target) for b in bracket)
     count = target / COUNT_WINDOW
-    return sorted(b for b in bracket if abs(centres[b] - target) <= nearest + count)
+    return sorted(b for b in bracket if abs(centres[b] - target) < nearest + 2 * count)
 
 
 def lock_point(curve, target, window):

@@ -84,6 +84,14 @@ def test_search_can_end_on_either_band_within_a_count():
     assert linear.search_candidates(CENTRES, 4.02e9) == [6, 7]
 
 
+def test_search_can_end_on_a_band_up_to_two_counts_further():
+    # one count at 4.0 GHz is 15.6 MHz, and the bands lie 10 and 27.5 MHz away,
+    # so their counts can read 255 and 257, one count either side
+    centres = {9: 4.0275e9, 10: 3.99e9, 11: 3.95e9}
+    assert linear.search_candidates(centres, 4.0e9) == [9, 10]
+    assert linear.search_candidates({**centres, 9: 4.0425e9}, 4.0e9) == [10]
+
+
 def test_search_outside_the_range_ends_on_the_last_band():
     assert linear.search_candidates(CENTRES, 3.5e9) == [8]
     assert linear.search_candidates(CENTRES, 4.5e9) == [6]

@@ -16,7 +16,7 @@ The runs are listed below in the order the bench makes them.
 | capacitance | loop_filter alone, and beside it bias, an idle cp, cp_opamp, vco_core with the coil and the top level's vctrl wire | AC from 10 kHz to 100 MHz at vctrl 0.25, 0.55 and 0.85 V | R1, C1, C2, and the capacitance added on vctrl |
 | detector | ref_buf, pfd, bias, cp and cp_opamp, ref and fb through 50 Ω with the top level's wire and 5 fF of logic, vctrl held at 0.55 V | three reference cycles | static offset, reset pulse |
 | growth | bias, vco_core, coil and the loads at the settled supply, a 0.1 fC kick into la | 20 ns transient | time from the kick to 90 % of the swing |
-| ramp | as the growth run, supply ramped from zero in 200 ns, no kick | 800 ns transient, 1 ns step limit | start of the bias |
+| ramp | as the growth run with a 1 Ω short in place of the coil, supply ramped from zero in 200 ns | 800 ns transient, 1 ns step limit | start of the bias |
 
 Each tank run starts with la and lb at the running common mode and the coil carrying its peak current, which is set by placing a quarter of the peak-to-peak voltage across the coil's series loss on each side, and with the tail node at its running mean. These values come from the nearest run made before it, and the probe starts from 0.57 VDD. The varactor and bank coupling capacitors then start near their settled charge, so none of the slow nodes of `doc/notes/loop-start-drift.md` has to recover. The frequency is counted from 0.5 to 2 ns with a 5 ps step limit, as in the osc and loop benches. In scratch runs at typical (band 15, 0.25 V) a start matched in this way held its frequency within 0.2 MHz over 20 ns, and a start 17 mV off the running common mode drifted by about 1 MHz. The table can therefore be a few tenths of a megahertz to about 1 MHz from a fully settled tank. The trapezoidal step adds an error of its own: the same run read 4.9 MHz lower at 7 ps and 15.3 MHz lower at 10 ps, and the error left at 5 ps is shared with every other tank figure of the project. A band fails the bench when its differential swing over the last 0.5 ns is below 0.2 V peak to peak or 5 % below the 0.5 ns before it.
 
@@ -24,7 +24,7 @@ The filter figures come from a least-squares fit of Y = jωC2 + jωC1 / (1 + jω
 
 The detector run drives fb 60, 85 and 135 ps behind the reference at the sources. The first cycle only settles the pump, and the static offset is the error between the edges at the detector inputs at which the line through the two counted cycles gives no charge (reference leading positive). The step limit is 10 ps against the pump bench's 4.9 ps, which moved the offset from −2.03 to −2.36 ps in a scratch run at typical. The reset pulse is the mean time that UP and DN are high together in the counted cycles.
 
-The start time is the later of two bias events in the ramp run (the core's tail current at 90 % of its settled value, vmid within 2 % of its settled value), plus the tank's growth time from the kick. The tank's swing follows its tail current within nanoseconds, so the two parts add. The start-up testbench, which runs ramp, kick and tank in one 600 ns transient with the kick at 250 ns, recorded 401.7 ns at typical (`doc/records/startup.txt`), against 388.9 ns here.
+The start time is the later of two bias events in the ramp run (the core's tail current at 90 % of its settled value, vmid within 2 % of its settled value), plus the tank's growth time from the kick. The tank's swing follows its tail current within nanoseconds, so the two parts add. The ramp run replaces the coil by a 1 Ω short, which keeps the DC point and the bias leaf's loads but removes the resonance. With the coil in place a tank of higher gain started ringing from numerical noise during the ramp, which moved vmid through the varactors and multiplied the run's steps. The start-up testbench, which runs ramp, kick and tank in one 600 ns transient with the kick at 250 ns, recorded 401.7 ns at typical (`doc/records/startup.txt`), against 388.9 ns here.
 
 ## 3 Linear model
 
