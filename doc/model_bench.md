@@ -35,7 +35,7 @@ The start time is the later of two bias events in the ramp run (the core's tail 
 
 where Icp is the mean of the UP and DN currents at the lock point and C2 includes the added capacitance at the lock point, both interpolated linearly between the three control voltages. Kvco is the slope at the lock point of the quadratic through the band's three table points. The bandwidth is the frequency at which |G| = 1, and the phase margin is 180° plus the phase of G there, the delay's phase included.
 
-The lock points follow the band search. At each of 3.92, 4.00 and 4.08 GHz (reference 122.5, 125 and 127.5 MHz, N = 32) the two bands whose frequencies at vmid bracket the target are found. The nearer one is kept, and the other one as well when it lies within one count (a 256th of the target) of the nearer one, because the search compares counts. In every kept band the lock point is the control voltage at which the band reaches the target inside 0.25 to 0.85 V, and the bench fails when there is none. The figures are the smallest and largest bandwidth and the smallest phase margin over all kept lock points.
+The lock points follow the band search. At each of 3.92, 4.00 and 4.08 GHz (reference 122.5, 125 and 127.5 MHz, N = 32) the two bands whose frequencies at vmid bracket the target are found. The nearer one is kept, and the other one as well when it lies within two counts (a count is a 256th of the target) of the nearer one, because the search compares counts and each count can read one count either way of its band's frequency. In every kept band the lock point is the control voltage at which the band reaches the target inside 0.25 to 0.85 V, and the bench fails when there is none. The figures are the smallest and largest bandwidth and the smallest phase margin over all kept lock points.
 
 ## 4 Real-number model
 
