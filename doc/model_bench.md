@@ -49,16 +49,16 @@ The figures below come from `signoff sim signoff/lapvane.toml model --corner tt,
 |---|---|---|---|
 | bandwidth_min_mhz | 2.913 | no figure | 3.110 |
 | bandwidth_max_mhz | 3.251 | no figure | 3.489 |
-| phase_margin_deg | 58.77 | no figure | 57.68 |
-| lock_us | 11.691 | no figure | 11.656 |
+| phase_margin_deg | 58.47 | no figure | 57.68 |
+| lock_us | 11.691 | no figure | 11.648 |
 | assertions | 0 | no figure | 0 |
 | UP / DN at 0.55 V (µA) | 501.8 / 502.6 | 428.4 / 429.3 | 589.3 / 589.5 |
 | R1, C1, C2 (kΩ, pF, pF) | 7.917, 31.18, 1.283 | no run | 7.093, 28.07, 1.156 |
 | Added on vctrl at 0.25 / 0.55 / 0.85 V (pF) | 0.672 / 0.491 / 0.291 | no run | 0.749 / 0.544 / 0.397 |
 | Static offset, reset pulse (ps) | −2.36, 165.0 | no run | +2.71, 120.0 |
-| Start from power-up (ns) | 388.9 | no run | 249.6 |
-| ngspice CPU (s) | 165 | 7 | 156 |
+| Start from power-up (ns) | 388.9 | no run | 249.5 |
+| ngspice CPU (s) | 195 | 7 | 189 |
 
-At slow the first tank run dies, so the bench stops after the pump run (`doc/notes/model-slow-tank.md`). The worst lock points at typical are band 5 at 0.498 V for 4.08 GHz (177.2 MHz/V, 3.251 MHz, 58.8°) and band 9 at 0.589 V for 3.92 GHz (156.2 MHz/V, 2.913 MHz). At fast the search can end on either of two bands at 4.00 and 4.08 GHz, and the least margin is band 8 at 0.453 V for 4.08 GHz (179.9 MHz/V, 57.7°).
+At slow the first tank run dies, so the bench stops after the pump run (`doc/notes/model-slow-tank.md`). At typical the search can end on either of two bands at 3.92 and 4.08 GHz. The least bandwidth is band 9 at 0.589 V for 3.92 GHz (156.2 MHz/V, 2.913 MHz), the largest band 5 at 0.498 V for 4.08 GHz (177.2 MHz/V, 3.251 MHz), and the least margin band 8 at 0.343 V for 3.92 GHz (164.9 MHz/V, 58.5°). At fast every target has two candidate bands, and the least margin is band 8 at 0.453 V for 4.08 GHz (179.9 MHz/V, 57.7°). The ngspice CPU of one corner moved between 156 and 195 s over repeated runs on a shared machine.
 
 The fault `pump_reference_doubled` draws the pump's reference device MN1 twice as wide, which brings UP and DN to 270 µA at typical and bandwidth_min_mhz to 1.668 MHz (the same command at tt in a patched copy of the project).
