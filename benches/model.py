@@ -514,7 +514,7 @@ class Bench:
                                                    states[nearest], TABLE_STOP, currents)
                 states[(band, vctrl)] = running
                 table[band].append((vctrl, frequency))
-        return table, currents, states
+        return table, currents
 
     # -------------------------------------------------------------------------
     # Detector reset pulse and static offset
@@ -721,7 +721,9 @@ def measure_and_model(bench):
     for point, (up, dn) in currents.items():
         print(f"model: vctrl {point:.2f} V, UP {up * 1e6:.2f} uA, DN {dn * 1e6:.2f} uA", file=sys.stderr)
 
-    table, tank_currents, states = bench.oscillator_table()
+    table, tank_currents = bench.oscillator_table()
+    print("model: bias leaf gives " + ", ".join(f"{c * 1e6:.2f}" for c in tank_currents)
+          + " uA to the core, divider and buffer", file=sys.stderr)
     for band in range(BANDS):
         print(f"model: band {band:2d} " + " ".join(f"{f / 1e9:.5f}" for _, f in sorted(table[band]))
               + " GHz", file=sys.stderr)
