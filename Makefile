@@ -10,7 +10,7 @@ CONFIG          := signoff/lapvane.toml
 LEAVES   := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist test unit signoff loop bias-bench opamp-bench startup-bench pfd-bench divider-bench refbuf-bench clean model-sim logic
+.PHONY: all setup netlist test unit signoff loop bias-bench opamp-bench startup-bench pfd-bench divider-bench refbuf-bench clean
 
 all: netlist
 
@@ -66,6 +66,8 @@ bias-bench opamp-bench startup-bench pfd-bench divider-bench refbuf-bench: %-ben
 # Real-number model and logic
 # -----------------------------------------------------------------------------
 
+.PHONY: model-sim logic
+
 MODEL_SOURCES := model/lapvane_model_pkg.sv model/reference.sv model/pfd.sv model/cp.sv \
                  model/loop_filter.sv model/vco.sv model/divider.sv rtl/lapvane_ctrl.sv \
                  tb/model_top.sv
@@ -74,7 +76,7 @@ model-sim: build/model/Vmodel_top
 
 build/model/Vmodel_top: $(MODEL_SOURCES)
 	@mkdir -p build/model
-	verilator --binary --timing -Wno-ZERODLY --timescale 1fs/1fs --top-module model_top \
+	verilator --binary --timing -Wno-ZERODLY --unroll-count 1 --timescale 1fs/1fs --top-module model_top \
 	  -Mdir build/model -o Vmodel_top $(MODEL_SOURCES) > build/model/build.log 2>&1 \
 	  || { cat build/model/build.log; exit 1; }
 

@@ -234,6 +234,19 @@ def cases(rng):
         run = simulate(f"range {target}", params, nominal, 24e-6)
         yield f"lock at {target / 1e9:.2f} GHz", check_lock(run, nominal_centres(), target)
 
+    # a tank that starts late, and one that never starts
+    target = 3.92e9
+    params = write_params("late", target / N_DIVIDE, 2e-6)
+    run = simulate("late", params, nominal, 24e-6)
+    yield "tank starting 2 us after bias_en, 3.92 GHz", check_lock(run, nominal_centres(), target)
+
+    params = write_params("dead", 4.0e9 / N_DIVIDE, 1.0)
+    run = simulate("dead", params, nominal, 24e-6)
+    faults = check_no_lock(run)
+    if run.ever("searching", 1):
+        faults.append("searched without a running tank")
+    yield "tank that never starts", faults
+
     # below every band, and in a hole between bands 7 and 8
     params = write_params("below", 3.50e9 / N_DIVIDE)
     run = simulate("below", params, nominal, 24e-6)
@@ -273,6 +286,24 @@ def cases(rng):
     faults += [fault for fault in check_lock(run, nominal_centres(), 4.0e9)
                if not fault.startswith("locked after")]
     yield "3 ns reference jump after lock", faults
+
+    # Loop opened after lock with the reference off by a fraction of a
+    # percent, so div_clk lags or leads. Lock must be lost and not claimed again.
+    for offset in (0.003, -0.003, 0.010, -0.010, 0.013, -0.013):
+        params = write_params("open", 4.0e9 / N_DIVIDE)
+        run = simulate("open", params, nominal, 30e-6, "+open_at_s=16e-6", "+ref_scale_at_s=16e-6",
+                       f"+ref_scale={1 + offset!r}")
+        faults = []
+        if run.first("locked", 1) is None or run.first("locked", 1) > 16e-6:
+            faults.append("no lock before the loop was opened")
+        lost = run.first("locked", 0, after=16e-6)
+        if lost is None or lost > 17e-6:
+            faults.append("lock not lost within 1 us")
+        elif run.ever("locked", 1, after=lost):
+            faults.append("lock claimed again with the loop open")
+        if run.figures["assertions"] != 0:
+            faults.append(f"{run.figures['assertions']:.0f} model assertions")
+        yield f"loop opened with the reference {offset * 100:+.1f} % off", faults
 
     # search restart through CTRL after lock
     params = write_params("restart", 4.0e9 / N_DIVIDE)
@@ -349,10 +380,10 @@ def static_checks():
 # Icarus reset test
 # -----------------------------------------------------------------------------
 
-def reset_unknowns():
-    image = os.path.join(BUILD, "ctrl_reset")
-    subprocess.run(["iverilog", "-g2012", "-o", image, "rtl/lapvane_ctrl.sv",
-                    "tb/ctrl_reset_tb.sv"], check=True, capture_output=True)
+def reset_unknowns(source="rtl/lapvane_ctrl.sv", build=BUILD):
+    image = os.path.join(build, "ctrl_reset")
+    subprocess.run(["iverilog", "-g2012", "-o", image, source,
+                    os.path.join(ROOT, "tb", "ctrl_reset_tb.sv")], check=True, capture_output=True)
     result = subprocess.run(["vvp", "-n", image], capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"the Icarus reset test stopped\n{result.stdout}{result.stderr}")
