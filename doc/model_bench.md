@@ -43,7 +43,7 @@ The bench writes one parameter file for each reference and one oscillator table 
 
 ## 5 Results
 
-The figures below come from `signoff sim signoff/lapvane.toml model --corner tt,fast -j 2` and `--corner slow` on the schematics (no layout exists). The bandwidth and phase-margin figures are from the linear model and the lock time from the real-number model, both fed with the block runs of the same command.
+The figures below come from `signoff sim signoff/lapvane.toml model --corner tt,fast,slow -j 2` on the schematics (no layout exists). The bandwidth and phase-margin figures are from the linear model and the lock time from the real-number model, both fed with the block runs of the same command.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -57,8 +57,8 @@ The figures below come from `signoff sim signoff/lapvane.toml model --corner tt,
 | Added on vctrl at 0.25 / 0.55 / 0.85 V (pF) | 0.672 / 0.491 / 0.291 | no run | 0.749 / 0.544 / 0.397 |
 | Static offset, reset pulse (ps) | −2.36, 165.0 | no run | +2.71, 120.0 |
 | Start from power-up (ns) | 388.9 | no run | 249.5 |
-| ngspice CPU (s) | 195 | 7 | 189 |
+| ngspice CPU (s) | 170 | 9 | 170 |
 
-At slow the first tank run dies, so the bench stops after the pump run (`doc/notes/model-slow-tank.md`). At typical the search can end on either of two bands at 3.92 and 4.08 GHz. The least bandwidth is band 9 at 0.589 V for 3.92 GHz (156.2 MHz/V, 2.913 MHz), the largest band 5 at 0.498 V for 4.08 GHz (177.2 MHz/V, 3.251 MHz), and the least margin band 8 at 0.343 V for 3.92 GHz (164.9 MHz/V, 58.5°). At fast every target has two candidate bands, and the least margin is band 8 at 0.453 V for 4.08 GHz (179.9 MHz/V, 57.7°). The ngspice CPU of one corner moved between 156 and 195 s over repeated runs on a shared machine.
+At slow the first tank run dies, so the bench stops after the pump run (`doc/notes/model-slow-tank.md`). At typical the search can end on either of two bands at 3.92 and 4.08 GHz. The least bandwidth is band 9 at 0.589 V for 3.92 GHz (156.2 MHz/V, 2.913 MHz), the largest band 5 at 0.498 V for 4.08 GHz (177.2 MHz/V, 3.251 MHz), and the least margin band 8 at 0.343 V for 3.92 GHz (164.9 MHz/V, 58.5°). At fast every target has two candidate bands, and the least margin is band 8 at 0.453 V for 4.08 GHz (179.9 MHz/V, 57.7°). The ngspice CPU of one corner moved between 156 and 195 s over repeated runs on a shared machine, and the bench's Python and model runs add about 5 s.
 
 The fault `pump_reference_doubled` draws the pump's reference device MN1 twice as wide, which brings UP and DN to 270 µA at typical and bandwidth_min_mhz to 1.668 MHz (the same command at tt in a patched copy of the project).
