@@ -18,7 +18,7 @@ The runs are listed below in the order the bench makes them.
 | growth | bias, vco_core, coil and the loads at the settled supply, a 0.1 fC kick into la | 20 ns transient | time from the kick to 90 % of the swing |
 | ramp | as the growth run with a 1 Ω short in place of the coil, supply ramped from zero in 200 ns | 800 ns transient, 1 ns step limit | start of the bias |
 
-Each tank run starts with la and lb at the running common mode and the coil carrying its peak current, which is set by placing a quarter of the peak-to-peak voltage across the coil's series loss on each side, and with the tail node at its running mean. These values come from the nearest run made before it, and the probe starts from 0.57 VDD. The varactor and bank coupling capacitors then start near their settled charge, so none of the slow nodes of `doc/notes/loop-start-drift.md` has to recover. The frequency is counted from 0.5 to 2 ns with a 5 ps step limit, as in the osc and loop benches. In scratch runs at typical (band 15, 0.25 V) a start matched in this way held its frequency within 0.2 MHz over 20 ns, and a start 17 mV off the running common mode drifted by about 1 MHz. The table can therefore be a few tenths of a megahertz to about 1 MHz from a fully settled tank. The trapezoidal step adds an error of its own: the same run read 4.9 MHz lower at 7 ps and 15.3 MHz lower at 10 ps, and the error left at 5 ps is shared with every other tank figure of the project. A band fails the bench when its differential swing over the last 0.5 ns is below 0.2 V peak to peak or 5 % below the 0.5 ns before it.
+Each tank run starts with la and lb at the running common mode and the coil carrying its peak current, which is set by placing a quarter of the peak-to-peak voltage across the coil's series loss on each side, and with the tail node at its running mean. These values come from the nearest run made before it, and the probe starts from 0.57 VDD. The varactor and bank coupling capacitors then start near their settled charge, so none of the slow nodes of `doc/notes/loop-start-drift.md` has to recover. The frequency is counted from 0.5 to 2 ns with a 5 ps step limit, as in the osc and loop benches. In scratch runs at typical (band 15, 0.25 V) a start matched in this way held its frequency within 0.2 MHz over 20 ns, while a start 17 mV off the running common mode read 0.9 to 2.7 MHz above its value at 16 ns during its first 4 ns. Because each run starts from a neighbour one band step or 0.3 V away, the table is expected within about 1 MHz of a fully settled tank, which is accurate enough for the model but is not a settled measurement. The trapezoidal step adds an error of its own: the same run read 4.9 MHz lower at 7 ps and 15.3 MHz lower at 10 ps, and the error left at 5 ps is shared with every other tank figure of the project. A band fails the bench when its differential swing over the last 0.5 ns is below 0.2 V peak to peak or 5 % below the 0.5 ns before it.
 
 The filter figures come from a least-squares fit of Y = jωC2 + jωC1 / (1 + jωR1C1) to the admittance of loop_filter, and the bench fails when the fit misses any point by more than 2 %. The capacitance added on vctrl is Im(Y)/ω at 3 MHz. It is taken at the DC operating point of the blocks, where the tank does not swing, so the varactors are seen at their bias and not averaged over a cycle.
 
