@@ -6,4 +6,4 @@ Scratch runs of the same circuit at slow (schematic, 12 ns) show the tank dying 
 
 The fix belongs to the oscillator (resized pairs and tail for headroom, then the bank retuned). The bench is left as it is, because a dead band must fail it. Once the core sustains at slow, `signoff sim signoff/lapvane.toml model --corner slow` gives the slow figures.
 
-A scratch copy of this branch with the core resized for headroom (both pairs and the tail mirror doubled, the fixed capacitor trimmed) and div2_cml redrawn for slow sustains at slow. The same command on that copy gave, from the schematics, 2.713 to 3.099 MHz, 57.64° and a lock time of 11.781 µs at slow, 3.023 to 3.494 MHz, 57.81° and 11.274 µs at typical, and 3.121 to 4.294 MHz, 56.42° and 11.849 µs at fast, with no failed assertion. At fast its band 8 reaches 4.08 GHz at 0.699 V with a Kvco of 225 MHz/V, above the 215 MHz/V of the plan, which gives the largest bandwidth and the least margin of the three corners.
+A scratch copy of the project with the core resized for headroom (both pairs and the tail mirror doubled, the fixed capacitor trimmed) and div2_cml redrawn for slow sustains at slow. The same command on that copy gave, from the schematics, 2.713 to 3.099 MHz, 57.64° and a lock time of 11.781 µs at slow, 3.023 to 3.494 MHz, 57.81° and 11.274 µs at typical, and 3.121 to 4.294 MHz, 56.42° and 11.849 µs at fast, with no failed assertion. At fast its band 8 reaches 4.08 GHz at 0.699 V with a Kvco of 225 MHz/V, above the 215 MHz/V of the loop budget, which gives the largest bandwidth and the least margin of the three corners.
