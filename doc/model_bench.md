@@ -61,4 +61,4 @@ The figures below come from `signoff sim signoff/lapvane.toml model --corner tt,
 
 At slow the first tank run dies, so the bench stops after the pump run (`doc/notes/model-slow-tank.md`). At typical the search can end on either of two bands at 3.92 and 4.08 GHz. The least bandwidth is band 9 at 0.589 V for 3.92 GHz (156.2 MHz/V, 2.913 MHz), the largest band 5 at 0.498 V for 4.08 GHz (177.2 MHz/V, 3.251 MHz), and the least margin band 8 at 0.343 V for 3.92 GHz (164.9 MHz/V, 58.5°). At fast every target has two candidate bands, and the least margin is band 8 at 0.453 V for 4.08 GHz (179.9 MHz/V, 57.7°). The ngspice CPU of one corner moved between 156 and 195 s over repeated runs on a shared machine, and the bench's own Python and the three model runs add a few seconds.
 
-The fault `pump_reference_doubled` draws the pump's reference device MN1 twice as wide, which brings UP and DN to 270 µA at typical and bandwidth_min_mhz to 1.668 MHz (the same command at tt in a patched copy of the project).
+The fault `pump_reference_doubled` draws the pump's reference device MN1 twice as wide, which brings UP and DN to 270 µA at typical and bandwidth_min_mhz to 1.668 MHz at typical and 1.790 MHz at fast (the fault run of `signoff run signoff/lapvane.toml --only faults`). That run was stopped during its clean pass, which reruns the pump bench with its mismatch samples, so signoff's verdict on the fault was not seen. At slow the row fails with and without the fault until the tank sustains.
