@@ -26,14 +26,21 @@ def corner(name):
     raise SimulationError(f"no corner named {name}")
 
 
-def header(name):
-    """Model, temperature and supply lines of a corner, as signoff writes them."""
+def header(name, seed=None):
+    """Model, temperature and supply lines of a corner, as signoff writes them.
+
+    A seed of 1 or more draws one mismatch sample.
+    """
     entry = corner(name)
+    if seed is not None and not (isinstance(seed, int) and seed >= 1):
+        raise SimulationError(f"a mismatch seed must be a whole number from 1, not {seed!r}")
+    end = "" if seed is None else "_mismatch"
     lines = [
-        f"* corner {name}",
-        f".lib {MODELS}/cornerMOSlv.lib mos_{entry['process']}",
-        f".lib {MODELS}/cornerRES.lib res_{entry.get('res', 'typ')}",
-        f".lib {MODELS}/cornerCAP.lib cap_{entry.get('cap', 'typ')}",
+        f"* corner {name}" + ("" if seed is None else f", mismatch seed {seed}"),
+        f".lib {MODELS}/cornerMOSlv.lib mos_{entry['process']}{end}",
+        f".lib {MODELS}/cornerRES.lib res_{entry.get('res', 'typ')}{end}",
+        f".lib {MODELS}/cornerCAP.lib cap_{entry.get('cap', 'typ')}{end}",
+        f".option seed={seed or 1}",
         f".temp {entry['temp']}",
         f".param vdd={entry['vdd']}",
     ]

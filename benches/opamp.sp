@@ -31,6 +31,15 @@ set num_threads=1
 dc vin 0.25 0.85 0.01
 let worst = 1000 * vecmax(abs(v(idle) - v(vctrl)))
 set worst_corner = $&worst
+
+* offset at three points of the window, read under mismatch
+let error = 1000 * (v(idle) - v(vctrl))
+let offset_low  = error[0]
+let offset_mid  = error[30]
+let offset_high = error[60]
+echo "offset_025_mv = $&offset_low"
+echo "offset_055_mv = $&offset_mid"
+echo "offset_085_mv = $&offset_high"
 alter vdd dc = 1.14
 dc vin 0.25 0.85 0.01
 let follow = 1000 * vecmax(abs(v(idle) - v(vctrl)))

@@ -1,0 +1,52 @@
+# =============================================================================
+# test_handrun.py    Mismatch headers and sample spread of hand runs
+# =============================================================================
+
+import os
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+import handrun  # noqa: E402
+import kit  # noqa: E402
+
+
+def test_spread_of_known_values():
+    mean, sigma = handrun.spread([1.0, 3.0])
+    assert mean == pytest.approx(2.0)
+    assert sigma == pytest.approx(2 ** 0.5)
+
+
+def test_spread_in_either_order():
+    assert handrun.spread([4.0, -2.0, 1.0]) == pytest.approx(handrun.spread([1.0, 4.0, -2.0]))
+    assert handrun.spread([4.0, -2.0, 1.0])[1] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("values", [[], [1.0], [1.0, float("nan")], ["x", 1.0]])
+def test_spread_rejects_bad_input(values):
+    with pytest.raises(ValueError):
+        handrun.spread(values)
+
+
+def test_nominal_header_has_no_mismatch():
+    header = kit.header("tt")
+    assert "mos_tt\n" in header and "_mismatch" not in header
+
+
+def test_sample_header_draws_mismatch_with_its_seed():
+    header = kit.header("slow", 7)
+    assert "mos_ss_mismatch" in header and "res_wcs_mismatch" in header
+    assert ".option seed=7" in header
+
+
+@pytest.mark.parametrize("seed", [0, -1, 2.5, "3"])
+def test_sample_header_rejects_bad_seed(seed):
+    with pytest.raises(kit.SimulationError):
+        kit.header("tt", seed)
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(kit.SimulationError):
+        kit.header("nokit")
