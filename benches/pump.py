@@ -12,6 +12,9 @@ import warnings
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
 # -----------------------------------------------------------------------------
 # Bench settings
 # -----------------------------------------------------------------------------
@@ -28,11 +31,23 @@ FIRST_EDGE     = 2e-9                   # first rising reference edge at 50 %
 # about 1 ps when the grid moves.
 OFFSETS        = (85e-12, 110e-12, 135e-12)   # planned at the sources, ref_buf adds about 110 ps
 SHIFT_LIMIT    = 2                      # spacings the offsets may move to follow the zero
+EXTRA_LIMIT    = 4                      # spacings beyond the offsets an added run may reach
+# ref_buf is about 40 ps slower at slow, so the sweep there starts two
+# spacings later.
+FIRST_SHIFT    = {"slow": 2}
 SPUR_CYCLES    = 5                      # the last two are measured
 STEP_MAX       = (4.9e-12, 4.7e-12)     # cycle charge within 0.1 fC, the second for a retry
+# A mismatch sample integrates by a tighter error bound and a looser step
+# limit, which costs a third of the CPU and moved the zero of a tt charge run
+# at 0.25 V by 0.13 ps against a run at 2.5 ps and reltol 1e-4.
+SAMPLE_STEP    = (19.3e-12, 18.9e-12)
+SAMPLE_OPTIONS = " reltol=1e-4"
 QUICK_OP       = ".options noopiter gminsteps=0"
 VCO_STOP       = 6.6e-9
 VCO_SETTLE     = 2.8e-9
+VCO_SPAN       = 1e-9                   # swing check over the last two spans
+VCO_LEAST      = 0.1                    # differential peak to peak, V
+VCO_DECAY      = 0.3                    # a dead tank falls by about 70 % a span
 
 
 class MeasureError(ValueError):
@@ -155,6 +170,13 @@ def local_gain(f_low, f_high, v_low, v_high):
     return (f_high - f_low) / (v_high - v_low)
 
 
+def point_name(point):
+    """Figure name of the static error at one control voltage (0.25 V gives static_error_025_ps)."""
+    if not (math.isfinite(point) and 0 < point < 10):
+        raise MeasureError(f"no figure name for a control voltage of {point!r} V")
+    return f"static_error_{round(point * 100):03d}_ps"
+
+
 def largest_error(errors):
     """The error of largest magnitude, with its sign."""
     values = [float(error) for error in errors]
@@ -219,6 +241,36 @@ def centred_offsets(zero):
     return tuple(offset + shift * spacing for offset in OFFSETS)
 
 
+def added_offsets(offsets, charges):
+    """Grid offsets beyond a one-signed charge curve that bracket its extrapolated zero.
+
+    The line through the two points nearest the zero predicts it, and the
+    offsets on the grid of the sweep on either side of the prediction are
+    returned, less those already counted.
+    """
+    offsets = [float(offset) for offset in offsets]
+    charges = [float(charge) for charge in charges]
+    if len(offsets) < 2 or len(offsets) != len(charges) or not all(
+            math.isfinite(value) for value in offsets + charges):
+        raise MeasureError("an extrapolation needs two or more finite offsets and charges")
+    spacing = offsets[1] - offsets[0]
+    if not spacing > 0 or not np.allclose(np.diff(offsets), spacing, rtol=1e-6, atol=0):
+        raise MeasureError("offsets must rise by a spacing")
+    if min(charges) < 0 < max(charges):
+        raise MeasureError("the charge already changes sign over the offsets")
+    near = (-2, -1) if abs(charges[-1]) < abs(charges[0]) else (0, 1)
+    (x0, x1), (q0, q1) = [offsets[k] for k in near], [charges[k] for k in near]
+    if q1 == q0 or (q1 - q0) * (x1 - x0) <= 0:
+        raise MeasureError("the charge does not rise with the offset")
+    zero = x0 - q0 * (x1 - x0) / (q1 - q0)
+    beyond = max(offsets[0] - zero, zero - offsets[-1])
+    if beyond > EXTRA_LIMIT * spacing:
+        raise MeasureError(f"the zero lies near {zero * 1e12:.0f} ps, beyond the offsets added to the sweep")
+    low = offsets[0] + math.floor((zero - offsets[0]) / spacing + 1e-9) * spacing
+    return [offset for offset in (low, low + spacing)
+            if not any(abs(offset - known) < 1e-3 * spacing for known in offsets)]
+
+
 def warm_schedule(offsets, spacing, warm):
     """fb offsets of a charge run, led by warm cycles a spacing apart."""
     offsets = [float(offset) for offset in offsets]
@@ -252,6 +304,9 @@ class Bench:
         self.cpu = 0.0
         self.quick_op = True
 
+    steps = STEP_MAX
+    options = ""
+
     def run(self, name, body, control, outputs):
         # A run of equal steps can land a hair short of a clock breakpoint, where
         # ngspice stops with "timestep too small", so such a run is repeated once
@@ -261,7 +316,7 @@ class Bench:
         if not self.quick_op:
             body = body.replace(QUICK_OP, "")
         try:
-            return self.attempt(name, body, control.format(step=STEP_MAX[0]), outputs)
+            return self.attempt(name, body, control.format(step=self.steps[0]), outputs)
         except SimulationError as error:
             if QUICK_OP in body:
                 print(f"pump: {name} failed from source stepping, repeated with the full "
@@ -270,9 +325,9 @@ class Bench:
                 return self.run(name, body, control, outputs)
             if "timestep too small" not in str(error).lower():
                 raise
-            print(f"pump: {name} stalled, repeated with a {STEP_MAX[1] * 1e12:.1f} ps step limit",
+            print(f"pump: {name} stalled, repeated with a {self.steps[1] * 1e12:.1f} ps step limit",
                   file=sys.stderr)
-        return self.attempt(name, body, control.format(step=STEP_MAX[1]), outputs)
+        return self.attempt(name, body, control.format(step=self.steps[1]), outputs)
 
     def attempt(self, name, body, control, outputs):
         deck = os.path.join(self.folder, name + ".sp")
@@ -280,7 +335,7 @@ class Bench:
             handle.write(f"Pump bench {name}\n")
             handle.write(f".include {self.header}\n.include {self.netlist}\n")
             handle.write(body)
-            handle.write("\n.options method=trap\n.control\nset num_threads=1\n")
+            handle.write(f"\n.options method=trap{self.options}\n.control\nset num_threads=1\n")
             handle.write(control)
             handle.write("\n.endc\n.end\n")
         for output in outputs:
@@ -294,7 +349,7 @@ class Bench:
         seconds = after.children_user - before.children_user
         seconds += after.children_system - before.children_system
         self.cpu += seconds
-        print(f"pump: {name}, {seconds:.1f} s of ngspice CPU", file=sys.stderr)
+        print(f"pump: {name} took {seconds:.1f} s of ngspice CPU")
         log = result.stdout + result.stderr
         with open(os.path.join(self.folder, name + ".log"), "w") as handle:
             handle.write(log)
@@ -362,17 +417,16 @@ class Bench:
         spacing = offsets[1] - offsets[0]
         name = f"charge_{point:.2f}"
         measured, planned, charges = self.charge_run(name, point, offsets, spacing, 1)
-        if max(charges) < 0:
-            extra = offsets[-1] + spacing
-        elif min(charges) > 0:
-            extra = offsets[0] - spacing
+        if max(charges) < 0 or min(charges) > 0:
+            extra = added_offsets(planned, charges)
         else:
             return measured, planned, charges
-        print(f"pump: {name} keeps its sign, adding {extra * 1e12:.0f} ps", file=sys.stderr)
+        print(f"pump: {name} keeps its sign, adding {', '.join(f'{o * 1e12:.0f}' for o in extra)} ps",
+              file=sys.stderr)
         # The first cycles after the operating point still carry a few tenths
-        # of a femtocoulomb of start-up charge, so the added offset is counted
-        # in the third cycle.
-        more = self.charge_run(name + "_extra", point, [extra], spacing, 2)
+        # of a femtocoulomb of start-up charge, so the added offsets are counted
+        # from the third cycle.
+        more = self.charge_run(name + "_extra", point, extra, spacing, 2)
         return measured + more[0], planned + more[1], charges + more[2]
 
     def charge_run(self, name, point, offsets, spacing, warm):
@@ -477,6 +531,10 @@ class Bench:
         time, (swing,) = read_columns(os.path.join(self.folder, name + ".txt"), 1)
         if time[-1] < VCO_STOP * 0.999:
             raise SimulationError(f"{name} stopped at {time[-1]:g} s")
+        try:
+            measure.sustained_swing(time, swing, time[-1], VCO_SPAN, VCO_LEAST, VCO_DECAY)
+        except measure.MeasureError as error:
+            raise MeasureError(f"{name}: band {code} does not oscillate: {error}") from error
         return oscillation_frequency(time, swing, VCO_SETTLE)
 
     def nearest_band(self):
@@ -501,8 +559,15 @@ class Bench:
 # -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
+def first_offsets(corner):
+    """OFFSETS moved by the corner's whole spacings of FIRST_SHIFT."""
+    spacing = OFFSETS[1] - OFFSETS[0]
+    return tuple(offset + FIRST_SHIFT.get(corner, 0) * spacing for offset in OFFSETS)
+
+
 def main():
     bench = Bench()
+    first = first_offsets(os.environ.get("SIGNOFF_CORNER", ""))
 
     # A mismatch sample serves only the static-error rows, because the spur
     # rows are judged on the nominal run, so it skips the ripple and Kvco runs.
@@ -510,17 +575,19 @@ def main():
     # Each point starts from offsets centred on the zero of the point before,
     # which at slow saves the added run that the first point needs.
     if os.environ.get("SIGNOFF_SEED"):
-        errors, offsets = [], OFFSETS
+        bench.steps, bench.options = SAMPLE_STEP, SAMPLE_OPTIONS
+        errors, offsets = [], first
         for point in POINTS:
             measured, planned, charges = bench.charge_curve(point, offsets)
             offsets = centred_offsets(zero_crossing(planned, charges))
             errors.append(zero_crossing(measured, charges))
-            print(f"pump: vctrl {point:.2f} V, static error {errors[-1] * 1e12:.3f} ps", file=sys.stderr)
+        for point, error in zip(POINTS, errors):
+            print(f"{point_name(point)} = {error * 1e12:.3f}")
         print(f"static_error_ps = {largest_error(errors) * 1e12:.3f}")
-        print(f"pump: {bench.cpu:.0f} s of ngspice CPU", file=sys.stderr)
+        print(f"pump: {bench.cpu:.1f} s of ngspice CPU in all")
         return
 
-    results, offsets = [], OFFSETS
+    results, offsets = [], first
     for point in POINTS:
         measured, planned, charges = bench.charge_curve(point, offsets)
         error = zero_crossing(measured, charges)
@@ -540,12 +607,13 @@ def main():
         print(f"pump: vctrl {point:.2f} V, band {band}, Kvco {kvco / 1e6:.1f} MHz/V, "
               f"ripple {ripple * 1e3:.3f} mV", file=sys.stderr)
 
-    for error, spur, up, dn in figures:
+    for point, (error, spur, up, dn) in zip(POINTS, figures):
+        print(f"{point_name(point)} = {error * 1e12:.3f}")
         print(f"static_error_ps = {error * 1e12:.3f}")
         print(f"spur_dbc = {spur:.2f}")
         print(f"up_ua = {up * 1e6:.2f}")
         print(f"dn_ua = {dn * 1e6:.2f}")
-    print(f"pump: {bench.cpu:.0f} s of ngspice CPU", file=sys.stderr)
+    print(f"pump: {bench.cpu:.1f} s of ngspice CPU in all")
 
 
 if __name__ == "__main__":

@@ -332,12 +332,51 @@ def test_early_zero_adds_an_offset_below(monkeypatch):
     assert pump.zero_crossing(measured, charges) == pytest.approx(-50e-12, abs=1e-15)
 
 
-def test_zero_beyond_the_added_offset_fails(monkeypatch):
+def test_distant_zero_adds_two_offsets_around_it(monkeypatch):
     bench, runs = curve_bench(monkeypatch, lambda offset: ICP * (offset - 170e-12))
     measured, planned, charges = bench.charge_curve(0.85)
-    assert len(runs) == 2
+    assert runs[1] == ("charge_0.85_extra", [pytest.approx(160e-12, abs=1e-18),
+                                             pytest.approx(185e-12, abs=1e-18)], 2)
+    assert pump.zero_crossing(measured, charges) == pytest.approx(50e-12, abs=1e-15)
+
+
+def test_zero_beyond_the_added_offsets_fails(monkeypatch):
+    bench, runs = curve_bench(monkeypatch, lambda offset: ICP * (offset - 300e-12))
     with pytest.raises(pump.MeasureError):
-        pump.zero_crossing(measured, charges)
+        bench.charge_curve(0.85)
+    assert len(runs) == 1
+
+
+def test_added_offsets_on_either_side():
+    offsets = (85e-12, 110e-12, 135e-12)
+    late = [ICP * (offset - 203e-12) for offset in offsets]
+    early = [ICP * (offset - 37e-12) for offset in offsets]
+    assert pump.added_offsets(offsets, late) == pytest.approx([185e-12, 210e-12], abs=1e-18)
+    assert pump.added_offsets(offsets, early) == pytest.approx([35e-12, 60e-12], abs=1e-18)
+
+
+def test_added_offsets_follow_the_nearest_points():
+    # a curve that flattens away from the zero must not pull the prediction out
+    offsets = (85e-12, 110e-12, 135e-12)
+    charges = [-40e-15, -20e-15, -5e-15]
+    assert pump.added_offsets(offsets, charges) == pytest.approx([160e-12], abs=1e-18)
+
+
+@pytest.mark.parametrize("offsets, charges", [
+    ((85e-12, 110e-12, 135e-12), (-1e-15, 1e-15, 2e-15)),
+    ((85e-12, 110e-12, 135e-12), (-1e-15, -2e-15, -3e-15)),
+    ((85e-12, 110e-12, 135e-12), (-1e-15, float("nan"), -3e-15)),
+    ((85e-12, 100e-12, 135e-12), (-3e-15, -2e-15, -1e-15)),
+    ((85e-12,), (-1e-15,)),
+])
+def test_added_offsets_reject_bad_input(offsets, charges):
+    with pytest.raises(pump.MeasureError):
+        pump.added_offsets(offsets, charges)
+
+
+def test_first_offsets_by_corner():
+    assert pump.first_offsets("tt") == pytest.approx(pump.OFFSETS, abs=1e-18)
+    assert pump.first_offsets("slow") == pytest.approx((135e-12, 160e-12, 185e-12), abs=1e-18)
 
 
 def bare_bench(monkeypatch, outcomes):
@@ -413,3 +452,58 @@ def test_offsets_move_two_spacings_at_most():
 def test_offsets_refuse_a_garbled_zero():
     with pytest.raises(pump.MeasureError):
         pump.centred_offsets(float("nan"))
+
+
+# -----------------------------------------------------------------------------
+# Point names, sample settings and dead bands
+# -----------------------------------------------------------------------------
+def test_point_names_carry_the_control_voltage():
+    assert [pump.point_name(point) for point in pump.POINTS] == [
+        "static_error_025_ps", "static_error_055_ps", "static_error_085_ps"]
+    assert pump.point_name(0.5) == "static_error_050_ps"
+
+
+@pytest.mark.parametrize("point", [float("nan"), -0.25, 0.0, 12.0])
+def test_point_name_rejects_bad_voltage(point):
+    with pytest.raises(pump.MeasureError):
+        pump.point_name(point)
+
+
+def test_sample_runs_take_the_sample_step(monkeypatch):
+    stall = pump.SimulationError("charge: timestep too small")
+    bench, calls = bare_bench(monkeypatch, [stall, "log"])
+    bench.steps = pump.SAMPLE_STEP
+    assert bench.run("charge", "R1 a 0 1k\n", "tran 10p 1n 0 {step}", []) == "log"
+    assert calls[0][1].endswith(str(pump.SAMPLE_STEP[0]))
+    assert calls[1][1].endswith(str(pump.SAMPLE_STEP[1]))
+
+
+def ring_bench(monkeypatch, envelope):
+    """A bench whose oscillator runs return a 4 GHz ring with the given envelope."""
+    bench = pump.Bench.__new__(pump.Bench)
+    bench.folder = "unused"
+    bench.vdd = 1.2
+    bench.coil = "coil.spice"
+    time = np.linspace(0, pump.VCO_STOP, 40001)
+    swing = envelope(time) * np.sin(2 * np.pi * 4.0e9 * time)
+    monkeypatch.setattr(bench, "run", lambda name, body, control, outputs: "log")
+    monkeypatch.setattr(pump, "read_columns", lambda path, count: (time, [swing]))
+    return bench
+
+
+def test_sustained_band_gives_its_frequency(monkeypatch):
+    bench = ring_bench(monkeypatch, lambda time: np.full_like(time, 0.7))
+    assert bench.frequency(7, 0.55) == pytest.approx(4.0e9, rel=1e-3)
+
+
+def test_dying_band_fails(monkeypatch):
+    # a passive tank with a Q of 10 at 4 GHz decays with a 0.8 ns time constant
+    bench = ring_bench(monkeypatch, lambda time: 0.7 * np.exp(-time / 0.8e-9))
+    with pytest.raises(pump.MeasureError):
+        bench.frequency(7, 0.55)
+
+
+def test_small_band_fails(monkeypatch):
+    bench = ring_bench(monkeypatch, lambda time: np.full_like(time, 0.02))
+    with pytest.raises(pump.MeasureError):
+        bench.frequency(7, 0.55)
