@@ -10,7 +10,7 @@ CONFIG          := signoff/lapvane.toml
 LEAVES   := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist test unit signoff loop bias-bench opamp-bench startup-bench pfd-bench divider-bench refbuf-bench clean
+.PHONY: all setup netlist test unit signoff loop bias-bench cp-bench opamp-bench startup-bench pfd-bench divider-bench refbuf-bench clean
 
 all: netlist
 
@@ -58,9 +58,14 @@ loop: setup netlist
 	signoff sim $(CONFIG) loop --corner tt
 
 # recorded in doc/records/, failures too
-bias-bench opamp-bench startup-bench pfd-bench divider-bench refbuf-bench: %-bench: setup netlist
+bias-bench cp-bench startup-bench pfd-bench divider-bench refbuf-bench: %-bench: setup netlist
 	@mkdir -p doc/records
 	$(PYTHON) benches/handrun.py --record doc/records/$*.txt benches/$*.sp tt slow fast
+
+# offset over ten mismatch samples at each corner
+opamp-bench: setup netlist
+	@mkdir -p doc/records
+	$(PYTHON) benches/handrun.py --record doc/records/opamp.txt --samples 10 benches/opamp.sp tt slow fast
 
 clean:
 	rm -rf build
