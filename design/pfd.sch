@@ -28,13 +28,13 @@ C {lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=ref_edge}
 C {lab_pin.sym} 540 -30 0 1 {name=l7 sig_type=std_logic lab=up_top}
 C {lab_pin.sym} 540 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {precharge has the whole low half-cycle} 560 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l9 sig_type=std_logic lab=up_pre}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 sig_type=std_logic lab=reset}
 C {lab_pin.sym} 1060 30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {fast discharge of up_pre on reset} 1080 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=M4 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=M4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 30 0 1 {name=l13 sig_type=std_logic lab=up_eval}
 C {lab_pin.sym} 1540 0 0 0 {name=l14 sig_type=std_logic lab=up_pre}
 C {lab_pin.sym} 1580 -30 0 1 {name=l15 sig_type=std_logic lab=vdd}
@@ -70,13 +70,13 @@ C {lab_pin.sym} -20 400 0 0 {name=l34 sig_type=std_logic lab=up_eval}
 C {lab_pin.sym} 20 430 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {as above} 40 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 430 0 1 {name=l37 sig_type=std_logic lab=up_rst}
 C {lab_pin.sym} 500 400 0 0 {name=l38 sig_type=std_logic lab=up_eval}
 C {lab_pin.sym} 540 370 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 400 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {own buffer keeps the reset gate off up_int, 2x for a short reset} 560 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 400 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {own buffer keeps the reset gate off up_int} 560 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 400 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 370 0 1 {name=l41 sig_type=std_logic lab=up_rst}
 C {lab_pin.sym} 1020 400 0 0 {name=l42 sig_type=std_logic lab=up_eval}
 C {lab_pin.sym} 1060 430 0 1 {name=l43 sig_type=std_logic lab=vss}
@@ -142,13 +142,13 @@ C {lab_pin.sym} -20 1000 0 0 {name=l82 sig_type=std_logic lab=fb_edge}
 C {lab_pin.sym} 20 970 0 1 {name=l83 sig_type=std_logic lab=dn_top}
 C {lab_pin.sym} 20 1000 0 1 {name=l84 sig_type=std_logic lab=vdd}
 T {as on the up side} 40 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1000 0 0 {name=M22 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1000 0 0 {name=M22 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 970 0 1 {name=l85 sig_type=std_logic lab=dn_pre}
 C {lab_pin.sym} 500 1000 0 0 {name=l86 sig_type=std_logic lab=reset}
 C {lab_pin.sym} 540 1030 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 1000 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {as on the up side} 560 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1000 0 0 {name=M23 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1000 0 0 {name=M23 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1030 0 1 {name=l89 sig_type=std_logic lab=dn_eval}
 C {lab_pin.sym} 1020 1000 0 0 {name=l90 sig_type=std_logic lab=dn_pre}
 C {lab_pin.sym} 1060 970 0 1 {name=l91 sig_type=std_logic lab=vdd}
@@ -184,13 +184,13 @@ C {lab_pin.sym} 1540 1200 0 0 {name=l110 sig_type=std_logic lab=dn_eval}
 C {lab_pin.sym} 1580 1230 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 1200 0 1 {name=l112 sig_type=std_logic lab=vss}
 T {as on the up side} 1600 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=M29 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=M29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1430 0 1 {name=l113 sig_type=std_logic lab=dn_rst}
 C {lab_pin.sym} -20 1400 0 0 {name=l114 sig_type=std_logic lab=dn_eval}
 C {lab_pin.sym} 20 1370 0 1 {name=l115 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1400 0 1 {name=l116 sig_type=std_logic lab=vdd}
 T {as on the up side} 40 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1400 0 0 {name=M30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1400 0 0 {name=M30 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1370 0 1 {name=l117 sig_type=std_logic lab=dn_rst}
 C {lab_pin.sym} 500 1400 0 0 {name=l118 sig_type=std_logic lab=dn_eval}
 C {lab_pin.sym} 540 1430 0 1 {name=l119 sig_type=std_logic lab=vss}
@@ -256,37 +256,37 @@ C {lab_pin.sym} 1540 1800 0 0 {name=l158 sig_type=std_logic lab=dn_rst}
 C {lab_pin.sym} 1580 1770 0 1 {name=l159 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 1800 0 1 {name=l160 sig_type=std_logic lab=vdd}
 T {as above} 1600 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=M41 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=M41 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 1 {name=l161 sig_type=std_logic lab=reset_b}
 C {lab_pin.sym} -20 2000 0 0 {name=l162 sig_type=std_logic lab=up_rst}
 C {lab_pin.sym} 20 2030 0 1 {name=l163 sig_type=std_logic lab=reset_s1}
 C {lab_pin.sym} 20 2000 0 1 {name=l164 sig_type=std_logic lab=vss}
 T {stacks in swapped order load both inputs alike} 40 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2000 0 0 {name=M42 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2000 0 0 {name=M42 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1970 0 1 {name=l165 sig_type=std_logic lab=reset_s1}
 C {lab_pin.sym} 500 2000 0 0 {name=l166 sig_type=std_logic lab=dn_rst}
 C {lab_pin.sym} 540 2030 0 1 {name=l167 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 2000 0 1 {name=l168 sig_type=std_logic lab=vss}
 T {as above} 560 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2000 0 0 {name=M43 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2000 0 0 {name=M43 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1970 0 1 {name=l169 sig_type=std_logic lab=reset_b}
 C {lab_pin.sym} 1020 2000 0 0 {name=l170 sig_type=std_logic lab=dn_rst}
 C {lab_pin.sym} 1060 2030 0 1 {name=l171 sig_type=std_logic lab=reset_s2}
 C {lab_pin.sym} 1060 2000 0 1 {name=l172 sig_type=std_logic lab=vss}
 T {as above} 1080 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 2000 0 0 {name=M44 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 2000 0 0 {name=M44 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1970 0 1 {name=l173 sig_type=std_logic lab=reset_s2}
 C {lab_pin.sym} 1540 2000 0 0 {name=l174 sig_type=std_logic lab=up_rst}
 C {lab_pin.sym} 1580 2030 0 1 {name=l175 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 2000 0 1 {name=l176 sig_type=std_logic lab=vss}
 T {as above} 1600 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=M45 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=M45 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2230 0 1 {name=l177 sig_type=std_logic lab=reset}
 C {lab_pin.sym} -20 2200 0 0 {name=l178 sig_type=std_logic lab=reset_b}
 C {lab_pin.sym} 20 2170 0 1 {name=l179 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 2200 0 1 {name=l180 sig_type=std_logic lab=vdd}
-T {6 um drives both flip-flops for a reset pulse near 100 ps} 40 2250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2200 0 0 {name=M46 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {the flip-flops and gate already give 150 ps} 40 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2200 0 0 {name=M46 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 2170 0 1 {name=l181 sig_type=std_logic lab=reset}
 C {lab_pin.sym} 500 2200 0 0 {name=l182 sig_type=std_logic lab=reset_b}
 C {lab_pin.sym} 540 2230 0 1 {name=l183 sig_type=std_logic lab=vss}
