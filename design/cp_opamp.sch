@@ -85,13 +85,13 @@ C {lab_pin.sym} 1540 400 0 0 {name=l46 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1580 430 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 400 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {NMOS pair tail 40 uA} 1600 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MP1 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MP1 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l49 sig_type=std_logic lab=tp}
 C {lab_pin.sym} -20 600 0 0 {name=l50 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 20 630 0 1 {name=l51 sig_type=std_logic lab=f1p}
 C {lab_pin.sym} 20 600 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {L 1u lowers VTP to -0.4 V, covers vctrl below 0.5 V} 40 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 600 0 0 {name=MP2 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {40 um2 for 1 mV offset sigma, covers vctrl below 0.5 V} 40 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 600 0 0 {name=MP2 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 570 0 1 {name=l53 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 500 600 0 0 {name=l54 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 540 630 0 1 {name=l55 sig_type=std_logic lab=f2p}
