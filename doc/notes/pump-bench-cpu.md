@@ -30,3 +30,27 @@ Every sample agrees within 0.08 ps except sample 8 (10.871 against 11.164 ps), t
 The bench fails at slow and at fast, before and after the change. At slow fb never rises. At fast the zero lies beyond 160 ps, and the cycle charges at 85 to 135 ps differ from the five-point sweep by 16 to 28 fC, so the first cycles after the operating point have not settled there.
 
 With fb driven by a ramp again (doc/notes/pump-divider-drive.md) and the offsets of each point centred on the zero of the point before, the clean-clone CI run took about 370 s for the nominal run at tt and 130 to 150 s a sample, and the whole CI run 177.7 minutes of CPU.
+
+## Mismatch samples below one CPU-minute
+
+A mismatch sample cost about 155 s of CPU in CI, 78 of the bench's 96 CPU-minutes. Nearly all of it was transient steps, because the 4.9 ps step limit sets about 1700 steps an 8 ns cycle (6640 steps and 36 s for one charge run at tt), while the operating point takes about 1 s.
+
+A sample now integrates with a 19.3 ps step limit (18.9 ps for a retry) and reltol 1e-4, and keeps the warm cycle and the three counted offsets. On one charge run at tt and 0.25 V (first pump, mismatch seed 1) the zero moved by 0.13 ps and each cycle charge by at most 0.28 fC against a run at 2.5 ps, trtol 1 and reltol 1e-4, where the nominal 4.9 ps setting gave 0.015 ps and 0.05 fC. Looser settings were tried on the same run: 20 ps with trtol 1 moved the zero by 0.35 ps, 50 ps with trtol 1 moved the cycle charges by up to 1.1 fC, and 29.3 ps with reltol 1e-4 cut the steps by a further 23 % but moved a charge by 0.46 fC. The nominal run keeps 4.9 ps, because the spur and the nominal rows are read from it.
+
+The sweep now starts two spacings later at slow, where ref_buf is about 40 ps slower, and a charge that keeps one sign over the offsets adds the two grid offsets that bracket the zero extrapolated from the two nearest points, up to four spacings beyond the sweep. Before, one offset a spacing beyond was added, and slow sample 7 stopped.
+
+Each run prints its CPU time as a plain line, and each sample its total. The table below gives the CPU of `signoff sim signoff/lapvane.toml pump --corner tt,slow,fast -j 2` with the replica pump, before the pfd was widened.
+
+| Corner | Nominal run (s) | Sample, mean of 10 (s) | Sample, largest (s) | Bench (s) |
+|---|---|---|---|---|
+| tt | 437 | 52.3 | 60.1 | 960 |
+| slow | 437 | 47.5 | 60.2 | 912 |
+| fast | 396 | 62.8 | 74.7 | 1024 |
+
+The bench took 48 CPU-minutes at the three corners, against 96 before. With the wider pfd (doc/notes/pfd-mismatch-skew.md) the same command gave the figures below, 54 CPU-minutes in all, and a sample now costs a little over one CPU-minute. The CPU times vary by about 20 % between runs of the same deck on this shared machine.
+
+| Corner | Nominal run (s) | Sample, mean of 10 (s) | Sample, largest (s) | Bench (s) |
+|---|---|---|---|---|
+| tt | 437 | 65.1 | 72.9 | 1087 |
+| slow | 439 | 63.9 | 78.9 | 1078 |
+| fast | 430 | 66.9 | 74.7 | 1099 |
