@@ -16,4 +16,4 @@ The table below gives the offset (idle minus vctrl) as mean and sigma over ten m
 
 Inside the window the sigma is now about 1 mV. At 0.25 V it stays at 2.3 to 4.2 mV, and the PMOS pair's growth from 10/1 to 20/2 um did not change it (3.47 against 3.36 mV at tt), so another device sets it there, most likely the NMOS side whose pair is cut off at that voltage. The nominal follow error grew from 2.2, 0.8 and 2.8 mV to 2.9, 3.1 and 4.2 mV at tt, slow and fast, within the plan's 10 mV.
 
-A scratch follower step of 20 mV into 0.65 pF settles without overshoot at every corner, as before. A 0.5 mA pulse of 150 ps into the idle arm (0.65 pF) at slow dips it by 102 mV against 118 mV with the old output stage. The buffer draws 278 uA at slow in that run, against 271 uA before. The input capacitance on vctrl grows with the pair areas (from 15 to 60 um2 of gate) and was not measured again.
+A scratch follower step of 20 mV into 0.65 pF settles without overshoot at every corner, as before. A 0.5 mA pulse of 150 ps into the idle arm (0.65 pF) at slow dips it by 102 mV against 118 mV with the old output stage. The buffer draws 278 uA at slow in that run, against 271 uA before. The larger pairs load vctrl. An AC run at 125 MHz of the current into the buffer's input, with the quiescent pump on the idle arm at tt, gives 299, 366 and 282 fF at 0.25, 0.55 and 0.85 V, against 77, 94 and 76 fF with the old buffer. This takes about 0.27 pF out of the 1.6 pF of C2, the same load that once led to shorter pairs (doc/notes/pump-buffer-input-capacitance.md). The PMOS pair's growth to 20/2 um bought no offset and can be undone, which should remove about half of the added load. The loop's bandwidth and phase margin with this load have not been checked.
