@@ -37,6 +37,8 @@ A mismatch sample cost about 155 s of CPU in CI, 78 of the bench's 96 CPU-minute
 
 A sample now integrates with a 19.3 ps step limit (18.9 ps for a retry) and reltol 1e-4, and keeps the warm cycle and the three counted offsets. On one charge run at tt and 0.25 V (first pump, mismatch seed 1) the zero moved by 0.13 ps and each cycle charge by at most 0.28 fC against a run at 2.5 ps, trtol 1 and reltol 1e-4, where the nominal 4.9 ps setting gave 0.015 ps and 0.05 fC. Looser settings were tried on the same run: 20 ps with trtol 1 moved the zero by 0.35 ps, 50 ps with trtol 1 moved the cycle charges by up to 1.1 fC, and 29.3 ps with reltol 1e-4 cut the steps by a further 23 % but moved a charge by 0.46 fC. The nominal run keeps 4.9 ps, because the spur and the nominal rows are read from it.
 
+With the final design the sample settings were also run on the nominal models and compared with the nominal run (scratch runs on the netlists of the sign-off run below). At 0.25, 0.55 and 0.85 V they gave 0.82, −1.29 and 0.78 ps against 0.89, −1.14 and 1.10 ps at tt, and −1.94, −0.68 and 7.46 ps against −2.04, −0.60 and 7.81 ps at slow, so a sample reads at most 0.35 ps from what the nominal settings would give.
+
 The sweep now starts two spacings later at slow, where ref_buf is about 40 ps slower, and a charge that keeps one sign over the offsets adds the two grid offsets that bracket the zero extrapolated from the two nearest points, up to four spacings beyond the sweep. Before, one offset a spacing beyond was added, and slow sample 7 stopped.
 
 Each run prints its CPU time as a plain line, and each sample its total. The table below gives the CPU of `signoff sim signoff/lapvane.toml pump --corner tt,slow,fast -j 2` with the replica pump, before the pfd was widened.
