@@ -209,37 +209,56 @@ come* is not repaired yet and its row or part stays in ``signoff/pending``.
      - Band 2 at slow: the tail node averages 0.094 V, the core draws 1.51 of
        2.34 mA and the swing is 0.46 to 0.57 V differential peak.
      - high
-     - To come: resize the pairs and the tail for headroom at 1.14 V and
-       125 °C.
-     - To come: osc bench smallest swing over the bands at slow.
+     - Both cross-coupled pairs and the tail mirror doubled, the high
+       varactor group widened and the fixed capacitor trimmed to 20.8 µm.
+       Note ``doc/notes/vco-tail-headroom-slow.md``.
+     - osc bench swing_min_v 0.685 V at slow (0.746 at tt, 0.789 at fast).
+       A hand run at slow in band 4 gives a 0.183 V tail, 2.38 mA and
+       0.82 V differential peak. The core still draws more than its mirror
+       sets (``doc/notes/vco-tail-current-excess.md``).
    * - L3
      - div2_cml needs about the swing that the slow tank gives
      - At slow the divider stays balanced below 0.52 V differential peak, so
        the loop's 0.46 V never starts it.
      - high
-     - To come: latch redesigned for the slow corner, product kept
-       symmetric.
-     - Built in part: the loop bench fails when div2_cml and cml2cmos do not
-       divide the settled tank by two. To come: divider run at half the
-       smallest slow swing, and the osc bench's division check.
+     - Clock switches to ground, biased from a replica near 0.6 V, 150 fF
+       coupling and equal loads. The benches break the balance with an
+       initial condition. Notes ``doc/notes/divider-latch-slow.md`` and
+       ``doc/notes/divider-symmetric.md``.
+     - ``make divider-start`` divides by 32 from balance at 0.31 V
+       differential peak (half the smallest slow swing) at tt, slow and fast,
+       at both ends of the range (``doc/records/divider-start.txt``). The
+       osc bench fails when div2_cml does not divide by 2 in a band, and the
+       loop bench when div2_cml and cml2cmos do not divide the settled tank.
    * - L4
      - Divider, buffer and osc benches drive their blocks harder than the
        product does
      - Ideal 0.38 V sines and ideal 50 µA, where the slow tank gives 0.23 to
        0.29 V a side and the bias leaf 45 to 59 µA.
      - medium
-     - To come: drive the blocks from vco_core, the coil and the bias leaf.
-     - To come: buffer duty_pct at the real slow swing.
+     - The buffer and divider benches drive their blocks from vco_core and
+       the coil. The divider benches take their currents from the bias leaf,
+       and the buffer bench from sources set to the bias leaf's currents at
+       the corner, because the bias leaf doubled its run time. Note
+       ``doc/notes/bench-tank-drive.md``.
+     - buffer duty_cycle at slow 47.8 to 49.8 % (mean ± 3σ, 10 samples);
+       ``make divider-bench``.
    * - L5
      - The osc bench reads a frequency from a dying ring
      - A passive tank kicked as in osc.sp reads 4.069 GHz with 94 µV left.
      - high
      - Built in part: the loop bench fails when the chosen band does not
-       sustain to the end of its 200 ns settling run, because the start state
-       needs 40 whole cycles there. The band search itself still reads 6 ns
-       runs. To come: a swing check in the osc and pump benches.
-     - ``tests/test_loop_start.py`` (a tank of 20 cycles fails). To come:
-       osc and pump benches with a decaying-ring test.
+       sustain to the end of its 200 ns settling run. The osc bench fails
+       when the swing over the last nanosecond is below 0.4 V peak-to-peak
+       or below 95 % of the nanosecond before, and the pump bench's Kvco
+       runs, the model bench's tank table and the loop bench's band search
+       fail on a dying ring through ``measure.sustained_swing``. Note
+       ``doc/notes/vco-dead-band.md``.
+     - ``tests/test_measure.py`` (a ring decaying as a passive tank with a
+       Q near 10 fails). A hand run of the osc bench with a 1 nA tail
+       (74 µV left) is rejected. The osc bench checks division by 2 only,
+       because the four TSPC cells doubled its CPU, and division by 32 is
+       shown by ``make divider-start`` and ``make divider-bench``.
    * - L6
      - The detector's skew comes from unequal input edges
      - ref leaves ref_buf with a 34 ps edge while fb is a 60 ps ramp, so UP
@@ -259,24 +278,36 @@ come* is not repaired yet and its row or part stays in ``signoff/pending``.
      - DN is 4.3 % low at 0.25 V at slow, and the reset pulse is 163 ps at
        typical and 232 ps at slow.
      - medium
-     - To come: current matching over the window and a reset pulse near
-       100 ps.
-     - To come: pump bench at slow.
+     - Built in part: a one-tenth replica branch at the idle-arm voltage
+       sets the UP current in place of the finger trim
+       (``doc/notes/pump-replica-matching.md``). A 136 ps reset pulse was
+       tried and taken out, because the charge slope doubled at 0.85 V, so
+       the pulse stays near 160 ps at typical
+       (``doc/notes/pfd-reset-pulse.md``).
+     - ``make cp-bench``: UP within 0.75, 1.80 and 0.55 % of DN over the
+       window at tt, slow and fast. Pump bench at slow: −2.0, −0.6 and
+       +7.8 ps, so the ±5 ps aim is missed at 0.85 V.
    * - L8
      - cp_opamp's offset and its one-sided output
      - 2.6 to 3.4 mV of offset sigma, and an output that sources only its
        80 µA load.
      - medium
-     - To come: larger mirror, folding sources and pair, class-AB output.
-     - To come: opamp bench offset over mismatch samples.
+     - Pairs 10/2 and 20/2 µm, mirror 40/2, folding sources 80/2, and a
+       class-AB output (``doc/notes/opamp-offset-class-ab.md``). The input
+       capacitance on vctrl rose to 0.28 to 0.37 pF.
+     - ``make opamp-bench`` (10 samples a corner): offset sigma about 1 mV
+       at 0.55 and 0.85 V, and 2.3 to 4.2 mV at 0.25 V.
    * - L9
      - The mismatch figure flips sign between samples
      - At slow the worst of three points changes sign from sample to sample,
        so three sigma reads ±40 ps.
      - medium
-     - To come: each point printed beside the row's figure, and L6 and L7
-       centre the points.
-     - To come: static_error_mismatch at the three corners.
+     - Each point is printed as static_error_025_ps, _055_ps and _085_ps
+       beside the row's figure, and the pfd widths were doubled to cut the
+       skew spread (``doc/notes/pfd-mismatch-skew.md``,
+       ``doc/notes/pump-mismatch-figure.md``).
+     - static_error_mismatch: met at tt and fast, missed at slow, where the
+       worst point still changes sign between samples.
    * - L10
      - pip into the system Python fails on an externally managed Python
      - ``pip install -r requirements.txt`` stops on an EXTERNALLY-MANAGED
