@@ -25,10 +25,10 @@ C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=C1 model=cap_cmim w=30u l=30u m=23 s
 C {lab_pin.sym} 1560 -30 0 1 {name=l7 sig_type=std_logic lab=r3}
 C {lab_pin.sym} 1560 30 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {C1 31.2 pF} 1600 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C2 model=cap_cmim w=29u l=29u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C2 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 1 {name=l9 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 0 230 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {C2 1.27 pF, 0.3 pF more from varactors and pump} 40 250 0 0 0.2 0.2 {}
+T {C2 0.94 pF, 0.6 to 0.9 pF more from varactors, pump and opamp} 40 250 0 0 0.2 0.2 {}
 C {capa.sym} 520 200 0 0 {name=C1 m=1 value=15f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 520 170 0 1 {name=l11 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 520 230 0 1 {name=l12 sig_type=std_logic lab=vss}
