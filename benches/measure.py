@@ -176,3 +176,90 @@ def sustained_swing(time, value, stop, span, least, most_decay=0.05):
     if last < (1 - most_decay) * before:
         raise MeasureError(f"swing falls from {before:.4g} to {last:.4g} over the last {span:.3g} s")
     return last
+
+
+# -----------------------------------------------------------------------------
+# Two-run scheme
+# -----------------------------------------------------------------------------
+
+def sample(time, value, at):
+    """Value at a time, linearly interpolated."""
+    if len(time) != len(value) or len(time) < 2:
+        raise MeasureError("a sample needs equal time and value vectors")
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"time {at:.4g} s lies outside the run")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= at:
+            low = middle
+        else:
+            high = middle
+    share = (at - time[low]) / (time[high] - time[low])
+    return value[low] + share * (value[high] - value[low])
+
+
+def rise_time(time, value, low, high, after=0.0):
+    """Mean 10 to 90 % time of the rising edges after a time, between levels low and high."""
+    if not high > low:
+        raise MeasureError("the high level must lie above the low level")
+    starts = [t for t in crossings(time, value, low + 0.1 * (high - low)) if t > after]
+    ends = [t for t in crossings(time, value, low + 0.9 * (high - low)) if t > after]
+    spans = []
+    for start in starts:
+        end = next((t for t in ends if t > start), None)
+        if end is None:
+            break
+        spans.append(end - start)
+    if not spans:
+        raise MeasureError("no rising edge crosses both the 10 and the 90 % level")
+    return sum(spans) / len(spans)
+
+
+def cycles_per_period(fast_edges, slow_edges):
+    """Rising edges of a fast clock in each period of a slow clock."""
+    if len(slow_edges) < 2:
+        raise MeasureError("fewer than two edges of the slow clock")
+    if any(later <= earlier for earlier, later in zip(slow_edges, slow_edges[1:])):
+        raise MeasureError("edge times must increase")
+    return [sum(1 for t in fast_edges if start <= t < stop)
+            for start, stop in zip(slow_edges, slow_edges[1:])]
+
+
+def mean_error(errors, first, last):
+    """Mean error over cycles first to last, counted from 1."""
+    if first < 1 or last < first:
+        raise MeasureError(f"bad cycle range {first} to {last}")
+    if len(errors) < last:
+        raise MeasureError(f"only {len(errors)} paired cycles, {last} needed")
+    window = errors[first - 1:last]
+    return sum(window) / len(window)
+
+
+def pin_capacitance(time, voltage, current, before, after, width):
+    """Charge over voltage at a pin between two windows of a width.
+
+    The charge is the running integral of the current into the pin, and
+    each side is its mean over the window, so a fast ripple averages out.
+    """
+    if len(time) != len(voltage) or len(time) != len(current) or len(time) < 2:
+        raise MeasureError("a capacitance needs equal time, voltage and current vectors")
+    charge = [0.0]
+    for index in range(1, len(time)):
+        charge.append(charge[-1] + 0.5 * (current[index] + current[index - 1]) * (time[index] - time[index - 1]))
+    move = mean(time, voltage, after, after + width) - mean(time, voltage, before, before + width)
+    if abs(move) < 1e-4:
+        raise MeasureError(f"the pin moves by {move * 1e3:.3f} mV, too little to measure")
+    return (mean(time, charge, after, after + width) - mean(time, charge, before, before + width)) / move
+
+
+def model_error_pct(reference, model, step, cycles):
+    """Largest difference of paired errors over a run, in percent of the step."""
+    if not step > 0:
+        raise MeasureError("the step must be positive")
+    for name, errors in (("reference", reference), ("model", model)):
+        if len(errors) < cycles:
+            raise MeasureError(f"the {name} run has {len(errors)} paired cycles, {cycles} needed")
+        if not all(math.isfinite(error) for error in errors[:cycles]):
+            raise MeasureError(f"the {name} run holds an error that is not finite")
+    return 100 * max(abs(m - r) for m, r in zip(model[:cycles], reference[:cycles])) / step
