@@ -3,6 +3,7 @@
 # loop.py    Closed transistor loop at one corner
 # =============================================================================
 
+import math
 import os
 import resource
 import sys
@@ -26,6 +27,8 @@ VMID        = 0.55
 KVCO_PLAN   = 165e6
 SEARCH_STOP = 6e-9
 SEARCH_FROM = 3.5e-9
+SWING_SPAN  = 1e-9
+SWING_LEAST = 0.2            # V peak to peak across the coil
 SETTLE_STOP = 200e-9
 TRIM_STOP   = 48e-9
 TRIM_FROM   = 24e-9
@@ -36,6 +39,21 @@ F_TOLERANCE = 0.15e6
 DRIFT_LIMIT = 0.2e6
 DRIFT_SPAN  = 2 * T_REF
 FIRST_ERROR = (90e-12, 110e-12)
+
+# two-run scheme of the corners
+SETTLE_CYCLES   = 70
+SETTLE_WINDOW   = (65, 70)
+SETTLE_STEP     = 25e-12     # largest step of the settling run, which has no tank
+CHECK_CYCLES    = 10
+CHECK_STEP_AT   = 5          # first reference edge moved early
+CHECK_SHIFT     = 20e-12
+IN_LOCK         = 10e-12     # first error of the check run against the settled error
+SHIFT_SEEN      = (10e-12, 30e-12)
+VCTRL_LEAST     = 0.05e-3    # added vctrl rise a cycle after the shift, V
+VCTRL_BEFORE    = 1e-9       # vctrl is sampled this long before each reference edge
+KVCO_STEP       = 0.03
+INJECT          = (20e-6, 2e-9)   # current and length of the vctrl charge pulse
+INJECT_WINDOW   = 1e-9
 
 # The oscillator side of the top level runs alone for the band and vctrl
 # search and for the open check, because the detector and the divider cells
@@ -62,12 +80,17 @@ SLOW_NODES = (
 # Decks
 # -----------------------------------------------------------------------------
 
-def pwl_clock(first, stop, vdd):
-    """Reference with rising 50 % points at first + k * T_REF."""
+def pwl_clock(first, stop, vdd, shift=None):
+    """Reference with rising 50 % points at first + k * T_REF.
+
+    shift is a cycle, counted from 1, and a time by which every edge from
+    that cycle on comes early.
+    """
     points = [(0.0, 0.0)]
     k = 0
     while True:
-        rise = first + k * T_REF - EDGE / 2
+        early = shift[1] if shift and k + 1 >= shift[0] else 0.0
+        rise = first + k * T_REF - early - EDGE / 2
         if rise > stop:
             break
         fall = rise + T_REF / 2
@@ -82,10 +105,12 @@ def pwl_pulse(start, width, vdd):
     return f"0 0 {rise:.6e} 0 {rise + EDGE:.6e} {vdd} {rise + width:.6e} {vdd} {rise + width + EDGE:.6e} 0"
 
 
-def core_subckt(omit=CORE_OMIT):
-    """The top level without the given instances, as subckt lapvane_core.
+def core_subckt(omit=CORE_OMIT, extra=IDLE_TIES, name="lapvane_core", rename=None):
+    """The top level without the given instances, as a subckt of its own name.
 
     Wire loads left on a net that no remaining instance touches are dropped.
+    rename maps an instance to a new net for its third field (the vctrl pin
+    of vco_core), so a sense source can be placed in series with it.
     """
     with open(TOP) as handle:
         lines = []
@@ -104,12 +129,19 @@ def core_subckt(omit=CORE_OMIT):
     kept = [line for line in kept
             if not line.lower().startswith("cw_") or line.split()[1].lower() in used]
     if len(devices) + len(omit) != len([line for line in body if not line.lower().startswith("cw_")]):
-        raise kit.SimulationError("the top level does not hold every instance that the core omits")
-    header = lines[start].replace("lapvane_pll", "lapvane_core", 1)
-    return [header, *kept, *IDLE_TIES, ".ends lapvane_core"]
+        raise kit.SimulationError(f"the top level does not hold every instance that {name} omits")
+    for instance, net in (rename or {}).items():
+        index = next((k for k, line in enumerate(kept) if line.split()[0].lower() == instance), None)
+        if index is None:
+            raise kit.SimulationError(f"the top level has no {instance}")
+        fields = kept[index].split()
+        fields[3] = net
+        kept[index] = " ".join(fields)
+    header = lines[start].replace("lapvane_pll", name, 1)
+    return [header, *kept, *extra, f".ends {name}"]
 
 
-def bench(setup, band, reference, cp_enable, cell="lapvane_pll"):
+def bench(setup, band, reference, cp_enable, cell="lapvane_pll", subckt=None):
     vdd = setup["vdd"]
     bits = [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
     lines = [
@@ -118,7 +150,9 @@ def bench(setup, band, reference, cp_enable, cell="lapvane_pll"):
         f".include {setup['netlist']}",
         f".include {TOP}",
     ]
-    if cell == "lapvane_core":
+    if subckt is not None:
+        lines += subckt
+    elif cell == "lapvane_core":
         lines += core_subckt()
     lines += [
         "",
@@ -171,9 +205,9 @@ def write(folder, name, lines):
     return path
 
 
-def simulate(setup, tag, lines, stop, names):
+def simulate(setup, tag, lines, stop, names, largest=STEP):
     """Runs a transient to stop and returns the named vectors."""
-    lines = lines + [".save " + " ".join(names), f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}"]
+    lines = lines + [".save " + " ".join(names), f".tran {STEP:.3e} {stop:.6e} 0 {largest:.3e}"]
     lines += control(["run"], ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
                                f"wrdata {tag}.txt " + " ".join(names)])
     kit.run(write(setup["dir"], f"{tag}.sp", lines), setup["dir"])
@@ -275,6 +309,11 @@ def find_band(setup):
     def at(code):
         if code not in tried:
             data = core_run(setup, code, kicked(VMID), SEARCH_STOP, f"search_b{code}")
+            difference = [a - b for a, b in zip(data["v(xpll.la)"], data["v(xpll.lb)"])]
+            try:
+                measure.sustained_swing(data["time"], difference, SEARCH_STOP, SWING_SPAN, SWING_LEAST)
+            except measure.MeasureError as error:
+                raise kit.SimulationError(f"the tank does not oscillate in band {code}: {error}") from error
             edges = [t for t in tank_edges(data) if t >= SEARCH_FROM]
             if len(edges) < 5:
                 raise kit.SimulationError(f"the tank does not oscillate in band {code}")
@@ -293,19 +332,23 @@ def find_band(setup):
     return band, tried[band]
 
 
-def start_point(setup, band, f_vmid):
+def start_point(setup, band, f_vmid, check=True):
     """vctrl for the target and the settled start state there.
 
     A long first run settles every slow node. Each further run starts from the
     state that the one before ended in, corrected by what the starts before
     it measured, so a short run reads a settled frequency. The first short
     run only measures the correction, so every frequency that the search
-    uses comes from a corrected start.
+    uses comes from a corrected start. Returns the control voltage, the
+    frequency and the start state there, the settled points on the way, and
+    the last run with its correction.
     """
     v_now = VMID + (F_TARGET - f_vmid) / KVCO_PLAN
     data = core_run(setup, band, kicked(v_now), SETTLE_STOP, "settle")
-    check_division(data, setup["vdd"], SETTLE_STOP - TRIM_STOP + TRIM_FROM, SETTLE_STOP)
+    if check:
+        check_division(data, setup["vdd"], SETTLE_STOP - TRIM_STOP + TRIM_FROM, SETTLE_STOP)
     f_now = measure.frequency(tank_edges(data), SETTLE_STOP - TRIM_STOP + TRIM_FROM, SETTLE_STOP)
+    points = [(v_now, f_now)]
     start, targets = settled_state(data, v_now, {})
     data = core_run(setup, band, start, TRIM_STOP, "trim")
     correction = start_correction(data, targets, {})
@@ -318,14 +361,53 @@ def start_point(setup, band, f_vmid):
         f_new = measure.frequency(tank_edges(data), TRIM_FROM, TRIM_STOP)
         print(f"loop: band {band}, vctrl {v_new:.4f} V, {f_new / 1e9:.6f} GHz, vctrl start "
               f"{correction['vctrl'] * 1e3:.2f} mV low", file=sys.stderr)
+        points.append((v_new, f_new))
         if abs(f_new - F_TARGET) < F_TOLERANCE:
-            return v_new, f_new, settled_state(data, v_new, correction)[0]
+            return v_new, f_new, settled_state(data, v_new, correction)[0], points, (data, correction)
         if abs(v_new - v_now) > 1e-4:
             slope = (f_new - f_now) / (v_new - v_now)
             if slope <= 0:
                 raise kit.SimulationError("the oscillator frequency does not rise with vctrl")
         v_now, f_now = v_new, f_new
     raise kit.SimulationError(f"no vctrl gives {F_TARGET / 1e9} GHz in band {band}")
+
+
+def oscillator_fit(setup, band, vctrl, frequency, trim):
+    """Local Kvco and the load of vco_core on vctrl, from one corrected core run.
+
+    The run starts KVCO_STEP above the lock point, as a trim step does, and
+    reads its frequency over the same window. Then a charge pulse moves
+    vctrl, and the charge that vco_core takes through a sense source in
+    series with its pin gives the pin's capacitance at full tank swing.
+    """
+    data, correction = trim
+    v_high = vctrl + KVCO_STEP
+    start, _ = settled_state(data, v_high, correction)
+    current, length = INJECT
+    on = TRIM_STOP
+    stop = on + length + 2 * INJECT_WINDOW
+    subckt = core_subckt(rename={"xvco_core": "vctrl_core"})
+    lines = bench(setup, band, "0 0 1 0", 0, cell="lapvane_core", subckt=subckt) + initial_lines(start)
+    lines += [
+        "",
+        "* sense source at the vctrl pin of vco_core, and the charge pulse",
+        "vsense xpll.vctrl xpll.vctrl_core 0",
+        f"iinject 0 xpll.vctrl pwl(0 0 {on:.6e} 0 {on + 20e-12:.6e} {current:.4g} "
+        f"{on + length:.6e} {current:.4g} {on + length + 20e-12:.6e} 0)",
+    ]
+    data = simulate(setup, "kvco", lines, stop, TANK + ["v(xpll.vctrl)", "i(vsense)"])
+    f_high = measure.frequency(tank_edges(data), TRIM_FROM, TRIM_STOP)
+    kvco = (f_high - frequency) / KVCO_STEP
+    if kvco <= 0:
+        raise kit.SimulationError("the oscillator frequency does not rise with vctrl")
+    capacitance = measure.pin_capacitance(data["time"], data["v(xpll.vctrl)"], data["i(vsense)"],
+                                          on - INJECT_WINDOW, on + length + INJECT_WINDOW / 2,
+                                          INJECT_WINDOW)
+    if not 0 < capacitance < 5e-12:
+        raise kit.SimulationError(f"vco_core loads vctrl with {capacitance * 1e12:.3f} pF, "
+                                  "outside 0 to 5 pF")
+    return {"vctrl": vctrl, "frequency": frequency, "kvco": kvco, "capacitance": capacitance,
+            "high": (v_high, f_high)}
 
 
 def open_drift(setup, band, start, stop):
@@ -346,8 +428,9 @@ def start_run(setup, band, start):
     """The whole loop from the start state, one reference pulse and the pump off.
 
     The pulse arrives before or after the first divided edge, and either way it
-    leaves the detector idle. Returns the reference buffer delay and the first
-    divided edge after LOOP_FROM.
+    leaves the detector idle. Returns the reference buffer delay, the first
+    divided edge after LOOP_FROM and the 10 to 90 % rise time of div_clk
+    between its own extremes.
     """
     vdd = setup["vdd"]
     lines = bench(setup, band, pwl_pulse(1e-9, 4e-9, vdd), "0") + initial_lines(start)
@@ -357,46 +440,58 @@ def start_run(setup, band, start):
     later = [t for t in measure.crossings(data["time"], data["v(div_clk)"], vdd / 2) if t > LOOP_FROM]
     if not source or not buffered or not later:
         raise kit.SimulationError("the start run shows no reference or no divided edge after the start")
-    return buffered[0] - source[0], later[0]
+    settled = [v for t, v in zip(data["time"], data["v(div_clk)"]) if t > LOOP_FROM / 3]
+    rise = measure.rise_time(data["time"], data["v(div_clk)"], min(settled), max(settled), LOOP_FROM / 3)
+    return buffered[0] - source[0], later[0], rise
 
 
-def loop_stop(next_edge, delay):
-    return next_edge - LEAD - delay + CYCLES * T_REF
+def loop_stop(next_edge, delay, lead=LEAD, cycles=CYCLES):
+    return next_edge - lead - delay + cycles * T_REF
+
+
+def loop_drive(next_edge, delay, vdd, lead=LEAD, cycles=CYCLES, shift=None):
+    """Reference and pump enable of a closed run, and its first reference edge.
+
+    Every divided edge without a reference edge leaves DN high, so one more
+    reference pulse 1 ns after the last divided edge before the start returns
+    the detector to idle while the pump is still off. shift is a cycle and a
+    time by which every reference edge from that cycle on comes early.
+    """
+    first = next_edge - lead - delay
+    stop = loop_stop(next_edge, delay, lead, cycles)
+    on = first - 1.5e-9
+    idle = pwl_pulse(next_edge - T_REF + 1e-9, 4e-9, vdd).split(" ", 2)[2]
+    clock = pwl_clock(first, stop, vdd, shift).split(" ", 2)[2]
+    reference = " ".join([pwl_pulse(1e-9, 4e-9, vdd), idle, clock])
+    enable = f"pwl(0 0 {on:.6e} 0 {on + 50e-12:.6e} {vdd})"
+    return reference, enable, first, stop
 
 
 def closed_loop(setup, band, start, next_edge, delay):
     """Same start as the start run, then the pump and the reference clock.
 
     Up to the pump's enable the run repeats the start run, so the reference
-    is placed LEAD ahead of a divided edge known to the picosecond. Every
-    divided edge without a reference edge leaves DN high, so one more
-    reference pulse 1 ns after the last divided edge before the start returns
-    the detector to idle while the pump is still off.
+    is placed LEAD ahead of a divided edge known to the picosecond.
     """
-    vdd = setup["vdd"]
-    first = next_edge - LEAD - delay
-    stop = loop_stop(next_edge, delay)
-    on = first - 1.5e-9
-    idle = pwl_pulse(next_edge - T_REF + 1e-9, 4e-9, vdd).split(" ", 2)[2]
-    clock = pwl_clock(first, stop, vdd).split(" ", 2)[2]
-    reference = " ".join([pwl_pulse(1e-9, 4e-9, vdd), idle, clock])
-    enable = f"pwl(0 0 {on:.6e} 0 {on + 50e-12:.6e} {vdd})"
+    reference, enable, first, stop = loop_drive(next_edge, delay, setup["vdd"])
     lines = bench(setup, band, reference, enable) + initial_lines(start)
     simulate(setup, "loop", lines, stop, LOOP_NAMES)
     return os.path.join(setup["dir"], "loop.txt"), first - T_REF / 2
 
 
-def figures(path, vdd, after=0.0):
+def figures(path, vdd, after=0.0, window=WINDOW):
     """Errors of the cycles after a time, the worst over the window, and the power."""
     data = measure.read_wrdata(path, LOOP_NAMES)
     reference = [t for t in measure.crossings(data["time"], data["v(ref_clk)"], vdd / 2) if t > after]
     divided = [t for t in measure.crossings(data["time"], data["v(div_clk)"], vdd / 2) if t > after]
     errors = measure.paired_errors(reference, divided)
-    worst = measure.worst_error(errors, *WINDOW)
-    start, stop = reference[WINDOW[0] - 1], reference[WINDOW[1]]
+    worst = measure.worst_error(errors, *window)
+    start, stop = reference[window[0] - 1], reference[window[1]]
     supply_current = [-value for value in data["i(vdd)"]]
     power = measure.average_power(data["time"], supply_current, vdd, start, stop)
-    with open(os.path.join(os.path.dirname(path), "errors.csv"), "w") as handle:
+    tag = os.path.splitext(os.path.basename(path))[0]
+    table = "errors.csv" if tag == "loop" else f"{tag}_errors.csv"
+    with open(os.path.join(os.path.dirname(path), table), "w") as handle:
         handle.write("cycle,reference_s,divided_s,error_s\n")
         for k, error in enumerate(errors):
             handle.write(f"{k + 1},{reference[k]:.6e},{divided[k]:.6e},{error:.6e}\n")
@@ -404,8 +499,206 @@ def figures(path, vdd, after=0.0):
 
 
 # -----------------------------------------------------------------------------
+# Settling run
+# -----------------------------------------------------------------------------
+
+# The settling run keeps the detector side on transistors and drops the tank
+# and the dividers, whose bias outputs get resistors near the level of their
+# mirror inputs.
+OSCILLATOR_OMIT = ("xvco_core", "xcoil", "xdiv2_cml", "xcml2cmos", "xdiv23_1", "xdiv23_2",
+                   "xdiv23_3", "xdiv23_4", "xclk_buf")
+BIAS_LOADS = ["rload0 iout0 VSS 10k", "rload1 iout1 VSS 10k", "rload2 iout2 VSS 10k"]
+FIRST_DIVIDED = 2e-9
+
+
+def edge_sharpness(rise):
+    """Gain of tanh(gain * sin) that gives a divided edge of this 10 to 90 % time."""
+    if not rise > 0:
+        raise measure.MeasureError("the divided edge must have a rise time")
+    return 2 * math.atanh(0.8) / (2 * math.pi * F_TARGET / N_DIVIDE * rise)
+
+
+def oscillator_lines(fit, rise, vdd):
+    """Behavioural vco_core and divider by 32, as a phase integrator driving div_clk.
+
+    Only the drift from the reference rate is integrated, so the phase
+    stays near zero and keeps its precision over the run.
+    """
+    f_divided = F_TARGET / N_DIVIDE
+    phase = -FIRST_DIVIDED * f_divided
+    drift = (f"({fit['frequency'] - F_TARGET:.6e} + {fit['kvco']:.6e} * (v(xpll.vctrl) - {fit['vctrl']:.6f}))"
+             f" / {N_DIVIDE}")
+    return [
+        "",
+        "* behavioural oscillator and divider, fitted at this corner",
+        "* A tank at 50 steps a cycle would cost hours over the 70 cycles, so this run",
+        "* alone integrates the divided phase and drives div_clk with the measured edge.",
+        f"bdrift 0 drift i={{{drift}}}",
+        "cdrift drift 0 1",
+        f"bdivided div_clk 0 v={{{vdd / 2} * (1 + tanh({edge_sharpness(rise):.6g} * "
+        f"sin(2 * pi * (time * {f_divided:.6e} + v(drift) + {phase:.6f}))))}}",
+        f"cvco xpll.vctrl 0 {fit['capacitance']:.4e}",
+    ]
+
+
+def settling_run(setup, fit, rise, delay):
+    """The fitted settling run from the lock point, 100 ps off, for SETTLE_CYCLES cycles."""
+    vdd = setup["vdd"]
+    next_edge = FIRST_DIVIDED + 2 * T_REF
+    reference, enable, first, stop = loop_drive(next_edge, delay, vdd, cycles=SETTLE_CYCLES)
+    subckt = core_subckt(OSCILLATOR_OMIT, BIAS_LOADS, "lapvane_detector")
+    lines = bench(setup, 0, reference, enable, cell="lapvane_detector", subckt=subckt)
+    lines += oscillator_lines(fit, rise, vdd)
+    start = {"vctrl": fit["vctrl"], **{node: fit["vctrl"] for node in FILTER_NODES}}
+    lines += initial_lines(start) + [".ic v(drift)=0"]
+    simulate(setup, "settling", lines, stop, LOOP_NAMES, largest=SETTLE_STEP)
+    return os.path.join(setup["dir"], "settling.txt"), first - T_REF / 2
+
+
+# -----------------------------------------------------------------------------
+# Check run on transistors
+# -----------------------------------------------------------------------------
+
+CHECK_NAMES = LOOP_NAMES + TANK[:2]
+
+
+def check_run(setup, band, start, next_edge, delay, settled):
+    """The whole loop started in lock, with the reference moved early after a few cycles."""
+    reference, enable, first, stop = loop_drive(next_edge, delay, setup["vdd"], lead=settled,
+                                                cycles=CHECK_CYCLES,
+                                                shift=(CHECK_STEP_AT, CHECK_SHIFT))
+    lines = bench(setup, band, reference, enable) + initial_lines(start)
+    simulate(setup, "check", lines, stop, CHECK_NAMES)
+    return os.path.join(setup["dir"], "check.txt"), first - T_REF / 2
+
+
+def check_figures(path, vdd, after, settled):
+    """Division, start in lock and the sign of the correction in the check run.
+
+    Returns the figures it checked and a list of what failed.
+    """
+    data = measure.read_wrdata(path, CHECK_NAMES)
+    time = data["time"]
+    reference = [t for t in measure.crossings(time, data["v(ref_clk)"], vdd / 2) if t > after]
+    divided = [t for t in measure.crossings(time, data["v(div_clk)"], vdd / 2) if t > after]
+    errors = measure.paired_errors(reference, divided)
+    if len(errors) < CHECK_CYCLES:
+        raise measure.MeasureError(f"the check run pairs {len(errors)} cycles, not {CHECK_CYCLES}")
+    errors = errors[:CHECK_CYCLES]
+    counts = measure.cycles_per_period(tank_edges(data), divided[:CHECK_CYCLES])
+    samples = [measure.sample(time, data["v(xpll.vctrl)"], edge - VCTRL_BEFORE)
+               for edge in reference[:CHECK_CYCLES]]
+    result = correction(errors, samples, settled)
+    result["counts"] = counts
+    if any(count != N_DIVIDE for count in counts):
+        result["failed"].append(f"tank cycles per divided cycle {counts}, not {N_DIVIDE}")
+    return errors, result
+
+
+def correction(errors, samples, settled):
+    """Start in lock, the shift seen, and the error pulled back by a rising vctrl.
+
+    samples holds vctrl before each reference edge. The shift moves the
+    reference early, so UP widens, vctrl must rise faster than before it and
+    the error must fall back from its value just after it.
+    """
+    if len(errors) < CHECK_CYCLES or len(samples) < CHECK_CYCLES:
+        raise measure.MeasureError(f"the correction check needs {CHECK_CYCLES} cycles")
+    at = CHECK_STEP_AT
+    slopes = [later - earlier for earlier, later in zip(samples, samples[1:CHECK_CYCLES])]
+    before = sum(slopes[:at - 1]) / (at - 1)
+    after = sum(slopes[at - 1:]) / len(slopes[at - 1:])
+    result = {
+        "start": errors[0] - settled,
+        "jump": errors[at - 1] - errors[at - 2],
+        "pulled": errors[at - 1] - errors[CHECK_CYCLES - 1],
+        "vctrl_rise": after - before,
+        "failed": [],
+    }
+    if abs(result["start"]) > IN_LOCK:
+        result["failed"].append(f"first error {errors[0] * 1e12:.1f} ps, not within "
+                                f"{IN_LOCK * 1e12:.0f} ps of the settled {settled * 1e12:.1f} ps")
+    if not SHIFT_SEEN[0] <= result["jump"] <= SHIFT_SEEN[1]:
+        result["failed"].append(f"the {CHECK_SHIFT * 1e12:.0f} ps shift shows as "
+                                f"{result['jump'] * 1e12:.1f} ps")
+    if result["vctrl_rise"] < VCTRL_LEAST:
+        result["failed"].append(f"vctrl rises {result['vctrl_rise'] * 1e3:.3f} mV a cycle faster "
+                                f"after the shift, less than {VCTRL_LEAST * 1e3:.2f}")
+    if result["pulled"] <= 0:
+        result["failed"].append(f"the error grows by {-result['pulled'] * 1e12:.1f} ps after the shift")
+    return result
+
+
+# -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
+
+def cpu_seconds():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+def forty_cycle_run(setup, band, start, next_edge, delay):
+    """The 40-cycle transistor run, the run of lock_typical and lock at tt."""
+    drift, windows = open_drift(setup, band, start, loop_stop(next_edge, delay))
+    print("loop: open tank " + " ".join(f"{f / 1e6:.2f}" for f in windows) + " MHz", file=sys.stderr)
+    print(f"open_drift_mhz = {drift / 1e6:.3f}")
+    if abs(drift) > DRIFT_LIMIT:
+        raise kit.SimulationError(f"the open tank moves {drift / 1e6:.3f} MHz from its start, more than "
+                                  f"{DRIFT_LIMIT / 1e6:.1f} MHz")
+    path, after = closed_loop(setup, band, start, next_edge, delay)
+    errors, worst, power = figures(path, setup["vdd"], after)
+    first = errors[0]
+    print(f"first_error_ps = {first * 1e12:.2f}")
+    print(f"tail_error_ps = {abs(measure.worst_error(errors, CYCLES - 5, CYCLES)) * 1e12:.2f}")
+    if not FIRST_ERROR[0] <= first <= FIRST_ERROR[1]:
+        raise kit.SimulationError(f"the first paired error is {first * 1e12:.1f} ps, not 100 +/- 10 ps")
+    print("loop: lock_error_ps and power_mw from the 40-cycle transistor run")
+    print(f"lock_error_ps = {abs(worst) * 1e12:.2f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    return errors
+
+
+def two_runs(setup, band, start, next_edge, delay, fit, rise):
+    """Settling run with the fitted oscillator, then the check run on transistors.
+
+    Returns the errors of the settling run, which the model follows.
+    """
+    mark = cpu_seconds()
+    path, after = settling_run(setup, fit, rise, delay)
+    errors, worst, _ = figures(path, setup["vdd"], after, SETTLE_WINDOW)
+    settled = measure.mean_error(errors, *SETTLE_WINDOW)
+    print(f"settling_cpu_s = {cpu_seconds() - mark:.0f}")
+    print(f"settling_first_error_ps = {errors[0] * 1e12:.2f}")
+    print(f"settled_error_ps = {settled * 1e12:.2f}")
+    if not FIRST_ERROR[0] <= errors[0] <= FIRST_ERROR[1]:
+        raise kit.SimulationError(f"the settling run's first paired error is {errors[0] * 1e12:.1f} ps, "
+                                  "not 100 +/- 10 ps")
+    print(f"loop: lock_error_ps from the settling run, cycles {SETTLE_WINDOW[0]} to {SETTLE_WINDOW[1]}, "
+          "behavioural oscillator and dividers fitted at this corner around transistor "
+          "ref_buf, pfd, cp, cp_opamp, bias and loop_filter")
+    print(f"lock_error_ps = {abs(worst) * 1e12:.2f}")
+
+    mark = cpu_seconds()
+    drift, windows = open_drift(setup, band, start, loop_stop(next_edge, delay, settled, CHECK_CYCLES))
+    print("loop: open tank " + " ".join(f"{f / 1e6:.2f}" for f in windows) + " MHz", file=sys.stderr)
+    print(f"open_drift_mhz = {drift / 1e6:.3f}")
+    if abs(drift) > DRIFT_LIMIT:
+        raise kit.SimulationError(f"the open tank moves {drift / 1e6:.3f} MHz from its start, more than "
+                                  f"{DRIFT_LIMIT / 1e6:.1f} MHz")
+    path, after = check_run(setup, band, start, next_edge, delay, settled)
+    checked, result = check_figures(path, setup["vdd"], after, settled)
+    print(f"check_cpu_s = {cpu_seconds() - mark:.0f}")
+    print("loop: check run on transistors, " + " ".join(f"{e * 1e12:.1f}" for e in checked) + " ps")
+    print(f"loop: check run, tank cycles per divided cycle {' '.join(map(str, result['counts']))}")
+    print(f"loop: check run, reference {CHECK_SHIFT * 1e12:.0f} ps early from cycle {CHECK_STEP_AT}")
+    print(f"check_start_error_ps = {result['start'] * 1e12:.2f}")
+    print(f"check_shift_ps = {result['jump'] * 1e12:.2f}")
+    print(f"check_pulled_back_ps = {result['pulled'] * 1e12:.2f}")
+    print(f"check_vctrl_rise_mv = {result['vctrl_rise'] * 1e3:.4f}")
+    if result["failed"]:
+        raise kit.SimulationError("the check run fails: " + "; ".join(result["failed"]))
+    return errors
+
 
 def main():
     try:
@@ -414,6 +707,7 @@ def main():
             "header": os.environ["SIGNOFF_HEADER"],
             "netlist": os.environ["SIGNOFF_NETLIST"],
             "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "corner": os.environ["SIGNOFF_CORNER"],
         }
     except (KeyError, ValueError) as error:
         print(f"loop: the signoff environment is incomplete ({error})", file=sys.stderr)
@@ -422,36 +716,29 @@ def main():
         if ".subckt vco_core" not in handle.read():
             print("loop: the cell netlist has no vco_core", file=sys.stderr)
             return 2
+    full = setup["corner"] == "tt"
 
     try:
         band, f_vmid = find_band(setup)
-        vctrl, frequency, start = start_point(setup, band, f_vmid)
-        delay, next_edge = start_run(setup, band, start)
-        drift, windows = open_drift(setup, band, start, loop_stop(next_edge, delay))
-        print("loop: open tank " + " ".join(f"{f / 1e6:.2f}" for f in windows) + " MHz", file=sys.stderr)
-        print(f"open_drift_mhz = {drift / 1e6:.3f}")
-        if abs(drift) > DRIFT_LIMIT:
-            print(f"loop: the open tank moves {drift / 1e6:.3f} MHz from its start, more than "
-                  f"{DRIFT_LIMIT / 1e6:.1f} MHz", file=sys.stderr)
-            return 1
-        path, after = closed_loop(setup, band, start, next_edge, delay)
-        errors, worst, power = figures(path, setup["vdd"], after)
+        vctrl, frequency, start, points, trim = start_point(setup, band, f_vmid, check=full)
+        print(f"band_code = {band}")
+        print(f"vctrl_start_v = {vctrl:.4f}")
+        if full:
+            delay, next_edge, rise = start_run(setup, band, start)
+            forty_cycle_run(setup, band, start, next_edge, delay)
+        else:
+            fit = oscillator_fit(setup, band, vctrl, frequency, trim)
+            print(f"kvco_mhz_per_v = {fit['kvco'] / 1e6:.2f}")
+            print(f"vco_vctrl_pf = {fit['capacitance'] * 1e12:.4f}")
+            delay, next_edge, rise = start_run(setup, band, start)
+            print(f"divided_rise_ps = {rise * 1e12:.1f}")
+            two_runs(setup, band, start, next_edge, delay, fit, rise)
     except (kit.SimulationError, measure.MeasureError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
+        print(f"loop_cpu_s = {cpu_seconds():.0f}")
         return 1
 
-    first = errors[0]
-    print(f"first_error_ps = {first * 1e12:.2f}")
-    print(f"tail_error_ps = {abs(measure.worst_error(errors, CYCLES - 5, CYCLES)) * 1e12:.2f}")
-    print(f"band_code = {band}")
-    print(f"vctrl_start_v = {vctrl:.4f}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"loop_cpu_s = {cpu:.0f}")
-    if not FIRST_ERROR[0] <= first <= FIRST_ERROR[1]:
-        print(f"loop: the first paired error is {first * 1e12:.1f} ps, not 100 +/- 10 ps", file=sys.stderr)
-        return 1
-    print(f"lock_error_ps = {abs(worst) * 1e12:.2f}")
-    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"loop_cpu_s = {cpu_seconds():.0f}")
     return 0
 
 
