@@ -6,6 +6,7 @@
 import math
 import os
 import resource
+import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -630,6 +631,101 @@ def correction(errors, samples, settled):
 
 
 # -----------------------------------------------------------------------------
+# Model comparison
+# -----------------------------------------------------------------------------
+
+MODEL_BINARY = os.path.join(ROOT, "build", "model", "Vmodel_top")
+MODEL_PARAMETERS = ("ref_hz", "n", "icp_up_a", "icp_dn_a", "r1_ohm", "c1_f", "c2_f", "offset_s",
+                    "reset_s", "start_s", "vmid_v", "window_low_v", "window_high_v")
+MODEL_BANDS = 16
+
+
+def vco_table(band, points):
+    """Lines of the model's oscillator table from the points measured in one band.
+
+    Every other band repeats them, because a step run stays in its band.
+    """
+    measured = sorted({round(v, 6): f for v, f in points}.items())
+    if len(measured) < 3:
+        raise measure.MeasureError(f"the oscillator table needs three control voltages, "
+                                   f"{len(measured)} were measured")
+    if any(later <= earlier for (_, earlier), (_, later) in zip(measured, measured[1:])):
+        raise measure.MeasureError("the measured frequency does not rise with vctrl")
+    return [f"{code} {v:.6f} {f:.6f}" for code in range(MODEL_BANDS) for v, f in measured]
+
+
+def read_model_errors(path, cycles):
+    """Paired errors of a model step run, from its "cycle error_ps" lines."""
+    errors = {}
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, start=1):
+                fields = line.split()
+                if not fields:
+                    continue
+                try:
+                    cycle, error = int(fields[0]), float(fields[1])
+                except (ValueError, IndexError) as failure:
+                    raise measure.MeasureError(f"{path} line {number} is not 'cycle error_ps'") from failure
+                if len(fields) != 2 or cycle in errors or not math.isfinite(error):
+                    raise measure.MeasureError(f"{path} line {number} is not 'cycle error_ps'")
+                errors[cycle] = error * 1e-12
+    except OSError as failure:
+        raise measure.MeasureError(f"cannot read {path}: {failure}") from failure
+    if sorted(errors) != list(range(1, cycles + 1)):
+        raise measure.MeasureError(f"{path} does not hold cycles 1 to {cycles}")
+    return [errors[cycle] for cycle in range(1, cycles + 1)]
+
+
+def model_step(setup, parameters, band, vctrl, points, cycles):
+    """Errors of the real-number model after the same 100 ps step."""
+    missing = [name for name in MODEL_PARAMETERS if name not in parameters]
+    if missing:
+        raise measure.MeasureError("the model lacks " + ", ".join(missing))
+    folder = setup["dir"]
+    params = write(folder, "model_params.txt",
+                   [f"{name} {parameters[name]:.9e}" for name in MODEL_PARAMETERS] + [""])
+    table = write(folder, "model_vco.txt", vco_table(band, points) + [""])
+    errors = os.path.join(folder, "model_errors.txt")
+    command = [MODEL_BINARY, f"+params={params}", f"+vco={table}", "+mode=step", f"+band={band}",
+               f"+vctrl={vctrl:.6f}", f"+step_s={LEAD:.6e}", f"+cycles={cycles}", f"+errors={errors}"]
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    except OSError as failure:
+        raise kit.SimulationError(f"the model does not run: {failure}") from failure
+    with open(os.path.join(folder, "model_step.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    count = [line for line in result.stdout.splitlines() if line.startswith("model.assertions = ")]
+    if result.returncode != 0 or len(count) != 1:
+        raise kit.SimulationError(f"the model step run fails (exit {result.returncode})")
+    print("loop: " + count[0])
+    return read_model_errors(errors, cycles)
+
+
+def model_parameters(setup):
+    """Block parameters of the model, measured at this corner, or None with the reason."""
+    if not os.path.exists(os.path.join(ROOT, "benches", "model.py")):
+        return None, "the block measurements of the model bench are not in this tree"
+    if not os.path.exists(MODEL_BINARY):
+        return None, "build/model/Vmodel_top is not built"
+    return None, "the block measurements of the model bench are not joined to the loop bench yet"
+
+
+def compare(setup, band, vctrl, points, errors, cycles, run):
+    """Prints model_error_pct against the given run, or why it is not measured.
+
+    points gives the oscillator's measured points when the model can run.
+    """
+    parameters, reason = model_parameters(setup)
+    if parameters is None:
+        print(f"loop: model_error_pct not measured, {reason}")
+        return
+    model = model_step(setup, parameters, band, vctrl, points(), cycles)
+    print(f"loop: model_error_pct against the {run}")
+    print(f"model_error_pct = {measure.model_error_pct(errors, model, LEAD, cycles):.2f}")
+
+
+# -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
 
@@ -725,14 +821,17 @@ def main():
         print(f"vctrl_start_v = {vctrl:.4f}")
         if full:
             delay, next_edge, rise = start_run(setup, band, start)
-            forty_cycle_run(setup, band, start, next_edge, delay)
+            errors = forty_cycle_run(setup, band, start, next_edge, delay)
+            compare(setup, band, vctrl, lambda: points + [oscillator_fit(setup, band, vctrl, frequency, trim)["high"]],
+                    errors, CYCLES, "40-cycle transistor run")
         else:
             fit = oscillator_fit(setup, band, vctrl, frequency, trim)
             print(f"kvco_mhz_per_v = {fit['kvco'] / 1e6:.2f}")
             print(f"vco_vctrl_pf = {fit['capacitance'] * 1e12:.4f}")
             delay, next_edge, rise = start_run(setup, band, start)
             print(f"divided_rise_ps = {rise * 1e12:.1f}")
-            two_runs(setup, band, start, next_edge, delay, fit, rise)
+            errors = two_runs(setup, band, start, next_edge, delay, fit, rise)
+            compare(setup, band, vctrl, lambda: points + [fit["high"]], errors, SETTLE_CYCLES, "settling run")
     except (kit.SimulationError, measure.MeasureError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
         print(f"loop_cpu_s = {cpu_seconds():.0f}")

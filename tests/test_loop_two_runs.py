@@ -204,3 +204,40 @@ def test_band_search_reads_a_sustained_ring(monkeypatch):
     monkeypatch.setattr(loop, "core_run", lambda setup, code, start, stop, tag: ring(0.0))
     band, frequency = loop.find_band({})
     assert frequency == pytest.approx(F_TANK, rel=1e-4)
+
+
+# model comparison
+
+def test_oscillator_table_repeats_the_band_for_every_code():
+    lines = loop.vco_table(10, [(0.55, 4.0e9), (0.52, 3.995e9), (0.58, 4.005e9), (0.55, 4.0e9)])
+    assert len(lines) == 16 * 3
+    assert lines[:3] == ["0 0.520000 3995000000.000000", "0 0.550000 4000000000.000000",
+                         "0 0.580000 4005000000.000000"]
+    assert lines[-1] == "15 0.580000 4005000000.000000"
+
+
+def test_oscillator_table_refuses_two_points_or_a_falling_gain():
+    with pytest.raises(measure.MeasureError):
+        loop.vco_table(10, [(0.55, 4.0e9), (0.58, 4.005e9), (0.55, 4.0e9)])
+    with pytest.raises(measure.MeasureError):
+        loop.vco_table(10, [(0.52, 4.005e9), (0.55, 4.0e9), (0.58, 4.01e9)])
+
+
+def test_model_errors_are_read_by_cycle(tmp_path):
+    path = tmp_path / "errors.txt"
+    path.write_text("1 100.000000\n2 61.500000\n3 -12.250000\n")
+    assert loop.read_model_errors(str(path), 3) == pytest.approx([100e-12, 61.5e-12, -12.25e-12])
+
+
+@pytest.mark.parametrize("text", ["1 100.0\n2 61.5\n", "1 100.0\n2 x\n3 0.0\n", "1 100.0\n1 61.5\n3 0.0\n",
+                                  "1 100.0\n2 61.5 ps\n3 0.0\n", "1 100.0\n2 nan\n3 0.0\n"])
+def test_short_or_garbled_model_errors_fail(tmp_path, text):
+    path = tmp_path / "errors.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        loop.read_model_errors(str(path), 3)
+
+
+def test_missing_model_errors_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        loop.read_model_errors(str(tmp_path / "none.txt"), 3)
