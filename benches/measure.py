@@ -241,12 +241,16 @@ def pin_capacitance(time, voltage, current, before, after, width):
 
     The charge is the running integral of the current into the pin, and
     each side is its mean over the window, so a fast ripple averages out.
+    The mean current of the first window is taken off, so a slow leak that
+    flows before the move does not count as charge.
     """
     if len(time) != len(voltage) or len(time) != len(current) or len(time) < 2:
         raise MeasureError("a capacitance needs equal time, voltage and current vectors")
+    leak = mean(time, current, before, before + width)
     charge = [0.0]
     for index in range(1, len(time)):
-        charge.append(charge[-1] + 0.5 * (current[index] + current[index - 1]) * (time[index] - time[index - 1]))
+        flow = 0.5 * (current[index] + current[index - 1]) - leak
+        charge.append(charge[-1] + flow * (time[index] - time[index - 1]))
     move = mean(time, voltage, after, after + width) - mean(time, voltage, before, before + width)
     if abs(move) < 1e-4:
         raise MeasureError(f"the pin moves by {move * 1e3:.3f} mV, too little to measure")

@@ -119,6 +119,11 @@ def test_capacitance_of_a_known_pin():
     found = measure.pin_capacitance(time, voltage, current, 9e-9, 12.5e-9, 1e-9)
     assert found == pytest.approx(capacitance, rel=0.01)
 
+    # a steady leak of 0.5 uA would add 2 fC, or 5 %, between the windows
+    leaking = [i - 0.5e-6 for i in current]
+    found = measure.pin_capacitance(time, voltage, leaking, 9e-9, 12.5e-9, 1e-9)
+    assert found == pytest.approx(capacitance, rel=0.01)
+
 
 def test_a_pin_that_does_not_move_fails():
     time = [k * 1e-12 for k in range(16001)]
