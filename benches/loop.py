@@ -44,7 +44,7 @@ FIRST_ERROR = (90e-12, 110e-12)
 # two-run scheme of the corners
 SETTLE_CYCLES   = 70
 SETTLE_WINDOW   = (65, 70)
-SETTLE_STEP     = 25e-12     # largest step of the settling run, which has no tank
+SETTLE_STEP     = 10e-12     # largest step of the settling run, which has no tank
 CHECK_CYCLES    = 10
 CHECK_STEP_AT   = 5          # first reference edge moved early
 CHECK_SHIFT     = 20e-12
@@ -487,6 +487,8 @@ def figures(path, vdd, after=0.0, window=WINDOW):
     divided = [t for t in measure.crossings(data["time"], data["v(div_clk)"], vdd / 2) if t > after]
     errors = measure.paired_errors(reference, divided)
     worst = measure.worst_error(errors, *window)
+    if len(reference) <= window[1]:
+        raise measure.MeasureError(f"no reference edge closes cycle {window[1]}")
     start, stop = reference[window[0] - 1], reference[window[1]]
     supply_current = [-value for value in data["i(vdd)"]]
     power = measure.average_power(data["time"], supply_current, vdd, start, stop)
@@ -546,7 +548,7 @@ def settling_run(setup, fit, rise, delay):
     """The fitted settling run from the lock point, 100 ps off, for SETTLE_CYCLES cycles."""
     vdd = setup["vdd"]
     next_edge = FIRST_DIVIDED + 2 * T_REF
-    reference, enable, first, stop = loop_drive(next_edge, delay, vdd, cycles=SETTLE_CYCLES)
+    reference, enable, first, stop = loop_drive(next_edge, delay, vdd, cycles=SETTLE_CYCLES + 1)
     subckt = core_subckt(OSCILLATOR_OMIT, BIAS_LOADS, "lapvane_detector")
     lines = bench(setup, 0, reference, enable, cell="lapvane_detector", subckt=subckt)
     lines += oscillator_lines(fit, rise, vdd)
@@ -776,6 +778,8 @@ def two_runs(setup, band, start, next_edge, delay, fit, rise):
 
     mark = cpu_seconds()
     drift, windows = open_drift(setup, band, start, loop_stop(next_edge, delay, settled, CHECK_CYCLES))
+    print(f"open_cpu_s = {cpu_seconds() - mark:.0f}")
+    mark = cpu_seconds()
     print("loop: open tank " + " ".join(f"{f / 1e6:.2f}" for f in windows) + " MHz", file=sys.stderr)
     print(f"open_drift_mhz = {drift / 1e6:.3f}")
     if abs(drift) > DRIFT_LIMIT:
@@ -830,6 +834,7 @@ def main():
             print(f"vco_vctrl_pf = {fit['capacitance'] * 1e12:.4f}")
             delay, next_edge, rise = start_run(setup, band, start)
             print(f"divided_rise_ps = {rise * 1e12:.1f}")
+            print(f"prepare_cpu_s = {cpu_seconds():.0f}")
             errors = two_runs(setup, band, start, next_edge, delay, fit, rise)
             compare(setup, band, vctrl, lambda: points + [fit["high"]], errors, SETTLE_CYCLES, "settling run")
     except (kit.SimulationError, measure.MeasureError, OSError) as error:

@@ -241,3 +241,37 @@ def test_short_or_garbled_model_errors_fail(tmp_path, text):
 def test_missing_model_errors_fail(tmp_path):
     with pytest.raises(measure.MeasureError):
         loop.read_model_errors(str(tmp_path / "none.txt"), 3)
+
+
+# settling window
+
+def write_settling_run(path, errors):
+    reference = [1e-9 + k * T_REF for k in range(len(errors))]
+    divided = [r + e for r, e in zip(reference, errors)]
+    step = 10e-12
+    with open(path, "w") as handle:
+        handle.write("time v(ref_clk) v(div_clk) v(xpll.vctrl) i(vdd)\n")
+        t = 0.0
+        while t < reference[-1] + T_REF / 2:
+            handle.write(f"{t:.6e} {level(t, reference):.6f} {level(t, divided):.6f} 0.55 -1e-2\n")
+            t += step
+
+
+def test_settled_window_is_the_last_six_cycles(tmp_path):
+    # the largest errors sit at cycles 64 and 71, just outside the window
+    errors = [100e-12 * 0.9 ** k for k in range(63)] + [30e-12]
+    errors += [-4e-12, -9e-12, -5e-12, -6e-12, -3e-12, -3e-12] + [-40e-12]
+    path = str(tmp_path / "settling.txt")
+    write_settling_run(path, errors)
+    paired, worst, _ = loop.figures(path, VDD, 0.0, loop.SETTLE_WINDOW)
+    assert len(paired) == 71
+    assert worst == pytest.approx(-9e-12, abs=0.3e-12)
+    assert measure.mean_error(paired, *loop.SETTLE_WINDOW) == pytest.approx(-5e-12, abs=0.3e-12)
+    assert os.path.exists(tmp_path / "settling_errors.csv")
+
+
+def test_settling_run_without_the_closing_edge_fails(tmp_path):
+    path = str(tmp_path / "settling.txt")
+    write_settling_run(path, [0.0] * 70)
+    with pytest.raises(measure.MeasureError):
+        loop.figures(path, VDD, 0.0, loop.SETTLE_WINDOW)
