@@ -3,11 +3,14 @@
 # loop.py    Closed transistor loop at one corner
 # =============================================================================
 
+import importlib.util
 import math
 import os
 import resource
 import subprocess
 import sys
+
+import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
@@ -689,7 +692,7 @@ def model_step(setup, parameters, band, vctrl, points, cycles):
                    [f"{name} {parameters[name]:.9e}" for name in MODEL_PARAMETERS] + [""])
     table = write(folder, "model_vco.txt", vco_table(band, points) + [""])
     errors = os.path.join(folder, "model_errors.txt")
-    command = [MODEL_BINARY, f"+params={params}", f"+vco={table}", "+mode=step", f"+band={band}",
+    command = [MODEL_BINARY, f"+params={params}", f"+vco={table}", f"+vdd={setup['vdd']}", "+mode=step", f"+band={band}",
                f"+vctrl={vctrl:.6f}", f"+step_s={LEAD:.6e}", f"+cycles={cycles}", f"+errors={errors}"]
     try:
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
@@ -704,13 +707,45 @@ def model_step(setup, parameters, band, vctrl, points, cycles):
     return read_model_errors(errors, cycles)
 
 
-def model_parameters(setup):
-    """Block parameters of the model, measured at this corner, or None with the reason."""
-    if not os.path.exists(os.path.join(ROOT, "benches", "model.py")):
-        return None, "the block measurements of the model bench are not in this tree"
-    if not os.path.exists(MODEL_BINARY):
-        return None, "build/model/Vmodel_top is not built"
-    return None, "the block measurements of the model bench are not joined to the loop bench yet"
+def model_parameters(setup, band, vctrl):
+    """Block parameters of the model at this corner and lock point, or None with the reason.
+
+    The pump currents and the capacitance added on vctrl are interpolated
+    to the lock point between the model bench's three control voltages.
+    The step run starts with the tank running, so start_s is zero.
+    """
+    path = os.path.join(ROOT, "benches", "model.py")
+    if not os.path.exists(path):
+        return None, "the model bench is not in this tree"
+    specification = importlib.util.spec_from_file_location("model_bench", path)
+    blocks = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(blocks)
+    try:
+        blocks.build_model()
+    except blocks.ModelMissing as error:
+        return None, str(error)
+    try:
+        bench = blocks.Bench()
+        currents, vmid = bench.pump_currents()
+        (r1, c1, c2, _), added = bench.capacitances(band)
+        offset, reset, _, _ = bench.detector()
+    except blocks.SimulationError as error:
+        raise kit.SimulationError(f"model parameters: {error}") from error
+    print("loop: model parameter CPU " + " ".join(f"{group} {seconds:.0f} s"
+                                                   for group, seconds in bench.cpu.items()), file=sys.stderr)
+    points = sorted(currents)
+
+    def at(values):
+        return float(numpy.interp(vctrl, points, [values[point] for point in points]))
+
+    parameters = {
+        "ref_hz": F_TARGET / N_DIVIDE, "n": N_DIVIDE,
+        "icp_up_a": at({point: currents[point][0] for point in points}),
+        "icp_dn_a": at({point: currents[point][1] for point in points}),
+        "r1_ohm": r1, "c1_f": c1, "c2_f": c2 + at(added), "offset_s": offset, "reset_s": reset,
+        "start_s": 0.0, "vmid_v": vmid, "window_low_v": blocks.WINDOW[0], "window_high_v": blocks.WINDOW[1],
+    }
+    return parameters, None
 
 
 def compare(setup, band, vctrl, points, errors, cycles, run):
@@ -718,10 +753,11 @@ def compare(setup, band, vctrl, points, errors, cycles, run):
 
     points gives the oscillator's measured points when the model can run.
     """
-    parameters, reason = model_parameters(setup)
+    parameters, reason = model_parameters(setup, band, vctrl)
     if parameters is None:
         print(f"loop: model_error_pct not measured, {reason}")
         return
+    print("loop: model " + " ".join(f"{name} {parameters[name]:.4g}" for name in MODEL_PARAMETERS))
     model = model_step(setup, parameters, band, vctrl, points(), cycles)
     print(f"loop: model_error_pct against the {run}")
     print(f"model_error_pct = {measure.model_error_pct(errors, model, LEAD, cycles):.2f}")

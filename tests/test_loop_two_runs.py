@@ -275,3 +275,22 @@ def test_settling_run_without_the_closing_edge_fails(tmp_path):
     write_settling_run(path, [0.0] * 70)
     with pytest.raises(measure.MeasureError):
         loop.figures(path, VDD, 0.0, loop.SETTLE_WINDOW)
+
+
+def test_model_step_starts_from_the_step(tmp_path):
+    import subprocess
+    subprocess.run(["make", "-s", "model-sim"], cwd=kit.ROOT, check=True)
+    parameters = {"ref_hz": 125e6, "n": 32, "icp_up_a": 500e-6, "icp_dn_a": 500e-6, "r1_ohm": 7.7e3,
+                  "c1_f": 31e-12, "c2_f": 1.6e-12, "offset_s": 0.0, "reset_s": 100e-12, "start_s": 0.0,
+                  "vmid_v": 0.55, "window_low_v": 0.25, "window_high_v": 0.85}
+    points = [(v, 4.0e9 + 165e6 * (v - 0.5)) for v in (0.45, 0.5, 0.55)]
+    setup = {"dir": str(tmp_path), "vdd": VDD}
+    errors = loop.model_step(setup, parameters, 7, 0.5, points, 40)
+    assert len(errors) == 40
+    assert errors[0] == pytest.approx(100e-12, abs=1e-12)
+    # the nominal loop crosses zero near cycle 10 and ends within 15 ps
+    assert errors[5] < 60e-12 and errors[15] < 5e-12
+    assert abs(errors[-1]) < 15e-12
+    with pytest.raises(measure.MeasureError):
+        missing = {name: value for name, value in parameters.items() if name != "c1_f"}
+        loop.model_step(setup, missing, 7, 0.5, points, 40)
