@@ -55,7 +55,7 @@ IN_LOCK         = 10e-12     # first error of the check run against the settled 
 SHIFT_SEEN      = (10e-12, 30e-12)
 VCTRL_LEAST     = 0.05e-3    # added vctrl rise a cycle after the shift, V
 VCTRL_BEFORE    = 1e-9       # vctrl is sampled this long before each reference edge
-KVCO_STEP       = 0.03
+KVCO_STEP       = 0.06       # V, past the vctrl excursion of the 100 ps step
 INJECT          = (20e-6, 2e-9)   # current and length of the vctrl charge pulse
 INJECT_WINDOW   = 1e-9
 
@@ -377,15 +377,20 @@ def start_point(setup, band, f_vmid, check=True):
 
 
 def oscillator_fit(setup, band, vctrl, frequency, trim):
-    """Local Kvco and the load of vco_core on vctrl, from one corrected core run.
+    """Local Kvco and the load of vco_core on vctrl, from two corrected core runs.
 
-    The run starts KVCO_STEP above the lock point, as a trim step does, and
-    reads its frequency over the same window. Then a charge pulse moves
-    vctrl, and the charge that vco_core takes through a sense source in
-    series with its pin gives the pin's capacitance at full tank swing.
+    The runs start KVCO_STEP below and above the lock point, as trim steps
+    do, and read their frequency over the same window. After the upper run
+    a charge pulse moves vctrl, and the charge that vco_core takes through
+    a sense source in series with its pin gives the pin's capacitance at
+    full tank swing.
     """
     data, correction = trim
-    v_high = vctrl + KVCO_STEP
+    v_low, v_high = vctrl - KVCO_STEP, vctrl + KVCO_STEP
+    start, _ = settled_state(data, v_low, correction)
+    low = core_run(setup, band, start, TRIM_STOP, "kvco_low")
+    f_low = measure.frequency(tank_edges(low), TRIM_FROM, TRIM_STOP)
+
     start, _ = settled_state(data, v_high, correction)
     current, length = INJECT
     on = TRIM_STOP
@@ -401,17 +406,18 @@ def oscillator_fit(setup, band, vctrl, frequency, trim):
     ]
     data = simulate(setup, "kvco", lines, stop, TANK + ["v(xpll.vctrl)", "i(vsense)"])
     f_high = measure.frequency(tank_edges(data), TRIM_FROM, TRIM_STOP)
-    kvco = (f_high - frequency) / KVCO_STEP
-    if kvco <= 0:
-        raise kit.SimulationError("the oscillator frequency does not rise with vctrl")
+    if not f_low < frequency < f_high:
+        raise kit.SimulationError(f"the oscillator gives {f_low / 1e9:.6f}, {frequency / 1e9:.6f} and "
+                                  f"{f_high / 1e9:.6f} GHz at {v_low:.4f}, {vctrl:.4f} and {v_high:.4f} V, "
+                                  "which do not rise with vctrl")
     capacitance = measure.pin_capacitance(data["time"], data["v(xpll.vctrl)"], data["i(vsense)"],
                                           on - INJECT_WINDOW, on + length + INJECT_WINDOW / 2,
                                           INJECT_WINDOW)
     if not 0 < capacitance < 5e-12:
         raise kit.SimulationError(f"vco_core loads vctrl with {capacitance * 1e12:.3f} pF, "
                                   "outside 0 to 5 pF")
-    return {"vctrl": vctrl, "frequency": frequency, "kvco": kvco, "capacitance": capacitance,
-            "high": (v_high, f_high)}
+    return {"vctrl": vctrl, "frequency": frequency, "kvco": (f_high - f_low) / (2 * KVCO_STEP),
+            "capacitance": capacitance, "table": [(v_low, f_low), (vctrl, frequency), (v_high, f_high)]}
 
 
 def open_drift(setup, band, start, stop):
@@ -703,8 +709,11 @@ def model_step(setup, parameters, band, vctrl, points, cycles):
     count = [line for line in result.stdout.splitlines() if line.startswith("model.assertions = ")]
     if result.returncode != 0 or len(count) != 1:
         raise kit.SimulationError(f"the model step run fails (exit {result.returncode})")
-    print("loop: " + count[0])
-    return read_model_errors(errors, cycles)
+    try:
+        assertions = int(count[0].split("=")[1])
+    except ValueError as failure:
+        raise measure.MeasureError(f"garbled model line: {count[0]!r}") from failure
+    return read_model_errors(errors, cycles), assertions
 
 
 def model_parameters(setup, band, vctrl):
@@ -758,9 +767,16 @@ def compare(setup, band, vctrl, points, errors, cycles, run):
         print(f"loop: model_error_pct not measured, {reason}")
         return
     print("loop: model " + " ".join(f"{name} {parameters[name]:.4g}" for name in MODEL_PARAMETERS))
-    model = model_step(setup, parameters, band, vctrl, points(), cycles)
+    model, assertions = model_step(setup, parameters, band, vctrl, points(), cycles)
+    difference = measure.model_error_pct(errors, model, LEAD, cycles)
+    print(f"loop: model step run, {assertions} failed assertions, errors "
+          + " ".join(f"{e * 1e12:.1f}" for e in model) + " ps")
+    if assertions:
+        print(f"loop: model_error_pct not printed, the model step run fails {assertions} assertions "
+              f"and differs by {difference:.2f} % from the {run}")
+        return
     print(f"loop: model_error_pct against the {run}")
-    print(f"model_error_pct = {measure.model_error_pct(errors, model, LEAD, cycles):.2f}")
+    print(f"model_error_pct = {difference:.2f}")
 
 
 # -----------------------------------------------------------------------------
@@ -859,10 +875,12 @@ def main():
         vctrl, frequency, start, points, trim = start_point(setup, band, f_vmid, check=full)
         print(f"band_code = {band}")
         print(f"vctrl_start_v = {vctrl:.4f}")
+        print("loop: settled points " + " ".join(f"{v:.4f} V {f / 1e9:.6f} GHz," for v, f in points),
+              file=sys.stderr)
         if full:
             delay, next_edge, rise = start_run(setup, band, start)
             errors = forty_cycle_run(setup, band, start, next_edge, delay)
-            compare(setup, band, vctrl, lambda: points + [oscillator_fit(setup, band, vctrl, frequency, trim)["high"]],
+            compare(setup, band, vctrl, lambda: oscillator_fit(setup, band, vctrl, frequency, trim)["table"],
                     errors, CYCLES, "40-cycle transistor run")
         else:
             fit = oscillator_fit(setup, band, vctrl, frequency, trim)
@@ -872,7 +890,7 @@ def main():
             print(f"divided_rise_ps = {rise * 1e12:.1f}")
             print(f"prepare_cpu_s = {cpu_seconds():.0f}")
             errors = two_runs(setup, band, start, next_edge, delay, fit, rise)
-            compare(setup, band, vctrl, lambda: points + [fit["high"]], errors, SETTLE_CYCLES, "settling run")
+            compare(setup, band, vctrl, lambda: fit["table"], errors, SETTLE_CYCLES, "settling run")
     except (kit.SimulationError, measure.MeasureError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
         print(f"loop_cpu_s = {cpu_seconds():.0f}")

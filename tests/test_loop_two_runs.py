@@ -285,7 +285,8 @@ def test_model_step_starts_from_the_step(tmp_path):
                   "vmid_v": 0.55, "window_low_v": 0.25, "window_high_v": 0.85}
     points = [(v, 4.0e9 + 165e6 * (v - 0.5)) for v in (0.45, 0.5, 0.55)]
     setup = {"dir": str(tmp_path), "vdd": VDD}
-    errors = loop.model_step(setup, parameters, 7, 0.5, points, 40)
+    errors, assertions = loop.model_step(setup, parameters, 7, 0.5, points, 40)
+    assert assertions == 0
     assert len(errors) == 40
     assert errors[0] == pytest.approx(100e-12, abs=1e-12)
     # the nominal loop crosses zero near cycle 10 and ends within 15 ps
