@@ -47,7 +47,10 @@ FIRST_ERROR = (90e-12, 110e-12)
 # two-run scheme of the corners
 SETTLE_CYCLES   = 70
 SETTLE_WINDOW   = (65, 70)
-SETTLE_STEP     = 10e-12     # largest step of the settling run, which has no tank
+# The settling run has no tank, so its step may grow between edges. At 10 ps
+# the errors stay within 0.75 ps of a 5 ps run over 12 cycles, and at 25 ps
+# they drift 4 ps away.
+SETTLE_STEP     = 10e-12
 CHECK_CYCLES    = 10
 CHECK_STEP_AT   = 5          # first reference edge moved early
 CHECK_SHIFT     = 20e-12
@@ -883,11 +886,11 @@ def main():
             compare(setup, band, vctrl, lambda: oscillator_fit(setup, band, vctrl, frequency, trim)["table"],
                     errors, CYCLES, "40-cycle transistor run")
         else:
+            delay, next_edge, rise = start_run(setup, band, start)
+            print(f"divided_rise_ps = {rise * 1e12:.1f}")
             fit = oscillator_fit(setup, band, vctrl, frequency, trim)
             print(f"kvco_mhz_per_v = {fit['kvco'] / 1e6:.2f}")
             print(f"vco_vctrl_pf = {fit['capacitance'] * 1e12:.4f}")
-            delay, next_edge, rise = start_run(setup, band, start)
-            print(f"divided_rise_ps = {rise * 1e12:.1f}")
             print(f"prepare_cpu_s = {cpu_seconds():.0f}")
             errors = two_runs(setup, band, start, next_edge, delay, fit, rise)
             compare(setup, band, vctrl, lambda: fit["table"], errors, SETTLE_CYCLES, "settling run")
