@@ -379,22 +379,13 @@ def start_point(setup, band, f_vmid, check=True):
     raise kit.SimulationError(f"no vctrl gives {F_TARGET / 1e9} GHz in band {band}")
 
 
-def oscillator_fit(setup, band, vctrl, frequency, trim):
-    """Local Kvco and the load of vco_core on vctrl, from two corrected core runs.
+def sensed_run(setup, band, start, tag):
+    """A corrected core run with a charge pulse into vctrl after the trim window.
 
-    The runs start KVCO_STEP below and above the lock point, as trim steps
-    do, and read their frequency over the same window. After the upper run
-    a charge pulse moves vctrl, and the charge that vco_core takes through
-    a sense source in series with its pin gives the pin's capacitance at
-    full tank swing.
+    Returns the frequency over the trim window and the capacitance that
+    vco_core shows at its vctrl pin, from the charge it takes through a
+    sense source in series with the pin while the pulse moves vctrl.
     """
-    data, correction = trim
-    v_low, v_high = vctrl - KVCO_STEP, vctrl + KVCO_STEP
-    start, _ = settled_state(data, v_low, correction)
-    low = core_run(setup, band, start, TRIM_STOP, "kvco_low")
-    f_low = measure.frequency(tank_edges(low), TRIM_FROM, TRIM_STOP)
-
-    start, _ = settled_state(data, v_high, correction)
     current, length = INJECT
     on = TRIM_STOP
     stop = on + length + 2 * INJECT_WINDOW
@@ -407,20 +398,37 @@ def oscillator_fit(setup, band, vctrl, frequency, trim):
         f"iinject 0 xpll.vctrl pwl(0 0 {on:.6e} 0 {on + 20e-12:.6e} {current:.4g} "
         f"{on + length:.6e} {current:.4g} {on + length + 20e-12:.6e} 0)",
     ]
-    data = simulate(setup, "kvco", lines, stop, TANK + ["v(xpll.vctrl)", "i(vsense)"])
-    f_high = measure.frequency(tank_edges(data), TRIM_FROM, TRIM_STOP)
-    if not f_low < frequency < f_high:
-        raise kit.SimulationError(f"the oscillator gives {f_low / 1e9:.6f}, {frequency / 1e9:.6f} and "
-                                  f"{f_high / 1e9:.6f} GHz at {v_low:.4f}, {vctrl:.4f} and {v_high:.4f} V, "
-                                  "which do not rise with vctrl")
+    data = simulate(setup, tag, lines, stop, TANK + ["v(xpll.vctrl)", "i(vsense)"])
+    frequency = measure.frequency(tank_edges(data), TRIM_FROM, TRIM_STOP)
     capacitance = measure.pin_capacitance(data["time"], data["v(xpll.vctrl)"], data["i(vsense)"],
                                           on - INJECT_WINDOW, on + length + INJECT_WINDOW / 2,
                                           INJECT_WINDOW)
     if not 0 < capacitance < 5e-12:
-        raise kit.SimulationError(f"vco_core loads vctrl with {capacitance * 1e12:.3f} pF, "
+        raise kit.SimulationError(f"vco_core loads vctrl with {capacitance * 1e12:.3f} pF in {tag}, "
                                   "outside 0 to 5 pF")
+    return frequency, capacitance
+
+
+def oscillator_fit(setup, band, vctrl, frequency, trim):
+    """Local Kvco and the load of vco_core on vctrl, from two corrected core runs.
+
+    The runs start KVCO_STEP below and above the lock point, as trim steps
+    do, and each ends with a charge pulse on vctrl. The mean of the two
+    capacitances stands for the lock point.
+    """
+    data, correction = trim
+    v_low, v_high = vctrl - KVCO_STEP, vctrl + KVCO_STEP
+    f_low, c_low = sensed_run(setup, band, settled_state(data, v_low, correction)[0], "kvco_low")
+    f_high, c_high = sensed_run(setup, band, settled_state(data, v_high, correction)[0], "kvco_high")
+    if not f_low < frequency < f_high:
+        raise kit.SimulationError(f"the oscillator gives {f_low / 1e9:.6f}, {frequency / 1e9:.6f} and "
+                                  f"{f_high / 1e9:.6f} GHz at {v_low:.4f}, {vctrl:.4f} and {v_high:.4f} V, "
+                                  "which do not rise with vctrl")
+    print(f"loop: vco_core loads vctrl with {c_low * 1e12:.4f} pF at {v_low:.4f} V and "
+          f"{c_high * 1e12:.4f} pF at {v_high:.4f} V", file=sys.stderr)
     return {"vctrl": vctrl, "frequency": frequency, "kvco": (f_high - f_low) / (2 * KVCO_STEP),
-            "capacitance": capacitance, "table": [(v_low, f_low), (vctrl, frequency), (v_high, f_high)]}
+            "capacitance": (c_low + c_high) / 2,
+            "table": [(v_low, f_low), (vctrl, frequency), (v_high, f_high)]}
 
 
 def open_drift(setup, band, start, stop):
