@@ -554,8 +554,9 @@ def oscillator_lines(fit, rise, vdd):
     return [
         "",
         "* behavioural oscillator and divider, fitted at this corner",
-        "* A tank at 50 steps a cycle would cost hours over the 70 cycles, so this run",
-        "* alone integrates the divided phase and drives div_clk with the measured edge.",
+        "* The transistor tank at 50 steps a cycle and its open check would take about",
+        "* 40 minutes of CPU over 70 cycles, so this run alone integrates the divided",
+        "* phase and drives div_clk with the edge measured on the transistor divider.",
         f"bdrift 0 drift i={{{drift}}}",
         "cdrift drift 0 1",
         f"bdivided div_clk 0 v={{{vdd / 2} * (1 + tanh({edge_sharpness(rise):.6g} * "
@@ -598,7 +599,7 @@ def check_run(setup, band, start, next_edge, delay, settled):
 def check_figures(path, vdd, after, settled):
     """Division, start in lock and the sign of the correction in the check run.
 
-    Returns the figures it checked and a list of what failed.
+    Returns the paired errors and the checked figures with a list of what failed.
     """
     data = measure.read_wrdata(path, CHECK_NAMES)
     time = data["time"]
