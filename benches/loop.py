@@ -40,6 +40,7 @@ MEAN_CYCLES = 40
 JUMP_CYCLES = 4
 LOOP_FROM   = 30e-9
 F_TOLERANCE = 0.15e6
+SLOPE_SPAN  = 2e-3
 DRIFT_LIMIT = 0.2e6
 DRIFT_SPAN  = 2 * T_REF
 FIRST_ERROR = (90e-12, 110e-12)
@@ -371,7 +372,9 @@ def start_point(setup, band, f_vmid, check=True):
         points.append((v_new, f_new))
         if abs(f_new - F_TARGET) < F_TOLERANCE:
             return v_new, f_new, settled_state(data, v_new, correction)[0], points, (data, correction)
-        if abs(v_new - v_now) > 1e-4:
+        # A 48 ns run reads its frequency to about 0.05 MHz, so a step
+        # shorter than SLOPE_SPAN keeps the slope it had.
+        if abs(v_new - v_now) > SLOPE_SPAN:
             slope = (f_new - f_now) / (v_new - v_now)
             if slope <= 0:
                 raise kit.SimulationError("the oscillator frequency does not rise with vctrl")
