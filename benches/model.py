@@ -113,6 +113,27 @@ def filter_fit(frequency, admittance):
     return r1, c1, c2, error
 
 
+def running_state(data, edges, cycles=4):
+    """Common mode, tail, coil loss voltage and swing over the last whole cycles of a tank run.
+
+    loss is a quarter of the peak-to-peak voltage across the coil's series
+    resistor, so la and lb set that far either side of the common mode put the
+    peak coil current through the coil.
+    """
+    if len(edges) < cycles + 1:
+        raise measure.MeasureError(f"a running state needs {cycles + 1} rising edges")
+    time = data["time"]
+    first, last = edges[-cycles - 1], edges[-1]
+    inside = (time >= first) & (time <= last)
+    difference = data["v(la)"] - data["v(lb)"]
+    return {
+        "common": measure.mean(list(time), list(0.5 * (data["v(la)"] + data["v(lb)"])), first, last),
+        "tail": measure.mean(list(time), list(data["v(xvco.tail)"]), first, last),
+        "loss": float(np.ptp((data["v(la)"] - data["v(xcoil.mid)"])[inside])) / 4,
+        "swing": float(np.ptp(difference[inside])) / 2,
+    }
+
+
 def capacitance_at(frequency, admittance, at):
     """Capacitance Im(Y)/w at a frequency, log-interpolated."""
     frequency = np.asarray(frequency, dtype=float)
@@ -251,6 +272,16 @@ def model_figures(output):
 # ngspice runs
 # -----------------------------------------------------------------------------
 
+FAILURES = ("simulation(s) aborted", "timestep too small", "no such vector", "non-existent node")
+
+
+def log_failures(log):
+    """Lines of an ngspice log that void its run."""
+    return [line for line in log.splitlines()
+            if line.lower().lstrip().startswith(("error", "fatal"))
+            or any(text in line.lower() for text in FAILURES)]
+
+
 class Bench:
     def __init__(self):
         try:
@@ -292,11 +323,7 @@ class Bench:
         log = result.stdout + result.stderr
         with open(os.path.join(self.folder, name + ".log"), "w") as handle:
             handle.write(log)
-        failed = [line for line in log.splitlines()
-                  if line.lower().startswith(("error", "fatal"))
-                  or "simulation(s) aborted" in line.lower()
-                  or "timestep too small" in line.lower()
-                  or "no such vector" in line.lower()]
+        failed = log_failures(log)
         if result.returncode != 0 or failed:
             raise SimulationError(f"{name}: {'; '.join(failed[:3]) or result.returncode}")
         for output in outputs:
@@ -462,17 +489,10 @@ class Bench:
             raise measure.MeasureError(f"band {band} at {vctrl} V does not sustain: {error}") from error
         edges = measure.crossings(list(time), list(difference), 0.0)
         frequency = measure.frequency(edges, COUNT_FROM, stop)
-        first, last = edges[-1] - 4 / frequency, edges[-1]
-        inside = (time >= first) & (time <= last)
-        running = {
-            "common": measure.mean(list(time), list(0.5 * (data["v(la)"] + data["v(lb)"])), first, last),
-            "tail": measure.mean(list(time), list(data["v(xvco.tail)"]), first, last),
-            "loss": float(np.ptp((data["v(la)"] - data["v(xcoil.mid)"])[inside])) / 4,
-            "swing": float(np.ptp(difference[inside])) / 2,
-        }
+        running = running_state(data, edges)
         if currents is None:
-            running["currents"] = [measure.mean(list(time), list(data[f"i(vi{name})"]), first, last)
-                                   for name in ("tail", "bdiv", "bbuf")]
+            running["currents"] = [measure.mean(list(time), list(data[f"i(vi{source})"]), edges[-5], edges[-1])
+                                   for source in ("tail", "bdiv", "bbuf")]
         return frequency, running
 
     def oscillator_table(self):
@@ -494,7 +514,7 @@ class Bench:
                                                    states[nearest], TABLE_STOP, currents)
                 states[(band, vctrl)] = running
                 table[band].append((vctrl, frequency))
-        return table, currents, states
+        return table, currents
 
     # -------------------------------------------------------------------------
     # Detector reset pulse and static offset
@@ -543,13 +563,16 @@ class Bench:
     # -------------------------------------------------------------------------
     # Start from power-up
     # -------------------------------------------------------------------------
-    def start_lines(self, supply):
+    def start_lines(self, supply, tank=True):
+        # A 1 ohm short in place of the coil gives the tank's DC point but no
+        # resonance, so a run without it cannot start ringing from numerical noise.
+        coil = "Xcoil   la      lb      0       coil" if tank else "Rcoil   la      lb      1"
         return [
             f"Vsupply vdd     0       {supply}",
             "Xbias   vdd     iout0   iout1   iout2   iout3   icp     vmid    vdd     0 bias",
             "Vitail  iout0   itail   0",
             "Xvco    la      lb      vmid    0       0       0       0       itail   vdd 0 vco_core",
-            "Xcoil   la      lb      0       coil",
+            coil,
             "Xdiv    la      lb      d2p     d2n     iout1   vdd     0       div2_cml",
             "Xconv   d2p     d2n     c2      vdd     0       cml2cmos",
             "Xbuf    la      lb      ckp     ckn     iout2   vdd     0       clk_buf",
@@ -562,10 +585,10 @@ class Bench:
     def start(self):
         """Start time from power-up: bias from a supply ramp, then the tank's growth.
 
-        The ramp run has no kick, so the tank stays balanced and the run takes
-        long steps. The tank's swing follows its tail current within
-        nanoseconds, so the bias is taken as started when the tail current
-        reaches 90 % of its settled value and vmid lies within 2 % of its own.
+        The ramp run has no coil, so it takes long steps. The tank's swing
+        follows its tail current within nanoseconds, so the bias is taken as
+        started when the tail current reaches 90 % of its settled value and
+        vmid lies within 2 % of its own.
         The growth run starts from the settled operating point with the 0.1 fC
         kick of the start-up testbench and adds the time to 90 % of its swing.
         """
@@ -580,7 +603,7 @@ class Bench:
         growth = established(data["time"], data["v(la)"] - data["v(lb)"], GROWTH_LAST) - KICK_AT
 
         names = ["i(vitail)", "v(vmid)"]
-        body = self.start_lines(f"pwl(0 0 {RAMP:.3e} {self.vdd})")
+        body = self.start_lines(f"pwl(0 0 {RAMP:.3e} {self.vdd})", tank=False)
         control = [f"tran 1n {RAMP_STOP:.3e}", "set wr_singlescale", "set wr_vecnames",
                    "option numdgt=10", "wrdata ramp.txt " + " ".join(names)]
         self.run("ramp", "start", body, control, ["ramp.txt"])
@@ -686,12 +709,21 @@ def run_model(folder, parameters, table, vdd):
 
 def main():
     bench = Bench()
+    try:
+        return measure_and_model(bench)
+    finally:
+        cpu = " ".join(f"{group} {seconds:.0f}" for group, seconds in bench.cpu.items())
+        print(f"cpu seconds: {sum(bench.cpu.values()):.0f} of ngspice ({cpu})")
 
+
+def measure_and_model(bench):
     currents, vmid = bench.pump_currents()
     for point, (up, dn) in currents.items():
         print(f"model: vctrl {point:.2f} V, UP {up * 1e6:.2f} uA, DN {dn * 1e6:.2f} uA", file=sys.stderr)
 
-    table, tank_currents, states = bench.oscillator_table()
+    table, tank_currents = bench.oscillator_table()
+    print("model: bias leaf gives " + ", ".join(f"{c * 1e6:.2f}" for c in tank_currents)
+          + " uA to the core, divider and buffer", file=sys.stderr)
     for band in range(BANDS):
         print(f"model: band {band:2d} " + " ".join(f"{f / 1e9:.5f}" for _, f in sorted(table[band]))
               + " GHz", file=sys.stderr)
@@ -733,8 +765,6 @@ def main():
         handle.write(parameter_text(dict(parameters, ref_hz=REFERENCES[1])))
     with open(os.path.join(bench.folder, "model_vco.txt"), "w") as handle:
         handle.write(table_text(table))
-    cpu = " ".join(f"{group} {seconds:.0f}" for group, seconds in bench.cpu.items())
-    print(f"cpu seconds: {sum(bench.cpu.values()):.0f} of ngspice ({cpu})")
 
     # Without the model the two rows that read it have no figure and fail,
     # while the linear rows above are still judged.
