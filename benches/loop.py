@@ -3,9 +3,14 @@
 # loop.py    Closed transistor loop at one corner
 # =============================================================================
 
+import importlib.util
+import math
 import os
 import resource
+import subprocess
 import sys
+
+import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
@@ -26,6 +31,8 @@ VMID        = 0.55
 KVCO_PLAN   = 165e6
 SEARCH_STOP = 6e-9
 SEARCH_FROM = 3.5e-9
+SWING_SPAN  = 1e-9
+SWING_LEAST = 0.2            # V peak to peak across the coil
 SETTLE_STOP = 200e-9
 TRIM_STOP   = 48e-9
 TRIM_FROM   = 24e-9
@@ -33,9 +40,28 @@ MEAN_CYCLES = 40
 JUMP_CYCLES = 4
 LOOP_FROM   = 30e-9
 F_TOLERANCE = 0.15e6
+SLOPE_SPAN  = 2e-3
 DRIFT_LIMIT = 0.2e6
 DRIFT_SPAN  = 2 * T_REF
 FIRST_ERROR = (90e-12, 110e-12)
+
+# two-run scheme of the corners
+SETTLE_CYCLES   = 70
+SETTLE_WINDOW   = (65, 70)
+# The settling run has no tank, so its step may grow between edges. At 10 ps
+# the errors stay within 0.75 ps of a 5 ps run over 12 cycles, and at 25 ps
+# they drift 4 ps away.
+SETTLE_STEP     = 10e-12
+CHECK_CYCLES    = 10
+CHECK_STEP_AT   = 5          # first reference edge moved early
+CHECK_SHIFT     = 20e-12
+IN_LOCK         = 10e-12     # first error of the check run against the settled error
+SHIFT_SEEN      = (10e-12, 30e-12)
+VCTRL_LEAST     = 0.05e-3    # added vctrl rise a cycle after the shift, V
+VCTRL_BEFORE    = 1e-9       # vctrl is sampled this long before each reference edge
+KVCO_STEP       = 0.06       # V, past the vctrl excursion of the 100 ps step
+INJECT          = (20e-6, 2e-9)   # current and length of the vctrl charge pulse
+INJECT_WINDOW   = 1e-9
 
 # The oscillator side of the top level runs alone for the band and vctrl
 # search and for the open check, because the detector and the divider cells
@@ -62,12 +88,17 @@ SLOW_NODES = (
 # Decks
 # -----------------------------------------------------------------------------
 
-def pwl_clock(first, stop, vdd):
-    """Reference with rising 50 % points at first + k * T_REF."""
+def pwl_clock(first, stop, vdd, shift=None):
+    """Reference with rising 50 % points at first + k * T_REF.
+
+    shift is a cycle, counted from 1, and a time by which every edge from
+    that cycle on comes early.
+    """
     points = [(0.0, 0.0)]
     k = 0
     while True:
-        rise = first + k * T_REF - EDGE / 2
+        early = shift[1] if shift and k + 1 >= shift[0] else 0.0
+        rise = first + k * T_REF - early - EDGE / 2
         if rise > stop:
             break
         fall = rise + T_REF / 2
@@ -82,10 +113,12 @@ def pwl_pulse(start, width, vdd):
     return f"0 0 {rise:.6e} 0 {rise + EDGE:.6e} {vdd} {rise + width:.6e} {vdd} {rise + width + EDGE:.6e} 0"
 
 
-def core_subckt(omit=CORE_OMIT):
-    """The top level without the given instances, as subckt lapvane_core.
+def core_subckt(omit=CORE_OMIT, extra=IDLE_TIES, name="lapvane_core", rename=None):
+    """The top level without the given instances, as a subckt of its own name.
 
     Wire loads left on a net that no remaining instance touches are dropped.
+    rename maps an instance to a new net for its third field (the vctrl pin
+    of vco_core), so a sense source can be placed in series with it.
     """
     with open(TOP) as handle:
         lines = []
@@ -104,12 +137,19 @@ def core_subckt(omit=CORE_OMIT):
     kept = [line for line in kept
             if not line.lower().startswith("cw_") or line.split()[1].lower() in used]
     if len(devices) + len(omit) != len([line for line in body if not line.lower().startswith("cw_")]):
-        raise kit.SimulationError("the top level does not hold every instance that the core omits")
-    header = lines[start].replace("lapvane_pll", "lapvane_core", 1)
-    return [header, *kept, *IDLE_TIES, ".ends lapvane_core"]
+        raise kit.SimulationError(f"the top level does not hold every instance that {name} omits")
+    for instance, net in (rename or {}).items():
+        index = next((k for k, line in enumerate(kept) if line.split()[0].lower() == instance), None)
+        if index is None:
+            raise kit.SimulationError(f"the top level has no {instance}")
+        fields = kept[index].split()
+        fields[3] = net
+        kept[index] = " ".join(fields)
+    header = lines[start].replace("lapvane_pll", name, 1)
+    return [header, *kept, *extra, f".ends {name}"]
 
 
-def bench(setup, band, reference, cp_enable, cell="lapvane_pll"):
+def bench(setup, band, reference, cp_enable, cell="lapvane_pll", subckt=None):
     vdd = setup["vdd"]
     bits = [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
     lines = [
@@ -118,7 +158,9 @@ def bench(setup, band, reference, cp_enable, cell="lapvane_pll"):
         f".include {setup['netlist']}",
         f".include {TOP}",
     ]
-    if cell == "lapvane_core":
+    if subckt is not None:
+        lines += subckt
+    elif cell == "lapvane_core":
         lines += core_subckt()
     lines += [
         "",
@@ -171,9 +213,9 @@ def write(folder, name, lines):
     return path
 
 
-def simulate(setup, tag, lines, stop, names):
+def simulate(setup, tag, lines, stop, names, largest=STEP):
     """Runs a transient to stop and returns the named vectors."""
-    lines = lines + [".save " + " ".join(names), f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}"]
+    lines = lines + [".save " + " ".join(names), f".tran {STEP:.3e} {stop:.6e} 0 {largest:.3e}"]
     lines += control(["run"], ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
                                f"wrdata {tag}.txt " + " ".join(names)])
     kit.run(write(setup["dir"], f"{tag}.sp", lines), setup["dir"])
@@ -275,6 +317,11 @@ def find_band(setup):
     def at(code):
         if code not in tried:
             data = core_run(setup, code, kicked(VMID), SEARCH_STOP, f"search_b{code}")
+            difference = [a - b for a, b in zip(data["v(xpll.la)"], data["v(xpll.lb)"])]
+            try:
+                measure.sustained_swing(data["time"], difference, SEARCH_STOP, SWING_SPAN, SWING_LEAST)
+            except measure.MeasureError as error:
+                raise kit.SimulationError(f"the tank does not oscillate in band {code}: {error}") from error
             edges = [t for t in tank_edges(data) if t >= SEARCH_FROM]
             if len(edges) < 5:
                 raise kit.SimulationError(f"the tank does not oscillate in band {code}")
@@ -293,19 +340,23 @@ def find_band(setup):
     return band, tried[band]
 
 
-def start_point(setup, band, f_vmid):
+def start_point(setup, band, f_vmid, check=True):
     """vctrl for the target and the settled start state there.
 
     A long first run settles every slow node. Each further run starts from the
     state that the one before ended in, corrected by what the starts before
     it measured, so a short run reads a settled frequency. The first short
     run only measures the correction, so every frequency that the search
-    uses comes from a corrected start.
+    uses comes from a corrected start. Returns the control voltage, the
+    frequency and the start state there, the settled points on the way, and
+    the last run with its correction.
     """
     v_now = VMID + (F_TARGET - f_vmid) / KVCO_PLAN
     data = core_run(setup, band, kicked(v_now), SETTLE_STOP, "settle")
-    check_division(data, setup["vdd"], SETTLE_STOP - TRIM_STOP + TRIM_FROM, SETTLE_STOP)
+    if check:
+        check_division(data, setup["vdd"], SETTLE_STOP - TRIM_STOP + TRIM_FROM, SETTLE_STOP)
     f_now = measure.frequency(tank_edges(data), SETTLE_STOP - TRIM_STOP + TRIM_FROM, SETTLE_STOP)
+    points = [(v_now, f_now)]
     start, targets = settled_state(data, v_now, {})
     data = core_run(setup, band, start, TRIM_STOP, "trim")
     correction = start_correction(data, targets, {})
@@ -318,14 +369,69 @@ def start_point(setup, band, f_vmid):
         f_new = measure.frequency(tank_edges(data), TRIM_FROM, TRIM_STOP)
         print(f"loop: band {band}, vctrl {v_new:.4f} V, {f_new / 1e9:.6f} GHz, vctrl start "
               f"{correction['vctrl'] * 1e3:.2f} mV low", file=sys.stderr)
+        points.append((v_new, f_new))
         if abs(f_new - F_TARGET) < F_TOLERANCE:
-            return v_new, f_new, settled_state(data, v_new, correction)[0]
-        if abs(v_new - v_now) > 1e-4:
+            return v_new, f_new, settled_state(data, v_new, correction)[0], points, (data, correction)
+        # A 48 ns run reads its frequency to about 0.05 MHz, so a step
+        # shorter than SLOPE_SPAN keeps the slope it had.
+        if abs(v_new - v_now) > SLOPE_SPAN:
             slope = (f_new - f_now) / (v_new - v_now)
             if slope <= 0:
                 raise kit.SimulationError("the oscillator frequency does not rise with vctrl")
         v_now, f_now = v_new, f_new
     raise kit.SimulationError(f"no vctrl gives {F_TARGET / 1e9} GHz in band {band}")
+
+
+def sensed_run(setup, band, start, tag):
+    """A corrected core run with a charge pulse into vctrl after the trim window.
+
+    Returns the frequency over the trim window and the capacitance that
+    vco_core shows at its vctrl pin, from the charge it takes through a
+    sense source in series with the pin while the pulse moves vctrl.
+    """
+    current, length = INJECT
+    on = TRIM_STOP
+    stop = on + length + 2 * INJECT_WINDOW
+    subckt = core_subckt(rename={"xvco_core": "vctrl_core"})
+    lines = bench(setup, band, "0 0 1 0", 0, cell="lapvane_core", subckt=subckt) + initial_lines(start)
+    lines += [
+        "",
+        "* sense source at the vctrl pin of vco_core, and the charge pulse",
+        "vsense xpll.vctrl xpll.vctrl_core 0",
+        f"iinject 0 xpll.vctrl pwl(0 0 {on:.6e} 0 {on + 20e-12:.6e} {current:.4g} "
+        f"{on + length:.6e} {current:.4g} {on + length + 20e-12:.6e} 0)",
+    ]
+    data = simulate(setup, tag, lines, stop, TANK + ["v(xpll.vctrl)", "i(vsense)"])
+    frequency = measure.frequency(tank_edges(data), TRIM_FROM, TRIM_STOP)
+    capacitance = measure.pin_capacitance(data["time"], data["v(xpll.vctrl)"], data["i(vsense)"],
+                                          on - INJECT_WINDOW, on + length + INJECT_WINDOW / 2,
+                                          INJECT_WINDOW)
+    if not 0 < capacitance < 5e-12:
+        raise kit.SimulationError(f"vco_core loads vctrl with {capacitance * 1e12:.3f} pF in {tag}, "
+                                  "outside 0 to 5 pF")
+    return frequency, capacitance
+
+
+def oscillator_fit(setup, band, vctrl, frequency, trim):
+    """Local Kvco and the load of vco_core on vctrl, from two corrected core runs.
+
+    The runs start KVCO_STEP below and above the lock point, as trim steps
+    do, and each ends with a charge pulse on vctrl. The mean of the two
+    capacitances stands for the lock point.
+    """
+    data, correction = trim
+    v_low, v_high = vctrl - KVCO_STEP, vctrl + KVCO_STEP
+    f_low, c_low = sensed_run(setup, band, settled_state(data, v_low, correction)[0], "kvco_low")
+    f_high, c_high = sensed_run(setup, band, settled_state(data, v_high, correction)[0], "kvco_high")
+    if not f_low < frequency < f_high:
+        raise kit.SimulationError(f"the oscillator gives {f_low / 1e9:.6f}, {frequency / 1e9:.6f} and "
+                                  f"{f_high / 1e9:.6f} GHz at {v_low:.4f}, {vctrl:.4f} and {v_high:.4f} V, "
+                                  "which do not rise with vctrl")
+    print(f"loop: vco_core loads vctrl with {c_low * 1e12:.4f} pF at {v_low:.4f} V and "
+          f"{c_high * 1e12:.4f} pF at {v_high:.4f} V", file=sys.stderr)
+    return {"vctrl": vctrl, "frequency": frequency, "kvco": (f_high - f_low) / (2 * KVCO_STEP),
+            "capacitance": (c_low + c_high) / 2,
+            "table": [(v_low, f_low), (vctrl, frequency), (v_high, f_high)]}
 
 
 def open_drift(setup, band, start, stop):
@@ -346,8 +452,9 @@ def start_run(setup, band, start):
     """The whole loop from the start state, one reference pulse and the pump off.
 
     The pulse arrives before or after the first divided edge, and either way it
-    leaves the detector idle. Returns the reference buffer delay and the first
-    divided edge after LOOP_FROM.
+    leaves the detector idle. Returns the reference buffer delay, the first
+    divided edge after LOOP_FROM and the 10 to 90 % rise time of div_clk
+    between its own extremes.
     """
     vdd = setup["vdd"]
     lines = bench(setup, band, pwl_pulse(1e-9, 4e-9, vdd), "0") + initial_lines(start)
@@ -357,46 +464,60 @@ def start_run(setup, band, start):
     later = [t for t in measure.crossings(data["time"], data["v(div_clk)"], vdd / 2) if t > LOOP_FROM]
     if not source or not buffered or not later:
         raise kit.SimulationError("the start run shows no reference or no divided edge after the start")
-    return buffered[0] - source[0], later[0]
+    settled = [v for t, v in zip(data["time"], data["v(div_clk)"]) if t > LOOP_FROM / 3]
+    rise = measure.rise_time(data["time"], data["v(div_clk)"], min(settled), max(settled), LOOP_FROM / 3)
+    return buffered[0] - source[0], later[0], rise
 
 
-def loop_stop(next_edge, delay):
-    return next_edge - LEAD - delay + CYCLES * T_REF
+def loop_stop(next_edge, delay, lead=LEAD, cycles=CYCLES):
+    return next_edge - lead - delay + cycles * T_REF
+
+
+def loop_drive(next_edge, delay, vdd, lead=LEAD, cycles=CYCLES, shift=None):
+    """Reference and pump enable of a closed run, and its first reference edge.
+
+    Every divided edge without a reference edge leaves DN high, so one more
+    reference pulse 1 ns after the last divided edge before the start returns
+    the detector to idle while the pump is still off. shift is a cycle and a
+    time by which every reference edge from that cycle on comes early.
+    """
+    first = next_edge - lead - delay
+    stop = loop_stop(next_edge, delay, lead, cycles)
+    on = first - 1.5e-9
+    idle = pwl_pulse(next_edge - T_REF + 1e-9, 4e-9, vdd).split(" ", 2)[2]
+    clock = pwl_clock(first, stop, vdd, shift).split(" ", 2)[2]
+    reference = " ".join([pwl_pulse(1e-9, 4e-9, vdd), idle, clock])
+    enable = f"pwl(0 0 {on:.6e} 0 {on + 50e-12:.6e} {vdd})"
+    return reference, enable, first, stop
 
 
 def closed_loop(setup, band, start, next_edge, delay):
     """Same start as the start run, then the pump and the reference clock.
 
     Up to the pump's enable the run repeats the start run, so the reference
-    is placed LEAD ahead of a divided edge known to the picosecond. Every
-    divided edge without a reference edge leaves DN high, so one more
-    reference pulse 1 ns after the last divided edge before the start returns
-    the detector to idle while the pump is still off.
+    is placed LEAD ahead of a divided edge known to the picosecond.
     """
-    vdd = setup["vdd"]
-    first = next_edge - LEAD - delay
-    stop = loop_stop(next_edge, delay)
-    on = first - 1.5e-9
-    idle = pwl_pulse(next_edge - T_REF + 1e-9, 4e-9, vdd).split(" ", 2)[2]
-    clock = pwl_clock(first, stop, vdd).split(" ", 2)[2]
-    reference = " ".join([pwl_pulse(1e-9, 4e-9, vdd), idle, clock])
-    enable = f"pwl(0 0 {on:.6e} 0 {on + 50e-12:.6e} {vdd})"
+    reference, enable, first, stop = loop_drive(next_edge, delay, setup["vdd"])
     lines = bench(setup, band, reference, enable) + initial_lines(start)
     simulate(setup, "loop", lines, stop, LOOP_NAMES)
     return os.path.join(setup["dir"], "loop.txt"), first - T_REF / 2
 
 
-def figures(path, vdd, after=0.0):
+def figures(path, vdd, after=0.0, window=WINDOW):
     """Errors of the cycles after a time, the worst over the window, and the power."""
     data = measure.read_wrdata(path, LOOP_NAMES)
     reference = [t for t in measure.crossings(data["time"], data["v(ref_clk)"], vdd / 2) if t > after]
     divided = [t for t in measure.crossings(data["time"], data["v(div_clk)"], vdd / 2) if t > after]
     errors = measure.paired_errors(reference, divided)
-    worst = measure.worst_error(errors, *WINDOW)
-    start, stop = reference[WINDOW[0] - 1], reference[WINDOW[1]]
+    worst = measure.worst_error(errors, *window)
+    if len(reference) <= window[1]:
+        raise measure.MeasureError(f"no reference edge closes cycle {window[1]}")
+    start, stop = reference[window[0] - 1], reference[window[1]]
     supply_current = [-value for value in data["i(vdd)"]]
     power = measure.average_power(data["time"], supply_current, vdd, start, stop)
-    with open(os.path.join(os.path.dirname(path), "errors.csv"), "w") as handle:
+    tag = os.path.splitext(os.path.basename(path))[0]
+    table = "errors.csv" if tag == "loop" else f"{tag}_errors.csv"
+    with open(os.path.join(os.path.dirname(path), table), "w") as handle:
         handle.write("cycle,reference_s,divided_s,error_s\n")
         for k, error in enumerate(errors):
             handle.write(f"{k + 1},{reference[k]:.6e},{divided[k]:.6e},{error:.6e}\n")
@@ -404,8 +525,347 @@ def figures(path, vdd, after=0.0):
 
 
 # -----------------------------------------------------------------------------
+# Settling run
+# -----------------------------------------------------------------------------
+
+# The settling run keeps the detector side on transistors and drops the tank
+# and the dividers, whose bias outputs get resistors near the level of their
+# mirror inputs.
+OSCILLATOR_OMIT = ("xvco_core", "xcoil", "xdiv2_cml", "xcml2cmos", "xdiv23_1", "xdiv23_2",
+                   "xdiv23_3", "xdiv23_4", "xclk_buf")
+BIAS_LOADS = ["rload0 iout0 VSS 10k", "rload1 iout1 VSS 10k", "rload2 iout2 VSS 10k"]
+FIRST_DIVIDED = 2e-9
+
+
+def edge_sharpness(rise):
+    """Gain of tanh(gain * sin) that gives a divided edge of this 10 to 90 % time."""
+    if not rise > 0:
+        raise measure.MeasureError("the divided edge must have a rise time")
+    return 2 * math.atanh(0.8) / (2 * math.pi * F_TARGET / N_DIVIDE * rise)
+
+
+def oscillator_lines(fit, rise, vdd):
+    """Behavioural vco_core and divider by 32, as a phase integrator driving div_clk.
+
+    Only the drift from the reference rate is integrated, so the phase
+    stays near zero and keeps its precision over the run.
+    """
+    f_divided = F_TARGET / N_DIVIDE
+    phase = -FIRST_DIVIDED * f_divided
+    drift = (f"({fit['frequency'] - F_TARGET:.6e} + {fit['kvco']:.6e} * (v(xpll.vctrl) - {fit['vctrl']:.6f}))"
+             f" / {N_DIVIDE}")
+    return [
+        "",
+        "* behavioural oscillator and divider, fitted at this corner",
+        "* The transistor tank at 50 steps a cycle and its open check would take about",
+        "* 40 minutes of CPU over 70 cycles, so this run alone integrates the divided",
+        "* phase and drives div_clk with the edge measured on the transistor divider.",
+        f"bdrift 0 drift i={{{drift}}}",
+        "cdrift drift 0 1",
+        f"bdivided div_clk 0 v={{{vdd / 2} * (1 + tanh({edge_sharpness(rise):.6g} * "
+        f"sin(2 * pi * (time * {f_divided:.6e} + v(drift) + {phase:.6f}))))}}",
+        f"cvco xpll.vctrl 0 {fit['capacitance']:.4e}",
+    ]
+
+
+def settling_run(setup, fit, rise, delay):
+    """The fitted settling run from the lock point, 100 ps off, for SETTLE_CYCLES cycles."""
+    vdd = setup["vdd"]
+    next_edge = FIRST_DIVIDED + 2 * T_REF
+    reference, enable, first, stop = loop_drive(next_edge, delay, vdd, cycles=SETTLE_CYCLES + 1)
+    subckt = core_subckt(OSCILLATOR_OMIT, BIAS_LOADS, "lapvane_detector")
+    lines = bench(setup, 0, reference, enable, cell="lapvane_detector", subckt=subckt)
+    lines += oscillator_lines(fit, rise, vdd)
+    start = {"vctrl": fit["vctrl"], **{node: fit["vctrl"] for node in FILTER_NODES}}
+    lines += initial_lines(start) + [".ic v(drift)=0"]
+    simulate(setup, "settling", lines, stop, LOOP_NAMES, largest=SETTLE_STEP)
+    return os.path.join(setup["dir"], "settling.txt"), first - T_REF / 2
+
+
+# -----------------------------------------------------------------------------
+# Check run on transistors
+# -----------------------------------------------------------------------------
+
+CHECK_NAMES = LOOP_NAMES + TANK[:2]
+
+
+def check_run(setup, band, start, next_edge, delay, settled):
+    """The whole loop started in lock, with the reference moved early after a few cycles."""
+    reference, enable, first, stop = loop_drive(next_edge, delay, setup["vdd"], lead=settled,
+                                                cycles=CHECK_CYCLES,
+                                                shift=(CHECK_STEP_AT, CHECK_SHIFT))
+    lines = bench(setup, band, reference, enable) + initial_lines(start)
+    simulate(setup, "check", lines, stop, CHECK_NAMES)
+    return os.path.join(setup["dir"], "check.txt"), first - T_REF / 2
+
+
+def check_figures(path, vdd, after, settled):
+    """Division, start in lock and the sign of the correction in the check run.
+
+    Returns the paired errors and the checked figures with a list of what failed.
+    """
+    data = measure.read_wrdata(path, CHECK_NAMES)
+    time = data["time"]
+    reference = [t for t in measure.crossings(time, data["v(ref_clk)"], vdd / 2) if t > after]
+    divided = [t for t in measure.crossings(time, data["v(div_clk)"], vdd / 2) if t > after]
+    errors = measure.paired_errors(reference, divided)
+    if len(errors) < CHECK_CYCLES:
+        raise measure.MeasureError(f"the check run pairs {len(errors)} cycles, not {CHECK_CYCLES}")
+    errors = errors[:CHECK_CYCLES]
+    counts = measure.cycles_per_period(tank_edges(data), divided[:CHECK_CYCLES])
+    samples = [measure.sample(time, data["v(xpll.vctrl)"], edge - VCTRL_BEFORE)
+               for edge in reference[:CHECK_CYCLES]]
+    result = correction(errors, samples, settled)
+    result["counts"] = counts
+    if any(count != N_DIVIDE for count in counts):
+        result["failed"].append(f"tank cycles per divided cycle {counts}, not {N_DIVIDE}")
+    return errors, result
+
+
+def correction(errors, samples, settled):
+    """Start in lock, the shift seen, and the error pulled back by a rising vctrl.
+
+    samples holds vctrl before each reference edge. The shift moves the
+    reference early, so UP widens, vctrl must rise faster than before it and
+    the error must fall back from its value just after it.
+    """
+    if len(errors) < CHECK_CYCLES or len(samples) < CHECK_CYCLES:
+        raise measure.MeasureError(f"the correction check needs {CHECK_CYCLES} cycles")
+    at = CHECK_STEP_AT
+    slopes = [later - earlier for earlier, later in zip(samples, samples[1:CHECK_CYCLES])]
+    before = sum(slopes[:at - 1]) / (at - 1)
+    after = sum(slopes[at - 1:]) / len(slopes[at - 1:])
+    result = {
+        "start": errors[0] - settled,
+        "jump": errors[at - 1] - errors[at - 2],
+        "pulled": errors[at - 1] - errors[CHECK_CYCLES - 1],
+        "vctrl_rise": after - before,
+        "failed": [],
+    }
+    if abs(result["start"]) > IN_LOCK:
+        result["failed"].append(f"first error {errors[0] * 1e12:.1f} ps, not within "
+                                f"{IN_LOCK * 1e12:.0f} ps of the settled {settled * 1e12:.1f} ps")
+    if not SHIFT_SEEN[0] <= result["jump"] <= SHIFT_SEEN[1]:
+        result["failed"].append(f"the {CHECK_SHIFT * 1e12:.0f} ps shift shows as "
+                                f"{result['jump'] * 1e12:.1f} ps")
+    if result["vctrl_rise"] < VCTRL_LEAST:
+        result["failed"].append(f"vctrl rises {result['vctrl_rise'] * 1e3:.3f} mV a cycle faster "
+                                f"after the shift, less than {VCTRL_LEAST * 1e3:.2f}")
+    if result["pulled"] <= 0:
+        result["failed"].append(f"the error grows by {-result['pulled'] * 1e12:.1f} ps after the shift")
+    return result
+
+
+# -----------------------------------------------------------------------------
+# Model comparison
+# -----------------------------------------------------------------------------
+
+MODEL_BINARY = os.path.join(ROOT, "build", "model", "Vmodel_top")
+MODEL_PARAMETERS = ("ref_hz", "n", "icp_up_a", "icp_dn_a", "r1_ohm", "c1_f", "c2_f", "offset_s",
+                    "reset_s", "start_s", "vmid_v", "window_low_v", "window_high_v")
+MODEL_BANDS = 16
+
+
+def vco_table(band, points):
+    """Lines of the model's oscillator table from the points measured in one band.
+
+    Every other band repeats them, because a step run stays in its band.
+    """
+    measured = sorted({round(v, 6): f for v, f in points}.items())
+    if len(measured) < 3:
+        raise measure.MeasureError(f"the oscillator table needs three control voltages, "
+                                   f"{len(measured)} were measured")
+    if any(later <= earlier for (_, earlier), (_, later) in zip(measured, measured[1:])):
+        raise measure.MeasureError("the measured frequency does not rise with vctrl")
+    return [f"{code} {v:.6f} {f:.6f}" for code in range(MODEL_BANDS) for v, f in measured]
+
+
+def read_model_errors(path, cycles):
+    """Paired errors of a model step run, from its "cycle error_ps" lines."""
+    errors = {}
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, start=1):
+                fields = line.split()
+                if not fields:
+                    continue
+                try:
+                    cycle, error = int(fields[0]), float(fields[1])
+                except (ValueError, IndexError) as failure:
+                    raise measure.MeasureError(f"{path} line {number} is not 'cycle error_ps'") from failure
+                if len(fields) != 2 or cycle in errors or not math.isfinite(error):
+                    raise measure.MeasureError(f"{path} line {number} is not 'cycle error_ps'")
+                errors[cycle] = error * 1e-12
+    except OSError as failure:
+        raise measure.MeasureError(f"cannot read {path}: {failure}") from failure
+    if sorted(errors) != list(range(1, cycles + 1)):
+        raise measure.MeasureError(f"{path} does not hold cycles 1 to {cycles}")
+    return [errors[cycle] for cycle in range(1, cycles + 1)]
+
+
+def model_step(setup, parameters, band, vctrl, points, cycles):
+    """Errors of the real-number model after the same 100 ps step."""
+    missing = [name for name in MODEL_PARAMETERS if name not in parameters]
+    if missing:
+        raise measure.MeasureError("the model lacks " + ", ".join(missing))
+    folder = setup["dir"]
+    params = write(folder, "model_params.txt",
+                   [f"{name} {parameters[name]:.9e}" for name in MODEL_PARAMETERS] + [""])
+    table = write(folder, "model_vco.txt", vco_table(band, points) + [""])
+    errors = os.path.join(folder, "model_errors.txt")
+    command = [MODEL_BINARY, f"+params={params}", f"+vco={table}", f"+vdd={setup['vdd']}", "+mode=step", f"+band={band}",
+               f"+vctrl={vctrl:.6f}", f"+step_s={LEAD:.6e}", f"+cycles={cycles}", f"+errors={errors}"]
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    except OSError as failure:
+        raise kit.SimulationError(f"the model does not run: {failure}") from failure
+    with open(os.path.join(folder, "model_step.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    count = [line for line in result.stdout.splitlines() if line.startswith("model.assertions = ")]
+    if result.returncode != 0 or len(count) != 1:
+        raise kit.SimulationError(f"the model step run fails (exit {result.returncode})")
+    try:
+        assertions = int(count[0].split("=")[1])
+    except ValueError as failure:
+        raise measure.MeasureError(f"garbled model line: {count[0]!r}") from failure
+    return read_model_errors(errors, cycles), assertions
+
+
+def model_parameters(setup, band, vctrl):
+    """Block parameters of the model at this corner and lock point, or None with the reason.
+
+    The pump currents and the capacitance added on vctrl are interpolated
+    to the lock point between the model bench's three control voltages.
+    The step run starts with the tank running, so start_s is zero.
+    """
+    path = os.path.join(ROOT, "benches", "model.py")
+    if not os.path.exists(path):
+        return None, "the model bench is not in this tree"
+    specification = importlib.util.spec_from_file_location("model_bench", path)
+    blocks = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(blocks)
+    try:
+        blocks.build_model()
+    except blocks.ModelMissing as error:
+        return None, str(error)
+    try:
+        bench = blocks.Bench()
+        currents, vmid = bench.pump_currents()
+        (r1, c1, c2, _), added = bench.capacitances(band)
+        offset, reset, _, _ = bench.detector()
+    except blocks.SimulationError as error:
+        raise kit.SimulationError(f"model parameters: {error}") from error
+    print("loop: model parameter CPU " + " ".join(f"{group} {seconds:.0f} s"
+                                                   for group, seconds in bench.cpu.items()), file=sys.stderr)
+    points = sorted(currents)
+
+    def at(values):
+        return float(numpy.interp(vctrl, points, [values[point] for point in points]))
+
+    parameters = {
+        "ref_hz": F_TARGET / N_DIVIDE, "n": N_DIVIDE,
+        "icp_up_a": at({point: currents[point][0] for point in points}),
+        "icp_dn_a": at({point: currents[point][1] for point in points}),
+        "r1_ohm": r1, "c1_f": c1, "c2_f": c2 + at(added), "offset_s": offset, "reset_s": reset,
+        "start_s": 0.0, "vmid_v": vmid, "window_low_v": blocks.WINDOW[0], "window_high_v": blocks.WINDOW[1],
+    }
+    return parameters, None
+
+
+def compare(setup, band, vctrl, points, errors, cycles, run):
+    """Prints model_error_pct against the given run, or why it is not measured.
+
+    points gives the oscillator's measured points when the model can run.
+    """
+    parameters, reason = model_parameters(setup, band, vctrl)
+    if parameters is None:
+        print(f"loop: model_error_pct not measured, {reason}")
+        return
+    print("loop: model " + " ".join(f"{name} {parameters[name]:.4g}" for name in MODEL_PARAMETERS))
+    model, assertions = model_step(setup, parameters, band, vctrl, points(), cycles)
+    difference = measure.model_error_pct(errors, model, LEAD, cycles)
+    print(f"loop: model step run, {assertions} failed assertions, errors "
+          + " ".join(f"{e * 1e12:.1f}" for e in model) + " ps")
+    if assertions:
+        print(f"loop: model_error_pct not printed, the model step run fails {assertions} assertions "
+              f"and differs by {difference:.2f} % from the {run}")
+        return
+    print(f"loop: model_error_pct against the {run}")
+    print(f"model_error_pct = {difference:.2f}")
+
+
+# -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
+
+def cpu_seconds():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+def forty_cycle_run(setup, band, start, next_edge, delay):
+    """The 40-cycle transistor run, the run of lock_typical and lock at tt."""
+    drift, windows = open_drift(setup, band, start, loop_stop(next_edge, delay))
+    print("loop: open tank " + " ".join(f"{f / 1e6:.2f}" for f in windows) + " MHz", file=sys.stderr)
+    print(f"open_drift_mhz = {drift / 1e6:.3f}")
+    if abs(drift) > DRIFT_LIMIT:
+        raise kit.SimulationError(f"the open tank moves {drift / 1e6:.3f} MHz from its start, more than "
+                                  f"{DRIFT_LIMIT / 1e6:.1f} MHz")
+    path, after = closed_loop(setup, band, start, next_edge, delay)
+    errors, worst, power = figures(path, setup["vdd"], after)
+    first = errors[0]
+    print(f"first_error_ps = {first * 1e12:.2f}")
+    print(f"tail_error_ps = {abs(measure.worst_error(errors, CYCLES - 5, CYCLES)) * 1e12:.2f}")
+    if not FIRST_ERROR[0] <= first <= FIRST_ERROR[1]:
+        raise kit.SimulationError(f"the first paired error is {first * 1e12:.1f} ps, not 100 +/- 10 ps")
+    print("loop: lock_error_ps and power_mw from the 40-cycle transistor run")
+    print(f"lock_error_ps = {abs(worst) * 1e12:.2f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    return errors
+
+
+def two_runs(setup, band, start, next_edge, delay, fit, rise):
+    """Settling run with the fitted oscillator, then the check run on transistors.
+
+    Returns the errors of the settling run, which the model follows.
+    """
+    mark = cpu_seconds()
+    path, after = settling_run(setup, fit, rise, delay)
+    errors, worst, _ = figures(path, setup["vdd"], after, SETTLE_WINDOW)
+    settled = measure.mean_error(errors, *SETTLE_WINDOW)
+    print(f"settling_cpu_s = {cpu_seconds() - mark:.0f}")
+    print(f"settling_first_error_ps = {errors[0] * 1e12:.2f}")
+    print(f"settled_error_ps = {settled * 1e12:.2f}")
+    if not FIRST_ERROR[0] <= errors[0] <= FIRST_ERROR[1]:
+        raise kit.SimulationError(f"the settling run's first paired error is {errors[0] * 1e12:.1f} ps, "
+                                  "not 100 +/- 10 ps")
+    print(f"loop: lock_error_ps from the settling run, cycles {SETTLE_WINDOW[0]} to {SETTLE_WINDOW[1]}, "
+          "behavioural oscillator and dividers fitted at this corner around transistor "
+          "ref_buf, pfd, cp, cp_opamp, bias and loop_filter")
+    print(f"lock_error_ps = {abs(worst) * 1e12:.2f}")
+
+    mark = cpu_seconds()
+    drift, windows = open_drift(setup, band, start, loop_stop(next_edge, delay, settled, CHECK_CYCLES))
+    print(f"open_cpu_s = {cpu_seconds() - mark:.0f}")
+    mark = cpu_seconds()
+    print("loop: open tank " + " ".join(f"{f / 1e6:.2f}" for f in windows) + " MHz", file=sys.stderr)
+    print(f"open_drift_mhz = {drift / 1e6:.3f}")
+    if abs(drift) > DRIFT_LIMIT:
+        raise kit.SimulationError(f"the open tank moves {drift / 1e6:.3f} MHz from its start, more than "
+                                  f"{DRIFT_LIMIT / 1e6:.1f} MHz")
+    path, after = check_run(setup, band, start, next_edge, delay, settled)
+    checked, result = check_figures(path, setup["vdd"], after, settled)
+    print(f"check_cpu_s = {cpu_seconds() - mark:.0f}")
+    print("loop: check run on transistors, " + " ".join(f"{e * 1e12:.1f}" for e in checked) + " ps")
+    print(f"loop: check run, tank cycles per divided cycle {' '.join(map(str, result['counts']))}")
+    print(f"loop: check run, reference {CHECK_SHIFT * 1e12:.0f} ps early from cycle {CHECK_STEP_AT}")
+    print(f"check_start_error_ps = {result['start'] * 1e12:.2f}")
+    print(f"check_shift_ps = {result['jump'] * 1e12:.2f}")
+    print(f"check_pulled_back_ps = {result['pulled'] * 1e12:.2f}")
+    print(f"check_vctrl_rise_mv = {result['vctrl_rise'] * 1e3:.4f}")
+    if result["failed"]:
+        raise kit.SimulationError("the check run fails: " + "; ".join(result["failed"]))
+    return errors
+
 
 def main():
     try:
@@ -414,6 +874,7 @@ def main():
             "header": os.environ["SIGNOFF_HEADER"],
             "netlist": os.environ["SIGNOFF_NETLIST"],
             "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "corner": os.environ["SIGNOFF_CORNER"],
         }
     except (KeyError, ValueError) as error:
         print(f"loop: the signoff environment is incomplete ({error})", file=sys.stderr)
@@ -422,36 +883,35 @@ def main():
         if ".subckt vco_core" not in handle.read():
             print("loop: the cell netlist has no vco_core", file=sys.stderr)
             return 2
+    full = setup["corner"] == "tt"
 
     try:
         band, f_vmid = find_band(setup)
-        vctrl, frequency, start = start_point(setup, band, f_vmid)
-        delay, next_edge = start_run(setup, band, start)
-        drift, windows = open_drift(setup, band, start, loop_stop(next_edge, delay))
-        print("loop: open tank " + " ".join(f"{f / 1e6:.2f}" for f in windows) + " MHz", file=sys.stderr)
-        print(f"open_drift_mhz = {drift / 1e6:.3f}")
-        if abs(drift) > DRIFT_LIMIT:
-            print(f"loop: the open tank moves {drift / 1e6:.3f} MHz from its start, more than "
-                  f"{DRIFT_LIMIT / 1e6:.1f} MHz", file=sys.stderr)
-            return 1
-        path, after = closed_loop(setup, band, start, next_edge, delay)
-        errors, worst, power = figures(path, setup["vdd"], after)
+        vctrl, frequency, start, points, trim = start_point(setup, band, f_vmid, check=full)
+        print(f"band_code = {band}")
+        print(f"vctrl_start_v = {vctrl:.4f}")
+        print("loop: settled points " + " ".join(f"{v:.4f} V {f / 1e9:.6f} GHz," for v, f in points),
+              file=sys.stderr)
+        if full:
+            delay, next_edge, rise = start_run(setup, band, start)
+            errors = forty_cycle_run(setup, band, start, next_edge, delay)
+            compare(setup, band, vctrl, lambda: oscillator_fit(setup, band, vctrl, frequency, trim)["table"],
+                    errors, CYCLES, "40-cycle transistor run")
+        else:
+            delay, next_edge, rise = start_run(setup, band, start)
+            print(f"divided_rise_ps = {rise * 1e12:.1f}")
+            fit = oscillator_fit(setup, band, vctrl, frequency, trim)
+            print(f"kvco_mhz_per_v = {fit['kvco'] / 1e6:.2f}")
+            print(f"vco_vctrl_pf = {fit['capacitance'] * 1e12:.4f}")
+            print(f"prepare_cpu_s = {cpu_seconds():.0f}")
+            errors = two_runs(setup, band, start, next_edge, delay, fit, rise)
+            compare(setup, band, vctrl, lambda: fit["table"], errors, SETTLE_CYCLES, "settling run")
     except (kit.SimulationError, measure.MeasureError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
+        print(f"loop_cpu_s = {cpu_seconds():.0f}")
         return 1
 
-    first = errors[0]
-    print(f"first_error_ps = {first * 1e12:.2f}")
-    print(f"tail_error_ps = {abs(measure.worst_error(errors, CYCLES - 5, CYCLES)) * 1e12:.2f}")
-    print(f"band_code = {band}")
-    print(f"vctrl_start_v = {vctrl:.4f}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"loop_cpu_s = {cpu:.0f}")
-    if not FIRST_ERROR[0] <= first <= FIRST_ERROR[1]:
-        print(f"loop: the first paired error is {first * 1e12:.1f} ps, not 100 +/- 10 ps", file=sys.stderr)
-        return 1
-    print(f"lock_error_ps = {abs(worst) * 1e12:.2f}")
-    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"loop_cpu_s = {cpu_seconds():.0f}")
     return 0
 
 
