@@ -49,8 +49,9 @@ is listed in ``signoff/pending``.
      - Icp is a fixed fraction of VDD across an rppd resistor built from the
        same unit as R1, inside the bias leaf.
      - Built: ``make bias-bench`` (Icp·R1 at −40, 27 and 125 °C and at the
-       corners). To come: model bandwidth and phase-margin rows at slow and
-       fast.
+       corners). The model bench at tt, slow and fast gives bandwidths of
+       2.76 to 4.34 MHz and a phase margin of at least 57.6° over every lock
+       point (``doc/notes/filter-c2-margin.md``).
    * - 3
      - The missing-reference flag lives in a clock domain that stops with the
        reference
@@ -68,8 +69,9 @@ is listed in ``signoff/pending``.
      - medium
      - phase_ok is low when UP or DN stays high more than 500 ps after its own
        rising edge.
-     - Built in the pfd leaf (``benches/pfd.sp`` shows both signs). To come:
-       model open-loop runs at ±0.3, ±1.0 and ±1.3 %.
+     - Built in the pfd leaf (``benches/pfd.sp`` shows both signs). The logic
+       bench opens the loop at ±0.3, ±1.0 and ±1.3 % and fails if locked
+       rises. The model bench's monitor rows come with the monitor.
    * - 5
      - The missing-reference synchroniser samples a same-frequency toggle at a
        fixed phase
@@ -89,8 +91,9 @@ is listed in ``signoff/pending``.
        last until settled, and the real-number pump carries the measured
        offset.
      - Built: ``tests/test_loop_setup.py`` (behavioural loop, −15 ps tail),
-       pump bench static_error_ps, loop bench lock_error_ps at typical. To
-       come: lock at every corner and model_agreement.
+       pump bench static_error_ps, loop bench lock_error_ps at typical, and
+       at slow and fast the settling run of the two-run scheme, with the
+       real-number model compared at every corner (model_error_pct).
    * - 7
      - A single-pair folded-cascode buffer cannot follow the control window
        at 1.14 V
@@ -144,7 +147,10 @@ shortest run that shows it.
        the tank's loads and fails when the tank does not swing. The model is
        to take the measured start time into lock_us.
      - Built: ``make bias-bench`` and ``make startup-bench`` (records in
-       ``doc/records/``). To come: the model's start from zero at every corner.
+       ``doc/records/``). The model bench ramps the supply under bias with the
+       coil shorted and grows the tank from a 0.1 fC kick at each corner, and
+       the real-number model adds that start time (389 ns at tt) into
+       lock_us.
    * - 2
      - Bandwidth, spur and static-error rows can pass without visiting the
        window edges
@@ -157,8 +163,10 @@ shortest run that shows it.
        and every printed value is judged. The osc bench prints the smallest
        and largest Kvco over the window. The model is to report the worst
        bandwidth and phase margin over every lock point the search can choose.
-     - Built: pump bench in ``signoff run``. To come: the model's worst case
-       over lock points.
+     - Built: pump bench in ``signoff run``. The model bench takes every band
+       that the search can end on within two counts of the nearer bracketing
+       band at 3.92, 4.00 and 4.08 GHz and prints the worst bandwidth and
+       phase margin.
    * - 3
      - Loss of lock takes the shared counter before the frequency checker can
        set freq_err
@@ -170,7 +178,9 @@ shortest run that shows it.
        check window and sets freq_err from its result before band search
        takes the counter (about 2.1 us, inside the 5 us limit). The offset
        row must see freq_err itself.
-     - To come: the controller and its bench, listed in ``signoff/pending``.
+     - To come with the monitor (``lost_lock_freq_err`` in
+       ``signoff/pending``). lapvane_ctrl today returns straight to band
+       search on a loss of lock.
 
 3 Findings on the first closed loop
 ===================================
