@@ -349,5 +349,8 @@ come* is not repaired yet and its row or part stays in ``signoff/pending``.
        settled start reads lock_error_ps 23.9 and ends at −13.9 ps at cycle
        40 (tail_error_ps 15.7). A fit of one exponential to cycles 25 to 40
        ends near −9.3 ps, against −1.8 ps from the pump bench at 0.55 V
-       (−5.5 ps with fb from the divider cell). The 3 ps agreement is not
-       shown yet.
+       (−5.5 ps with fb from the divider cell). Short pump-bench runs with
+       fb at div_clk's measured 107 ps slope move the bench by 1.5 ps, and
+       the pulse shape of the divider output by nothing
+       (``doc/notes/loop-balance-study.md``). The 3 ps agreement is not
+       shown yet, because no loop run has reached balance.
