@@ -31,6 +31,7 @@ VMID        = 0.55
 KVCO_PLAN   = 165e6
 SEARCH_STOP = 6e-9
 SEARCH_FROM = 3.5e-9
+LOCK_MARGIN = (0.30, 0.80)              # settled lock point kept this far inside the window
 SWING_SPAN  = 1e-9
 SWING_LEAST = 0.2            # V peak to peak across the coil
 SETTLE_STOP = 200e-9
@@ -337,7 +338,21 @@ def find_band(setup):
             high = middle - 1
     candidates = [low, low + 1] if low < 15 else [low]
     band = min(candidates, key=lambda code: abs(at(code) - F_TARGET))
-    return band, tried[band]
+    return band, tried[band], at
+
+
+def band_step(vctrl, band):
+    """-1, 0 or +1: the band to move to when the settled lock point nears a window end.
+
+    The search reads 6 ns runs, which at fast lie about 20 MHz below the
+    settled tank, so its band can lock outside the window. A higher code
+    switches more capacitance in and raises the lock point.
+    """
+    if vctrl < LOCK_MARGIN[0] and band < 15:
+        return 1
+    if vctrl > LOCK_MARGIN[1] and band > 0:
+        return -1
+    return 0
 
 
 def start_point(setup, band, f_vmid, check=True):
@@ -886,8 +901,15 @@ def main():
     full = setup["corner"] == "tt"
 
     try:
-        band, f_vmid = find_band(setup)
+        band, f_vmid, read = find_band(setup)
         vctrl, frequency, start, points, trim = start_point(setup, band, f_vmid, check=full)
+        step = band_step(vctrl, band)
+        if step:
+            print(f"loop: band {band} locks at {vctrl:.4f} V, so band {band + step} is taken",
+                  file=sys.stderr)
+            bias = F_TARGET + KVCO_PLAN * (VMID - vctrl) - f_vmid
+            band += step
+            vctrl, frequency, start, points, trim = start_point(setup, band, read(band) + bias, check=full)
         print(f"band_code = {band}")
         print(f"vctrl_start_v = {vctrl:.4f}")
         print("loop: settled points " + " ".join(f"{v:.4f} V {f / 1e9:.6f} GHz," for v, f in points),

@@ -126,3 +126,22 @@ def test_a_still_divider_fails():
     data["v(xpll.clk1)"] = [0.6] * len(data["time"])
     with pytest.raises(kit.SimulationError):
         loop.check_division(data, 1.2, 5e-9, 29e-9)
+
+
+# band step near the window ends
+
+def test_band_steps_up_when_the_lock_point_is_low():
+    assert loop.band_step(0.21, 8) == 1
+    assert loop.band_step(0.29, 0) == 1
+
+
+def test_band_steps_down_when_the_lock_point_is_high():
+    assert loop.band_step(0.82, 8) == -1
+
+
+def test_band_stays_inside_the_margin_and_at_the_ends():
+    assert loop.band_step(0.30, 8) == 0
+    assert loop.band_step(0.55, 8) == 0
+    assert loop.band_step(0.80, 8) == 0
+    assert loop.band_step(0.21, 15) == 0
+    assert loop.band_step(0.85, 0) == 0

@@ -202,7 +202,7 @@ def test_band_search_refuses_a_dying_ring(monkeypatch):
 
 def test_band_search_reads_a_sustained_ring(monkeypatch):
     monkeypatch.setattr(loop, "core_run", lambda setup, code, start, stop, tag: ring(0.0))
-    band, frequency = loop.find_band({})
+    band, frequency, _ = loop.find_band({})
     assert frequency == pytest.approx(F_TANK, rel=1e-4)
 
 
