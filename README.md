@@ -21,8 +21,8 @@ drain voltage over the whole control range.
                              │       phase_ok  hold cp_en  loop_filter ║
                              │         ▼         │  │                  ║
                              │     ┌─────────────┴──┴───────┐          ▼
-                             │     │ lapvane_ctrl (logic,   │◄─div_clk─ div23_tspc x4 ◄─ cml2cmos ◄─ div2_cml
-                             │     │ not built yet)         │                              (held at 16)
+                             │     │ lapvane_ctrl (logic)   │◄─div_clk─ div23_tspc x4 ◄─ cml2cmos ◄─ div2_cml
+                             │     │                        │                              (held at 16)
                              └─────┤                        ├─band[3:0]─► vco_core
                           div_clk  └────────────────────────┘
                     bias ──► currents for vco_core, div2_cml, clk_buf, cp, cp_opamp, and vmid
@@ -113,13 +113,13 @@ The blocks are listed below.
 | Block | Function |
 |---|---|
 | ref_buf | inverter chain squaring the reference that arrives through 50 Ω |
-| pfd | three-state detector of matched true single-phase flip-flops behind identical four-inverter input buffers, reset pulse about 170 ps, with the phase_ok pulse-width check |
-| cp | current-steering pump, 500 µA mirrored 1:10 from the bias, idle arm, hold switch to vmid |
-| cp_opamp | folded-cascode unity-gain buffer with complementary long-channel input pairs |
-| loop_filter | R1 of three rppd units in series with C1, and C2, all kit devices |
+| pfd | three-state detector of matched true single-phase flip-flops behind identical four-inverter input buffers, reset pulse about 160 ps at typical, with the phase_ok pulse-width check |
+| cp | current-steering pump, 500 µA mirrored 1:10 from the bias, UP current set by a one-tenth replica branch at the idle-arm voltage, idle arm, hold switch to vmid |
+| cp_opamp | folded-cascode unity-gain buffer with complementary long-channel input pairs and a class-AB output |
+| loop_filter | R1 of three rppd units (7.9 kΩ) in series with C1 (31 pF), and C2 (0.94 pF), all kit devices |
 | bias | beta multiplier with start-up for the 50 µA outputs, pump current as a fixed fraction of VDD across rppd units matched to R1, buffered vmid |
 | vco_core | complementary cross-coupled LC core, 2 mA tail, 4-bit binary cap_cmim bank, three MOS varactor groups |
-| div2_cml | CML master-slave divide-by-2, AC-coupled to the tank |
+| div2_cml | CML master-slave divide-by-2, AC-coupled to the tank through 150 fF, clock switches to ground biased from a replica near 0.6 V, symmetric loads |
 | cml2cmos | AC-coupled self-biased inverters with a cross-coupled keeper |
 | div23_tspc | TSPC 2/3 cell, four in a modular chain held at 16 |
 | clk_buf | AC-coupled CML pre-driver and driver into the ADC's 100 fF per side |
@@ -127,9 +127,13 @@ The blocks are listed below.
 div_clk is taken from modout of the first TSPC cell, a 0.5 ns pulse retimed by
 the 2 GHz clock, and only its rising edge is used.
 
-The controller lapvane_ctrl is not built yet. When it is, a loss of lock
-declared on phase misses must run one fresh frequency-check window and set
-freq_err from its result before band search takes the shared counter.
+The controller lapvane_ctrl (`rtl/lapvane_ctrl.sv`, described in
+`doc/lapvane_ctrl.md`) holds the sequencer, the band search that ends on the
+nearer of the two bracketing codes, lock detection and the registers. The
+monitor is still to come. When a loss of lock is declared on phase misses, it
+must run one fresh frequency-check window and set freq_err before band search
+takes the shared counter. The real-number model (`model/`, `doc/model.md`)
+runs the loop around the controller in Verilator.
 
 ## 5 Benches
 
@@ -137,10 +141,12 @@ The benches are listed below with the rows they serve.
 
 | Bench | Form | Figures |
 |---|---|---|
-| osc | deck `benches/osc.sp`: vco_core with the coil, div2_cml, cml2cmos and clk_buf loads, all 16 bands over 0.25 to 0.85 V | fmin_ghz, fmax_ghz, overlap_steps, Kvco |
+| osc | deck `benches/osc.sp`: vco_core with the coil, div2_cml, cml2cmos and clk_buf loads at the bias leaf's corner currents, all 16 bands over 0.25 to 0.85 V; fails on a band whose swing is small or falling, or where div2_cml does not divide by 2 | fmin_ghz, fmax_ghz, overlap_steps, Kvco, swing_min_v |
 | pump | command `benches/pump.py`: ref_buf, pfd, bias, cp, cp_opamp and loop_filter, ref and fb with the top level's wire and logic loads, with the VCO for the local Kvco | static_error_ps and spur_dbc at vctrl of 0.25, 0.55 and 0.85 V, UP and DN currents |
-| buffer | deck `benches/buffer.sp`: clk_buf into 100 fF each side | duty_pct |
-| loop | command `benches/loop.py`: the whole transistor loop | lock_error_ps, power_mw |
+| buffer | deck `benches/buffer.sp`: clk_buf on vco_core and the coil, band 6 at 0.55 V, into 100 fF each side | duty_pct |
+| model | command `benches/model.py`: pump currents, a tank table of 16 bands at three control voltages, the filter fit and the capacitance on vctrl, detector offset and reset pulse, start time from a supply ramp, then the linear and real-number models (`doc/model_bench.md`) | bandwidth_min_mhz, bandwidth_max_mhz, phase_margin_deg, lock_us, assertions |
+| loop | command `benches/loop.py`: the whole transistor loop at typical, the two-run scheme at slow and fast, and the real-number model's step response | lock_error_ps, power_mw, model_error_pct |
+| logic | command `benches/logic.py`: lapvane_ctrl around the real-number model in Verilator, lint, synthesis and the Icarus reset test | failures, unknowns |
 
 The loop bench starts the loop settled at the corner it is given. The
 oscillator side of the top level (bias, vco_core with the coil, div2_cml,
@@ -155,7 +161,10 @@ showed over its first four cycles, so 48 ns runs find the control voltage for
 4.0 GHz by secant. From the final state the oscillator side runs open (pump off,
 no reference) to the end of the loop run, and the bench fails unless the tank
 stays within 0.2 MHz of its first 16 ns window after 30 ns. The bench also fails
-when div2_cml and cml2cmos do not divide the settled tank by two.
+when div2_cml and cml2cmos do not divide the settled tank by two. The search
+reads 6 ns runs, which lie below the settled tank (about 20 MHz at fast), so
+when the settled lock point falls outside 0.30 to 0.80 V the bench moves one
+band and settles again.
 
 The whole loop then starts from the same state. A start run finds the first
 divided edge after 30 ns, and the closed run repeats it, enables the pump and
@@ -167,6 +176,22 @@ figures are the largest |error| over cycles 21 to 26 and the supply power over
 those cycles. `benches/plot_loop.py` draws the lock transient of a run
 (`doc/lock_transient_tt.png`).
 
+At slow and fast the whole loop is not run for 40 cycles, because one such run
+takes about 40 minutes of CPU. The start run gives the rise time of div_clk.
+Two corrected core runs 60 mV either side of the lock point give the local
+Kvco, and each ends with a charge pulse on vctrl that gives vco_core's load on
+vctrl. A settling run then keeps ref_buf, pfd, cp, cp_opamp, bias and
+loop_filter on transistors, while the oscillator and dividers are a behavioural
+phase integrator that drives div_clk with the measured edge. It starts 100 ps
+off and runs 70 cycles, and lock_error_ps is the largest error over cycles 65
+to 70. Ten cycles of the whole transistor loop follow, started at the settled
+error, with the reference moved 20 ps early from cycle 5. The bench fails
+unless every divided cycle holds 32 tank cycles, the first error lies within
+10 ps of the settled one, and vctrl rises and pulls the error back after the
+shift. At every corner the real-number model, with the block parameters that
+the same command measures, repeats the step, and model_error_pct is the
+largest difference of the paired errors in percent of the 100 ps step.
+
 ## 6 Repository
 
 | Folder | Contents |
@@ -174,6 +199,9 @@ those cycles. `benches/plot_loop.py` draws the lock transient of a run
 | design/ | xschem leaves and symbols, port lists, xschemrc |
 | netlist/ | top level and coil |
 | benches/ | bench decks, bench scripts and measurement code |
+| rtl/ | lapvane_ctrl |
+| model/ | real-number SystemVerilog model and the linear loop model |
+| tb/ | model harness and the Icarus reset test |
 | signoff/ | configuration, locked limits copy, pending list |
 | doc/ | design review, design notes, recorded runs |
 | tests/ | unit tests, test decks in tests/cases/ |
