@@ -86,15 +86,20 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages in a virtual environment (`build/venv`), builds the leaf netlists and runs the closed transistor loop at typical, printing its figures (about 40 minutes of CPU) |
+| `make loop` | installs the Python packages in a virtual environment (`build/venv`), builds the leaf netlists and runs the closed transistor loop at typical, printing its figures (about 50 minutes of CPU) |
 | `make test` | the same set-up, then the unit tests and `signoff run` on every configuration in `signoff/` (called by `.ci/run`) |
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2
-models under `$PDK_ROOT`, xschem, Python 3.11 with its venv module, and `signoff`,
-the sign-off command of this machine, which judges every row. The longer bench
-sweeps are make targets whose output is recorded in `doc/records/`:
-`make bias-bench`, `opamp-bench`, `startup-bench`, `pfd-bench`,
-`divider-bench` and `refbuf-bench`.
+models under `$PDK_ROOT`, xschem, Verilator 5, Icarus Verilog, Yosys, a C++
+compiler, Python 3.11 with its venv module, and `signoff`, the sign-off command
+of this machine, which judges every row. `make model-sim` builds the
+real-number model and `make logic` runs the logic bench. The longer bench
+sweeps are make targets whose output is recorded in `doc/records/`, failures
+too: `make bias-bench`, `cp-bench`, `opamp-bench` (ten mismatch samples a
+corner), `startup-bench`, `pfd-bench`, `divider-bench`, `divider-start` (the
+divider chain from balance at half the smallest slow tank swing),
+`refbuf-bench`, and `crossings` (each block's shortest bench at slow and cold,
+fast and hot at 1.14 V, and passives against transistors).
 
 ## 4 Design
 
