@@ -341,6 +341,14 @@ def find_band(setup):
     return band, tried[band], at
 
 
+class BandMove(Exception):
+    """The settled tank puts the lock point near a window end."""
+
+    def __init__(self, vctrl):
+        super().__init__(f"lock point {vctrl:.4f} V")
+        self.vctrl = vctrl
+
+
 def band_step(vctrl, band):
     """-1, 0 or +1: the band to move to when the settled lock point nears a window end.
 
@@ -371,6 +379,9 @@ def start_point(setup, band, f_vmid, check=True):
     if check:
         check_division(data, setup["vdd"], SETTLE_STOP - TRIM_STOP + TRIM_FROM, SETTLE_STOP)
     f_now = measure.frequency(tank_edges(data), SETTLE_STOP - TRIM_STOP + TRIM_FROM, SETTLE_STOP)
+    v_lock = v_now + (F_TARGET - f_now) / KVCO_PLAN
+    if band_step(v_lock, band):
+        raise BandMove(v_lock)
     points = [(v_now, f_now)]
     start, targets = settled_state(data, v_now, {})
     data = core_run(setup, band, start, TRIM_STOP, "trim")
@@ -902,12 +913,13 @@ def main():
 
     try:
         band, f_vmid, read = find_band(setup)
-        vctrl, frequency, start, points, trim = start_point(setup, band, f_vmid, check=full)
-        step = band_step(vctrl, band)
-        if step:
-            print(f"loop: band {band} locks at {vctrl:.4f} V, so band {band + step} is taken",
-                  file=sys.stderr)
-            bias = F_TARGET + KVCO_PLAN * (VMID - vctrl) - f_vmid
+        try:
+            vctrl, frequency, start, points, trim = start_point(setup, band, f_vmid, check=full)
+        except BandMove as move:
+            step = band_step(move.vctrl, band)
+            print(f"loop: band {band} settles to lock at {move.vctrl:.4f} V, so band {band + step} "
+                  f"is taken", file=sys.stderr)
+            bias = F_TARGET + KVCO_PLAN * (VMID - move.vctrl) - f_vmid
             band += step
             vctrl, frequency, start, points, trim = start_point(setup, band, read(band) + bias, check=full)
         print(f"band_code = {band}")
