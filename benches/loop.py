@@ -341,7 +341,7 @@ def find_band(setup):
     return band, tried[band], at
 
 
-class BandMove(Exception):
+class BandMove(kit.SimulationError):
     """The settled tank puts the lock point near a window end."""
 
     def __init__(self, vctrl):
