@@ -354,3 +354,38 @@ come* is not repaired yet and its row or part stays in ``signoff/pending``.
        the pulse shape of the divider output by nothing
        (``doc/notes/loop-balance-study.md``). The 3 ps agreement is not
        shown yet, because no loop run has reached balance.
+
+4 Findings at the crossings
+===========================
+
+Each block's shortest bench was run once outside sign-off at the crossings
+that the supply and temperature ranges allow (``make crossings``, records
+``doc/records/crossings-*.txt``): slow and cold (ss, 1.14 V, −40 °C), fast and
+hot at low supply (ff, 1.14 V, 125 °C), and passives against transistors (ss
+with res and cap bcs, ff with res and cap wcs). One block stopped working.
+
+.. list-table:: Findings at the crossings
+   :header-rows: 1
+   :widths: 3 20 28 6 22 21
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The core stops at ss and −40 °C
+     - Band 15 at 0.25 V: the kicked tank decays from 1.11 to 0.15 V
+       peak to peak in 25 ns, the tail sits at 0.030 V and the core draws
+       0.57 mA, because both pairs at L 0.13 µm need the whole supply and
+       the bias leaf gives only 37.3 µA.
+     - high
+     - NMOS pair lengthened to 0.18 µm (the kit's threshold falls with
+       length) and the tail mirror raised to 200 units (50:1). Note
+       ``doc/notes/vco-pair-threshold-cold.md``.
+     - osc and divider benches pass at tt, slow, fast and the four
+       crossings (osc swing_min_v 0.888 V at slow and cold). The bands move
+       down by about 1.5 %, and fmax at ff with wcs passives is 4.133 GHz.
+       ``make divider-start`` divides by 32 at tt, slow and fast. The other
+       crossing records were made on the core before this change.
