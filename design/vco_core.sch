@@ -17,18 +17,18 @@ C {ipin.sym} -400 240 0 0 {name=p7 lab=band0}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=itail}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.18u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=la}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {80u, L 0.18u for a lower threshold at ss/-40C} 40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MN2 l=0.18u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {80u, Vgs low enough for 0.18 V of tail at ss/125C} 40 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MN2 l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l5 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=la}
 C {lab_pin.sym} 540 30 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 540 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {80u, L 0.18u for a lower threshold at ss/-40C} 560 50 0 0 0.2 0.2 {}
+T {80u, Vgs low enough for 0.18 V of tail at ss/125C} 560 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MP1 l=0.13u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 30 0 1 {name=l9 sig_type=std_logic lab=la}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 sig_type=std_logic lab=lb}
@@ -47,12 +47,12 @@ C {lab_pin.sym} -20 200 0 0 {name=l18 sig_type=std_logic lab=itail}
 C {lab_pin.sym} 20 230 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {4 units of 12.5 uA} 40 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MT l=0.5u w=4u ng=2 m=200 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MT l=0.5u w=4u ng=2 m=160 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 170 0 1 {name=l21 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 500 200 0 0 {name=l22 sig_type=std_logic lab=tgate}
 C {lab_pin.sym} 540 230 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 200 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {200 units, 50x mirror, 1.6 mA from 37 uA at ss/-40C} 560 250 0 0 0.2 0.2 {}
+T {160 units, 40x mirror to 2.0 mA at low overdrive} 560 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 200 0 0 {name=RF w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 170 0 1 {name=l25 sig_type=std_logic lab=itail}
 C {lab_pin.sym} 1040 230 0 1 {name=l26 sig_type=std_logic lab=tgate}

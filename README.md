@@ -30,51 +30,55 @@ drain voltage over the whole control range.
 
 ## 2 Results
 
-The table below gives the figures measured so far. Every figure is a schematic
-simulation in ngspice (no layout exists yet) at the typical corner (tt, 1.20 V,
-27 °C) unless stated, and names the run that made it. Rows marked pending are
-listed with their reasons in `signoff/pending`.
+The table below gives the figures of the clean-clone CI run (`bash .ci/run`,
+which runs `signoff run signoff/lapvane.toml`) unless another run is named.
+Every figure is a schematic simulation in ngspice (no block is drawn yet) or a
+model run on block parameters measured from the schematic at the same corner.
+The corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C, wcs passives)
+and fast (ff, 1.26 V, −40 °C, bcs passives). Rows marked pending are listed with
+their reasons in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | ≤ 3.92 | 3.641 | 3.514 | 3.785 | osc bench, schematic |
-| Highest frequency (GHz) | ≥ 4.08 | 4.383 | 4.252 | 4.517 | osc bench, schematic |
-| Band overlap (steps) | ≥ 0.333 | 1.13 | 0.99 | 1.35 | osc bench, schematic |
-| Kvco over the window in the 4.0 GHz band (MHz/V) | (plan 130 to 215) | 146 to 173 | 145 to 191 | 144 to 171 | osc bench, schematic |
-| Static phase error at 0.25 / 0.55 / 0.85 V (ps) | ±25 | +2.4 / −1.8 / −0.9 | −4.0 / −1.7 / +7.4 | +5.1 / +0.5 / −2.9 | pump bench, schematic |
-| Static phase error, mean ± 3σ of 10 samples, worst point (ps) | ±25 | −29.2 to 28.4 (pending) | −39.4 to 35.5, 9 samples, one stopped (pending) | −28.5 to 29.7 (pending) | pump bench, schematic, mismatch |
-| Reference spur, worst of the three points (dBc) | ≤ −42 | −70.8 | −68.6 | −71.1 | pump bench, schematic |
-| Duty cycle, mean ± 3σ of 10 samples (%) | 47 to 53 | 48.9 to 51.0 | 48.8 to 51.0 | 48.9 to 51.0 | buffer bench, schematic, mismatch |
-| Open tank drift over the loop run (MHz) | (bench ±0.2) | −0.003 | no run: divider does not divide | −0.003 | loop bench, schematic |
-| First paired error (ps) | 100 ± 10 | 99.7 | no run | 99.7 | loop bench, schematic |
-| Lock error, cycles 21 to 26 (ps) | ≤ 30 | 23.9 | no run (pending) | 13.6 | loop bench, schematic |
-| Power while locked (mW) | ≤ 35 | 9.07 | no run | 9.51 | loop bench, schematic |
-| cp_opamp follow error over 0.25 to 0.85 V (mV) | (plan 10) | 2.2 | 0.8 | 2.8 | `make opamp-bench`, schematic |
+| Lowest frequency (GHz) | ≤ 3.92 | 3.606 | 3.505 | 3.705 | osc bench, schematic |
+| Highest frequency (GHz) | ≥ 4.08 | 4.297 | 4.213 | 4.371 | osc bench, schematic |
+| Band overlap (steps) | ≥ 0.333 | 1.30 | 1.05 | 1.53 | osc bench, schematic |
+| Kvco over the window in the 4.0 GHz band (MHz/V) | (plan 130 to 215) | 148 to 197 | 140 to 194 | 141 to 196 | osc bench, schematic |
+| Smallest tank swing over the bands, differential peak (V) | | 0.820 | 0.762 | 0.852 | osc bench, schematic |
+| Smallest bandwidth over 3.92, 4.00 and 4.08 GHz and every lock point (MHz) | ≥ 2.0 | 3.04 | 2.62 | 3.16 | model bench, linear model on schematic blocks |
+| Largest bandwidth (MHz) | ≤ 4.5 | 3.37 | 3.33 | 3.85 | model bench, linear model on schematic blocks |
+| Smallest phase margin (°) | ≥ 55 | 59.3 | 58.2 | 58.4 | model bench, linear model on schematic blocks |
+| Lock from power-up, worst of 122.5, 125 and 127.5 MHz (µs) | ≤ 20 | 11.76 | 12.05 | 11.35 | model bench, real-number model on schematic blocks |
+| Failed model assertions | 0 | 0 | 0 | 0 | model bench, real-number model |
+| Static phase error at 0.25 / 0.55 / 0.85 V (ps) | ±25 | +0.9 / −1.1 / +1.1 | −2.0 / −0.6 / +7.8 | +3.1 / +1.3 / −0.5 | pump bench, schematic |
+| Static phase error, mean ± 3σ of 10 samples, worst point (ps) | ±25 | −21.8 to 18.3 | −33.8 to 37.7 (pending) | −16.8 to 17.6 | pump bench, schematic, mismatch |
+| Reference spur, worst of the three points (dBc) | ≤ −42 | −71.0 | −68.2 | −72.8 | pump bench, schematic |
+| Duty cycle, mean ± 3σ of 10 samples (%) | 47 to 53 | 48.2 to 50.2 | 47.9 to 49.9 | 48.4 to 50.5 | buffer bench on the tank, schematic, mismatch |
+| Lock error (ps), tt cycles 21 to 26 of the 40-cycle transistor run, slow and fast cycles 65 to 70 of the settling run | ≤ 30 | LOCK_TT | LOCK_SLOW | LOCK_FAST | loop bench, schematic |
+| Model agreement, largest paired difference in % of the 100 ps step | ≤ 20 | MODEL_TT | MODEL_SLOW | MODEL_FAST | loop bench, real-number model against the schematic run |
+| Power while locked (mW) | ≤ 35 | POWER_TT | | | loop bench, 40-cycle transistor run |
+| Logic bench failures and outputs unknown after reset | 0 and 0 | 0 and 0 | | | logic bench, RTL with the real-number model, Icarus |
+| UP excess over DN, worst over 0.25 to 0.85 V (%) | (plan 2) | 0.75 | 1.80 | 0.55 | `make cp-bench`, schematic |
+| cp_opamp offset sigma at 0.25 / 0.55 / 0.85 V, 10 samples (mV) | | 3.4 / 1.0 / 1.0 | 2.3 / 0.9 / 1.1 | 4.2 / 1.2 / 1.0 | `make opamp-bench`, schematic, mismatch |
 | Icp·R1 drift from −40 to 125 °C (%) | (plan ±5) | 0.22 | 0.27 | 0.15 | `make bias-bench`, schematic |
 
-The loop, pump, osc and buffer figures come from the `signoff run` of `make test`
-on a clean clone (SIGNOFF OPEN, 52.6 minutes on 8 cores, 177.7 minutes of CPU).
-At typical the error falls from 100 ps to zero by cycle 10, undershoots to
-−24.5 ps at cycle 19 and recovers to −13.9 ps at cycle 40
-(`doc/lock_transient_tt.png`). A fit of one exponential to cycles 25 to 40 ends
-near −9.3 ps, against −1.8 ps from the pump bench at 0.55 V (−5.5 ps with fb
-from the divider cell), so the bench does not reproduce the loop's balance point
-yet. At slow div2_cml and cml2cmos do not divide the settled tank, so the loop
-bench stops. One loop run takes 37 to 41 minutes of CPU (2211 s at tt, 2445 s at
-fast), so the two-run scheme of the specification applies to the corners.
-Bandwidth, phase margin, jitter, lock time, the monitor rows, the logic and the
-flow have no bench yet. Every figure is a schematic simulation, because no block
-is drawn yet.
+LOOP_PARAGRAPH
 
-The pump bench runs once nominally and ten times under mismatch at each corner.
-At slow, sample 7 stops because its zero at 0.25 V lies beyond the added offset
-of 160 ps. fb is driven by a 75 ps ramp through 50 Ω with the loop's 15 fF of
-wire and logic load, and both detector inputs pass through the pfd's own
-four-inverter buffers. With fb driven
-from cml2cmos and a div23_tspc cell instead, the typical bench gave −1.4, −5.5 and
-−4.6 ps, but that drive failed at slow and fast and cost more than twice the
-CPU, so it is not used yet (`doc/notes/pump-divider-drive.md`). One nominal run
-takes about 6 minutes of CPU and one sample about 2 minutes at typical.
+The slow corner's static error under mismatch stays unmet. Its nominal points
+sit at −2.0, −0.6 and +7.8 ps, so the worst point of a sample changes sign
+between samples and its spread (11.9 ps sigma) exceeds that of any single
+point (at most 8.2 ps). The mismatch samples of the pump bench take about 65 s
+of CPU each and the nominal run about 7 minutes.
+
+The jitter row, the monitor rows, the flow rows and the layout are not built
+yet. The cp_opamp and bias figures come from the make targets named in the
+table, run on the design before the vco_core change for ss at −40 °C, which
+does not touch those blocks. `make crossings` ran each block's shortest bench
+at slow and cold, fast and hot at 1.14 V and the two passive crossings
+(`doc/records/crossings-*.txt`). The core stopped at ss and −40 °C, which the
+longer NMOS pair and the 50:1 tail mirror mend. The osc, divider and buffer
+crossings were run again on the changed core, and the other blocks' records
+come from the core before the change.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Until then
 `signoff run signoff/lapvane.toml` ends in `SIGNOFF OPEN`, with every unmet row,
