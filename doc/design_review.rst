@@ -362,7 +362,8 @@ Each block's shortest bench was run once outside sign-off at the crossings
 that the supply and temperature ranges allow (``make crossings``, records
 ``doc/records/crossings-*.txt``): slow and cold (ss, 1.14 V, −40 °C), fast and
 hot at low supply (ff, 1.14 V, 125 °C), and passives against transistors (ss
-with res and cap bcs, ff with res and cap wcs). One block stopped working.
+with res and cap bcs, ff with res and cap wcs). One block stopped working, and
+it stays open.
 
 .. list-table:: Findings at the crossings
    :header-rows: 1
@@ -381,11 +382,13 @@ with res and cap bcs, ff with res and cap wcs). One block stopped working.
        0.57 mA, because both pairs at L 0.13 µm need the whole supply and
        the bias leaf gives only 37.3 µA.
      - high
-     - NMOS pair lengthened to 0.18 µm (the kit's threshold falls with
-       length) and the tail mirror raised to 200 units (50:1). Note
-       ``doc/notes/vco-pair-threshold-cold.md``.
-     - osc and divider benches pass at tt, slow, fast and the four
-       crossings (osc swing_min_v 0.888 V at slow and cold). The bands move
-       down by about 1.5 %, and fmax at ff with wcs passives is 4.133 GHz.
-       ``make divider-start`` divides by 32 at tt, slow and fast. The other
-       crossing records were made on the core before this change.
+     - To come. An NMOS pair lengthened to 0.18 µm (the kit's threshold
+       falls with length) with the tail mirror at 200 units (50:1) was
+       measured and taken out again, because the loop bench's start drifted
+       1.4 MHz at tt on it. Note ``doc/notes/vco-pair-threshold-cold.md``.
+     - With that change the osc and divider benches passed at tt, slow, fast
+       and the four crossings (osc swing_min_v 0.888 V at slow and cold), but
+       the loop bench failed its open check at tt and its trim at fast in CI.
+       The records in ``doc/records/`` are of the core without the change,
+       which fails at slow and cold (``crossing_slow_cold`` in
+       ``signoff/pending``).

@@ -61,3 +61,12 @@ The second table gives the divider bench figures, from `build/venv/bin/python be
 Before the change the core drew 2.33 mA at tt and 2.39 mA at slow in this bench (doc/records/divider.txt). The smallest swing is still lowest at slow_cold, where div2_cml and cml2cmos have the least margin.
 
 `make divider-start` still divides by 32 from balance at tt, slow and fast at both ends of the range, with 0.31 to 0.32 V differential peak at the divider (doc/records/divider-start.txt). The buffer, startup, pump and loop benches were not rerun after the change.
+
+## 4 Taken out again
+
+The change was merged and run through the clean-clone CI (`bash .ci/run`, schematic). There the loop bench failed at tt and fast on the changed core, before any closed run:
+
+- tt: band 5, vctrl 0.3556 V after one trim, then the open run drifted 1.398 MHz upward over 320 ns (limit 0.2 MHz). The tank common mode rose by 1.9 mV, the tail by 3.3 mV and the tail gate fell by 1 mV over that run, so the larger tail mirror and the longer pair settle more slowly than the 200 ns settling run and the start correction allow.
+- fast: band 7 settled to lock at 0.29 V, the bench moved to band 8, and five trims scattered between 3.9977 and 4.0050 GHz without coming within 0.15 MHz.
+
+The osc, model, pump and buffer benches passed on the changed core in the same run. Because the typical loop row had been met on the core before the change, the change was taken out and the slow-and-cold crossing stays open (`crossing_slow_cold` in signoff/pending). Putting it back needs a loop bench start that settles the slower tail (a longer settling run, or a trim that stops only when the start correction has converged) and a full loop run at tt, slow and fast.
