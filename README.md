@@ -30,39 +30,62 @@ drain voltage over the whole control range.
 
 ## 2 Results
 
-The table below gives the figures of the clean-clone CI run (`bash .ci/run`,
-which runs `signoff run signoff/lapvane.toml`) unless another run is named.
-Every figure is a schematic simulation in ngspice (no block is drawn yet) or a
-model run on block parameters measured from the schematic at the same corner.
+The table below gives the figures of this design, each from the `signoff sim`
+run of its bench named below the table. Every figure is a schematic simulation
+in ngspice (no block is drawn yet) or a model run on block parameters measured
+from the schematic at the same corner.
 The corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C, wcs passives)
 and fast (ff, 1.26 V, −40 °C, bcs passives). Rows marked pending are listed with
 their reasons in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | ≤ 3.92 | 3.606 | 3.505 | 3.705 | osc bench, schematic |
-| Highest frequency (GHz) | ≥ 4.08 | 4.297 | 4.213 | 4.371 | osc bench, schematic |
-| Band overlap (steps) | ≥ 0.333 | 1.30 | 1.05 | 1.53 | osc bench, schematic |
-| Kvco over the window in the 4.0 GHz band (MHz/V) | (plan 130 to 215) | 148 to 197 | 140 to 194 | 141 to 196 | osc bench, schematic |
-| Smallest tank swing over the bands, differential peak (V) | | 0.820 | 0.762 | 0.852 | osc bench, schematic |
-| Smallest bandwidth over 3.92, 4.00 and 4.08 GHz and every lock point (MHz) | ≥ 2.0 | 3.04 | 2.62 | 3.16 | model bench, linear model on schematic blocks |
-| Largest bandwidth (MHz) | ≤ 4.5 | 3.37 | 3.33 | 3.85 | model bench, linear model on schematic blocks |
-| Smallest phase margin (°) | ≥ 55 | 59.3 | 58.2 | 58.4 | model bench, linear model on schematic blocks |
-| Lock from power-up, worst of 122.5, 125 and 127.5 MHz (µs) | ≤ 20 | 11.76 | 12.05 | 11.35 | model bench, real-number model on schematic blocks |
+| Lowest frequency (GHz) | ≤ 3.92 | 3.641 | 3.535 | 3.748 | osc bench, schematic |
+| Highest frequency (GHz) | ≥ 4.08 | 4.362 | 4.266 | 4.448 | osc bench, schematic |
+| Band overlap (steps) | ≥ 0.333 | 1.33 | 1.08 | 1.55 | osc bench, schematic |
+| Kvco over the window in the 4.0 GHz band (MHz/V) | (plan 130 to 215) | 154 to 197 | 144 to 192 | 142 to 188 | osc bench, schematic |
+| Smallest tank swing over the bands, differential peak (V) | | 0.746 | 0.685 | 0.789 | osc bench, schematic |
+| Smallest bandwidth over 3.92, 4.00 and 4.08 GHz and every lock point (MHz) | ≥ 2.0 | 3.05 | 2.76 | 3.15 | model bench, linear model on schematic blocks |
+| Largest bandwidth (MHz) | ≤ 4.5 | 3.54 | 3.13 | 4.34 | model bench, linear model on schematic blocks |
+| Smallest phase margin (°) | ≥ 55 | 59.1 | 59.1 | 57.6 | model bench, linear model on schematic blocks |
+| Lock from power-up, worst of 122.5, 125 and 127.5 MHz (µs) | ≤ 20 | 11.27 | 11.78 | 11.97 | model bench, real-number model on schematic blocks |
 | Failed model assertions | 0 | 0 | 0 | 0 | model bench, real-number model |
 | Static phase error at 0.25 / 0.55 / 0.85 V (ps) | ±25 | +0.9 / −1.1 / +1.1 | −2.0 / −0.6 / +7.8 | +3.1 / +1.3 / −0.5 | pump bench, schematic |
 | Static phase error, mean ± 3σ of 10 samples, worst point (ps) | ±25 | −21.8 to 18.3 | −33.8 to 37.7 (pending) | −16.8 to 17.6 | pump bench, schematic, mismatch |
-| Reference spur, worst of the three points (dBc) | ≤ −42 | −71.0 | −68.2 | −72.8 | pump bench, schematic |
-| Duty cycle, mean ± 3σ of 10 samples (%) | 47 to 53 | 48.2 to 50.2 | 47.9 to 49.9 | 48.4 to 50.5 | buffer bench on the tank, schematic, mismatch |
-| Lock error (ps), tt cycles 21 to 26 of the 40-cycle transistor run, slow and fast cycles 65 to 70 of the settling run | ≤ 30 | LOCK_TT | LOCK_SLOW | LOCK_FAST | loop bench, schematic |
-| Model agreement, largest paired difference in % of the 100 ps step | ≤ 20 | MODEL_TT | MODEL_SLOW | MODEL_FAST | loop bench, real-number model against the schematic run |
-| Power while locked (mW) | ≤ 35 | POWER_TT | | | loop bench, 40-cycle transistor run |
+| Reference spur, worst of the three points (dBc) | ≤ −42 | −75.9 | −71.7 | −76.4 | pump bench, schematic |
+| Duty cycle, mean ± 3σ of 10 samples (%) | 47 to 53 | 48.1 to 50.2 | 47.8 to 49.8 | 48.3 to 50.5 | buffer bench on the tank, schematic, mismatch |
+| Lock error (ps), tt cycles 21 to 26 of the 40-cycle transistor run, slow and fast cycles 65 to 70 of the settling run | ≤ 30 | 17.9 | 8.95 | 2.24 | loop bench, schematic |
+| Model agreement, largest paired difference in % of the 100 ps step | ≤ 20 | 4.16 | 12.1 | 4.03 | loop bench, real-number model against the schematic run |
+| Power while locked (mW) | ≤ 35 | 10.23 | | | loop bench, 40-cycle transistor run |
 | Logic bench failures and outputs unknown after reset | 0 and 0 | 0 and 0 | | | logic bench, RTL with the real-number model, Icarus |
 | UP excess over DN, worst over 0.25 to 0.85 V (%) | (plan 2) | 0.75 | 1.80 | 0.55 | `make cp-bench`, schematic |
 | cp_opamp offset sigma at 0.25 / 0.55 / 0.85 V, 10 samples (mV) | | 3.4 / 1.0 / 1.0 | 2.3 / 0.9 / 1.1 | 4.2 / 1.2 / 1.0 | `make opamp-bench`, schematic, mismatch |
 | Icp·R1 drift from −40 to 125 °C (%) | (plan ±5) | 0.22 | 0.27 | 0.15 | `make bias-bench`, schematic |
 
-LOOP_PARAGRAPH
+The runs behind the table are these. The osc and buffer figures come from
+`signoff sim` of those benches at the three corners, the buffer with its ten
+samples. The pump figures come from `signoff sim` of the pump bench with its
+samples, on a core before its resizing for the slow corner (the static error
+does not depend on the core, the spur does through Kvco). The model figures
+come from `signoff sim` of the model bench on this design. The loop figures at
+tt and slow come from one `signoff sim` run of the loop bench on this design.
+At tt the 40-cycle transistor run gives a first paired error of 99.67 ps, a
+tail error of 10.85 ps, an open drift of 0.096 MHz, band 6
+at 0.3254 V, and 3737 s of ngspice CPU on a loaded machine. At slow the
+settling run reads 8.95 ps, the ten-cycle transistor run counts 32 tank cycles
+in every divided cycle and pulls a 19.5 ps shift back by 12.2 ps, and the bench
+takes 2546 s. At fast a separate `signoff sim` run on this design moves from band 8
+(settled lock point 0.21 V) to band 9 at 0.4218 V, the settling run reads
+2.24 ps, the open drift is 0.039 MHz, the ten-cycle check counts 32 tank
+cycles a divided cycle and pulls a 19.8 ps shift back by 13.3 ps, and the
+bench takes 2414 s.
+
+The clean-clone CI run of this session (`bash .ci/run`) ran on the design with
+the cold-corner change of `doc/notes/vco-pair-threshold-cold.md`, where the
+loop bench failed its open check at tt (1.4 MHz of drift) and its trim at fast,
+so that change was taken out again. CI has not been run on this design as a
+whole. Its CPU exceeds the budget of 180 minutes, because the loop bench takes
+about 40 to 60 minutes a corner and the pump bench about 54 minutes in all.
 
 The slow corner's static error under mismatch stays unmet. Its nominal points
 sit at −2.0, −0.6 and +7.8 ps, so the worst point of a sample changes sign
