@@ -4,10 +4,10 @@
 # =============================================================================
 
 import fcntl
+import functools
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -18,6 +18,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "model"))
+import kit  # noqa: E402
 import linear  # noqa: E402
 import measure  # noqa: E402
 
@@ -66,8 +67,7 @@ GROWTH_STOP    = 20e-9
 GROWTH_LAST    = 1e-9
 
 
-class SimulationError(RuntimeError):
-    pass
+SimulationError = kit.SimulationError
 
 
 class ModelMissing(RuntimeError):
@@ -284,51 +284,20 @@ def log_failures(log):
 
 class Bench:
     def __init__(self):
-        try:
-            self.header = os.environ["SIGNOFF_HEADER"]
-            self.netlist = os.environ["SIGNOFF_NETLIST"]
-            self.folder = os.environ["SIGNOFF_DIR"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except (KeyError, ValueError) as error:
-            raise SimulationError(f"the signoff environment is incomplete: {error}") from error
+        self.header, self.netlist, self.folder, self.vdd = kit.signoff_setting()
         with open(self.header) as handle:
             has_coil = "coil.spice" in handle.read()
         self.includes = [self.header, self.netlist] + ([] if has_coil else [COIL])
-        os.makedirs(self.folder, exist_ok=True)
-        pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-        init = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-        shutil.copy(init, os.path.join(self.folder, ".spiceinit"))
-        self.environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk_root)
+        self.environment = kit.spice_folder(self.folder)
         self.cpu = {}
 
     def run(self, name, group, body, control, outputs):
-        deck = os.path.join(self.folder, name + ".sp")
-        with open(deck, "w") as handle:
-            handle.write(f"Model bench {name}\n")
-            handle.write("".join(f".include {path}\n" for path in self.includes))
-            handle.write("\n".join(body))
-            handle.write("\n.options method=trap\n.control\nset num_threads=1\n")
-            handle.write("\n".join(control))
-            handle.write("\n.endc\n.end\n")
-        for output in outputs:
-            path = os.path.join(self.folder, output)
-            if os.path.exists(path):
-                os.remove(path)
-        before = os.times()
-        result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, env=self.environment,
-                                capture_output=True, text=True)
-        after = os.times()
-        seconds = after.children_user - before.children_user + after.children_system - before.children_system
+        kit.write_deck(os.path.join(self.folder, name + ".sp"), f"Model bench {name}", self.includes,
+                       "\n".join(body), "\n".join(control))
+        log, seconds, failure = kit.batch(self.folder, name, self.environment, outputs, log_failures)
         self.cpu[group] = self.cpu.get(group, 0.0) + seconds
-        log = result.stdout + result.stderr
-        with open(os.path.join(self.folder, name + ".log"), "w") as handle:
-            handle.write(log)
-        failed = log_failures(log)
-        if result.returncode != 0 or failed:
-            raise SimulationError(f"{name}: {'; '.join(failed[:3]) or result.returncode}")
-        for output in outputs:
-            if not os.path.exists(os.path.join(self.folder, output)):
-                raise SimulationError(f"{name} wrote no {output}")
+        if failure:
+            raise SimulationError(failure)
         return log
 
     def waveform(self, name, names, stop):
@@ -618,15 +587,7 @@ class Bench:
 # Deck helpers
 # -----------------------------------------------------------------------------
 
-def clock_pwl(centres, ramp, high, stop):
-    """PWL points of a 50 % clock whose rising edges cross half swing at centres."""
-    points = [(0.0, 0.0)]
-    for centre in centres:
-        rise = centre - ramp / 2
-        fall = rise + REF_PERIOD / 2
-        points += [(rise, 0.0), (rise + ramp, high), (fall, high), (fall + ramp, 0.0)]
-    points.append((stop, 0.0))
-    return " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in points)
+clock_pwl = functools.partial(kit.clock_pwl, period=REF_PERIOD)
 
 
 def wire_capacitance(path, name):

@@ -3,16 +3,16 @@
 # pump.py    Static phase error and reference spur of the pump
 # =============================================================================
 
+import functools
 import math
 import os
-import shutil
-import subprocess
 import sys
 import warnings
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit  # noqa: E402
 import measure  # noqa: E402
 
 # -----------------------------------------------------------------------------
@@ -54,8 +54,7 @@ class MeasureError(ValueError):
     pass
 
 
-class SimulationError(RuntimeError):
-    pass
+SimulationError = kit.SimulationError
 
 
 # -----------------------------------------------------------------------------
@@ -211,15 +210,7 @@ def read_columns(path, count):
 # -----------------------------------------------------------------------------
 # Stimulus
 # -----------------------------------------------------------------------------
-def clock_pwl(centres, ramp, high, stop):
-    """PWL points of a 50 % duty clock whose rising edges cross half swing at centres."""
-    points = [(0.0, 0.0)]
-    for centre in centres:
-        rise = centre - ramp / 2
-        fall = rise + PERIOD / 2
-        points += [(rise, 0.0), (rise + ramp, high), (fall, high), (fall + ramp, 0.0)]
-    points.append((stop, 0.0))
-    return " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in points)
+clock_pwl = functools.partial(kit.clock_pwl, period=PERIOD)
 
 
 def cycle_window(cycle, end):
@@ -286,21 +277,19 @@ def warm_schedule(offsets, spacing, warm):
 # -----------------------------------------------------------------------------
 # Decks
 # -----------------------------------------------------------------------------
+def log_failures(log):
+    """Lines of an ngspice log that void its run."""
+    return [line for line in log.splitlines()
+            if line.lower().startswith(("error", "fatal"))
+            or "simulation(s) aborted" in line.lower()
+            or "timestep too small" in line.lower()]
+
+
 class Bench:
     def __init__(self):
-        try:
-            self.header = os.environ["SIGNOFF_HEADER"]
-            self.netlist = os.environ["SIGNOFF_NETLIST"]
-            self.folder = os.environ["SIGNOFF_DIR"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except (KeyError, ValueError) as error:
-            raise SimulationError(f"signoff environment is incomplete: {error}") from error
+        self.header, self.netlist, self.folder, self.vdd = kit.signoff_setting()
         self.coil = os.path.abspath(os.path.join("netlist", "coil.spice"))
-        os.makedirs(self.folder, exist_ok=True)
-        pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-        init = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-        shutil.copy(init, os.path.join(self.folder, ".spiceinit"))
-        self.environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk_root)
+        self.environment = kit.spice_folder(self.folder)
         self.cpu = 0.0
         self.quick_op = True
 
@@ -330,38 +319,13 @@ class Bench:
         return self.attempt(name, body, control.format(step=self.steps[1]), outputs)
 
     def attempt(self, name, body, control, outputs):
-        deck = os.path.join(self.folder, name + ".sp")
-        with open(deck, "w") as handle:
-            handle.write(f"Pump bench {name}\n")
-            handle.write(f".include {self.header}\n.include {self.netlist}\n")
-            handle.write(body)
-            handle.write(f"\n.options method=trap{self.options}\n.control\nset num_threads=1\n")
-            handle.write(control)
-            handle.write("\n.endc\n.end\n")
-        for output in outputs:
-            path = os.path.join(self.folder, output)
-            if os.path.exists(path):
-                os.remove(path)
-        before = os.times()
-        result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, env=self.environment,
-                                capture_output=True, text=True)
-        after = os.times()
-        seconds = after.children_user - before.children_user
-        seconds += after.children_system - before.children_system
+        kit.write_deck(os.path.join(self.folder, name + ".sp"), f"Pump bench {name}",
+                       [self.header, self.netlist], body, control, self.options)
+        log, seconds, failure = kit.batch(self.folder, name, self.environment, outputs, log_failures)
         self.cpu += seconds
         print(f"pump: {name} took {seconds:.1f} s of ngspice CPU")
-        log = result.stdout + result.stderr
-        with open(os.path.join(self.folder, name + ".log"), "w") as handle:
-            handle.write(log)
-        failed = [line for line in log.splitlines()
-                  if line.lower().startswith(("error", "fatal"))
-                  or "simulation(s) aborted" in line.lower()
-                  or "timestep too small" in line.lower()]
-        if result.returncode != 0 or failed:
-            raise SimulationError(f"{name}: {'; '.join(failed[:3]) or result.returncode}")
-        for output in outputs:
-            if not os.path.exists(os.path.join(self.folder, output)):
-                raise SimulationError(f"{name} wrote no {output}")
+        if failure:
+            raise SimulationError(failure)
         return log
 
     # -------------------------------------------------------------------------

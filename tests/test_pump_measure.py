@@ -454,6 +454,20 @@ def test_offsets_refuse_a_garbled_zero():
         pump.centred_offsets(float("nan"))
 
 
+def test_clean_log_passes():
+    assert pump.log_failures("Circuit: pump bench charge_0.25\nNo. of Data Rows : 6640\n") == []
+
+
+@pytest.mark.parametrize("line", [
+    "Error: no such vector i(vpoint)",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22: trouble with node",
+    "ngspice.c: simulation(s) aborted",
+    "Fatal error in model",
+])
+def test_failed_runs_are_seen(line):
+    assert pump.log_failures(f"Circuit: pump bench ripple_0.55\n{line}\nNo. of Data Rows : 2\n") == [line]
+
+
 # -----------------------------------------------------------------------------
 # Point names, sample settings and dead bands
 # -----------------------------------------------------------------------------
