@@ -56,3 +56,47 @@ The bench took 48 CPU-minutes at the three corners, against 96 before. With the 
 | tt | 437 | 65.1 | 72.9 | 1087 |
 | slow | 439 | 63.9 | 78.9 | 1078 |
 | fast | 430 | 66.9 | 74.7 | 1099 |
+
+## Nominal charge and ripple runs kept at 4.9 ps
+
+A nominal run spends about 170 s of CPU a corner on its three charge runs and about 200 s on its three ripple runs, all at the 4.9 ps step limit. Both kinds of run were tried at the sample settings (19.3 ps, reltol 1e-4) and at settings in between. The static error stayed within 0.4 ps, but no setting held the spur within 0.5 dB of the 4.9 ps figure at every point, so both runs keep 4.9 ps and the bench CPU is unchanged.
+
+The spur is most sensitive near 0.55 V, where the UP and DN pulses nearly cancel and the ripple is only 74 µV at tt and 22 µV at fast. A locked offset that is wrong by 0.05 ps leaves about 0.025 fC of net charge a cycle, and its step on vctrl adds to the ripple. At tt the ripple moved by about 0.1 mV for each picosecond of locked offset, so the spur follows the charge run's locked offset as closely as it follows the ripple run's own error. Even the retry step moves it. With the locked offsets of the 4.9 ps charge runs kept, a ripple run at 4.7 ps moved the spur at 0.55 V by 0.50 dB at tt and by 1.79 dB at fast.
+
+The table below compares the nominal runs of `signoff sim signoff/lapvane.toml pump --corner CORNER --samples 0` (schematic, 4.9 ps) with scratch runs of the bench's own charge and ripple runs at the sample settings, chained as in the bench, on the netlists of those runs. The Kvco of the nominal run is kept, so the spur after is the spur before plus the change of the ripple. up_ua and dn_ua come from operating points that neither setting touches.
+
+| Corner | vctrl (V) | static_error_ps, 4.9 ps | static_error_ps, sample settings | spur_dbc, 4.9 ps | spur_dbc, sample settings | up_ua, dn_ua |
+|---|---|---|---|---|---|---|
+| tt | 0.25 | 0.886 | 0.823 | −78.12 | −76.72 | 497.41, 493.73 |
+| tt | 0.55 | −1.135 | −1.286 | −84.73 | −87.33 | 502.52, 502.45 |
+| tt | 0.85 | 1.095 | 0.778 | −70.53 | −70.82 | 503.54, 503.66 |
+| slow | 0.25 | −2.039 | −1.942 | −77.81 | −77.72 | 420.63, 413.18 |
+| slow | 0.55 | −0.599 | −0.676 | −77.43 | −76.17 | 429.39, 429.39 |
+| slow | 0.85 | 7.810 | 7.457 | −68.07 | −68.05 | 427.35, 430.27 |
+| fast | 0.25 | 3.119 | 2.957 | −75.39 | −75.24 | 585.60, 582.40 |
+| fast | 0.55 | 1.329 | 1.157 | −96.04 | −91.70 | 589.31, 589.15 |
+| fast | 0.85 | −0.546 | −0.758 | −72.30 | −73.51 | 590.96, 591.05 |
+
+The CPU of each run in those runs is given below, for the points 0.25, 0.55 and 0.85 V. The sample settings would have cut the nominal run by 176 to 229 s a corner.
+
+| Corner | Charge, 4.9 ps (s) | Charge, sample settings (s) | Ripple, 4.9 ps (s) | Ripple, sample settings (s) | Currents (s) | Ten Kvco runs (s) | Nominal run (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 53.5 / 57.9 / 55.4 | 21.7 / 23.0 / 24.6 | 68.1 / 68.6 / 69.5 | 27.5 / 30.8 / 29.2 | 2.7 / 2.7 / 2.3 | 98.7 | 479.7 |
+| slow | 53.4 / 59.3 / 59.3 | 23.8 / 20.5 / 22.9 | 75.1 / 74.1 / 63.0 | 29.8 / 26.7 / 31.3 | 2.7 / 2.1 / 2.1 | 82.7 | 473.7 |
+| fast | 47.8 / 53.3 / 50.3 | 25.8 / 26.4 / 27.2 | 69.0 / 59.9 / 68.7 | 31.2 / 32.3 / 30.5 | 3.4 / 2.6 / 3.4 | 99.2 | 457.7 |
+
+The settings in between were changed on one kind of run at a time, with the other at 4.9 ps, in the same scratch runs. Each failed at tt or at slow, and the table gives its changes at 0.25, 0.55 and 0.85 V against the 4.9 ps figures (tt unless a corner is named).
+
+| Setting | CPU a run (s) | static_error_ps change | spur_dbc change (dB) |
+|---|---|---|---|
+| charge at 5.9 ps | 38 to 47 | −0.10 / −0.13 / −0.11 | +0.37 / −1.39 / −0.23 |
+| charge at 6.9 ps | 34 to 42 | +0.13 / +0.06 / +0.12 | −0.62 / +0.97 / +0.30 |
+| charge at 9.7 ps, reltol 1e-4 | 26 to 34 | +0.04 / −0.07 / −0.17, slow +0.46 / +0.37 / +0.34 | −0.21 / −0.60 / −0.35 |
+| ripple at 9.7 ps, reltol 1e-4 | 36 to 37 | none | +1.15 / −1.76 / +0.01 |
+| ripple at 19.3 ps, reltol 1e-4 | 23 to 27 | none | +0.25 / +1.50 / +0.74 |
+| charge at 4.7 ps | 55 to 61 | −0.02 / −0.02 / −0.02, fast −0.14 / −0.13 / −0.10 | fast +0.20 / −0.14 / −0.08 |
+| ripple at 4.7 ps | 58 to 70 | none | +0.02 / +0.50 / +0.01, fast +0.20 / +1.79 / +0.20 |
+
+No other plain saving was found in the nominal run. No run was repeated at tt, slow or fast, because neither the source-stepping fallback nor the stall retry fired. On the tt charge run at 0.25 V, saving only the three written vectors gave a byte-identical output in 54.4 s, and moving every edge 1.7 ns earlier to skip the idle start took 56.0 s, against 53.5 s in the nominal run. ngspice reads the models in about 0.7 s, so merging the three currents runs would save about 1.4 s a corner, and it was not done. The Kvco runs at a 9.8 ps step limit took 6 to 7 s in place of 10 s, but at tt and 0.25 V they moved Kvco from 142.8 to 138.4 MHz/V (0.27 dB of spur) and both frequencies down by 14 MHz, which can change the band that the search picks. That is a change of accuracy rather than a plain saving, and it was left out.
+
+The pump and model benches now take the signoff environment, the run folder, the deck writer, the ngspice runner and clock_pwl from benches/kit.py, and each keeps its own rule for the log lines that void a run. On the tt netlists the decks and outputs of both benches are byte-identical to those before (the pump bench's nominal run below, and the model bench's pump-current and detector runs). `signoff sim signoff/lapvane.toml pump --corner tt --samples 10 -j 2` gave the nominal figures of the first table in 532.3 s and ten samples of 76.6 to 84.7 s (80.9 s mean), 1341 s for the bench at tt, with a 3σ range of −21.77 to 18.26 ps for the worst point. The nominal run and the samples ran two at a time on a loaded machine, which is why the samples took about a quarter more than the 65.1 s mean in the table above.
