@@ -36,12 +36,12 @@ EXTRA_LIMIT    = 4                      # spacings beyond the offsets an added r
 # spacings later.
 FIRST_SHIFT    = {"slow": 2}
 SPUR_CYCLES    = 5                      # the last two are measured
-STEP_MAX       = (4.9e-12, 4.7e-12)     # cycle charge within 0.1 fC, the second for a retry
-# A mismatch sample integrates by a tighter error bound and a looser step
-# limit, which costs a third of the CPU and moved the zero of a tt charge run
-# at 0.25 V by 0.13 ps against a run at 2.5 ps and reltol 1e-4.
-SAMPLE_STEP    = (19.3e-12, 18.9e-12)
-SAMPLE_OPTIONS = " reltol=1e-4"
+STEP_MAX       = (4.9e-12, 4.7e-12)     # ripple within 0.1 fC a cycle, the second for a retry
+# Every charge run integrates by a tighter error bound and a looser step
+# limit, which costs less than half the CPU and moved the zeros by at most
+# 0.35 ps against the 4.9 ps runs at tt, slow and fast.
+CHARGE_STEP    = (19.3e-12, 18.9e-12)
+CHARGE_OPTIONS = " reltol=1e-4"
 QUICK_OP       = ".options noopiter gminsteps=0"
 VCO_STOP       = 6.6e-9
 VCO_SETTLE     = 2.8e-9
@@ -293,10 +293,7 @@ class Bench:
         self.cpu = 0.0
         self.quick_op = True
 
-    steps = STEP_MAX
-    options = ""
-
-    def run(self, name, body, control, outputs):
+    def run(self, name, body, control, outputs, coarse=False):
         # A run of equal steps can land a hair short of a clock breakpoint, where
         # ngspice stops with "timestep too small", so such a run is repeated once
         # with another step limit. A deck that starts its operating point with
@@ -304,23 +301,24 @@ class Bench:
         # later runs of the bench keep the full search.
         if not self.quick_op:
             body = body.replace(QUICK_OP, "")
+        steps, options = (CHARGE_STEP, CHARGE_OPTIONS) if coarse else (STEP_MAX, "")
         try:
-            return self.attempt(name, body, control.format(step=self.steps[0]), outputs)
+            return self.attempt(name, body, control.format(step=steps[0]), outputs, options)
         except SimulationError as error:
             if QUICK_OP in body:
                 print(f"pump: {name} failed from source stepping, repeated with the full "
                       "operating-point search", file=sys.stderr)
                 self.quick_op = False
-                return self.run(name, body, control, outputs)
+                return self.run(name, body, control, outputs, coarse)
             if "timestep too small" not in str(error).lower():
                 raise
-            print(f"pump: {name} stalled, repeated with a {self.steps[1] * 1e12:.1f} ps step limit",
+            print(f"pump: {name} stalled, repeated with a {steps[1] * 1e12:.1f} ps step limit",
                   file=sys.stderr)
-        return self.attempt(name, body, control.format(step=self.steps[1]), outputs)
+        return self.attempt(name, body, control.format(step=steps[1]), outputs, options)
 
-    def attempt(self, name, body, control, outputs):
+    def attempt(self, name, body, control, outputs, options=""):
         kit.write_deck(os.path.join(self.folder, name + ".sp"), f"Pump bench {name}",
-                       [self.header, self.netlist], body, control, self.options)
+                       [self.header, self.netlist], body, control, options)
         log, seconds, failure = kit.batch(self.folder, name, self.environment, outputs, log_failures)
         self.cpu += seconds
         print(f"pump: {name} took {seconds:.1f} s of ngspice CPU")
@@ -399,7 +397,7 @@ class Bench:
         body, stop = self.loop_deck(point, schedule, filtered=False)
         control = (f"tran 10p {stop:.4e} 0 {{step}}\n"
                    f"wrdata {name}.txt i(vpoint) v(ref) v(fb)")
-        self.run(name, body, control, [name + ".txt"])
+        self.run(name, body, control, [name + ".txt"], coarse=True)
         time, (current, ref, fb) = read_columns(os.path.join(self.folder, name + ".txt"), 3)
         ref_edges = crossing_times(time, ref, self.vdd / 2)
         fb_edges = crossing_times(time, fb, self.vdd / 2)
@@ -539,7 +537,6 @@ def main():
     # Each point starts from offsets centred on the zero of the point before,
     # which at slow saves the added run that the first point needs.
     if os.environ.get("SIGNOFF_SEED"):
-        bench.steps, bench.options = SAMPLE_STEP, SAMPLE_OPTIONS
         errors, offsets = [], first
         for point in POINTS:
             measured, planned, charges = bench.charge_curve(point, offsets)

@@ -384,8 +384,8 @@ def bare_bench(monkeypatch, outcomes):
     bench.quick_op = True
     calls = []
 
-    def attempt(name, body, control, outputs):
-        calls.append((body, control))
+    def attempt(name, body, control, outputs, options=""):
+        calls.append((body, control, options))
         outcome = outcomes[len(calls) - 1]
         if isinstance(outcome, Exception):
             raise outcome
@@ -410,7 +410,7 @@ def test_quick_failure_then_stall_takes_the_second_step(monkeypatch):
     stall = pump.SimulationError("charge: timestep too small")
     bench, calls = bare_bench(monkeypatch, [stall, stall, "log"])
     assert bench.run("charge", f"{pump.QUICK_OP}\n", "tran 10p 1n 0 {step}", []) == "log"
-    assert [control[-len(str(pump.STEP_MAX[0])):] for _, control in calls[:2]] == [str(pump.STEP_MAX[0])] * 2
+    assert [control[-len(str(pump.STEP_MAX[0])):] for _, control, _ in calls[:2]] == [str(pump.STEP_MAX[0])] * 2
     assert calls[2][1].endswith(str(pump.STEP_MAX[1]))
     assert pump.QUICK_OP not in calls[2][0]
 
@@ -483,13 +483,15 @@ def test_point_name_rejects_bad_voltage(point):
         pump.point_name(point)
 
 
-def test_sample_runs_take_the_sample_step(monkeypatch):
+def test_charge_runs_take_the_coarse_step(monkeypatch):
     stall = pump.SimulationError("charge: timestep too small")
-    bench, calls = bare_bench(monkeypatch, [stall, "log"])
-    bench.steps = pump.SAMPLE_STEP
-    assert bench.run("charge", "R1 a 0 1k\n", "tran 10p 1n 0 {step}", []) == "log"
-    assert calls[0][1].endswith(str(pump.SAMPLE_STEP[0]))
-    assert calls[1][1].endswith(str(pump.SAMPLE_STEP[1]))
+    bench, calls = bare_bench(monkeypatch, [stall, "log", "ripple"])
+    assert bench.run("charge", "R1 a 0 1k\n", "tran 10p 1n 0 {step}", [], coarse=True) == "log"
+    assert calls[0][1].endswith(str(pump.CHARGE_STEP[0]))
+    assert calls[1][1].endswith(str(pump.CHARGE_STEP[1]))
+    assert calls[0][2] == calls[1][2] == pump.CHARGE_OPTIONS
+    assert bench.run("ripple", "R1 a 0 1k\n", "tran 10p 1n 0 {step}", []) == "ripple"
+    assert calls[2][1].endswith(str(pump.STEP_MAX[0])) and calls[2][2] == ""
 
 
 def ring_bench(monkeypatch, envelope):

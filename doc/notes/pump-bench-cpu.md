@@ -100,3 +100,13 @@ The settings in between were changed on one kind of run at a time, with the othe
 No other plain saving was found in the nominal run. No run was repeated at tt, slow or fast, because neither the source-stepping fallback nor the stall retry fired. On the tt charge run at 0.25 V, saving only the three written vectors gave a byte-identical output in 54.4 s, and moving every edge 1.7 ns earlier to skip the idle start took 56.0 s, against 53.5 s in the nominal run. ngspice reads the models in about 0.7 s, so merging the three currents runs would save about 1.4 s a corner, and it was not done. The Kvco runs at a 9.8 ps step limit took 6 to 7 s in place of 10 s, but at tt and 0.25 V they moved Kvco from 142.8 to 138.4 MHz/V (0.27 dB of spur) and both frequencies down by 14 MHz, which can change the band that the search picks. That is a change of accuracy rather than a plain saving, and it was left out.
 
 The pump and model benches now take the signoff environment, the run folder, the deck writer, the ngspice runner and clock_pwl from benches/kit.py, and each keeps its own rule for the log lines that void a run. On the tt netlists the decks and outputs of both benches are byte-identical to those before (the pump bench's nominal run below, and the model bench's pump-current and detector runs). `signoff sim signoff/lapvane.toml pump --corner tt --samples 10 -j 2` gave the nominal figures of the first table in 532.3 s and ten samples of 76.6 to 84.7 s (80.9 s mean), 1341 s for the bench at tt, with a 3σ range of −21.77 to 18.26 ps for the worst point. The nominal run and the samples ran two at a time on a loaded machine, which is why the samples took about a quarter more than the 65.1 s mean in the table above.
+
+## Charge runs at the sample settings
+
+The nominal charge runs now take the sample settings (19.3 ps step limit, reltol 1e-4), and the ripple runs keep 4.9 ps. The static error moves by at most 0.35 ps, as in the first table above. The spur follows the locked offset that the charge runs hand to the ripple run, and its worst point moves by less than 2 dB, 26 dB or more inside the limit, which is the size of the spur's own numerical spread shown above. `signoff sim signoff/lapvane.toml pump --corner tt,slow,fast --samples 0 -j 3` (schematic) gave the figures below, with the machine loaded by five other runs.
+
+| Corner | static_error_ps at 0.25 / 0.55 / 0.85 V | Worst spur_dbc, before and after | Nominal run CPU (s) |
+|---|---|---|---|
+| tt | 0.823 / −1.286 / 0.778 | −70.53, −71.74 | 414.8 |
+| slow | −1.942 / −0.676 / 7.457 | −68.07, −68.48 | 408.2 |
+| fast | 2.957 / 1.157 / −0.758 | −72.30, −74.17 | 409.5 |
