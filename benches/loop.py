@@ -39,9 +39,11 @@ TRIM_STOP   = 48e-9
 TRIM_FROM   = 24e-9
 MEAN_CYCLES = 40
 JUMP_CYCLES = 4
-LOOP_FROM   = 30e-9
+LOOP_FROM   = 16e-9
 F_TOLERANCE = 0.15e6
 SLOPE_SPAN  = 2e-3
+SLOPE_RANGE = (0.5, 2.0)     # measured slope kept within this share of KVCO_PLAN
+TRIM_TRIES  = 8
 DRIFT_LIMIT = 0.2e6
 DRIFT_SPAN  = 2 * T_REF
 FIRST_ERROR = (90e-12, 110e-12)
@@ -387,7 +389,7 @@ def start_point(setup, band, f_vmid, check=True):
     data = core_run(setup, band, start, TRIM_STOP, "trim")
     correction = start_correction(data, targets, {})
     slope = KVCO_PLAN
-    for attempt in range(5):
+    for attempt in range(TRIM_TRIES):
         v_new = min(max(v_now + (F_TARGET - f_now) / slope, 0.2), 0.9)
         start, targets = settled_state(data, v_new, correction)
         data = core_run(setup, band, start, TRIM_STOP, f"trim{attempt}")
@@ -398,12 +400,14 @@ def start_point(setup, band, f_vmid, check=True):
         points.append((v_new, f_new))
         if abs(f_new - F_TARGET) < F_TOLERANCE:
             return v_new, f_new, settled_state(data, v_new, correction)[0], points, (data, correction)
-        # A 48 ns run reads its frequency to about 0.05 MHz, so a step
-        # shorter than SLOPE_SPAN keeps the slope it had.
-        if abs(v_new - v_now) > SLOPE_SPAN:
-            slope = (f_new - f_now) / (v_new - v_now)
-            if slope <= 0:
-                raise kit.SimulationError("the oscillator frequency does not rise with vctrl")
+        # The long first run reads a tank that the corrected starts do not
+        # reproduce, and a 48 ns run repeats its frequency only to about
+        # 0.3 MHz, so the slope is measured between trims a SLOPE_SPAN or more
+        # apart and kept within SLOPE_RANGE of the plan. An oscillator that
+        # does not rise with vctrl runs out of tries here, or fails the Kvco runs.
+        if attempt and abs(v_new - v_now) > SLOPE_SPAN:
+            measured = (f_new - f_now) / (v_new - v_now)
+            slope = min(max(measured, SLOPE_RANGE[0] * KVCO_PLAN), SLOPE_RANGE[1] * KVCO_PLAN)
         v_now, f_now = v_new, f_new
     raise kit.SimulationError(f"no vctrl gives {F_TARGET / 1e9} GHz in band {band}")
 
@@ -474,56 +478,85 @@ def open_drift(setup, band, start, stop):
 LOOP_NAMES = ["v(ref_clk)", "v(div_clk)", "v(xpll.vctrl)", "i(vdd)"]
 
 
+def detector_release(divided, next_edge, up, dn):
+    """Time of the reference pulse that leaves the detector idle before next_edge, or None.
+
+    up and dn are the detector's outputs 2 ns before next_edge in the start
+    run, which has no reference edge after its first pulse. DN high is
+    cleared by a pulse 1 ns after the last divided edge before next_edge,
+    and an idle detector needs none. UP high would need a divided edge.
+    """
+    if up:
+        raise kit.SimulationError("the detector holds UP before the first reference edge, so the "
+                                  "divider has given no edge since the start pulse")
+    if not dn:
+        return None
+    before = [t for t in divided if t < next_edge - 2e-9]
+    if not before:
+        raise kit.SimulationError("the detector holds DN with no divided edge before the start")
+    return before[-1] + 1e-9
+
+
 def start_run(setup, band, start):
     """The whole loop from the start state, one reference pulse and the pump off.
 
-    The pulse arrives before or after the first divided edge, and either way it
-    leaves the detector idle. Returns the reference buffer delay, the first
-    divided edge after LOOP_FROM and the 10 to 90 % rise time of div_clk
-    between its own extremes.
+    Returns the reference buffer delay, the first divided edge after
+    LOOP_FROM, the reference pulse that then leaves the detector idle (or
+    None) and the 10 to 90 % rise time of div_clk between its own extremes.
     """
     vdd = setup["vdd"]
     lines = bench(setup, band, pwl_pulse(1e-9, 4e-9, vdd), "0") + initial_lines(start)
-    data = simulate(setup, "prerun", lines, LOOP_FROM + T_REF + 2e-9, ["v(ref)", "v(ref_clk)", "v(div_clk)"])
-    source = measure.crossings(data["time"], data["v(ref)"], vdd / 2)
-    buffered = measure.crossings(data["time"], data["v(ref_clk)"], vdd / 2)
-    later = [t for t in measure.crossings(data["time"], data["v(div_clk)"], vdd / 2) if t > LOOP_FROM]
+    data = simulate(setup, "prerun", lines, LOOP_FROM + T_REF + 2e-9,
+                    ["v(ref)", "v(ref_clk)", "v(div_clk)", "v(xpll.up)", "v(xpll.dn)"])
+    time = data["time"]
+    source = measure.crossings(time, data["v(ref)"], vdd / 2)
+    buffered = measure.crossings(time, data["v(ref_clk)"], vdd / 2)
+    divided = measure.crossings(time, data["v(div_clk)"], vdd / 2)
+    later = [t for t in divided if t > LOOP_FROM]
     if not source or not buffered or not later:
         raise kit.SimulationError("the start run shows no reference or no divided edge after the start")
-    settled = [v for t, v in zip(data["time"], data["v(div_clk)"]) if t > LOOP_FROM / 3]
-    rise = measure.rise_time(data["time"], data["v(div_clk)"], min(settled), max(settled), LOOP_FROM / 3)
-    return buffered[0] - source[0], later[0], rise
+    if divided[0] < buffered[0]:
+        raise kit.SimulationError("a divided edge comes before the start pulse")
+    at = later[0] - 2e-9
+    release = detector_release(divided, later[0], measure.sample(time, data["v(xpll.up)"], at) > vdd / 2,
+                               measure.sample(time, data["v(xpll.dn)"], at) > vdd / 2)
+    settled = [v for t, v in zip(time, data["v(div_clk)"]) if t > LOOP_FROM / 3]
+    rise = measure.rise_time(time, data["v(div_clk)"], min(settled), max(settled), LOOP_FROM / 3)
+    return buffered[0] - source[0], (later[0], release), rise
 
 
 def loop_stop(next_edge, delay, lead=LEAD, cycles=CYCLES):
     return next_edge - lead - delay + cycles * T_REF
 
 
-def loop_drive(next_edge, delay, vdd, lead=LEAD, cycles=CYCLES, shift=None):
+def loop_drive(start_edge, delay, vdd, lead=LEAD, cycles=CYCLES, shift=None):
     """Reference and pump enable of a closed run, and its first reference edge.
 
-    Every divided edge without a reference edge leaves DN high, so one more
-    reference pulse 1 ns after the last divided edge before the start returns
-    the detector to idle while the pump is still off. shift is a cycle and a
-    time by which every reference edge from that cycle on comes early.
+    start_edge is the divided edge that the first reference edge leads and
+    the time of a reference pulse that leaves the detector idle before it,
+    or None. shift is a cycle and a time by which every reference edge from
+    that cycle on comes early.
     """
+    next_edge, release = start_edge
     first = next_edge - lead - delay
     stop = loop_stop(next_edge, delay, lead, cycles)
     on = first - 1.5e-9
-    idle = pwl_pulse(next_edge - T_REF + 1e-9, 4e-9, vdd).split(" ", 2)[2]
+    pulses = [pwl_pulse(1e-9, 4e-9, vdd)]
+    if release is not None:
+        pulses.append(pwl_pulse(release, 4e-9, vdd).split(" ", 2)[2])
     clock = pwl_clock(first, stop, vdd, shift).split(" ", 2)[2]
-    reference = " ".join([pwl_pulse(1e-9, 4e-9, vdd), idle, clock])
+    reference = " ".join(pulses + [clock])
     enable = f"pwl(0 0 {on:.6e} 0 {on + 50e-12:.6e} {vdd})"
     return reference, enable, first, stop
 
 
-def closed_loop(setup, band, start, next_edge, delay):
+def closed_loop(setup, band, start, start_edge, delay):
     """Same start as the start run, then the pump and the reference clock.
 
     Up to the pump's enable the run repeats the start run, so the reference
     is placed LEAD ahead of a divided edge known to the picosecond.
     """
-    reference, enable, first, stop = loop_drive(next_edge, delay, setup["vdd"])
+    reference, enable, first, stop = loop_drive(start_edge, delay, setup["vdd"])
     lines = bench(setup, band, reference, enable) + initial_lines(start)
     simulate(setup, "loop", lines, stop, LOOP_NAMES)
     return os.path.join(setup["dir"], "loop.txt"), first - T_REF / 2
@@ -597,8 +630,11 @@ def oscillator_lines(fit, rise, vdd):
 def settling_run(setup, fit, rise, delay):
     """The fitted settling run from the lock point, 100 ps off, for SETTLE_CYCLES cycles."""
     vdd = setup["vdd"]
+    # the fitted divider's edges fall at FIRST_DIVIDED and a period later, so
+    # the detector holds DN until a pulse after the second
     next_edge = FIRST_DIVIDED + 2 * T_REF
-    reference, enable, first, stop = loop_drive(next_edge, delay, vdd, cycles=SETTLE_CYCLES + 1)
+    start_edge = (next_edge, next_edge - T_REF + 1e-9)
+    reference, enable, first, stop = loop_drive(start_edge, delay, vdd, cycles=SETTLE_CYCLES + 1)
     subckt = core_subckt(OSCILLATOR_OMIT, BIAS_LOADS, "lapvane_detector")
     lines = bench(setup, 0, reference, enable, cell="lapvane_detector", subckt=subckt)
     lines += oscillator_lines(fit, rise, vdd)
@@ -615,9 +651,9 @@ def settling_run(setup, fit, rise, delay):
 CHECK_NAMES = LOOP_NAMES + TANK[:2]
 
 
-def check_run(setup, band, start, next_edge, delay, settled):
+def check_run(setup, band, start, start_edge, delay, settled):
     """The whole loop started in lock, with the reference moved early after a few cycles."""
-    reference, enable, first, stop = loop_drive(next_edge, delay, setup["vdd"], lead=settled,
+    reference, enable, first, stop = loop_drive(start_edge, delay, setup["vdd"], lead=settled,
                                                 cycles=CHECK_CYCLES,
                                                 shift=(CHECK_STEP_AT, CHECK_SHIFT))
     lines = bench(setup, band, reference, enable) + initial_lines(start)
@@ -828,15 +864,15 @@ def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
-def forty_cycle_run(setup, band, start, next_edge, delay):
+def forty_cycle_run(setup, band, start, start_edge, delay):
     """The 40-cycle transistor run, the run of lock_typical and lock at tt."""
-    drift, windows = open_drift(setup, band, start, loop_stop(next_edge, delay))
+    drift, windows = open_drift(setup, band, start, loop_stop(start_edge[0], delay))
     print("loop: open tank " + " ".join(f"{f / 1e6:.2f}" for f in windows) + " MHz", file=sys.stderr)
     print(f"open_drift_mhz = {drift / 1e6:.3f}")
     if abs(drift) > DRIFT_LIMIT:
         raise kit.SimulationError(f"the open tank moves {drift / 1e6:.3f} MHz from its start, more than "
                                   f"{DRIFT_LIMIT / 1e6:.1f} MHz")
-    path, after = closed_loop(setup, band, start, next_edge, delay)
+    path, after = closed_loop(setup, band, start, start_edge, delay)
     errors, worst, power = figures(path, setup["vdd"], after)
     first = errors[0]
     print(f"first_error_ps = {first * 1e12:.2f}")
@@ -849,7 +885,7 @@ def forty_cycle_run(setup, band, start, next_edge, delay):
     return errors
 
 
-def two_runs(setup, band, start, next_edge, delay, fit, rise):
+def two_runs(setup, band, start, start_edge, delay, fit, rise):
     """Settling run with the fitted oscillator, then the check run on transistors.
 
     Returns the errors of the settling run, which the model follows.
@@ -870,7 +906,7 @@ def two_runs(setup, band, start, next_edge, delay, fit, rise):
     print(f"lock_error_ps = {abs(worst) * 1e12:.2f}")
 
     mark = cpu_seconds()
-    drift, windows = open_drift(setup, band, start, loop_stop(next_edge, delay, settled, CHECK_CYCLES))
+    drift, windows = open_drift(setup, band, start, loop_stop(start_edge[0], delay, settled, CHECK_CYCLES))
     print(f"open_cpu_s = {cpu_seconds() - mark:.0f}")
     mark = cpu_seconds()
     print("loop: open tank " + " ".join(f"{f / 1e6:.2f}" for f in windows) + " MHz", file=sys.stderr)
@@ -878,7 +914,7 @@ def two_runs(setup, band, start, next_edge, delay, fit, rise):
     if abs(drift) > DRIFT_LIMIT:
         raise kit.SimulationError(f"the open tank moves {drift / 1e6:.3f} MHz from its start, more than "
                                   f"{DRIFT_LIMIT / 1e6:.1f} MHz")
-    path, after = check_run(setup, band, start, next_edge, delay, settled)
+    path, after = check_run(setup, band, start, start_edge, delay, settled)
     checked, result = check_figures(path, setup["vdd"], after, settled)
     print(f"check_cpu_s = {cpu_seconds() - mark:.0f}")
     print("loop: check run on transistors, " + " ".join(f"{e * 1e12:.1f}" for e in checked) + " ps")
@@ -927,18 +963,18 @@ def main():
         print("loop: settled points " + " ".join(f"{v:.4f} V {f / 1e9:.6f} GHz," for v, f in points),
               file=sys.stderr)
         if full:
-            delay, next_edge, rise = start_run(setup, band, start)
-            errors = forty_cycle_run(setup, band, start, next_edge, delay)
+            delay, start_edge, rise = start_run(setup, band, start)
+            errors = forty_cycle_run(setup, band, start, start_edge, delay)
             compare(setup, band, vctrl, lambda: oscillator_fit(setup, band, vctrl, frequency, trim)["table"],
                     errors, CYCLES, "40-cycle transistor run")
         else:
-            delay, next_edge, rise = start_run(setup, band, start)
+            delay, start_edge, rise = start_run(setup, band, start)
             print(f"divided_rise_ps = {rise * 1e12:.1f}")
             fit = oscillator_fit(setup, band, vctrl, frequency, trim)
             print(f"kvco_mhz_per_v = {fit['kvco'] / 1e6:.2f}")
             print(f"vco_vctrl_pf = {fit['capacitance'] * 1e12:.4f}")
             print(f"prepare_cpu_s = {cpu_seconds():.0f}")
-            errors = two_runs(setup, band, start, next_edge, delay, fit, rise)
+            errors = two_runs(setup, band, start, start_edge, delay, fit, rise)
             compare(setup, band, vctrl, lambda: fit["table"], errors, SETTLE_CYCLES, "settling run")
     except (kit.SimulationError, measure.MeasureError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
