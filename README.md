@@ -190,19 +190,20 @@ and bank coupling settles with a time constant of about 50 ns. Each later run
 starts from the state that a run before it ended in, with every slow node at its
 mean plus its share of the tank kick, less the move that the previous start
 showed over its first four cycles, so 48 ns runs find the control voltage for
-4.0 GHz by secant. From the final state the oscillator side runs open (pump off,
+4.0 GHz by secant, with eight tries. From the final state the oscillator side runs open (pump off,
 no reference) to the end of the loop run, and the bench fails unless the tank
-stays within 0.2 MHz of its first 16 ns window after 30 ns. The bench also fails
+stays within 0.2 MHz of its first 16 ns window after 16 ns. The bench also fails
 when div2_cml and cml2cmos do not divide the settled tank by two. The search
 reads 6 ns runs, which lie below the settled tank (about 20 MHz at fast), so
 when the settled lock point falls outside 0.30 to 0.80 V the bench moves one
 band and settles again.
 
 The whole loop then starts from the same state. A start run finds the first
-divided edge after 30 ns, and the closed run repeats it, enables the pump and
+divided edge after 16 ns, and the closed run repeats it, enables the pump and
 sends a 125 MHz reference through 50 Ω with 200 ps edges, placed 100 ps ahead
-of that edge. A reference pulse before the first divided edge and another after
-the last one before the start leave the detector idle. The bench fails unless
+of that edge. A reference pulse before the first divided edge, and where the
+start run shows DN still high another after the last one before the start,
+leave the detector idle. The bench fails unless
 the first paired error is 100 ± 10 ps. Edges are paired by count, and the
 figures are the largest |error| over cycles 21 to 26 and the supply power over
 those cycles. `benches/plot_loop.py` draws the lock transient of a run
