@@ -31,7 +31,7 @@ XVCO     la       lb       vctrl    band3    band2    band1    band0    itail   
 xcoil    la       lb       0        coil
 
 * A 5 mA pulse of 40 ps across the tank starts it at about a quarter of its
-* final swing, and cycles are counted from 2.8 ns once the frequency has settled.
+* final swing, and it runs at full swing from about 2 ns.
 IKICK    la       lb       pwl(0 0 10p 5m 50p 5m 60p 0)
 
 * -----------------------------------------------------------------------------
@@ -50,7 +50,9 @@ CWLB     lb       0        8f       ; wire 100 um to the loads
 * that leaves the balanced state.
 .ic v(divp)={vdd-0.199} v(divn)={vdd-0.201}
 
-.options method=trap
+* Direct Newton fails on the operating point of every run at tt and fast, so
+* the search starts with gmin stepping.
+.options method=trap noopiter
 
 .control
 set num_threads=1
@@ -168,7 +170,7 @@ while k < runs
 
   * The kit's NQS varactor model can stall the first time step at isolated
   * bias points, so a run that stops early is repeated with a 4.9 ps limit.
-  let t_stop = 6.6e-9
+  let t_stop = 5.2e-9
   tran 5p $&t_stop 0 5p
   let t_end = time[length(time)-1]
   if t_end < t_stop - 1e-11
@@ -178,18 +180,20 @@ while k < runs
     let t_end = time[length(time)-1]
   end
 
-  * frequency over 11 cycles once it has settled
+  * The slow bias nodes of the core still raise the frequency by about
+  * 0.45 MHz/ns here, so the count is kept to three cycles centred 6.5 cycles
+  * after 2.8 ns.
   let t_first = 0
   let t_last  = 0
-  meas tran t_first when v(la)=v(lb) rise=1  td=2.8n > /dev/null
-  meas tran t_last  when v(la)=v(lb) rise=12 td=2.8n > /dev/null
+  meas tran t_first when v(la)=v(lb) rise=5 td=2.8n > /dev/null
+  meas tran t_last  when v(la)=v(lb) rise=8 td=2.8n > /dev/null
   let t_span = t_last - t_first
   if t_end < t_stop - 1e-11 | t_first < 2.8e-9 | t_span <= 0
     echo "osc: no frequency in band $&code at vctrl $&vnow"
     let failed = 1
     let run_freq[k] = 0
   else
-    let run_freq[k] = 11/t_span/1e9
+    let run_freq[k] = 3/t_span/1e9
   end
 
   * A tank that does not sustain still rings after the kick, so the swing of
@@ -197,21 +201,21 @@ while k < runs
   let vtank        = v(la) - v(lb)
   let swing_last   = 0
   let swing_before = 0
-  meas tran swing_last   pp vtank from=5.6n to=6.6n > /dev/null
-  meas tran swing_before pp vtank from=4.6n to=5.6n > /dev/null
+  meas tran swing_last   pp vtank from=4.2n to=5.2n > /dev/null
+  meas tran swing_before pp vtank from=3.2n to=4.2n > /dev/null
   let run_swing[k] = swing_last/2
   if swing_last < swing_least | swing_last < swing_keep*swing_before
     echo "osc: no sustained swing in band $&code at vctrl $&vnow"
     let failed = 1
   end
 
-  * div2_cml and cml2cmos divide by 2 over three clk0 periods after 4 ns
+  * div2_cml and cml2cmos divide by 2 over three clk0 periods after 2.8 ns
   let vhalf   = supply/2
   let ratio   = 0
   let t_clock = 0
   let t_later = 0
-  meas tran t_clock when v(clk0)=$&vhalf rise=1 td=4n > /dev/null
-  meas tran t_later when v(clk0)=$&vhalf rise=4 td=4n > /dev/null
+  meas tran t_clock when v(clk0)=$&vhalf rise=1 td=2.8n > /dev/null
+  meas tran t_later when v(clk0)=$&vhalf rise=4 td=2.8n > /dev/null
   if t_clock > 0 & t_later > t_clock & run_freq[k] > 0
     let ratio = (t_later - t_clock)*run_freq[k]*1e9/3
   end

@@ -1,0 +1,30 @@
+# Osc bench CPU over its share of the CI budget
+
+The osc bench took 160 to 200 s of ngspice CPU a corner. Its 39 transients ran to 6.6 ns with a 5 ps step limit, which sets the cost at about 1350 time points and 4850 Newton iterations a run (band 2, 0.55 V, tt).
+
+The runs went on well past the count. The frequency was counted over 11 cycles from the first rising crossing after 2.8 ns, which ends by 5.7 ns at 4.1 GHz, while the swing was compared over 4.6 to 5.6 and 5.6 to 6.6 ns and the division by 2 was checked over three clk0 periods from 4 ns.
+
+The runs now stop at 5.2 ns, and their operating points skip direct Newton, which failed in every run at tt and fast. The frequency is counted over the three cycles from the fifth to the eighth rising crossing after 2.8 ns, the swing is compared over 3.2 to 4.2 and 4.2 to 5.2 ns, and the division is checked from 2.8 ns. The tank runs at full swing from about 2 ns, but its frequency still rises by about 0.45 MHz/ns because of the slow bias nodes of the core (`doc/notes/loop-start-drift.md`), so the shorter count keeps the centre of the old one. In a scratch run at tt (band 2, 0.55 V) it read within 0.01 MHz of the 11-cycle count, while seven cycles from 2.0 ns read 0.47 MHz low. That run now takes 3696 Newton iterations in place of 4851. The lowest frequency that the count can read before the end of a run is 3.3 GHz.
+
+The table below compares `signoff sim signoff/lapvane.toml osc --corner tt,slow,fast -j 1` on the present deck (a copy of the commit before the change) and on the changed one, run side by side on the same leaf netlists of this worktree (schematic). The band nearest 4.0 GHz is the same at each corner. In hand runs at tt that also printed every run, no band frequency moved by more than 0.08 MHz.
+
+| Figure | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| fmin_ghz | 3.6409 | 3.6408 | 3.5346 | 3.5346 | 3.7481 | 3.7480 |
+| fmax_ghz | 4.3624 | 4.3624 | 4.2657 | 4.2657 | 4.4484 | 4.4484 |
+| overlap_steps | 1.3265 | 1.3263 | 1.0750 | 1.0753 | 1.5545 | 1.5548 |
+| kvco_mhz_per_v | 195.01 | 195.05 | 192.80 | 192.88 | 176.16 | 176.27 |
+| kvco_min_mhz_per_v | 153.92 | 153.80 | 143.60 | 143.88 | 141.57 | 141.62 |
+| kvco_max_mhz_per_v | 197.22 | 197.45 | 192.10 | 192.18 | 188.13 | 188.28 |
+| swing_min_v | 0.74560 | 0.74653 | 0.68464 | 0.68083 | 0.78945 | 0.79117 |
+
+The changed deck also passes at the crossings fast_hot_low, slow_passives and fast_passives (`benches/handrun.py` with the record written outside the project), within 0.1 MHz and 0.3 % of `doc/records/crossings-osc.txt`. The three corners took 483 s of CPU before and 359 s after, or 161 and 120 s a corner. In an earlier pair of the same runs on a more loaded machine, with direct Newton still tried first, they took 594 and 475 s. The smallest swing moves by up to 0.6 % because it is now read 1.4 ns earlier.
+
+Both failure paths still fail, in scratch runs at tt. With the tail current at 8 µA every one of the 39 runs reports a swing that is not sustained, before and after. With the divider current at 1 µA the present deck passes, because div2_cml starts before 4 ns, while the changed deck fails bands 13 to 15 at 0.25 V, where it has not started by 2.8 ns. At the corner currents clk0 toggles from 0.35 ns (band 2, 0.55 V, tt).
+
+The following were not taken.
+
+- A larger step limit. The trapezoidal rule reads an LC tank low by about (ωh)²/12, 5.7 MHz at 5 ps and 4.1 GHz, so every frequency would move by megahertz (`doc/model_bench.md` gives 4.9 MHz more at 7 ps).
+- A kick of 20 mA in place of 5 mA. The tank reaches full swing at once, but the drift goes on as before, so the count cannot move earlier, and it read 0.12 MHz higher.
+- A count over an earlier window extrapolated along the drift, because the row would then read a fit.
+- reltol 5e-3, which saves 8 % of the iterations by loosening every figure's error bound, and the KLU solver, which saved 0.06 s of factoring in a 4.7 s run.
