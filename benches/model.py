@@ -58,12 +58,17 @@ DETECT_STEP  = 10e-12
 
 # start-up runs
 RAMP           = 200e-9
-RAMP_STOP      = 800e-9
+RAMP_STOP      = 700e-9
 TAIL_SHARE     = 0.9
 VMID_TOLERANCE = 0.02
 KICK_AT        = 0.1e-9
-GROWTH_STOP    = 20e-9
+GROWTH_STOP    = 10e-9
 GROWTH_LAST    = 1e-9
+
+# Direct Newton fails on the capacitance, detector and growth decks, and the
+# gmin stepping after it took 3 to 6 s of the detector run, so these decks
+# start with source stepping and fall back to the full search.
+QUICK_OP       = ".options noopiter gminsteps=0"
 
 
 class SimulationError(RuntimeError):
@@ -331,6 +336,15 @@ class Bench:
                 raise SimulationError(f"{name} wrote no {output}")
         return log
 
+    def quick_run(self, name, group, body, control, outputs):
+        """A run whose operating point starts with source stepping, repeated with the full search."""
+        try:
+            return self.run(name, group, body + [QUICK_OP], control, outputs)
+        except SimulationError as error:
+            print(f"model: {name} failed from source stepping ({error}), repeated with the full search",
+                  file=sys.stderr)
+            return self.run(name, group, body, control, outputs)
+
     def waveform(self, name, names, stop):
         data = measure.read_wrdata(os.path.join(self.folder, name + ".txt"), names)
         if data["time"][-1] < stop * 0.999:
@@ -424,7 +438,7 @@ class Bench:
                         "let ar = -real(i(vpoint))", "let ai = -imag(i(vpoint))",
                         f"wrdata ac_{k}.txt yr yi ar ai"]
             outputs.append(f"ac_{k}.txt")
-        self.run("capacitance", "capacitance", body, control, outputs)
+        self.quick_run("capacitance", "capacitance", body, control, outputs)
         added = {}
         for k, point in enumerate(POINTS):
             data = np.loadtxt(os.path.join(self.folder, f"ac_{k}.txt"), skiprows=1, ndmin=2)
@@ -441,11 +455,20 @@ class Bench:
     # -------------------------------------------------------------------------
     # Oscillator table
     # -------------------------------------------------------------------------
-    def tank_lines(self, band, vctrl, state, currents=None):
-        vdd = self.vdd
+    def tank_sources(self, band, vctrl, state):
+        """Values of the sources that set the band, the control voltage and the start of a tank run."""
         bits = [(band >> k) & 1 for k in (3, 2, 1, 0)]
-        lines = [f"Vdd     vdd     0       {vdd}", f"Vctrl   vctrl   0       {vctrl}",
-                 *[f"Vband{k}  band{k}   0       {bit * vdd}" for k, bit in zip((3, 2, 1, 0), bits)]]
+        common, loss, tail = state["common"], state["loss"], state["tail"]
+        sources = {"vctrl": f"{vctrl}"}
+        sources.update({f"vband{k}": f"{bit * self.vdd}" for k, bit in zip((3, 2, 1, 0), bits)})
+        sources.update({"vstartla": f"{common + loss:.5f}", "vstartlb": f"{common - loss:.5f}",
+                        "vstarttail": f"{tail:.5f}"})
+        return sources
+
+    def tank_lines(self, sources, currents=None):
+        vdd = self.vdd
+        lines = [f"Vdd     vdd     0       {vdd}", f"Vctrl   vctrl   0       {sources['vctrl']}",
+                 *[f"Vband{k}  band{k}   0       {sources[f'vband{k}']}" for k in (3, 2, 1, 0)]]
         if currents is None:
             lines += [f"Ven     en      0       {vdd}",
                       "Xbias   en      itailb  ibdivb  ibbufb  0       0       vmid    vdd     0 bias",
@@ -454,7 +477,6 @@ class Bench:
             lines += [f"Iitail  vdd     itail   {currents[0]:.6e}",
                       f"Iibdiv  vdd     ibdiv   {currents[1]:.6e}",
                       f"Iibbuf  vdd     ibbuf   {currents[2]:.6e}"]
-        common, loss, tail = state["common"], state["loss"], state["tail"]
         lines += [
             "Xvco    la      lb      vctrl   band3   band2   band1   band0   itail   vdd 0 vco_core",
             "Xcoil   la      lb      0       coil",
@@ -467,19 +489,35 @@ class Bench:
             # The tank starts at its running common mode with the peak coil
             # current flowing, so the varactor and bank coupling capacitors
             # start near their settled charge and no slow node has to recover.
-            f".ic v(la)={common + loss:.5f} v(lb)={common - loss:.5f} v(xvco.tail)={tail:.5f}",
+            # Each start node is held by 1e10 S during the operating point
+            # only, as .ic holds it, but by a source that alter can change.
+            f"Vstartla   startla   0       {sources['vstartla']}",
+            f"Vstartlb   startlb   0       {sources['vstartlb']}",
+            f"Vstarttail starttail 0       {sources['vstarttail']}",
+            "Bstartla   la        0       I = time > 0 ? 0 : 1e10 * (v(la) - v(startla))",
+            "Bstartlb   lb        0       I = time > 0 ? 0 : 1e10 * (v(lb) - v(startlb))",
+            "Bstarttail xvco.tail 0       I = time > 0 ? 0 : 1e10 * (v(xvco.tail) - v(starttail))",
         ]
         return lines
 
-    def tank_run(self, name, band, vctrl, state, stop, currents=None):
-        """Frequency, swing and running state of one band at one control voltage."""
+    def tank_run(self, name, band, vctrl, state, stop, session=None):
+        """Frequency, swing and running state of one band at one control voltage.
+
+        Without a session the run has a deck of its own and the bias leaf, whose
+        output currents it measures.
+        """
         names = ["v(la)", "v(lb)", "v(xcoil.mid)", "v(xvco.tail)"]
-        if currents is None:
+        if session is None:
             names += ["i(vitail)", "i(vibdiv)", "i(vibbuf)"]
+        sources = self.tank_sources(band, vctrl, state)
         control = [f"tran {TANK_STEP:.3e} {stop:.4e} 0 {TANK_STEP:.3e}",
                    "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
                    f"wrdata {name}.txt " + " ".join(names)]
-        self.run(name, "oscillator", self.tank_lines(band, vctrl, state, currents), control, [name + ".txt"])
+        if session is None:
+            self.run(name, "oscillator", self.tank_lines(sources), control, [name + ".txt"])
+        else:
+            session.command(name, [f"alter {source} dc = {value}" for source, value in sources.items()]
+                            + control + ["destroy all"], [name + ".txt"])
         data = self.waveform(name, names, stop)
         time = data["time"]
         difference = data["v(la)"] - data["v(lb)"]
@@ -490,7 +528,7 @@ class Bench:
         edges = measure.crossings(list(time), list(difference), 0.0)
         frequency = measure.frequency(edges, COUNT_FROM, stop)
         running = running_state(data, edges)
-        if currents is None:
+        if session is None:
             running["currents"] = [measure.mean(list(time), list(data[f"i(vi{source})"]), edges[-5], edges[-1])
                                    for source in ("tail", "bdiv", "bbuf")]
         return frequency, running
@@ -505,15 +543,19 @@ class Bench:
             raise measure.MeasureError(f"the bias leaf delivers {currents} A to the tank and its loads")
         order = [b for b in range(PROBE_BAND, -1, -1)] + [b for b in range(PROBE_BAND + 1, BANDS)]
         table, states = {}, {(PROBE_BAND, POINTS[1]): probe}
-        for index, band in enumerate(order):
-            points = POINTS if index % 2 == 0 else POINTS[::-1]
-            table[band] = []
-            for vctrl in points:
-                nearest = min(states, key=lambda key: (abs(key[0] - band), abs(key[1] - vctrl)))
-                frequency, running = self.tank_run(f"tank_{band}_{vctrl * 100:.0f}", band, vctrl,
-                                                   states[nearest], TABLE_STOP, currents)
-                states[(band, vctrl)] = running
-                table[band].append((vctrl, frequency))
+        # Direct Newton failed on every tank start at typical and fast, so the
+        # table's operating points begin with gmin stepping.
+        body = self.tank_lines(self.tank_sources(PROBE_BAND, POINTS[1], probe), currents) + [".options noopiter"]
+        with Session(self, "table", "oscillator", body) as session:
+            for index, band in enumerate(order):
+                points = POINTS if index % 2 == 0 else POINTS[::-1]
+                table[band] = []
+                for vctrl in points:
+                    nearest = min(states, key=lambda key: (abs(key[0] - band), abs(key[1] - vctrl)))
+                    frequency, running = self.tank_run(f"tank_{band}_{vctrl * 100:.0f}", band, vctrl,
+                                                       states[nearest], TABLE_STOP, session)
+                    states[(band, vctrl)] = running
+                    table[band].append((vctrl, frequency))
         return table, currents
 
     # -------------------------------------------------------------------------
@@ -541,7 +583,7 @@ class Bench:
         control = [f"tran 10p {stop:.4e} 0 {DETECT_STEP:.3e}",
                    "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
                    "wrdata detector.txt " + " ".join(names)]
-        self.run("detector", "detector", body, control, ["detector.txt"])
+        self.quick_run("detector", "detector", body, control, ["detector.txt"])
         data = self.waveform("detector", names, stop * 0.999)
         time = list(data["time"])
         ref_edges = measure.crossings(time, list(data["v(ref)"]), vdd / 2)
@@ -597,7 +639,7 @@ class Bench:
             f"Ikick   0       la      pwl(0 0 {KICK_AT:.3e} 0 {KICK_AT + 50e-12:.3e} 1u {KICK_AT + 100e-12:.3e} 0)"]
         control = [f"tran {TANK_STEP:.3e} {GROWTH_STOP:.3e} 0 {TANK_STEP:.3e}", "set wr_singlescale",
                    "set wr_vecnames", "option numdgt=12", "wrdata growth.txt " + " ".join(names)]
-        self.run("growth", "start", body, control, ["growth.txt"])
+        self.quick_run("growth", "start", body, control, ["growth.txt"])
         data = self.waveform("growth", names, GROWTH_STOP)
         tail, vmid = float(data["i(vitail)"][0]), float(data["v(vmid)"][0])
         growth = established(data["time"], data["v(la)"] - data["v(lb)"], GROWTH_LAST) - KICK_AT
@@ -612,6 +654,80 @@ class Bench:
         bias = first_time(time, list(data["i(vitail)"]), TAIL_SHARE * tail)
         settled = settle_time(data["time"], data["v(vmid)"], vmid, VMID_TOLERANCE)
         return max(bias, settled) + growth, max(bias, settled), growth
+
+
+class Session:
+    """One ngspice in pipe mode for many runs of a deck that differ in their source values.
+
+    A run in the session skips the start of ngspice and its reading of the
+    kit's model libraries.
+    """
+
+    def __init__(self, bench, name, group, body):
+        self.bench, self.group, self.count = bench, group, 0
+        deck = os.path.join(bench.folder, name + ".sp")
+        with open(deck, "w") as handle:
+            handle.write(f"Model bench {name}\n")
+            handle.write("".join(f".include {path}\n" for path in bench.includes))
+            handle.write("\n".join(body))
+            handle.write("\n.options method=trap\n.end\n")
+        self.before = os.times()
+        self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=bench.folder, env=bench.environment,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True)
+        self.command(name, ["set num_threads=1"], [])
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        if kind is not None and self.process.poll() is None:
+            self.process.kill()
+        self.close()
+        return False
+
+    def command(self, name, lines, outputs):
+        """Sends lines and waits for ngspice to finish them, like one batch run."""
+        for output in outputs:
+            path = os.path.join(self.bench.folder, output)
+            if os.path.exists(path):
+                os.remove(path)
+        self.count += 1
+        marker = f"session step {self.count} done"
+        try:
+            self.process.stdin.write("\n".join(lines + [f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except OSError as error:
+            raise SimulationError(f"{name}: ngspice no longer reads its commands ({error})") from error
+        log, finished = [], False
+        for line in self.process.stdout:
+            if line.rstrip().endswith(marker):
+                finished = True
+                break
+            log.append(line)
+        log = "".join(log)
+        with open(os.path.join(self.bench.folder, name + ".log"), "w") as handle:
+            handle.write("\n".join(lines) + "\n\n" + log)
+        failed = log_failures(log)
+        if not finished or failed:
+            raise SimulationError(f"{name}: {'; '.join(failed[:3]) or 'ngspice stopped'}")
+        for output in outputs:
+            if not os.path.exists(os.path.join(self.bench.folder, output)):
+                raise SimulationError(f"{name} wrote no {output}")
+        return log
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except OSError:
+                pass
+        self.process.wait()
+        after = os.times()
+        seconds = (after.children_user - self.before.children_user
+                   + after.children_system - self.before.children_system)
+        self.bench.cpu[self.group] = self.bench.cpu.get(self.group, 0.0) + seconds
 
 
 # -----------------------------------------------------------------------------

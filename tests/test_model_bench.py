@@ -5,6 +5,7 @@
 import importlib.util
 import math
 import os
+import types
 
 import numpy as np
 import pytest
@@ -324,3 +325,43 @@ def test_running_state_needs_whole_cycles():
     edges = bench.measure.crossings(list(data["time"]), list(data["v(la)"] - data["v(lb)"]), 0.0)
     with pytest.raises(MeasureError):
         bench.running_state(data, edges)
+
+
+# -----------------------------------------------------------------------------
+# ngspice session
+# -----------------------------------------------------------------------------
+
+RC_DECK = ["Vin     in      0       1", "R1      in      out     1k", "C1      out     0       1n",
+           ".ic v(out)=0"]
+
+
+def session_owner(tmp_path):
+    return types.SimpleNamespace(folder=str(tmp_path), includes=[], environment=dict(os.environ), cpu={})
+
+
+def rc_run(level):
+    return [f"alter vin dc = {level}", "tran 10n 1u 0 10n", "set wr_singlescale",
+            "set wr_vecnames", "option numdgt=10", f"wrdata rc_{level}.txt v(out)", "destroy all"]
+
+
+def test_session_runs_each_source_value(tmp_path):
+    owner = session_owner(tmp_path)
+    with bench.Session(owner, "rc", "rc", RC_DECK) as session:
+        for level in (1.0, -0.5):
+            session.command(f"rc_{level}", rc_run(level), [f"rc_{level}.txt"])
+            data = bench.measure.read_wrdata(str(tmp_path / f"rc_{level}.txt"), ["v(out)"])
+            settled = bench.measure.sample(data["time"], data["v(out)"], 1e-6)
+            assert settled == pytest.approx(level * (1 - math.exp(-1)), rel=1e-3)
+    assert "rc" in owner.cpu
+
+
+def test_session_reports_a_failed_command(tmp_path):
+    with pytest.raises(bench.SimulationError):
+        with bench.Session(session_owner(tmp_path), "rc", "rc", RC_DECK) as session:
+            session.command("rc_bad", ["tran 10n 1u", "wrdata rc_bad.txt v(nothere)"], ["rc_bad.txt"])
+
+
+def test_session_reports_a_stopped_ngspice(tmp_path):
+    with pytest.raises(bench.SimulationError):
+        with bench.Session(session_owner(tmp_path), "rc", "rc", RC_DECK) as session:
+            session.command("rc_quit", ["quit"], [])

@@ -12,13 +12,15 @@ The runs are listed below in the order the bench makes them.
 |---|---|---|---|
 | pump | bias, cp and cp_opamp, UP or DN held on, vctrl held by a source | DC at vctrl 0.25, 0.55 and 0.85 V | UP and DN currents, vmid |
 | probe | bias, vco_core, coil, div2_cml, cml2cmos, clk_buf with 100 fF a side, band 8 at 0.55 V | 3 ns transient | bias currents of the core and its loads, running state of the tank |
-| tank | as the probe, with the probe's bias currents as sources | 48 transients of 2 ns | tank frequency of every band at 0.25, 0.55 and 0.85 V |
+| tank | as the probe, with the probe's bias currents as sources | 48 transients of 2 ns in one ngspice | tank frequency of every band at 0.25, 0.55 and 0.85 V |
 | capacitance | loop_filter alone, and beside it bias, an idle cp, cp_opamp, vco_core with the coil and the top level's vctrl wire | AC from 10 kHz to 100 MHz at vctrl 0.25, 0.55 and 0.85 V | R1, C1, C2, and the capacitance added on vctrl |
 | detector | ref_buf, pfd, bias, cp and cp_opamp, ref and fb through 50 Ω with the top level's wire and 5 fF of logic, vctrl held at 0.55 V | three reference cycles | static offset, reset pulse |
-| growth | bias, vco_core, coil and the loads at the settled supply, a 0.1 fC kick into la | 20 ns transient | time from the kick to 90 % of the swing |
-| ramp | as the growth run with a 1 Ω short in place of the coil, supply ramped from zero in 200 ns | 800 ns transient, 1 ns step limit | start of the bias |
+| growth | bias, vco_core, coil and the loads at the settled supply, a 0.1 fC kick into la | 10 ns transient | time from the kick to 90 % of the swing |
+| ramp | as the growth run with a 1 Ω short in place of the coil, supply ramped from zero in 200 ns | 700 ns transient, 1 ns step limit | start of the bias |
 
 Each tank run starts with la and lb at the running common mode and the coil carrying its peak current, which is set by placing a quarter of the peak-to-peak voltage across the coil's series loss on each side, and with the tail node at its running mean. These values come from the nearest run made before it, and the probe starts from 0.57 VDD. The varactor and bank coupling capacitors then start near their settled charge, so none of the slow nodes of `doc/notes/loop-start-drift.md` has to recover. The frequency is counted from 0.5 to 2 ns with a 5 ps step limit, as in the osc and loop benches. In scratch runs at typical (band 15, 0.25 V) a start matched in this way held its frequency within 0.2 MHz over 20 ns, while a start 17 mV off the running common mode read 0.9 to 2.7 MHz above its value at 16 ns during its first 4 ns. Because each run starts from a neighbour one band step or 0.3 V away, the table is expected within about 1 MHz of a fully settled tank, which is accurate enough for the model but is not a settled measurement. The trapezoidal step adds an error of its own: the same run read 4.9 MHz lower at 7 ps and 15.3 MHz lower at 10 ps, and the error left at 5 ps is shared with every other tank figure of the project. A band fails the bench when its differential swing over the last 0.5 ns is below 0.2 V peak to peak or 5 % below the 0.5 ns before it.
+
+The tank runs share one ngspice, started in pipe mode. The control voltage, the band bits and the start values are sources of its deck, which the bench changes with `alter` before each run, so only the probe pays for starting ngspice and reading the kit's model libraries. Each start node is held during the operating point by a behavioural source of 1e10 S that turns off after time zero, which acts as `.ic` does but needs no reset of the circuit. The table's operating points skip direct Newton, which failed on every tank start at typical and fast. The capacitance, detector and growth decks start their operating points with source stepping and are repeated with the full search when that fails. How these changes were checked is recorded in `doc/notes/model-bench-cpu.md`.
 
 The filter figures come from a least-squares fit of Y = jωC2 + jωC1 / (1 + jωR1C1) to the admittance of loop_filter, and the bench fails when the fit misses any point by more than 2 %. The capacitance added on vctrl is Im(Y)/ω at 3 MHz. It is taken at the DC operating point of the blocks, where the tank does not swing, so the varactors are seen at their bias and not averaged over a cycle.
 
@@ -43,22 +45,22 @@ The bench writes one parameter file for each reference and one oscillator table 
 
 ## 5 Results
 
-The figures below come from `signoff sim signoff/lapvane.toml model --corner tt,fast,slow -j 2` on the schematics (no layout exists). The bandwidth and phase-margin figures are from the linear model and the lock time from the real-number model, both fed with the block runs of the same command.
+The figures below come from `signoff sim signoff/lapvane.toml model --corner tt,slow,fast -j 1` on the schematics (no layout exists). The bandwidth and phase-margin figures are from the linear model and the lock time from the real-number model, both fed with the block runs of the same command.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| bandwidth_min_mhz | 2.913 | no figure | 3.110 |
-| bandwidth_max_mhz | 3.251 | no figure | 3.489 |
-| phase_margin_deg | 58.47 | no figure | 57.68 |
-| lock_us | 11.691 | no figure | 11.648 |
-| assertions | 0 | no figure | 0 |
-| UP / DN at 0.55 V (µA) | 501.8 / 502.6 | 428.4 / 429.3 | 589.3 / 589.5 |
-| R1, C1, C2 (kΩ, pF, pF) | 7.917, 31.18, 1.283 | no run | 7.093, 28.07, 1.156 |
-| Added on vctrl at 0.25 / 0.55 / 0.85 V (pF) | 0.672 / 0.491 / 0.291 | no run | 0.749 / 0.544 / 0.397 |
-| Static offset, reset pulse (ps) | −2.36, 165.0 | no run | +2.71, 120.0 |
-| Start from power-up (ns) | 388.9 | no run | 249.5 |
-| ngspice CPU (s) | 170 | 9 | 170 |
+| bandwidth_min_mhz | 3.0494 | 2.7571 | 3.1472 |
+| bandwidth_max_mhz | 3.5382 | 3.1330 | 4.3417 |
+| phase_margin_deg | 59.13 | 59.14 | 57.60 |
+| lock_us | 11.274 | 11.781 | 11.968 |
+| assertions | 0 | 0 | 0 |
+| UP / DN at 0.55 V (µA) | 502.5 / 502.5 | 429.4 / 429.4 | 589.3 / 589.2 |
+| R1, C1, C2 (kΩ, pF, pF) | 7.917, 31.18, 0.958 | 8.842, 34.30, 1.052 | 7.093, 28.07, 0.864 |
+| Added on vctrl at 0.25 / 0.55 / 0.85 V (pF) | 0.864 / 0.713 / 0.477 | 0.841 / 0.726 / 0.415 | 0.946 / 0.715 / 0.650 |
+| Static offset, reset pulse (ps) | −2.01, 160.0 | +2.25, 220.0 | +1.57, 110.0 |
+| Start from power-up (ns) | 382.7 | 560.9 | 245.3 |
+| ngspice CPU (s) | 138 | 100 | 120 |
 
-At slow the first tank run dies, so the bench stops after the pump run (`doc/notes/model-slow-tank.md`). At typical the search can end on either of two bands at 3.92 and 4.08 GHz. The least bandwidth is band 9 at 0.589 V for 3.92 GHz (156.2 MHz/V, 2.913 MHz), the largest band 5 at 0.498 V for 4.08 GHz (177.2 MHz/V, 3.251 MHz), and the least margin band 8 at 0.343 V for 3.92 GHz (164.9 MHz/V, 58.5°). At fast every target has two candidate bands, and the least margin is band 8 at 0.453 V for 4.08 GHz (179.9 MHz/V, 57.7°). The ngspice CPU of one corner moved between 156 and 195 s over repeated runs on a shared machine, and the bench's own Python and the three model runs add a few seconds.
+At typical the search can end on either of two bands at 3.92 and 4.08 GHz. The least bandwidth is band 8 at 0.371 V for 3.92 GHz (165.7 MHz/V, 3.049 MHz), the largest band 6 at 0.755 V for 4.08 GHz (190.0 MHz/V, 3.538 MHz), and the least margin band 5 at 0.518 V for 4.08 GHz (188.9 MHz/V, 59.1°). At slow the least bandwidth is band 7 at 0.729 V for 3.92 GHz (154.2 MHz/V, 2.757 MHz) and the least margin band 4 at 0.402 V for 4.00 GHz (182.3 MHz/V, 59.1°). At fast every target has two candidate bands, and band 8 at 0.699 V for 4.08 GHz (225.0 MHz/V) gives both the largest bandwidth and the least margin. The run shared the machine with a run of the bench before its CPU cut, and the CPU of a corner moves by about 20 % with the load (`doc/notes/model-bench-cpu.md`). The bench's own Python and the three model runs add a few seconds.
 
-The fault `pump_reference_doubled` draws the pump's reference device MN1 twice as wide, which brings UP and DN to 270 µA at typical and bandwidth_min_mhz to 1.668 MHz at typical and 1.790 MHz at fast (the fault run of `signoff run signoff/lapvane.toml --only faults`). That run was stopped during its clean pass, which reruns the pump bench with its mismatch samples, so signoff's verdict on the fault was not seen. At slow the row fails with and without the fault until the tank sustains.
+The fault `pump_reference_doubled` draws the pump's reference device MN1 twice as wide, which brings UP and DN to 270 µA at typical and bandwidth_min_mhz to 1.668 MHz at typical and 1.790 MHz at fast (the fault run of `signoff run signoff/lapvane.toml --only faults`). That run was stopped during its clean pass, which reruns the pump bench with its mismatch samples, so signoff's verdict on the fault was not seen, and it was made while the tank still died at slow.
