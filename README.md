@@ -44,54 +44,48 @@ their reasons in `signoff/pending`.
 | Highest frequency (GHz) | ≥ 4.08 | 4.362 | 4.266 | 4.448 | osc bench, schematic |
 | Band overlap (steps) | ≥ 0.333 | 1.33 | 1.08 | 1.55 | osc bench, schematic |
 | Kvco over the window in the 4.0 GHz band (MHz/V) | (plan 130 to 215) | 154 to 197 | 144 to 192 | 142 to 188 | osc bench, schematic |
-| Smallest tank swing over the bands, differential peak (V) | | 0.746 | 0.685 | 0.789 | osc bench, schematic |
+| Smallest tank swing over the bands, differential peak (V) | | 0.747 | 0.681 | 0.791 | osc bench, schematic |
 | Smallest bandwidth over 3.92, 4.00 and 4.08 GHz and every lock point (MHz) | ≥ 2.0 | 3.05 | 2.76 | 3.15 | model bench, linear model on schematic blocks |
 | Largest bandwidth (MHz) | ≤ 4.5 | 3.54 | 3.13 | 4.34 | model bench, linear model on schematic blocks |
 | Smallest phase margin (°) | ≥ 55 | 59.1 | 59.1 | 57.6 | model bench, linear model on schematic blocks |
 | Lock from power-up, worst of 122.5, 125 and 127.5 MHz (µs) | ≤ 20 | 11.27 | 11.78 | 11.97 | model bench, real-number model on schematic blocks |
 | Failed model assertions | 0 | 0 | 0 | 0 | model bench, real-number model |
-| Static phase error at 0.25 / 0.55 / 0.85 V (ps) | ±25 | +0.9 / −1.1 / +1.1 | −2.0 / −0.6 / +7.8 | +3.1 / +1.3 / −0.5 | pump bench, schematic |
+| Static phase error at 0.25 / 0.55 / 0.85 V (ps) | ±25 | +0.8 / −1.3 / +0.8 | −1.9 / −0.7 / +7.5 | +3.0 / +1.2 / −0.8 | pump bench, schematic |
 | Static phase error, mean ± 3σ of 10 samples, worst point (ps) | ±25 | −21.8 to 18.3 | −33.8 to 37.7 (pending) | −16.8 to 17.6 | pump bench, schematic, mismatch |
-| Reference spur, worst of the three points (dBc) | ≤ −42 | −75.9 | −71.7 | −76.4 | pump bench, schematic |
+| Reference spur, worst of the three points (dBc) | ≤ −42 | −71.7 | −68.5 | −74.2 | pump bench, schematic |
 | Duty cycle, mean ± 3σ of 10 samples (%) | 47 to 53 | 48.1 to 50.2 | 47.8 to 49.8 | 48.3 to 50.5 | buffer bench on the tank, schematic, mismatch |
 | Lock error (ps), tt cycles 21 to 26 of the 40-cycle transistor run, slow and fast cycles 65 to 70 of the settling run | ≤ 30 | 17.9 | 8.95 | 2.24 | loop bench, schematic |
-| Model agreement, largest paired difference in % of the 100 ps step | ≤ 20 | 4.16 | 12.1 | 4.03 | loop bench, real-number model against the schematic run |
+| Model agreement, largest paired difference in % of the 100 ps step | ≤ 20 | 3.89 | 12.1 | 3.97 | loop bench, real-number model against the schematic run |
 | Power while locked (mW) | ≤ 35 | 10.23 | | | loop bench, 40-cycle transistor run |
 | Logic bench failures and outputs unknown after reset | 0 and 0 | 0 and 0 | | | logic bench, RTL with the real-number model, Icarus |
 | UP excess over DN, worst over 0.25 to 0.85 V (%) | (plan 2) | 0.75 | 1.80 | 0.55 | `make cp-bench`, schematic |
 | cp_opamp offset sigma at 0.25 / 0.55 / 0.85 V, 10 samples (mV) | | 3.4 / 1.0 / 1.0 | 2.3 / 0.9 / 1.1 | 4.2 / 1.2 / 1.0 | `make opamp-bench`, schematic, mismatch |
 | Icp·R1 drift from −40 to 125 °C (%) | (plan ±5) | 0.22 | 0.27 | 0.15 | `make bias-bench`, schematic |
 
-The runs behind the table are these. The osc and buffer figures come from
-`signoff sim` of those benches at the three corners, the buffer with its ten
-samples. The pump figures come from `signoff sim` of the pump bench with its
-samples, on a core before its resizing for the slow corner (the static error
-does not depend on the core, the spur does through Kvco). The model figures
-come from `signoff sim` of the model bench on this design. The loop figures at
-tt and slow come from one `signoff sim` run of the loop bench on this design.
-At tt the 40-cycle transistor run gives a first paired error of 99.67 ps, a
-tail error of 10.85 ps, an open drift of 0.096 MHz, band 6
-at 0.3254 V, and 3737 s of ngspice CPU on a loaded machine. At slow the
-settling run reads 8.95 ps, the ten-cycle transistor run counts 32 tank cycles
-in every divided cycle and pulls a 19.5 ps shift back by 12.2 ps, and the bench
-takes 2546 s. At fast a separate `signoff sim` run on this design moves from band 8
-(settled lock point 0.21 V) to band 9 at 0.4218 V, the settling run reads
-2.24 ps, the open drift is 0.039 MHz, the ten-cycle check counts 32 tank
-cycles a divided cycle and pulls a 19.8 ps shift back by 13.3 ps, and the
-bench takes 2414 s.
+The rows judged by sign-off come from the clean-clone CI run of this design
+(`bash .ci/run`, which runs `signoff run signoff/lapvane.toml`), with the buffer
+and pump samples (ten a corner). It ended in SIGNOFF OPEN, with every failed
+item on the pending list, and its three faults were caught. At tt the 40-cycle
+transistor run gives a first paired error of 99.69 ps, a tail error of
+10.87 ps and an open drift of 0.078 MHz, in band 6 at 0.3254 V. At slow the
+settling run reads 8.95 ps, and the ten-cycle transistor run counts 32 tank
+cycles in every divided cycle and pulls a 19.5 ps shift back by 12.3 ps. At
+fast the bench moves from band 8 (settled lock point 0.21 V) to band 9 at
+0.4222 V, the settling run reads 2.24 ps, the open drift is 0.068 MHz, and the
+check pulls a 19.7 ps shift back by 13.4 ps.
 
-The clean-clone CI run of this session (`bash .ci/run`) ran on the design with
-the cold-corner change of `doc/notes/vco-pair-threshold-cold.md`, where the
-loop bench failed its open check at tt (1.4 MHz of drift) and its trim at fast,
-so that change was taken out again. CI has not been run on this design as a
-whole. Its CPU exceeds the budget of 180 minutes, because the loop bench takes
-about 40 to 60 minutes a corner and the pump bench about 54 minutes in all.
+That run took 83.6 minutes of wall time on 8 cores and 264.8 minutes of CPU
+(262.7 user, 2.1 system), against a budget of 180. The loop bench took 3907 s
+of CPU at tt, 2773 s at slow and 3221 s at fast (165 minutes in all), the pump
+bench 3582 s with its samples (60 minutes), the model bench 140 to 148 s a
+corner, and the faults 276 s of wall time. The budget is not met yet, and the
+loop bench is where the next savings must come from.
 
 The slow corner's static error under mismatch stays unmet. Its nominal points
 sit at −2.0, −0.6 and +7.8 ps, so the worst point of a sample changes sign
 between samples and its spread (11.9 ps sigma) exceeds that of any single
-point (at most 8.2 ps). The mismatch samples of the pump bench take about 65 s
-of CPU each and the nominal run about 7 minutes.
+point (at most 8.2 ps). The mismatch samples of the pump bench take about 77 s
+of CPU each in CI and the nominal run about 7 minutes.
 
 The jitter row, the monitor rows, the flow rows and the layout are not built
 yet. The cp_opamp and bias figures come from the make targets named in the
@@ -113,7 +107,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages in a virtual environment (`build/venv`), builds the leaf netlists and runs the closed transistor loop at typical, printing its figures (about 50 minutes of CPU) |
+| `make loop` | installs the Python packages in a virtual environment (`build/venv`), builds the leaf netlists and runs the closed transistor loop at typical, printing its figures (about 65 minutes of CPU) |
 | `make test` | the same set-up, then the unit tests and `signoff run` on every configuration in `signoff/` (called by `.ci/run`) |
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2

@@ -1,0 +1,26 @@
+# CI over its CPU budget
+
+The clean-clone CI run of the design with the cut benches (`time bash .ci/run`, 8 cores, schematic) ended in SIGNOFF OPEN with every failed item pending and the three faults caught, but took 264.8 minutes of CPU (262.7 user, 2.1 system) and 83.6 minutes of wall time, against a budget of 180 CPU-minutes.
+
+The CPU of each bench in that run is given below.
+
+| Bench | CPU | Source |
+|---|---|---|
+| loop, tt | 3907 s | loop_cpu_s |
+| loop, slow | 2773 s | loop_cpu_s |
+| loop, fast | 3221 s | loop_cpu_s |
+| pump, three nominal runs | 1264 s | the bench's own total |
+| pump, 30 mismatch samples | 2318 s (77 s mean, 94 s largest) | the bench's own total |
+| model, three corners | 429 s | the bench's own total |
+| osc, buffer, logic, faults, build and unit tests | about 27 minutes | the rest of the `time` total |
+
+The loop bench alone takes 165 CPU-minutes. Its oscillator side runs at about 2.4 s of CPU a simulated nanosecond, so the core runs dominate. At tt they were the 200 ns settle run (477 s), five 48 ns trim runs (616 s), the open run over the whole loop (794 s) and the two Kvco runs (236 s), beside the whole-loop start run (183 s) and the 40-cycle closed run (1550 s). At fast the bench settled band 8 as well before moving to band 9, which costs a second settle run of about 500 s. The times come from the gaps between the files of each run in the CI folder, on a machine that ran the three loop corners at once.
+
+A trim deck of that run (tt, band 6, 48 ns, `trim3.sp`) was repeated by hand with a 7 ps step limit in place of 5 ps. It took 94.7 s of CPU against 119.7 s, 21 % less, and read 3995.06 MHz against 4000.14 MHz, the 5 MHz that the trapezoidal rule's (ωh)²/12 predicts. The trim absorbs such a shift in vctrl, but the loop figures at 7 ps were not run.
+
+Savings not yet made, in the order of their size:
+
+- A 7 ps step in every tank run of the loop bench, about 30 minutes, once a pair of loop runs at both steps shows the same lock figures.
+- A trim tolerance matched to the 0.3 MHz repeatability of the 48 ns runs, or a trim that stops when the secant step falls below that, about 10 minutes.
+- A band search that reads the settled tank, so that fast does not settle two bands, about 8 minutes.
+- Shorter Kvco runs at slow and fast, about 4 minutes.
