@@ -12,7 +12,7 @@ The CPU of each bench in that run is given below.
 | pump, three nominal runs | 1264 s | the bench's own total |
 | pump, 30 mismatch samples | 2318 s (77 s mean, 94 s largest) | the bench's own total |
 | model, three corners | 429 s | the bench's own total |
-| osc, buffer, logic, faults, build and unit tests | about 27 minutes | the rest of the `time` total |
+| osc, buffer, logic, faults, build and unit tests | about 33 minutes | the rest of the `time` total |
 
 The loop bench alone takes 165 CPU-minutes. Its oscillator side runs at about 2.4 s of CPU a simulated nanosecond, so the core runs dominate. At tt they were the 200 ns settle run (477 s), five 48 ns trim runs (616 s), the open run over the whole loop (794 s) and the two Kvco runs (236 s), beside the whole-loop start run (183 s) and the 40-cycle closed run (1550 s). At fast the bench settled band 8 as well before moving to band 9, which costs a second settle run of about 500 s. The times come from the gaps between the files of each run in the CI folder, on a machine that ran the three loop corners at once.
 
@@ -24,3 +24,5 @@ Savings not yet made, in the order of their size:
 - A trim tolerance matched to the 0.3 MHz repeatability of the 48 ns runs, or a trim that stops when the secant step falls below that, about 10 minutes.
 - A band search that reads the settled tank, so that fast does not settle two bands, about 8 minutes.
 - Shorter Kvco runs at slow and fast, about 4 minutes.
+
+Together these come to about 52 minutes, which would leave the run near 213 CPU-minutes. The rest must come from the pump bench's 30 mismatch samples (39 minutes) or from the structure of the typical loop run, and neither has been studied yet.
