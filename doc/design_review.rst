@@ -222,7 +222,7 @@ come* is not repaired yet and its row or part stays in ``signoff/pending``.
      - Both cross-coupled pairs and the tail mirror doubled, the high
        varactor group widened and the fixed capacitor trimmed to 20.8 µm.
        Note ``doc/notes/vco-tail-headroom-slow.md``.
-     - osc bench swing_min_v 0.685 V at slow (0.746 at tt, 0.789 at fast).
+     - osc bench swing_min_v 0.681 V at slow (0.747 at tt, 0.791 at fast).
        A hand run at slow in band 4 gives a 0.183 V tail, 2.38 mA and
        0.82 V differential peak. The core still draws more than its mirror
        sets (``doc/notes/vco-tail-current-excess.md``).
