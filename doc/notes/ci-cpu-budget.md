@@ -20,9 +20,24 @@ A trim deck of that run (tt, band 6, 48 ns, `trim3.sp`) was repeated by hand wit
 
 Savings not yet made, in the order of their size:
 
-- A 7 ps step in every tank run of the loop bench, about 30 minutes, once a pair of loop runs at both steps shows the same lock figures.
+- A 7 ps step in every tank run of the loop bench, about 42 minutes (below).
 - A trim tolerance matched to the 0.3 MHz repeatability of the 48 ns runs, or a trim that stops when the secant step falls below that, about 10 minutes.
 - A band search that reads the settled tank, so that fast does not settle two bands, about 8 minutes.
 - Shorter Kvco runs at slow and fast, about 4 minutes.
 
-Together these come to about 52 minutes, which would leave the run near 213 CPU-minutes. The rest must come from the pump bench's 30 mismatch samples (39 minutes) or from the structure of the typical loop run, and neither has been studied yet.
+Together these come to about 64 minutes, which would leave the run near 200 CPU-minutes. The rest must come from the pump bench's 30 mismatch samples (39 minutes) or from the structure of the typical loop run, and neither has been studied yet.
+
+## The loop bench at a 7 ps step
+
+`signoff sim signoff/lapvane.toml loop --corner tt,slow,fast -j 3` was run on a scratch copy of this design with the tank runs' step limit at 7 ps in place of 5 ps (schematic, the three corners alone on the machine). The CI run above gives the 5 ps figures. The change is not in the bench yet, because it has not been through a whole CI run.
+
+| Figure | tt, 5 ps | tt, 7 ps | slow, 5 ps | slow, 7 ps | fast, 5 ps | fast, 7 ps |
+|---|---|---|---|---|---|---|
+| vctrl_start_v | 0.3254 | 0.3536 | 0.4143 | 0.4433 | 0.4222 | 0.4510 |
+| open_drift_mhz | 0.078 | 0.090 | 0.074 | 0.022 | 0.068 | 0.072 |
+| lock_error_ps | 17.89 | 17.85 | 8.95 | 9.15 | 2.24 | 1.49 |
+| tail_error_ps or check_pulled_back_ps | 10.87 | 10.98 | 12.26 | 11.87 | 13.42 | 13.17 |
+| model_error_pct | 3.89 | 4.62 | 12.13 | 13.22 | 3.97 | 3.51 |
+| loop_cpu_s | 3907 | 2827 | 2773 | 2140 | 3221 | 2428 |
+
+The lock point moves up by about 29 mV, the 5 MHz that the coarser step reads low, and the lock figures stay within 0.8 ps. The slow run needed six trims in place of four and still took 23 % less CPU. The three corners took 7395 s in place of 9901 s, 42 minutes less.
