@@ -58,10 +58,7 @@ def header(name, seed=None):
 
 def run(deck, folder):
     """Runs one ngspice batch job in folder and returns its output."""
-    os.makedirs(folder, exist_ok=True)
-    init = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    shutil.copy(init, os.path.join(folder, ".spiceinit"))
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
+    environment = spice_folder(folder)
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment,
                             capture_output=True, text=True)
     output = result.stdout + result.stderr
