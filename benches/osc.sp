@@ -6,14 +6,12 @@ Lapvane oscillator range and gain bench
 * -----------------------------------------------------------------------------
 * Supplies and bias
 * -----------------------------------------------------------------------------
-* The bias leaf doubles the run time, so its outputs are stood in for by the
-* currents that it gives at each corner (make bias-bench), told apart here by
-* the supply: 58.6 uA at slow, 49.9 uA at tt and 45.2 uA at fast.
-.param ibias = {vdd < 1.17 ? 58.6u : vdd > 1.23 ? 45.2u : 49.9u}
 VDD      vdd      0        {vdd}
-ITAIL    vdd      itail    {ibias}
-IDIV     vdd      ibdiv    {ibias}
-IBUF     vdd      ibbuf    {ibias}
+VEN      en       0        {vdd}
+XBIAS    en       itail    ibdiv    ibbuf    0        0        vmid     vdd      0        bias
+CWTAIL   itail    0        20f      ; wire 200 um from the bias to the core
+CWDIV    ibdiv    0        20f      ; wire 200 um from the bias to the divider
+CWBUF    ibbuf    0        20f      ; wire 200 um from the bias to the buffer
 
 * -----------------------------------------------------------------------------
 * Control inputs
@@ -321,6 +319,13 @@ echo "osc: smallest swing in band $&swing_band at vctrl $&swing_vctrl"
 
 let f_chosen = curve_f[4]
 echo "osc: band $&chosen is nearest 4.0 GHz, $&f_chosen GHz at 0.55 V"
+
+* CPU of this ngspice process
+* rusage of this ngspice build gives wall-clock times only, so the user and
+* system ticks are read from /proc through the parent of the backquote's shell.
+* ngspice lowercases the line, hence the upper() on the sysconf name.
+let cpu_s = `python3 -c "import os; shell = open('/proc/%d/stat' % os.getppid()).read().split(); ngspice = open('/proc/%s/stat' % shell[3]).read().split(); print((int(ngspice[13]) + int(ngspice[14]))/os.sysconf('sc_clk_tck'.upper()))"`
+echo "osc_cpu_s = $&cpu_s"
 
 if failed = 0
   echo "fmin_ghz = $&fmin"
