@@ -6,14 +6,12 @@ Lapvane clk_buf duty cycle bench
 * -----------------------------------------------------------------------------
 * Supplies and bias
 * -----------------------------------------------------------------------------
-* The bias leaf would double the run time, so its outputs are stood in for by
-* the currents that it gives at each corner (make bias-bench), told apart here
-* by the supply: 58.6 uA at slow, 49.9 uA at tt and 45.2 uA at fast.
-.param ibias = {vdd < 1.17 ? 58.6u : vdd > 1.23 ? 45.2u : 49.9u}
 Vdd      vdd      0        {vdd}
-Itail    vdd      itail    {ibias}
-Idiv     vdd      ibdiv    {ibias}
-Ibuf     vdd      ibuf     {ibias}
+Ven      en       0        {vdd}
+Xbias    en       itail    ibdiv    ibuf     0        0        vmid     vdd      0        bias
+Cwtail   itail    0        20f      ; wire 200 um from the bias to the core
+Cwdiv    ibdiv    0        20f      ; wire 200 um from the bias to the divider
+Cwbuf    ibuf     0        20f      ; wire 200 um from the bias to the buffer
 
 * -----------------------------------------------------------------------------
 * Oscillator and coil
@@ -52,8 +50,13 @@ Cckn     ckn      0        100f
 set num_threads=1
 let failures = 0
 
-* 200 steps a cycle at 4 GHz, 1.5 ns of settling, then 10 cycles measured
-tran 1.25p 4.5n 0 1.25p
+* 200 steps a cycle at 4 GHz, then 10 cycles measured from 11.5 ns
+* The clk_buf input coupling (about 0.2 pF into 10 kohm, 2.2 ns) holds the start
+* offset of la and lb at its gates, so the count starts after five time
+* constants, where it no longer biases the duty cycle.
+let t_begin = 11.5n
+let t_end   = 14.5n
+tran 1.25p $&t_end 0 1.25p
 let diff = v(ckp) - v(ckn)
 
 * crossings of the differential output
@@ -61,15 +64,15 @@ let k = 1
 let rise_sum = 0
 let fall_sum = 0
 let t_first = -1
-meas tran t_first when diff=0 rise=1 td=1.5n > /dev/null
+meas tran t_first when diff=0 rise=1 td=$&t_begin > /dev/null
 if t_first < 0
   let failures = failures + 1
-  let t_first = 1.5n
+  let t_first = t_begin
 end
 while k <= 10
   let t_rise = -1
   let t_fall = -1
-  meas tran t_rise when diff=0 rise=$&k td=1.5n > /dev/null
+  meas tran t_rise when diff=0 rise=$&k td=$&t_begin > /dev/null
   meas tran t_fall when diff=0 fall=$&k td=$&t_first > /dev/null
   if t_rise < 0
     let failures = failures + 1
@@ -82,7 +85,7 @@ while k <= 10
   let k = k + 1
 end
 let t_last = -1
-meas tran t_last when diff=0 rise=11 td=1.5n > /dev/null
+meas tran t_last when diff=0 rise=11 td=$&t_begin > /dev/null
 if t_last <= t_first
   let failures = failures + 1
 end
@@ -94,11 +97,11 @@ let ckp_min = -1
 let ckn_max = -1
 let ckn_min = -1
 let current = -1
-meas tran ckp_max max v(ckp) from=1.5n to=4n > /dev/null
-meas tran ckp_min min v(ckp) from=1.5n to=4n > /dev/null
-meas tran ckn_max max v(ckn) from=1.5n to=4n > /dev/null
-meas tran ckn_min min v(ckn) from=1.5n to=4n > /dev/null
-meas tran current avg i(vbuf) from=1.5n to=4n > /dev/null
+meas tran ckp_max max v(ckp) from=$&t_begin to=$&t_end > /dev/null
+meas tran ckp_min min v(ckp) from=$&t_begin to=$&t_end > /dev/null
+meas tran ckn_max max v(ckn) from=$&t_begin to=$&t_end > /dev/null
+meas tran ckn_min min v(ckn) from=$&t_begin to=$&t_end > /dev/null
+meas tran current avg i(vbuf) from=$&t_begin to=$&t_end > /dev/null
 if ckp_min < 0 or ckn_min < 0 or ckp_max < 0 or ckn_max < 0 or current < 0
   let failures = failures + 1
 end
@@ -107,6 +110,13 @@ if ckn_max - ckn_min < ckp_max - ckp_min
   let swing_mv = 1000 * (ckn_max - ckn_min)
 end
 let power_mw = 1000 * current * v(vdd)[0]
+
+* CPU of this ngspice process
+* rusage of this ngspice build gives wall-clock times only, so the user and
+* system ticks are read from /proc through the parent of the backquote's shell.
+* ngspice lowercases the line, hence the upper() on the sysconf name.
+let cpu_s = `python3 -c "import os; shell = open('/proc/%d/stat' % os.getppid()).read().split(); ngspice = open('/proc/%s/stat' % shell[3]).read().split(); print((int(ngspice[13]) + int(ngspice[14]))/os.sysconf('sc_clk_tck'.upper()))"`
+echo "buffer_cpu_s = $&cpu_s"
 
 * report, or fail loudly on a lost measure
 if failures > 0
