@@ -38,4 +38,4 @@ Swing was read from 1.5 to 4 ns before and from 11.5 to 14.5 ns after. The leaf'
 
 The buffer bench now takes 5.8 to 7.3 times its CPU, 3.2 times from the longer run at the same 1.25 ps step and the rest from the leaf. The osc bench takes twice its CPU.
 
-The clk_buf_load fault still fails duty_cycle. With tests/faults/clk_buf_load.patch applied to a copy of the changed worktree and `make netlist`, `signoff sim signoff/lapvane.toml buffer --corner tt -j 1 --samples 0` read duty_pct = 40.96 % (schematic). Its mismatch samples and its slow and fast corners were not run.
+The clk_buf_load fault still fails duty_cycle. With tests/faults/clk_buf_load.patch applied to a copy of the changed worktree and `make netlist`, `signoff sim signoff/lapvane.toml buffer --corner tt -j 1 --samples 0` read duty_pct = 40.96 % (schematic). The same command with its ten mismatch samples read 40.50 to 41.52 %, and duty_cycle missed at 40.08 to 41.81 % (mean and three sigma, schematic). The fault's slow and fast corners were not run.
