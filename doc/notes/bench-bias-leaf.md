@@ -39,3 +39,15 @@ Swing was read from 1.5 to 4 ns before and from 11.5 to 14.5 ns after. The leaf'
 The buffer bench now takes 5.8 to 7.3 times its CPU, 3.2 times from the longer run at the same 1.25 ps step and the rest from the leaf. The osc bench takes twice its CPU.
 
 The clk_buf_load fault still fails duty_cycle. With tests/faults/clk_buf_load.patch applied to a copy of the changed worktree and `make netlist`, `signoff sim signoff/lapvane.toml buffer --corner tt -j 1 --samples 0` read duty_pct = 40.96 % (schematic). The same command with its ten mismatch samples read 40.50 to 41.52 %, and duty_cycle missed at 40.08 to 41.81 % (mean and three sigma, schematic). The fault's slow and fast corners were not run.
+
+## Step of the buffer bench
+
+The longer run at 1.25 ps made the buffer bench the third largest item of CI, so its step was compared on one nominal run at tt (`benches/handrun.py` on copies of the deck that differ only in the tran line, the core before the bias settling change, schematic). The table below gives the figures.
+
+| Step (ps) | duty_pct | swing_mv | power_mw | buffer_cpu_s |
+|---|---|---|---|---|
+| 1.25 | 50.0056 | 354.088 | 3.96286 | 68.2 |
+| 2.5 | 50.0062 | 354.087 | 3.96262 | 37.7 |
+| 5 | 50.0064 | 354.142 | 3.96214 | 22.1 |
+
+The duty cycle moves by 0.001 % between 1.25 and 5 ps, so the deck now runs at 5 ps, 50 steps a cycle, and takes about a third of the CPU.
