@@ -17,18 +17,18 @@ C {ipin.sym} -400 240 0 0 {name=p7 lab=band0}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=itail}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.18u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=la}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {80u, Vgs low enough for 0.18 V of tail at ss/125C} 40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MN2 l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {80u, L 0.18u for a lower threshold at ss/-40C} 40 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MN2 l=0.18u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l5 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=la}
 C {lab_pin.sym} 540 30 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 540 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {80u, Vgs low enough for 0.18 V of tail at ss/125C} 560 50 0 0 0.2 0.2 {}
+T {80u, L 0.18u for a lower threshold at ss/-40C} 560 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MP1 l=0.13u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 30 0 1 {name=l9 sig_type=std_logic lab=la}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 sig_type=std_logic lab=lb}
@@ -47,20 +47,20 @@ C {lab_pin.sym} -20 200 0 0 {name=l18 sig_type=std_logic lab=itail}
 C {lab_pin.sym} 20 230 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {4 units of 12.5 uA} 40 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MT l=0.5u w=4u ng=2 m=160 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MT l=0.5u w=4u ng=2 m=200 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 170 0 1 {name=l21 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 500 200 0 0 {name=l22 sig_type=std_logic lab=tgate}
 C {lab_pin.sym} 540 230 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 200 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {160 units, 40x mirror to 2.0 mA at low overdrive} 560 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 200 0 0 {name=RF w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {200 units, 50x mirror, 1.6 mA from 37 uA at ss/-40C} 560 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 200 0 0 {name=RF w=2u l=3.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 170 0 1 {name=l25 sig_type=std_logic lab=itail}
 C {lab_pin.sym} 1040 230 0 1 {name=l26 sig_type=std_logic lab=tgate}
-T {21 kohm, 12 MHz pole on bias noise} 1080 250 0 0 0.2 0.2 {}
+T {0.5 kohm, with 1/gm of MB0 into CF and MT a 6.9 ns pole} 1080 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1560 200 0 0 {name=CF model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 170 0 1 {name=l27 sig_type=std_logic lab=tgate}
 C {lab_pin.sym} 1560 230 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {0.6 pF, 12 MHz pole on bias noise} 1600 250 0 0 0.2 0.2 {}
+T {0.6 pF, with MT and RF a 6.9 ns pole} 1600 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CT model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 1 {name=l29 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 0 430 0 1 {name=l30 sig_type=std_logic lab=vss}
@@ -89,14 +89,14 @@ C {lab_pin.sym} 500 600 0 0 {name=l42 sig_type=std_logic lab=gb1}
 C {lab_pin.sym} 540 630 0 1 {name=l43 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 540 600 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {high group, gate at vdd, widest for Kvco at the top of the window} 560 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 600 0 0 {name=RGA1 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 600 0 0 {name=RGA1 w=0.5u l=9.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 570 0 1 {name=l45 sig_type=std_logic lab=ga1}
 C {lab_pin.sym} 1040 630 0 1 {name=l46 sig_type=std_logic lab=vdd}
-T {21 kohm, 1 % of the tank loss} 1080 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1560 600 0 0 {name=RGB1 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {5 kohm, 5.4 ns on ga1, 2 % of the tank loss} 1080 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 600 0 0 {name=RGB1 w=0.5u l=9.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 570 0 1 {name=l47 sig_type=std_logic lab=gb1}
 C {lab_pin.sym} 1560 630 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {21 kohm, 1 % of the tank loss} 1600 650 0 0 0.2 0.2 {}
+T {5 kohm, 5.4 ns on gb1, 2 % of the tank loss} 1600 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CCA2 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 1 {name=l49 sig_type=std_logic lab=la}
 C {lab_pin.sym} 0 830 0 1 {name=l50 sig_type=std_logic lab=ga2}
@@ -117,14 +117,14 @@ C {lab_pin.sym} 1540 800 0 0 {name=l58 sig_type=std_logic lab=gb2}
 C {lab_pin.sym} 1580 830 0 1 {name=l59 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 1580 800 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {middle group, smaller to flatten Kvco} 1600 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=RGA2 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=RGA2 w=0.5u l=9.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 970 0 1 {name=l61 sig_type=std_logic lab=ga2}
 C {lab_pin.sym} 0 1030 0 1 {name=l62 sig_type=std_logic lab=vbm}
-T {21 kohm, 1 % of the tank loss} 40 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 1000 0 0 {name=RGB2 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {5 kohm, 4.1 ns on ga2 with vbm, 2 % of the tank loss} 40 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 1000 0 0 {name=RGB2 w=0.5u l=9.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 970 0 1 {name=l63 sig_type=std_logic lab=gb2}
 C {lab_pin.sym} 520 1030 0 1 {name=l64 sig_type=std_logic lab=vbm}
-T {21 kohm, 1 % of the tank loss} 560 1050 0 0 0.2 0.2 {}
+T {5 kohm, 4.1 ns on gb2 with vbm, 2 % of the tank loss} 560 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 1000 0 0 {name=CCA3 model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 970 0 1 {name=l65 sig_type=std_logic lab=la}
 C {lab_pin.sym} 1040 1030 0 1 {name=l66 sig_type=std_logic lab=ga3}
@@ -145,26 +145,26 @@ C {lab_pin.sym} 500 1200 0 0 {name=l74 sig_type=std_logic lab=gb3}
 C {lab_pin.sym} 540 1230 0 1 {name=l75 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 540 1200 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {low group, gate at 0.56 V} 560 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 1200 0 0 {name=RGA3 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 1200 0 0 {name=RGA3 w=0.5u l=9.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 1170 0 1 {name=l77 sig_type=std_logic lab=ga3}
 C {lab_pin.sym} 1040 1230 0 1 {name=l78 sig_type=std_logic lab=vbl}
-T {21 kohm, 1 % of the tank loss} 1080 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1560 1200 0 0 {name=RGB3 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {5 kohm, 6.7 ns on ga3 with vbl, 2 % of the tank loss} 1080 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 1200 0 0 {name=RGB3 w=0.5u l=9.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 1170 0 1 {name=l79 sig_type=std_logic lab=gb3}
 C {lab_pin.sym} 1560 1230 0 1 {name=l80 sig_type=std_logic lab=vbl}
-T {21 kohm, 1 % of the tank loss} 1600 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=RD2 w=0.5u l=30.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {5 kohm, 6.7 ns on gb3 with vbl, 2 % of the tank loss} 1600 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=RD2 w=1u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1370 0 1 {name=l81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 1430 0 1 {name=l82 sig_type=std_logic lab=vbm}
-T {20 uA divider, vbm at 0.88 V} 40 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 1400 0 0 {name=RD3 w=0.5u l=30.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {150 uA divider, vbm at 0.88 V from 1.6 kohm} 40 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 1400 0 0 {name=RD3 w=1u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 1370 0 1 {name=l83 sig_type=std_logic lab=vbm}
 C {lab_pin.sym} 520 1430 0 1 {name=l84 sig_type=std_logic lab=vbl}
-T {20 uA divider, vbl at 0.56 V} 560 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 1400 0 0 {name=RD4 w=0.5u l=53.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {150 uA divider, vbl at 0.56 V from 2.0 kohm} 560 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 1400 0 0 {name=RD4 w=1u l=14.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 1370 0 1 {name=l85 sig_type=std_logic lab=vbl}
 C {lab_pin.sym} 1040 1430 0 1 {name=l86 sig_type=std_logic lab=vss}
-T {20 uA divider} 1080 1450 0 0 0.2 0.2 {}
+T {150 uA divider} 1080 1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1400 0 0 {name=I0P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 1430 0 1 {name=l87 sig_type=std_logic lab=b0n}
 C {lab_pin.sym} 1540 1400 0 0 {name=l88 sig_type=std_logic lab=band0}
@@ -194,11 +194,11 @@ T {16u per unit, bank Q near 30} 1600 1650 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=R0A w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1770 0 1 {name=l103 sig_type=std_logic lab=s0a}
 C {lab_pin.sym} 0 1830 0 1 {name=l104 sig_type=std_logic lab=b0n}
-T {31 kohm, holds the off switch at vdd} 40 1850 0 0 0.2 0.2 {}
+T {31 kohm, holds the off switch at vdd, 2.5 ns} 40 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 1800 0 0 {name=R0B w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 1770 0 1 {name=l105 sig_type=std_logic lab=s0b}
 C {lab_pin.sym} 520 1830 0 1 {name=l106 sig_type=std_logic lab=b0n}
-T {31 kohm, holds the off switch at vdd} 560 1850 0 0 0.2 0.2 {}
+T {31 kohm, holds the off switch at vdd, 2.5 ns} 560 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1800 0 0 {name=I1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1830 0 1 {name=l107 sig_type=std_logic lab=b1n}
 C {lab_pin.sym} 1020 1800 0 0 {name=l108 sig_type=std_logic lab=band1}
@@ -228,11 +228,11 @@ T {2 units} 1080 2050 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1560 2000 0 0 {name=R1A w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 1970 0 1 {name=l123 sig_type=std_logic lab=s1a}
 C {lab_pin.sym} 1560 2030 0 1 {name=l124 sig_type=std_logic lab=b1n}
-T {31 kohm, holds the off switch at vdd} 1600 2050 0 0 0.2 0.2 {}
+T {31 kohm, 4.8 ns with 2 units} 1600 2050 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 2200 0 0 {name=R1B w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2170 0 1 {name=l125 sig_type=std_logic lab=s1b}
 C {lab_pin.sym} 0 2230 0 1 {name=l126 sig_type=std_logic lab=b1n}
-T {31 kohm, holds the off switch at vdd} 40 2250 0 0 0.2 0.2 {}
+T {31 kohm, 4.8 ns with 2 units} 40 2250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 2200 0 0 {name=I2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 2230 0 1 {name=l127 sig_type=std_logic lab=b2n}
 C {lab_pin.sym} 500 2200 0 0 {name=l128 sig_type=std_logic lab=band2}
@@ -259,14 +259,14 @@ C {lab_pin.sym} 500 2400 0 0 {name=l140 sig_type=std_logic lab=band2}
 C {lab_pin.sym} 540 2430 0 1 {name=l141 sig_type=std_logic lab=s2b}
 C {lab_pin.sym} 540 2400 0 1 {name=l142 sig_type=std_logic lab=vss}
 T {4 units} 560 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 2400 0 0 {name=R2A w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 2400 0 0 {name=R2A w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 2370 0 1 {name=l143 sig_type=std_logic lab=s2a}
 C {lab_pin.sym} 1040 2430 0 1 {name=l144 sig_type=std_logic lab=b2n}
-T {31 kohm, holds the off switch at vdd} 1080 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1560 2400 0 0 {name=R2B w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {15.5 kohm, 5.1 ns with 4 units} 1080 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 2400 0 0 {name=R2B w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 2370 0 1 {name=l145 sig_type=std_logic lab=s2b}
 C {lab_pin.sym} 1560 2430 0 1 {name=l146 sig_type=std_logic lab=b2n}
-T {31 kohm, holds the off switch at vdd} 1600 2450 0 0 0.2 0.2 {}
+T {15.5 kohm, 5.1 ns with 4 units} 1600 2450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=I3P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2630 0 1 {name=l147 sig_type=std_logic lab=b3n}
 C {lab_pin.sym} -20 2600 0 0 {name=l148 sig_type=std_logic lab=band3}
@@ -293,14 +293,14 @@ C {lab_pin.sym} -20 2800 0 0 {name=l160 sig_type=std_logic lab=band3}
 C {lab_pin.sym} 20 2830 0 1 {name=l161 sig_type=std_logic lab=s3b}
 C {lab_pin.sym} 20 2800 0 1 {name=l162 sig_type=std_logic lab=vss}
 T {8 units} 40 2850 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 2800 0 0 {name=R3A w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 2800 0 0 {name=R3A w=0.5u l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 2770 0 1 {name=l163 sig_type=std_logic lab=s3a}
 C {lab_pin.sym} 520 2830 0 1 {name=l164 sig_type=std_logic lab=b3n}
-T {31 kohm, holds the off switch at vdd} 560 2850 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 2800 0 0 {name=R3B w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {7.8 kohm, 5.7 ns with 8 units} 560 2850 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 2800 0 0 {name=R3B w=0.5u l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 2770 0 1 {name=l165 sig_type=std_logic lab=s3b}
 C {lab_pin.sym} 1040 2830 0 1 {name=l166 sig_type=std_logic lab=b3n}
-T {31 kohm, holds the off switch at vdd} 1080 2850 0 0 0.2 0.2 {}
+T {7.8 kohm, 5.7 ns with 8 units} 1080 2850 0 0 0.2 0.2 {}
 C {capa.sym} 1560 2800 0 0 {name=C1 m=1 value=12f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1560 2770 0 1 {name=l167 sig_type=std_logic lab=la}
 C {lab_pin.sym} 1560 2830 0 1 {name=l168 sig_type=std_logic lab=vss}
