@@ -12,7 +12,7 @@ CONFIG          := signoff/lapvane.toml
 LEAVES   := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist test unit signoff loop crossings bias-bench cp-bench opamp-bench startup-bench pfd-bench divider-bench refbuf-bench divider-start clean
+.PHONY: all setup netlist test unit signoff loop crossings bias-bench cp-bench opamp-bench startup-bench pfd-bench divider-bench refbuf-bench divider-start core-settle clean
 
 all: netlist
 
@@ -102,6 +102,11 @@ logic: setup
 divider-start: setup netlist
 	@mkdir -p doc/records
 	$(PYTHON) benches/handrun.py --record doc/records/divider-start.txt benches/divider_start.sp tt slow fast
+
+# the core's frequency from 50 ns after a kick, vctrl held
+core-settle: setup netlist
+	@mkdir -p doc/records
+	$(PYTHON) benches/handrun.py --record doc/records/core-settle.txt benches/core_settle.sp tt slow fast
 
 # offset over ten mismatch samples at each corner
 opamp-bench: setup netlist
