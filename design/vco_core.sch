@@ -47,20 +47,20 @@ C {lab_pin.sym} -20 200 0 0 {name=l18 sig_type=std_logic lab=itail}
 C {lab_pin.sym} 20 230 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {4 units of 12.5 uA} 40 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MT l=0.5u w=4u ng=2 m=200 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MT l=0.5u w=4u ng=2 m=240 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 170 0 1 {name=l21 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 500 200 0 0 {name=l22 sig_type=std_logic lab=tgate}
 C {lab_pin.sym} 540 230 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 200 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {200 units, 50x mirror, 1.6 mA from 37 uA at ss/-40C} 560 250 0 0 0.2 0.2 {}
+T {240 units, 60x mirror, 1.65 mA at ss/-40C with 0.12 V of tail} 560 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 200 0 0 {name=RF w=2u l=3.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 170 0 1 {name=l25 sig_type=std_logic lab=itail}
 C {lab_pin.sym} 1040 230 0 1 {name=l26 sig_type=std_logic lab=tgate}
-T {0.5 kohm, with 1/gm of MB0 into CF and MT a 6.9 ns pole} 1080 250 0 0 0.2 0.2 {}
+T {0.5 kohm, with 1/gm of MB0 into CF and MT an 8.3 ns pole} 1080 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1560 200 0 0 {name=CF model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 170 0 1 {name=l27 sig_type=std_logic lab=tgate}
 C {lab_pin.sym} 1560 230 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {0.6 pF, with MT and RF a 6.9 ns pole} 1600 250 0 0 0.2 0.2 {}
+T {0.6 pF, with MT and RF an 8.3 ns pole} 1600 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CT model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 1 {name=l29 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 0 430 0 1 {name=l30 sig_type=std_logic lab=vss}
