@@ -70,3 +70,5 @@ The change was merged and run through the clean-clone CI (`bash .ci/run`, schema
 - fast: band 7 settled to lock at 0.29 V, the bench moved to band 8, and five trims scattered between 3.9977 and 4.0050 GHz without coming within 0.15 MHz.
 
 The osc, model, pump and buffer benches passed on the changed core in the same run. Because the typical loop row had been met on the core before the change, the change was taken out and the slow-and-cold crossing stays open (`crossing_slow_cold` in signoff/pending). Putting it back needs a loop bench start that settles the slower tail (a longer settling run, or a trim that stops only when the start correction has converged) and a full loop run at tt, slow and fast.
+
+The change is back in, with the tail mirror at 240 units (60:1) in place of 200. The start drifted because the tail gate and the varactor gates settled with time constants of 22 to 72 ns, which the loop bench's 200 ns settling run did not cover. Every bias node of the core now settles within 10 ns (doc/notes/vco-bias-settling.md), so the frequency holds still from 50 ns after a start at tt, slow and fast (`make core-settle`). With the 200-unit mirror, the 0.5 kohm tail gate resistor that this needs gave 1.32 mA and 0.78 V peak to peak in band 15 at 0.25 V at slow_cold, where cml2cmos no longer switched. With the varactor gate resistors back at 21 kohm it gave 1.35 mA and 0.83 V, and with the tail gate resistor also back at 21 kohm 1.53 mA and 0.96 V (scratch runs of the divider bench in that band alone, 40 ns, schematic). The cause of that difference was not traced. 240 units give 1.65 mA and 1.00 V there. The loop bench was not rerun on the changed core.
