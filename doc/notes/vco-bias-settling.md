@@ -46,7 +46,7 @@ The table below gives the core start runs of `make core-settle` (benches/core_se
 | after | slow | 0.085 | 3.8866 | 0.862 | 0.142 | 3.03 |
 | after | fast | 0.275 | 4.0728 | 0.874 | 0.350 | 2.92 |
 
-The fast corner misses the 0.2 MHz limit, and tt meets it by only 6 kHz. With the 200-unit mirror the same deck read 0.095 MHz at tt and 0.057 MHz at slow, and the 40 more units raise the tail gate time constant from 6.9 to 8.3 ns. A hand run of the deck at tt that printed every window (schematic) read -0.19 MHz at 50 ns, -0.07 MHz at 62 ns and -0.03 MHz from about 80 ns on, so a part near 12 ns and a smaller, slower part remain. The slower part was not traced, and nodes outside the core, such as the mirror gates of the bias leaf, were not measured.
+The fast corner misses the 0.2 MHz limit, and tt meets it by only 6 kHz. With the 200-unit mirror the same deck read 0.095 MHz at tt and 0.057 MHz at slow, and the 40 more units raise the tail gate time constant from 6.9 to 8.3 ns. A hand run of the deck at tt that printed every window (schematic) read -0.19 MHz at 50 ns, -0.07 MHz at 62 ns and -0.03 MHz from about 80 ns on, so a part near 12 ns and a smaller, slower part remain. The slower part was not traced, and nodes outside the core, such as the mirror gates of the bias leaf, were not measured. The same deck with CF taken out (scratch netlist, schematic) read 0.119 MHz at tt and 0.187 MHz at fast with the same swing, tail voltage and current to 0.1 %. CF stays in until the osc, divider and model benches have been rerun without it.
 
 The oscillator rows hold on the changed core. The table below gives `signoff sim signoff/lapvane.toml osc --corner CORNER` at tt, slow and fast and `build/venv/bin/python benches/handrun.py benches/osc.sp slow_cold` (schematic). The swing before the change is the osc figure of the cold-corner change alone (doc/notes/vco-pair-threshold-cold.md), with the 200-unit mirror.
 
