@@ -56,11 +56,7 @@ T {240 units, 60x mirror, 1.65 mA at ss/-40C with 0.12 V of tail} 560 250 0 0 0.
 C {sg13g2_pr/rppd.sym} 1040 200 0 0 {name=RF w=2u l=3.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 170 0 1 {name=l25 sig_type=std_logic lab=itail}
 C {lab_pin.sym} 1040 230 0 1 {name=l26 sig_type=std_logic lab=tgate}
-T {0.5 kohm, with 1/gm of MB0 into CF and MT an 8.3 ns pole} 1080 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 200 0 0 {name=CF model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 170 0 1 {name=l27 sig_type=std_logic lab=tgate}
-C {lab_pin.sym} 1560 230 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {0.6 pF, with MT and RF an 8.3 ns pole} 1600 250 0 0 0.2 0.2 {}
+T {0.5 kohm, with 1/gm of MB0 into the 4.2 pF of MT, about 7 ns} 1080 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CT model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 1 {name=l29 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 0 430 0 1 {name=l30 sig_type=std_logic lab=vss}

@@ -13,6 +13,7 @@ Every bias node now settles with a time constant under 10 ns at tt, counting the
 | Device | Before | After | Reason |
 |---|---|---|---|
 | RF | 21 kohm (0.5/40 um) | 0.5 kohm (2/3.6 um) | MB0's 1/gm already gives 1.2 kohm, so RF near 3 kohm would still give 17 ns |
+| CF | 0.6 pF | removed | the 4.2 pF of the 240-unit tail mirror's gates is filter enough |
 | RGA1 to RGB3 | 21 kohm (0.5/40 um) | 5 kohm (0.5/9.5 um) | gate time constant 4 to 7 ns |
 | RD2, RD3, RD4 | 20 uA divider, 16, 16 and 28 kohm | 150 uA divider, 2.1, 2.1 and 3.7 kohm | vbm and vbl from 1.6 and 2.0 kohm |
 | R2A, R2B | 31 kohm | 15.5 kohm | 4 units of bank capacitance |
@@ -45,8 +46,11 @@ The table below gives the core start runs of `make core-settle` (benches/core_se
 | after | tt | 0.194 | 3.9847 | 0.872 | 0.250 | 2.91 |
 | after | slow | 0.085 | 3.8866 | 0.862 | 0.142 | 3.03 |
 | after | fast | 0.275 | 4.0728 | 0.874 | 0.350 | 2.92 |
+| no CF | tt | 0.119 | 3.9848 | 0.872 | 0.250 | 2.92 |
+| no CF | slow | 0.080 | 3.8867 | 0.862 | 0.142 | 3.03 |
+| no CF | fast | 0.187 | 4.0730 | 0.874 | 0.350 | 2.92 |
 
-The fast corner misses the 0.2 MHz limit, and tt meets it by only 6 kHz. With the 200-unit mirror the same deck read 0.095 MHz at tt and 0.057 MHz at slow, and the 40 more units raise the tail gate time constant from 6.9 to 8.3 ns. A hand run of the deck at tt that printed every window (schematic) read -0.19 MHz at 50 ns, -0.07 MHz at 62 ns and -0.03 MHz from about 80 ns on, so a part near 12 ns and a smaller, slower part remain. The slower part was not traced, and nodes outside the core, such as the mirror gates of the bias leaf, were not measured. The same deck with CF taken out (scratch netlist, schematic) read 0.119 MHz at tt and 0.187 MHz at fast with the same swing, tail voltage and current to 0.1 %. CF stays in until the osc, divider and model benches have been rerun without it.
+With CF still in, the fast corner missed the 0.2 MHz limit and tt met it by only 6 kHz. With the 200-unit mirror the same deck read 0.095 MHz at tt and 0.057 MHz at slow, and the 40 more units raise the tail gate time constant from 6.9 to 8.3 ns. A hand run of the deck at tt that printed every window (schematic) read -0.19 MHz at 50 ns, -0.07 MHz at 62 ns and -0.03 MHz from about 80 ns on, so a part near 12 ns and a smaller, slower part remain. The slower part was not traced, and nodes outside the core, such as the mirror gates of the bias leaf, were not measured. The same deck with CF taken out (scratch netlist, schematic) read 0.119 MHz at tt and 0.187 MHz at fast with the same swing, tail voltage and current to 0.1 %. CF was then taken out, which brings the tail gate from 8.3 to about 7.3 ns (the 0.6 pF of CF against 4.2 pF of mirror gates). The rows marked "no CF" in the table above are the design as it stands.
 
 The oscillator rows hold on the changed core. The table below gives `signoff sim signoff/lapvane.toml osc --corner CORNER` at tt, slow and fast and `build/venv/bin/python benches/handrun.py benches/osc.sp slow_cold` (schematic). The swing before the change is the osc figure of the cold-corner change alone (doc/notes/vco-pair-threshold-cold.md), with the 200-unit mirror.
 
@@ -65,3 +69,5 @@ The 240-unit mirror more than makes up the swing that the lower gate resistors t
 |---|---|---|---|---|
 | tt | 3.058 | 3.393 | 58.54 | 11.41 |
 | fast | 3.232 | 3.858 | 58.41 | 11.53 |
+
+Without CF, `build/venv/bin/python benches/handrun.py benches/divider.sp slow_cold` still divides by 31.991 to 32.013 with a smallest differential peak of 0.502 V, 1.92 mA in the core and 0.183 V of tail, and `signoff sim signoff/lapvane.toml model --corner fast` gives 3.235 to 3.899 MHz, 58.34 degrees and 11.50 us (schematic). The osc bench was not rerun by hand without CF. The fast corner of core-settle keeps only 13 kHz of margin, and the slow remainder of about 0.03 MHz that outlasts the tail gate was not traced.
