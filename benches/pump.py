@@ -24,8 +24,27 @@ POINTS         = (0.25, 0.55, 0.85)     # vctrl, V
 KVCO_STEP      = 0.025                  # half span of the Kvco pair, V
 F_TARGET       = 4.0e9                  # band search target, Hz
 REF_EDGE       = 250e-12                # 0 to 100 % ramp, 200 ps from 10 to 90 %
-FB_EDGE        = 75e-12                 # 0 to 100 % ramp of the divider output
-FIRST_EDGE     = 2e-9                   # first rising reference edge at 50 %
+# fb is the modout of the first div23_tspc cell, clocked by cml2cmos from a
+# 2 GHz sine with the single-ended swing of div2_cml into the converter
+# (0.38, 0.38 and 0.34 V at tt, slow and fast) behind the kit resistor of
+# div2_cml's load.
+CLOCK          = 2e9
+CLOCK_MID      = 0.22                   # below the supply, V
+CLOCK_AMPLITUDE = {"tt": 0.212, "slow": 0.210, "fast": 0.195}   # source peak, V
+# The planned clock crossing of each cycle, whose fb edge the modin window
+# picks. It lies half a clock period from a multiple of 0.5 ns, so the sine
+# starts at a falling crossing and the AC-coupled converter takes its first
+# edge. Two clock edges precede it, so the divide-by-2 starts with q low.
+FIRST_EDGE     = 1.25e-9
+CLOCK_PHASE    = 180                    # degrees at t = 0
+# modin stands for the second cell's modout, one 1 ns pulse a reference
+# period that ends about one cell delay after the planned edge reaches fb.
+MODIN_LEAD     = 950e-12                # rise before the planned fb edge
+MODIN_LAG      = 50e-12                 # fall after it
+MODIN_EDGE     = 40e-12                 # 0 to 100 % ramp
+DELAY_GUESS    = 370e-12                # source to fb at tt, places the first run
+DELAY_RANGE    = (150e-12, 750e-12)     # a delay outside took another clock edge
+FB_TOLERANCE   = 100e-12                # fb edge from its planned place
 # The offsets stay on the 25 ps grid of the earlier five-point sweep, because
 # the charge curve bends near zero offset and its interpolated zero moves by
 # about 1 ps when the grid moves.
@@ -35,13 +54,21 @@ EXTRA_LIMIT    = 4                      # spacings beyond the offsets an added r
 # ref_buf is about 40 ps slower at slow, so the sweep there starts two
 # spacings later.
 FIRST_SHIFT    = {"slow": 2}
+# A mismatch sample counts only the two offsets of the sweep's grid that
+# bracket the zero it expects at each point: the planned offset of the
+# nominal zero (0.25, 0.55, 0.85 V), moved by the sample's own shift at the
+# point before. On the nominal models it counts the nominal run's pair.
+SAMPLE_ZEROS   = {"tt":   (124.65e-12, 122.28e-12, 124.62e-12),
+                  "slow": (148.21e-12, 149.61e-12, 157.62e-12),
+                  "fast": (106.05e-12, 104.26e-12, 102.35e-12)}
 SPUR_CYCLES    = 5                      # the last two are measured
-STEP_MAX       = (4.9e-12, 4.7e-12)     # ripple within 0.1 fC a cycle, the second for a retry
-# Every charge run integrates by a tighter error bound and a looser step
-# limit, which costs less than half the CPU and moved the zeros by at most
-# 0.35 ps against the 4.9 ps runs at tt, slow and fast.
+STEP_MAX       = (4.9e-12, 4.7e-12)     # oscillator runs, the second for a retry
+# Every charge and ripple run integrates by a tighter error bound and a
+# looser step limit, which costs less than half the CPU and moved the zeros
+# by at most 0.35 ps against the 4.9 ps runs at tt, slow and fast. KLU gives
+# the same waveforms about a tenth faster.
 CHARGE_STEP    = (19.3e-12, 18.9e-12)
-CHARGE_OPTIONS = " reltol=1e-4"
+CHARGE_OPTIONS = " reltol=1e-4 klu"
 QUICK_OP       = ".options noopiter gminsteps=0"
 VCO_STOP       = 6.6e-9
 VCO_SETTLE     = 2.8e-9
@@ -213,6 +240,47 @@ def read_columns(path, count):
 clock_pwl = functools.partial(kit.clock_pwl, period=PERIOD)
 
 
+def window_pwl(starts, width, ramp, high, stop):
+    """PWL points of pulses that rise from start to high over ramp and last width at half swing."""
+    starts = [float(start) for start in starts]
+    if not all(math.isfinite(value) for value in starts + [width, ramp, stop]) or not (
+            0 < ramp < width):
+        raise MeasureError("a pulse train needs finite times and a ramp shorter than its width")
+    if starts[0] - ramp / 2 <= 0 or np.any(np.diff(starts) <= width + ramp) or starts[-1] + width + ramp >= stop:
+        raise MeasureError("pulses must follow one another inside the run")
+    points = [(0.0, 0.0)]
+    for start in starts:
+        rise = start - ramp / 2
+        points += [(rise, 0.0), (rise + ramp, high), (rise + width, high), (rise + width + ramp, 0.0)]
+    points.append((stop, 0.0))
+    return " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in points)
+
+
+def source_delay(fb_edges, planned):
+    """Delay from the planned clock crossing to the one fb edge of a short run."""
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if fb_edges.size != 1 or not math.isfinite(planned):
+        raise MeasureError(f"the delay run needs exactly one fb edge, it gave {fb_edges.size}")
+    delay = float(fb_edges[0] - planned)
+    if not DELAY_RANGE[0] <= delay <= DELAY_RANGE[1]:
+        raise MeasureError(f"fb rose {delay * 1e12:.0f} ps after its planned clock edge, "
+                           "so another clock edge fired the divider cell")
+    return delay
+
+
+def check_edges(edges, planned, tolerance):
+    """Fails unless every edge lies within tolerance of its planned time, one for one."""
+    edges = np.asarray(edges, dtype=float)
+    planned = np.asarray(planned, dtype=float)
+    if edges.shape != planned.shape:
+        raise MeasureError(f"expected {planned.size} fb edges, found {edges.size}")
+    if not np.all(np.isfinite(edges)):
+        raise MeasureError("an fb edge is not finite")
+    worst = float(np.max(np.abs(edges - planned))) if edges.size else 0.0
+    if worst > tolerance:
+        raise MeasureError(f"an fb edge lies {worst * 1e12:.0f} ps from its planned place")
+
+
 def cycle_window(cycle, end):
     """Start and stop of the charge window of a cycle in a run that ends at end."""
     start = FIRST_EDGE + (cycle - 0.25) * PERIOD
@@ -262,6 +330,15 @@ def added_offsets(offsets, charges):
             if not any(abs(offset - known) < 1e-3 * spacing for known in offsets)]
 
 
+def bracketing_pair(zero):
+    """The two offsets of the sweep's grid on either side of an expected zero."""
+    if not math.isfinite(zero):
+        raise MeasureError("the expected zero is not finite")
+    spacing = OFFSETS[1] - OFFSETS[0]
+    lower = OFFSETS[0] + math.floor((zero - OFFSETS[0]) / spacing + 1e-9) * spacing
+    return (lower, lower + spacing)
+
+
 def warm_schedule(offsets, spacing, warm):
     """fb offsets of a charge run, led by warm cycles a spacing apart."""
     offsets = [float(offset) for offset in offsets]
@@ -290,8 +367,10 @@ class Bench:
         self.header, self.netlist, self.folder, self.vdd = kit.signoff_setting()
         self.coil = os.path.abspath(os.path.join("netlist", "coil.spice"))
         self.environment = kit.spice_folder(self.folder)
+        self.corner = os.environ.get("SIGNOFF_CORNER", "")
         self.cpu = 0.0
         self.quick_op = True
+        self.delay = DELAY_GUESS
 
     def run(self, name, body, control, outputs, coarse=False):
         # A run of equal steps can land a hair short of a clock breakpoint, where
@@ -329,28 +408,74 @@ class Bench:
     # -------------------------------------------------------------------------
     # Detector and pump
     # -------------------------------------------------------------------------
+    def divider_lines(self, cycles, delay, stop):
+        """2 GHz drive, cml2cmos and the first div23_tspc cell, whose modout is fb."""
+        amplitude = CLOCK_AMPLITUDE.get(self.corner, CLOCK_AMPLITUDE["tt"])
+        middle = self.vdd - CLOCK_MID
+        starts = [FIRST_EDGE + k * PERIOD + delay - MODIN_LEAD for k in range(cycles)]
+        modin = window_pwl(starts, MODIN_LEAD + MODIN_LAG, MODIN_EDGE, self.vdd, stop)
+        vdd = self.vdd
+        return [
+            f"Vclkp   clkpsrc 0       sin({middle:.4f} {amplitude} {CLOCK:g} 0 0 {CLOCK_PHASE})",
+            f"Vclkn   clknsrc 0       sin({middle:.4f} {amplitude} {CLOCK:g} 0 0 {CLOCK_PHASE - 180})",
+            "Xclkp   clkpsrc d2p     0       rppd w=1u l=3.4u m=1 b=0",
+            "Xclkn   clknsrc d2n     0       rppd w=1u l=3.4u m=1 b=0",
+            "Cwd2p   d2p     0       3f",
+            "Cwd2n   d2n     0       3f",
+            "Xconv   d2p     d2n     clk1    vdd     0       cml2cmos",
+            "Xdiv1   clk1    0       mod1    clk2    fb      vdd     0       div23_tspc",
+            "Xdiv2   clk2    0       0       clk3    mod2    vdd     0       div23_tspc",
+            # The second cell loads clk2, and a source through the on
+            # resistance of that cell's modout inverter stands for its modout.
+            f"Vmod    modsrc  0       pwl({modin})",
+            "Rmod    modsrc  mod1    1k",
+            "",
+            "* wire and logic loads of div_clk",
+            "Cwfb    fb      0       10f",
+            "Clfb    fb      0       5f",
+            "",
+            # The converter and the cell start in the state of the clock's
+            # falling start, which gives the planned parity of the divide-by-2.
+            f".ic v(clk1)=0 v(xconv.seconda)=0 v(xconv.secondb)={vdd} v(xconv.thirda)={vdd} v(xconv.thirdb)=0",
+            f".ic v(xdiv1.q)=0 v(xdiv1.firstq)={vdd} v(xdiv1.secondq)={vdd}",
+            f".ic v(xdiv1.mb)={vdd} v(xdiv1.firstm)={vdd} v(xdiv1.secondm)={vdd}",
+        ]
+
+    def measure_delay(self):
+        """Source-to-fb delay of the corner from one divided edge, ref held low."""
+        stop = FIRST_EDGE + DELAY_RANGE[1] + 100e-12
+        body = "\n".join([
+            f"Vdd     vdd     0       {self.vdd}",
+            "Vref    ref     0       0",
+            "Xpfd    ref     fb      up      upb     dn      dnb     phase_ok vdd 0 pfd",
+            *self.divider_lines(1, DELAY_GUESS, stop),
+        ]) + "\n"
+        name = "delay"
+        control = f"tran 10p {stop:.4e} 0 {{step}}\nwrdata {name}.txt v(fb)"
+        self.run(name, body, control, [name + ".txt"], coarse=True)
+        time, (fb,) = read_columns(os.path.join(self.folder, name + ".txt"), 1)
+        return source_delay(crossing_times(time, fb, self.vdd / 2), FIRST_EDGE)
+
     def loop_deck(self, point, offsets, filtered):
-        """Reference, detector, bias, pump and buffer; vctrl held or on the filter."""
+        """Reference, divider cell, detector, bias, pump and buffer; vctrl held or on the filter."""
         cycles = len(offsets)
-        centres_ref = [FIRST_EDGE + k * PERIOD for k in range(cycles)]
-        centres_fb = [c + o for c, o in zip(centres_ref, offsets)]
+        centres_fb = [FIRST_EDGE + k * PERIOD + self.delay for k in range(cycles)]
+        centres_ref = [c - o for c, o in zip(centres_fb, offsets)]
         stop = FIRST_EDGE + (cycles - 0.25) * PERIOD
         lines = [
             f"Vdd     vdd     0       {self.vdd}",
             f"Vref    refsrc  0       pwl({clock_pwl(centres_ref, REF_EDGE, self.vdd, stop)})",
             "Rref    refsrc  refin   50",
-            f"Vfb     fbsrc   0       pwl({clock_pwl(centres_fb, FB_EDGE, self.vdd, stop)})",
-            "Rfb     fbsrc   fb      50",
             f"Ven     en      0       {self.vdd}",
             "Vhold   hold    0       0",
             "Xref    refin   ref     vdd     0       ref_buf",
             "Xpfd    ref     fb      up      upb     dn      dnb     phase_ok vdd 0 pfd",
             "",
-            "* wire and logic loads of ref_clk and div_clk",
+            "* wire and logic loads of ref_clk",
             "Cwref   ref     0       10f",
             "Clref   ref     0       5f",
-            "Cwfb    fb      0       10f",
-            "Clfb    fb      0       5f",
+            "",
+            *self.divider_lines(cycles, self.delay, stop),
             "",
             # The search starts with source stepping, and a run that fails is
             # repeated with the full search.
@@ -367,7 +492,7 @@ class Bench:
             ]
         else:
             lines.append(f"Vpoint  vctrl   0       {point}")
-        return "\n".join(lines) + "\n", stop
+        return "\n".join(lines) + "\n", stop, centres_fb
 
     def charge_curve(self, point, offsets=OFFSETS):
         """Cycle charge into a held vctrl at each planned fb offset.
@@ -394,15 +519,16 @@ class Bench:
     def charge_run(self, name, point, offsets, spacing, warm):
         offsets = list(offsets)
         schedule = warm_schedule(offsets, spacing, warm)
-        body, stop = self.loop_deck(point, schedule, filtered=False)
-        control = (f"tran 10p {stop:.4e} 0 {{step}}\n"
+        body, stop, planned_fb = self.loop_deck(point, schedule, filtered=False)
+        control = (f"tran 10p {stop + 1e-12:.4e} 0 {{step}}\n"
                    f"wrdata {name}.txt i(vpoint) v(ref) v(fb)")
         self.run(name, body, control, [name + ".txt"], coarse=True)
         time, (current, ref, fb) = read_columns(os.path.join(self.folder, name + ".txt"), 3)
         ref_edges = crossing_times(time, ref, self.vdd / 2)
         fb_edges = crossing_times(time, fb, self.vdd / 2)
-        if ref_edges.size != len(schedule) or fb_edges.size != len(schedule):
-            raise MeasureError(f"{name}: expected {len(schedule)} rising edges on ref and fb")
+        if ref_edges.size != len(schedule):
+            raise MeasureError(f"{name}: expected {len(schedule)} rising edges on ref")
+        check_edges(fb_edges, planned_fb, FB_TOLERANCE)
         measured, charges = [], []
         for k in range(warm, len(schedule)):
             charges.append(cycle_charge(time, current, *cycle_window(k, time[-1])))
@@ -412,15 +538,16 @@ class Bench:
     def ripple(self, point, planned):
         """Fundamental of the ripple on vctrl with the real filter at the locked offset."""
         offsets = [planned] * SPUR_CYCLES
-        body, stop = self.loop_deck(point, offsets, filtered=True)
+        body, stop, planned_fb = self.loop_deck(point, offsets, filtered=True)
         name = f"ripple_{point:.2f}"
-        control = (f"tran 10p {stop:.4e} 0 {{step}}\n"
-                   f"wrdata {name}.txt v(vctrl) v(ref)")
-        self.run(name, body, control, [name + ".txt"])
-        time, (vctrl, ref) = read_columns(os.path.join(self.folder, name + ".txt"), 2)
+        control = (f"tran 10p {stop + 1e-12:.4e} 0 {{step}}\n"
+                   f"wrdata {name}.txt v(vctrl) v(ref) v(fb)")
+        self.run(name, body, control, [name + ".txt"], coarse=True)
+        time, (vctrl, ref, fb) = read_columns(os.path.join(self.folder, name + ".txt"), 3)
         edges = crossing_times(time, ref, self.vdd / 2)
         if edges.size != SPUR_CYCLES:
             raise MeasureError(f"{name}: expected {SPUR_CYCLES} rising reference edges")
+        check_edges(crossing_times(time, fb, self.vdd / 2), planned_fb, FB_TOLERANCE)
         start = FIRST_EDGE + (SPUR_CYCLES - 2.25) * PERIOD
         return fourier_amplitude(time, vctrl, F_REF, start, start + 2 * PERIOD)
 
@@ -529,23 +656,32 @@ def first_offsets(corner):
 
 def main():
     bench = Bench()
-    first = first_offsets(os.environ.get("SIGNOFF_CORNER", ""))
+    first = first_offsets(bench.corner)
+    bench.delay = bench.measure_delay()
+    print(f"fb_delay_ps = {bench.delay * 1e12:.1f}")
 
     # A mismatch sample serves only the static-error rows, because the spur
     # rows are judged on the nominal run, so it skips the ripple and Kvco runs.
     # Its statistic takes one value a sample: the worst over the window.
-    # Each point starts from offsets centred on the zero of the point before,
-    # which at slow saves the added run that the first point needs.
+    # At another corner each point counts three offsets centred on the zero
+    # of the point before.
     if os.environ.get("SIGNOFF_SEED"):
-        errors, offsets = [], first
-        for point in POINTS:
+        errors, offsets, shift = [], first, 0.0
+        zeros = SAMPLE_ZEROS.get(bench.corner)
+        for index, point in enumerate(POINTS):
+            if zeros:
+                offsets = bracketing_pair(zeros[index] + shift)
             measured, planned, charges = bench.charge_curve(point, offsets)
-            offsets = centred_offsets(zero_crossing(planned, charges))
+            locked = zero_crossing(planned, charges)
+            offsets = centred_offsets(locked)
+            if zeros:
+                shift = locked - zeros[index]
             errors.append(zero_crossing(measured, charges))
         for point, error in zip(POINTS, errors):
             print(f"{point_name(point)} = {error * 1e12:.3f}")
         print(f"static_error_ps = {largest_error(errors) * 1e12:.3f}")
         print(f"pump: {bench.cpu:.1f} s of ngspice CPU in all")
+        print(f"pump_cpu_s = {bench.cpu:.1f}")
         return
 
     results, offsets = [], first
@@ -575,6 +711,7 @@ def main():
         print(f"up_ua = {up * 1e6:.2f}")
         print(f"dn_ua = {dn * 1e6:.2f}")
     print(f"pump: {bench.cpu:.1f} s of ngspice CPU in all")
+    print(f"pump_cpu_s = {bench.cpu:.1f}")
 
 
 if __name__ == "__main__":

@@ -285,15 +285,79 @@ def test_warm_schedule_rejects_bad_offsets(offsets, spacing, warm):
 
 
 def test_cycle_window_spans_a_period_around_its_edge():
-    assert pump.cycle_window(0, 1e-6) == pytest.approx((0, 8e-9), abs=1e-21)
-    assert pump.cycle_window(3, 1e-6) == pytest.approx((24e-9, 32e-9), abs=1e-21)
+    assert pump.cycle_window(1, 1e-6) == pytest.approx((7.25e-9, 15.25e-9), abs=1e-21)
+    assert pump.cycle_window(3, 1e-6) == pytest.approx((23.25e-9, 31.25e-9), abs=1e-21)
 
 
 def test_cycle_window_meets_a_run_that_ends_a_rounding_short():
-    start, stop = pump.cycle_window(2, 24e-9 - 1e-16)
-    assert stop == 24e-9 - 1e-16
-    start, stop = pump.cycle_window(2, 23.9e-9)
-    assert stop == pytest.approx(24e-9, abs=1e-21)
+    start, stop = pump.cycle_window(2, 23.25e-9 - 1e-16)
+    assert stop == 23.25e-9 - 1e-16
+    start, stop = pump.cycle_window(2, 23.1e-9)
+    assert stop == pytest.approx(23.25e-9, abs=1e-21)
+
+
+# -----------------------------------------------------------------------------
+# Divider drive
+# -----------------------------------------------------------------------------
+def pwl_points(text):
+    values = [float(field.rstrip("p")) for field in text.split()]
+    times = [value * 1e-12 for value in values[0::2]]
+    return np.array(times), np.array(values[1::2])
+
+
+def test_modin_pulses_last_their_width_at_half_swing():
+    times, levels = pwl_points(pump.window_pwl([2e-9, 10e-9], 1e-9, 40e-12, 1.2, 20e-9))
+    rises = pump.crossing_times(times, levels, 0.6, rising=True)
+    falls = pump.crossing_times(times, levels, 0.6, rising=False)
+    assert rises == pytest.approx([2e-9, 10e-9], abs=1e-15)
+    assert falls - rises == pytest.approx([1e-9, 1e-9], abs=1e-15)
+    assert levels.max() == 1.2 and levels[0] == 0 and levels[-1] == 0
+
+
+@pytest.mark.parametrize("starts, width, ramp, stop", [
+    ([2e-9, 2.5e-9], 1e-9, 40e-12, 20e-9),
+    ([10e-12], 1e-9, 40e-12, 20e-9),
+    ([2e-9], 1e-9, 40e-12, 2.5e-9),
+    ([2e-9], 1e-9, 2e-9, 20e-9),
+    ([2e-9], 1e-9, 0, 20e-9),
+    ([float("nan")], 1e-9, 40e-12, 20e-9),
+])
+def test_modin_pulses_reject_bad_timing(starts, width, ramp, stop):
+    with pytest.raises(pump.MeasureError):
+        pump.window_pwl(starts, width, ramp, 1.2, stop)
+
+
+def test_delay_of_the_planned_edge():
+    assert pump.source_delay([1.62e-9], 1.25e-9) == pytest.approx(370e-12, abs=1e-18)
+    assert pump.source_delay([1.77e-9], 1.25e-9) == pytest.approx(520e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("edges", [
+    [1.25e-9 - 130e-12],
+    [1.25e-9 + 1.2e-9],
+    [],
+    [1.62e-9, 2.12e-9],
+    [float("nan")],
+])
+def test_delay_of_another_edge_fails(edges):
+    with pytest.raises(pump.MeasureError):
+        pump.source_delay(edges, 1.25e-9)
+
+
+def test_edges_near_their_plan_pass():
+    pump.check_edges([2.6e-9, 10.7e-9], [2.62e-9, 10.62e-9], 100e-12)
+
+
+@pytest.mark.parametrize("edges", [
+    [2.6e-9, 10.12e-9],
+    [2.12e-9, 10.62e-9],
+    [2.62e-9],
+    [2.62e-9, 10.62e-9, 18.62e-9],
+    [2.62e-9, float("nan")],
+])
+def test_edges_off_their_plan_fail(edges):
+    with pytest.raises(pump.MeasureError):
+        pump.check_edges(edges, [2.62e-9, 10.62e-9], 100e-12)
 
 
 def curve_bench(monkeypatch, line):
@@ -434,6 +498,53 @@ def test_last_failure_is_raised(monkeypatch):
     with pytest.raises(pump.SimulationError):
         bench.run("charge", f"{pump.QUICK_OP}\n", "tran 10p 1n 0 {step}", [])
     assert len(calls) == 3
+
+
+def test_bracketing_pair_on_the_grid():
+    assert pump.bracketing_pair(148.2e-12) == pytest.approx((135e-12, 160e-12), abs=1e-18)
+    assert pump.bracketing_pair(124.6e-12) == pytest.approx((110e-12, 135e-12), abs=1e-18)
+    assert pump.bracketing_pair(-3e-12) == pytest.approx((-15e-12, 10e-12), abs=1e-18)
+    assert pump.bracketing_pair(110e-12) == pytest.approx((110e-12, 135e-12), abs=1e-18)
+
+
+def test_bracketing_pair_refuses_a_garbled_zero():
+    with pytest.raises(pump.MeasureError):
+        pump.bracketing_pair(float("nan"))
+
+
+def sample_bench(monkeypatch, errors_by_point, corner="slow"):
+    """A sample whose charge curves cross zero at the given planned offsets."""
+    bench = pump.Bench.__new__(pump.Bench)
+    bench.corner = corner
+    bench.cpu = 0.0
+    pairs = []
+
+    def charge_curve(point, offsets):
+        zero = errors_by_point[point]
+        pairs.append((point, tuple(offsets)))
+        return ([o - 150e-12 for o in offsets], list(offsets), [ICP * (o - zero) for o in offsets])
+
+    monkeypatch.setattr(pump, "Bench", lambda: bench)
+    monkeypatch.setattr(bench, "charge_curve", charge_curve, raising=False)
+    monkeypatch.setattr(bench, "measure_delay", lambda: 500e-12, raising=False)
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    return pairs
+
+
+def test_sample_follows_its_shift_from_point_to_point(monkeypatch, capsys):
+    zeros = pump.SAMPLE_ZEROS["slow"]
+    shifted = {point: zero + 10e-12 for point, zero in zip(pump.POINTS, zeros)}
+    pairs = sample_bench(monkeypatch, shifted)
+    pump.main()
+    assert pairs[0] == (0.25, pump.bracketing_pair(zeros[0]))
+    assert pairs[2] == (0.85, pump.bracketing_pair(zeros[2] + 10e-12))
+    assert pairs[2][1] != pump.bracketing_pair(zeros[2])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    for point, zero in zip(pump.POINTS, zeros):
+        expected = (zero + 10e-12 - 150e-12) * 1e12
+        assert float(figures[pump.point_name(point)]) == pytest.approx(expected, abs=1e-6)
+    assert float(figures["static_error_ps"]) == pytest.approx(
+        max(((zero - 140e-12) * 1e12 for zero in zeros), key=abs), abs=1e-6)
 
 
 def test_offsets_follow_the_zero_by_whole_spacings():
