@@ -72,7 +72,7 @@ C {lab_pin.sym} 20 370 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 400 0 0 {name=l34 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 20 430 0 1 {name=l35 sig_type=std_logic lab=ps}
 C {lab_pin.sym} 20 400 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {UP source, 10:1 of MP1 and MP2R} 40 450 0 0 0.2 0.2 {}
+T {UP source, 10:1 of MP1, 5:1 of MP2R} 40 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MP2C l=0.5u w=600u ng=120 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 370 0 1 {name=l37 sig_type=std_logic lab=ps}
 C {lab_pin.sym} 500 400 0 0 {name=l38 sig_type=std_logic lab=vbpc}
@@ -103,46 +103,46 @@ C {lab_pin.sym} 500 600 0 0 {name=l54 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 540 630 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 600 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {vbnc 0.53 V, MN2 Vds 0.18 V} 560 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 600 0 0 {name=MN2R l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 600 0 0 {name=MN2R l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 570 0 1 {name=l57 sig_type=std_logic lab=nsr}
 C {lab_pin.sym} 1020 600 0 0 {name=l58 sig_type=std_logic lab=icp}
 C {lab_pin.sym} 1060 630 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 600 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {one tenth of MN2} 1080 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 600 0 0 {name=MN2RC l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one fifth of MN2, 0.7 % current sigma against it} 1080 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 600 0 0 {name=MN2RC l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 570 0 1 {name=l61 sig_type=std_logic lab=snr}
 C {lab_pin.sym} 1540 600 0 0 {name=l62 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1580 630 0 1 {name=l63 sig_type=std_logic lab=nsr}
 C {lab_pin.sym} 1580 600 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {one tenth of MN2C} 1600 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MSDR l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one fifth of MN2C} 1600 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MSDR l=0.13u w=7.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l65 sig_type=std_logic lab=rep}
 C {lab_pin.sym} -20 800 0 0 {name=l66 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 830 0 1 {name=l67 sig_type=std_logic lab=snr}
 C {lab_pin.sym} 20 800 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {one tenth of MSD1, always on} 40 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 800 0 0 {name=MP2R l=1u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one fifth of MSD1, always on} 40 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 800 0 0 {name=MP2R l=1u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 770 0 1 {name=l69 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 800 0 0 {name=l70 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 540 830 0 1 {name=l71 sig_type=std_logic lab=psr}
 C {lab_pin.sym} 540 800 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {one tenth of MP2} 560 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 800 0 0 {name=MP2RC l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one fifth of MP2} 560 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 800 0 0 {name=MP2RC l=0.5u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 770 0 1 {name=l73 sig_type=std_logic lab=psr}
 C {lab_pin.sym} 1020 800 0 0 {name=l74 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1060 830 0 1 {name=l75 sig_type=std_logic lab=spr}
 C {lab_pin.sym} 1060 800 0 1 {name=l76 sig_type=std_logic lab=vdd}
-T {one tenth of MP2C} 1080 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 800 0 0 {name=MSUR l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one fifth of MP2C} 1080 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 800 0 0 {name=MSUR l=0.13u w=7.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 770 0 1 {name=l77 sig_type=std_logic lab=spr}
 C {lab_pin.sym} 1540 800 0 0 {name=l78 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 830 0 1 {name=l79 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 1580 800 0 1 {name=l80 sig_type=std_logic lab=vdd}
-T {one tenth of MSU1, always on} 1600 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CREP model=cap_cmim w=37u l=37u m=1 spiceprefix=X}
+T {one fifth of MSU1, always on} 1600 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CREP model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 970 0 1 {name=l81 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 0 1030 0 1 {name=l82 sig_type=std_logic lab=vss}
-T {2 pF, dominant pole of the replica loop near 4 MHz} 40 1050 0 0 0.2 0.2 {}
+T {4 pF, dominant pole of the replica loop near 4 MHz} 40 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1000 0 0 {name=MAN1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 970 0 1 {name=l83 sig_type=std_logic lab=an1}
 C {lab_pin.sym} 500 1000 0 0 {name=l84 sig_type=std_logic lab=rep}
