@@ -1,11 +1,42 @@
-# Pump bench: fb from the divider cell fired one clock early
+# Pump bench: fb from the divider cell
 
-The pump bench now drives fb from cml2cmos and a div23_tspc cell with its top-level loads. In the first trial every fb edge came about 300 ps ahead of its planned place, so the charge kept one sign over the sweep and the bench stopped.
+The pump bench drove fb with a 75 ps ramp through 50 ohm, while the loop's div_clk is the modout pulse of the first div23_tspc cell. An earlier trial with the real cell was taken out again, because cml2cmos missed the first clock edge after the operating point at slow, which put the divide-by-2 in the other phase, the source-to-fb delay was set at tt only, and each cycle cost about 2.6 times the CPU.
 
-The cause was the modin window. cml2cmos adds about 0.27 ns, so the planned clock edge reached the cell after modin had fallen, and the edge before it fired instead.
+## 1 Drive
 
-modin is now high from 50 ps before to 500 ps after the planned clock crossing at the source, and the clock keeps an even count of periods ahead of the first planned edge, so the divide-by-2 started by `.ic v(xdiv1.q)=0` is in the right phase on every planned edge. The source-to-fb delay is 350 ps, and the measured offsets at the pins span -60 to +39 ps at tt.
+fb is now the modout of one div23_tspc cell clocked by cml2cmos, with the top level's loads. The parts of the drive are listed below.
 
-Run: charge run of benches/pump.py at tt, vctrl 0.55 V (scratch folder).
+| Part | Bench element | Reason |
+|---|---|---|
+| 2 GHz CML input | a sine on each side through the kit resistor of div2_cml's load (rppd 1/3.4 µm) and 3 fF of wire | swing at d2p of 0.380, 0.380 and 0.340 V peak to peak at tt, slow and fast, the swing of div2_cml into cml2cmos (doc/notes/divider-swing.md) |
+| clk2 load | a second div23_tspc cell | the clock input that the first cell drives in the chain |
+| modin | a 1 ns pulse with 40 ps edges through 1 kohm, from 950 ps before to 50 ps after the planned fb edge | the second cell's modout, which in the chain follows the clock edge before by about one cell delay |
+| div_clk load | pfd input, 10 fF of wire and 5 fF of logic | as before |
 
-The drive was then taken out of the pump bench again. At slow fb never rose: cml2cmos misses the first 2 GHz clock edge after the operating point, which puts the divide-by-2 in the other phase, so no modin window met a qualifying edge (scratch rerun of charge_0.25 at slow with clk1, modin and clk2 saved). At fast the zero lay beyond the offsets, because the source-to-fb delay was set at tt. Each 8 ns cycle also cost about 21 s of CPU against about 8 s with a driven fb, which put the bench far over the CI budget. The bench drives fb again with a 75 ps ramp through 50 ohm, now with the loop's 10 fF wire and 5 fF logic load on both ref and fb, and the buffered pfd inputs stay. A divider drive that calibrates its phase and delay at each corner is still to come.
+div2_cml itself driven by the tank was not used, because the tank would add the core's start and its bias settling to every run.
+
+## 2 Divider phase and delay
+
+The sine starts at a falling crossing, and the converter's latch and the cell's dynamic nodes start from initial conditions that match it. The converter then takes the first clock edge at every corner, and the divide-by-2 fires on the planned edge, the third after the start. A sine that starts at its trough gives the AC-coupled converter a one-sided first swing, and in a scratch run at slow the converter then missed every edge until 1.4 ns.
+
+Each run of the bench, nominal or sample, starts with a short delay run (the drive and the pfd, 2.1 ns, ref held low), which measures the delay from the planned clock crossing to fb at half swing and fails when the delay lies outside 150 to 750 ps, that is, when another clock edge fired the cell. The reference edges are then placed by that delay, and every charge and ripple run fails when an fb edge lies more than 100 ps from its planned place.
+
+The delays of the nominal runs of `signoff sim signoff/lapvane.toml pump --corner CORNER --samples 0 -j 1` (schematic) are given below. The first three mismatch samples at slow read 489.2, 519.1 and 532.7 ps (scratch delay runs with the kit's mismatch libraries), so each sample measures its own.
+
+| Corner | Source to fb (ps) |
+|---|---|
+| tt | 370.4 |
+| slow | 518.0 |
+| fast | 265.5 |
+
+## 3 Figures against the ramp
+
+The static errors moved by about −4.4 ps at tt, −8.5 ps at slow and −1.8 ps at fast. The real fb edge is slower than the ramp, and more so at slow, so the detector sees it later. The table gives the nominal runs above, against the ramp figures of the last CI run (doc/notes/pump-bench-cpu.md).
+
+| Corner | Ramp, 0.25 / 0.55 / 0.85 V (ps) | Divider cell, 0.25 / 0.55 / 0.85 V (ps) |
+|---|---|---|
+| tt | +0.82 / −1.29 / +0.78 | −3.61 / −5.64 / −3.63 |
+| slow | −1.94 / −0.68 / +7.46 | −10.41 / −9.05 / −1.22 |
+| fast | +2.96 / +1.16 / −0.76 | +1.12 / −0.62 / −2.48 |
+
+The tt and slow runs placed the first planned edge at 2.25 ns and ran the ripple at 4.9 ps. The fast run is the bench as committed (first edge at 1.25 ns, ripple at the charge settings). Both changes are covered in doc/notes/pump-bench-cpu.md.
