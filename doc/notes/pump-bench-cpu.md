@@ -110,3 +110,26 @@ The nominal charge runs now take the sample settings (19.3 ps step limit, reltol
 | tt | 0.823 / −1.286 / 0.778 | −70.53, −71.74 | 414.8 |
 | slow | −1.942 / −0.676 / 7.457 | −68.07, −68.48 | 408.2 |
 | fast | 2.957 / 1.157 / −0.758 | −72.30, −74.17 | 409.5 |
+
+## Divider drive
+
+With fb from cml2cmos and a div23_tspc cell (doc/notes/pump-divider-drive.md) a charge run of four 8 ns cycles took 68 s of CPU at tt against 22 to 25 s with the ramp in the table above, because the 2 GHz clock edges add time points (3095 points and 12831 iterations in 32 ns at tt) and the cells add devices. The following savings were taken.
+
+- Every charge, ripple and delay run uses KLU. On two-offset charge runs at tt and 0.25 V it gave the same zero to 0.001 ps in 46.6 s against 51.0 s (scratch runs).
+- The ripple runs take the charge settings (19.3 ps, reltol 1e-4) in place of 4.9 ps, which cuts each from about 130 s to 35 to 55 s. The ripple is not converged in step. At slow it read 0.434, 0.193 and 0.510 mV at 4.9 ps (first edge at 2.25 ns) and 0.201, 0.141 and 0.745 mV at the charge settings, so the worst spur moved from −71.6 to −68.3 dBc, 26 dB inside the limit.
+- A mismatch sample counts two offsets after one warm cycle at each point, the pair of the sweep's grid that brackets its expected zero. That zero is the nominal run's planned zero of the corner, moved by the sample's own shift at the point before. The pair with its warm cycle gave −1.12 ps at slow and 0.85 V against −1.22 ps for the nominal three-offset sweep, and −5.62 ps at tt and 0.55 V against −5.64 ps (scratch charge runs).
+- The first planned edge moved from 2.25 to 1.25 ns, 1 ns less in every run.
+
+The following were tried and dropped.
+
+| Trial | Change of the zero | CPU |
+|---|---|---|
+| Default reltol (1e-3) at 19.3 ps, tt, 0.25 V | +2.0 ps against 4.9 ps | 43 s against 72 s |
+| 38.6 ps limit with KLU, tt, 0.25 V | +0.19 ps | 55 s against 47 s |
+| 4 ns reference period, slow, 0.85 V | +0.95 ps | 32 s against 47 s |
+| No warm cycle (first edge at 2.25 ns), tt, 0.25 V | −0.56 ps against the pair with a warm cycle | 39 s against 51 s |
+| Spur from the held-vctrl current times the filter impedance at 125 MHz | ripple 0.08 to 0.22 mV against 0.19 to 0.51 mV from the ripple runs at slow | one 3 s ac run in place of three ripple runs |
+
+The last was dropped because the two ripples disagree by a factor of 1.5 to 6 and the cause was not found, so the spur stays a measured ripple.
+
+The CPU times of the bench as committed are given below, from `signoff sim signoff/lapvane.toml pump --corner CORNER --samples 10 -j 2` at slow and `-j 1` at tt and fast (schematic). The machine ran other work at the same time, and the same slow bench took 1037 s in one run and 1440 s in the next, so the times vary by about 40 %.

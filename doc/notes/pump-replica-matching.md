@@ -13,3 +13,5 @@ The table below gives the UP excess over DN from `make cp-bench` (benches/cp.sp,
 | tt | +0.75 % | −0.02 % | 0.75 % |
 | slow | +1.80 % | −0.65 % | 1.80 % |
 | fast | +0.55 % | −0.02 % | 0.55 % |
+
+The replica branch was later doubled to one fifth of the main mirrors, which cuts its current mismatch against them (doc/notes/pump-mismatch-slow.md).
