@@ -30,7 +30,8 @@ REF_EDGE       = 250e-12                # 0 to 100 % ramp, 200 ps from 10 to 90 
 # div2_cml's load.
 CLOCK          = 2e9
 CLOCK_MID      = 0.22                   # below the supply, V
-CLOCK_AMPLITUDE = {"tt": 0.212, "slow": 0.210, "fast": 0.195}   # source peak, V
+# source peak in V, and the crossings take the tt swing
+CLOCK_AMPLITUDE = {"tt": 0.212, "slow": 0.210, "fast": 0.195}
 # The planned clock crossing of each cycle, whose fb edge the modin window
 # picks. It lies half a clock period from a multiple of 0.5 ns, so the sine
 # starts at a falling crossing and the AC-coupled converter takes its first
