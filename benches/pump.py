@@ -69,7 +69,8 @@ STEP_MAX       = (4.9e-12, 4.7e-12)     # oscillator runs, the second for a retr
 # by at most 0.35 ps against the 4.9 ps runs at tt, slow and fast. KLU gives
 # the same waveforms about a tenth faster.
 CHARGE_STEP    = (19.3e-12, 18.9e-12)
-CHARGE_OPTIONS = " reltol=1e-4 klu"
+KLU            = " klu"
+CHARGE_OPTIONS = " reltol=1e-4" + KLU
 QUICK_OP       = ".options noopiter gminsteps=0"
 VCO_STOP       = 6.6e-9
 VCO_SETTLE     = 2.8e-9
@@ -371,6 +372,7 @@ class Bench:
         self.corner = os.environ.get("SIGNOFF_CORNER", "")
         self.cpu = 0.0
         self.quick_op = True
+        self.klu = True
         self.delay = DELAY_GUESS
 
     def run(self, name, body, control, outputs, coarse=False):
@@ -378,10 +380,15 @@ class Bench:
         # ngspice stops with "timestep too small", so such a run is repeated once
         # with another step limit. A deck that starts its operating point with
         # source stepping alone is first repeated with the full search, and the
-        # later runs of the bench keep the full search.
+        # later runs of the bench keep the full search. KLU lost the operating
+        # point of one mismatch sample that the default solver finds, so a run
+        # whose operating point fails with KLU is repeated without it, and the
+        # later runs keep the default solver.
         if not self.quick_op:
             body = body.replace(QUICK_OP, "")
         steps, options = (CHARGE_STEP, CHARGE_OPTIONS) if coarse else (STEP_MAX, "")
+        if not self.klu:
+            options = options.replace(KLU, "")
         try:
             return self.attempt(name, body, control.format(step=steps[0]), outputs, options)
         except SimulationError as error:
@@ -389,6 +396,11 @@ class Bench:
                 print(f"pump: {name} failed from source stepping, repeated with the full "
                       "operating-point search", file=sys.stderr)
                 self.quick_op = False
+                return self.run(name, body, control, outputs, coarse)
+            if KLU in options and "operating point" in str(error).lower():
+                print(f"pump: {name} lost its operating point with KLU, repeated with the "
+                      "default solver", file=sys.stderr)
+                self.klu = False
                 return self.run(name, body, control, outputs, coarse)
             if "timestep too small" not in str(error).lower():
                 raise

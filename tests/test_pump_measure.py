@@ -446,6 +446,7 @@ def test_first_offsets_by_corner():
 def bare_bench(monkeypatch, outcomes):
     bench = pump.Bench.__new__(pump.Bench)
     bench.quick_op = True
+    bench.klu = True
     calls = []
 
     def attempt(name, body, control, outputs, options=""):
@@ -490,6 +491,27 @@ def test_other_failure_of_a_full_search_deck_is_raised(monkeypatch):
     with pytest.raises(pump.SimulationError):
         bench.run("vco", "R1 a 0 1k\n", "tran 5p 1n 0 {step}", [])
     assert len(calls) == 1
+
+
+def test_lost_operating_point_with_klu_repeats_with_the_default_solver(monkeypatch):
+    lost = pump.SimulationError("charge: Error: The operating point could not be simulated successfully.")
+    bench, calls = bare_bench(monkeypatch, [lost, "log", "next"])
+    assert bench.run("charge", "R1 a 0 1k\n", "tran 10p 1n 0 {step}", [], coarse=True) == "log"
+    assert pump.KLU in calls[0][2] and pump.KLU not in calls[1][2]
+    assert calls[1][1].endswith(str(pump.CHARGE_STEP[0]))
+    assert bench.run("ripple", "R1 a 0 1k\n", "tran 10p 1n 0 {step}", [], coarse=True) == "next"
+    assert pump.KLU not in calls[2][2] and "reltol=1e-4" in calls[2][2]
+
+
+def test_quick_failure_then_lost_operating_point_then_stall(monkeypatch):
+    lost = pump.SimulationError("charge: Error: Transient op failed, timestep too small; "
+                                "Error: The operating point could not be simulated successfully.")
+    stall = pump.SimulationError("charge: timestep too small")
+    bench, calls = bare_bench(monkeypatch, [lost, lost, stall, "log"])
+    assert bench.run("charge", f"{pump.QUICK_OP}\n", "tran 10p 1n 0 {step}", [], coarse=True) == "log"
+    assert [pump.KLU in options for _, _, options in calls] == [True, True, False, False]
+    assert pump.QUICK_OP in calls[0][0] and pump.QUICK_OP not in calls[1][0]
+    assert calls[3][1].endswith(str(pump.CHARGE_STEP[1]))
 
 
 def test_last_failure_is_raised(monkeypatch):
