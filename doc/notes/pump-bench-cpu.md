@@ -133,3 +133,11 @@ The following were tried and dropped.
 The last was dropped because the two ripples disagree by a factor of 1.5 to 6 and the cause was not found, so the spur stays a measured ripple.
 
 The CPU times of the bench as committed are given below, from `signoff sim signoff/lapvane.toml pump --corner CORNER --samples 10 -j 2` at slow and `-j 1` at tt and fast (schematic). The machine ran other work at the same time, and the same slow bench took 1037 s in one run and 1440 s in the next, so the times vary by about 40 %.
+
+| Corner | Nominal run (s) | Sample, mean of 10 (s) | Bench (s) |
+|---|---|---|---|
+| tt | 577.5 | 152.8 | 2105 |
+| slow | 374.7 | 106.5 | 1440 |
+| fast | 642.3 | 206.9 | 2712 |
+
+The tt sample 5 is the scratch rerun with the default solver (204.8 s), because the run in the table lost its operating point with KLU. The three corners took 6257 s (104 CPU-minutes) on this loaded machine. The bench with the ramp took 1341 s at tt in the loaded run recorded above, about 4000 s for three corners, and 31 CPU-minutes in the clean CI run, so the divider drive is estimated at about 1.5 times that, near 45 CPU-minutes in CI. That is over the 30 minutes that the CI budget leaves the pump bench, and a clean run on a quiet machine was not made.

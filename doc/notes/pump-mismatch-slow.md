@@ -54,3 +54,19 @@ Two further changes were tried on the nominal models at slow only (scratch charg
 | div23_tspc modout inverter doubled (6/3 µm), not a block of the pump | −9.99 / −8.47 / +0.17 |
 
 The first makes the detector see fb later still. The second shows that the slow fb edge accounts for little of the −8.5 ps that the divider drive brought at slow, because the larger inverter also loads the cell's mb node.
+
+## 4 Figures of the committed design
+
+The table gives `signoff sim signoff/lapvane.toml pump --corner CORNER --samples 10` with attempt 1 (schematic, mismatch). At tt, sample 5 lost its operating point with KLU and the row was not measured. The bench now repeats such a run with the default solver, and a scratch rerun of that sample with the committed bench gave −8.30, −11.67 and −8.69 ps, which the tt figures include.
+
+| Corner | Nominal, 0.25 / 0.55 / 0.85 V (ps) | Worst spur (dBc) | σ of 10 samples, 0.25 / 0.55 / 0.85 V (ps) | Worst point, mean ± 3σ (ps) |
+|---|---|---|---|---|
+| tt | −3.52 / −5.28 / −3.00 | −71.0 | 5.09 / 4.71 / 4.10 | −21.6 to 12.1 |
+| slow | −10.35 / −8.69 / −0.48 | −67.9 | 6.25 / 6.10 / 5.48 | −35.9 to 18.9 |
+| fast | +1.21 / −0.41 / −2.32 | −73.3 | 4.19 / 3.68 / 3.24 | −16.1 to 17.0 |
+
+static_error and spur are met at every corner, and static_error_mismatch at tt and fast. `signoff sim signoff/lapvane.toml model --corner tt` and `--corner fast` on this design give 3.05 to 3.54 MHz and 59.1° at tt, and 3.15 to 4.34 MHz and 57.6° at fast.
+
+## 5 Open
+
+static_error_mismatch still misses at slow. Its spread is common to the three points, about 6 ps at each, of which the pfd alone gives about 3 ps. The next steps are a larger area along the pfd's input chains, flip-flops and output chains, with the input capacitance and the reset pulse held, and a stronger driver for div_clk in div23_tspc, whose 183 ps edge at slow is slower than the loop's other clocks. The −8.5 ps that the divider drive brought at slow was not traced to its cause, since a doubled modout inverter moved the points by only +0.4 to +1.4 ps.
