@@ -58,8 +58,9 @@ signoff: netlist model-sim
 # Main job and longer runs
 # -----------------------------------------------------------------------------
 
+# the loop bench at tt, each run shown as it starts and ends
 loop: setup netlist
-	signoff sim $(CONFIG) loop --corner tt
+	$(PYTHON) benches/handrun.py --follow benches/loop.py tt
 
 # recorded in doc/records/, failures too
 bias-bench cp-bench startup-bench pfd-bench divider-bench refbuf-bench: %-bench: setup netlist

@@ -41,8 +41,11 @@ def spread(values):
     return mean, sigma
 
 
-def run_script(script, corner, folder):
-    """A command bench at a corner, with the environment that signoff gives it."""
+def run_script(script, corner, folder, follow=None):
+    """A command bench at a corner, with the environment that signoff gives it.
+
+    follow, a stream, gets each line of the bench's output as it comes.
+    """
     entry = kit.corner(corner)
     header = os.path.join(folder, "header.spice")
     netlist = os.path.join(folder, "netlist.spice")
@@ -57,18 +60,24 @@ def run_script(script, corner, folder):
     environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_HEADER=header,
                        SIGNOFF_NETLIST=netlist, SIGNOFF_CORNER=corner,
                        SIGNOFF_PROCESS=entry["process"], SIGNOFF_VDD=str(entry["vdd"]),
-                       SIGNOFF_TEMP=str(entry["temp"]))
-    result = subprocess.run([sys.executable, script], cwd=kit.ROOT, env=environment,
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    with open(os.path.join(folder, "run.log"), "w") as handle:
-        handle.write(output)
-    if result.returncode != 0:
-        raise kit.SimulationError(f"{script} exited with {result.returncode}")
-    return output
+                       SIGNOFF_TEMP=str(entry["temp"]), PYTHONUNBUFFERED="1")
+    lines = []
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        process = subprocess.Popen([sys.executable, script], cwd=kit.ROOT, env=environment,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        for line in process.stdout:
+            lines.append(line)
+            log.write(line)
+            if follow is not None:
+                follow.write(line)
+                follow.flush()
+        code = process.wait()
+    if code != 0:
+        raise kit.SimulationError(f"{script} exited with {code}")
+    return "".join(lines)
 
 
-def simulate(deck, name, corner, seed=None):
+def simulate(deck, name, corner, seed=None, follow=None):
     """Figures of one run as (name, text) pairs, or the reason it failed."""
     where = corner if seed is None else os.path.join(corner, f"seed{seed}")
     folder = os.path.join(kit.ROOT, "build", "handrun", name, where)
@@ -77,7 +86,7 @@ def simulate(deck, name, corner, seed=None):
         if deck.endswith(".py"):
             if seed is not None:
                 return None, "a command bench is run without mismatch here"
-            output = run_script(deck, corner, folder)
+            output = run_script(deck, corner, folder, follow)
         else:
             path = os.path.join(folder, f"{name}.sp")
             with open(path, "w") as handle:
@@ -91,12 +100,12 @@ def simulate(deck, name, corner, seed=None):
     return figures, None
 
 
-def main(deck, corners, record=None, samples=0):
+def main(deck, corners, record=None, samples=0, follow=None):
     name = os.path.splitext(os.path.basename(deck))[0]
     failed = False
     lines = []
     for corner in corners:
-        figures, reason = simulate(deck, name, corner)
+        figures, reason = simulate(deck, name, corner, follow=follow)
         if figures is None:
             lines.append(f"{corner}: FAILED {reason}")
             failed = True
@@ -132,8 +141,12 @@ def main(deck, corners, record=None, samples=0):
 
 if __name__ == "__main__":
     arguments = sys.argv[1:]
-    record, samples = None, 0
-    while len(arguments) > 1 and arguments[0] in ("--record", "--samples"):
+    record, samples, follow = None, 0, None
+    while len(arguments) > 1 and arguments[0] in ("--record", "--samples", "--follow"):
+        if arguments[0] == "--follow":
+            follow = sys.stdout
+            arguments = arguments[1:]
+            continue
         if arguments[0] == "--record":
             record = arguments[1]
         elif arguments[1].isdigit() and int(arguments[1]) != 1:
@@ -142,5 +155,5 @@ if __name__ == "__main__":
             sys.exit("handrun.py: --samples takes 0 or a count of 2 or more")
         arguments = arguments[2:]
     if len(arguments) < 2:
-        sys.exit("usage: handrun.py [--record FILE] [--samples N] DECK CORNER [CORNER ...]")
-    sys.exit(main(arguments[0], arguments[1:], record, samples))
+        sys.exit("usage: handrun.py [--record FILE] [--samples N] [--follow] DECK CORNER [CORNER ...]")
+    sys.exit(main(arguments[0], arguments[1:], record, samples, follow))

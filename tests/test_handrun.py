@@ -50,3 +50,36 @@ def test_sample_header_rejects_bad_seed(seed):
 def test_unknown_corner_fails():
     with pytest.raises(kit.SimulationError):
         kit.header("nokit")
+
+
+# command benches
+
+def bench_script(tmp_path, body):
+    path = tmp_path / "bench.py"
+    path.write_text("import os, sys\n" + body)
+    return str(path)
+
+
+def test_script_output_is_followed_and_kept(tmp_path, capsys):
+    script = bench_script(tmp_path, "print('run one started')\n"
+                                    "print('loop: ' + os.environ['SIGNOFF_CORNER'], file=sys.stderr)\n"
+                                    "print('lock_error_ps = 12.5')\n")
+    output = handrun.run_script(script, "slow", str(tmp_path), sys.stdout)
+    followed = capsys.readouterr().out
+    assert followed == output == "run one started\nloop: slow\nlock_error_ps = 12.5\n"
+    assert (tmp_path / "run.log").read_text() == output
+
+
+def test_a_failing_script_raises_with_its_status(tmp_path):
+    script = bench_script(tmp_path, "print('lock_error_ps = 12.5')\nsys.exit(3)\n")
+    with pytest.raises(kit.SimulationError, match="exited with 3"):
+        handrun.run_script(script, "tt", str(tmp_path))
+
+
+def test_main_passes_the_figures_and_fails_on_a_failed_bench(tmp_path, capsys):
+    good = bench_script(tmp_path, "print('lock_error_ps = 12.5')\n")
+    assert handrun.main(good, ["tt"]) == 0
+    assert "tt: lock_error_ps = 12.5" in capsys.readouterr().out
+    bad = bench_script(tmp_path, "print('lock_error_ps = 12.5')\nsys.exit(1)\n")
+    assert handrun.main(bad, ["tt"]) == 1
+    assert "tt: FAILED" in capsys.readouterr().out
