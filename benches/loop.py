@@ -26,7 +26,10 @@ EDGE        = 250e-12        # 0 to 100 %, so 200 ps from 10 to 90 %
 LEAD        = 100e-12
 CYCLES      = 40
 WINDOW      = (21, 26)
-STEP        = 1 / F_TARGET / 50
+# 36 steps a tank cycle. The trapezoidal rule then reads the tank 5 MHz low,
+# which the trim takes up in vctrl, and the lock figures stay within 0.8 ps
+# of a run at 50 steps a cycle.
+STEP        = 7e-12
 VMID        = 0.55
 KVCO_PLAN   = 165e6
 SEARCH_STOP = 6e-9
@@ -37,10 +40,13 @@ SWING_LEAST = 0.2            # V peak to peak across the coil
 SETTLE_STOP = 200e-9
 TRIM_STOP   = 48e-9
 TRIM_FROM   = 24e-9
+MOVE_STOP   = 96e-9          # first run in a neighbouring band, from the settled band
+KVCO_STOP   = 32e-9
+KVCO_FROM   = 16e-9
 MEAN_CYCLES = 40
 JUMP_CYCLES = 4
 LOOP_FROM   = 16e-9
-F_TOLERANCE = 0.15e6
+F_TOLERANCE = 0.3e6          # repeatability of a corrected trim run
 SLOPE_SPAN  = 2e-3
 SLOPE_RANGE = (0.5, 2.0)     # measured slope kept within this share of KVCO_PLAN
 TRIM_TRIES  = 8
@@ -216,12 +222,21 @@ def write(folder, name, lines):
     return path
 
 
+def progress(text):
+    print(f"loop: {text}", file=sys.stderr, flush=True)
+
+
 def simulate(setup, tag, lines, stop, names, largest=STEP):
     """Runs a transient to stop and returns the named vectors."""
     lines = lines + [".save " + " ".join(names), f".tran {STEP:.3e} {stop:.6e} 0 {largest:.3e}"]
     lines += control(["run"], ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
                                f"wrdata {tag}.txt " + " ".join(names)])
-    kit.run(write(setup["dir"], f"{tag}.sp", lines), setup["dir"])
+    progress(f"run {tag} started, {stop * 1e9:.1f} ns")
+    mark = cpu_seconds()
+    try:
+        kit.run(write(setup["dir"], f"{tag}.sp", lines), setup["dir"])
+    finally:
+        progress(f"run {tag} ended, {cpu_seconds() - mark:.1f} s CPU")
     data = measure.read_wrdata(os.path.join(setup["dir"], f"{tag}.txt"), names)
     if data["time"][-1] < stop * 0.999:
         raise kit.SimulationError(f"{tag} stopped at {data['time'][-1]:g} s")
@@ -343,14 +358,6 @@ def find_band(setup):
     return band, tried[band], at
 
 
-class BandMove(kit.SimulationError):
-    """The settled tank puts the lock point near a window end."""
-
-    def __init__(self, vctrl):
-        super().__init__(f"lock point {vctrl:.4f} V")
-        self.vctrl = vctrl
-
-
 def band_step(vctrl, band):
     """-1, 0 or +1: the band to move to when the settled lock point nears a window end.
 
@@ -365,16 +372,24 @@ def band_step(vctrl, band):
     return 0
 
 
-def start_point(setup, band, f_vmid, check=True):
-    """vctrl for the target and the settled start state there.
+def bank_nodes(band, other):
+    """Slow nodes of the bank bits that differ between two bands."""
+    return [f"xvco_core.s{bit}{side}" for bit in range(4) if (band ^ other) >> bit & 1 for side in "ab"]
+
+
+def start_point(setup, band, f_vmid, read, check=True):
+    """Band and vctrl for the target, and the settled start state there.
 
     A long first run settles every slow node. Each further run starts from the
     state that the one before ended in, corrected by what the starts before
     it measured, so a short run reads a settled frequency. The first short
     run only measures the correction, so every frequency that the search
-    uses comes from a corrected start. Returns the control voltage, the
-    frequency and the start state there, the settled points on the way, and
-    the last run with its correction.
+    uses comes from a corrected start. A settled lock point near a window
+    end moves to the neighbouring band, whose first run starts from the
+    settled band with the bank bits that change left to the operating point,
+    so the tank is settled from the operating point in one band only.
+    Returns the band, the control voltage, the frequency and the start state
+    there, the settled points on the way, and the last run with its correction.
     """
     v_now = VMID + (F_TARGET - f_vmid) / KVCO_PLAN
     data = core_run(setup, band, kicked(v_now), SETTLE_STOP, "settle")
@@ -382,8 +397,20 @@ def start_point(setup, band, f_vmid, check=True):
         check_division(data, setup["vdd"], SETTLE_STOP - TRIM_STOP + TRIM_FROM, SETTLE_STOP)
     f_now = measure.frequency(tank_edges(data), SETTLE_STOP - TRIM_STOP + TRIM_FROM, SETTLE_STOP)
     v_lock = v_now + (F_TARGET - f_now) / KVCO_PLAN
-    if band_step(v_lock, band):
-        raise BandMove(v_lock)
+    step = band_step(v_lock, band)
+    if step:
+        # the settled tank less the search's reading at vmid, taken to hold in the next band too
+        bias = f_now + KVCO_PLAN * (VMID - v_now) - f_vmid
+        print(f"loop: band {band} settles to lock at {v_lock:.4f} V, so band {band + step} is taken",
+              file=sys.stderr)
+        start, _ = settled_state(data, v_now, {})
+        for node in bank_nodes(band, band + step):
+            del start[node]
+        band += step
+        v_now = VMID + (F_TARGET - read(band) - bias) / KVCO_PLAN
+        start.update({node: v_now for node in ("vctrl", *FILTER_NODES)})
+        data = core_run(setup, band, start, MOVE_STOP, "move")
+        f_now = measure.frequency(tank_edges(data), MOVE_STOP - TRIM_STOP + TRIM_FROM, MOVE_STOP)
     points = [(v_now, f_now)]
     start, targets = settled_state(data, v_now, {})
     data = core_run(setup, band, start, TRIM_STOP, "trim")
@@ -399,7 +426,7 @@ def start_point(setup, band, f_vmid, check=True):
               f"{correction['vctrl'] * 1e3:.2f} mV low", file=sys.stderr)
         points.append((v_new, f_new))
         if abs(f_new - F_TARGET) < F_TOLERANCE:
-            return v_new, f_new, settled_state(data, v_new, correction)[0], points, (data, correction)
+            return band, v_new, f_new, settled_state(data, v_new, correction)[0], points, (data, correction)
         # The long first run reads a tank that the corrected starts do not
         # reproduce, and a 48 ns run repeats its frequency only to about
         # 0.3 MHz, so the slope is measured between trims a SLOPE_SPAN or more
@@ -413,14 +440,14 @@ def start_point(setup, band, f_vmid, check=True):
 
 
 def sensed_run(setup, band, start, tag):
-    """A corrected core run with a charge pulse into vctrl after the trim window.
+    """A corrected core run with a charge pulse into vctrl after its frequency window.
 
-    Returns the frequency over the trim window and the capacitance that
+    Returns the frequency over that window and the capacitance that
     vco_core shows at its vctrl pin, from the charge it takes through a
     sense source in series with the pin while the pulse moves vctrl.
     """
     current, length = INJECT
-    on = TRIM_STOP
+    on = KVCO_STOP
     stop = on + length + 2 * INJECT_WINDOW
     subckt = core_subckt(rename={"xvco_core": "vctrl_core"})
     lines = bench(setup, band, "0 0 1 0", 0, cell="lapvane_core", subckt=subckt) + initial_lines(start)
@@ -432,7 +459,7 @@ def sensed_run(setup, band, start, tag):
         f"{on + length:.6e} {current:.4g} {on + length + 20e-12:.6e} 0)",
     ]
     data = simulate(setup, tag, lines, stop, TANK + ["v(xpll.vctrl)", "i(vsense)"])
-    frequency = measure.frequency(tank_edges(data), TRIM_FROM, TRIM_STOP)
+    frequency = measure.frequency(tank_edges(data), KVCO_FROM, KVCO_STOP)
     capacitance = measure.pin_capacitance(data["time"], data["v(xpll.vctrl)"], data["i(vsense)"],
                                           on - INJECT_WINDOW, on + length + INJECT_WINDOW / 2,
                                           INJECT_WINDOW)
@@ -765,8 +792,13 @@ def read_model_errors(path, cycles):
     return [errors[cycle] for cycle in range(1, cycles + 1)]
 
 
-def model_step(setup, parameters, band, vctrl, points, cycles):
-    """Errors of the real-number model after the same 100 ps step."""
+def model_step(setup, parameters, band, vctrl, points, cycles, first=LEAD, shift=None, tag="step"):
+    """Errors of the real-number model from a first error, after an optional reference shift.
+
+    The model starts in lock at vctrl with its reference first away from
+    the divided edge. shift is a cycle, counted from 1, and a time by which
+    every reference edge from that cycle on comes early, as in the check run.
+    """
     missing = [name for name in MODEL_PARAMETERS if name not in parameters]
     if missing:
         raise measure.MeasureError("the model lacks " + ", ".join(missing))
@@ -774,18 +806,27 @@ def model_step(setup, parameters, band, vctrl, points, cycles):
     params = write(folder, "model_params.txt",
                    [f"{name} {parameters[name]:.9e}" for name in MODEL_PARAMETERS] + [""])
     table = write(folder, "model_vco.txt", vco_table(band, points) + [""])
-    errors = os.path.join(folder, "model_errors.txt")
+    errors = os.path.join(folder, f"model_{tag}_errors.txt")
     command = [MODEL_BINARY, f"+params={params}", f"+vco={table}", f"+vdd={setup['vdd']}", "+mode=step", f"+band={band}",
-               f"+vctrl={vctrl:.6f}", f"+step_s={LEAD:.6e}", f"+cycles={cycles}", f"+errors={errors}"]
+               f"+vctrl={vctrl:.6f}", f"+step_s={first:.6e}", f"+cycles={cycles}", f"+errors={errors}"]
+    if shift is not None:
+        # The model's first reference edge falls a period after the start,
+        # less the first error, so the jump is placed half a period before
+        # the shifted edge.
+        cycle, early = shift
+        command += [f"+ref_jump_at_s={(cycle - 0.5) * T_REF - first:.6e}", f"+ref_jump_s={-early:.6e}"]
+    progress(f"model {tag} run started, {cycles} cycles")
+    mark = cpu_seconds()
     try:
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     except OSError as failure:
         raise kit.SimulationError(f"the model does not run: {failure}") from failure
-    with open(os.path.join(folder, "model_step.log"), "w") as handle:
+    progress(f"model {tag} run ended, {cpu_seconds() - mark:.1f} s CPU")
+    with open(os.path.join(folder, f"model_{tag}.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     count = [line for line in result.stdout.splitlines() if line.startswith("model.assertions = ")]
     if result.returncode != 0 or len(count) != 1:
-        raise kit.SimulationError(f"the model step run fails (exit {result.returncode})")
+        raise kit.SimulationError(f"the model {tag} run fails (exit {result.returncode})")
     try:
         assertions = int(count[0].split("=")[1])
     except ValueError as failure:
@@ -793,11 +834,39 @@ def model_step(setup, parameters, band, vctrl, points, cycles):
     return read_model_errors(errors, cycles), assertions
 
 
-def model_parameters(setup, band, vctrl):
-    """Block parameters of the model at this corner and lock point, or None with the reason.
+def lock_point(points, target):
+    """Control voltage at which a band of the oscillator table reaches target, linear between points."""
+    measured = sorted((float(v), float(f)) for v, f in points)
+    if len(measured) < 2 or not all(math.isfinite(v) and math.isfinite(f) for v, f in measured):
+        raise measure.MeasureError("a lock point needs two or more finite points of the band")
+    if any(later <= earlier for (_, earlier), (_, later) in zip(measured, measured[1:])):
+        raise measure.MeasureError("the band's frequency does not rise with vctrl")
+    for (v_low, f_low), (v_high, f_high) in zip(measured, measured[1:]):
+        if f_low <= target <= f_high:
+            return v_low + (target - f_low) * (v_high - v_low) / (f_high - f_low)
+    raise measure.MeasureError(f"the band spans {measured[0][1] / 1e9:.6f} to {measured[-1][1] / 1e9:.6f} GHz, "
+                               f"not {target / 1e9:.6f} GHz")
 
-    The pump currents and the capacitance added on vctrl are interpolated
-    to the lock point between the model bench's three control voltages.
+
+def largest_difference(differences):
+    """Name and value of the largest of the model's differences from the runs."""
+    if not differences:
+        raise measure.MeasureError("no model difference was measured")
+    for name, value in differences.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+            raise measure.MeasureError(f"the model difference {name} is {value!r}")
+    name = max(differences, key=differences.get)
+    return name, differences[name]
+
+
+def model_setup(setup, band):
+    """The model at this corner for one band, or None with the reason.
+
+    The model bench's own runs give every parameter and the band's row of
+    its oscillator table, so the model is the one that makes the model's
+    rows. It starts at the control voltage where that row reaches the
+    target, and the pump currents and the capacitance added on vctrl are
+    interpolated there between the model bench's three control voltages.
     The step run starts with the tank running, so start_s is zero.
     """
     path = os.path.join(ROOT, "benches", "model.py")
@@ -810,15 +879,26 @@ def model_parameters(setup, band, vctrl):
         blocks.build_model()
     except blocks.ModelMissing as error:
         return None, str(error)
-    try:
-        bench = blocks.Bench()
-        currents, vmid = bench.pump_currents()
-        (r1, c1, c2, _), added = bench.capacitances(band)
-        offset, reset, _, _ = bench.detector()
-    except blocks.SimulationError as error:
-        raise kit.SimulationError(f"model parameters: {error}") from error
-    print("loop: model parameter CPU " + " ".join(f"{group} {seconds:.0f} s"
-                                                   for group, seconds in bench.cpu.items()), file=sys.stderr)
+    bench = blocks.Bench()
+
+    def group(name, measurement):
+        progress(f"model bench {name} runs started")
+        mark = cpu_seconds()
+        try:
+            return measurement()
+        except blocks.SimulationError as error:
+            raise kit.SimulationError(f"model parameters: {error}") from error
+        finally:
+            progress(f"model bench {name} runs ended, {cpu_seconds() - mark:.1f} s CPU")
+
+    currents, vmid = group("pump", bench.pump_currents)
+    table, _ = group("oscillator table", lambda: bench.oscillator_table(band))
+    row = sorted(table[band])
+    vctrl = lock_point(row, F_TARGET)
+    (r1, c1, c2, _), added = group("capacitance", lambda: bench.capacitances(band))
+    offset, reset, _, _ = group("detector", bench.detector)
+    print("loop: model band " + " ".join(f"{v:.2f} V {f / 1e9:.6f} GHz," for v, f in row)
+          + f" lock point {vctrl:.4f} V", file=sys.stderr)
     points = sorted(currents)
 
     def at(values):
@@ -831,29 +911,39 @@ def model_parameters(setup, band, vctrl):
         "r1_ohm": r1, "c1_f": c1, "c2_f": c2 + at(added), "offset_s": offset, "reset_s": reset,
         "start_s": 0.0, "vmid_v": vmid, "window_low_v": blocks.WINDOW[0], "window_high_v": blocks.WINDOW[1],
     }
-    return parameters, None
+    return {"parameters": parameters, "points": row, "vctrl": vctrl}, None
 
 
-def compare(setup, band, vctrl, points, errors, cycles, run):
-    """Prints model_error_pct against the given run, or why it is not measured.
+def compare(setup, band, runs):
+    """Prints the model's difference from each run, and the largest as model_error_pct.
 
-    points gives the oscillator's measured points when the model can run.
+    runs maps the name of each difference to the run's label and paired
+    errors, its first error and reference shift, which the model step run
+    repeats, and the step that scales the difference.
     """
-    parameters, reason = model_parameters(setup, band, vctrl)
-    if parameters is None:
+    model, reason = model_setup(setup, band)
+    if model is None:
         print(f"loop: model_error_pct not measured, {reason}")
         return
-    print("loop: model " + " ".join(f"{name} {parameters[name]:.4g}" for name in MODEL_PARAMETERS))
-    model, assertions = model_step(setup, parameters, band, vctrl, points(), cycles)
-    difference = measure.model_error_pct(errors, model, LEAD, cycles)
-    print(f"loop: model step run, {assertions} failed assertions, errors "
-          + " ".join(f"{e * 1e12:.1f}" for e in model) + " ps")
-    if assertions:
-        print(f"loop: model_error_pct not printed, the model step run fails {assertions} assertions "
-              f"and differs by {difference:.2f} % from the {run}")
-        return
-    print(f"loop: model_error_pct against the {run}")
-    print(f"model_error_pct = {difference:.2f}")
+    print("loop: model " + " ".join(f"{name} {model['parameters'][name]:.4g}" for name in MODEL_PARAMETERS))
+    differences = {}
+    for name, (label, errors, first, shift, scale) in runs.items():
+        tag = name.split("_")[2]
+        result, assertions = model_step(setup, model["parameters"], band, model["vctrl"], model["points"],
+                                        len(errors), first, shift, tag)
+        difference = measure.model_error_pct(errors, result, scale, len(errors))
+        print(f"loop: model {tag} run, {assertions} failed assertions, errors "
+              + " ".join(f"{e * 1e12:.1f}" for e in result) + " ps")
+        if assertions:
+            print(f"loop: model_error_pct not printed, the model {tag} run fails {assertions} assertions "
+                  f"and differs by {difference:.2f} % from the {label}")
+            return
+        print(f"loop: {name} against the {label}, in percent of {scale * 1e12:.0f} ps")
+        print(f"{name} = {difference:.2f}")
+        differences[name] = difference
+    name, worst = largest_difference(differences)
+    print(f"loop: model_error_pct is {name}")
+    print(f"model_error_pct = {worst:.2f}")
 
 
 # -----------------------------------------------------------------------------
@@ -888,7 +978,7 @@ def forty_cycle_run(setup, band, start, start_edge, delay):
 def two_runs(setup, band, start, start_edge, delay, fit, rise):
     """Settling run with the fitted oscillator, then the check run on transistors.
 
-    Returns the errors of the settling run, which the model follows.
+    Returns the paired errors of both runs.
     """
     mark = cpu_seconds()
     path, after = settling_run(setup, fit, rise, delay)
@@ -926,7 +1016,7 @@ def two_runs(setup, band, start, start_edge, delay, fit, rise):
     print(f"check_vctrl_rise_mv = {result['vctrl_rise'] * 1e3:.4f}")
     if result["failed"]:
         raise kit.SimulationError("the check run fails: " + "; ".join(result["failed"]))
-    return errors
+    return errors, checked
 
 
 def main():
@@ -949,33 +1039,27 @@ def main():
 
     try:
         band, f_vmid, read = find_band(setup)
-        try:
-            vctrl, frequency, start, points, trim = start_point(setup, band, f_vmid, check=full)
-        except BandMove as move:
-            step = band_step(move.vctrl, band)
-            print(f"loop: band {band} settles to lock at {move.vctrl:.4f} V, so band {band + step} "
-                  f"is taken", file=sys.stderr)
-            bias = F_TARGET + KVCO_PLAN * (VMID - move.vctrl) - f_vmid
-            band += step
-            vctrl, frequency, start, points, trim = start_point(setup, band, read(band) + bias, check=full)
+        band, vctrl, frequency, start, points, trim = start_point(setup, band, f_vmid, read, check=full)
         print(f"band_code = {band}")
         print(f"vctrl_start_v = {vctrl:.4f}")
         print("loop: settled points " + " ".join(f"{v:.4f} V {f / 1e9:.6f} GHz," for v, f in points),
               file=sys.stderr)
+        delay, start_edge, rise = start_run(setup, band, start)
         if full:
-            delay, start_edge, rise = start_run(setup, band, start)
             errors = forty_cycle_run(setup, band, start, start_edge, delay)
-            compare(setup, band, vctrl, lambda: oscillator_fit(setup, band, vctrl, frequency, trim)["table"],
-                    errors, CYCLES, "40-cycle transistor run")
+            compare(setup, band, {
+                "model_error_loop_pct": ("40-cycle transistor run", errors[:CYCLES], LEAD, None, LEAD)})
         else:
-            delay, start_edge, rise = start_run(setup, band, start)
             print(f"divided_rise_ps = {rise * 1e12:.1f}")
             fit = oscillator_fit(setup, band, vctrl, frequency, trim)
             print(f"kvco_mhz_per_v = {fit['kvco'] / 1e6:.2f}")
             print(f"vco_vctrl_pf = {fit['capacitance'] * 1e12:.4f}")
             print(f"prepare_cpu_s = {cpu_seconds():.0f}")
-            errors = two_runs(setup, band, start, start_edge, delay, fit, rise)
-            compare(setup, band, vctrl, lambda: fit["table"], errors, SETTLE_CYCLES, "settling run")
+            errors, checked = two_runs(setup, band, start, start_edge, delay, fit, rise)
+            compare(setup, band, {
+                "model_error_settling_pct": ("settling run", errors[:SETTLE_CYCLES], LEAD, None, LEAD),
+                "model_error_check_pct": ("check run on transistors", checked, checked[0],
+                                          (CHECK_STEP_AT, CHECK_SHIFT), CHECK_SHIFT)})
     except (kit.SimulationError, measure.MeasureError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
         print(f"loop_cpu_s = {cpu_seconds():.0f}")

@@ -223,6 +223,24 @@ def settle_time(time, value, final, tolerance):
     return float(time[outside[-1] + 1])
 
 
+def table_walk(last=None):
+    """Bands of the oscillator table in the order they are run, each with its POINTS in order.
+
+    The walk goes down from PROBE_BAND to 0 and then up from PROBE_BAND + 1,
+    and every other band runs its points backwards. A band above PROBE_BAND
+    starts from the band below it, so the walk to a last band keeps only the
+    bands between PROBE_BAND and it.
+    """
+    order = [b for b in range(PROBE_BAND, -1, -1)] + [b for b in range(PROBE_BAND + 1, BANDS)]
+    walk = [(band, POINTS if index % 2 == 0 else POINTS[::-1]) for index, band in enumerate(order)]
+    if last is None:
+        return walk
+    if last not in range(BANDS):
+        raise measure.MeasureError(f"the oscillator table has no band {last!r}")
+    low, high = sorted((PROBE_BAND, last))
+    return [(band, points) for band, points in walk if low <= band <= high]
+
+
 # -----------------------------------------------------------------------------
 # Model files
 # -----------------------------------------------------------------------------
@@ -502,22 +520,25 @@ class Bench:
                                    for source in ("tail", "bdiv", "bbuf")]
         return frequency, running
 
-    def oscillator_table(self):
-        """Tank frequency of every band at POINTS, each run started from its neighbour's state."""
+    def oscillator_table(self, last=None):
+        """Tank frequency of every band at POINTS, each run started from its neighbour's state.
+
+        With a last band, only the bands from PROBE_BAND to it are run, with
+        the starts and the order of the whole table, so that band reads as it
+        does there.
+        """
         guess = {"common": FIRST_GUESS["common"] * self.vdd, "loss": FIRST_GUESS["loss"],
                  "tail": FIRST_GUESS["tail"]}
         _, probe = self.tank_run("probe", PROBE_BAND, POINTS[1], guess, PROBE_STOP)
         currents = probe["currents"]
         if not all(c > 0 for c in currents):
             raise measure.MeasureError(f"the bias leaf delivers {currents} A to the tank and its loads")
-        order = [b for b in range(PROBE_BAND, -1, -1)] + [b for b in range(PROBE_BAND + 1, BANDS)]
         table, states = {}, {(PROBE_BAND, POINTS[1]): probe}
         # Direct Newton failed on every tank start at typical and fast, so the
         # table's operating points begin with gmin stepping.
         body = self.tank_lines(self.tank_sources(PROBE_BAND, POINTS[1], probe), currents) + [".options noopiter"]
         with Session(self, "table", "oscillator", body) as session:
-            for index, band in enumerate(order):
-                points = POINTS if index % 2 == 0 else POINTS[::-1]
+            for band, points in table_walk(last):
                 table[band] = []
                 for vctrl in points:
                     nearest = min(states, key=lambda key: (abs(key[0] - band), abs(key[1] - vctrl)))

@@ -1,0 +1,169 @@
+# =============================================================================
+# test_loop_model_compare.py    Model comparison and band moves of the loop bench
+# =============================================================================
+
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import kit  # noqa: E402
+import loop  # noqa: E402
+import measure  # noqa: E402
+import model  # noqa: E402
+
+PARAMETERS = {"ref_hz": 125e6, "n": 32, "icp_up_a": 500e-6, "icp_dn_a": 500e-6, "r1_ohm": 7.7e3,
+              "c1_f": 31e-12, "c2_f": 1.6e-12, "offset_s": 0.0, "reset_s": 100e-12, "start_s": 0.0,
+              "vmid_v": 0.55, "window_low_v": 0.25, "window_high_v": 0.85}
+ROW = [(0.25, 3.96e9), (0.55, 4.02e9), (0.85, 4.05e9)]
+
+
+# lock point in a band of the table
+
+def test_lock_point_on_each_segment():
+    assert loop.lock_point(ROW, 4.0e9) == pytest.approx(0.45)
+    assert loop.lock_point(ROW, 4.04e9) == pytest.approx(0.75)
+    assert loop.lock_point(ROW[::-1], 4.0e9) == pytest.approx(0.45)
+
+
+@pytest.mark.parametrize("points", [[(0.25, 3.96e9)], [(0.25, 4.05e9), (0.55, 4.02e9), (0.85, 4.06e9)],
+                                    [(0.25, 3.96e9), (0.55, math.nan)]])
+def test_lock_point_needs_a_rising_band(points):
+    with pytest.raises(measure.MeasureError):
+        loop.lock_point(points, 4.0e9)
+
+
+def test_lock_point_outside_the_band_fails():
+    with pytest.raises(measure.MeasureError, match="not 4.100000 GHz"):
+        loop.lock_point(ROW, 4.1e9)
+
+
+# largest difference
+
+def test_largest_difference_in_either_order():
+    assert loop.largest_difference({"settling": 4.5, "check": 11.0}) == ("check", 11.0)
+    assert loop.largest_difference({"check": 11.0, "settling": 4.5}) == ("check", 11.0)
+    assert loop.largest_difference({"settling": 14.5, "check": 11.0}) == ("settling", 14.5)
+
+
+@pytest.mark.parametrize("differences", [{}, {"check": math.nan}, {"check": -1.0}, {"check": "3"}])
+def test_largest_difference_of_nothing_or_garbage_fails(differences):
+    with pytest.raises(measure.MeasureError):
+        loop.largest_difference(differences)
+
+
+# band moves
+
+def test_bank_nodes_of_the_bits_that_change():
+    assert loop.bank_nodes(8, 9) == ["xvco_core.s0a", "xvco_core.s0b"]
+    assert loop.bank_nodes(9, 8) == ["xvco_core.s0a", "xvco_core.s0b"]
+    assert len(loop.bank_nodes(7, 8)) == 8
+    assert loop.bank_nodes(5, 5) == []
+    assert set(loop.bank_nodes(7, 8)) <= set(loop.SLOW_NODES)
+
+
+# walk of the model bench's oscillator table
+
+def test_whole_walk_runs_every_band_once():
+    walk = model.table_walk()
+    assert sorted(band for band, _ in walk) == list(range(model.BANDS))
+    assert walk[0] == (model.PROBE_BAND, model.POINTS)
+    assert walk[1] == (model.PROBE_BAND - 1, model.POINTS[::-1])
+
+
+@pytest.mark.parametrize("last", [0, 5, 8, 9, 12, 15])
+def test_walk_to_a_band_keeps_the_order_of_the_whole_table(last):
+    whole = model.table_walk()
+    part = model.table_walk(last)
+    assert part[-1][0] == last
+    assert part == [step for step in whole if step in part]
+    assert [band for band, _ in part] == [band for band, _ in whole
+                                          if min(last, model.PROBE_BAND) <= band <= max(last, model.PROBE_BAND)]
+
+
+@pytest.mark.parametrize("last", [-1, 16, 2.5])
+def test_walk_to_a_missing_band_fails(last):
+    with pytest.raises(measure.MeasureError):
+        model.table_walk(last)
+
+
+class FakeSession:
+    def __init__(self, *arguments):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *arguments):
+        return False
+
+
+def walk_starts(monkeypatch, last):
+    """Each table run with the run whose state it starts from."""
+    runs = []
+
+    def tank_run(self, name, band, vctrl, state, stop, session=None):
+        runs.append((band, vctrl, state.get("from", "guess")))
+        return 4e9, {"from": (band, vctrl), "currents": [1e-6] * 3}
+
+    monkeypatch.setattr(model.Bench, "__init__", lambda self: setattr(self, "vdd", 1.2))
+    monkeypatch.setattr(model.Bench, "tank_run", tank_run)
+    monkeypatch.setattr(model.Bench, "tank_sources", lambda self, band, vctrl, state: {})
+    monkeypatch.setattr(model.Bench, "tank_lines", lambda self, sources, currents=None: [])
+    monkeypatch.setattr(model, "Session", FakeSession)
+    table, _ = model.Bench().oscillator_table(last)
+    return runs, table
+
+
+@pytest.mark.parametrize("last", [3, 10])
+def test_walk_to_a_band_starts_each_run_as_the_whole_table_does(monkeypatch, last):
+    whole, _ = walk_starts(monkeypatch, None)
+    part, table = walk_starts(monkeypatch, last)
+    assert part == [run for run in whole if run in part]
+    assert [run for run in whole if run[0] == last] == [run for run in part if run[0] == last]
+    assert sorted(table[last]) == [(point, 4e9) for point in model.POINTS]
+
+
+# model step run with the check run's shift
+
+@pytest.fixture(scope="module")
+def built():
+    subprocess.run(["make", "-s", "model-sim"], cwd=kit.ROOT, check=True)
+
+
+def check_step(tmp_path, first, shift):
+    points = [(v, 4.0e9 + 165e6 * (v - 0.5)) for v in (0.25, 0.5, 0.85)]
+    setup = {"dir": str(tmp_path), "vdd": 1.2}
+    errors, assertions = loop.model_step(setup, PARAMETERS, 7, 0.5, points, 10, first, shift, "check")
+    assert assertions == 0
+    return errors
+
+
+# The model's detector has no offset, so it holds a start at zero error.
+
+def test_model_repeats_the_shift_of_the_check_run(built, tmp_path):
+    errors = check_step(tmp_path, 0.0, (5, 20e-12))
+    assert errors[:4] == pytest.approx([0.0] * 4, abs=0.5e-12)
+    assert errors[4] - errors[3] == pytest.approx(20e-12, abs=1e-12)
+    assert 0 < errors[9] - errors[3] < errors[4] - errors[3]
+    assert os.path.exists(tmp_path / "model_check_errors.txt")
+
+
+def test_model_without_a_shift_holds_its_start(built, tmp_path):
+    errors = check_step(tmp_path, 0.0, None)
+    assert errors == pytest.approx([0.0] * 10, abs=0.5e-12)
+
+
+def test_model_starts_from_the_first_error(built, tmp_path):
+    errors = check_step(tmp_path, -5e-12, None)
+    assert errors[0] == pytest.approx(-5e-12, abs=0.2e-12)
+    assert -5e-12 < errors[3] < 0
+
+
+def test_a_later_shift_moves_a_later_edge(built, tmp_path):
+    errors = check_step(tmp_path, 0.0, (7, 20e-12))
+    assert errors[5] == pytest.approx(0.0, abs=0.5e-12)
+    assert errors[6] == pytest.approx(20e-12, abs=1e-12)
