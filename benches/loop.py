@@ -864,10 +864,10 @@ def model_setup(setup, band):
 
     The model bench's own runs give every parameter and the band's row of
     its oscillator table, so the model is the one that makes the model's
-    rows. It starts at the control voltage where that row reaches the
-    target, and the pump currents and the capacitance added on vctrl are
-    interpolated there between the model bench's three control voltages.
-    The step run starts with the tank running, so start_s is zero.
+    rows. The pump currents and the capacitance added on vctrl are
+    interpolated to the control voltage where that row reaches the target,
+    between the model bench's three control voltages. The step run starts
+    with the tank running, so start_s is zero.
     """
     path = os.path.join(ROOT, "benches", "model.py")
     if not os.path.exists(path):
@@ -911,25 +911,37 @@ def model_setup(setup, band):
         "r1_ohm": r1, "c1_f": c1, "c2_f": c2 + at(added), "offset_s": offset, "reset_s": reset,
         "start_s": 0.0, "vmid_v": vmid, "window_low_v": blocks.WINDOW[0], "window_high_v": blocks.WINDOW[1],
     }
-    return {"parameters": parameters, "points": row, "vctrl": vctrl}, None
+    return {"parameters": parameters, "points": row}, None
 
 
-def compare(setup, band, runs):
+def compare(setup, band, runs, offset=None):
     """Prints the model's difference from each run, and the largest as model_error_pct.
 
     runs maps the name of each difference to the run's label and paired
-    errors, its first error and reference shift, which the model step run
-    repeats, and the step that scales the difference.
+    errors, and to what the model step run repeats of it: the first error,
+    the reference shift and the tank's frequency at the start. The model
+    starts where its band gives that frequency, so both start with the same
+    phase and frequency error. The last entry is the step that scales the
+    difference. offset, the settled error of the same bench run, replaces
+    the detector's static offset when it is given.
     """
     model, reason = model_setup(setup, band)
     if model is None:
         print(f"loop: model_error_pct not measured, {reason}")
         return
-    print("loop: model " + " ".join(f"{name} {model['parameters'][name]:.4g}" for name in MODEL_PARAMETERS))
+    parameters = dict(model["parameters"])
+    if offset is not None:
+        print(f"loop: model offset_s {offset * 1e12:.2f} ps, the settled error of the settling run, in place "
+              f"of the detector's {parameters['offset_s'] * 1e12:.2f} ps")
+        parameters["offset_s"] = offset
+    print("loop: model " + " ".join(f"{name} {parameters[name]:.4g}" for name in MODEL_PARAMETERS))
     differences = {}
-    for name, (label, errors, first, shift, scale) in runs.items():
+    for name, (label, errors, first, shift, start_hz, scale) in runs.items():
         tag = name.split("_")[2]
-        result, assertions = model_step(setup, model["parameters"], band, model["vctrl"], model["points"],
+        vctrl = lock_point(model["points"], start_hz)
+        print(f"loop: model {tag} run starts at {vctrl:.4f} V, where its band gives the "
+              f"{start_hz / 1e9:.6f} GHz of the {label}", file=sys.stderr)
+        result, assertions = model_step(setup, parameters, band, vctrl, model["points"],
                                         len(errors), first, shift, tag)
         difference = measure.model_error_pct(errors, result, scale, len(errors))
         print(f"loop: model {tag} run, {assertions} failed assertions, errors "
@@ -972,13 +984,14 @@ def forty_cycle_run(setup, band, start, start_edge, delay):
     print("loop: lock_error_ps and power_mw from the 40-cycle transistor run")
     print(f"lock_error_ps = {abs(worst) * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
-    return errors
+    return errors, windows[0]
 
 
 def two_runs(setup, band, start, start_edge, delay, fit, rise):
     """Settling run with the fitted oscillator, then the check run on transistors.
 
-    Returns the paired errors of both runs.
+    Returns the paired errors of both runs, the settled error and the open
+    tank's frequency at the start of the check run.
     """
     mark = cpu_seconds()
     path, after = settling_run(setup, fit, rise, delay)
@@ -1016,7 +1029,7 @@ def two_runs(setup, band, start, start_edge, delay, fit, rise):
     print(f"check_vctrl_rise_mv = {result['vctrl_rise'] * 1e3:.4f}")
     if result["failed"]:
         raise kit.SimulationError("the check run fails: " + "; ".join(result["failed"]))
-    return errors, checked
+    return errors, checked, settled, windows[0]
 
 
 def main():
@@ -1046,20 +1059,22 @@ def main():
               file=sys.stderr)
         delay, start_edge, rise = start_run(setup, band, start)
         if full:
-            errors = forty_cycle_run(setup, band, start, start_edge, delay)
+            errors, start_hz = forty_cycle_run(setup, band, start, start_edge, delay)
             compare(setup, band, {
-                "model_error_loop_pct": ("40-cycle transistor run", errors[:CYCLES], LEAD, None, LEAD)})
+                "model_error_loop_pct": ("40-cycle transistor run", errors[:CYCLES], LEAD, None, start_hz, LEAD)})
         else:
             print(f"divided_rise_ps = {rise * 1e12:.1f}")
             fit = oscillator_fit(setup, band, vctrl, frequency, trim)
             print(f"kvco_mhz_per_v = {fit['kvco'] / 1e6:.2f}")
             print(f"vco_vctrl_pf = {fit['capacitance'] * 1e12:.4f}")
             print(f"prepare_cpu_s = {cpu_seconds():.0f}")
-            errors, checked = two_runs(setup, band, start, start_edge, delay, fit, rise)
+            errors, checked, settled, start_hz = two_runs(setup, band, start, start_edge, delay, fit, rise)
             compare(setup, band, {
-                "model_error_settling_pct": ("settling run", errors[:SETTLE_CYCLES], LEAD, None, LEAD),
+                "model_error_settling_pct": ("settling run", errors[:SETTLE_CYCLES], LEAD, None,
+                                             fit["frequency"], LEAD),
                 "model_error_check_pct": ("check run on transistors", checked, checked[0],
-                                          (CHECK_STEP_AT, CHECK_SHIFT), CHECK_SHIFT)})
+                                          (CHECK_STEP_AT, CHECK_SHIFT), start_hz, CHECK_SHIFT)},
+                    offset=settled)
     except (kit.SimulationError, measure.MeasureError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
         print(f"loop_cpu_s = {cpu_seconds():.0f}")

@@ -167,3 +167,42 @@ def test_a_later_shift_moves_a_later_edge(built, tmp_path):
     errors = check_step(tmp_path, 0.0, (7, 20e-12))
     assert errors[5] == pytest.approx(0.0, abs=0.5e-12)
     assert errors[6] == pytest.approx(20e-12, abs=1e-12)
+
+
+# comparison of the model with the runs
+
+def fake_compare(monkeypatch, capsys, runs, offset=None):
+    calls = []
+    parameters = dict(PARAMETERS, offset_s=2e-12)
+    monkeypatch.setattr(loop, "model_setup", lambda setup, band: ({"parameters": parameters, "points": ROW}, None))
+
+    def model_step(setup, given, band, vctrl, points, cycles, first, shift, tag):
+        calls.append((tag, vctrl, given["offset_s"], first, shift))
+        return [first + 1e-12] * cycles, 0
+
+    monkeypatch.setattr(loop, "model_step", model_step)
+    loop.compare({}, 4, runs, offset)
+    figures = [line for line in capsys.readouterr().out.splitlines() if " = " in line]
+    return calls, figures
+
+
+def test_compare_repeats_each_start_and_prints_the_larger(monkeypatch, capsys):
+    runs = {"model_error_settling_pct": ("settling run", [100e-12] * 70, 100e-12, None, 4.0e9, 100e-12),
+            "model_error_check_pct": ("check run", [-9e-12] * 10, -9e-12, (5, 20e-12), 4.04e9, 20e-12)}
+    calls, figures = fake_compare(monkeypatch, capsys, runs, offset=-9e-12)
+    assert calls[0][:3] == ("settling", pytest.approx(0.45), -9e-12)
+    assert calls[1] == ("check", pytest.approx(0.75), -9e-12, -9e-12, (5, 20e-12))
+    assert figures == ["model_error_settling_pct = 1.00", "model_error_check_pct = 5.00", "model_error_pct = 5.00"]
+
+
+def test_compare_keeps_the_detector_offset_without_a_settled_error(monkeypatch, capsys):
+    runs = {"model_error_loop_pct": ("40-cycle run", [100e-12] * 40, 100e-12, None, 4.0e9, 100e-12)}
+    calls, figures = fake_compare(monkeypatch, capsys, runs)
+    assert calls[0][2] == 2e-12
+    assert figures[-1] == "model_error_pct = 1.00"
+
+
+def test_compare_fails_on_a_start_outside_the_band(monkeypatch, capsys):
+    runs = {"model_error_loop_pct": ("40-cycle run", [100e-12] * 40, 100e-12, None, 4.2e9, 100e-12)}
+    with pytest.raises(measure.MeasureError):
+        fake_compare(monkeypatch, capsys, runs)
