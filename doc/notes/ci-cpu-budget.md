@@ -1,43 +1,31 @@
-# CI over its CPU budget
+# Loop bench CPU
 
-The clean-clone CI run of the design with the cut benches (`time bash .ci/run`, 8 cores, schematic) ended in SIGNOFF OPEN with every failed item pending and the three faults caught, but took 264.8 minutes of CPU (262.7 user, 2.1 system) and 83.6 minutes of wall time, against a budget of 180 CPU-minutes.
+CI must stay within 120 CPU-minutes, and the loop bench's share is about 55 minutes for its three corners. The clean-clone CI run of the review took 2142 s at tt, 1371 s at slow and 1731 s at fast (schematic, 5 ps tank step), about half of it in core runs that wait for the tank, whose tail gate settles with a 70 ns time constant.
 
-The CPU of each bench in that run is given below.
+The bench now prints the start and the CPU of every run it makes (`loop: run NAME ended, N s CPU`), and the following savings are in it:
 
-| Bench | CPU | Source |
-|---|---|---|
-| loop, tt | 3907 s | loop_cpu_s |
-| loop, slow | 2773 s | loop_cpu_s |
-| loop, fast | 3221 s | loop_cpu_s |
-| pump, three nominal runs | 1264 s | the bench's own total |
-| pump, 30 mismatch samples | 2318 s (77 s mean, 94 s largest) | the bench's own total |
-| model, three corners | 429 s | the bench's own total |
-| osc, buffer, logic, faults, build and unit tests | about 33 minutes | the rest of the `time` total |
+- Every run with the tank takes a 7 ps step (36 steps a cycle). A scratch run of the bench at 7 ps read lock figures within 0.8 ps of the 5 ps CI run.
+- The trim stops within 0.3 MHz of 4 GHz, the repeatability of a corrected 48 ns trim run.
+- The Kvco runs stop at 32 ns, and tt runs none, because the model now takes the model bench's tank table.
+- A lock point near a window end moves to the next band with a 96 ns run started from the settled band, in place of a second 200 ns settle from the operating point.
 
-The loop bench alone takes 165 CPU-minutes. Its oscillator side runs at about 2.4 s of CPU a simulated nanosecond, so the core runs dominate. At tt they were the 200 ns settle run (477 s), five 48 ns trim runs (616 s), the open run over the whole loop (794 s) and the two Kvco runs (236 s), beside the whole-loop start run (183 s) and the 40-cycle closed run (1550 s). At fast the bench settled band 8 as well before moving to band 9, which costs a second settle run of about 500 s. The times come from the gaps between the files of each run in the CI folder, on a machine that ran the three loop corners at once.
+## 1 Present core
 
-A trim deck of that run (tt, band 6, 48 ns, `trim3.sp`) was repeated by hand with a 7 ps step limit in place of 5 ps. It took 94.7 s of CPU against 119.7 s, 21 % less, and read 3995.06 MHz against 4000.14 MHz, the 5 MHz that the trapezoidal rule's (ωh)²/12 predicts. The trim absorbs such a shift in vctrl, but the loop figures at 7 ps were not run.
+The CPU of each run of the bench on the present core is given below (schematic). tt is `make loop` in a fresh clone with an empty HOME, slow and fast are `signoff sim signoff/lapvane.toml loop --corner slow -j 1` and the same at fast. The machine ran at a load average of 6 to 8 on 8 CPUs, and its times are longer than on a quiet machine: the 40-cycle run took 1338 s at 7 ps here against 940 s at 5 ps in the CI run.
 
-Savings not yet made, in the order of their size:
+| Run | tt | slow | fast |
+|---|---|---|---|
+| Band search, 6 ns each | 50 s (4 runs) | 46 s (4 runs) | 73 s (5 runs) |
+| Settle, 200 ns | 377 s | 371 s | 386 s |
+| Move to the next band, 96 ns | | | 154 s |
+| Trims, 48 ns each | 353 s (4 runs) | 249 s (3 runs) | 224 s (3 runs) |
+| Start run, 26 ns of the whole loop | 127 s | 145 s | 116 s |
+| Kvco runs, 36 ns each | | 112 s (2 runs) | 127 s (2 runs) |
+| Open check | 587 s (341 ns) | 183 s (104 ns) | 106 s (104 ns) |
+| 40-cycle closed loop | 1338 s | | |
+| Settling run, 70 cycles | | 497 s | 426 s |
+| Check run, 10 cycles | | 433 s | |
+| Model bench runs (pump, tank table walk, capacitance, detector) | 44 s | 61 s | |
+| loop_cpu_s | 2896 | 2097 | |
 
-- A 7 ps step in every tank run of the loop bench, about 42 minutes (below).
-- A trim tolerance matched to the 0.3 MHz repeatability of the 48 ns runs, or a trim that stops when the secant step falls below that, about 10 minutes.
-- A band search that reads the settled tank, so that fast does not settle two bands, about 8 minutes.
-- Shorter Kvco runs at slow and fast, about 4 minutes.
-
-Together these come to about 64 minutes, which would leave the run near 200 CPU-minutes. The rest must come from the pump bench's 30 mismatch samples (39 minutes) or from the structure of the typical loop run, and neither has been studied yet.
-
-## The loop bench at a 7 ps step
-
-`signoff sim signoff/lapvane.toml loop --corner tt,slow,fast -j 3` was run on a scratch copy of this design with the tank runs' step limit at 7 ps in place of 5 ps (schematic, the three corners alone on the machine). The CI run above gives the 5 ps figures. The change is not in the bench yet, because it has not been through a whole CI run.
-
-| Figure | tt, 5 ps | tt, 7 ps | slow, 5 ps | slow, 7 ps | fast, 5 ps | fast, 7 ps |
-|---|---|---|---|---|---|---|
-| vctrl_start_v | 0.3254 | 0.3536 | 0.4143 | 0.4433 | 0.4222 | 0.4510 |
-| open_drift_mhz | 0.078 | 0.090 | 0.074 | 0.022 | 0.068 | 0.072 |
-| lock_error_ps | 17.89 | 17.85 | 8.95 | 9.15 | 2.24 | 1.49 |
-| tail_error_ps or check_pulled_back_ps | 10.87 | 10.98 | 12.26 | 11.87 | 13.42 | 13.17 |
-| model_error_pct | 3.89 | 4.62 | 12.13 | 13.22 | 3.97 | 3.51 |
-| loop_cpu_s | 3907 | 2827 | 2773 | 2140 | 3221 | 2428 |
-
-The lock point moves up by about 29 mV, the 5 MHz that the coarser step reads low, and the lock figures stay within 0.8 ps. The slow run needed six trims in place of four and still took 23 % less CPU. The three corners took 7395 s in place of 9901 s, 42 minutes less.
+The core runs that wait for the tank still take 1367 s at tt (settle, trims and the open check over the loop's length) and 803 s at slow. They shrink once every bias node of the core settles within 10 ns.
