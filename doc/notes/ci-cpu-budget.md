@@ -24,8 +24,8 @@ The CPU of each run of the bench on the present core is given below (schematic).
 | Open check | 587 s (341 ns) | 183 s (104 ns) | 106 s (104 ns) |
 | 40-cycle closed loop | 1338 s | | |
 | Settling run, 70 cycles | | 497 s | 426 s |
-| Check run, 10 cycles | | 433 s | |
-| Model bench runs (pump, tank table walk, capacitance, detector) | 44 s | 61 s | |
-| loop_cpu_s | 2896 | 2097 | |
+| Check run, 10 cycles | | 433 s | 271 s |
+| Model bench runs (pump, tank table walk, capacitance, detector) | 44 s | 61 s | 29 s |
+| loop_cpu_s | 2896 | 2097 | 1911 |
 
-The core runs that wait for the tank still take 1367 s at tt (settle, trims and the open check over the loop's length) and 803 s at slow. They shrink once every bias node of the core settles within 10 ns.
+The core runs that wait for the tank still take 1367 s at tt (settle, trims and the open check over the loop's length) 803 s at slow and 770 s at fast. They shrink once every bias node of the core settles within 10 ns.
