@@ -28,4 +28,4 @@ The CPU of each run of the bench on the present core is given below (schematic).
 | Model bench runs (pump, tank table walk, capacitance, detector) | 44 s | 61 s | 29 s |
 | loop_cpu_s | 2896 | 2097 | 1911 |
 
-The core runs that wait for the tank still take 1367 s at tt (settle, trims and the open check over the loop's length) 803 s at slow and 770 s at fast. They shrink once every bias node of the core settles within 10 ns.
+The core runs that wait for the tank still take 1317 s at tt (settle, trims and the open check over the loop's length), 803 s at slow and 870 s at fast (with the move). They shrink once every bias node of the core settles within 10 ns.
