@@ -37,12 +37,13 @@ SEARCH_FROM = 3.5e-9
 LOCK_MARGIN = (0.30, 0.80)              # settled lock point kept this far inside the window
 SWING_SPAN  = 1e-9
 SWING_LEAST = 0.2            # V peak to peak across the coil
-SETTLE_STOP = 200e-9
-TRIM_STOP   = 48e-9
-TRIM_FROM   = 24e-9
-MOVE_STOP   = 96e-9          # first run in a neighbouring band, from the settled band
-KVCO_STOP   = 32e-9
-KVCO_FROM   = 16e-9
+SETTLE_STOP = 50e-9          # five time constants of the slowest bias node of the core
+TRIM_STOP   = 24e-9
+TRIM_FROM   = 8e-9
+MOVE_STOP   = 24e-9          # first run in a neighbouring band, from the settled band
+KVCO_STOP   = 24e-9
+KVCO_FROM   = 8e-9
+OPEN_STOP   = 100e-9
 MEAN_CYCLES = 40
 JUMP_CYCLES = 4
 LOOP_FROM   = 16e-9
@@ -80,11 +81,13 @@ CORE_OMIT = ("xref_buf", "xpfd", "xdiv23_1", "xdiv23_2", "xdiv23_3", "xdiv23_4")
 # the pump's inputs held at the levels of an idle detector
 IDLE_TIES = ["rtie_up  up  VSS 1", "rtie_upb upb VDD 1", "rtie_dn  dn  VSS 1", "rtie_dnb dnb VDD 1"]
 
-# Nodes that settle slowly after a start from the operating point: the
-# coupling and bias nodes of the varactors and the bank, the tail and its
-# filtered gate, and the loop filter. The AC-coupled inputs of the loads
-# settle within a few nanoseconds and are left to the operating point,
-# because a held input of the self-biased converter stops source stepping.
+# Nodes that a start from the operating point leaves away from their running
+# values: the coupling and bias nodes of the varactors and the bank, the tail
+# and its gate, and the loop filter. The core's nodes settle within 10 ns,
+# but the closed loop starts 16 ns after the kick, so every run starts them
+# at their running values. The AC-coupled inputs of the loads settle within
+# a few nanoseconds and are left to the operating point, because a held
+# input of the self-biased converter stops source stepping.
 FILTER_NODES = ("xloop_filter.r1", "xloop_filter.r2", "xloop_filter.r3")
 SLOW_NODES = (
     ["xvco_core." + node for node in ("tgate", "tail", "ga1", "gb1", "ga2", "gb2", "ga3", "gb3")]
@@ -428,7 +431,7 @@ def start_point(setup, band, f_vmid, read, check=True):
         if abs(f_new - F_TARGET) < F_TOLERANCE:
             return band, v_new, f_new, settled_state(data, v_new, correction)[0], points, (data, correction)
         # The long first run reads a tank that the corrected starts do not
-        # reproduce, and a 48 ns run repeats its frequency only to about
+        # reproduce, and a trim run repeats its frequency only to about
         # 0.3 MHz, so the slope is measured between trims a SLOPE_SPAN or more
         # apart and kept within SLOPE_RANGE of the plan. An oscillator that
         # does not rise with vctrl runs out of tries here, or fails the Kvco runs.
@@ -492,7 +495,7 @@ def oscillator_fit(setup, band, vctrl, frequency, trim):
 
 
 def open_drift(setup, band, start, stop):
-    """Largest move of the free-running tank from its first window after LOOP_FROM."""
+    """Largest move of the free-running tank from its first window after LOOP_FROM, up to stop."""
     data = core_run(setup, band, start, stop, "open")
     frequencies = measure.window_frequencies(tank_edges(data), LOOP_FROM, stop, DRIFT_SPAN)
     return measure.largest_deviation(frequencies[1:], frequencies[0]), frequencies
@@ -968,7 +971,7 @@ def cpu_seconds():
 
 def forty_cycle_run(setup, band, start, start_edge, delay):
     """The 40-cycle transistor run, the run of lock_typical and lock at tt."""
-    drift, windows = open_drift(setup, band, start, loop_stop(start_edge[0], delay))
+    drift, windows = open_drift(setup, band, start, OPEN_STOP)
     print("loop: open tank " + " ".join(f"{f / 1e6:.2f}" for f in windows) + " MHz", file=sys.stderr)
     print(f"open_drift_mhz = {drift / 1e6:.3f}")
     if abs(drift) > DRIFT_LIMIT:
@@ -1009,7 +1012,7 @@ def two_runs(setup, band, start, start_edge, delay, fit, rise):
     print(f"lock_error_ps = {abs(worst) * 1e12:.2f}")
 
     mark = cpu_seconds()
-    drift, windows = open_drift(setup, band, start, loop_stop(start_edge[0], delay, settled, CHECK_CYCLES))
+    drift, windows = open_drift(setup, band, start, OPEN_STOP)
     print(f"open_cpu_s = {cpu_seconds() - mark:.0f}")
     mark = cpu_seconds()
     print("loop: open tank " + " ".join(f"{f / 1e6:.2f}" for f in windows) + " MHz", file=sys.stderr)
