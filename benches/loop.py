@@ -6,6 +6,7 @@
 import importlib.util
 import math
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -229,17 +230,45 @@ def progress(text):
     print(f"loop: {text}", file=sys.stderr, flush=True)
 
 
-def simulate(setup, tag, lines, stop, names, largest=STEP):
-    """Runs a transient to stop and returns the named vectors."""
-    lines = lines + [".save " + " ".join(names), f".tran {STEP:.3e} {stop:.6e} 0 {largest:.3e}"]
-    lines += control(["run"], ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-                               f"wrdata {tag}.txt " + " ".join(names)])
-    progress(f"run {tag} started, {stop * 1e9:.1f} ns")
-    mark = cpu_seconds()
+STALL = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.IGNORECASE)
+
+
+def stalled_at_start(log, within=STEP):
+    """True when an ngspice log shows a time step stall within the first step after the start."""
+    found = STALL.search(log)
+    if not found:
+        return False
     try:
-        kit.run(write(setup["dir"], f"{tag}.sp", lines), setup["dir"])
-    finally:
-        progress(f"run {tag} ended, {cpu_seconds() - mark:.1f} s CPU")
+        return float(found.group(1)) < within
+    except ValueError:
+        return False
+
+
+def simulate(setup, tag, lines, stop, names, largest=STEP):
+    """Runs a transient to stop and returns the named vectors.
+
+    A run that stalls right after its start from .ic values is repeated once
+    with a first step ten times shorter, which ngspice takes from the print
+    step. Both runs show their CPU.
+    """
+    for first in (STEP, STEP / 10):
+        deck = lines + [".save " + " ".join(names), f".tran {first:.3e} {stop:.6e} 0 {largest:.3e}"]
+        deck += control(["run"], ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                                  f"wrdata {tag}.txt " + " ".join(names)])
+        path = write(setup["dir"], f"{tag}.sp", deck)
+        progress(f"run {tag} started, {stop * 1e9:.1f} ns")
+        mark = cpu_seconds()
+        try:
+            kit.run(path, setup["dir"])
+            break
+        except kit.SimulationError:
+            with open(path + ".log") as handle:
+                if first != STEP or not stalled_at_start(handle.read()):
+                    raise
+            progress(f"run {tag} stalled at its start, so it is repeated with a first step of "
+                     f"{first / 10 * 1e12:.1f} ps")
+        finally:
+            progress(f"run {tag} ended, {cpu_seconds() - mark:.1f} s CPU")
     data = measure.read_wrdata(os.path.join(setup["dir"], f"{tag}.txt"), names)
     if data["time"][-1] < stop * 0.999:
         raise kit.SimulationError(f"{tag} stopped at {data['time'][-1]:g} s")

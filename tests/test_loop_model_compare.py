@@ -206,3 +206,16 @@ def test_compare_fails_on_a_start_outside_the_band(monkeypatch, capsys):
     runs = {"model_error_loop_pct": ("40-cycle run", [100e-12] * 40, 100e-12, None, 4.2e9, 100e-12)}
     with pytest.raises(measure.MeasureError):
         fake_compare(monkeypatch, capsys, runs)
+
+
+# a run that stalls at its start
+
+def test_a_stall_right_after_the_start_is_seen():
+    log = 'doAnalyses: TRAN:  Timestep too small; time = 7e-14, timestep = 8.75e-24: trouble with node "x"\n'
+    assert loop.stalled_at_start(log)
+
+
+@pytest.mark.parametrize("log", ["doAnalyses: TRAN:  Timestep too small; time = 3.1e-09, timestep = 1e-21\n",
+                                 "run simulation(s) aborted\n", "Timestep too small; time = x, timestep = 1e-21\n", ""])
+def test_a_late_stall_or_another_failure_is_not_repeated(log):
+    assert not loop.stalled_at_start(log)
