@@ -51,3 +51,18 @@ The longer run at 1.25 ps made the buffer bench the third largest item of CI, so
 | 5 | 50.0064 | 354.142 | 3.96214 | 22.1 |
 
 The duty cycle moves by 0.001 % between 1.25 and 5 ps, so the deck now runs at 5 ps, 50 steps a cycle, and takes about a third of the CPU.
+
+## Crossings
+
+At the crossings the leaf's current differs most from the stand-in, and the buffer's swing shows it. The table below gives swing_mv of a nominal run at each crossing: before the change (doc/records/crossings-buffer.txt at the commit before it), with the leaf on the core before its bias settling change (`benches/handrun.py benches/buffer.sp` with the record kept outside the project, 1.25 ps step), and with the leaf on the settled core (doc/records/crossings-buffer.txt, 5 ps step). All are schematic runs.
+
+| Crossing | Ideal sources | Leaf, earlier core | Leaf, settled core |
+|---|---|---|---|
+| slow_cold | 448.7 | 258.3 | 264.0 |
+| fast_hot_low | 372.8 | 456.8 | 461.1 |
+| slow_passives | 347.9 | 441.2 | 444.0 |
+| fast_passives | 400.4 | 288.0 | 289.6 |
+
+Duty reads 49.97 to 50.03 % at every crossing with the leaf. The swing at slow_cold and fast_passives falls below 300 mV, and at fast_hot_low and slow_passives it exceeds 400 mV, because clk_buf's tail currents are mirrored from iout2, which moves from 34.9 to 74.8 µA over the crossings. Its power moves with them, from 2.61 mW at slow_cold to 5.41 mW at fast_hot_low on the settled core. This is not mended here.
+
+With the leaf, the osc bench at slow_cold still failed on the earlier core (26 runs in which div2_cml did not divide by 2, and five without a sustained swing, in bands 12 to 15 at 0.25 V and band 15 at 0.85 V). On the settled core it passes (doc/records/crossings-osc.txt).
