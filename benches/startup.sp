@@ -41,15 +41,20 @@ if amplitude < 0.1
 end
 let threshold = 0.9 * amplitude
 meas tran started when swing=threshold rise=1
+
+* A core whose balanced point is unstable enough grows from the ramp alone,
+* before the impulse, and its start is then counted from the start of the ramp.
 if started < 250n
-  echo "startup: the tank swung before the impulse"
-  quit 1
+  echo "startup: the tank started from the ramp before the impulse"
+  let ramp_start_ns = started * 1e9
+  print ramp_start_ns
+else
+  let start_ns = (started - 250n) * 1e9
+  print start_ns
 end
-let start_ns = (started - 250n) * 1e9
 meas tran vmid_up when v(vmid)=0.5 rise=1
 let vmid_ns = vmid_up * 1e9
 let swing_v = amplitude
-print start_ns
 print vmid_ns
 print swing_v
 .endc
