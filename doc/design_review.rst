@@ -362,8 +362,8 @@ Each block's shortest bench was run once outside sign-off at the crossings
 that the supply and temperature ranges allow (``make crossings``, records
 ``doc/records/crossings-*.txt``): slow and cold (ss, 1.14 V, −40 °C), fast and
 hot at low supply (ff, 1.14 V, 125 °C), and passives against transistors (ss
-with res and cap bcs, ff with res and cap wcs). One block stopped working, and
-it stays open.
+with res and cap bcs, ff with res and cap wcs). One block stopped working at
+slow and cold, and it is mended.
 
 .. list-table:: Findings at the crossings
    :header-rows: 1
@@ -375,20 +375,141 @@ it stays open.
      - Severity
      - Fix
      - Test or run
-   * - C1
+   * - X1
      - The core stops at ss and −40 °C
      - Band 15 at 0.25 V: the kicked tank decays from 1.11 to 0.15 V
        peak to peak in 25 ns, the tail sits at 0.030 V and the core draws
        0.57 mA, because both pairs at L 0.13 µm need the whole supply and
        the bias leaf gives only 37.3 µA.
      - high
-     - To come. An NMOS pair lengthened to 0.18 µm (the kit's threshold
-       falls with length) with the tail mirror at 200 units (50:1) was
-       measured and taken out again, because the loop bench's start drifted
-       1.4 MHz at tt on it. Note ``doc/notes/vco-pair-threshold-cold.md``.
-     - With that change the osc and divider benches passed at tt, slow, fast
-       and the four crossings (osc swing_min_v 0.888 V at slow and cold), but
-       the loop bench failed its open check at tt and its trim at fast in CI.
-       The records in ``doc/records/`` are of the core without the change,
-       which fails at slow and cold (``crossing_slow_cold`` in
-       ``signoff/pending``).
+     - The NMOS pair is lengthened to 0.18 µm (the kit's threshold falls
+       with length) and the tail mirror has 240 units (60:1). It went in
+       together with the settling bias nodes of finding C1 below, which
+       keep the loop bench's start still. Notes
+       ``doc/notes/vco-pair-threshold-cold.md`` and
+       ``doc/notes/vco-bias-settling.md``.
+     - ``make crossings`` on the final core: the osc bench at slow and cold
+       reads 3.529 to 4.254 GHz, 1.11 steps of overlap and 0.734 V of
+       smallest swing, and the divider bench divides by 31.99 to 32.01 with
+       0.502 V at the divider (``doc/records/crossings-osc.txt`` and
+       ``crossings-divider.txt``, schematic).
+
+5 Findings on the corners
+=========================
+
+The landed logic, model and corner runs were read as a design review: the
+vco_core netlist with an operating point of its tail mirror, the osc, buffer,
+pump, model and loop benches, the loop bench's two-run scheme, the controller,
+and a clean-clone CI run with its CPU per bench. Each finding below names the
+run that covers it.
+
+.. list-table:: Findings on the corners
+   :header-rows: 1
+   :widths: 3 20 28 6 22 21
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The core's bias nodes settle over 50 to 70 ns
+     - The tail gate filter (21 kΩ into 0.6 pF and 2.8 pF of mirror gates)
+       had a 70 ns time constant, the varactor gates 22 to 37 ns. With
+       vctrl held the old core still moved 9.35 MHz from 50 ns after the
+       kick to 200 ns, each loop corner spent about half of its CPU waiting
+       for the tank, and the cold-corner fix drifted 1.4 MHz.
+     - high
+     - RF 0.5 kΩ and CF removed (tail gate about 7 ns with 1/gm of MB0 and
+       4.2 pF of mirror gates), varactor gate resistors 5 kΩ (4 to 7 ns),
+       a 150 µA divider for vbm and vbl, bank bits 2 and 3 biased through
+       15.5 and 7.8 kΩ. The cold-corner pair and mirror went back in (X1).
+       The loop bench settles for 50 ns, trims in 24 ns runs and checks
+       100 ns open. Note ``doc/notes/vco-bias-settling.md``.
+     - ``make core-settle`` (bias leaf, core, coil and real loads, vctrl
+       held): 0.119, 0.080 and 0.187 MHz at tt, slow and fast from 50 ns
+       after the kick, against 0.2 MHz (``doc/records/core-settle.txt``,
+       schematic). The loop bench's 100 ns open check
+       reads −0.046, −0.054 and −0.027 MHz at tt, slow and fast in the CI
+       run of 8a2d284 (limit 0.2 MHz).
+   * - C2
+     - The osc and buffer benches feed the core from ideal current sources
+     - The decks set ITAIL, IDIV and IBUF from the supply alone. At slow and
+       cold the deck asked 2.34 mA of the core where the bias leaf gives
+       1.48 mA.
+     - high
+     - Both decks instantiate the bias leaf, connected as at the top level.
+       Note ``doc/notes/bench-bias-leaf.md``.
+     - osc and duty_cycle rows in CI, and ``make crossings`` on the final
+       core (records ``doc/records/crossings-*.txt``).
+   * - C3
+     - The duty figure is read while a start offset decays
+     - The clk_buf input coupling (2.2 ns) held the 84 mV start offset of la
+       and lb at the buffer's gates while duty was counted from 1.5 ns, which
+       biased the mean by 0.6 to 1.2 % at tt, slow and fast.
+     - medium
+     - Duty is counted from 11.5 to 14.5 ns, five time constants later, at
+       a 5 ps step that reads within 0.001 % of 1.25 ps.
+     - duty_cycle in the CI run of 8a2d284: 49.1 to 50.9 % at tt,
+       slow and fast (mean ± 3σ of ten samples, schematic). The clk_buf_load fault reads
+       40.1 to 41.8 % at tt with ten samples and is caught in CI.
+   * - C4
+     - At slow and fast the model is compared with a run that uses the
+       model's own oscillator
+     - The settling run's behavioural oscillator and the model's oscillator
+       came from the same fit, so only the detector and pump half could
+       differ, and the model bench's own tank table was never compared.
+     - high
+     - The model takes the model bench's tank table measured in the same
+       command and is compared with the settling run and with the ten-cycle
+       transistor check run (same start, same 20 ps shift). The larger
+       difference is model_error_pct.
+     - model_agreement in the CI run of 8a2d284: 9.24 % at tt
+       against the 40-cycle run, 11.27 % (settling run) and 2.73 % (check
+       run) at slow, 3.87 and 3.31 % at fast. Note
+       ``doc/notes/loop-model-comparison.md``.
+   * - C5
+     - The pump bench drives fb from an ideal ramp
+     - A 75 ps PWL ramp through 50 Ω stood in for div23_tspc's retimed pulse
+       with about 105 ps edges, about 3.8 ps away from the divider drive at
+       every point, and the mismatch samples left out the divider's output
+       stage.
+     - medium
+     - fb comes from cml2cmos and a div23_tspc cell with their loads,
+       clocked by a 2 GHz sine through div2_cml's load resistor. Initial
+       conditions set the divide-by-2 state, and a short run measures the
+       source-to-fb delay in every run (370, 519 and 266 ps at tt, slow and
+       fast). Notes ``doc/notes/pump-divider-drive.md`` and
+       ``doc/notes/pump-mismatch-slow.md``.
+     - static_error in the CI run of 8a2d284: −3.5/−5.3/−3.0 ps
+       (tt), −10.4/−8.7/−0.5 ps (slow), +1.2/−0.4/−2.3 ps (fast).
+       static_error_mismatch: −21.6 to 12.1 ps (tt), −16.1 to 17.0 ps
+       (fast), and −35.9 to 18.9 ps at slow, which is unmet and pending
+       after the recorded attempts.
+   * - C6
+     - CI leaves little room for what is still to come
+     - A clean-clone CI run took 141 CPU-minutes, the loop bench 87 of them,
+       about half of each loop corner in core runs that wait for the tank.
+     - medium
+     - C1's short core runs, a 7 ps step in the tank runs, a trim that stops
+       within 0.3 MHz, and no Kvco runs at tt. Every bench prints its CPU.
+       Note ``doc/notes/ci-cpu-budget.md``.
+     - Not met. The clean-clone CI run of 8a2d284 took 250.5 CPU-minutes
+       and 66.7 minutes on 8 cores. The core runs that wait for the tank
+       fell from 1317/803/870 s to 338/311/372 s (tt/slow/fast), and the
+       loop bench took 91 CPU-minutes in CI, but the pump bench with its
+       divider drive (C5) took 105 and the osc and buffer benches on the
+       bias leaf (C2, C3) 26. Note ``doc/notes/ci-cpu-budget.md``.
+   * - C7
+     - The README's main command fails for a new user
+     - In a fresh clone ``make loop`` printed nothing for 37 minutes and
+       ended in ``Error 1``, because ``signoff sim`` exits non-zero while
+       stop_flag_loop is not built.
+     - medium
+     - ``make loop`` runs the loop bench at tt through
+       ``benches/handrun.py``, which prints each run as it starts and ends
+       with its CPU and keeps the bench's own exit status.
+     - ``make loop`` in a fresh clone with an empty HOME ended with exit 0
+       after 33 minutes of wall time (loop_cpu_s 1887, settling core,
+       schematic). Note ``doc/notes/loop-main-command.md``.

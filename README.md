@@ -31,71 +31,76 @@ drain voltage over the whole control range.
 ## 2 Results
 
 The table below gives the figures of this design, each from the `signoff sim`
-run of its bench named below the table. Every figure is a schematic simulation
-in ngspice (no block is drawn yet) or a model run on block parameters measured
-from the schematic at the same corner.
+or `signoff run` bench named in its last column. Every figure is a schematic
+simulation in ngspice (no block is drawn yet) or a model run on block
+parameters measured from the schematic at the same corner.
 The corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C, wcs passives)
 and fast (ff, 1.26 V, −40 °C, bcs passives). Rows marked pending are listed with
 their reasons in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | ≤ 3.92 | 3.641 | 3.535 | 3.748 | osc bench, schematic |
-| Highest frequency (GHz) | ≥ 4.08 | 4.362 | 4.266 | 4.448 | osc bench, schematic |
-| Band overlap (steps) | ≥ 0.333 | 1.33 | 1.08 | 1.55 | osc bench, schematic |
-| Kvco over the window in the 4.0 GHz band (MHz/V) | (plan 130 to 215) | 154 to 197 | 144 to 192 | 142 to 188 | osc bench, schematic |
-| Smallest tank swing over the bands, differential peak (V) | | 0.747 | 0.681 | 0.791 | osc bench, schematic |
-| Smallest bandwidth over 3.92, 4.00 and 4.08 GHz and every lock point (MHz) | ≥ 2.0 | 3.05 | 2.76 | 3.15 | model bench, linear model on schematic blocks |
-| Largest bandwidth (MHz) | ≤ 4.5 | 3.54 | 3.13 | 4.34 | model bench, linear model on schematic blocks |
-| Smallest phase margin (°) | ≥ 55 | 59.1 | 59.1 | 57.6 | model bench, linear model on schematic blocks |
-| Lock from power-up, worst of 122.5, 125 and 127.5 MHz (µs) | ≤ 20 | 11.27 | 11.78 | 11.97 | model bench, real-number model on schematic blocks |
+| Lowest frequency (GHz) | ≤ 3.92 | 3.602 | 3.503 | 3.700 | osc bench, schematic |
+| Highest frequency (GHz) | ≥ 4.08 | 4.294 | 4.214 | 4.369 | osc bench, schematic |
+| Band overlap (steps) | ≥ 0.333 | 1.26 | 1.02 | 1.49 | osc bench, schematic |
+| Kvco over the window in the 4.0 GHz band (MHz/V) | (plan 130 to 215) | 149 to 197 | 140 to 197 | 145 to 201 | osc bench, schematic |
+| Smallest tank swing over the bands, differential peak (V) | | 0.868 | 0.810 | 0.885 | osc bench, schematic |
+| Smallest bandwidth over 3.92, 4.00 and 4.08 GHz and every lock point (MHz) | ≥ 2.0 | 3.06 | 2.57 | 3.24 | model bench, linear model on schematic blocks |
+| Largest bandwidth (MHz) | ≤ 4.5 | 3.40 | 3.34 | 3.90 | model bench, linear model on schematic blocks |
+| Smallest phase margin (°) | ≥ 55 | 58.5 | 58.1 | 58.3 | model bench, linear model on schematic blocks |
+| Lock from power-up, worst of 122.5, 125 and 127.5 MHz (µs) | ≤ 20 | 11.45 | 11.45 | 11.50 | model bench, real-number model on schematic blocks |
 | Failed model assertions | 0 | 0 | 0 | 0 | model bench, real-number model |
-| Static phase error at 0.25 / 0.55 / 0.85 V (ps) | ±25 | +0.8 / −1.3 / +0.8 | −1.9 / −0.7 / +7.5 | +3.0 / +1.2 / −0.8 | pump bench, schematic |
-| Static phase error, mean ± 3σ of 10 samples, worst point (ps) | ±25 | −21.8 to 18.3 | −33.8 to 37.7 (pending) | −16.8 to 17.6 | pump bench, schematic, mismatch |
-| Reference spur, worst of the three points (dBc) | ≤ −42 | −71.7 | −68.5 | −74.2 | pump bench, schematic |
-| Duty cycle, mean ± 3σ of 10 samples (%) | 47 to 53 | 48.1 to 50.2 | 47.8 to 49.8 | 48.3 to 50.5 | buffer bench on the tank, schematic, mismatch |
-| Lock error (ps), tt cycles 21 to 26 of the 40-cycle transistor run, slow and fast cycles 65 to 70 of the settling run | ≤ 30 | 17.9 | 8.95 | 2.24 | loop bench, schematic |
-| Model agreement, largest paired difference in % of the 100 ps step | ≤ 20 | 3.89 | 12.1 | 3.97 | loop bench, real-number model against the schematic run |
-| Power while locked (mW) | ≤ 35 | 10.23 | | | loop bench, 40-cycle transistor run |
+| Static phase error at 0.25 / 0.55 / 0.85 V (ps) | ±25 | −3.5 / −5.3 / −3.0 | −10.4 / −8.7 / −0.5 | +1.2 / −0.4 / −2.3 | pump bench, fb from the divider cell, schematic |
+| Static phase error, mean ± 3σ of 10 samples, worst point (ps) | ±25 | −21.6 to 12.1 | −35.9 to 18.9 (pending) | −16.1 to 17.0 | pump bench, schematic, mismatch |
+| Reference spur, worst of the three points (dBc) | ≤ −42 | −71.7 | −68.0 | −73.7 | pump bench, schematic |
+| Duty cycle, mean ± 3σ of 10 samples (%) | 47 to 53 | 49.1 to 50.9 | 49.1 to 50.9 | 49.1 to 50.9 | buffer bench on the tank and the bias leaf, schematic, mismatch |
+| Lock error (ps), tt cycles 21 to 26 of the 40-cycle transistor run, slow and fast cycles 65 to 70 of the settling run | ≤ 30 | 15.27 | 8.87 | 3.08 | loop bench, schematic |
+| Model agreement, largest paired difference (%) | ≤ 20 | 9.24 | 11.27 | 3.87 | loop bench, real-number model against the schematic runs |
+| Power while locked (mW) | ≤ 35 | 11.66 | | | loop bench, 40-cycle transistor run |
 | Logic bench failures and outputs unknown after reset | 0 and 0 | 0 and 0 | | | logic bench, RTL with the real-number model, Icarus |
-| UP excess over DN, worst over 0.25 to 0.85 V (%) | (plan 2) | 0.75 | 1.80 | 0.55 | `make cp-bench`, schematic |
+| Core frequency from 50 ns after a kick, largest deviation from its final value (MHz) | (plan 0.2) | 0.119 | 0.080 | 0.187 | `make core-settle`, schematic |
+| UP excess over DN, worst over 0.25 to 0.85 V (%) | (plan 2) | 0.75 | 1.80 | 0.55 | `make cp-bench`, schematic, before the replica branch was doubled |
 | cp_opamp offset sigma at 0.25 / 0.55 / 0.85 V, 10 samples (mV) | | 3.4 / 1.0 / 1.0 | 2.3 / 0.9 / 1.1 | 4.2 / 1.2 / 1.0 | `make opamp-bench`, schematic, mismatch |
 | Icp·R1 drift from −40 to 125 °C (%) | (plan ±5) | 0.22 | 0.27 | 0.15 | `make bias-bench`, schematic |
 
-The rows judged by sign-off come from the clean-clone CI run of this design
-(`bash .ci/run`, which runs `signoff run signoff/lapvane.toml`), with the buffer
-and pump samples (ten a corner). It ended in SIGNOFF OPEN, with every failed
-item on the pending list, and its three faults were caught. At tt the 40-cycle
-transistor run gives a first paired error of 99.69 ps, a tail error of
-10.87 ps and an open drift of 0.078 MHz, in band 6 at 0.3254 V. At slow the
-settling run reads 8.95 ps, and the ten-cycle transistor run counts 32 tank
-cycles in every divided cycle and pulls a 19.5 ps shift back by 12.3 ps. At
-fast the bench moves from band 8 (settled lock point 0.21 V) to band 9 at
-0.4222 V, the settling run reads 2.24 ps, the open drift is 0.068 MHz, and the
-check pulls a 19.7 ps shift back by 13.4 ps.
+The rows judged by sign-off come from the clean-clone CI run of commit 8a2d284
+(`bash .ci/run`, which runs `signoff run signoff/lapvane.toml`), with the
+buffer and pump samples (ten a corner). It ended in SIGNOFF OPEN, with every
+failed item on the pending list. At tt the 40-cycle transistor run gives a
+first paired error of 99.64 ps, a tail error of 10.54 ps and an open drift of
+−0.046 MHz, in band 5 at 0.4244 V. At slow the settling run reads 8.87 ps, and
+the ten-cycle transistor run counts 32 tank cycles in every divided cycle and
+pulls a 19.7 ps shift back by 11.4 ps. At fast the settling run reads 3.08 ps
+in band 7 at 0.3585 V, and the check pulls a 19.9 ps shift back by 11.4 ps.
+The model differs from the settling runs by 11.27 % (slow) and 3.87 % (fast),
+and from the check runs by 2.73 % and 3.31 % of the shift. The pump bench
+measures a source-to-fb delay of 370, 519 and 266 ps at tt, slow and fast.
 
-That run took 83.6 minutes of wall time on 8 cores and 264.8 minutes of CPU
-(262.7 user, 2.1 system), against a budget of 180. The loop bench took 3907 s
-of CPU at tt, 2773 s at slow and 3221 s at fast (165 minutes in all), the pump
-bench 3582 s with its samples (60 minutes), the model bench 140 to 148 s a
-corner, and the faults 276 s of wall time. The budget is not met yet, and the
-loop bench is where the next savings must come from.
+That run took 66.7 minutes of wall time on 8 cores and 250.5 minutes of CPU
+(248.4 user, 2.1 system), against a budget of 120. The budget is not met. The
+loop bench took 2086 s of CPU at tt, 1702 s at slow and 1674 s at fast (91
+minutes), the pump bench 6274 s with its divider drive and its 30 samples (105
+minutes), the osc bench 325, 287 and 296 s, the buffer bench about 21 s a
+sample (10.5 minutes), the model bench 130 to 140 s of ngspice a corner, and
+the faults 371 s of wall time. Each bench prints its own CPU (loop_cpu_s,
+pump_cpu_s, osc_cpu_s, buffer_cpu_s, and the model bench's `cpu seconds` line).
+The machine's load stretches these times: the same 40-cycle loop run took
+1422 s here and 940 s in an earlier CI run at a finer step.
 
-The slow corner's static error under mismatch stays unmet. Its nominal points
-sit at −2.0, −0.6 and +7.8 ps, so the worst point of a sample changes sign
-between samples and its spread (11.9 ps sigma) exceeds that of any single
-point (at most 8.2 ps). The mismatch samples of the pump bench take about 77 s
-of CPU each in CI and the nominal run about 7 minutes.
+The slow corner's static error under mismatch stays unmet. The divider drive
+moves every slow point by about −8.5 ps, and the spread of about 6 ps sigma is
+common to the three points, so the worst point reaches −35.9 ps at three sigma
+(`doc/notes/pump-mismatch-slow.md`).
 
 The jitter row, the monitor rows, the flow rows and the layout are not built
-yet. The cp_opamp and bias figures come from the make targets named in the
-table, run on the design before the vco_core change for ss at −40 °C, which
-does not touch those blocks. `make crossings` ran each block's shortest bench
-at slow and cold, fast and hot at 1.14 V and the two passive crossings
-(`doc/records/crossings-*.txt`). The core stopped at ss and −40 °C, which the
-longer NMOS pair and the 50:1 tail mirror mend. The osc, divider and buffer
-crossings were run again on the changed core, and the other blocks' records
-come from the core before the change.
+yet. The cp, cp_opamp and bias figures come from the make targets named in the
+table, run on earlier designs: the cp figure before the replica branch was
+doubled, the others before the vco_core change, which does not touch those
+blocks. `make crossings` ran each block's shortest bench on the final core at
+slow and cold, fast and hot at 1.14 V and the two passive crossings
+(`doc/records/crossings-*.txt`), except the pump bench, whose crossing record
+is of the earlier ramp-driven bench. Every block works at every crossing. At
+slow and cold the core now swings 0.734 V and the divider divides by 32.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Until then
 `signoff run signoff/lapvane.toml` ends in `SIGNOFF OPEN`, with every unmet row,
@@ -107,7 +112,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages in a virtual environment (`build/venv`), builds the leaf netlists and runs the closed transistor loop at typical, printing its figures (about 65 minutes of CPU) |
+| `make loop` | installs the Python packages in a virtual environment (`build/venv`), builds the leaf netlists and runs the loop bench at typical, printing each simulation run as it starts and ends with its CPU, then its figures; it exits 0 when the loop locks and non-zero when the bench fails (about 32 minutes of CPU) |
 | `make test` | the same set-up, then the unit tests and `signoff run` on every configuration in `signoff/` (called by `.ci/run`) |
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2
@@ -119,7 +124,9 @@ sweeps are make targets whose output is recorded in `doc/records/`, failures
 too: `make bias-bench`, `cp-bench`, `opamp-bench` (ten mismatch samples a
 corner), `startup-bench`, `pfd-bench`, `divider-bench`, `divider-start` (the
 divider chain from balance at half the smallest slow tank swing),
-`refbuf-bench`, and `crossings` (each block's shortest bench at slow and cold,
+`refbuf-bench`, `core-settle` (the core's frequency from 50 ns after a kick
+with vctrl held, which must stay within 0.2 MHz of its final value), and
+`crossings` (each block's shortest bench at slow and cold,
 fast and hot at 1.14 V, and passives against transistors).
 
 ## 4 Design
@@ -140,11 +147,11 @@ The blocks are listed below.
 |---|---|
 | ref_buf | inverter chain squaring the reference that arrives through 50 Ω |
 | pfd | three-state detector of matched true single-phase flip-flops behind identical four-inverter input buffers, reset pulse about 160 ps at typical, with the phase_ok pulse-width check |
-| cp | current-steering pump, 500 µA mirrored 1:10 from the bias, UP current set by a one-tenth replica branch at the idle-arm voltage, idle arm, hold switch to vmid |
+| cp | current-steering pump, 500 µA mirrored 1:10 from the bias, UP current set by a one-fifth replica branch at the idle-arm voltage, idle arm, hold switch to vmid |
 | cp_opamp | folded-cascode unity-gain buffer with complementary long-channel input pairs and a class-AB output |
 | loop_filter | R1 of three rppd units (7.9 kΩ) in series with C1 (31 pF), and C2 (0.94 pF), all kit devices |
 | bias | beta multiplier with start-up for the 50 µA outputs, pump current as a fixed fraction of VDD across rppd units matched to R1, buffered vmid |
-| vco_core | complementary cross-coupled LC core, 2 mA tail, 4-bit binary cap_cmim bank, three MOS varactor groups |
+| vco_core | complementary cross-coupled LC core, 3 mA tail mirrored 60:1 from the bias, 4-bit binary cap_cmim bank, three MOS varactor groups, every bias node settling within 10 ns |
 | div2_cml | CML master-slave divide-by-2, AC-coupled to the tank through 150 fF, clock switches to ground biased from a replica near 0.6 V, symmetric loads |
 | cml2cmos | AC-coupled self-biased inverters with a cross-coupled keeper |
 | div23_tspc | TSPC 2/3 cell, four in a modular chain held at 16 |
@@ -167,9 +174,9 @@ The benches are listed below with the rows they serve.
 
 | Bench | Form | Figures |
 |---|---|---|
-| osc | deck `benches/osc.sp`: vco_core with the coil, div2_cml, cml2cmos and clk_buf loads at the bias leaf's corner currents, all 16 bands over 0.25 to 0.85 V; fails on a band whose swing is small or falling, or where div2_cml does not divide by 2 | fmin_ghz, fmax_ghz, overlap_steps, Kvco, swing_min_v |
-| pump | command `benches/pump.py`: ref_buf, pfd, bias, cp, cp_opamp and loop_filter, ref and fb with the top level's wire and logic loads, with the VCO for the local Kvco | static_error_ps and spur_dbc at vctrl of 0.25, 0.55 and 0.85 V, UP and DN currents |
-| buffer | deck `benches/buffer.sp`: clk_buf on vco_core and the coil, band 6 at 0.55 V, into 100 fF each side | duty_pct |
+| osc | deck `benches/osc.sp`: vco_core with the coil, div2_cml, cml2cmos and clk_buf loads, all fed by the bias leaf, all 16 bands over 0.25 to 0.85 V; fails on a band whose swing is small or falling, or where div2_cml does not divide by 2 | fmin_ghz, fmax_ghz, overlap_steps, Kvco, swing_min_v |
+| pump | command `benches/pump.py`: ref_buf, pfd, bias, cp, cp_opamp and loop_filter, fb from cml2cmos and a div23_tspc cell with their loads (the source-to-fb delay measured at each corner), with the VCO for the local Kvco | static_error_ps and spur_dbc at vctrl of 0.25, 0.55 and 0.85 V, UP and DN currents |
+| buffer | deck `benches/buffer.sp`: clk_buf on vco_core and the coil, fed by the bias leaf, band 6 at 0.55 V, into 100 fF each side, counted from 11.5 ns | duty_pct |
 | model | command `benches/model.py`: pump currents, a tank table of 16 bands at three control voltages, the filter fit and the capacitance on vctrl, detector offset and reset pulse, start time from a supply ramp, then the linear and real-number models (`doc/model_bench.md`) | bandwidth_min_mhz, bandwidth_max_mhz, phase_margin_deg, lock_us, assertions |
 | loop | command `benches/loop.py`: the whole transistor loop at typical, the two-run scheme at slow and fast, and the real-number model's step response | lock_error_ps, power_mw, model_error_pct |
 | logic | command `benches/logic.py`: lapvane_ctrl around the real-number model in Verilator, lint, synthesis and the Icarus reset test | failures, unknowns |
@@ -179,14 +186,14 @@ oscillator side of the top level (bias, vco_core with the coil, div2_cml,
 cml2cmos, clk_buf, the pump held off and the filter) runs alone for the search,
 because the detector and the divider cells neither load the tank nor move vctrl
 while the pump is off. A binary search at vctrl = 0.55 V picks the band nearest
-4.0 GHz. A 200 ns run then settles every slow node of the tank, whose varactor
-and bank coupling settles with a time constant of about 50 ns. Each later run
-starts from the state that a run before it ended in, with every slow node at its
-mean plus its share of the tank kick, less the move that the previous start
-showed over its first four cycles, so 48 ns runs find the control voltage for
-4.0 GHz by secant, with eight tries. From the final state the oscillator side runs open (pump off,
-no reference) to the end of the loop run, and the bench fails unless the tank
-stays within 0.2 MHz of its first 16 ns window after 16 ns. The bench also fails
+4.0 GHz. A 50 ns run then settles every bias node of the core, whose time
+constants are 10 ns or less. Each later run starts from the state that a run
+before it ended in, with every slow node at its mean plus its share of the tank
+kick, less the move that the previous start showed over its first four cycles,
+so 24 ns runs find the control voltage for 4.0 GHz within 0.3 MHz by secant,
+with eight tries. From the final state the oscillator side runs open (pump off,
+no reference) for 100 ns, and the bench fails unless the tank stays within
+0.2 MHz of its first 16 ns window after 16 ns. The bench also fails
 when div2_cml and cml2cmos do not divide the settled tank by two. The search
 reads 6 ns runs, which lie below the settled tank (about 20 MHz at fast), so
 when the settled lock point falls outside 0.30 to 0.80 V the bench moves one
@@ -204,8 +211,8 @@ those cycles. `benches/plot_loop.py` draws the lock transient of a run
 (`doc/lock_transient_tt.png`).
 
 At slow and fast the whole loop is not run for 40 cycles, because one such run
-takes about 40 minutes of CPU. The start run gives the rise time of div_clk.
-Two corrected core runs 60 mV either side of the lock point give the local
+takes more than 20 minutes of CPU. The start run gives the rise time of div_clk.
+Two corrected 24 ns core runs 60 mV either side of the lock point give the local
 Kvco, and each ends with a charge pulse on vctrl that gives vco_core's load on
 vctrl. A settling run then keeps ref_buf, pfd, cp, cp_opamp, bias and
 loop_filter on transistors, while the oscillator and dividers are a behavioural
@@ -215,9 +222,12 @@ to 70. Ten cycles of the whole transistor loop follow, started at the settled
 error, with the reference moved 20 ps early from cycle 5. The bench fails
 unless every divided cycle holds 32 tank cycles, the first error lies within
 10 ps of the settled one, and vctrl rises and pulls the error back after the
-shift. At every corner the real-number model, with the block parameters that
-the same command measures, repeats the step, and model_error_pct is the
-largest difference of the paired errors in percent of the 100 ps step.
+shift. At every corner the real-number model, with the block parameters and
+the 16-band tank table that the model bench's own runs measure in the same
+command, repeats the step from the same start. At tt it is compared with the
+40-cycle run. At slow and fast it is compared with the settling run (in percent
+of the 100 ps step) and with the check run, whose 20 ps shift it repeats (in
+percent of the shift), and model_error_pct is the larger of the two.
 
 ## 6 Repository
 

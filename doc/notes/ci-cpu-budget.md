@@ -1,4 +1,4 @@
-# Loop bench CPU
+# CI CPU
 
 CI must stay within 120 CPU-minutes, and the loop bench's share is about 55 minutes for its three corners. The clean-clone CI run of the review took 2142 s at tt, 1371 s at slow and 1731 s at fast (schematic, 5 ps tank step), about half of it in core runs that waited for the tank, whose tail gate then settled with a 70 ns time constant.
 
@@ -31,3 +31,20 @@ The table below gives the CPU of each run on the settling core (schematic), from
 The three corners took 5084 s, or 85 minutes, against the share of 55. The core runs that wait for the tank (settle, trims and open check) now take 338, 311 and 372 s, against 1317, 803 and 870 s for the 200 ns settle, 48 ns trims and longer open checks on the previous core (same machine and step, earlier on the same day). What remains is mostly the runs that make the rows: the 40-cycle closed loop at tt, and the settling and check runs at slow and fast.
 
 A settling run at a 15 ps step in place of 10 ps (scratch copy of the slow deck of the previous core) took a third fewer steps and moved the paired errors by up to 0.95 ps, which shifts lock_error_ps at slow, so it was not taken.
+
+## 2 The whole CI
+
+The clean-clone CI run of commit 8a2d284 (`time bash .ci/run` with an empty HOME and CI=true, 8 cores, schematic) ended in SIGNOFF OPEN with the three faults caught. It took 66.7 minutes of wall time and 250.5 minutes of CPU (248.4 user, 2.1 system), against the budget of 120. The CPU of each bench, as each prints it, is given below.
+
+| Bench | tt | slow | fast | Total |
+|---|---|---|---|---|
+| loop (loop_cpu_s) | 2086 s | 1702 s | 1674 s | 91 min |
+| pump, nominal (pump_cpu_s) | 545 s | 391 s | 593 s | 25 min |
+| pump, 10 samples a corner | 1491 s | 1143 s | 2111 s | 79 min |
+| osc (osc_cpu_s) | 325 s | 287 s | 296 s | 15 min |
+| buffer, 10 samples a corner | about 210 s | about 205 s | about 209 s | 10.5 min |
+| model (ngspice) | 140 s | 130 s | 134 s | 6.7 min |
+
+The faults took 371 s of wall time and rerun the model bench at three corners and the buffer bench with its samples at three corners. The unit tests took 70 s. The pump bench's divider drive (fb from cml2cmos and a div23_tspc cell) is now its largest item. Its charge runs take about 2.7 times the CPU of the ramp drive, because the 2 GHz clock edges add time points and the cells add devices (doc/notes/pump-bench-cpu.md). The osc and buffer benches take about twice their earlier CPU with the bias leaf in the deck.
+
+Savings not made yet, in the order of their size: a pump mismatch sample that drives fb from the divider cell only near each counted edge, or counts one offset where the nominal zero is known; the settling run at a coarser step with the behavioural oscillator, which moved the errors by up to 0.95 ps at 15 ps; fewer osc runs (the seven Kvco points of the 4.0 GHz band). The CPU times on this machine move by 20 to 40 % with its load, so a comparison of settings must be made within one run or by the count of time points.
