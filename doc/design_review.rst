@@ -206,7 +206,8 @@ come* is not repaired yet and its row or part stays in ``signoff/pending``.
      - The tank rose by 2 to 3.5 MHz after the pump started at 50 ns, which
        the loop followed as a frequency ramp (−57 ps undershoot).
      - high
-     - The loop bench settles the oscillator side alone for 200 ns and starts
+     - The loop bench settles the oscillator side alone (200 ns then, 50 ns
+       on the settling core of C1) and starts
        every later run, the closed loop included, from the state that a run
        before it ended in: slow nodes at their means plus their share of the
        tank kick, less the move that the previous start showed (vctrl about
@@ -288,8 +289,8 @@ come* is not repaired yet and its row or part stays in ``signoff/pending``.
      - DN is 4.3 % low at 0.25 V at slow, and the reset pulse is 163 ps at
        typical and 232 ps at slow.
      - medium
-     - Built in part: a one-tenth replica branch at the idle-arm voltage
-       sets the UP current in place of the finger trim
+     - Built in part: a replica branch at the idle-arm voltage (one tenth,
+       one fifth since C5) sets the UP current in place of the finger trim
        (``doc/notes/pump-replica-matching.md``). A 136 ps reset pulse was
        tried and taken out, because the charge slope doubled at 0.85 V, so
        the pulse stays near 160 ps at typical
