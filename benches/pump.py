@@ -38,6 +38,13 @@ CLOCK_AMPLITUDE = {"tt": 0.212, "slow": 0.210, "fast": 0.195}
 # edge. Two clock edges precede it, so the divide-by-2 starts with q low.
 FIRST_EDGE     = 1.25e-9
 CLOCK_PHASE    = 180                    # degrees at t = 0
+# The clock runs in one burst a reference period, from the period's start to
+# the falling crossing after the edge that ends the fb pulse, and rests at its
+# midpoint in between, which cuts the Newton iterations of a run by a quarter
+# to two fifths. Each burst holds four rising edges, so the divide-by-2 keeps
+# its parity. At rest the converter's latch holds its last state and the
+# cell's dynamic nodes hold, also at slow.
+CLOCK_BURST    = 2e-9
 # modin stands for the second cell's modout, one 1 ns pulse a reference
 # period that ends about one cell delay after the planned edge reaches fb.
 MODIN_LEAD     = 950e-12                # rise before the planned fb edge
@@ -72,6 +79,9 @@ CHARGE_STEP    = (19.3e-12, 18.9e-12)
 KLU            = " klu"
 CHARGE_OPTIONS = " reltol=1e-4" + KLU
 QUICK_OP       = ".options noopiter gminsteps=0"
+# The band search starts from the bracket that the nominal run found at each
+# corner, whose two bands are the ones it would reach by bisection.
+BAND_GUESS     = {"tt": 5, "slow": 3, "fast": 7}
 VCO_STOP       = 6.6e-9
 VCO_SETTLE     = 2.8e-9
 VCO_SPAN       = 1e-9                   # swing check over the last two spans
@@ -356,6 +366,23 @@ def warm_schedule(offsets, spacing, warm):
 # -----------------------------------------------------------------------------
 # Decks
 # -----------------------------------------------------------------------------
+def clock_lines(side, middle, amplitude, cycles, stop):
+    """Sine sources in series on one side of the drive, on only over each burst."""
+    steps = []
+    if CLOCK_BURST:
+        for k in range(cycles):
+            if k:
+                steps.append((k * PERIOD, amplitude, CLOCK_PHASE))
+            if k * PERIOD + CLOCK_BURST < stop:
+                steps.append((k * PERIOD + CLOCK_BURST, -amplitude, CLOCK_PHASE + 360 * CLOCK * CLOCK_BURST))
+    nodes = [f"clk{side}{index}" for index in range(len(steps))] + [f"clk{side}src"]
+    lines = [f"Vclk{side}    {nodes[0]:8}0       sin({middle:.4f} {amplitude:.4g} {CLOCK:g} 0 0 {CLOCK_PHASE})"]
+    for index, (start, size, phase) in enumerate(steps, 1):
+        lines.append(f"Vclk{side}{index:<3}{nodes[index]:8}{nodes[index - 1]:8}"
+                     f"sin(0 {size:.4g} {CLOCK:g} {start:.6e} 0 {phase % 360:g})")
+    return lines
+
+
 def log_failures(log):
     """Lines of an ngspice log that void its run."""
     return [line for line in log.splitlines()
@@ -428,9 +455,11 @@ class Bench:
         starts = [FIRST_EDGE + k * PERIOD + delay - MODIN_LEAD for k in range(cycles)]
         modin = window_pwl(starts, MODIN_LEAD + MODIN_LAG, MODIN_EDGE, self.vdd, stop)
         vdd = self.vdd
+        clock = []
+        for side, sign in (("p", 1), ("n", -1)):
+            clock += clock_lines(side, middle, sign * amplitude, cycles, stop)
         return [
-            f"Vclkp   clkpsrc 0       sin({middle:.4f} {amplitude} {CLOCK:g} 0 0 {CLOCK_PHASE})",
-            f"Vclkn   clknsrc 0       sin({middle:.4f} {amplitude} {CLOCK:g} 0 0 {CLOCK_PHASE - 180})",
+            *clock,
             "Xclkp   clkpsrc d2p     0       rppd w=1u l=3.4u m=1 b=0",
             "Xclkn   clknsrc d2n     0       rppd w=1u l=3.4u m=1 b=0",
             "Cwd2p   d2p     0       3f",
@@ -648,19 +677,37 @@ class Bench:
                 known[code] = self.frequency(code, 0.55)
             return known[code]
 
-        low, high = 0, 15
-        while high - low > 1:
-            middle = (low + high) // 2
-            if at(middle) > F_TARGET:
-                low = middle
-            else:
-                high = middle
-        return min((low, high), key=lambda code: abs(at(code) - F_TARGET))
+        return band_search(at, BAND_GUESS.get(self.corner))
 
 
 # -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
+def band_search(at, guess=None):
+    """Band nearest the target, from the bracket at guess and the band above it if that holds.
+
+    Otherwise the bracket is found by bisection over the bands that remain.
+    The frequency falls as the code rises.
+    """
+    low, high = 0, 15
+    if guess is not None:
+        if not 0 <= guess < 15:
+            raise MeasureError(f"no band bracket starts at code {guess!r}")
+        if at(guess) <= F_TARGET:
+            high = guess
+        elif at(guess + 1) > F_TARGET:
+            low = guess + 1
+        else:
+            low, high = guess, guess + 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if at(middle) > F_TARGET:
+            low = middle
+        else:
+            high = middle
+    return min((low, high), key=lambda code: abs(at(code) - F_TARGET))
+
+
 def first_offsets(corner):
     """OFFSETS moved by the corner's whole spacings of FIRST_SHIFT."""
     spacing = OFFSETS[1] - OFFSETS[0]

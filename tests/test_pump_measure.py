@@ -656,3 +656,90 @@ def test_small_band_fails(monkeypatch):
     bench = ring_bench(monkeypatch, lambda time: np.full_like(time, 0.02))
     with pytest.raises(pump.MeasureError):
         bench.frequency(7, 0.55)
+
+
+# -----------------------------------------------------------------------------
+# Band search
+# -----------------------------------------------------------------------------
+def band_table(nearest_high):
+    """Frequencies of 16 bands, 60 MHz apart, with bands up to nearest_high above the target."""
+    return {code: 4.0e9 + (nearest_high - code) * 60e6 + 20e6 for code in range(16)}
+
+
+@pytest.mark.parametrize("bracket, guess", [(3, 3), (3, 7), (3, 0), (12, 3), (12, None), (5, 5)])
+def test_band_search_finds_the_bisection_band(bracket, guess):
+    table = band_table(bracket)
+    asked = []
+
+    def at(code):
+        asked.append(code)
+        return table[code]
+
+    nearest = min(range(16), key=lambda code: abs(table[code] - 4.0e9))
+    assert pump.band_search(at, guess) == nearest
+    if guess == bracket:
+        assert sorted(set(asked)) == [bracket, bracket + 1]
+
+
+def test_band_search_takes_the_nearer_of_the_bracket():
+    table = band_table(6)
+    table[6] = 4.0e9 + 50e6
+    table[7] = 4.0e9 - 10e6
+    assert pump.band_search(table.__getitem__, 6) == 7
+    assert pump.band_search(table.__getitem__, None) == 7
+
+
+@pytest.mark.parametrize("guess", [-1, 15, 16])
+def test_band_search_rejects_a_guess_without_a_bracket(guess):
+    with pytest.raises(pump.MeasureError):
+        pump.band_search(band_table(5).__getitem__, guess)
+
+
+# -----------------------------------------------------------------------------
+# Clock bursts
+# -----------------------------------------------------------------------------
+def clock_value(lines, time):
+    """Sum of the series sine sources of one side, as ngspice evaluates SIN before and after its delay."""
+    total = np.zeros_like(time)
+    for line in lines:
+        fields = line[line.index("sin(") + 4:line.rindex(")")].split()
+        offset, amplitude, frequency, delay, damping, phase = map(float, fields)
+        assert damping == 0
+        phase = math.radians(phase)
+        after = offset + amplitude * np.sin(2 * np.pi * frequency * (time - delay) + phase)
+        total += np.where(time <= delay, offset + amplitude * math.sin(phase), after)
+    return total
+
+
+def test_clock_runs_over_each_burst_and_rests_between():
+    lines = pump.clock_lines("p", 0.98, 0.212, 3, 23.25e-9)
+    time = np.linspace(0, 23.25e-9, 93001)
+    sine = 0.98 + 0.212 * np.sin(2 * np.pi * pump.CLOCK * time + math.radians(pump.CLOCK_PHASE))
+    phase = time % pump.PERIOD
+    burst = phase < pump.CLOCK_BURST
+    value = clock_value(lines, time)
+    assert np.max(np.abs(value - np.where(burst, sine, 0.98))) < 1e-9
+    assert lines[0].split()[1:3] == ["clkp0", "0"] and lines[-1].split()[1] == "clkpsrc"
+    assert len(lines) == 6
+
+
+def test_clock_bursts_end_at_a_falling_crossing_after_the_planned_edge():
+    edge = pump.FIRST_EDGE
+    assert pump.CLOCK_BURST > edge + 0.5 / pump.CLOCK
+    assert (pump.CLOCK_BURST * pump.CLOCK) % 1 == pytest.approx(0, abs=1e-9)
+    time = np.array([pump.CLOCK_BURST - 1e-12])
+    lines = pump.clock_lines("p", 0.98, 0.212, 1, 10e-9)
+    assert clock_value(lines, time)[0] > 0.98
+
+
+def test_clock_sides_are_opposite():
+    time = np.linspace(0, 16e-9, 32001)
+    high = clock_value(pump.clock_lines("p", 0.98, 0.212, 2, 16e-9), time)
+    low = clock_value(pump.clock_lines("n", 0.98, -0.212, 2, 16e-9), time)
+    assert np.max(np.abs(high + low - 2 * 0.98)) < 1e-9
+    assert np.max(high) == pytest.approx(0.98 + 0.212, abs=1e-3)
+
+
+def test_clock_burst_past_the_run_is_left_out():
+    lines = pump.clock_lines("p", 0.98, 0.212, 1, 1.9e-9)
+    assert len(lines) == 1 and lines[0].split()[1:3] == ["clkpsrc", "0"]
