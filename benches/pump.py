@@ -43,8 +43,13 @@ CLOCK_PHASE    = 180                    # degrees at t = 0
 # midpoint in between, which cuts the Newton iterations of a run by a quarter
 # to two fifths. Each burst holds four rising edges, so the divide-by-2 keeps
 # its parity. At rest the converter's latch holds its last state and the
-# cell's dynamic nodes hold, also at slow.
+# cell's dynamic nodes hold, also at slow. The bursts move fb by up to 1 ps
+# at slow and the zeros by less than 0.1 ps, but at 0.55 V the UP and DN
+# pulses nearly cancel, and the spur there moved by about 4 dB when the
+# ripple run's offset moved by 0.1 to 0.8 ps. The nominal run therefore
+# keeps the continuous drive at that point.
 CLOCK_BURST    = 2e-9
+CONTINUOUS_POINTS = (0.55,)
 # modin stands for the second cell's modout, one 1 ns pulse a reference
 # period that ends about one cell delay after the planned edge reaches fb.
 MODIN_LEAD     = 950e-12                # rise before the planned fb edge
@@ -366,20 +371,20 @@ def warm_schedule(offsets, spacing, warm):
 # -----------------------------------------------------------------------------
 # Decks
 # -----------------------------------------------------------------------------
-def clock_lines(side, middle, amplitude, cycles, stop):
-    """Sine sources in series on one side of the drive, on only over each burst."""
+def clock_lines(side, middle, amplitude, phase, cycles, stop, burst=True):
+    """Sine sources in series on one side of the drive, on only over each burst unless burst is false."""
     steps = []
-    if CLOCK_BURST:
+    if burst:
         for k in range(cycles):
             if k:
-                steps.append((k * PERIOD, amplitude, CLOCK_PHASE))
+                steps.append((k * PERIOD, amplitude, phase))
             if k * PERIOD + CLOCK_BURST < stop:
-                steps.append((k * PERIOD + CLOCK_BURST, -amplitude, CLOCK_PHASE + 360 * CLOCK * CLOCK_BURST))
+                steps.append((k * PERIOD + CLOCK_BURST, -amplitude, phase + 360 * CLOCK * CLOCK_BURST))
     nodes = [f"clk{side}{index}" for index in range(len(steps))] + [f"clk{side}src"]
-    lines = [f"Vclk{side}    {nodes[0]:8}0       sin({middle:.4f} {amplitude:.4g} {CLOCK:g} 0 0 {CLOCK_PHASE})"]
-    for index, (start, size, phase) in enumerate(steps, 1):
-        lines.append(f"Vclk{side}{index:<3}{nodes[index]:8}{nodes[index - 1]:8}"
-                     f"sin(0 {size:.4g} {CLOCK:g} {start:.6e} 0 {phase % 360:g})")
+    lines = [f"Vclk{side}   {nodes[0]:8}0       sin({middle:.4f} {amplitude} {CLOCK:g} 0 0 {phase})"]
+    for index, (start, size, shift) in enumerate(steps, 1):
+        lines.append(f"Vclk{side}{index:<2} {nodes[index]:8}{nodes[index - 1]:8}"
+                     f"sin(0 {size:.4g} {CLOCK:g} {start:.6e} 0 {shift % 360:g})")
     return lines
 
 
@@ -401,6 +406,7 @@ class Bench:
         self.quick_op = True
         self.klu = True
         self.delay = DELAY_GUESS
+        self.burst = True
 
     def run(self, name, body, control, outputs, coarse=False):
         # A run of equal steps can land a hair short of a clock breakpoint, where
@@ -456,8 +462,8 @@ class Bench:
         modin = window_pwl(starts, MODIN_LEAD + MODIN_LAG, MODIN_EDGE, self.vdd, stop)
         vdd = self.vdd
         clock = []
-        for side, sign in (("p", 1), ("n", -1)):
-            clock += clock_lines(side, middle, sign * amplitude, cycles, stop)
+        for side, phase in (("p", CLOCK_PHASE), ("n", CLOCK_PHASE - 180)):
+            clock += clock_lines(side, middle, amplitude, phase, cycles, stop, self.burst)
         return [
             *clock,
             "Xclkp   clkpsrc d2p     0       rppd w=1u l=3.4u m=1 b=0",
@@ -746,6 +752,7 @@ def main():
 
     results, offsets = [], first
     for point in POINTS:
+        bench.burst = point not in CONTINUOUS_POINTS
         measured, planned, charges = bench.charge_curve(point, offsets)
         error = zero_crossing(measured, charges)
         locked = zero_crossing(planned, charges)

@@ -712,7 +712,7 @@ def clock_value(lines, time):
 
 
 def test_clock_runs_over_each_burst_and_rests_between():
-    lines = pump.clock_lines("p", 0.98, 0.212, 3, 23.25e-9)
+    lines = pump.clock_lines("p", 0.98, 0.212, pump.CLOCK_PHASE, 3, 23.25e-9)
     time = np.linspace(0, 23.25e-9, 93001)
     sine = 0.98 + 0.212 * np.sin(2 * np.pi * pump.CLOCK * time + math.radians(pump.CLOCK_PHASE))
     phase = time % pump.PERIOD
@@ -728,18 +728,25 @@ def test_clock_bursts_end_at_a_falling_crossing_after_the_planned_edge():
     assert pump.CLOCK_BURST > edge + 0.5 / pump.CLOCK
     assert (pump.CLOCK_BURST * pump.CLOCK) % 1 == pytest.approx(0, abs=1e-9)
     time = np.array([pump.CLOCK_BURST - 1e-12])
-    lines = pump.clock_lines("p", 0.98, 0.212, 1, 10e-9)
+    lines = pump.clock_lines("p", 0.98, 0.212, pump.CLOCK_PHASE, 1, 10e-9)
     assert clock_value(lines, time)[0] > 0.98
 
 
 def test_clock_sides_are_opposite():
     time = np.linspace(0, 16e-9, 32001)
-    high = clock_value(pump.clock_lines("p", 0.98, 0.212, 2, 16e-9), time)
-    low = clock_value(pump.clock_lines("n", 0.98, -0.212, 2, 16e-9), time)
+    high = clock_value(pump.clock_lines("p", 0.98, 0.212, pump.CLOCK_PHASE, 2, 16e-9), time)
+    low = clock_value(pump.clock_lines("n", 0.98, 0.212, pump.CLOCK_PHASE - 180, 2, 16e-9), time)
     assert np.max(np.abs(high + low - 2 * 0.98)) < 1e-9
     assert np.max(high) == pytest.approx(0.98 + 0.212, abs=1e-3)
 
 
 def test_clock_burst_past_the_run_is_left_out():
-    lines = pump.clock_lines("p", 0.98, 0.212, 1, 1.9e-9)
+    lines = pump.clock_lines("p", 0.98, 0.212, pump.CLOCK_PHASE, 1, 1.9e-9)
     assert len(lines) == 1 and lines[0].split()[1:3] == ["clkpsrc", "0"]
+
+
+def test_continuous_clock_is_one_source():
+    lines = pump.clock_lines("n", 0.98, 0.212, 0, 3, 23.25e-9, burst=False)
+    assert lines == ["Vclkn   clknsrc 0       sin(0.9800 0.212 2e+09 0 0 0)"]
+    time = np.linspace(0, 23.25e-9, 9301)
+    assert np.max(np.abs(clock_value(lines, time) - 0.98 - 0.212 * np.sin(2 * np.pi * pump.CLOCK * time))) < 1e-9
