@@ -47,4 +47,4 @@ The clean-clone CI run of commit 8a2d284 (`time bash .ci/run` with an empty HOME
 
 The faults took 371 s of wall time and rerun the model bench at three corners and the buffer bench with its samples at three corners. The unit tests took 70 s. The pump bench's divider drive (fb from cml2cmos and a div23_tspc cell) is now its largest item. Its charge runs take about 2.7 times the CPU of the ramp drive, because the 2 GHz clock edges add time points and the cells add devices (doc/notes/pump-bench-cpu.md). The osc and buffer benches take about twice their earlier CPU with the bias leaf in the deck.
 
-Savings not made yet, in the order of their size: a pump mismatch sample that drives fb from the divider cell only near each counted edge, or counts one offset where the nominal zero is known; the settling run at a coarser step with the behavioural oscillator, which moved the errors by up to 0.95 ps at 15 ps; fewer osc runs (the seven Kvco points of the 4.0 GHz band). The CPU times on this machine move by 20 to 40 % with its load, so a comparison of settings must be made within one run or by the count of time points.
+Savings not made yet, in the order of their size: a pump mismatch sample that counts one offset where the nominal zero is known; the settling run at a coarser step with the behavioural oscillator, which moved the errors by up to 0.95 ps at 15 ps; fewer osc runs (the seven Kvco points of the 4.0 GHz band). The CPU times on this machine move by 20 to 40 % with its load, so a comparison of settings must be made within one run or by the count of time points.

@@ -141,3 +141,56 @@ The CPU times of the bench as committed are given below, from `signoff sim signo
 | fast | 642.3 | 206.9 | 2712 |
 
 The tt sample 5 is the scratch rerun with the default solver (204.8 s), because the run in the table lost its operating point with KLU. The three corners took 6257 s (104 CPU-minutes) on this loaded machine. The bench with the ramp took 1341 s at tt in the loaded run recorded above, about 4000 s for three corners, and 31 CPU-minutes in the clean CI run, so the divider drive is estimated at about 1.5 times that, near 45 CPU-minutes in CI. That is over the 30 minutes that the CI budget leaves the pump bench, and a clean run on a quiet machine was not made.
+
+## Clock bursts
+
+The 2 GHz drive now runs in one burst a reference period, from the start of the period to the falling crossing after the clock edge that ends the fb pulse (2.0 ns, four rising edges), and the sine rests at its midpoint in between. The converter's latch holds its last state at rest, and four rising edges a burst keep the parity of the divide-by-2. Every charge run of a mismatch sample and the nominal charge and ripple runs at 0.25 and 0.85 V take the bursts. The nominal runs at 0.55 V keep the continuous drive, for the reason given below. The band search now starts from the bracket that bisection found at each corner (bands 5 and 6 at tt, 3 and 4 at slow, 7 and 8 at fast), which saves two oscillator runs a corner and picks the same band.
+
+The table below compares single charge runs with the continuous drive and with the bursts (scratch runs on the netlists of the sign-off runs below, schematic, one warm cycle and the pair of offsets named). The time points and Newton iterations are ngspice's own counts of the transient.
+
+| Corner, vctrl, offsets | Drive | Time points | Iterations | Zero (ps) | fb at cycles 2 and 3 (ps) | fb 10–90 % rise, cycle 3 (ps) |
+|---|---|---|---|---|---|---|
+| tt, 0.25 V, 110 and 135 ps | continuous | 2244 | 9272 | −4.054 | 9619.758, 17619.290 | 131.96 |
+| | bursts | 1729 | 5540 | −4.060 | 9619.807, 17619.147 | 131.86 |
+| slow, 0.85 V, 135 and 160 ps | continuous | 1560 | 6426 | −0.478 | 9766.065, 17765.321 | 182.64 |
+| | bursts | 1547 | 4784 | −0.511 | 9766.910, 17766.479 | 183.93 |
+| fast, 0.55 V, 85 and 110 ps | continuous | 2742 | 11405 | −0.401 | 9515.575, 17515.077 | 99.04 |
+| | bursts | 1922 | 6225 | −0.464 | 9515.587, 17515.132 | 99.07 |
+
+The first fb edge, which follows the operating point, is the same in both drives. At slow (125 °C) the latch of cml2cmos keeps clk1 high at rest, and q (4 mV), firstq (−0.16 V), secondq (0.76 V) and mb (1.14 V) of div23_tspc stay within 1 mV from 0.6 ns after the stop to the next burst, in both rests of the run. At tt the latch falls 0.7 ns after the stop, and q rests at 0.13 V. Either state gives the next burst the same four rising edges.
+
+The figures of `signoff sim signoff/lapvane.toml pump --corner CORNER --samples 3 -j 1` (schematic) are given below, before the change (a copy of the bench at 09c441b) and after it. The nominal rows after the change come from `--samples 0` runs with the continuous drive at 0.55 V. The samples were run with bursts at every point, and a scratch rerun of the first fast sample's charge run at 0.25 V with the committed bench gave the same zero to 1e-6 ps. up_ua, dn_ua, Kvco and the band are unchanged at every corner.
+
+| Corner | Run | static_error_ps at 0.25 / 0.55 / 0.85 V, before | After | spur_dbc, before | After |
+|---|---|---|---|---|---|
+| tt | nominal | −3.523 / −5.279 / −3.001 | −3.529 / −5.279 / −3.017 | −75.64 / −86.71 / −71.71 | −76.13 / −86.71 / −71.52 |
+| slow | nominal | −10.351 / −8.694 / −0.478 | −10.395 / −8.694 / −0.524 | −77.81 / −75.22 / −68.03 | −77.58 / −75.22 / −68.43 |
+| fast | nominal | 1.213 / −0.413 / −2.323 | FAST_NOMINAL_ERRORS | −74.40 / −90.19 / −73.68 | FAST_NOMINAL_SPURS |
+| tt | sample 1 | −9.949 / −10.273 / −7.097 | −9.965 / −10.270 / −7.122 | | |
+| tt | sample 2 | −6.747 / −7.791 / −4.217 | −6.816 / −7.766 / −4.258 | | |
+| tt | sample 3 | −0.580 / −1.735 / −0.458 | −0.534 / −1.722 / −0.477 | | |
+| slow | sample 1 | −17.284 / −14.888 / −7.501 | −17.130 / −14.771 / −7.322 | | |
+| slow | sample 2 | −12.455 / −11.040 / −0.121 | −12.465 / −11.193 / −0.201 | | |
+| slow | sample 3 | −7.467 / −5.215 / 1.031 | −7.523 / −5.253 / 0.925 | | |
+| fast | sample 1 | −4.024 / −4.807 / −5.408 | −4.026 / −4.801 / −5.411 | | |
+| fast | sample 2 | −1.005 / −2.070 / −3.335 | −1.030 / −2.072 / −3.341 | | |
+| fast | sample 3 | 4.710 / 2.774 / 0.584 | 4.593 / 2.595 / 0.437 | | |
+
+The largest move of a zero is 0.18 ps (fast sample 3 at 0.55 V). The CPU of those runs is given below. The runs before and after were made about half an hour apart on a machine loaded to 7 or 8 of its 8 CPUs, so the times carry the 20 to 40 % spread of the machine, and the counts above are the better measure.
+
+| Corner | Nominal run, before (s) | After (s) | Sample, mean of 3, before (s) | After (s) |
+|---|---|---|---|---|
+| tt | 562.5 | 416.1 | 121.3 | 98.1 |
+| slow | 413.4 | 352.2 | 115.4 | 103.1 |
+| fast | 614.7 | FAST_NOMINAL_CPU | 165.5 | 119.4 |
+
+At this load the bench at three corners with ten samples would take about 94 CPU-minutes before and 74 after, well over the 30 minutes that the budget leaves it. The following were tried and dropped.
+
+- Bursts that end at the rising crossing 2.25 ns after the period's start. At tt the converter took the stop as a fifth edge, fb came 500 ps early in the second cycle, and the fb check failed the run.
+- Bursts in the nominal runs at 0.55 V. The spur moved by −4.02 dB at slow and −3.66 dB at fast (ripple 0.221 to 0.139 mV and 0.041 to 0.027 mV), because the ripple run's offset moved by 0.81 and 0.08 ps. At 0.25 and 0.85 V it moved by 0.5 dB or less.
+- A burst that restarts 1 ns after the period's start, two rising edges in place of four. fb came 22 ps early at tt and 37 ps early at slow, for 7 % fewer iterations.
+- A 10.7 fF capacitor in place of the second div23_tspc cell, whose clock input took 10.0 to 11.3 fF an edge at slow. The fb edges moved by +0.19, +0.01 and −0.20 ps against the cell (slow, 0.85 V, bursts), more than the 0.1 ps allowed, and the cell's share of the load time is about a tenth.
+- A 38.6 ps step limit with the bursts. The zero moved by −0.38 ps at tt and 0.25 V, for 11 % fewer iterations.
+- reltol 1e-3 with trtol 0.7. The transient iterations fell by 4 %, and the operating point took 1308 iterations in place of 519.
+- A .nodeset from an earlier run's operating point, to skip the 500 source-stepping iterations of each run. ngspice with KLU refuses a .nodeset on nodes without a matrix element, and the run failed.
+- A delay table in place of each sample's delay run (about 4 s) was not tried. The delays of the samples spread over 489 to 533 ps at slow, and a planned delay that far off would move the counted offsets off the sweep's grid, which moves a zero by about 1 ps for 10 ps of grid.

@@ -15,6 +15,8 @@ fb is now the modout of one div23_tspc cell clocked by cml2cmos, with the top le
 
 div2_cml itself driven by the tank was not used, because the tank would add the core's start and its bias settling to every run.
 
+In the mismatch samples and in the nominal runs at 0.25 and 0.85 V the sine runs only from the start of each reference period to the falling crossing after the edge that ends the fb pulse, and rests at its midpoint in between (doc/notes/pump-bench-cpu.md).
+
 ## 2 Divider phase and delay
 
 The sine starts at a falling crossing, and the converter's latch and the cell's dynamic nodes start from initial conditions that match it. The converter then takes the first clock edge at every corner, and the divide-by-2 fires on the planned edge, the third after the start. A sine that starts at its trough gives the AC-coupled converter a one-sided first swing, and in a scratch run at slow the converter then missed every edge until 1.4 ns.
