@@ -44,7 +44,7 @@ CLOCK_PHASE    = 180                    # degrees at t = 0
 # to two fifths. Each burst holds four rising edges, so the divide-by-2 keeps
 # its parity. At rest the converter's latch holds its last state and the
 # cell's dynamic nodes hold, also at slow. The bursts move fb by up to 1 ps
-# at slow and the zeros by less than 0.1 ps, but at 0.55 V the UP and DN
+# at slow and the zeros by less than 0.2 ps, but at 0.55 V the UP and DN
 # pulses nearly cancel, and the spur there moved by about 4 dB when the
 # ripple run's offset moved by 0.1 to 0.8 ps. The nominal run therefore
 # keeps the continuous drive at that point.

@@ -165,7 +165,7 @@ The figures of `signoff sim signoff/lapvane.toml pump --corner CORNER --samples 
 |---|---|---|---|---|---|
 | tt | nominal | −3.523 / −5.279 / −3.001 | −3.529 / −5.279 / −3.017 | −75.64 / −86.71 / −71.71 | −76.13 / −86.71 / −71.52 |
 | slow | nominal | −10.351 / −8.694 / −0.478 | −10.395 / −8.694 / −0.524 | −77.81 / −75.22 / −68.03 | −77.58 / −75.22 / −68.43 |
-| fast | nominal | 1.213 / −0.413 / −2.323 | FAST_NOMINAL_ERRORS | −74.40 / −90.19 / −73.68 | FAST_NOMINAL_SPURS |
+| fast | nominal | 1.213 / −0.413 / −2.323 | 1.182 / −0.413 / −2.298 | −74.40 / −90.19 / −73.68 | −74.34 / −90.19 / −73.26 |
 | tt | sample 1 | −9.949 / −10.273 / −7.097 | −9.965 / −10.270 / −7.122 | | |
 | tt | sample 2 | −6.747 / −7.791 / −4.217 | −6.816 / −7.766 / −4.258 | | |
 | tt | sample 3 | −0.580 / −1.735 / −0.458 | −0.534 / −1.722 / −0.477 | | |
@@ -182,7 +182,7 @@ The largest move of a zero is 0.18 ps (fast sample 3 at 0.55 V). The CPU of thos
 |---|---|---|---|---|
 | tt | 562.5 | 416.1 | 121.3 | 98.1 |
 | slow | 413.4 | 352.2 | 115.4 | 103.1 |
-| fast | 614.7 | FAST_NOMINAL_CPU | 165.5 | 119.4 |
+| fast | 614.7 | 454.7 | 165.5 | 119.4 |
 
 At this load the bench at three corners with ten samples would take about 94 CPU-minutes before and 74 after, well over the 30 minutes that the budget leaves it. The following were tried and dropped.
 
