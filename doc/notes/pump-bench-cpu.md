@@ -157,7 +157,7 @@ The table below compares single charge runs with the continuous drive and with t
 | fast, 0.55 V, 85 and 110 ps | continuous | 2742 | 11405 | −0.401 | 9515.575, 17515.077 | 99.04 |
 | | bursts | 1922 | 6225 | −0.464 | 9515.587, 17515.132 | 99.07 |
 
-The first fb edge, which follows the operating point, is the same in both drives. At slow (125 °C) the latch of cml2cmos keeps clk1 high at rest, and q (4 mV), firstq (−0.16 V), secondq (0.76 V) and mb (1.14 V) of div23_tspc stay within 1 mV from 0.6 ns after the stop to the next burst, in both rests of the run. At tt the latch falls 0.7 ns after the stop, and q rests at 0.13 V. Either state gives the next burst the same four rising edges.
+The first fb edge, which follows the operating point, is the same in both drives. At slow (125 °C) the latch of cml2cmos keeps clk1 high at rest, and q (4 mV), secondq (0.76 V) and mb (1.14 V) of div23_tspc stay within 1 mV and firstq (−0.16 V) within 7 mV from 0.6 ns after the stop to the next burst, in both rests of the run. At tt the latch falls 0.7 ns after the stop, and q rests at 0.13 V. Either state gives the next burst the same four rising edges.
 
 The figures of `signoff sim signoff/lapvane.toml pump --corner CORNER --samples 3 -j 1` (schematic) are given below, before the change (a copy of the bench at 09c441b) and after it. The nominal rows after the change come from `--samples 0` runs with the continuous drive at 0.55 V. The samples were run with bursts at every point, and a scratch rerun of the first fast sample's charge run at 0.25 V with the committed bench gave the same zero to 1e-6 ps. up_ua, dn_ua, Kvco and the band are unchanged at every corner.
 
