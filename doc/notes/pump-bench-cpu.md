@@ -184,7 +184,17 @@ The largest move of a zero is 0.18 ps (fast sample 3 at 0.55 V). The CPU of thos
 | slow | 413.4 | 352.2 | 115.4 | 103.1 |
 | fast | 614.7 | 454.7 | 165.5 | 119.4 |
 
-At this load the bench at three corners with ten samples would take about 94 CPU-minutes before and 74 after, well over the 30 minutes that the budget leaves it. The following were tried and dropped.
+At this load the bench at three corners with ten samples would take about 94 CPU-minutes before and 74 after, well over the 30 minutes that the budget leaves it. The bench before and after was also run side by side at fast with `--samples 2 -j 1` each, so both saw the same load, and gave the figures above unchanged with the CPU below.
+
+| Run at fast | Before (s) | After (s) |
+|---|---|---|
+| Charge run at 0.25 V, nominal | 78.1 | 46.7 |
+| Ripple run at 0.25 V | 97.8 | 56.8 |
+| Nominal run | 645.2 | 489.2 |
+| Sample 1 | 191.1 | 112.5 |
+| Sample 2 | 196.9 | 110.4 |
+
+The following were tried and dropped.
 
 - Bursts that end at the rising crossing 2.25 ns after the period's start. At tt the converter took the stop as a fifth edge, fb came 500 ps early in the second cycle, and the fb check failed the run.
 - Bursts in the nominal runs at 0.55 V. The spur moved by −4.02 dB at slow and −3.66 dB at fast (ripple 0.221 to 0.139 mV and 0.041 to 0.027 mV), because the ripple run's offset moved by 0.81 and 0.08 ps. At 0.25 and 0.85 V it moved by 0.5 dB or less.
