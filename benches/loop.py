@@ -232,6 +232,17 @@ def progress(text):
 
 STALL = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.IGNORECASE)
 
+# KLU factors the whole loop and the settling run's detector side faster
+# than the default solver, while the core's smaller matrix gains nothing.
+# The operating point of the detector and the divider cells fails in Newton
+# and gmin stepping at tt and slow and converges only by source stepping, so
+# the whole loop starts with source stepping. A run whose operating point
+# fails with either setting is repeated without it, and the later runs of the
+# bench keep the default.
+KLU_OPTION   = ".options klu"
+QUICK_OP     = ".options noopiter gminsteps=0"
+OP_FAILURES  = ("source stepping failed", "iteration limit reached", "singular matrix")
+
 
 def stalled_at_start(log, within=STEP):
     """True when an ngspice log shows a time step stall within the first step after the start."""
@@ -244,15 +255,45 @@ def stalled_at_start(log, within=STEP):
         return False
 
 
-def simulate(setup, tag, lines, stop, names, largest=STEP):
+def lost_operating_point(log):
+    """True when an ngspice log shows an operating point that did not converge."""
+    text = log.lower()
+    return any(failure in text for failure in OP_FAILURES)
+
+
+def solver_lines(setup, klu, quick):
+    """Option lines of the solver and the operating-point search that a run may use."""
+    lines = [KLU_OPTION] if klu and setup.get("klu", True) else []
+    if quick and setup.get("quick_op", True):
+        lines.append(QUICK_OP)
+    return lines
+
+
+def solver_fallback(setup, klu, quick, log):
+    """Drops the setting that lost an operating point, and says which, or returns None."""
+    if not lost_operating_point(log):
+        return None
+    if quick and setup.get("quick_op", True):
+        setup["quick_op"] = False
+        return "source stepping alone"
+    if klu and setup.get("klu", True):
+        setup["klu"] = False
+        return "KLU"
+    return None
+
+
+def simulate(setup, tag, lines, stop, names, largest=STEP, klu=False, quick=False):
     """Runs a transient to stop and returns the named vectors.
 
     A run that stalls right after its start from .ic values is repeated once
     with a first step ten times shorter, which ngspice takes from the print
-    step. Both runs show their CPU.
+    step. klu takes the KLU solver, and quick starts the operating point
+    with source stepping. Every run shows its CPU.
     """
-    for first in (STEP, STEP / 10):
-        deck = lines + [".save " + " ".join(names), f".tran {first:.3e} {stop:.6e} 0 {largest:.3e}"]
+    first = STEP
+    while True:
+        deck = lines + solver_lines(setup, klu, quick)
+        deck += [".save " + " ".join(names), f".tran {first:.3e} {stop:.6e} 0 {largest:.3e}"]
         deck += control(["run"], ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
                                   f"wrdata {tag}.txt " + " ".join(names)])
         path = write(setup["dir"], f"{tag}.sp", deck)
@@ -263,10 +304,16 @@ def simulate(setup, tag, lines, stop, names, largest=STEP):
             break
         except kit.SimulationError:
             with open(path + ".log") as handle:
-                if first != STEP or not stalled_at_start(handle.read()):
-                    raise
-            progress(f"run {tag} stalled at its start, so it is repeated with a first step of "
-                     f"{first / 10 * 1e12:.1f} ps")
+                log = handle.read()
+            if first == STEP and stalled_at_start(log):
+                first = STEP / 10
+                progress(f"run {tag} stalled at its start, so it is repeated with a first step of "
+                         f"{first * 1e12:.1f} ps")
+                continue
+            dropped = solver_fallback(setup, klu, quick, log)
+            if dropped is None:
+                raise
+            progress(f"run {tag} lost its operating point with {dropped}, so it is repeated without it")
         finally:
             progress(f"run {tag} ended, {cpu_seconds() - mark:.1f} s CPU")
     data = measure.read_wrdata(os.path.join(setup["dir"], f"{tag}.txt"), names)
@@ -566,7 +613,8 @@ def start_run(setup, band, start):
     vdd = setup["vdd"]
     lines = bench(setup, band, pwl_pulse(1e-9, 4e-9, vdd), "0") + initial_lines(start)
     data = simulate(setup, "prerun", lines, LOOP_FROM + T_REF + 2e-9,
-                    ["v(ref)", "v(ref_clk)", "v(div_clk)", "v(xpll.up)", "v(xpll.dn)"])
+                    ["v(ref)", "v(ref_clk)", "v(div_clk)", "v(xpll.up)", "v(xpll.dn)"],
+                    klu=True, quick=True)
     time = data["time"]
     source = measure.crossings(time, data["v(ref)"], vdd / 2)
     buffered = measure.crossings(time, data["v(ref_clk)"], vdd / 2)
@@ -617,7 +665,7 @@ def closed_loop(setup, band, start, start_edge, delay):
     """
     reference, enable, first, stop = loop_drive(start_edge, delay, setup["vdd"])
     lines = bench(setup, band, reference, enable) + initial_lines(start)
-    simulate(setup, "loop", lines, stop, LOOP_NAMES)
+    simulate(setup, "loop", lines, stop, LOOP_NAMES, klu=True, quick=True)
     return os.path.join(setup["dir"], "loop.txt"), first - T_REF / 2
 
 
@@ -699,7 +747,7 @@ def settling_run(setup, fit, rise, delay):
     lines += oscillator_lines(fit, rise, vdd)
     start = {"vctrl": fit["vctrl"], **{node: fit["vctrl"] for node in FILTER_NODES}}
     lines += initial_lines(start) + [".ic v(drift)=0"]
-    simulate(setup, "settling", lines, stop, LOOP_NAMES, largest=SETTLE_STEP)
+    simulate(setup, "settling", lines, stop, LOOP_NAMES, largest=SETTLE_STEP, klu=True)
     return os.path.join(setup["dir"], "settling.txt"), first - T_REF / 2
 
 
@@ -716,7 +764,7 @@ def check_run(setup, band, start, start_edge, delay, settled):
                                                 cycles=CHECK_CYCLES,
                                                 shift=(CHECK_STEP_AT, CHECK_SHIFT))
     lines = bench(setup, band, reference, enable) + initial_lines(start)
-    simulate(setup, "check", lines, stop, CHECK_NAMES)
+    simulate(setup, "check", lines, stop, CHECK_NAMES, klu=True, quick=True)
     return os.path.join(setup["dir"], "check.txt"), first - T_REF / 2
 
 

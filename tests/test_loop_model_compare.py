@@ -219,3 +219,39 @@ def test_a_stall_right_after_the_start_is_seen():
                                  "run simulation(s) aborted\n", "Timestep too small; time = x, timestep = 1e-21\n", ""])
 def test_a_late_stall_or_another_failure_is_not_repeated(log):
     assert not loop.stalled_at_start(log)
+
+
+# solver settings and their fall-back
+
+def test_whole_loop_runs_take_klu_and_source_stepping():
+    assert loop.solver_lines({}, klu=True, quick=True) == [loop.KLU_OPTION, loop.QUICK_OP]
+    assert loop.solver_lines({}, klu=True, quick=False) == [loop.KLU_OPTION]
+    assert loop.solver_lines({}, klu=False, quick=False) == []
+    assert loop.solver_lines({"klu": False, "quick_op": False}, klu=True, quick=True) == []
+
+
+@pytest.mark.parametrize("log", ["Warning: source stepping failed\n", "doAnalyses: iteration limit reached\n"])
+def test_a_lost_operating_point_drops_source_stepping_then_klu(log):
+    setup = {}
+    assert loop.solver_fallback(setup, True, True, log) == "source stepping alone"
+    assert setup == {"quick_op": False}
+    assert loop.solver_fallback(setup, True, True, log) == "KLU"
+    assert setup == {"quick_op": False, "klu": False}
+    assert loop.solver_fallback(setup, True, True, log) is None
+    assert loop.solver_lines(setup, klu=True, quick=True) == []
+
+
+def test_a_run_without_either_setting_is_not_repeated():
+    setup = {}
+    assert loop.solver_fallback(setup, True, False, "Warning: source stepping failed\n") == "KLU"
+    assert setup == {"klu": False}
+    assert loop.solver_fallback({}, False, False, "Warning: source stepping failed\n") is None
+
+
+@pytest.mark.parametrize("log", ["Warning: Dynamic gmin stepping failed\nNote: Source stepping completed\n"
+                                 "doAnalyses: TRAN:  Timestep too small; time = 3.1e-09\n", ""])
+def test_another_failure_keeps_the_solver(log):
+    setup = {}
+    assert not loop.lost_operating_point(log)
+    assert loop.solver_fallback(setup, True, True, log) is None
+    assert setup == {}
