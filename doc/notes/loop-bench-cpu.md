@@ -1,0 +1,80 @@
+# Loop bench CPU over the CI budget
+
+The loop bench took 2086, 1702 and 1674 s of CPU at tt, slow and fast in the clean-clone CI run of 8a2d284 (schematic), 91 CPU-minutes against a share of about 50. Nearly all of it is transient steps, and every run steps at its limit nearly throughout, 7 ps with the tank and 10 ps in the settling run (the 40-cycle run took 49287 time points for 338 ns). A step of the whole loop takes 3.8 Newton iterations, and the evaluation of the transistor models takes nine tenths of the CPU (90 of 102 s of transient in the first 30 ns of the 40-cycle deck at tt).
+
+## 1 Solver and operating point
+
+The whole loop (start run, 40-cycle run and check run) and the settling run now take KLU. The whole loop also starts its operating point with source stepping (`.options noopiter gminsteps=0`). Before, Newton, dynamic gmin stepping and true gmin stepping all failed there at tt and slow, and source stepping then converged. At fast, dynamic gmin stepping converged. A run whose operating point fails with either setting is repeated without it, and the later runs of the bench keep the default. The core runs keep the default solver.
+
+The following runs compare the settings side by side on the decks of the CI run (scratch copies, schematic), each pair run at once on the same machine.
+
+| Deck | Default | Changed | Counts and figures |
+|---|---|---|---|
+| Operating point of the whole loop, tt | 54.9 s | 8.8 s (source stepping and KLU) | 5788 against 1445 iterations (15.4 s without KLU), 294 node voltages within 1 µV |
+| Operating point of the whole loop, fast | 24.2 s | 12.1 s | node voltages within 3 µV |
+| Start run, tt, 26 ns | 156.6 s | 134.3 s (KLU alone) | same delay, divided edges, detector state and rise to 0.01 ps |
+| First 30 ns of the 40-cycle deck, tt, both with source stepping | 118.0 s | 106.3 s | 16527 iterations and 4371 time points in both |
+| First 100 ns of the settling deck, slow | 76.0 s | 68.8 s | 24679 iterations and 10164 time points in both |
+| Trim run, tt, 24 ns (core) | 48.9 s | 51.1 s | KLU took 1460 iterations for the operating point against 416, same frequency to 1 Hz |
+
+KLU alone gains about a tenth on the settling run and on the start run, and 4 % on the transient of the whole loop. Most of the gain on the whole loop comes from the operating point.
+
+## 2 Trials dropped
+
+The following were tried and dropped.
+
+- Kvco runs of 20 ns, reading the frequency from 8 to 16 ns with the charge pulse at 16 ns. The frequencies gave Kvco within 0.14 %, but the vctrl pin of vco_core still draws a current that drifts by about 1 µA over a few nanoseconds at 16 ns, and the capacitance read 0.827 pF at slow and 0.885 pF at fast against 0.3205 and 0.6815 pF with the pulse at 24 ns. The settling run then moved by up to 4.9 ps at slow (scratch run of the bench at slow and fast).
+- The start run inside an open check of the whole loop with the pump disabled, which would give the start run's figures and the open drift from one run. The start deck at tt run to 100 ns with the tank saved (KLU and source stepping) took 366 s, 14339 time points and 54259 iterations, against 173 s for the core's open check and 96 s for the start run in the bench run of section 3 at the same time. It read an open drift of −0.043 MHz against −0.046 MHz on the core.
+- Looser Newton tolerances on the first 30 ns of the 40-cycle deck at tt. abstol 1e-10 cut the iterations by 0.8 %, reltol 2e-3 by 2.9 % (divided edges moved by 0.1 ps), and abstol 1e-10 with vntol 1e-5 by 2.6 %.
+- Steps set by the truncation error in the settling run, in place of the 10 ps limit.
+
+The last was run on the first 100 ns (11 cycles) of the settling deck at slow, against 10164 time points at 10 ps. Every setting below cut the time points but moved the paired errors, the first error alone by 0.2 to 2.1 ps.
+
+| Step limit and options | Time points | Largest change of an error |
+|---|---|---|
+| 40 ps, trtol 2 | 3546 | 2.00 ps |
+| 50 ps, trtol 1 | 3854 | 1.69 ps |
+| 50 ps, chgtol 1e-16 | 4347 | 1.51 ps |
+| 100 ps, trtol 1, reltol 1e-4 | 6405 | 0.57 ps |
+| 50 ps, a 1 pF copy of div_clk to steer the step | 2495 | 7.09 ps |
+| 100 ps, the same copy | 1700 | 2.08 ps |
+
+The following were not run, for the reasons given.
+
+- A first trim guess from the model bench's tank table, and shorter trim, band search or settle runs. Each changes the trim path, and the trim stops anywhere within 0.3 MHz of 4 GHz, so the start state of every closed run would move. The table's lock point lies 32 to 37 mV below the trimmed one at every corner, and its slope (165 to 181 MHz/V) would not have saved the third trim at tt or fast.
+- A coarser tank step. The trim takes up the tank's frequency error at any step, but the lock figures already moved by 0.8 ps between 5 and 7 ps (doc/notes/ci-cpu-budget.md), close to the 1 ps that a saving may move them.
+
+## 3 Figures and CPU of the bench
+
+The table below compares the CI run with `build/venv/bin/python benches/handrun.py benches/loop.py CORNER` on the changed bench (scratch copies of the branch, schematic, one ngspice a corner, with the three corners running at the same time). The copy that ran tt still held the 20 ns Kvco runs of section 2, which tt does not make. The fall-back of section 1 was not needed at any corner.
+
+Every figure that the bench prints came out as in the CI run, except check_vctrl_rise_mv at slow (0.3104 against 0.3105 mV).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| band_code | 5 | 3 | 7 |
+| open_drift_mhz | −0.046 | −0.054 | −0.027 |
+| first_error_ps or settling_first_error_ps | 99.64 | 98.75 | 98.65 |
+| lock_error_ps | 15.27 | 8.87 | 3.08 |
+| power_mw | 11.657 | | |
+| model_error_settling_pct | | 11.27 | 3.87 |
+| model_error_check_pct | | 2.73 | 3.31 |
+| model_error_pct | 9.24 | 11.27 | 3.87 |
+
+The CPU of each group of runs, as the bench prints it, is given below in seconds, for the CI run and then for the changed bench. The machine ran at a load average of about 6 on 8 CPUs, and the core runs, which did not change, took between 14 % less and 21 % more than in CI.
+
+| Run | tt CI | tt now | slow CI | slow now | fast CI | fast now |
+|---|---|---|---|---|---|---|
+| Band search, 6 ns each | 48 | 58 | 51 | 44 | 50 | 50 |
+| Settle, 50 ns | 89 | 94 | 90 | 84 | 93 | 81 |
+| Trims, 24 ns each | 132 | 138 | 90 | 88 | 143 | 148 |
+| Start run, 26 ns | 157 | 96 | 151 | 108 | 129 | 113 |
+| Kvco runs, 28 ns each | | | 104 | 98 | 118 | 98 |
+| Open check, 100 ns | 182 | 173 | 183 | 179 | 185 | 162 |
+| 40-cycle closed loop | 1422 | 1251 | | | | |
+| Settling run, 70 cycles | | | 531 | 507 | 507 | 502 |
+| Check run, 10 cycles | | | 431 | 398 | 393 | 402 |
+| Model bench runs | 56 | 56 | 71 | 62 | 55 | 47 |
+| loop_cpu_s | 2086 | 1865 | 1702 | 1569 | 1674 | 1605 |
+
+The three corners took 5039 s, or 84 minutes, against 91 in CI, and remain far above the share of about 50. What is left is the step count of the runs that make the rows, at about 3.8 Newton iterations a step with the tank and 2.4 in the settling run.
