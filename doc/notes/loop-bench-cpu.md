@@ -48,7 +48,7 @@ The following were not run, for the reasons given.
 
 The table below compares the CI run with `build/venv/bin/python benches/handrun.py benches/loop.py CORNER` on the changed bench (scratch copies of the branch, schematic, one ngspice a corner, with the three corners running at the same time). The copy that ran tt still held the 20 ns Kvco runs of section 2, which tt does not make. The fall-back of section 1 was not needed at any corner.
 
-Every figure that the bench prints came out as in the CI run, except check_vctrl_rise_mv at slow (0.3104 against 0.3105 mV).
+Every figure that the bench prints came out as in the CI run, except check_vctrl_rise_mv at slow (0.3104 against 0.3105 mV). Each changed run took as many time points as in CI (49287 in the 40-cycle run, 14602 and 14526 in the check runs, 59467 and 59472 in the settling runs, 3750 to 3761 in the start runs).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
