@@ -25,7 +25,9 @@ N_DIVIDE    = 32
 T_REF       = N_DIVIDE / F_TARGET
 EDGE        = 250e-12        # 0 to 100 %, so 200 ps from 10 to 90 %
 LEAD        = 100e-12
-CYCLES      = 40
+# The typical run ends one cycle after its window, where the reference edge
+# that closes cycle 26 has been paired.
+CYCLES      = 27
 WINDOW      = (21, 26)
 # 36 steps a tank cycle. The trapezoidal rule then reads the tank 5 MHz low,
 # which the trim takes up in vctrl, and the lock figures stay within 0.8 ps
@@ -1046,8 +1048,8 @@ def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
-def forty_cycle_run(setup, band, start, start_edge, delay):
-    """The 40-cycle transistor run, the run of lock_typical and lock at tt."""
+def typical_run(setup, band, start, start_edge, delay):
+    """The closed transistor run of CYCLES cycles, the run of lock_typical and lock at tt."""
     drift, windows = open_drift(setup, band, start, OPEN_STOP)
     print("loop: open tank " + " ".join(f"{f / 1e6:.2f}" for f in windows) + " MHz", file=sys.stderr)
     print(f"open_drift_mhz = {drift / 1e6:.3f}")
@@ -1061,7 +1063,7 @@ def forty_cycle_run(setup, band, start, start_edge, delay):
     print(f"tail_error_ps = {abs(measure.worst_error(errors, CYCLES - 5, CYCLES)) * 1e12:.2f}")
     if not FIRST_ERROR[0] <= first <= FIRST_ERROR[1]:
         raise kit.SimulationError(f"the first paired error is {first * 1e12:.1f} ps, not 100 +/- 10 ps")
-    print("loop: lock_error_ps and power_mw from the 40-cycle transistor run")
+    print(f"loop: lock_error_ps and power_mw from the {CYCLES}-cycle transistor run")
     print(f"lock_error_ps = {abs(worst) * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
     return errors, windows[0]
@@ -1139,9 +1141,9 @@ def main():
               file=sys.stderr)
         delay, start_edge, rise = start_run(setup, band, start)
         if full:
-            errors, start_hz = forty_cycle_run(setup, band, start, start_edge, delay)
+            errors, start_hz = typical_run(setup, band, start, start_edge, delay)
             compare(setup, band, {
-                "model_error_loop_pct": ("40-cycle transistor run", errors[:CYCLES], LEAD, None, start_hz, LEAD)})
+                "model_error_loop_pct": (f"{CYCLES}-cycle transistor run", errors[:CYCLES], LEAD, None, start_hz, LEAD)})
         else:
             print(f"divided_rise_ps = {rise * 1e12:.1f}")
             fit = oscillator_fit(setup, band, vctrl, frequency, trim)
