@@ -48,9 +48,10 @@ CWLB     lb       0        8f       ; wire 100 um to the loads
 * that leaves the balanced state.
 .ic v(divp)={vdd-0.199} v(divn)={vdd-0.201}
 
-* Direct Newton fails on the operating point of every run at tt and fast, so
-* the search starts with gmin stepping.
-.options method=trap noopiter
+* Direct Newton fails on the operating point of every run, and with the bias
+* leaf in the deck gmin stepping takes 3.6 times the iterations of source
+* stepping, so the search is source stepping alone.
+.options method=trap noopiter gminsteps=0
 
 .control
 set num_threads=1
@@ -119,6 +120,9 @@ let t_stop       = 0
 op
 let supply = v(vdd)
 destroy all
+
+* measured vectors only
+save v(la) v(lb) v(clk0)
 
 * -----------------------------------------------------------------------------
 * Sweep
