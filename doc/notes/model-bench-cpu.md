@@ -33,3 +33,22 @@ The lock time rules out any change to the tank runs themselves. The band search 
 - A detector step of 15 or 20 ps: offset −2.91 or −5.23 ps and reset pulse 150 or 147 ps against −2.01 ps and 160 ps at tt. lock_us did not move for offsets within ±3 ps, but the offset and reset pulse are parameters of the model in their own right.
 
 The wall time beyond the ngspice CPU is the load of the machine and not the bench. A profiled hand run of the present bench at tt took 177.7 s of wall time for 175.0 s of CPU, and its own Python took about 2 s, of which reading the waveform files was 0.4 s.
+
+## KLU and the operating points of the table
+
+The bench was not changed, because neither lever saves more than the load of the machine moves. A run of the present bench at tt (`signoff sim signoff/lapvane.toml model --corner tt -j 1`, schematic) took 117 s of ngspice: 66 s for the probe and the table, 25 s for the detector, 20 s for the growth and ramp runs and 5 s for the rest.
+
+The table's operating points are already cheap, because the start nodes are held by the behavioural sources. Five tank runs replayed in one session from that run's log (bands 8, 3, 12, 0 and 15 at tt) took 53 operating-point iterations a run against about 1490 transient ones, and source stepping alone took 87. The table below compares KLU with the default solver on the same replay and on the bench's other decks, each pair run side by side (scratch copies, tt, schematic).
+
+| Deck | Default solver (s) | KLU (s) | Iterations |
+|---|---|---|---|
+| Five table runs, first pair | 10.31 | 9.76 | 7690 and 7898 |
+| Five table runs, second pair | 10.09 | 9.60 | |
+| probe | 5.87 | 5.61 | 2525 and 2511 |
+| detector | 24.99 | 25.77 | 6051 both |
+| growth | 15.05 | 14.50 | 6590 both |
+| ramp | 4.33 | 4.76 | 1791 both |
+
+KLU saves about 5 % of the table, about 3 s of the bench, and the waveforms of the replayed runs agree within 0.1 nV. On the other decks it changes nothing beyond the noise. KLU lost an operating point in the pump bench, and a session that loses one would need a restart with the other solver, so it was not taken for 3 s. Keeping only the written vectors (`save`) did not change the CPU of the replay either (9.58 to 9.84 s against 9.73 to 9.84 s).
+
+The levers that would bring the bench to 90 s a corner are the length and step of the tank, growth and detector runs, which are recorded above as dropped.

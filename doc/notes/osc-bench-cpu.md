@@ -28,3 +28,39 @@ The following were not taken.
 - A kick of 20 mA in place of 5 mA. The tank reaches full swing at once, but the drift goes on as before, so the count cannot move earlier, and it read 0.12 MHz higher.
 - A count over an earlier window extrapolated along the drift, because the row would then read a fit.
 - reltol 5e-3, which saves 8 % of the iterations by loosening every figure's error bound, and the KLU solver, which saved 0.06 s of factoring in a 4.7 s run.
+
+## Operating points with the bias leaf
+
+With the bias leaf in the deck, the gmin stepping that noopiter starts with took 878 Newton iterations for the operating point of each run at tt, against about 3600 for the 5.2 ns transient. The runs now start their operating points with source stepping alone (`noopiter gminsteps=0`), and the deck keeps only la, lb and clk0. A run whose operating point fails gives no frequency, so the bench then fails. The table below gives the operating-point iterations of the 39 runs, from scratch copies of both decks that stop each transient after 20 ps (schematic).
+
+| Search | tt | slow | fast |
+|---|---|---|---|
+| gmin stepping (before) | 34625 | 11721 | 12094 |
+| source stepping (after) | 9756 | 10033 | 17842 |
+| direct Newton, then dynamic gmin stepping | 34125 | | |
+| gmin stepping in ten steps (`gminsteps=10`) | 19407 | | 27373 |
+
+Source stepping in ten steps (`srcsteps=10`) had not finished the runs at tt and fast after 10 minutes and was stopped. Source stepping saves 24869 iterations at tt and 1688 at slow and costs 5748 at fast, 20809 in all. At tt the whole bench now takes 150196 iterations, of which 140440 are transient, in place of about 175065 (the same transient iterations and the operating points above).
+
+The table below compares `signoff sim signoff/lapvane.toml osc --corner tt,slow,fast -j 1` on a copy of the commit before the change and on the changed deck, run side by side on the same leaf netlists (schematic). The band nearest 4.0 GHz is the same at each corner.
+
+| Figure | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| fmin_ghz | 3.6018 | 3.6018 | 3.50261 | 3.50261 | 3.70011 | 3.70011 |
+| fmax_ghz | 4.294 | 4.294 | 4.21438 | 4.21438 | 4.3692 | 4.3692 |
+| overlap_steps | 1.25988 | 1.25988 | 1.0173 | 1.0173 | 1.49113 | 1.49136 |
+| kvco_mhz_per_v | 199.231 | 199.177 | 195.266 | 195.266 | 189.72 | 189.72 |
+| kvco_min_mhz_per_v | 149.393 | 149.393 | 140.152 | 140.152 | 144.97 | 144.97 |
+| kvco_max_mhz_per_v | 196.654 | 196.6 | 196.57 | 196.57 | 200.714 | 200.714 |
+| swing_min_v | 0.867958 | 0.867959 | 0.810126 | 0.810126 | 0.88488 | 0.88488 |
+| osc_cpu_s | 348 | 288 | 287 | 272 | 327 | 310 |
+
+The pair ran at a load average of 6 to 8 on 8 CPUs, and the three corners took 962 s before and 870 s after. The bench stays well above 180 s a corner.
+
+The failure paths still fail, in scratch copies of the changed deck at tt (schematic). With the core's current pin fed 8 µA in place of the leaf's iout0, every one of the 39 runs reports a swing that is not sustained. With no current into div2_cml, every run reports a division by 0, and with cml2cmos fed from la and lb in place of the divider, every run reports a division by 1.0007 to 1.0011. The bench prints no figures and exits with an error in all three. The earlier test with 1 µA into div2_cml now passes (fmin_ghz 3.60327 against 3.6018), because div2_cml then still divides by 2 over the three clk0 periods from 2.8 ns in every run. It was not run on the deck before the change.
+
+The following were not taken.
+
+- A start of the core's bias nodes at their running values with an earlier count. The tank has not settled when the count reads it. A scratch run of the changed deck to 16 ns (band 6, 0.55 V, tt) counted 3.96522 GHz where the bench counts, but 3.97798 GHz over four cycles from 14.2 ns, still rising by 0.7 MHz/ns, while the tail rose from 0.215 to 0.238 V. A settled start would move every frequency by about 13 MHz.
+- KLU, tried again with the bias leaf in the deck. Factoring took 0.49 to 0.59 s of a 5.3 to 7.5 s run with either solver (band 2, 0.55 V, tt).
+- Fewer Kvco runs. Each of the seven feeds kvco_mhz_per_v, kvco_min_mhz_per_v or kvco_max_mhz_per_v.
