@@ -22,6 +22,8 @@ The table below compares `signoff sim signoff/lapvane.toml buffer --corner tt,sl
 
 The two sample runs were made 35 minutes apart on a machine at a load average of 5 to 8, so their CPU times compare only roughly. In a second pair, the ten tt samples of both decks ran side by side (`--corner tt --samples 10 -j 1` each, load average about 6.5). They took 19.8 to 21.7 s a run before, 20.7 s on average, and 12.0 to 14.4 s after, 13.1 s on average, so a run takes 63 % of its CPU before, as the iteration counts give. CI would take about 33 runs of 13 s, or 7 minutes, for the bench and as much again for the fault.
 
+The clk_buf_load fault still fails duty_cycle. With tests/faults/clk_buf_load.patch applied to a copy of the changed worktree and `make netlist`, `signoff sim signoff/lapvane.toml buffer --corner tt --samples 10 -j 2` read duty_pct = 40.46 to 41.52 % and missed duty_cycle at 39.96 to 42.24 % (mean and three sigma, schematic). The fault's slow and fast corners were not run.
+
 ## 2 Start offset at slow
 
 The run is not brought to 9 s, because the count cannot start earlier without moving the slow figures by more than 0.02 %. The input coupling of clk_buf settles with about 2.3 ns at tt, 2.9 ns at slow and 1.9 ns at fast (fits to the cycle means of gate_p − gate_n in scratch runs of the deck before the change), so 11.5 ns is only four time constants at slow and the count there still reads about 1 mV of the start offset, at about 0.036 % of duty per millivolt.
