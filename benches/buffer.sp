@@ -50,13 +50,13 @@ Cckn     ckn      0        100f
 set num_threads=1
 let failures = 0
 
-* 25 steps a cycle at 4 GHz, then 10 cycles measured from 11.5 ns
-* The clk_buf input coupling (about 0.2 pF into 10 kohm, 2.2 ns) holds the start
-* offset of la and lb at its gates, so the count starts after five time
-* constants, where what is left of it moves the duty cycle by under 0.04 %.
+* 25 steps a cycle at 4 GHz, then 10 cycles measured from 14.5 ns
+* The clk_buf input coupling (about 0.2 pF into 10 kohm, 2.3 ns at tt and
+* 2.9 ns at slow) holds the start offset of la and lb at its gates, so the
+* count starts after five time constants of the slow corner.
 * A 5 ps step reads the same duty to 0.012 % at 1.6 times the iterations.
-let t_begin = 11.5n
-let t_end   = 14.5n
+let t_begin = 14.5n
+let t_end   = 17.5n
 save v(ckp) v(ckn) i(vbuf) v(vdd)
 tran 10p $&t_end 0 10p
 let diff = v(ckp) - v(ckn)

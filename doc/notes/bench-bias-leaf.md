@@ -4,7 +4,7 @@ The osc and buffer benches fed vco_core, div2_cml and clk_buf from three ideal c
 
 The buffer bench also read its duty cycle from 1.5 to 4.5 ns. The operating point holds la and lb 84 mV apart to start the tank, and the clk_buf input coupling (about 0.2 pF into 10 kΩ, 2.2 ns) keeps that offset at the buffer's gates, so the count read the decay of the start as well as the buffer.
 
-Both decks now take the three currents from the bias leaf, connected as in the divider bench and the top level. en is tied to vdd, iout0 feeds the core, iout1 div2_cml and iout2 clk_buf, and iout3 and icp are tied to ground. Each of the three lines carries the 20 fF wire estimate of the top level. The buffer bench runs to 14.5 ns and counts its ten cycles from 11.5 ns, five time constants of the coupling, and it reads swing and power over 11.5 to 14.5 ns.
+Both decks now take the three currents from the bias leaf, connected as in the divider bench and the top level. en is tied to vdd, iout0 feeds the core, iout1 div2_cml and iout2 clk_buf, and iout3 and icp are tied to ground. Each of the three lines carries the 20 fF wire estimate of the top level. The buffer bench runs to 17.5 ns and counts its ten cycles from 14.5 ns, five time constants of the coupling at slow, and it reads swing and power over 14.5 to 17.5 ns.
 
 Each deck prints the CPU of its own ngspice process (osc_cpu_s, buffer_cpu_s). The rusage command of the installed ngspice 45 gives wall-clock times only. Its totalcputime prints "Total elapsed time", and its analysis time read 5.2 s for 2.5 s of CPU with a second process on the same core. The deck therefore reads the user and system ticks of ngspice from /proc through a backquoted python3 call. On the osc run at tt it printed 336.7 s against 337.5 s user and 2.3 s system from /usr/bin/time, which also counts the call itself and the end of the run.
 

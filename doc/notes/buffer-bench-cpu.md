@@ -44,3 +44,15 @@ A count from 3 ns would cut a run to about 6 ns and under 9 s, but the slow corn
 - A 7 ps step. The nominal run at tt took 8058 iterations, 77 % of those before, and the duty of twelve runs (nominal and samples 1, 7 and 9 at each corner) moved by at most 0.012 %, no closer than at 10 ps.
 - Source stepping alone for the operating point. It takes 203 iterations in place of 486 (4 % of the run at 10 ps), but a plain deck has no fallback when it fails, and the fault and crossing runs use the same deck.
 - KLU. Factoring takes 1.1 s of the 12.2 s analysis at 10 ps, and KLU gave no factoring gain on the same circuit in the osc bench.
+
+## 4 Count after five time constants at slow
+
+Because 11.5 ns was only four time constants of the input coupling at slow, the count now starts at 14.5 ns, five time constants of the slow corner's 2.9 ns, and the run ends at 17.5 ns. Swing and power are read over the same ten cycles. `signoff sim signoff/lapvane.toml buffer --corner tt,slow,fast --samples 0 -j 3` (schematic) gave the nominal figures below, against the 10 ps deck that counted from 11.5 ns.
+
+| Corner | duty_pct, from 11.5 ns | duty_pct, from 14.5 ns | swing_mv | power_mw | buffer_cpu_s |
+|---|---|---|---|---|---|
+| tt | 49.9964 | 49.993 | 356.35 | 3.9665 | 16.8 |
+| slow | 49.9776 | 49.999 | 432.31 | 4.1177 | 14.7 |
+| fast | 50.0049 | 50.016 | 304.33 | 4.0032 | 19.6 |
+
+The slow figure moves by 0.021 % towards the 50.015 % that the copy with its gates held at their running offset reads from 3 ns on. The three runs ran at once beside a loop bench run, and a run costs about a fifth more than one that ends at 14.5 ns.
