@@ -78,3 +78,9 @@ The CPU of each group of runs, as the bench prints it, is given below in seconds
 | loop_cpu_s | 2086 | 1865 | 1702 | 1569 | 1674 | 1605 |
 
 The three corners took 5039 s, or 84 minutes, against 91 in CI, and remain far above the share of about 50. What is left is the step count of the runs that make the rows, at about 3.8 Newton iterations a step with the tank and 2.4 in the settling run.
+
+## 4 Typical run of 27 cycles
+
+The typical closed run at tt now ends after 27 cycles in place of 40. Its rows read cycles 21 to 26 (lock_error_ps) and the power over the same cycles, and the 27th reference edge closes the window. The cycles after it fed only tail_error_ps, which no row reads, and the model comparison, whose largest difference falls at cycle 10. In the CI run of 8a2d284 the difference over cycles 1 to 27 is the same 9.24 % as over 40 cycles. The run that will stop the reference after its 26th cycle, once the monitor of lapvane_ctrl is built, is a run of its own and is not this one.
+
+`signoff sim signoff/lapvane.toml loop --corner tt -j 1` on the changed bench (schematic, a quiet machine for the closed run) gave band 5 at 0.4244 V, open_drift_mhz −0.046, first_error_ps 99.64, lock_error_ps 15.27, power_mw 11.657 and model_error_pct 9.24, each as in the CI run. tail_error_ps now reads cycles 22 to 27. loop_cpu_s was 1403, against 1865 for the 40-cycle bench in section 3.

@@ -22,4 +22,4 @@ The figures of `signoff sim signoff/lapvane.toml loop --corner CORNER -j 1` on t
 | model_error_pct | 9.18 | 11.21 | 3.79 |
 | loop_cpu_s | 1921 | 1519 | 1644 |
 
-lock_error_ps at tt comes from the 40-cycle transistor run, and at slow and fast from the settling run with the behavioural oscillator and dividers fitted at that corner.
+lock_error_ps at tt comes from the typical closed transistor run (40 cycles then, 27 now), and at slow and fast from the settling run with the behavioural oscillator and dividers fitted at that corner.

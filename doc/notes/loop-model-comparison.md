@@ -15,4 +15,4 @@ On the settling core, `signoff sim signoff/lapvane.toml loop --corner CORNER -j 
 | model_error_check_pct | | 2.56 | 3.09 |
 | model_error_pct | 9.18 | 11.21 | 3.79 |
 
-At tt the 40-cycle run measures no settled error, so the model keeps the detector bench's static offset (−2.01 ps).
+At tt the typical closed run measures no settled error, so the model keeps the detector bench's static offset (−2.01 ps).
