@@ -450,11 +450,13 @@ run that covers it.
        and lb at the buffer's gates while duty was counted from 1.5 ns, which
        biased the mean by 0.6 to 1.2 % at tt, slow and fast.
      - medium
-     - Duty is counted from 11.5 to 14.5 ns, five time constants later, at
-       a 5 ps step that reads within 0.001 % of 1.25 ps.
-     - duty_cycle in the CI run of 8a2d284: 49.1 to 50.9 % at tt,
-       slow and fast (mean ± 3σ of ten samples, schematic). The clk_buf_load fault reads
-       40.1 to 41.8 % at tt with ten samples and is caught in CI.
+     - Duty is counted from 14.5 to 17.5 ns, five time constants of the
+       slow corner's 2.9 ns, at a 10 ps step that reads within 0.014 % of
+       5 ps. Note ``doc/notes/buffer-bench-cpu.md``.
+     - duty_cycle in the CI run of da7a8d5: 49.06 to 50.92 % (tt),
+       49.07 to 50.89 % (slow) and 49.06 to 50.94 % (fast), mean ± 3σ of
+       ten samples, schematic. The clk_buf_load fault is caught in the same
+       run (41.1 % on the nominal models at tt in a scratch run).
    * - C4
      - At slow and fast the model is compared with a run that uses the
        model's own oscillator
@@ -466,8 +468,8 @@ run that covers it.
        command and is compared with the settling run and with the ten-cycle
        transistor check run (same start, same 20 ps shift). The larger
        difference is model_error_pct.
-     - model_agreement in the CI run of 8a2d284: 9.24 % at tt
-       against the 40-cycle run, 11.27 % (settling run) and 2.73 % (check
+     - model_agreement in the CI run of da7a8d5: 9.24 % at tt
+       against the 27-cycle run, 11.27 % (settling run) and 2.73 % (check
        run) at slow, 3.87 and 3.31 % at fast. Note
        ``doc/notes/loop-model-comparison.md``.
    * - C5
@@ -478,15 +480,17 @@ run that covers it.
        stage.
      - medium
      - fb comes from cml2cmos and a div23_tspc cell with their loads,
-       clocked by a 2 GHz sine through div2_cml's load resistor. Initial
+       clocked by a 2 GHz sine through div2_cml's load resistor, in one
+       2 ns burst a reference period except in the nominal runs at 0.55 V
+       (``doc/notes/pump-bench-cpu.md``). Initial
        conditions set the divide-by-2 state, and a short run measures the
        source-to-fb delay in every run (370, 519 and 266 ps at tt, slow and
        fast). Notes ``doc/notes/pump-divider-drive.md`` and
        ``doc/notes/pump-mismatch-slow.md``.
-     - static_error in the CI run of 8a2d284: −3.5/−5.3/−3.0 ps
+     - static_error in the CI run of da7a8d5: −3.5/−5.3/−3.0 ps
        (tt), −10.4/−8.7/−0.5 ps (slow), +1.2/−0.4/−2.3 ps (fast).
-       static_error_mismatch: −21.6 to 12.1 ps (tt), −16.1 to 17.0 ps
-       (fast), and −35.9 to 18.9 ps at slow, which is unmet and pending
+       static_error_mismatch: −21.6 to 12.1 ps (tt), −16.1 to 16.9 ps
+       (fast), and −36.0 to 18.9 ps at slow, which is unmet and pending
        after the recorded attempts.
    * - C6
      - CI leaves little room for what is still to come
@@ -494,14 +498,16 @@ run that covers it.
        about half of each loop corner in core runs that wait for the tank.
      - medium
      - C1's short core runs, a 7 ps step in the tank runs, a trim that stops
-       within 0.3 MHz, and no Kvco runs at tt. Every bench prints its CPU.
-       Note ``doc/notes/ci-cpu-budget.md``.
-     - Not met. The clean-clone CI run of 8a2d284 took 250.5 CPU-minutes
-       and 66.7 minutes on 8 cores. The core runs that wait for the tank
-       fell from 1317/803/870 s to 338/311/372 s (tt/slow/fast), and the
-       loop bench took 91 CPU-minutes in CI, but the pump bench with its
-       divider drive (C5) took 105 and the osc and buffer benches on the
-       bias leaf (C2, C3) 26. Note ``doc/notes/ci-cpu-budget.md``.
+       within 0.3 MHz, and no Kvco runs at tt. KLU and source stepping in
+       the whole-loop runs, a 27-cycle typical run, clock bursts in the
+       pump bench, a 10 ps step in the buffer bench. Every bench prints its
+       CPU. Note ``doc/notes/ci-cpu-budget.md``.
+     - Not met. The clean-clone CI run of da7a8d5 took 197.1 CPU-minutes
+       and 46.7 minutes on 8 cores, against 250.5 for 8a2d284: loop 76,
+       pump 73, osc 14, buffer 8, model 7 and the faults 15 CPU-minutes.
+       The runs that make the rows sit at their step limits, so 120 needs
+       benches that simulate less time. Note
+       ``doc/notes/ci-cpu-budget.md``.
    * - C7
      - The README's main command fails for a new user
      - In a fresh clone ``make loop`` printed nothing for 37 minutes and

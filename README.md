@@ -51,23 +51,23 @@ their reasons in `signoff/pending`.
 | Lock from power-up, worst of 122.5, 125 and 127.5 MHz (µs) | ≤ 20 | 11.45 | 11.45 | 11.50 | model bench, real-number model on schematic blocks |
 | Failed model assertions | 0 | 0 | 0 | 0 | model bench, real-number model |
 | Static phase error at 0.25 / 0.55 / 0.85 V (ps) | ±25 | −3.5 / −5.3 / −3.0 | −10.4 / −8.7 / −0.5 | +1.2 / −0.4 / −2.3 | pump bench, fb from the divider cell, schematic |
-| Static phase error, mean ± 3σ of 10 samples, worst point (ps) | ±25 | −21.6 to 12.1 | −35.9 to 18.9 (pending) | −16.1 to 17.0 | pump bench, schematic, mismatch |
-| Reference spur, worst of the three points (dBc) | ≤ −42 | −71.7 | −68.0 | −73.7 | pump bench, schematic |
+| Static phase error, mean ± 3σ of 10 samples, worst point (ps) | ±25 | −21.6 to 12.1 | −36.0 to 18.9 (pending) | −16.1 to 16.9 | pump bench, schematic, mismatch |
+| Reference spur, worst of the three points (dBc) | ≤ −42 | −71.5 | −68.4 | −73.3 | pump bench, schematic |
 | Duty cycle, mean ± 3σ of 10 samples (%) | 47 to 53 | 49.1 to 50.9 | 49.1 to 50.9 | 49.1 to 50.9 | buffer bench on the tank and the bias leaf, schematic, mismatch |
-| Lock error (ps), tt cycles 21 to 26 of the 40-cycle transistor run, slow and fast cycles 65 to 70 of the settling run | ≤ 30 | 15.27 | 8.87 | 3.08 | loop bench, schematic |
+| Lock error (ps), tt cycles 21 to 26 of the 27-cycle transistor run, slow and fast cycles 65 to 70 of the settling run | ≤ 30 | 15.27 | 8.87 | 3.08 | loop bench, schematic |
 | Model agreement, largest paired difference (%) | ≤ 20 | 9.24 | 11.27 | 3.87 | loop bench, real-number model against the schematic runs |
-| Power while locked (mW) | ≤ 35 | 11.66 | | | loop bench, 40-cycle transistor run |
+| Power while locked (mW) | ≤ 35 | 11.66 | | | loop bench, 27-cycle transistor run |
 | Logic bench failures and outputs unknown after reset | 0 and 0 | 0 and 0 | | | logic bench, RTL with the real-number model, Icarus |
 | Core frequency from 50 ns after a kick, largest deviation from its final value (MHz) | (plan 0.2) | 0.119 | 0.080 | 0.187 | `make core-settle`, schematic |
 | UP excess over DN, worst over 0.25 to 0.85 V (%) | (plan 2) | 0.75 | 1.80 | 0.55 | `make cp-bench`, schematic, before the replica branch was doubled |
 | cp_opamp offset sigma at 0.25 / 0.55 / 0.85 V, 10 samples (mV) | | 3.4 / 1.0 / 1.0 | 2.3 / 0.9 / 1.1 | 4.2 / 1.2 / 1.0 | `make opamp-bench`, schematic, mismatch |
 | Icp·R1 drift from −40 to 125 °C (%) | (plan ±5) | 0.22 | 0.27 | 0.15 | `make bias-bench`, schematic |
 
-The rows judged by sign-off come from the clean-clone CI run of commit 8a2d284
+The rows judged by sign-off come from the clean-clone CI run of commit da7a8d5
 (`bash .ci/run`, which runs `signoff run signoff/lapvane.toml`), with the
 buffer and pump samples (ten a corner). It ended in SIGNOFF OPEN, with every
-failed item on the pending list. At tt the 40-cycle transistor run gives a
-first paired error of 99.64 ps, a tail error of 10.54 ps and an open drift of
+failed item on the pending list. At tt the 27-cycle transistor run gives a
+first paired error of 99.64 ps, a tail error of 14.76 ps (cycles 22 to 27) and an open drift of
 −0.046 MHz, in band 5 at 0.4244 V. At slow the settling run reads 8.87 ps, and
 the ten-cycle transistor run counts 32 tank cycles in every divided cycle and
 pulls a 19.7 ps shift back by 11.4 ps. At fast the settling run reads 3.08 ps
@@ -76,16 +76,17 @@ The model differs from the settling runs by 11.27 % (slow) and 3.87 % (fast),
 and from the check runs by 2.73 % and 3.31 % of the shift. The pump bench
 measures a source-to-fb delay of 370, 519 and 266 ps at tt, slow and fast.
 
-That run took 66.7 minutes of wall time on 8 cores and 250.5 minutes of CPU
-(248.4 user, 2.1 system), against a budget of 120. The budget is not met. The
-loop bench took 2086 s of CPU at tt, 1702 s at slow and 1674 s at fast (91
-minutes), the pump bench 6274 s with its divider drive and its 30 samples (105
-minutes), the osc bench 325, 287 and 296 s, the buffer bench about 21 s a
-sample (10.5 minutes), the model bench 130 to 140 s of ngspice a corner, and
-the faults 371 s of wall time. Each bench prints its own CPU (loop_cpu_s,
-pump_cpu_s, osc_cpu_s, buffer_cpu_s, and the model bench's `cpu seconds` line).
-The machine's load stretches these times: the same 40-cycle loop run took
-1422 s here and 940 s in an earlier CI run at a finer step.
+That run took 46.7 minutes of wall time on 8 cores and 197.1 minutes of CPU
+(195.6 user, 1.5 system), against a budget of 120. The budget is not met. The
+loop bench took 1480 s of CPU at tt, 1486 s at slow and 1589 s at fast (76
+minutes), the pump bench 4351 s with its 30 samples (73 minutes), the osc bench
+279, 275 and 299 s, the buffer bench 488 s for its 30 samples, the model bench
+134 to 149 s of ngspice a corner, and the faults 294 s of wall time (the
+clk_buf_load fault reran the 30 buffer samples in 467 s and the
+pump_reference_doubled fault the model bench in 418 s of ngspice). Each bench
+prints its own CPU (loop_cpu_s, pump_cpu_s, osc_cpu_s, buffer_cpu_s, and the
+model bench's `cpu seconds` line). The machine's load stretches these times by
+20 to 40 %.
 
 The slow corner's static error under mismatch stays unmet. The divider drive
 moves every slow point by about −8.5 ps, and the spread of about 6 ps sigma is
@@ -112,7 +113,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages in a virtual environment (`build/venv`), builds the leaf netlists and runs the loop bench at typical, printing each simulation run as it starts and ends with its CPU, then its figures; it exits 0 when the loop locks and non-zero when the bench fails (about 32 minutes of CPU) |
+| `make loop` | installs the Python packages in a virtual environment (`build/venv`), builds the leaf netlists and runs the loop bench at typical, printing each simulation run as it starts and ends with its CPU, then its figures; it exits 0 when the loop locks and non-zero when the bench fails (about 25 minutes of CPU) |
 | `make test` | the same set-up, then the unit tests and `signoff run` on every configuration in `signoff/` (called by `.ci/run`) |
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2
@@ -175,8 +176,8 @@ The benches are listed below with the rows they serve.
 | Bench | Form | Figures |
 |---|---|---|
 | osc | deck `benches/osc.sp`: vco_core with the coil, div2_cml, cml2cmos and clk_buf loads, all fed by the bias leaf, all 16 bands over 0.25 to 0.85 V; fails on a band whose swing is small or falling, or where div2_cml does not divide by 2 | fmin_ghz, fmax_ghz, overlap_steps, Kvco, swing_min_v |
-| pump | command `benches/pump.py`: ref_buf, pfd, bias, cp, cp_opamp and loop_filter, fb from cml2cmos and a div23_tspc cell with their loads (the source-to-fb delay measured at each corner), with the VCO for the local Kvco | static_error_ps and spur_dbc at vctrl of 0.25, 0.55 and 0.85 V, UP and DN currents |
-| buffer | deck `benches/buffer.sp`: clk_buf on vco_core and the coil, fed by the bias leaf, band 6 at 0.55 V, into 100 fF each side, counted from 11.5 ns | duty_pct |
+| pump | command `benches/pump.py`: ref_buf, pfd, bias, cp, cp_opamp and loop_filter, fb from cml2cmos and a div23_tspc cell with their loads, clocked by a 2 GHz sine in one 2 ns burst a reference period except in the nominal 0.55 V runs (the source-to-fb delay measured at each corner), with the VCO for the local Kvco | static_error_ps and spur_dbc at vctrl of 0.25, 0.55 and 0.85 V, UP and DN currents |
+| buffer | deck `benches/buffer.sp`: clk_buf on vco_core and the coil, fed by the bias leaf, band 6 at 0.55 V, into 100 fF each side, counted from 14.5 ns, five time constants of the input coupling at slow | duty_pct |
 | model | command `benches/model.py`: pump currents, a tank table of 16 bands at three control voltages, the filter fit and the capacitance on vctrl, detector offset and reset pulse, start time from a supply ramp, then the linear and real-number models (`doc/model_bench.md`) | bandwidth_min_mhz, bandwidth_max_mhz, phase_margin_deg, lock_us, assertions |
 | loop | command `benches/loop.py`: the whole transistor loop at typical, the two-run scheme at slow and fast, and the real-number model's step response | lock_error_ps, power_mw, model_error_pct |
 | logic | command `benches/logic.py`: lapvane_ctrl around the real-number model in Verilator, lint, synthesis and the Icarus reset test | failures, unknowns |
@@ -210,8 +211,8 @@ figures are the largest |error| over cycles 21 to 26 and the supply power over
 those cycles. `benches/plot_loop.py` draws the lock transient of a run
 (`doc/lock_transient_tt.png`).
 
-At slow and fast the whole loop is not run for 40 cycles, because one such run
-takes more than 20 minutes of CPU. The start run gives the rise time of div_clk.
+At slow and fast the whole loop is not run to lock, because 70 cycles of it
+would take more than half an hour of CPU. The start run gives the rise time of div_clk.
 Two corrected 24 ns core runs 60 mV either side of the lock point give the local
 Kvco, and each ends with a charge pulse on vctrl that gives vco_core's load on
 vctrl. A settling run then keeps ref_buf, pfd, cp, cp_opamp, bias and
@@ -225,7 +226,7 @@ unless every divided cycle holds 32 tank cycles, the first error lies within
 shift. At every corner the real-number model, with the block parameters and
 the 16-band tank table that the model bench's own runs measure in the same
 command, repeats the step from the same start. At tt it is compared with the
-40-cycle run. At slow and fast it is compared with the settling run (in percent
+27-cycle run. At slow and fast it is compared with the settling run (in percent
 of the 100 ps step) and with the check run, whose 20 ps shift it repeats (in
 percent of the shift), and model_error_pct is the larger of the two.
 

@@ -12,39 +12,43 @@ The bench prints the start and the CPU of every run it makes (`loop: run NAME en
 
 ## 1 CPU of each run
 
-The table below gives the CPU of each run on the settling core (schematic), from `signoff sim signoff/lapvane.toml loop --corner CORNER -j 1` with the three corners run at once. The machine ran at a load average of 5 to 7 on 8 CPUs, and its times are longer than on a quiet machine: the 40-cycle run took 1345 s at 7 ps here against 940 s at 5 ps in the CI run. No run was made on a quiet machine.
+The table below gives the CPU of each run of the loop bench in the clean-clone CI run of commit da7a8d5 (schematic), as the bench prints it. The whole loop (start, closed and check runs) and the settling run take KLU, and the whole loop starts its operating point with source stepping (doc/notes/loop-bench-cpu.md). The typical closed run ends after 27 cycles, one after its window.
 
 | Run | tt | slow | fast |
 |---|---|---|---|
-| Band search, 6 ns each | 48 s (4 runs) | 41 s (4 runs) | 50 s (4 runs) |
-| Settle, 50 ns | 65 s | 63 s | 67 s |
-| Trims, 24 ns each | 107 s (3 runs) | 68 s (2 runs) | 136 s (3 runs) |
-| Start run, 26 ns of the whole loop | 139 s | 117 s | 146 s |
-| Kvco runs, 28 ns each | | 89 s (2 runs) | 122 s (2 runs and a repeat) |
-| Open check, 100 ns | 166 s | 180 s | 169 s |
-| 40-cycle closed loop | 1345 s | | |
-| Settling run, 70 cycles | | 466 s | 496 s |
-| Check run, 10 cycles | | 434 s | 420 s |
-| Model bench runs (pump, tank table walk, capacitance, detector) | 51 s | 62 s | 39 s |
-| loop_cpu_s | 1921 | 1519 | 1644 |
+| Band search, 6 ns each | 53 s (4 runs) | 48 s (4 runs) | 56 s (4 runs) |
+| Settle, 50 ns | 82 s | 85 s | 88 s |
+| Trims, 24 ns each | 148 s (3 runs) | 96 s (2 runs) | 155 s (3 runs) |
+| Start run, 26 ns of the whole loop | 105 s | 108 s | 111 s |
+| Kvco runs, 28 ns each | | 108 s (2 runs) | 113 s (2 runs and a repeat) |
+| Open check, 100 ns | 178 s | 162 s | 192 s |
+| 27-cycle closed loop | 862 s | | |
+| Settling run, 70 cycles | | 434 s | 446 s |
+| Check run, 10 cycles | | 392 s | 382 s |
+| Model bench runs (pump, tank table walk, capacitance, detector) | 53 s | 55 s | 46 s |
+| loop_cpu_s | 1480 | 1486 | 1589 |
 
-The three corners took 5084 s, or 85 minutes, against the share of 55. The core runs that wait for the tank (settle, trims and open check) now take 338, 311 and 372 s, against 1317, 803 and 870 s for the 200 ns settle, 48 ns trims and longer open checks on the previous core (same machine and step, earlier on the same day). What remains is mostly the runs that make the rows: the 40-cycle closed loop at tt, and the settling and check runs at slow and fast.
+The three corners took 4555 s, or 76 minutes. The runs that make the rows (the closed run at tt, the settling and check runs at slow and fast) take 2516 s of it, and every step of them sits at its step limit, 7 ps with the tank and 10 ps in the settling run. Transistor model evaluation takes about nine tenths of the CPU of a step.
 
 A settling run at a 15 ps step in place of 10 ps (scratch copy of the slow deck of the previous core) took a third fewer steps and moved the paired errors by up to 0.95 ps, which shifts lock_error_ps at slow, so it was not taken.
 
 ## 2 The whole CI
 
-The clean-clone CI run of commit 8a2d284 (`time bash .ci/run` with an empty HOME and CI=true, 8 cores, schematic) ended in SIGNOFF OPEN with the three faults caught. It took 66.7 minutes of wall time and 250.5 minutes of CPU (248.4 user, 2.1 system), against the budget of 120. The CPU of each bench, as each prints it, is given below.
+The clean-clone CI run of commit da7a8d5 (`time bash .ci/run` with an empty HOME and CI=true, 8 cores, schematic) ended in SIGNOFF OPEN with the three faults caught. It took 46.7 minutes of wall time and 197.1 minutes of CPU (195.6 user, 1.5 system), against the budget of 120 and the ceiling of 180. The CPU of each bench, as each prints it, is given below.
 
 | Bench | tt | slow | fast | Total |
 |---|---|---|---|---|
-| loop (loop_cpu_s) | 2086 s | 1702 s | 1674 s | 91 min |
-| pump, nominal (pump_cpu_s) | 545 s | 391 s | 593 s | 25 min |
-| pump, 10 samples a corner | 1491 s | 1143 s | 2111 s | 79 min |
-| osc (osc_cpu_s) | 325 s | 287 s | 296 s | 15 min |
-| buffer, 10 samples a corner | about 210 s | about 205 s | about 209 s | 10.5 min |
-| model (ngspice) | 140 s | 130 s | 134 s | 6.7 min |
+| loop (loop_cpu_s) | 1480 s | 1486 s | 1589 s | 76 min |
+| pump, nominal (pump_cpu_s) | 414 s | 333 s | 379 s | 19 min |
+| pump, 10 samples a corner | 932 s | 951 s | 1343 s | 54 min |
+| osc (osc_cpu_s) | 279 s | 275 s | 299 s | 14 min |
+| buffer, 10 samples a corner | 164 s | 144 s | 180 s | 8 min |
+| model (ngspice) | 149 s | 134 s | 143 s | 7 min |
+| fault clk_buf_load (30 buffer samples) | | | | 8 min |
+| fault pump_reference_doubled (model bench, ngspice) | | | | 7 min |
 
-The faults took 371 s of wall time and rerun the model bench at three corners and the buffer bench with its samples at three corners. The unit tests took 70 s. The pump bench's divider drive (fb from cml2cmos and a div23_tspc cell) is now its largest item. Its charge runs take about 2.7 times the CPU of the ramp drive, because the 2 GHz clock edges add time points and the cells add devices (doc/notes/pump-bench-cpu.md). The osc and buffer benches take about twice their earlier CPU with the bias leaf in the deck.
+The faults took 294 s of wall time, and the unit tests 80 s. The rest, about 4 minutes, is the set-up, the netlists and the Verilator builds. Against the CI run of 8a2d284 (250.5 CPU-minutes) the pump bench fell from 105 to 73 minutes with the clock bursts and the band search from a known bracket (doc/notes/pump-bench-cpu.md), the loop bench from 91 to 76 with KLU, source stepping and the 27-cycle typical run, and the buffer and osc benches by about a third and a tenth (doc/notes/buffer-bench-cpu.md, doc/notes/osc-bench-cpu.md).
 
-Savings not made yet, in the order of their size: a pump mismatch sample that counts one offset where the nominal zero is known; the settling run at a coarser step with the behavioural oscillator, which moved the errors by up to 0.95 ps at 15 ps; fewer osc runs (the seven Kvco points of the 4.0 GHz band). The CPU times on this machine move by 20 to 40 % with its load, so a comparison of settings must be made within one run or by the count of time points.
+Half of the pump's samples add a third charge run at 0.25 V, because the pair of offsets that a sample counts first brackets the nominal zero within 25 ps while the samples spread by about 6 ps sigma (7 of 10 at slow, 5 at fast, 1 at tt).
+
+Savings not made yet, in the order of their size: the first point of a pump sample counted over a wider set of offsets where the added run is likely (a few minutes); one ngspice session for the three points of a sample, which saves two operating points (about 9 % of a sample) but needs the offsets of the later points before the first is counted; the buffer started with its gates at their running offset, which reads duty from 3 ns but needs that offset at each corner and sample; the osc bench's seven Kvco points moved to a make target. None of them brings the whole CI to 120 minutes, which needs the pump's samples or the loop's row runs to simulate less time. The CPU times on this machine move by 20 to 40 % with its load, so a comparison of settings must be made within one run or by the count of time points.
