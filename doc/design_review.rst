@@ -518,5 +518,6 @@ run that covers it.
        ``benches/handrun.py``, which prints each run as it starts and ends
        with its CPU and keeps the bench's own exit status.
      - ``make loop`` in a fresh clone with an empty HOME ended with exit 0
-       after 33 minutes of wall time (loop_cpu_s 1887, settling core,
-       schematic). Note ``doc/notes/loop-main-command.md``.
+       after 26 minutes of wall time (27-cycle typical run, loop_cpu_s
+       1509, lock_error_ps 15.27, schematic, clone of the commit after
+       da7a8d5). Note ``doc/notes/loop-main-command.md``.
