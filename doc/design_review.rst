@@ -519,5 +519,4 @@ run that covers it.
        with its CPU and keeps the bench's own exit status.
      - ``make loop`` in a fresh clone with an empty HOME ended with exit 0
        after 26 minutes of wall time (27-cycle typical run, loop_cpu_s
-       1509, lock_error_ps 15.27, schematic, clone of the commit after
-       da7a8d5). Note ``doc/notes/loop-main-command.md``.
+       1509, lock_error_ps 15.27, schematic, clone of ac18269). Note ``doc/notes/loop-main-command.md``.

@@ -8,4 +8,4 @@ In a fresh clone of this branch with an empty HOME, `make loop` set up, netliste
 
 The same command in a fresh clone of the branch on the settling core ended with exit 0 after 33 minutes of wall time, with the figures of doc/notes/loop-core-runs.md at tt and loop_cpu_s 1887.
 
-With KLU in the whole-loop runs and the 27-cycle typical run (doc/notes/loop-bench-cpu.md), the same command in a fresh clone of the commit after da7a8d5 with an empty HOME ended with exit 0 after 26 minutes of wall time (26.0 CPU-minutes), printing band_code 5, open_drift_mhz −0.046, first_error_ps 99.64, lock_error_ps 15.27, power_mw 11.657, model_error_pct 9.24 and loop_cpu_s 1509 (schematic, tt).
+With KLU in the whole-loop runs and the 27-cycle typical run (doc/notes/loop-bench-cpu.md), the same command in a fresh clone of ac18269 (da7a8d5 with documentation commits) with an empty HOME ended with exit 0 after 26 minutes of wall time (26.0 CPU-minutes), printing band_code 5, open_drift_mhz −0.046, first_error_ps 99.64, lock_error_ps 15.27, power_mw 11.657, model_error_pct 9.24 and loop_cpu_s 1509 (schematic, tt).
