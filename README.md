@@ -86,7 +86,8 @@ clk_buf_load fault reran the 30 buffer samples in 467 s and the
 pump_reference_doubled fault the model bench in 418 s of ngspice). Each bench
 prints its own CPU (loop_cpu_s, pump_cpu_s, osc_cpu_s, buffer_cpu_s, and the
 model bench's `cpu seconds` line). The machine's load stretches these times by
-20 to 40 %.
+20 to 40 %: a second clean-clone run on 4996b5b (documentation changes only)
+gave the same figures in 45.8 minutes and 187.5 CPU-minutes.
 
 The slow corner's static error under mismatch stays unmet. The divider drive
 moves every slow point by about −8.5 ps, and the spread of about 6 ps sigma is

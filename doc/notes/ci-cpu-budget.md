@@ -49,6 +49,8 @@ The clean-clone CI run of commit da7a8d5 (`time bash .ci/run` with an empty HOME
 
 The faults took 294 s of wall time, and the unit tests 80 s. The rest, about 4 minutes, is the set-up, the netlists and the Verilator builds. Against the CI run of 8a2d284 (250.5 CPU-minutes) the pump bench fell from 105 to 73 minutes with the clock bursts and the band search from a known bracket (doc/notes/pump-bench-cpu.md), the loop bench from 91 to 76 with KLU, source stepping and the 27-cycle typical run, and the buffer and osc benches by about a third and a tenth (doc/notes/buffer-bench-cpu.md, doc/notes/osc-bench-cpu.md).
 
+A second clean-clone run on 4996b5b, which changes only documentation and the reason of a project row after da7a8d5, printed the same figure for every row in 45.8 minutes of wall time and 187.5 CPU-minutes (loop 1400/1477/1578 s, pump 3965 s, osc 275/271/284 s, buffer 435 s, faults 288 s of wall time), which shows the spread of the machine between two runs of the same benches.
+
 Half of the pump's samples add a third charge run at 0.25 V, because the pair of offsets that a sample counts first brackets the nominal zero within 25 ps while the samples spread by about 6 ps sigma (7 of 10 at slow, 5 at fast, 1 at tt).
 
 Savings not made yet, in the order of their size: the first point of a pump sample counted over a wider set of offsets where the added run is likely (a few minutes); one ngspice session for the three points of a sample, which saves two operating points (about 9 % of a sample) but needs the offsets of the later points before the first is counted; the buffer started with its gates at their running offset, which reads duty from 3 ns but needs that offset at each corner and sample; the osc bench's seven Kvco points moved to a make target. None of them brings the whole CI to 120 minutes, which needs the pump's samples or the loop's row runs to simulate less time. The CPU times on this machine move by 20 to 40 % with its load, so a comparison of settings must be made within one run or by the count of time points.
