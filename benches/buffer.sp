@@ -54,7 +54,7 @@ let failures = 0
 * The clk_buf input coupling (about 0.2 pF into 10 kohm, 2.3 ns at tt and
 * 2.9 ns at slow) holds the start offset of la and lb at its gates, so the
 * count starts after five time constants of the slow corner.
-* A 5 ps step reads the same duty to 0.012 % at 1.6 times the iterations.
+* A 5 ps step reads the same duty to 0.014 % at 1.6 times the iterations.
 let t_begin = 14.5n
 let t_end   = 17.5n
 save v(ckp) v(ckn) i(vbuf) v(vdd)

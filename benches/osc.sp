@@ -48,9 +48,10 @@ CWLB     lb       0        8f       ; wire 100 um to the loads
 * that leaves the balanced state.
 .ic v(divp)={vdd-0.199} v(divn)={vdd-0.201}
 
-* Direct Newton fails on the operating point of every run, and with the bias
-* leaf in the deck gmin stepping takes 3.6 times the iterations of source
-* stepping, so the search is source stepping alone.
+* Direct Newton fails on the operating point of every run. With the bias leaf
+* in the deck gmin stepping took 3.5 times the iterations of source stepping
+* at tt and fewer at fast, and about 21000 more over the three corners, so
+* the search is source stepping alone.
 .options method=trap noopiter gminsteps=0
 
 .control

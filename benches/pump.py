@@ -41,7 +41,7 @@ CLOCK_PHASE    = 180                    # degrees at t = 0
 # The clock runs in one burst a reference period, from the period's start to
 # the falling crossing after the edge that ends the fb pulse, and rests at its
 # midpoint in between, which cuts the Newton iterations of a run by a quarter
-# to two fifths. Each burst holds four rising edges, so the divide-by-2 keeps
+# to nearly a half. Each burst holds four rising edges, so the divide-by-2 keeps
 # its parity. At rest the converter's latch holds its last state and the
 # cell's dynamic nodes hold, also at slow. The bursts move fb by up to 1 ps
 # at slow and the zeros by less than 0.2 ps, but at 0.55 V the UP and DN
