@@ -71,9 +71,9 @@ FIRST_SHIFT    = {"slow": 2}
 # bracket the zero it expects at each point: the planned offset of the
 # nominal zero (0.25, 0.55, 0.85 V), moved by the sample's own shift at the
 # point before. On the nominal models it counts the nominal run's pair.
-SAMPLE_ZEROS   = {"tt":   (124.65e-12, 122.28e-12, 124.62e-12),
-                  "slow": (148.21e-12, 149.61e-12, 157.62e-12),
-                  "fast": (106.05e-12, 104.26e-12, 102.35e-12)}
+SAMPLE_ZEROS   = {"tt":   (123.92e-12, 122.07e-12, 124.45e-12),
+                  "slow": (148.30e-12, 150.96e-12, 158.39e-12),
+                  "fast": (106.03e-12, 104.42e-12, 102.43e-12)}
 SPUR_CYCLES    = 5                      # the last two are measured
 STEP_MAX       = (4.9e-12, 4.7e-12)     # oscillator runs, the second for a retry
 # Every charge and ripple run integrates by a tighter error bound and a
@@ -494,7 +494,13 @@ class Bench:
         stop = FIRST_EDGE + DELAY_RANGE[1] + 100e-12
         body = "\n".join([
             f"Vdd     vdd     0       {self.vdd}",
-            "Vref    ref     0       0",
+            # ref_buf leads the detector and the drive as in the charge deck,
+            # because the mismatch models draw their values in the order of the
+            # instances. Without it the converter and the cell of a sample drew
+            # other values here, and fb came up to 31 ps from its planned place.
+            "Vref    refsrc  0       0",
+            "Rref    refsrc  refin   50",
+            "Xref    refin   ref     vdd     0       ref_buf",
             "Xpfd    ref     fb      up      upb     dn      dnb     phase_ok vdd 0 pfd",
             *self.divider_lines(1, DELAY_GUESS, stop),
         ]) + "\n"

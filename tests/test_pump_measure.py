@@ -569,6 +569,32 @@ def test_sample_follows_its_shift_from_point_to_point(monkeypatch, capsys):
         max(((zero - 140e-12) * 1e12 for zero in zeros), key=abs), abs=1e-6)
 
 
+def deck_bench(monkeypatch):
+    """A bench that keeps the body of each deck and gives one fb edge at 1.62 ns."""
+    bench = pump.Bench.__new__(pump.Bench)
+    bench.folder, bench.vdd, bench.corner = "unused", 1.2, "tt"
+    bench.delay, bench.burst = 370e-12, True
+    bodies = []
+    time = np.linspace(0, 2.2e-9, 2201)
+    fb = np.where(time >= 1.62e-9, 1.2, 0.0)
+    monkeypatch.setattr(bench, "run", lambda name, body, control, outputs, coarse=False: bodies.append(body))
+    monkeypatch.setattr(pump, "read_columns", lambda path, count: (time, [fb]))
+    return bench, bodies
+
+
+def instances(body):
+    return [line.split()[0] for line in body.splitlines() if line.startswith(("X", "R"))]
+
+
+def test_delay_deck_draws_mismatch_in_the_charge_deck_order(monkeypatch):
+    bench, bodies = deck_bench(monkeypatch)
+    assert bench.measure_delay() == pytest.approx(370e-12, abs=1.5e-12)
+    charge, _, _ = bench.loop_deck(0.25, (110e-12, 135e-12), filtered=False)
+    delay = instances(bodies[0])
+    assert delay[:delay.index("Xdiv2") + 1] == instances(charge)[:delay.index("Xdiv2") + 1]
+    assert "Xref" in delay and delay.index("Xref") < delay.index("Xpfd") < delay.index("Xconv")
+
+
 def test_offsets_follow_the_zero_by_whole_spacings():
     assert pump.centred_offsets(110e-12) == pytest.approx(pump.OFFSETS, abs=1e-18)
     assert pump.centred_offsets(122e-12) == pytest.approx(pump.OFFSETS, abs=1e-18)
