@@ -204,3 +204,37 @@ The following were tried and dropped.
 - reltol 1e-3 with trtol 0.7. The transient iterations fell by 4 %, and the operating point took 1308 iterations in place of 519.
 - A .nodeset from an earlier run's operating point, to skip the 500 source-stepping iterations of each run. ngspice with KLU refuses a .nodeset on nodes without a matrix element, and the run failed.
 - A delay table in place of each sample's delay run (about 4 s) was not tried. The delays of the samples spread over 489 to 533 ps at slow, and a planned delay that far off would move the counted offsets off the sweep's grid, which moves a zero by about 1 ps for 10 ps of grid.
+
+## Sample delay drawn as in the charge runs
+
+In the clean-clone CI run (commit da7a8d5, schematic) 15 charge runs of the 30 mismatch samples were added runs (1 at tt, 7 at slow, 7 at fast), because the first pair did not bracket the sample's zero. The cause was the delay run, not the nominal zeros. The kit's mismatch models draw their values in the order of the instances, and the delay deck had no ref_buf ahead of the detector, so the converter and the div23_tspc cells of a sample drew other values there than in its charge runs. The delay that placed the edges then belonged to another divider, and fb came up to 31 ps from its planned place. The pair follows the planned coordinates, so the zero moved with that error. The table below gives the fb edges of the charge runs against their planned places, from the CI run's waveforms and from the rerun of the same 30 samples with the fix (same netlists and seeds).
+
+| Corner | Nominal run (ps) | Samples, before (ps) | Samples, after (ps) |
+|---|---|---|---|
+| tt | −0.6 to 0.0 | −12.5 to +8.1 | −1.3 to +0.2 |
+| slow | −2.6 to −1.5 | −31.3 to +16.3 | −4.8 to −0.6 |
+| fast | −0.4 to +0.1 | −8.6 to +6.0 | −0.5 to +0.2 |
+
+The delay deck now holds ref_buf with its 50 ohm source ahead of the detector and the drive, as the charge deck does. In a scratch run of slow sample 9 the delay moved from 529.5 to 500.1 ps, where the CI run's charge runs had put fb 30 ps early. The nominal delays are unchanged (by 3e-5 ps at tt, less at slow and fast), so the nominal decks are byte-identical to those before. SAMPLE_ZEROS now holds the planned zeros of the CI run's nominal runs (123.92, 122.07 and 124.45 ps at tt, 148.30, 150.96 and 158.39 ps at slow, 106.03, 104.42 and 102.43 ps at fast), which differ from the old values by up to 1.4 ps.
+
+The 30 samples were rerun one at a time per core on cores 0 and 1 with the CI run's netlists and headers, and the before side was repeated for tt sample 4, slow sample 1 and fast sample 4, which gave the CI figures to the last digit. The table compares the CI run with the rerun. Time points count every run of a sample, and the projected CPU scales the CI run's mean by them, because the rerun's CPU carries another load.
+
+| Corner | Added runs, before | After | Time points a sample, before | After | Sample CPU in CI (s) | Projected (s) | Rerun CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 0 | 4895 | 4740 | 93.2 | 90.3 | 85.7 |
+| slow | 7 | 2 | 5342 | 4636 | 95.1 | 82.5 | 63.5 |
+| fast | 7 | 2 | 6253 | 5437 | 134.3 | 116.8 | 88.4 |
+
+The added runs left are slow samples 3 (0.85 V) and 4 (0.55 V) and fast sample 4 (0.25 and 0.55 V), whose zeros lay 1.0 to 4.2 ps beyond the end of the pair chosen. A first run of three offsets would cost a third more at every sample, about as much as all the added runs left, so the pair was kept.
+
+A sample's static error moves where its delay moved, because the counted offsets move with it in measured coordinates. The 19.3 ps step limit makes a zero follow such a move by about 0.1 ps even for 0.2 ps of delay (fast sample 5), and by up to 0.72 ps for 5 to 29 ps (tt sample 9, −12.1 ps of delay). The table gives the samples whose three points stay within 0.15 ps of the CI run, the largest move of a point, and the mean and three standard deviations of the worst static error over the ten samples, which the mismatch row judges.
+
+| Corner | Samples within 0.15 ps at every point | Largest move (ps) | Mean and 3σ, before (ps) | After (ps) |
+|---|---|---|---|---|
+| tt | 2, 4, 5, 10 | −0.72 | −4.728, 16.845 | −4.913, 17.223 |
+| slow | 7 | +0.65 | −8.533, 27.461 | −8.539, 27.243 |
+| fast | 2, 4, 5, 6, 10 | −0.54 | 0.423, 16.503 | 0.370, 16.602 |
+
+At slow only sample 7 kept its delay within 1 ps, and each point has at least five samples within 0.15 ps (samples 4, 5, 7, 8 and 9 at 0.25 V). The moves are the spread of the sample setting itself, which earlier read up to 0.35 ps from the nominal setting.
+
+One ngspice session for the three charge runs of a sample, with `alter vpoint` and `alter @vref[pwl]` between them, was tried on tt sample 4 and not taken. It gave the same zeros to 1e-4 ps, and ngspice's own analysis time was 79.1 s of the session's 79.9 s, so the model loads that a session saves come to about 1 s a run, 2 to 3 s a sample. The operating point cannot be shared, because each point holds vctrl at another voltage and the delay run has no pump.

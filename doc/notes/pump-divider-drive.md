@@ -21,9 +21,9 @@ In the mismatch samples and in the nominal runs at 0.25 and 0.85 V the sine runs
 
 The sine starts at a falling crossing, and the converter's latch and the cell's dynamic nodes start from initial conditions that match it. The converter then takes the first clock edge at every corner, and the divide-by-2 fires on the planned edge, the third after the start. A sine that starts at its trough gives the AC-coupled converter a one-sided first swing, and in a scratch run at slow the converter then missed every edge until 1.4 ns.
 
-Each run of the bench, nominal or sample, starts with a short delay run (the drive and the pfd, 2.1 ns, ref held low), which measures the delay from the planned clock crossing to fb at half swing and fails when the delay lies outside 150 to 750 ps, that is, when another clock edge fired the cell. The reference edges are then placed by that delay, and every charge and ripple run fails when an fb edge lies more than 100 ps from its planned place.
+Each run of the bench, nominal or sample, starts with a short delay run (the drive, ref_buf and the pfd, 2.1 ns, ref held low), which measures the delay from the planned clock crossing to fb at half swing and fails when the delay lies outside 150 to 750 ps, that is, when another clock edge fired the cell. The reference edges are then placed by that delay, and every charge and ripple run fails when an fb edge lies more than 100 ps from its planned place.
 
-The delays of the nominal runs of `signoff sim signoff/lapvane.toml pump --corner CORNER --samples 0 -j 1` (schematic) are given below. The first three mismatch samples at slow read 489.2, 519.1 and 532.7 ps (scratch delay runs with the kit's mismatch libraries), so each sample measures its own.
+The delays of the nominal runs of `signoff sim signoff/lapvane.toml pump --corner CORNER --samples 0 -j 1` (schematic) are given below. Each mismatch sample measures its own delay. The delay deck holds ref_buf ahead of the detector and the drive, as the charge deck does, because the mismatch models draw their values in the order of the instances. Without it the first three samples at slow read 489.2, 519.1 and 532.7 ps, the delays of other draws of the divider, and their charge runs put fb up to 16 ps from its planned place. They now read 506.5, 508.8 and 519.8 ps (doc/notes/pump-bench-cpu.md).
 
 | Corner | Source to fb (ps) |
 |---|---|
