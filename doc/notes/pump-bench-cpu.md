@@ -238,3 +238,17 @@ A sample's static error moves where its delay moved, because the counted offsets
 At slow only sample 7 kept its delay within 1 ps, and each point has at least five samples within 0.15 ps (samples 4, 5, 7, 8 and 9 at 0.25 V). The moves are the spread of the sample setting itself, which earlier read up to 0.35 ps from the nominal setting.
 
 One ngspice session for the three charge runs of a sample, with `alter vpoint` and `alter @vref[pwl]` between them, was tried on tt sample 4 and not taken. It gave the same zeros to 1e-4 ps, and ngspice's own analysis time was 79.1 s of the session's 79.9 s, so the model loads that a session saves come to about 1 s a run, 2 to 3 s a sample. The operating point cannot be shared, because each point holds vctrl at another voltage and the delay run has no pump.
+
+A shorter lead before the counted pair was tried and dropped. A charge run at tt and 0.25 V with four equal offsets (110 ps, nominal models) gave cycle charges of −7.034, −7.120 and −7.162 fC after one warm cycle. With a clock burst but no reference or modin pulse in the first period, the charges read −6.795, −7.034 and −7.120 fC, the same sequence one cycle later, and fb moved by 0.005 ps. The first counted cycle therefore lacks the pump's own recovery from a pulse pair, not the state of the converter, the cell or the converter's AC-coupled input, so a lead of clock bursts alone saves nothing.
+
+The warm pulse pair was then moved closer to the first counted edge, with the warm reference pulse shortened to half the lead so that it falls before the first counted window. A warm reference pulse of the full 4 ns fell inside that window and moved its charge by 0.67 fC (0.54 ps at tt and 0.25 V). The table gives the static error of two-offset sample runs against the run with a full period of lead, on the nominal netlists of the CI run (scratch runs of the bench's charge_run, pairs 110 and 135 ps at tt, 135 and 160 ps at slow, 85 and 110 ps at fast), and the time points at tt and 0.25 V. Leads of 4 and 3 ns moved the zero at tt and 0.25 V by 0.24 and 1.02 ps.
+
+| Lead (ns) | Time points | tt, 0.25 / 0.55 / 0.85 V (ps) | slow (ps) | fast (ps) |
+|---|---|---|---|---|
+| 8 | 1516 | −4.062 / −5.347 / −3.115 | −10.395 / −8.755 / −0.524 | 1.182 / −0.406 / −2.298 |
+| 6 | 1413 | +0.010 / +0.185 / −0.058 | +0.085 / +0.177 / +0.093 | +0.117 / −0.056 / −0.005 |
+| 5 | 1360 | +0.044 / +0.311 / +0.180 | +0.201 / +0.385 / +0.226 | +0.230 / −0.014 / +0.024 |
+
+Neither lead holds 0.15 ps at every point, for 7 and 10 % fewer time points, so every sample keeps a full reference period of warm cycle.
+
+With the added runs made rare, a sample still takes about 90, 83 and 117 s of CPU at tt, slow and fast under the load of the CI run (projected from its time points above), against the 60 s aimed at. Nearly all of it is the three charge runs, whose time points the 19.3 ps step limit sets.
