@@ -241,7 +241,7 @@ One ngspice session for the three charge runs of a sample, with `alter vpoint` a
 
 A shorter lead before the counted pair was tried and dropped. A charge run at tt and 0.25 V with four equal offsets (110 ps, nominal models) gave cycle charges of −7.034, −7.120 and −7.162 fC after one warm cycle. With a clock burst but no reference or modin pulse in the first period, the charges read −6.795, −7.034 and −7.120 fC, the same sequence one cycle later, and fb moved by 0.005 ps. The first counted cycle therefore lacks the pump's own recovery from a pulse pair, not the state of the converter, the cell or the converter's AC-coupled input, so a lead of clock bursts alone saves nothing.
 
-The warm pulse pair was then moved closer to the first counted edge, with the warm reference pulse shortened to half the lead so that it falls before the first counted window. A warm reference pulse of the full 4 ns fell inside that window and moved its charge by 0.67 fC (0.54 ps at tt and 0.25 V). The table gives the static error of two-offset sample runs against the run with a full period of lead, on the nominal netlists of the CI run (scratch runs of the bench's charge_run, pairs 110 and 135 ps at tt, 135 and 160 ps at slow, 85 and 110 ps at fast), and the time points at tt and 0.25 V. Leads of 4 and 3 ns moved the zero at tt and 0.25 V by 0.24 and 1.02 ps.
+The warm pulse pair was then moved closer to the first counted edge, with the warm reference pulse shortened to half the lead so that it falls before the first counted window. With a 5 ns lead, a warm reference pulse of the full 4 ns fell inside that window and moved its charge by 0.66 fC and the zero by 0.49 ps (tt, 0.25 V). The table gives the static error of two-offset sample runs against the run with a full period of lead, on the nominal netlists of the CI run (scratch runs of the bench's charge_run, pairs 110 and 135 ps at tt, 135 and 160 ps at slow, 85 and 110 ps at fast), and the time points at tt and 0.25 V. Leads of 4 and 3 ns moved the zero at tt and 0.25 V by 0.24 and 1.02 ps.
 
 | Lead (ns) | Time points | tt, 0.25 / 0.55 / 0.85 V (ps) | slow (ps) | fast (ps) |
 |---|---|---|---|---|
