@@ -235,7 +235,7 @@ A sample's static error moves where its delay moved, because the counted offsets
 | slow | 7 | +0.65 | −8.533, 27.461 | −8.539, 27.243 |
 | fast | 2, 4, 5, 6, 10 | −0.54 | 0.423, 16.503 | 0.370, 16.602 |
 
-At slow only sample 7 kept its delay within 1 ps, and each point has at least five samples within 0.15 ps (samples 4, 5, 7, 8 and 9 at 0.25 V). The moves are the spread of the sample setting itself, which earlier read up to 0.35 ps from the nominal setting.
+At slow only sample 7 kept its delay within 1 ps, and each point has at least five samples within 0.15 ps (samples 4, 5, 7, 8 and 9 at 0.25 V). The moves are the spread of the sample setting itself, which earlier read up to 0.35 ps from the nominal setting. The mismatch row's lower end moves from −21.57 to −22.14 ps at tt and from −16.08 to −16.23 ps at fast, and at slow from −35.99 to −35.78 ps, still outside the limit as in the CI run. `signoff sim signoff/lapvane.toml pump --corner slow --samples 3 -j 1`, and the same at fast, gave the CI run's nominal figures unchanged and the rerun's figures for samples 1 to 3.
 
 One ngspice session for the three charge runs of a sample, with `alter vpoint` and `alter @vref[pwl]` between them, was tried on tt sample 4 and not taken. It gave the same zeros to 1e-4 ps, and ngspice's own analysis time was 79.1 s of the session's 79.9 s, so the model loads that a session saves come to about 1 s a run, 2 to 3 s a sample. The operating point cannot be shared, because each point holds vctrl at another voltage and the delay run has no pump.
 
