@@ -215,7 +215,7 @@ In the clean-clone CI run (commit da7a8d5, schematic) 15 charge runs of the 30 m
 | slow | −2.6 to −1.5 | −31.3 to +16.3 | −4.8 to −0.6 |
 | fast | −0.4 to +0.1 | −8.6 to +6.0 | −0.5 to +0.2 |
 
-The delay deck now holds ref_buf with its 50 ohm source ahead of the detector and the drive, as the charge deck does. In a scratch run of slow sample 9 the delay moved from 529.5 to 500.1 ps, where the CI run's charge runs had put fb 30 ps early. The nominal delays are unchanged (by 3e-5 ps at tt, less at slow and fast), so the nominal decks are byte-identical to those before. SAMPLE_ZEROS now holds the planned zeros of the CI run's nominal runs (123.92, 122.07 and 124.45 ps at tt, 148.30, 150.96 and 158.39 ps at slow, 106.03, 104.42 and 102.43 ps at fast), which differ from the old values by up to 1.4 ps.
+The delay deck now holds ref_buf with its 50 ohm source ahead of the detector and the drive, as the charge deck does. In a scratch run of slow sample 9 the delay moved from 529.5 to 500.1 ps, where the CI run's charge runs had put fb 30 ps early. The nominal delays are unchanged (by 3e-5 ps at tt, less at slow and fast), so the nominal decks are byte-identical to those before, and the three nominal runs, repeated with the CI run's netlists, gave its figures to the last digit. SAMPLE_ZEROS now holds the planned zeros of the CI run's nominal runs (123.92, 122.07 and 124.45 ps at tt, 148.30, 150.96 and 158.39 ps at slow, 106.03, 104.42 and 102.43 ps at fast), which differ from the old values by up to 1.4 ps.
 
 The 30 samples were rerun one at a time per core on cores 0 and 1 with the CI run's netlists and headers, and the before side was repeated for tt sample 4, slow sample 1 and fast sample 4, which gave the CI figures to the last digit. The table compares the CI run with the rerun. Time points count every run of a sample, and the projected CPU scales the CI run's mean by them, because the rerun's CPU carries another load.
 
@@ -241,7 +241,7 @@ One ngspice session for the three charge runs of a sample, with `alter vpoint` a
 
 A shorter lead before the counted pair was tried and dropped. A charge run at tt and 0.25 V with four equal offsets (110 ps, nominal models) gave cycle charges of −7.034, −7.120 and −7.162 fC after one warm cycle. With a clock burst but no reference or modin pulse in the first period, the charges read −6.795, −7.034 and −7.120 fC, the same sequence one cycle later, and fb moved by 0.005 ps. The first counted cycle therefore lacks the pump's own recovery from a pulse pair, not the state of the converter, the cell or the converter's AC-coupled input, so a lead of clock bursts alone saves nothing.
 
-The warm pulse pair was then moved closer to the first counted edge, with the warm reference pulse shortened to half the lead so that it falls before the first counted window. With a 5 ns lead, a warm reference pulse of the full 4 ns fell inside that window and moved its charge by 0.66 fC and the zero by 0.49 ps (tt, 0.25 V). The table gives the static error of two-offset sample runs against the run with a full period of lead, on the nominal netlists of the CI run (scratch runs of the bench's charge_run, pairs 110 and 135 ps at tt, 135 and 160 ps at slow, 85 and 110 ps at fast), and the time points at tt and 0.25 V. Leads of 4 and 3 ns moved the zero at tt and 0.25 V by 0.24 and 1.02 ps.
+The warm pulse pair was then moved closer to the first counted edge, with the warm reference pulse shortened to half the lead so that it falls before the first counted window. With a 5 ns lead, a warm reference pulse of the full 4 ns fell inside that window and moved its charge by 0.66 fC and the zero by 0.49 ps (tt, 0.25 V). The table gives the static error of two-offset sample runs with a full period of lead, and its change with shorter leads, on the nominal netlists of the CI run (scratch runs of the bench's charge_run, pairs 110 and 135 ps at tt, 135 and 160 ps at slow, 85 and 110 ps at fast), and the time points at tt and 0.25 V. Leads of 4 and 3 ns moved the zero at tt and 0.25 V by 0.24 and 1.02 ps.
 
 | Lead (ns) | Time points | tt, 0.25 / 0.55 / 0.85 V (ps) | slow (ps) | fast (ps) |
 |---|---|---|---|---|
