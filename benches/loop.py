@@ -37,19 +37,29 @@ VMID        = 0.55
 KVCO_PLAN   = 165e6
 SEARCH_STOP = 6e-9
 SEARCH_FROM = 3.5e-9
+# The search runs of band_code and the band above it bracket the target at
+# these corners, so the search starts there.
+BAND_GUESS  = {"tt": 5, "slow": 3, "fast": 6}
 LOCK_MARGIN = (0.30, 0.80)              # settled lock point kept this far inside the window
 SWING_SPAN  = 1e-9
 SWING_LEAST = 0.2            # V peak to peak across the coil
 SETTLE_STOP = 50e-9          # five time constants of the slowest bias node of the core
 TRIM_STOP   = 24e-9
 TRIM_FROM   = 8e-9
+PROBE_STOP  = 2e-9           # JUMP_CYCLES tank cycles and a margin
 MOVE_STOP   = 24e-9          # first run in a neighbouring band, from the settled band
 KVCO_STOP   = 24e-9
 KVCO_FROM   = 8e-9
 OPEN_STOP   = 100e-9
+OPEN_MARGIN = 0.5e-9         # run past the last whole drift window
 MEAN_CYCLES = 40
 JUMP_CYCLES = 4
 LOOP_FROM   = 16e-9
+# The start run first stops this long after LOOP_FROM and is repeated to
+# its full length only when the divided edge after LOOP_FROM comes later
+# than EDGE_MARGIN before that stop.
+PRERUN_STOP = 6.5e-9
+EDGE_MARGIN = 1e-9
 F_TOLERANCE = 0.3e6          # repeatability of a corrected trim run
 SLOPE_SPAN  = 2e-3
 SLOPE_RANGE = (0.5, 2.0)     # measured slope kept within this share of KVCO_PLAN
@@ -238,11 +248,14 @@ STALL = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.IGNORECASE)
 # than the default solver, while the core's smaller matrix gains nothing.
 # The operating point of the detector and the divider cells fails in Newton
 # and gmin stepping at tt and slow and converges only by source stepping, so
-# the whole loop starts with source stepping. A run whose operating point
-# fails with either setting is repeated without it, and the later runs of the
-# bench keep the default.
+# the whole loop starts with source stepping. The core runs take it too,
+# because it needs about half the iterations of the core's gmin stepping. A
+# run whose operating point fails with either setting is repeated without it,
+# and the later runs of the same side (core or whole loop) keep the default.
 KLU_OPTION   = ".options klu"
 QUICK_OP     = ".options noopiter gminsteps=0"
+LOOP_QUICK   = "quick_op"
+CORE_QUICK   = "core_quick_op"
 OP_FAILURES  = ("source stepping failed", "iteration limit reached", "singular matrix")
 
 
@@ -263,20 +276,24 @@ def lost_operating_point(log):
     return any(failure in text for failure in OP_FAILURES)
 
 
-def solver_lines(setup, klu, quick):
-    """Option lines of the solver and the operating-point search that a run may use."""
+def solver_lines(setup, klu, quick, key=LOOP_QUICK):
+    """Option lines of the solver and the operating-point search that a run may use.
+
+    key names the setting of source stepping, which the core runs and the
+    whole loop keep and drop apart.
+    """
     lines = [KLU_OPTION] if klu and setup.get("klu", True) else []
-    if quick and setup.get("quick_op", True):
+    if quick and setup.get(key, True):
         lines.append(QUICK_OP)
     return lines
 
 
-def solver_fallback(setup, klu, quick, log):
+def solver_fallback(setup, klu, quick, log, key=LOOP_QUICK):
     """Drops the setting that lost an operating point, and says which, or returns None."""
     if not lost_operating_point(log):
         return None
-    if quick and setup.get("quick_op", True):
-        setup["quick_op"] = False
+    if quick and setup.get(key, True):
+        setup[key] = False
         return "source stepping alone"
     if klu and setup.get("klu", True):
         setup["klu"] = False
@@ -284,17 +301,18 @@ def solver_fallback(setup, klu, quick, log):
     return None
 
 
-def simulate(setup, tag, lines, stop, names, largest=STEP, klu=False, quick=False):
+def simulate(setup, tag, lines, stop, names, largest=STEP, klu=False, quick=False, key=LOOP_QUICK):
     """Runs a transient to stop and returns the named vectors.
 
     A run that stalls right after its start from .ic values is repeated once
     with a first step ten times shorter, which ngspice takes from the print
     step. klu takes the KLU solver, and quick starts the operating point
-    with source stepping. Every run shows its CPU.
+    with source stepping under the setting that key names. Every run shows
+    its CPU.
     """
     first = STEP
     while True:
-        deck = lines + solver_lines(setup, klu, quick)
+        deck = lines + solver_lines(setup, klu, quick, key)
         deck += [".save " + " ".join(names), f".tran {first:.3e} {stop:.6e} 0 {largest:.3e}"]
         deck += control(["run"], ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
                                   f"wrdata {tag}.txt " + " ".join(names)])
@@ -312,7 +330,7 @@ def simulate(setup, tag, lines, stop, names, largest=STEP, klu=False, quick=Fals
                 progress(f"run {tag} stalled at its start, so it is repeated with a first step of "
                          f"{first * 1e12:.1f} ps")
                 continue
-            dropped = solver_fallback(setup, klu, quick, log)
+            dropped = solver_fallback(setup, klu, quick, log, key)
             if dropped is None:
                 raise
             progress(f"run {tag} lost its operating point with {dropped}, so it is repeated without it")
@@ -329,6 +347,8 @@ def simulate(setup, tag, lines, stop, names, largest=STEP, klu=False, quick=Fals
 # -----------------------------------------------------------------------------
 
 TANK = ["v(xpll.la)", "v(xpll.lb)", "v(xpll.xcoil.mid)"]
+SLOW = [f"v(xpll.{node})" for node in SLOW_NODES]
+STATE = TANK + SLOW
 
 
 def tank_edges(data):
@@ -336,11 +356,10 @@ def tank_edges(data):
     return measure.crossings(data["time"], difference, 0.0)
 
 
-def core_run(setup, band, start, stop, tag):
+def core_run(setup, band, start, stop, tag, names=STATE):
     """The oscillator side from a start state, pump off and no reference."""
     lines = bench(setup, band, "0 0 1 0", 0, cell="lapvane_core") + initial_lines(start)
-    names = TANK + ["v(xpll.clk1)"] + [f"v(xpll.{node})" for node in SLOW_NODES]
-    return simulate(setup, tag, lines, stop, names)
+    return simulate(setup, tag, lines, stop, names, quick=True, key=CORE_QUICK)
 
 
 def check_division(data, vdd, start, stop):
@@ -409,13 +428,41 @@ def start_correction(data, targets, correction):
     return updated
 
 
+def band_search(at, guess=None):
+    """Band nearest the target, from the bracket at guess when it holds, else by bisection.
+
+    at gives the frequency of a band, which falls as the code rises. The
+    bracket holds when guess reaches the target and the band above does not,
+    which gives the band of the whole bisection with two runs. Otherwise
+    the bisection goes on over the bands on the side that the runs show.
+    """
+    low, high = 0, 15
+    if guess is not None:
+        if not 0 <= guess < 15:
+            raise kit.SimulationError(f"no band bracket starts at code {guess!r}")
+        if at(guess) < F_TARGET:
+            high = guess - 1
+        elif at(guess + 1) >= F_TARGET:
+            low = guess + 1
+        else:
+            low = high = guess
+    while low < high:
+        middle = (low + high + 1) // 2
+        if at(middle) >= F_TARGET:
+            low = middle
+        else:
+            high = middle - 1
+    candidates = [low, low + 1] if low < 15 else [low]
+    return min(candidates, key=lambda code: abs(at(code) - F_TARGET))
+
+
 def find_band(setup):
     """Band nearest the target at vmid; a higher code switches more capacitance in."""
     tried = {}
 
     def at(code):
         if code not in tried:
-            data = core_run(setup, code, kicked(VMID), SEARCH_STOP, f"search_b{code}")
+            data = core_run(setup, code, kicked(VMID), SEARCH_STOP, f"search_b{code}", TANK[:2])
             difference = [a - b for a, b in zip(data["v(xpll.la)"], data["v(xpll.lb)"])]
             try:
                 measure.sustained_swing(data["time"], difference, SEARCH_STOP, SWING_SPAN, SWING_LEAST)
@@ -427,15 +474,7 @@ def find_band(setup):
             tried[code] = measure.frequency(edges, SEARCH_FROM, SEARCH_STOP)
         return tried[code]
 
-    low, high = 0, 15
-    while low < high:
-        middle = (low + high + 1) // 2
-        if at(middle) >= F_TARGET:
-            low = middle
-        else:
-            high = middle - 1
-    candidates = [low, low + 1] if low < 15 else [low]
-    band = min(candidates, key=lambda code: abs(at(code) - F_TARGET))
+    band = band_search(at, BAND_GUESS.get(setup.get("corner")))
     return band, tried[band], at
 
 
@@ -469,11 +508,14 @@ def start_point(setup, band, f_vmid, read, check=True):
     end moves to the neighbouring band, whose first run starts from the
     settled band with the bank bits that change left to the operating point,
     so the tank is settled from the operating point in one band only.
+    The correction needs only the first JUMP_CYCLES cycles after a start, so
+    it is measured by a run of PROBE_STOP, and the first trim starts from
+    the settled run itself.
     Returns the band, the control voltage, the frequency and the start state
     there, the settled points on the way, and the last run with its correction.
     """
     v_now = VMID + (F_TARGET - f_vmid) / KVCO_PLAN
-    data = core_run(setup, band, kicked(v_now), SETTLE_STOP, "settle")
+    data = core_run(setup, band, kicked(v_now), SETTLE_STOP, "settle", STATE + ["v(xpll.clk1)"])
     if check:
         check_division(data, setup["vdd"], SETTLE_STOP - TRIM_STOP + TRIM_FROM, SETTLE_STOP)
     f_now = measure.frequency(tank_edges(data), SETTLE_STOP - TRIM_STOP + TRIM_FROM, SETTLE_STOP)
@@ -494,8 +536,8 @@ def start_point(setup, band, f_vmid, read, check=True):
         f_now = measure.frequency(tank_edges(data), MOVE_STOP - TRIM_STOP + TRIM_FROM, MOVE_STOP)
     points = [(v_now, f_now)]
     start, targets = settled_state(data, v_now, {})
-    data = core_run(setup, band, start, TRIM_STOP, "trim")
-    correction = start_correction(data, targets, {})
+    probe = core_run(setup, band, start, PROBE_STOP, "trim", TANK[:2] + SLOW)
+    correction = start_correction(probe, targets, {})
     slope = KVCO_PLAN
     for attempt in range(TRIM_TRIES):
         v_new = min(max(v_now + (F_TARGET - f_now) / slope, 0.2), 0.9)
@@ -539,7 +581,8 @@ def sensed_run(setup, band, start, tag):
         f"iinject 0 xpll.vctrl pwl(0 0 {on:.6e} 0 {on + 20e-12:.6e} {current:.4g} "
         f"{on + length:.6e} {current:.4g} {on + length + 20e-12:.6e} 0)",
     ]
-    data = simulate(setup, tag, lines, stop, TANK + ["v(xpll.vctrl)", "i(vsense)"])
+    data = simulate(setup, tag, lines, stop, TANK[:2] + ["v(xpll.vctrl)", "i(vsense)"],
+                    quick=True, key=CORE_QUICK)
     frequency = measure.frequency(tank_edges(data), KVCO_FROM, KVCO_STOP)
     capacitance = measure.pin_capacitance(data["time"], data["v(xpll.vctrl)"], data["i(vsense)"],
                                           on - INJECT_WINDOW, on + length + INJECT_WINDOW / 2,
@@ -573,9 +616,14 @@ def oscillator_fit(setup, band, vctrl, frequency, trim):
 
 
 def open_drift(setup, band, start, stop):
-    """Largest move of the free-running tank from its first window after LOOP_FROM, up to stop."""
-    data = core_run(setup, band, start, stop, "open")
-    frequencies = measure.window_frequencies(tank_edges(data), LOOP_FROM, stop, DRIFT_SPAN)
+    """Largest move of the free-running tank from its first window after LOOP_FROM, up to stop.
+
+    The run ends OPEN_MARGIN after the last whole window, because the tail
+    after it is never read.
+    """
+    end = LOOP_FROM + int((stop - LOOP_FROM) / DRIFT_SPAN + 1e-9) * DRIFT_SPAN
+    data = core_run(setup, band, start, end + OPEN_MARGIN, "open", TANK[:2])
+    frequencies = measure.window_frequencies(tank_edges(data), LOOP_FROM, end, DRIFT_SPAN)
     return measure.largest_deviation(frequencies[1:], frequencies[0]), frequencies
 
 
@@ -605,6 +653,11 @@ def detector_release(divided, next_edge, up, dn):
     return before[-1] + 1e-9
 
 
+def edge_seen(divided, stop):
+    """True when a divided edge after LOOP_FROM falls EDGE_MARGIN or more before stop."""
+    return any(LOOP_FROM < t <= stop - EDGE_MARGIN for t in divided)
+
+
 def start_run(setup, band, start):
     """The whole loop from the start state, one reference pulse and the pump off.
 
@@ -614,9 +667,15 @@ def start_run(setup, band, start):
     """
     vdd = setup["vdd"]
     lines = bench(setup, band, pwl_pulse(1e-9, 4e-9, vdd), "0") + initial_lines(start)
-    data = simulate(setup, "prerun", lines, LOOP_FROM + T_REF + 2e-9,
-                    ["v(ref)", "v(ref_clk)", "v(div_clk)", "v(xpll.up)", "v(xpll.dn)"],
-                    klu=True, quick=True)
+    names = ["v(ref)", "v(ref_clk)", "v(div_clk)", "v(xpll.up)", "v(xpll.dn)"]
+
+    # short run first
+    stop = LOOP_FROM + PRERUN_STOP
+    data = simulate(setup, "prerun", lines, stop, names, klu=True, quick=True)
+    if not edge_seen(measure.crossings(data["time"], data["v(div_clk)"], vdd / 2), stop):
+        progress(f"the start run shows no divided edge from {LOOP_FROM * 1e9:.0f} to "
+                 f"{(stop - EDGE_MARGIN) * 1e9:.1f} ns, so it is repeated to its full length")
+        data = simulate(setup, "prerun", lines, LOOP_FROM + T_REF + 2e-9, names, klu=True, quick=True)
     time = data["time"]
     source = measure.crossings(time, data["v(ref)"], vdd / 2)
     buffered = measure.crossings(time, data["v(ref_clk)"], vdd / 2)

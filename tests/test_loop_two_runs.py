@@ -195,13 +195,13 @@ def ring(decay, swing=0.6):
 
 
 def test_band_search_refuses_a_dying_ring(monkeypatch):
-    monkeypatch.setattr(loop, "core_run", lambda setup, code, start, stop, tag: ring(1e9))
+    monkeypatch.setattr(loop, "core_run", lambda setup, code, start, stop, tag, names=None: ring(1e9))
     with pytest.raises(kit.SimulationError, match="does not oscillate"):
         loop.find_band({})
 
 
 def test_band_search_reads_a_sustained_ring(monkeypatch):
-    monkeypatch.setattr(loop, "core_run", lambda setup, code, start, stop, tag: ring(0.0))
+    monkeypatch.setattr(loop, "core_run", lambda setup, code, start, stop, tag, names=None: ring(0.0))
     band, frequency, _ = loop.find_band({})
     assert frequency == pytest.approx(F_TANK, rel=1e-4)
 
