@@ -63,6 +63,11 @@ EDGE_MARGIN = 1e-9
 F_TOLERANCE = 0.3e6          # repeatability of a corrected trim run
 SLOPE_SPAN  = 2e-3
 SLOPE_RANGE = (0.5, 2.0)     # measured slope kept within this share of KVCO_PLAN
+FIRST_SPAN  = 50e-3          # least span for a slope from the long first run
+# A trim runs on as the open check when its frequency step times the doubt
+# of its slope stays within half of F_TOLERANCE.
+PLAN_DOUBT     = 0.15
+MEASURED_DOUBT = 0.03
 TRIM_TRIES  = 8
 DRIFT_LIMIT = 0.2e6
 DRIFT_SPAN  = 2 * T_REF
@@ -500,19 +505,23 @@ def bank_nodes(band, other):
 def start_point(setup, band, f_vmid, read, check=True):
     """Band and vctrl for the target, and the settled start state there.
 
-    A long first run settles every slow node. Each further run starts from the
-    state that the one before ended in, corrected by what the starts before
-    it measured, so a short run reads a settled frequency. The first short
-    run only measures the correction, so every frequency that the search
-    uses comes from a corrected start. A settled lock point near a window
-    end moves to the neighbouring band, whose first run starts from the
-    settled band with the bank bits that change left to the operating point,
-    so the tank is settled from the operating point in one band only.
-    The correction needs only the first JUMP_CYCLES cycles after a start, so
-    it is measured by a run of PROBE_STOP, and the first trim starts from
-    the settled run itself.
+    A long first run settles every slow node. A run of PROBE_STOP from its
+    end state measures the start correction, which needs only the first
+    JUMP_CYCLES cycles. Each trim starts from the state that the run before
+    it ended in, corrected by what the starts before it measured, so a
+    short run reads a settled frequency from a corrected start. A settled
+    lock point near a window end moves to the neighbouring band, whose
+    first run starts from the settled band with the bank bits that change
+    left to the operating point, so the tank is settled from the operating
+    point in one band only.
+
+    The closed runs start where the accepted trim started, so their
+    frequency is the one that trim read. A trim that is likely to be
+    accepted runs on as the open check, and the later runs read it up to
+    TRIM_STOP only, as any trim run.
     Returns the band, the control voltage, the frequency and the start state
-    there, the settled points on the way, and the last run with its correction.
+    there, the settled points on the way, the last trim run with its
+    correction, and the open check run or None.
     """
     v_now = VMID + (F_TARGET - f_vmid) / KVCO_PLAN
     data = core_run(setup, band, kicked(v_now), SETTLE_STOP, "settle", STATE + ["v(xpll.clk1)"])
@@ -538,26 +547,32 @@ def start_point(setup, band, f_vmid, read, check=True):
     start, targets = settled_state(data, v_now, {})
     probe = core_run(setup, band, start, PROBE_STOP, "trim", TANK[:2] + SLOW)
     correction = start_correction(probe, targets, {})
-    slope = KVCO_PLAN
+    slope, doubt = KVCO_PLAN, PLAN_DOUBT
     for attempt in range(TRIM_TRIES):
         v_new = min(max(v_now + (F_TARGET - f_now) / slope, 0.2), 0.9)
         start, targets = settled_state(data, v_new, correction)
-        data = core_run(setup, band, start, TRIM_STOP, f"trim{attempt}")
+        carried = doubt * abs(F_TARGET - f_now) < F_TOLERANCE / 2
+        stop = open_stop(OPEN_STOP) if carried else TRIM_STOP
+        run = core_run(setup, band, start, stop, f"trim{attempt}")
+        data = until(run, TRIM_STOP)
         correction = start_correction(data, targets, correction)
         f_new = measure.frequency(tank_edges(data), TRIM_FROM, TRIM_STOP)
         print(f"loop: band {band}, vctrl {v_new:.4f} V, {f_new / 1e9:.6f} GHz, vctrl start "
               f"{correction['vctrl'] * 1e3:.2f} mV low", file=sys.stderr)
         points.append((v_new, f_new))
         if abs(f_new - F_TARGET) < F_TOLERANCE:
-            return band, v_new, f_new, settled_state(data, v_new, correction)[0], points, (data, correction)
+            return band, v_new, f_new, start, points, (data, correction), run if carried else None
         # The long first run reads a tank that the corrected starts do not
-        # reproduce, and a trim run repeats its frequency only to about
-        # 0.3 MHz, so the slope is measured between trims a SLOPE_SPAN or more
-        # apart and kept within SLOPE_RANGE of the plan. An oscillator that
-        # does not rise with vctrl runs out of tries here, or fails the Kvco runs.
-        if attempt and abs(v_new - v_now) > SLOPE_SPAN:
+        # reproduce by a few tenths of a MHz, and a trim run repeats its
+        # frequency only to about 0.3 MHz. The slope is therefore measured
+        # from the first run only over FIRST_SPAN or more, and between trims
+        # a SLOPE_SPAN or more apart, and kept within SLOPE_RANGE of the plan.
+        # An oscillator that does not rise with vctrl runs out of tries here,
+        # or fails the Kvco runs.
+        if abs(v_new - v_now) > (SLOPE_SPAN if attempt else FIRST_SPAN):
             measured = (f_new - f_now) / (v_new - v_now)
             slope = min(max(measured, SLOPE_RANGE[0] * KVCO_PLAN), SLOPE_RANGE[1] * KVCO_PLAN)
+            doubt = min(doubt, MEASURED_DOUBT)
         v_now, f_now = v_new, f_new
     raise kit.SimulationError(f"no vctrl gives {F_TARGET / 1e9} GHz in band {band}")
 
@@ -615,15 +630,43 @@ def oscillator_fit(setup, band, vctrl, frequency, trim):
             "table": [(v_low, f_low), (vctrl, frequency), (v_high, f_high)]}
 
 
-def open_drift(setup, band, start, stop):
+def open_end(stop):
+    """End of the last whole drift window from LOOP_FROM up to stop."""
+    return LOOP_FROM + int((stop - LOOP_FROM) / DRIFT_SPAN + 1e-9) * DRIFT_SPAN
+
+
+def open_stop(stop):
+    """Length of an open check run up to stop, which ends OPEN_MARGIN after its last window."""
+    return open_end(stop) + OPEN_MARGIN
+
+
+def until(data, stop):
+    """The vectors of a run up to a time, with a point at that time as a run that ends there has."""
+    time = data["time"]
+    keep = sum(1 for t in time if t <= stop * (1 + 1e-12))
+    if keep < 2:
+        raise kit.SimulationError(f"the run holds no two points up to {stop:g} s")
+    cut = {name: list(values[:keep]) for name, values in data.items()}
+    if keep < len(time) and time[keep - 1] < stop:
+        share = (stop - time[keep - 1]) / (time[keep] - time[keep - 1])
+        for name, values in data.items():
+            cut[name].append(values[keep - 1] + share * (values[keep] - values[keep - 1]))
+    return cut
+
+
+def open_drift(setup, band, start, stop, data=None):
     """Largest move of the free-running tank from its first window after LOOP_FROM, up to stop.
 
-    The run ends OPEN_MARGIN after the last whole window, because the tail
-    after it is never read.
+    data is a core run from start that already reaches open_stop(stop),
+    the accepted trim run, or None for a run of its own.
     """
-    end = LOOP_FROM + int((stop - LOOP_FROM) / DRIFT_SPAN + 1e-9) * DRIFT_SPAN
-    data = core_run(setup, band, start, end + OPEN_MARGIN, "open", TANK[:2])
-    frequencies = measure.window_frequencies(tank_edges(data), LOOP_FROM, end, DRIFT_SPAN)
+    if data is None:
+        data = core_run(setup, band, start, open_stop(stop), "open", TANK[:2])
+    elif data["time"][-1] < open_stop(stop) * 0.999:
+        raise kit.SimulationError(f"the open check run ends at {data['time'][-1]:g} s")
+    else:
+        progress("the open check reads the accepted trim run")
+    frequencies = measure.window_frequencies(tank_edges(data), LOOP_FROM, open_end(stop), DRIFT_SPAN)
     return measure.largest_deviation(frequencies[1:], frequencies[0]), frequencies
 
 
@@ -1107,9 +1150,9 @@ def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
-def typical_run(setup, band, start, start_edge, delay):
+def typical_run(setup, band, start, start_edge, delay, carried):
     """The closed transistor run of CYCLES cycles, the run of lock_typical and lock at tt."""
-    drift, windows = open_drift(setup, band, start, OPEN_STOP)
+    drift, windows = open_drift(setup, band, start, OPEN_STOP, carried)
     print("loop: open tank " + " ".join(f"{f / 1e6:.2f}" for f in windows) + " MHz", file=sys.stderr)
     print(f"open_drift_mhz = {drift / 1e6:.3f}")
     if abs(drift) > DRIFT_LIMIT:
@@ -1128,7 +1171,7 @@ def typical_run(setup, band, start, start_edge, delay):
     return errors, windows[0]
 
 
-def two_runs(setup, band, start, start_edge, delay, fit, rise):
+def two_runs(setup, band, start, start_edge, delay, fit, rise, carried):
     """Settling run with the fitted oscillator, then the check run on transistors.
 
     Returns the paired errors of both runs, the settled error and the open
@@ -1150,7 +1193,7 @@ def two_runs(setup, band, start, start_edge, delay, fit, rise):
     print(f"lock_error_ps = {abs(worst) * 1e12:.2f}")
 
     mark = cpu_seconds()
-    drift, windows = open_drift(setup, band, start, OPEN_STOP)
+    drift, windows = open_drift(setup, band, start, OPEN_STOP, carried)
     print(f"open_cpu_s = {cpu_seconds() - mark:.0f}")
     mark = cpu_seconds()
     print("loop: open tank " + " ".join(f"{f / 1e6:.2f}" for f in windows) + " MHz", file=sys.stderr)
@@ -1193,14 +1236,15 @@ def main():
 
     try:
         band, f_vmid, read = find_band(setup)
-        band, vctrl, frequency, start, points, trim = start_point(setup, band, f_vmid, read, check=full)
+        band, vctrl, frequency, start, points, trim, carried = start_point(setup, band, f_vmid, read,
+                                                                           check=full)
         print(f"band_code = {band}")
         print(f"vctrl_start_v = {vctrl:.4f}")
         print("loop: settled points " + " ".join(f"{v:.4f} V {f / 1e9:.6f} GHz," for v, f in points),
               file=sys.stderr)
         delay, start_edge, rise = start_run(setup, band, start)
         if full:
-            errors, start_hz = typical_run(setup, band, start, start_edge, delay)
+            errors, start_hz = typical_run(setup, band, start, start_edge, delay, carried)
             compare(setup, band, {
                 "model_error_loop_pct": (f"{CYCLES}-cycle transistor run", errors[:CYCLES], LEAD, None, start_hz, LEAD)})
         else:
@@ -1209,7 +1253,8 @@ def main():
             print(f"kvco_mhz_per_v = {fit['kvco'] / 1e6:.2f}")
             print(f"vco_vctrl_pf = {fit['capacitance'] * 1e12:.4f}")
             print(f"prepare_cpu_s = {cpu_seconds():.0f}")
-            errors, checked, settled, start_hz = two_runs(setup, band, start, start_edge, delay, fit, rise)
+            errors, checked, settled, start_hz = two_runs(setup, band, start, start_edge, delay, fit, rise,
+                                                          carried)
             compare(setup, band, {
                 "model_error_settling_pct": ("settling run", errors[:SETTLE_CYCLES], LEAD, None,
                                              fit["frequency"], LEAD),

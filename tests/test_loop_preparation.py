@@ -137,3 +137,78 @@ def test_core_runs_drop_source_stepping_apart_from_the_whole_loop():
     assert loop.solver_lines(setup, False, True, loop.CORE_QUICK) == []
     assert loop.solver_lines(setup, True, True) == [loop.KLU_OPTION, loop.QUICK_OP]
     assert loop.solver_fallback(setup, False, True, log, loop.CORE_QUICK) is None
+
+
+# cut runs
+
+def test_a_run_cut_at_a_time_ends_there():
+    data = {"time": [0.0, 1.0, 2.0, 3.0], "v(a)": [0.0, 10.0, 30.0, 60.0]}
+    cut = loop.until(data, 1.5)
+    assert cut["time"] == [0.0, 1.0, 1.5]
+    assert cut["v(a)"] == [0.0, 10.0, 20.0]
+    assert loop.until(data, 2.0)["v(a)"] == [0.0, 10.0, 30.0]
+    assert loop.until(data, 5.0) == data
+
+
+def test_a_run_without_two_points_before_the_cut_fails():
+    with pytest.raises(kit.SimulationError):
+        loop.until({"time": [1.0, 2.0], "v(a)": [0.0, 1.0]}, 0.5)
+
+
+def test_open_check_from_a_trim_run_that_ends_early_fails():
+    with pytest.raises(kit.SimulationError):
+        loop.open_drift({}, 5, {}, loop.OPEN_STOP, drifting_tank(loop.TRIM_STOP, 70e-9, 0.0))
+
+
+def test_open_check_reads_a_carried_run_without_a_run_of_its_own(monkeypatch):
+    def run(*args, **kwargs):
+        raise AssertionError("the open check ran again")
+
+    monkeypatch.setattr(loop, "core_run", run)
+    carried = drifting_tank(loop.open_stop(loop.OPEN_STOP), 50e-9, -0.12e6)
+    drift, windows = loop.open_drift({}, 5, {}, loop.OPEN_STOP, carried)
+    assert len(windows) == 5
+    assert drift == pytest.approx(-0.12e6, abs=0.02e6)
+
+
+# trim path
+
+def trim_bench(monkeypatch, gain, origin=(0.42, F_TARGET)):
+    """Core runs of a tank whose frequency rises by gain from origin with the vctrl start."""
+    runs = []
+
+    def run(setup, band, start, stop, tag, names=None):
+        runs.append((tag, stop, dict(start)))
+        frequency = origin[1] + gain * (start["vctrl"] - origin[0])
+        data = drifting_tank(stop, 2 * stop, 0.0)
+        data = {"time": data["time"], "v(xpll.la)": data["v(xpll.la)"], "v(xpll.lb)": data["v(xpll.lb)"]}
+        data["time"] = [t * F_TARGET / frequency for t in data["time"]]
+        keep = sum(1 for t in data["time"] if t <= stop)
+        data = {name: values[:keep] for name, values in data.items()}
+        data["v(xpll.xcoil.mid)"] = [0.6] * keep
+        for node in loop.SLOW_NODES:
+            data[f"v(xpll.{node})"] = [start.get(node, 0.5)] * keep
+        return data
+
+    monkeypatch.setattr(loop, "core_run", run)
+    return runs
+
+
+def test_a_trim_with_a_measured_slope_carries_the_open_check(monkeypatch):
+    runs = trim_bench(monkeypatch, 185e6)
+    band, vctrl, frequency, start, points, _, carried = loop.start_point({}, 5, 4.0e9, None, check=False)
+    assert [(tag, stop) for tag, stop, _ in runs] == [
+        ("settle", loop.SETTLE_STOP), ("trim", loop.PROBE_STOP), ("trim0", loop.TRIM_STOP),
+        ("trim1", loop.open_stop(loop.OPEN_STOP))]
+    assert vctrl == pytest.approx(0.42, abs=0.2e-3)
+    assert abs(frequency - F_TARGET) < loop.F_TOLERANCE
+    assert start == runs[-1][2]
+    assert carried is not None and carried["time"][-1] > 96e-9
+
+
+def test_a_small_first_step_carries_the_first_trim(monkeypatch):
+    runs = trim_bench(monkeypatch, 165e6, origin=(0.5506, F_TARGET))
+    *_, carried = loop.start_point({}, 5, 3.9999e9, None, check=False)
+    assert [(tag, stop) for tag, stop, _ in runs][1:] == [
+        ("trim", loop.PROBE_STOP), ("trim0", loop.open_stop(loop.OPEN_STOP))]
+    assert carried is not None
