@@ -502,23 +502,26 @@ def bank_nodes(band, other):
     return [f"xvco_core.s{bit}{side}" for bit in range(4) if (band ^ other) >> bit & 1 for side in "ab"]
 
 
-def start_point(setup, band, f_vmid, read, check=True):
+def start_point(setup, band, f_vmid, read, check=True, quick=True):
     """Band and vctrl for the target, and the settled start state there.
 
-    A long first run settles every slow node. A run of PROBE_STOP from its
-    end state measures the start correction, which needs only the first
-    JUMP_CYCLES cycles. Each trim starts from the state that the run before
-    it ended in, corrected by what the starts before it measured, so a
-    short run reads a settled frequency from a corrected start. A settled
-    lock point near a window end moves to the neighbouring band, whose
-    first run starts from the settled band with the bank bits that change
-    left to the operating point, so the tank is settled from the operating
-    point in one band only.
+    A long first run settles every slow node. Each trim starts from the
+    state that the run before it ended in, corrected by what the starts
+    before it measured, so a short run reads a settled frequency from a
+    corrected start. A settled lock point near a window end moves to the
+    neighbouring band, whose first run starts from the settled band with
+    the bank bits that change left to the operating point, so the tank is
+    settled from the operating point in one band only.
 
-    The closed runs start where the accepted trim started, so their
-    frequency is the one that trim read. A trim that is likely to be
-    accepted runs on as the open check, and the later runs read it up to
-    TRIM_STOP only, as any trim run.
+    With quick, a run of PROBE_STOP from the long run's end state measures
+    the start correction, which needs only the first JUMP_CYCLES cycles,
+    and the first trim starts from the long run. The slope then comes from
+    the long run and the first trim. The closed runs start where the
+    accepted trim started, so their frequency is the one that trim read,
+    and a trim that is likely to be accepted runs on as the open check.
+    The later runs read it up to TRIM_STOP only, as any trim run. Without
+    quick, a whole trim run measures the correction and starts the first
+    trim, and the closed runs start from the end of the accepted trim.
     Returns the band, the control voltage, the frequency and the start state
     there, the settled points on the way, the last trim run with its
     correction, and the open check run or None.
@@ -545,22 +548,27 @@ def start_point(setup, band, f_vmid, read, check=True):
         f_now = measure.frequency(tank_edges(data), MOVE_STOP - TRIM_STOP + TRIM_FROM, MOVE_STOP)
     points = [(v_now, f_now)]
     start, targets = settled_state(data, v_now, {})
-    probe = core_run(setup, band, start, PROBE_STOP, "trim", TANK[:2] + SLOW)
+    if quick:
+        probe = core_run(setup, band, start, PROBE_STOP, "trim", TANK[:2] + SLOW)
+    else:
+        probe = data = core_run(setup, band, start, TRIM_STOP, "trim")
     correction = start_correction(probe, targets, {})
     slope, doubt = KVCO_PLAN, PLAN_DOUBT
     for attempt in range(TRIM_TRIES):
         v_new = min(max(v_now + (F_TARGET - f_now) / slope, 0.2), 0.9)
         start, targets = settled_state(data, v_new, correction)
-        carried = doubt * abs(F_TARGET - f_now) < F_TOLERANCE / 2
+        carried = quick and doubt * abs(F_TARGET - f_now) < F_TOLERANCE / 2
         stop = open_stop(OPEN_STOP) if carried else TRIM_STOP
         run = core_run(setup, band, start, stop, f"trim{attempt}")
-        data = until(run, TRIM_STOP)
+        data = until(run, TRIM_STOP) if carried else run
         correction = start_correction(data, targets, correction)
         f_new = measure.frequency(tank_edges(data), TRIM_FROM, TRIM_STOP)
         print(f"loop: band {band}, vctrl {v_new:.4f} V, {f_new / 1e9:.6f} GHz, vctrl start "
               f"{correction['vctrl'] * 1e3:.2f} mV low", file=sys.stderr)
         points.append((v_new, f_new))
         if abs(f_new - F_TARGET) < F_TOLERANCE:
+            if not quick:
+                start = settled_state(data, v_new, correction)[0]
             return band, v_new, f_new, start, points, (data, correction), run if carried else None
         # The long first run reads a tank that the corrected starts do not
         # reproduce by a few tenths of a MHz, and a trim run repeats its
@@ -569,7 +577,7 @@ def start_point(setup, band, f_vmid, read, check=True):
         # a SLOPE_SPAN or more apart, and kept within SLOPE_RANGE of the plan.
         # An oscillator that does not rise with vctrl runs out of tries here,
         # or fails the Kvco runs.
-        if abs(v_new - v_now) > (SLOPE_SPAN if attempt else FIRST_SPAN):
+        if (attempt or quick) and abs(v_new - v_now) > (SLOPE_SPAN if attempt else FIRST_SPAN):
             measured = (f_new - f_now) / (v_new - v_now)
             slope = min(max(measured, SLOPE_RANGE[0] * KVCO_PLAN), SLOPE_RANGE[1] * KVCO_PLAN)
             doubt = min(doubt, MEASURED_DOUBT)
@@ -1236,8 +1244,11 @@ def main():
 
     try:
         band, f_vmid, read = find_band(setup)
+        # The typical run's rows read cycles 21 to 26, before the loop has
+        # settled, and move by about 6 ps per MHz of start frequency within
+        # F_TOLERANCE, so tt keeps the trim path of whole first trims.
         band, vctrl, frequency, start, points, trim, carried = start_point(setup, band, f_vmid, read,
-                                                                           check=full)
+                                                                           check=full, quick=not full)
         print(f"band_code = {band}")
         print(f"vctrl_start_v = {vctrl:.4f}")
         print("loop: settled points " + " ".join(f"{v:.4f} V {f / 1e9:.6f} GHz," for v, f in points),

@@ -212,3 +212,16 @@ def test_a_small_first_step_carries_the_first_trim(monkeypatch):
     assert [(tag, stop) for tag, stop, _ in runs][1:] == [
         ("trim", loop.PROBE_STOP), ("trim0", loop.open_stop(loop.OPEN_STOP))]
     assert carried is not None
+
+
+def test_whole_first_trims_keep_the_planned_slope_and_a_separate_open_check(monkeypatch):
+    runs = trim_bench(monkeypatch, 185e6)
+    band, vctrl, frequency, start, points, trim, carried = loop.start_point({}, 5, 4.0e9, None, check=False,
+                                                                            quick=False)
+    tags = [(tag, stop) for tag, stop, _ in runs]
+    assert tags[:3] == [("settle", loop.SETTLE_STOP), ("trim", loop.TRIM_STOP), ("trim0", loop.TRIM_STOP)]
+    assert all(stop == loop.TRIM_STOP for _, stop in tags[1:])
+    assert len(tags) >= 5
+    assert carried is None
+    assert abs(frequency - F_TARGET) < loop.F_TOLERANCE
+    assert start == loop.settled_state(trim[0], vctrl, trim[1])[0]
