@@ -84,3 +84,83 @@ The three corners took 5039 s, or 84 minutes, against 91 in CI, and remain far a
 The typical closed run at tt now ends after 27 cycles in place of 40. Its rows read cycles 21 to 26 (lock_error_ps) and the power over the same cycles, and the 27th reference edge closes the window. The cycles after it fed only tail_error_ps, which no row reads, and the model comparison, whose largest difference falls at cycle 10. In the CI run of 8a2d284 the difference over cycles 1 to 27 is the same 9.24 % as over 40 cycles. The run that will stop the reference after its 26th cycle, once the monitor of lapvane_ctrl is built, is a run of its own and is not this one.
 
 `signoff sim signoff/lapvane.toml loop --corner tt -j 1` on the changed bench (schematic, a quiet machine for the closed run) gave band 5 at 0.4244 V, open_drift_mhz −0.046, first_error_ps 99.64, lock_error_ps 15.27, power_mw 11.657 and model_error_pct 9.24, each as in the CI run. tail_error_ps now reads cycles 22 to 27. loop_cpu_s was 1403, against 1865 for the 40-cycle bench in section 3.
+
+## 5 Preparation runs
+
+The runs that prepare the rows (band search, settle, trims, start run, Kvco runs, open check and the model bench runs) took 619, 661 and 761 s at tt, slow and fast in the clean-clone CI run of da7a8d5. The bench now saves the following runs at every corner:
+
+- The band search starts from the bracket of band_code and the band above it (5 at tt, 3 at slow, 6 at fast) and falls back to the bisection over the side that the two runs show, so two of the four 6 ns runs are left out.
+- The core runs start their operating point with source stepping, with a fall-back to the default search of their own.
+- The start run stops at 22.5 ns and is repeated to 26 ns only when no divided edge falls from 16 to 21.5 ns.
+- The open check stops 0.5 ns after its last whole window (96 ns) and saves la and lb alone.
+
+At slow and fast the trim path is also shorter:
+
+- A 2 ns run from the settled state measures the start correction, in place of a 24 ns trim, and the first trim starts from the settle run.
+- The slope for the second trim comes from the settle run and the first trim when they lie 50 mV or more apart.
+- A trim whose step times the doubt of its slope (15 % planned, 3 % measured) stays within 0.15 MHz runs on to 96.5 ns as the open check, and the closed runs start where that trim started.
+
+tt keeps the trim path of the CI run (whole first trim, planned slope, closed runs from the end of the accepted trim), because its rows read cycles 21 to 26 of the 27-cycle run, before the loop has settled. A scratch run of the bench with the short correction run at tt (commit 54083ac) ended its trims at 0.4231 V and 4.000028 GHz, against 0.4244 V and 4.000276 GHz in CI, and gave lock_error_ps 13.86 against 15.27. That is about 6 ps per MHz of start frequency, so a change of the trim path moves the tt rows by up to 1.7 ps within F_TOLERANCE.
+
+### 5.1 Figures of each change
+
+The band search runs of the CI run read the following frequencies (GHz, 3.5 to 6 ns, schematic). At fast the search brackets the target between bands 6 and 7, not 7 and 8 as in the pump bench, because the loop's 6 ns run reads band 7 below 4 GHz.
+
+| Band | tt | slow | fast |
+|---|---|---|---|
+| 2 | | 4.064482 | |
+| 3 | | 4.017611 | |
+| 4 | 4.044492 | 3.968286 | 4.106786 |
+| 5 | 4.003207 | | |
+| 6 | 3.961801 | | 4.029453 |
+| 7 | | | 3.993218 |
+| 8 | 3.880198 | 3.795212 | 3.953221 |
+
+The operating point of every core deck of the CI run (search, settle, trims, Kvco runs and open check) was run to 14 ps with the default search and with source stepping, side by side on one core a corner. Source stepping converged on each deck, and the node voltages of the tt trim deck agree within 4 µV. The counts and the mean ngspice analysis time (operating point and two steps) are given below.
+
+| Corner | Decks | Default, iterations | Source stepping, iterations | Default, s | Source stepping, s |
+|---|---|---|---|---|---|
+| tt | 9 | 416 to 546 | 204 to 217 | 2.03 | 0.94 |
+| slow | 10 | 351 to 405 | 108 to 264 | 1.59 | 0.95 |
+| fast | 11 | 515 to 739 | 309 to 419 | 2.76 | 1.55 |
+
+The start run's figures (reference delay, divided edges, detector state and divided rise time) read from the CI waveforms cut at 22 and 22.5 ns are the same to the last digit as from 26 ns at every corner. The divided edge after 16 ns falls at 20.49, 21.12 and 20.40 ns at tt, slow and fast.
+
+The 2 ns correction run gives the same correction as the 24 ns first trim to the last digit at every corner (scratch runs of the CI decks). The first trim started from the settle run read 3.997466, 4.000089 and 3.997870 GHz against 3.997567, 4.000159 and 3.997995 GHz from the end of the 24 ns trim, because the settle run's state differs from the trim's by up to 1.5 mV on the varactor gates.
+
+### 5.2 Trials dropped
+
+The following were tried on the CI waveforms and dropped.
+
+- A first trim cut to 16 or 20 ns. The state that settled_state reads from the last 40 cycles still moves at 16 ns, by up to 0.90, 1.15 and 0.68 mV from the 24 ns state at tt, slow and fast (gb2), and at 20 ns by up to 0.26, 0.36 and 0.19 mV, so the slow nodes have not settled there.
+- A shorter settle run. From 45 to 50 ns its frequency still moves by 0.41, 0.08 and 0.67 MHz and ga3 by up to 0.8 mV.
+- The short correction run at tt, for the reason given above. The first trim read 0.10 MHz lower, so the second trim read 4.000364 GHz, a third trim was needed, and lock_error_ps fell by 1.41 ps.
+
+### 5.3 Figures of the bench
+
+The table below compares the CI run of da7a8d5 with `signoff sim signoff/lapvane.toml loop --corner CORNER -j 1 --out build/signoff/trial2_CORNER` (schematic, one ngspice a corner, the three corners at the same time), run on f03dd26 at tt and on 4542046 at slow and fast, which behaves as f03dd26 there. At tt every figure is as in CI. At slow and fast the start state moved with the trim path by up to 0.07 MHz, and the open check now starts where the closed runs start.
+
+| Figure | tt CI | tt now | slow CI | slow now | fast CI | fast now |
+|---|---|---|---|---|---|---|
+| band_code | 5 | 5 | 3 | 3 | 7 | 7 |
+| vctrl_start_v | 0.4244 | 0.4244 | 0.4441 | 0.4441 | 0.3585 | 0.3586 |
+| trimmed frequency, GHz | 4.000276 | 4.000275 | 4.000159 | 4.000089 | 4.000087 | 4.000078 |
+| open_drift_mhz | −0.046 | −0.046 | −0.054 | −0.037 | −0.027 | −0.019 |
+| first_error_ps or settling_first_error_ps | 99.64 | 99.64 | 98.75 | 99.06 | 98.65 | 98.70 |
+| kvco_mhz_per_v | | | 192.96 | 192.97 | 163.96 | 163.96 |
+| vco_vctrl_pf | | | 0.3205 | 0.3204 | 0.6815 | 0.6812 |
+| lock_error_ps | 15.27 | 15.27 | 8.87 | 8.75 | 3.08 | 3.08 |
+| power_mw | 11.657 | 11.657 | | | | |
+| model_error_pct | 9.24 | 9.24 | 11.27 | 10.98 | 3.87 | 3.85 |
+
+### 5.4 CPU of the preparation
+
+The preparation runs of the CI bench and of the changed bench (scratch copies, without the model bench runs, which did not change) were run side by side on the CI decks' netlists, both versions of a corner on one core with a trial of the bench beside them. The CPU below is the sum that the bench prints for each run, and the time points are the rows of the runs' waveforms, which do not depend on the load.
+
+| Corner | CPU before | CPU after | Core time points | Start run time points |
+|---|---|---|---|---|
+| tt | 461 s | 434 s | 35361 to 33105 | 3761 to 3261 |
+| slow | 501 s | 406 s | 39946 to 31102 | 3750 to 3250 |
+| fast | 557 s | 458 s | 43476 to 34608 | 3759 to 3259 |
+
+Side by side the preparation took 27, 95 and 99 s less at tt, slow and fast, with a core time point at about 11 ms. At the 14.5 ms of a core point and 28 ms of a start run point in the CI run, and about 1.4 s less for each operating point, that is about 55 s at tt and 150 s at slow and fast, so the saving of 150 s a corner is not reached at tt. There it comes from the two search runs, 3.5 ns of the start run and of the open check, and the operating points, because the rest of its preparation follows the trim path that its rows need.
