@@ -126,7 +126,7 @@ The operating point of every core deck of the CI run (search, settle, trims, Kvc
 
 The start run's figures (reference delay, divided edges, detector state and divided rise time) read from the CI waveforms cut at 22 and 22.5 ns are the same to the last digit as from 26 ns at every corner. The divided edge after 16 ns falls at 20.49, 21.12 and 20.40 ns at tt, slow and fast.
 
-The 2 ns correction run gives the same correction as the 24 ns first trim to the last digit at every corner (scratch runs of the CI decks). The first trim started from the settle run read 3.997466, 4.000089 and 3.997870 GHz against 3.997567, 4.000159 and 3.997995 GHz from the end of the 24 ns trim, because the settle run's state differs from the trim's by up to 1.5 mV on the varactor gates.
+The 2 ns correction run gives the same correction as the 24 ns first trim to the last digit at every corner (scratch runs of the CI decks). The first trim started from the settle run read 3.997466, 4.000089 and 3.997870 GHz, against 3.997567, 4.000159 and 3.997995 GHz in CI from the end of the 24 ns trim, because the settle run's state differs from the trim's by up to 1.5 mV on the varactor gates.
 
 ### 5.2 Trials dropped
 
@@ -138,7 +138,7 @@ The following were tried on the CI waveforms and dropped.
 
 ### 5.3 Figures of the bench
 
-The table below compares the CI run of da7a8d5 with `signoff sim signoff/lapvane.toml loop --corner CORNER -j 1 --out build/signoff/trial2_CORNER` (schematic, one ngspice a corner, the three corners at the same time), run on f03dd26 at tt and on 4542046 at slow and fast, which behaves as f03dd26 there. At tt every figure is as in CI. At slow and fast the start state moved with the trim path by up to 0.07 MHz, and the open check now starts where the closed runs start.
+The table below compares the CI run of da7a8d5 with `signoff sim signoff/lapvane.toml loop --corner CORNER -j 1 --out build/signoff/trial2_CORNER` (schematic, one ngspice a corner, the three corners at the same time), run on f03dd26 at tt and on 4542046 at slow and fast, which behaves as f03dd26 there. At tt every figure is as in CI, and source stepping moved the trim by 1 kHz. At slow and fast the start state moved with the trim path by up to 0.07 MHz, and the open check now starts where the closed runs start. The first trial, on 54083ac (short correction run at every corner, neither the slope from the settle run nor the carried open check), gave lock_error_ps 13.86, 8.75 and 3.05 and model_error_pct 9.22, 10.98 and 3.91 at tt, slow and fast.
 
 | Figure | tt CI | tt now | slow CI | slow now | fast CI | fast now |
 |---|---|---|---|---|---|---|
@@ -163,4 +163,4 @@ The preparation runs of the CI bench and of the changed bench (scratch copies, w
 | slow | 501 s | 406 s | 39946 to 31102 | 3750 to 3250 |
 | fast | 557 s | 458 s | 43476 to 34608 | 3759 to 3259 |
 
-Side by side the preparation took 27, 95 and 99 s less at tt, slow and fast, with a core time point at about 11 ms. At the 14.5 ms of a core point and 28 ms of a start run point in the CI run, and about 1.4 s less for each operating point, that is about 55 s at tt and 150 s at slow and fast, so the saving of 150 s a corner is not reached at tt. There it comes from the two search runs, 3.5 ns of the start run and of the open check, and the operating points, because the rest of its preparation follows the trim path that its rows need.
+Side by side the preparation took 27, 95 and 99 s less at tt, slow and fast, with a core time point at about 11 ms. At the CI run's 14.5 ms a core time point and 28 ms a start run time point, with the operating point savings of section 5.1, that is about 55, 145 and 155 s at tt, slow and fast. The saving of 150 s a corner is therefore reached at fast, nearly at slow and not at tt. At tt it comes from the two search runs, 3.5 ns of the start run and of the open check, and the operating points, because the rest of its preparation follows the trim path that its rows need.
