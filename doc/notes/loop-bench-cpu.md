@@ -98,7 +98,7 @@ At slow and fast the trim path is also shorter:
 
 - A 2 ns run from the settled state measures the start correction, in place of a 24 ns trim, and the first trim starts from the settle run.
 - The slope for the second trim comes from the settle run and the first trim when they lie 50 mV or more apart.
-- A trim whose step times the doubt of its slope (15 % planned, 3 % measured) stays within 0.15 MHz runs on to 96.5 ns as the open check, and the closed runs start where that trim started.
+- A trim whose step times the doubt of its slope (15 % planned, 3 % measured) stays within 0.15 MHz runs on to 96.5 ns as the open check, and the closed runs start where that trim started. open_cpu_s then reads 0, because the check's CPU is counted in that trim run.
 
 tt keeps the trim path of the CI run (whole first trim, planned slope, closed runs from the end of the accepted trim), because its rows read cycles 21 to 26 of the 27-cycle run, before the loop has settled. A scratch run of the bench with the short correction run at tt (commit 54083ac) ended its trims at 0.4231 V and 4.000028 GHz, against 0.4244 V and 4.000276 GHz in CI, and gave lock_error_ps 13.86 against 15.27. That is about 6 ps per MHz of start frequency, so a change of the trim path moves the tt rows by up to 1.7 ps within F_TOLERANCE.
 
