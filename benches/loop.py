@@ -37,22 +37,37 @@ VMID        = 0.55
 KVCO_PLAN   = 165e6
 SEARCH_STOP = 6e-9
 SEARCH_FROM = 3.5e-9
+# The search runs of band_code and the band above it bracket the target at
+# these corners, so the search starts there.
+BAND_GUESS  = {"tt": 5, "slow": 3, "fast": 6}
 LOCK_MARGIN = (0.30, 0.80)              # settled lock point kept this far inside the window
 SWING_SPAN  = 1e-9
 SWING_LEAST = 0.2            # V peak to peak across the coil
 SETTLE_STOP = 50e-9          # five time constants of the slowest bias node of the core
 TRIM_STOP   = 24e-9
 TRIM_FROM   = 8e-9
+PROBE_STOP  = 2e-9           # JUMP_CYCLES tank cycles and a margin
 MOVE_STOP   = 24e-9          # first run in a neighbouring band, from the settled band
 KVCO_STOP   = 24e-9
 KVCO_FROM   = 8e-9
 OPEN_STOP   = 100e-9
+OPEN_MARGIN = 0.5e-9         # run past the last whole drift window
 MEAN_CYCLES = 40
 JUMP_CYCLES = 4
 LOOP_FROM   = 16e-9
+# The start run first stops this long after LOOP_FROM and is repeated to
+# its full length only when the divided edge after LOOP_FROM comes later
+# than EDGE_MARGIN before that stop.
+PRERUN_STOP = 6.5e-9
+EDGE_MARGIN = 1e-9
 F_TOLERANCE = 0.3e6          # repeatability of a corrected trim run
 SLOPE_SPAN  = 2e-3
 SLOPE_RANGE = (0.5, 2.0)     # measured slope kept within this share of KVCO_PLAN
+FIRST_SPAN  = 50e-3          # least span for a slope from the long first run
+# A trim runs on as the open check when its frequency step times the doubt
+# of its slope stays within half of F_TOLERANCE.
+PLAN_DOUBT     = 0.15
+MEASURED_DOUBT = 0.03
 TRIM_TRIES  = 8
 DRIFT_LIMIT = 0.2e6
 DRIFT_SPAN  = 2 * T_REF
@@ -238,11 +253,14 @@ STALL = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.IGNORECASE)
 # than the default solver, while the core's smaller matrix gains nothing.
 # The operating point of the detector and the divider cells fails in Newton
 # and gmin stepping at tt and slow and converges only by source stepping, so
-# the whole loop starts with source stepping. A run whose operating point
-# fails with either setting is repeated without it, and the later runs of the
-# bench keep the default.
+# the whole loop starts with source stepping. The core runs take it too,
+# because it needs about half the iterations of the core's gmin stepping. A
+# run whose operating point fails with either setting is repeated without it,
+# and the later runs of the same side (core or whole loop) keep the default.
 KLU_OPTION   = ".options klu"
 QUICK_OP     = ".options noopiter gminsteps=0"
+LOOP_QUICK   = "quick_op"
+CORE_QUICK   = "core_quick_op"
 OP_FAILURES  = ("source stepping failed", "iteration limit reached", "singular matrix")
 
 
@@ -263,20 +281,24 @@ def lost_operating_point(log):
     return any(failure in text for failure in OP_FAILURES)
 
 
-def solver_lines(setup, klu, quick):
-    """Option lines of the solver and the operating-point search that a run may use."""
+def solver_lines(setup, klu, quick, key=LOOP_QUICK):
+    """Option lines of the solver and the operating-point search that a run may use.
+
+    key names the setting of source stepping, which the core runs and the
+    whole loop keep and drop apart.
+    """
     lines = [KLU_OPTION] if klu and setup.get("klu", True) else []
-    if quick and setup.get("quick_op", True):
+    if quick and setup.get(key, True):
         lines.append(QUICK_OP)
     return lines
 
 
-def solver_fallback(setup, klu, quick, log):
+def solver_fallback(setup, klu, quick, log, key=LOOP_QUICK):
     """Drops the setting that lost an operating point, and says which, or returns None."""
     if not lost_operating_point(log):
         return None
-    if quick and setup.get("quick_op", True):
-        setup["quick_op"] = False
+    if quick and setup.get(key, True):
+        setup[key] = False
         return "source stepping alone"
     if klu and setup.get("klu", True):
         setup["klu"] = False
@@ -284,17 +306,18 @@ def solver_fallback(setup, klu, quick, log):
     return None
 
 
-def simulate(setup, tag, lines, stop, names, largest=STEP, klu=False, quick=False):
+def simulate(setup, tag, lines, stop, names, largest=STEP, klu=False, quick=False, key=LOOP_QUICK):
     """Runs a transient to stop and returns the named vectors.
 
     A run that stalls right after its start from .ic values is repeated once
     with a first step ten times shorter, which ngspice takes from the print
     step. klu takes the KLU solver, and quick starts the operating point
-    with source stepping. Every run shows its CPU.
+    with source stepping under the setting that key names. Every run shows
+    its CPU.
     """
     first = STEP
     while True:
-        deck = lines + solver_lines(setup, klu, quick)
+        deck = lines + solver_lines(setup, klu, quick, key)
         deck += [".save " + " ".join(names), f".tran {first:.3e} {stop:.6e} 0 {largest:.3e}"]
         deck += control(["run"], ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
                                   f"wrdata {tag}.txt " + " ".join(names)])
@@ -312,7 +335,7 @@ def simulate(setup, tag, lines, stop, names, largest=STEP, klu=False, quick=Fals
                 progress(f"run {tag} stalled at its start, so it is repeated with a first step of "
                          f"{first * 1e12:.1f} ps")
                 continue
-            dropped = solver_fallback(setup, klu, quick, log)
+            dropped = solver_fallback(setup, klu, quick, log, key)
             if dropped is None:
                 raise
             progress(f"run {tag} lost its operating point with {dropped}, so it is repeated without it")
@@ -329,6 +352,8 @@ def simulate(setup, tag, lines, stop, names, largest=STEP, klu=False, quick=Fals
 # -----------------------------------------------------------------------------
 
 TANK = ["v(xpll.la)", "v(xpll.lb)", "v(xpll.xcoil.mid)"]
+SLOW = [f"v(xpll.{node})" for node in SLOW_NODES]
+STATE = TANK + SLOW
 
 
 def tank_edges(data):
@@ -336,11 +361,10 @@ def tank_edges(data):
     return measure.crossings(data["time"], difference, 0.0)
 
 
-def core_run(setup, band, start, stop, tag):
+def core_run(setup, band, start, stop, tag, names=STATE):
     """The oscillator side from a start state, pump off and no reference."""
     lines = bench(setup, band, "0 0 1 0", 0, cell="lapvane_core") + initial_lines(start)
-    names = TANK + ["v(xpll.clk1)"] + [f"v(xpll.{node})" for node in SLOW_NODES]
-    return simulate(setup, tag, lines, stop, names)
+    return simulate(setup, tag, lines, stop, names, quick=True, key=CORE_QUICK)
 
 
 def check_division(data, vdd, start, stop):
@@ -409,13 +433,41 @@ def start_correction(data, targets, correction):
     return updated
 
 
+def band_search(at, guess=None):
+    """Band nearest the target, from the bracket at guess when it holds, else by bisection.
+
+    at gives the frequency of a band, which falls as the code rises. The
+    bracket holds when guess reaches the target and the band above does not,
+    which gives the band of the whole bisection with two runs. Otherwise
+    the bisection goes on over the bands on the side that the runs show.
+    """
+    low, high = 0, 15
+    if guess is not None:
+        if not 0 <= guess < 15:
+            raise kit.SimulationError(f"no band bracket starts at code {guess!r}")
+        if at(guess) < F_TARGET:
+            high = guess - 1
+        elif at(guess + 1) >= F_TARGET:
+            low = guess + 1
+        else:
+            low = high = guess
+    while low < high:
+        middle = (low + high + 1) // 2
+        if at(middle) >= F_TARGET:
+            low = middle
+        else:
+            high = middle - 1
+    candidates = [low, low + 1] if low < 15 else [low]
+    return min(candidates, key=lambda code: abs(at(code) - F_TARGET))
+
+
 def find_band(setup):
     """Band nearest the target at vmid; a higher code switches more capacitance in."""
     tried = {}
 
     def at(code):
         if code not in tried:
-            data = core_run(setup, code, kicked(VMID), SEARCH_STOP, f"search_b{code}")
+            data = core_run(setup, code, kicked(VMID), SEARCH_STOP, f"search_b{code}", TANK[:2])
             difference = [a - b for a, b in zip(data["v(xpll.la)"], data["v(xpll.lb)"])]
             try:
                 measure.sustained_swing(data["time"], difference, SEARCH_STOP, SWING_SPAN, SWING_LEAST)
@@ -427,15 +479,7 @@ def find_band(setup):
             tried[code] = measure.frequency(edges, SEARCH_FROM, SEARCH_STOP)
         return tried[code]
 
-    low, high = 0, 15
-    while low < high:
-        middle = (low + high + 1) // 2
-        if at(middle) >= F_TARGET:
-            low = middle
-        else:
-            high = middle - 1
-    candidates = [low, low + 1] if low < 15 else [low]
-    band = min(candidates, key=lambda code: abs(at(code) - F_TARGET))
+    band = band_search(at, BAND_GUESS.get(setup.get("corner")))
     return band, tried[band], at
 
 
@@ -458,22 +502,32 @@ def bank_nodes(band, other):
     return [f"xvco_core.s{bit}{side}" for bit in range(4) if (band ^ other) >> bit & 1 for side in "ab"]
 
 
-def start_point(setup, band, f_vmid, read, check=True):
+def start_point(setup, band, f_vmid, read, check=True, quick=True):
     """Band and vctrl for the target, and the settled start state there.
 
-    A long first run settles every slow node. Each further run starts from the
-    state that the one before ended in, corrected by what the starts before
-    it measured, so a short run reads a settled frequency. The first short
-    run only measures the correction, so every frequency that the search
-    uses comes from a corrected start. A settled lock point near a window
-    end moves to the neighbouring band, whose first run starts from the
-    settled band with the bank bits that change left to the operating point,
-    so the tank is settled from the operating point in one band only.
+    A long first run settles every slow node. Each trim starts from the
+    state that the run before it ended in, corrected by what the starts
+    before it measured, so a short run reads a settled frequency from a
+    corrected start. A settled lock point near a window end moves to the
+    neighbouring band, whose first run starts from the settled band with
+    the bank bits that change left to the operating point, so the tank is
+    settled from the operating point in one band only.
+
+    With quick, a run of PROBE_STOP from the long run's end state measures
+    the start correction, which needs only the first JUMP_CYCLES cycles,
+    and the first trim starts from the long run. The slope then comes from
+    the long run and the first trim. The closed runs start where the
+    accepted trim started, so their frequency is the one that trim read,
+    and a trim that is likely to be accepted runs on as the open check.
+    The later runs read it up to TRIM_STOP only, as any trim run. Without
+    quick, a whole trim run measures the correction and starts the first
+    trim, and the closed runs start from the end of the accepted trim.
     Returns the band, the control voltage, the frequency and the start state
-    there, the settled points on the way, and the last run with its correction.
+    there, the settled points on the way, the last trim run with its
+    correction, and the open check run or None.
     """
     v_now = VMID + (F_TARGET - f_vmid) / KVCO_PLAN
-    data = core_run(setup, band, kicked(v_now), SETTLE_STOP, "settle")
+    data = core_run(setup, band, kicked(v_now), SETTLE_STOP, "settle", STATE + ["v(xpll.clk1)"])
     if check:
         check_division(data, setup["vdd"], SETTLE_STOP - TRIM_STOP + TRIM_FROM, SETTLE_STOP)
     f_now = measure.frequency(tank_edges(data), SETTLE_STOP - TRIM_STOP + TRIM_FROM, SETTLE_STOP)
@@ -494,28 +548,39 @@ def start_point(setup, band, f_vmid, read, check=True):
         f_now = measure.frequency(tank_edges(data), MOVE_STOP - TRIM_STOP + TRIM_FROM, MOVE_STOP)
     points = [(v_now, f_now)]
     start, targets = settled_state(data, v_now, {})
-    data = core_run(setup, band, start, TRIM_STOP, "trim")
-    correction = start_correction(data, targets, {})
-    slope = KVCO_PLAN
+    if quick:
+        probe = core_run(setup, band, start, PROBE_STOP, "trim", TANK[:2] + SLOW)
+    else:
+        probe = data = core_run(setup, band, start, TRIM_STOP, "trim")
+    correction = start_correction(probe, targets, {})
+    slope, doubt = KVCO_PLAN, PLAN_DOUBT
     for attempt in range(TRIM_TRIES):
         v_new = min(max(v_now + (F_TARGET - f_now) / slope, 0.2), 0.9)
         start, targets = settled_state(data, v_new, correction)
-        data = core_run(setup, band, start, TRIM_STOP, f"trim{attempt}")
+        carried = quick and doubt * abs(F_TARGET - f_now) < F_TOLERANCE / 2
+        stop = open_stop(OPEN_STOP) if carried else TRIM_STOP
+        run = core_run(setup, band, start, stop, f"trim{attempt}")
+        data = until(run, TRIM_STOP) if carried else run
         correction = start_correction(data, targets, correction)
         f_new = measure.frequency(tank_edges(data), TRIM_FROM, TRIM_STOP)
         print(f"loop: band {band}, vctrl {v_new:.4f} V, {f_new / 1e9:.6f} GHz, vctrl start "
               f"{correction['vctrl'] * 1e3:.2f} mV low", file=sys.stderr)
         points.append((v_new, f_new))
         if abs(f_new - F_TARGET) < F_TOLERANCE:
-            return band, v_new, f_new, settled_state(data, v_new, correction)[0], points, (data, correction)
+            if not quick:
+                start = settled_state(data, v_new, correction)[0]
+            return band, v_new, f_new, start, points, (data, correction), run if carried else None
         # The long first run reads a tank that the corrected starts do not
-        # reproduce, and a trim run repeats its frequency only to about
-        # 0.3 MHz, so the slope is measured between trims a SLOPE_SPAN or more
-        # apart and kept within SLOPE_RANGE of the plan. An oscillator that
-        # does not rise with vctrl runs out of tries here, or fails the Kvco runs.
-        if attempt and abs(v_new - v_now) > SLOPE_SPAN:
+        # reproduce by a few tenths of a MHz, and a trim run repeats its
+        # frequency only to about 0.3 MHz. The slope is therefore measured
+        # from the first run only over FIRST_SPAN or more, and between trims
+        # a SLOPE_SPAN or more apart, and kept within SLOPE_RANGE of the plan.
+        # An oscillator that does not rise with vctrl runs out of tries here,
+        # or fails the Kvco runs.
+        if (attempt or quick) and abs(v_new - v_now) > (SLOPE_SPAN if attempt else FIRST_SPAN):
             measured = (f_new - f_now) / (v_new - v_now)
             slope = min(max(measured, SLOPE_RANGE[0] * KVCO_PLAN), SLOPE_RANGE[1] * KVCO_PLAN)
+            doubt = min(doubt, MEASURED_DOUBT)
         v_now, f_now = v_new, f_new
     raise kit.SimulationError(f"no vctrl gives {F_TARGET / 1e9} GHz in band {band}")
 
@@ -539,7 +604,8 @@ def sensed_run(setup, band, start, tag):
         f"iinject 0 xpll.vctrl pwl(0 0 {on:.6e} 0 {on + 20e-12:.6e} {current:.4g} "
         f"{on + length:.6e} {current:.4g} {on + length + 20e-12:.6e} 0)",
     ]
-    data = simulate(setup, tag, lines, stop, TANK + ["v(xpll.vctrl)", "i(vsense)"])
+    data = simulate(setup, tag, lines, stop, TANK[:2] + ["v(xpll.vctrl)", "i(vsense)"],
+                    quick=True, key=CORE_QUICK)
     frequency = measure.frequency(tank_edges(data), KVCO_FROM, KVCO_STOP)
     capacitance = measure.pin_capacitance(data["time"], data["v(xpll.vctrl)"], data["i(vsense)"],
                                           on - INJECT_WINDOW, on + length + INJECT_WINDOW / 2,
@@ -572,10 +638,43 @@ def oscillator_fit(setup, band, vctrl, frequency, trim):
             "table": [(v_low, f_low), (vctrl, frequency), (v_high, f_high)]}
 
 
-def open_drift(setup, band, start, stop):
-    """Largest move of the free-running tank from its first window after LOOP_FROM, up to stop."""
-    data = core_run(setup, band, start, stop, "open")
-    frequencies = measure.window_frequencies(tank_edges(data), LOOP_FROM, stop, DRIFT_SPAN)
+def open_end(stop):
+    """End of the last whole drift window from LOOP_FROM up to stop."""
+    return LOOP_FROM + int((stop - LOOP_FROM) / DRIFT_SPAN + 1e-9) * DRIFT_SPAN
+
+
+def open_stop(stop):
+    """Length of an open check run up to stop, which ends OPEN_MARGIN after its last window."""
+    return open_end(stop) + OPEN_MARGIN
+
+
+def until(data, stop):
+    """The vectors of a run up to a time, with a point at that time as a run that ends there has."""
+    time = data["time"]
+    keep = sum(1 for t in time if t <= stop * (1 + 1e-12))
+    if keep < 2:
+        raise kit.SimulationError(f"the run holds no two points up to {stop:g} s")
+    cut = {name: list(values[:keep]) for name, values in data.items()}
+    if keep < len(time) and time[keep - 1] < stop:
+        share = (stop - time[keep - 1]) / (time[keep] - time[keep - 1])
+        for name, values in data.items():
+            cut[name].append(values[keep - 1] + share * (values[keep] - values[keep - 1]))
+    return cut
+
+
+def open_drift(setup, band, start, stop, data=None):
+    """Largest move of the free-running tank from its first window after LOOP_FROM, up to stop.
+
+    data is a core run from start that already reaches open_stop(stop),
+    the accepted trim run, or None for a run of its own.
+    """
+    if data is None:
+        data = core_run(setup, band, start, open_stop(stop), "open", TANK[:2])
+    elif data["time"][-1] < open_stop(stop) * 0.999:
+        raise kit.SimulationError(f"the open check run ends at {data['time'][-1]:g} s")
+    else:
+        progress("the open check reads the accepted trim run")
+    frequencies = measure.window_frequencies(tank_edges(data), LOOP_FROM, open_end(stop), DRIFT_SPAN)
     return measure.largest_deviation(frequencies[1:], frequencies[0]), frequencies
 
 
@@ -605,6 +704,11 @@ def detector_release(divided, next_edge, up, dn):
     return before[-1] + 1e-9
 
 
+def edge_seen(divided, stop):
+    """True when a divided edge after LOOP_FROM falls EDGE_MARGIN or more before stop."""
+    return any(LOOP_FROM < t <= stop - EDGE_MARGIN for t in divided)
+
+
 def start_run(setup, band, start):
     """The whole loop from the start state, one reference pulse and the pump off.
 
@@ -614,9 +718,15 @@ def start_run(setup, band, start):
     """
     vdd = setup["vdd"]
     lines = bench(setup, band, pwl_pulse(1e-9, 4e-9, vdd), "0") + initial_lines(start)
-    data = simulate(setup, "prerun", lines, LOOP_FROM + T_REF + 2e-9,
-                    ["v(ref)", "v(ref_clk)", "v(div_clk)", "v(xpll.up)", "v(xpll.dn)"],
-                    klu=True, quick=True)
+    names = ["v(ref)", "v(ref_clk)", "v(div_clk)", "v(xpll.up)", "v(xpll.dn)"]
+
+    # short run first
+    stop = LOOP_FROM + PRERUN_STOP
+    data = simulate(setup, "prerun", lines, stop, names, klu=True, quick=True)
+    if not edge_seen(measure.crossings(data["time"], data["v(div_clk)"], vdd / 2), stop):
+        progress(f"the start run shows no divided edge from {LOOP_FROM * 1e9:.0f} to "
+                 f"{(stop - EDGE_MARGIN) * 1e9:.1f} ns, so it is repeated to its full length")
+        data = simulate(setup, "prerun", lines, LOOP_FROM + T_REF + 2e-9, names, klu=True, quick=True)
     time = data["time"]
     source = measure.crossings(time, data["v(ref)"], vdd / 2)
     buffered = measure.crossings(time, data["v(ref_clk)"], vdd / 2)
@@ -1048,9 +1158,9 @@ def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
-def typical_run(setup, band, start, start_edge, delay):
+def typical_run(setup, band, start, start_edge, delay, carried):
     """The closed transistor run of CYCLES cycles, the run of lock_typical and lock at tt."""
-    drift, windows = open_drift(setup, band, start, OPEN_STOP)
+    drift, windows = open_drift(setup, band, start, OPEN_STOP, carried)
     print("loop: open tank " + " ".join(f"{f / 1e6:.2f}" for f in windows) + " MHz", file=sys.stderr)
     print(f"open_drift_mhz = {drift / 1e6:.3f}")
     if abs(drift) > DRIFT_LIMIT:
@@ -1069,7 +1179,7 @@ def typical_run(setup, band, start, start_edge, delay):
     return errors, windows[0]
 
 
-def two_runs(setup, band, start, start_edge, delay, fit, rise):
+def two_runs(setup, band, start, start_edge, delay, fit, rise, carried):
     """Settling run with the fitted oscillator, then the check run on transistors.
 
     Returns the paired errors of both runs, the settled error and the open
@@ -1091,7 +1201,7 @@ def two_runs(setup, band, start, start_edge, delay, fit, rise):
     print(f"lock_error_ps = {abs(worst) * 1e12:.2f}")
 
     mark = cpu_seconds()
-    drift, windows = open_drift(setup, band, start, OPEN_STOP)
+    drift, windows = open_drift(setup, band, start, OPEN_STOP, carried)
     print(f"open_cpu_s = {cpu_seconds() - mark:.0f}")
     mark = cpu_seconds()
     print("loop: open tank " + " ".join(f"{f / 1e6:.2f}" for f in windows) + " MHz", file=sys.stderr)
@@ -1134,14 +1244,18 @@ def main():
 
     try:
         band, f_vmid, read = find_band(setup)
-        band, vctrl, frequency, start, points, trim = start_point(setup, band, f_vmid, read, check=full)
+        # The typical run's rows read cycles 21 to 26, before the loop has
+        # settled, and move by about 6 ps per MHz of start frequency within
+        # F_TOLERANCE, so tt keeps the trim path of whole first trims.
+        band, vctrl, frequency, start, points, trim, carried = start_point(setup, band, f_vmid, read,
+                                                                           check=full, quick=not full)
         print(f"band_code = {band}")
         print(f"vctrl_start_v = {vctrl:.4f}")
         print("loop: settled points " + " ".join(f"{v:.4f} V {f / 1e9:.6f} GHz," for v, f in points),
               file=sys.stderr)
         delay, start_edge, rise = start_run(setup, band, start)
         if full:
-            errors, start_hz = typical_run(setup, band, start, start_edge, delay)
+            errors, start_hz = typical_run(setup, band, start, start_edge, delay, carried)
             compare(setup, band, {
                 "model_error_loop_pct": (f"{CYCLES}-cycle transistor run", errors[:CYCLES], LEAD, None, start_hz, LEAD)})
         else:
@@ -1150,7 +1264,8 @@ def main():
             print(f"kvco_mhz_per_v = {fit['kvco'] / 1e6:.2f}")
             print(f"vco_vctrl_pf = {fit['capacitance'] * 1e12:.4f}")
             print(f"prepare_cpu_s = {cpu_seconds():.0f}")
-            errors, checked, settled, start_hz = two_runs(setup, band, start, start_edge, delay, fit, rise)
+            errors, checked, settled, start_hz = two_runs(setup, band, start, start_edge, delay, fit, rise,
+                                                          carried)
             compare(setup, band, {
                 "model_error_settling_pct": ("settling run", errors[:SETTLE_CYCLES], LEAD, None,
                                              fit["frequency"], LEAD),
