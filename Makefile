@@ -109,6 +109,12 @@ core-settle: setup netlist
 	@mkdir -p doc/records
 	$(PYTHON) benches/handrun.py --record doc/records/core-settle.txt benches/core_settle.sp tt slow fast
 
+# the Kvco curve of the band nearest 4.0 GHz, with the window runs that choose it
+.PHONY: osc-kvco
+osc-kvco: setup netlist
+	@mkdir -p doc/records
+	$(PYTHON) benches/handrun.py --record doc/records/osc-kvco.txt benches/osc_kvco.sp tt slow fast
+
 # offset over ten mismatch samples at each corner
 opamp-bench: setup netlist
 	@mkdir -p doc/records
