@@ -61,7 +61,7 @@ The slow figure moves by 0.021 % towards the 50.015 % that the copy with its gat
 
 A start with no DC offset across la and lb was tried so that the count could begin after the tank has settled rather than after five coupling time constants. The tank was kicked as in the osc bench, with a 30 mA pulse of 40 ps across la and lb (1.2 pC, about the charge of the full swing) and no `.ic` on la and lb, so the operating point holds la and lb equal and the pulse leaves them with no mean offset. The settled figures were taken from a count over 30 to 33 ns in scratch runs to 33 ns of this start at the 10 ps step, on the nominal run and mismatch seeds 1 to 3 at tt, slow and fast (schematic). Each run also counted duty, swing and power over the three nanoseconds from earlier starts.
 
-The table below gives the largest difference from the settled figures over these twelve runs for each start of the count. Duty is in percent of the period, swing and power in percent of the settled value.
+The table below gives the largest difference from the settled figures over these twelve runs for each start of the count. Duty is the difference in percent of the period, swing and power in percent of the settled value.
 
 | Count from (ns) | Run length (ns) | duty_pct | swing_mv | power_mw |
 |---|---|---|---|---|
@@ -74,9 +74,9 @@ The table below gives the largest difference from the settled figures over these
 
 Duty no longer carries the start offset. Its counts from 3 ns on stay within 0.01 % of the settled value in the nominal runs at tt and slow (0.008 and 0.010 % at 3 ns). In the samples at tt and slow the count from 3 ns reads up to 0.02 % high and comes within 0.01 % by 6 to 8 ns. At fast the counts scatter by 0.01 to 0.03 % from one window to the next, and single windows of tt seeds 2 and 3 read 0.05 % high, which comes from the crossings that the 10 ps step interpolates. The settled count of tt seed 1 reads 0.02 % below all its counts from 10 to 25 ns, so the table's duty column is mostly that scatter.
 
-Swing and power do not settle with the input coupling. Counted from 3 ns they read 2.4 to 3.7 % and 1.5 to 1.7 % high at every corner and sample, with the kicked start as with the present one. Swing comes within 0.2 % from counts at 12 to 13 ns at tt and fast, and at slow two of the four runs still read 0.23 and 0.24 % high from 14.5 ns.
+Swing and power do not settle with the input coupling. Counted from 3 ns they read 2.4 to 3.7 % and 1.5 to 1.7 % high at every corner and sample with the kicked start, and 1.9 to 3.7 % and 1.2 to 1.8 % high in the nominal runs of the present start. Swing comes within 0.2 % from counts at 12 to 13 ns at tt and fast, and at slow two of the four runs still read 0.23 and 0.24 % high from 14.5 ns.
 
-The present deck does not meet the same test either. Scratch runs of its start to 33 ns (nominal, schematic) read the following against their own count over 30 to 33 ns, from the count that the deck uses (14.5 ns).
+The present deck does not meet the same test either. Scratch runs of its start to 33 ns (nominal, schematic, the samples not run) read the following against their own count over 30 to 33 ns, from the count that the deck uses (14.5 ns).
 
 | Corner | duty_pct | swing_mv | power_mw |
 |---|---|---|---|
@@ -84,7 +84,7 @@ The present deck does not meet the same test either. Scratch runs of its start t
 | slow | −0.013 | +0.14 % | +0.08 % |
 | fast | +0.011 | +0.10 % | −0.03 % |
 
-The drift of swing and power was followed to the core's tail gate (tgate), the tank's common mode and the bias node of clk_buf (ibuf). When the tank starts, the mean of the core's tail node steps up by about 86 mV (tt, 0.111 V at the operating point to 0.198 V), and the gate-drain capacitance of the 240-unit tail mirror lifts tgate by 13 mV, which then relaxes with about 9 ns. The operating point also holds the tank's common mode at 0.649 V against 0.711 V running (tt), so the coupling nodes of the varactors and of clk_buf start off their settled charge. The bias leaf's pbias stays within 0.03 mV over the whole run. The table below gives the swing of the nominal run at tt for starts that also set these nodes by `.ic` to values taken from the long runs (schematic, settled swing 356.03 mV).
+The drift of swing and power was followed through the core's tail gate (tgate), the tank's common mode and the bias node of clk_buf (ibuf) to the tank's amplitude. When the tank starts, the mean of the core's tail node steps up by about 86 mV (tt, 0.111 V at the operating point to 0.198 V), and the gate-drain capacitance of the 240-unit tail mirror lifts tgate by 13 mV, which then relaxes with about 9 ns. The operating point also holds the tank's common mode at 0.649 V against 0.711 V running (tt), so the coupling nodes of the varactors and of clk_buf start off their settled charge. The bias leaf's pbias stays within 0.03 mV over the whole run. The table below gives the swing of the nominal run at tt for starts that also set these nodes by `.ic` to values taken from the long runs (schematic, settled swing 356.03 mV).
 
 | Start | Swing from 5 ns | Swing from 8 ns |
 |---|---|---|
@@ -94,6 +94,6 @@ The drift of swing and power was followed to the core's tail gate (tgate), the t
 | Kick, la and lb at 0.711 V, tgate at 0.359 V | +1.10 % | +0.41 % |
 | The same, and ibuf at its settled 0.47906 V | +1.10 % | +0.41 % |
 
-With the common mode and tgate set, every node followed stays within 3.3 mV of its settled mean from 3 ns, but ibuf still falls by 1.5 mV over about 8 ns and the swing with it. A value held at ibuf is lost within the first 3 ns. These start values also differ at each corner (tank common mode 0.623 V at slow and 0.798 V at fast) and with each sample, so a deck would need a settled run of its own to find them.
+With the common mode and tgate set, every node followed stays within 3.3 mV of its settled mean from 3 ns, but the tank's differential swing still falls from 1.770 V peak to peak (count from 3 ns) to 1.745 V (from 30 ns), by 1.4 %, and that of the pre-driver from 0.777 to 0.763 V. The output swing follows the tank's amplitude, which settles with the other bias nodes of the core. The bias node ibuf falls by 1.5 mV over the same time, and a value held at ibuf is lost within the first 3 ns. These start values also differ at each corner (tank common mode 0.623 V at slow and 0.798 V at fast) and with each sample, so a deck would need a settled run of its own to find them.
 
 The bench is therefore left as it is, with its count from 14.5 ns. A count from 5 ns (an 8 ns run) would read swing up to 2 % and power up to 0.9 % high, and the count that would hold both within 0.2 % starts at 13 to 15 ns, which saves at most a tenth of a run. The clk_buf_load fault was not rerun, because the deck is unchanged.

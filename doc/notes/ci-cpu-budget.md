@@ -53,4 +53,4 @@ A second clean-clone run on 4996b5b, which changes only documentation and the re
 
 Half of the pump's samples add a third charge run at 0.25 V, because the pair of offsets that a sample counts first brackets the nominal zero within 25 ps while the samples spread by about 6 ps sigma (7 of 10 at slow, 5 at fast, 1 at tt).
 
-Savings not made yet, in the order of their size: the first point of a pump sample counted over a wider set of offsets where the added run is likely (a few minutes); one ngspice session for the three points of a sample, which saves two operating points (about 9 % of a sample) but needs the offsets of the later points before the first is counted; the buffer started with its gates at their running offset, which reads duty from 3 ns but needs that offset at each corner and sample; the osc bench's seven Kvco points moved to a make target. None of them brings the whole CI to 120 minutes, which needs the pump's samples or the loop's row runs to simulate less time. The CPU times on this machine move by 20 to 40 % with its load, so a comparison of settings must be made within one run or by the count of time points.
+Savings not made yet, in the order of their size: the first point of a pump sample counted over a wider set of offsets where the added run is likely (a few minutes); one ngspice session for the three points of a sample, which saves two operating points (about 9 % of a sample) but needs the offsets of the later points before the first is counted; a shorter buffer run, whose duty a start without offset at the gates reads from 3 ns, but whose swing and power settle with the core's bias nodes only from 13 to 15 ns (doc/notes/buffer-bench-cpu.md). None of them brings the whole CI to 120 minutes, which needs the pump's samples or the loop's row runs to simulate less time. The CPU times on this machine move by 20 to 40 % with its load, so a comparison of settings must be made within one run or by the count of time points.

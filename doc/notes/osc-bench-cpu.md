@@ -64,3 +64,22 @@ The following were not taken.
 - A start of the core's bias nodes at their running values with an earlier count. The tank has not settled when the count reads it. A scratch run of the changed deck to 16 ns (band 6, 0.55 V, tt) counted 3.96522 GHz where the bench counts, but 3.97798 GHz over four cycles from 14.2 ns, still rising by 0.7 MHz/ns, while the tail rose from 0.215 to 0.238 V. A settled start would move every frequency by about 13 MHz.
 - KLU, tried again with the bias leaf in the deck. Factoring took 0.49 to 0.59 s of a 5.3 to 7.5 s run with either solver (band 2, 0.55 V, tt).
 - Fewer Kvco runs. Each of the seven feeds kvco_mhz_per_v, kvco_min_mhz_per_v or kvco_max_mhz_per_v.
+
+## Kvco curve as a make target
+
+The seven Kvco runs in the band nearest 4.0 GHz fed no row, so they were taken out of the bench. osc.sp now runs only the 32 window runs (every band at 0.25 and 0.85 V) and prints fmin_ghz, fmax_ghz, overlap_steps and swing_min_v. The curve is run by benches/osc_kvco.sp, which `make osc-kvco` runs at tt, slow and fast through benches/handrun.py, and its figures are recorded in doc/records/osc-kvco.txt. The curve's band is the one whose window midpoint is nearest 4.0 GHz, so that deck still runs every band's window. It is the osc deck as it was before the change and also prints the range figures.
+
+The table below compares `signoff sim signoff/lapvane.toml osc --corner CORNER -j 1` on the changed deck with `make osc-kvco`, on the same leaf netlists (schematic). The band of the curve is band 5 at tt (4.0067 GHz at 0.55 V), band 3 at slow (4.01402 GHz) and band 7 at fast (4.01216 GHz), and the smallest swing lies in band 15 at 0.25 V at every corner in both decks. No run stalled and div2_cml divided by 2 in every run.
+
+| Figure | tt osc.sp | tt osc_kvco.sp | slow osc.sp | slow osc_kvco.sp | fast osc.sp | fast osc_kvco.sp |
+|---|---|---|---|---|---|---|
+| fmin_ghz | 3.6018 | 3.6018 | 3.50261 | 3.50261 | 3.70011 | 3.70011 |
+| fmax_ghz | 4.294 | 4.294 | 4.21438 | 4.21438 | 4.3692 | 4.3692 |
+| overlap_steps | 1.25988 | 1.25988 | 1.0173 | 1.0173 | 1.49136 | 1.49136 |
+| swing_min_v | 0.867959 | 0.867959 | 0.810126 | 0.810126 | 0.88488 | 0.88488 |
+| kvco_mhz_per_v | | 199.177 | | 195.266 | | 189.72 |
+| kvco_min_mhz_per_v | | 149.393 | | 140.152 | | 144.97 |
+| kvco_max_mhz_per_v | | 196.6 | | 196.57 | | 200.714 |
+| CPU (s) | 154.9 | 221.8 | 154.9 | 202.2 | 174.0 | 245.8 |
+
+Every figure equals the one in the table of the section before. The CPU of the two columns does not compare directly, because osc.sp ran at a load average of about 2 and osc_kvco.sp 20 minutes later at about 8.
