@@ -82,4 +82,11 @@ The table below compares `signoff sim signoff/lapvane.toml osc --corner CORNER -
 | kvco_max_mhz_per_v | | 196.6 | | 196.57 | | 200.714 |
 | CPU (s) | 154.9 | 221.8 | 154.9 | 202.2 | 174.0 | 245.8 |
 
-Every figure equals the one in the table of the section before. The CPU of the two columns does not compare directly, because osc.sp ran at a load average of about 2 and osc_kvco.sp 20 minutes later at about 8.
+Every figure equals the one in the table of the section before. The CPU of the two columns does not compare directly, because osc.sp ran at a load average of about 2 and osc_kvco.sp 20 minutes later at about 8. The iteration counts do not depend on the load. Copies of the two decks at tt that print ngspice's `rusage` at the end, run one after the other at a load average of about 13, gave the following (schematic).
+
+| Deck | Runs | Time points | Transient iterations | All iterations | CPU (s) |
+|---|---|---|---|---|---|
+| osc_kvco.sp, the bench before the change | 39 | 41833 | 140440 | 150196 | 205.2 |
+| osc.sp | 32 | 34320 | 115170 | 123211 | 195.2 |
+
+The bench now takes 82 % of the iterations it took, so the three corners in CI should take about 11.5 CPU-minutes in place of 14.
