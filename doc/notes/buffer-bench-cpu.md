@@ -72,7 +72,7 @@ The table below gives the largest difference from the settled figures over these
 | 12 | 15 | 0.027 | 0.37 % | 0.18 % |
 | 14.5 | 17.5 | 0.027 | 0.24 % | 0.13 % |
 
-Duty no longer carries the start offset. Its counts from 3 ns on stay within 0.01 % of the settled value in the nominal runs at tt and slow (0.008 and 0.010 % at 3 ns). In the samples at tt and slow the count from 3 ns reads up to 0.02 % high and comes within 0.01 % by 6 to 8 ns. At fast the counts scatter by 0.01 to 0.03 % from one window to the next, and single windows of tt seeds 2 and 3 read 0.05 % high, which comes from the crossings that the 10 ps step interpolates. The settled count of tt seed 1 reads 0.02 % below all its counts from 10 to 25 ns, so the table's duty column is mostly that scatter.
+Duty no longer carries the start offset. Its counts from 3 ns on stay within 0.01 % of the settled value in the nominal runs at tt and slow (0.008 and 0.010 % at 3 ns). In the samples at tt and slow the count from 3 ns reads up to 0.02 % high and comes within 0.01 % by 6 to 8 ns. At fast the counts scatter by 0.01 to 0.03 % from one window to the next, and windows from 11 to 13 ns of tt seeds 2 and 3 read 0.04 to 0.05 % high, most likely from the interpolation of the crossings between 10 ps steps. The settled count of tt seed 1 reads 0.02 % below all its counts from 10 to 25 ns, so the table's duty column is mostly that scatter.
 
 Swing and power do not settle with the input coupling. Counted from 3 ns they read 2.4 to 3.7 % and 1.5 to 1.7 % high at every corner and sample with the kicked start, and 1.9 to 3.7 % and 1.2 to 1.8 % high in the nominal runs of the present start. Swing comes within 0.2 % from counts at 12 to 13 ns at tt and fast, and at slow two of the four runs still read 0.23 and 0.24 % high from 14.5 ns.
 
