@@ -109,11 +109,11 @@ core-settle: setup netlist
 	@mkdir -p doc/records
 	$(PYTHON) benches/handrun.py --record doc/records/core-settle.txt benches/core_settle.sp tt slow fast
 
-# the Kvco curve of the band nearest 4.0 GHz, with the window runs that choose it
+# the osc bench with the Kvco curve of the band nearest 4.0 GHz
 .PHONY: osc-kvco
 osc-kvco: setup netlist
 	@mkdir -p doc/records
-	$(PYTHON) benches/handrun.py --record doc/records/osc-kvco.txt benches/osc_kvco.sp tt slow fast
+	$(PYTHON) benches/handrun.py --define kvco_curve --record doc/records/osc-kvco.txt benches/osc.sp tt slow fast
 
 # offset over ten mismatch samples at each corner
 opamp-bench: setup netlist

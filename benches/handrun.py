@@ -77,7 +77,7 @@ def run_script(script, corner, folder, follow=None):
     return "".join(lines)
 
 
-def simulate(deck, name, corner, seed=None, follow=None):
+def simulate(deck, name, corner, seed=None, follow=None, defines=()):
     """Figures of one run as (name, text) pairs, or the reason it failed."""
     where = corner if seed is None else os.path.join(corner, f"seed{seed}")
     folder = os.path.join(kit.ROOT, "build", "handrun", name, where)
@@ -91,7 +91,7 @@ def simulate(deck, name, corner, seed=None, follow=None):
             path = os.path.join(folder, f"{name}.sp")
             with open(path, "w") as handle:
                 handle.write(assemble(deck, corner, seed=seed))
-            output = kit.run(path, folder)
+            output = kit.run(path, folder, defines)
     except kit.SimulationError as error:
         return None, str(error)
     figures = [match.groups() for match in map(FIGURE.match, output.splitlines()) if match]
@@ -100,12 +100,12 @@ def simulate(deck, name, corner, seed=None, follow=None):
     return figures, None
 
 
-def main(deck, corners, record=None, samples=0, follow=None):
+def main(deck, corners, record=None, samples=0, follow=None, defines=()):
     name = os.path.splitext(os.path.basename(deck))[0]
     failed = False
     lines = []
     for corner in corners:
-        figures, reason = simulate(deck, name, corner, follow=follow)
+        figures, reason = simulate(deck, name, corner, follow=follow, defines=defines)
         if figures is None:
             lines.append(f"{corner}: FAILED {reason}")
             failed = True
@@ -115,7 +115,7 @@ def main(deck, corners, record=None, samples=0, follow=None):
         # mismatch samples, seeds 1 to samples
         values = {}
         for seed in range(1, samples + 1):
-            figures, reason = simulate(deck, name, corner, seed)
+            figures, reason = simulate(deck, name, corner, seed, defines=defines)
             if figures is None:
                 lines.append(f"{corner} seed {seed}: FAILED {reason}")
                 failed = True
@@ -141,19 +141,23 @@ def main(deck, corners, record=None, samples=0, follow=None):
 
 if __name__ == "__main__":
     arguments = sys.argv[1:]
-    record, samples, follow = None, 0, None
-    while len(arguments) > 1 and arguments[0] in ("--record", "--samples", "--follow"):
+    record, samples, follow, defines = None, 0, None, []
+    while len(arguments) > 1 and arguments[0] in ("--record", "--samples", "--follow", "--define"):
         if arguments[0] == "--follow":
             follow = sys.stdout
             arguments = arguments[1:]
             continue
         if arguments[0] == "--record":
             record = arguments[1]
+        elif arguments[0] == "--define":
+            if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", arguments[1]):
+                sys.exit("handrun.py: --define takes a control variable name")
+            defines.append(arguments[1])
         elif arguments[1].isdigit() and int(arguments[1]) != 1:
             samples = int(arguments[1])
         else:
             sys.exit("handrun.py: --samples takes 0 or a count of 2 or more")
         arguments = arguments[2:]
     if len(arguments) < 2:
-        sys.exit("usage: handrun.py [--record FILE] [--samples N] [--follow] DECK CORNER [CORNER ...]")
-    sys.exit(main(arguments[0], arguments[1:], record, samples, follow))
+        sys.exit("usage: handrun.py [--record FILE] [--samples N] [--follow] [--define NAME] DECK CORNER [CORNER ...]")
+    sys.exit(main(arguments[0], arguments[1:], record, samples, follow, defines))

@@ -56,10 +56,14 @@ def header(name, seed=None):
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder):
-    """Runs one ngspice batch job in folder and returns its output."""
+def run(deck, folder, defines=()):
+    """Runs one ngspice batch job in folder and returns its output.
+
+    Each name in defines is set as a control variable (ngspice -D NAME).
+    """
     environment = spice_folder(folder)
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment,
+    command = ["ngspice", "-b"] + [f"--define={name}" for name in defines] + [deck]
+    result = subprocess.run(command, cwd=folder, env=environment,
                             capture_output=True, text=True)
     output = result.stdout + result.stderr
     with open(os.path.join(folder, os.path.basename(deck) + ".log"), "w") as handle:

@@ -1,6 +1,6 @@
-Lapvane oscillator range bench
+Lapvane oscillator range and gain bench
 * =============================================================================
-* osc.sp    Oscillator band range and overlap
+* osc.sp    Oscillator band range, overlap and Kvco
 * =============================================================================
 
 * -----------------------------------------------------------------------------
@@ -60,12 +60,26 @@ set num_threads=1
 * -----------------------------------------------------------------------------
 * Run list
 * -----------------------------------------------------------------------------
-* Every band is run at both ends of the window. The Kvco curve of the band
-* nearest 4.0 GHz is run by benches/osc_kvco.sp.
-let runs        = 32
+* Every band is run at both ends of the window. Where ngspice is started with
+* -D kvco_curve (make osc-kvco), the band whose window midpoint is nearest
+* 4.0 GHz then gets seven more points for its Kvco curve, which no row reads.
+let window_runs = 32
+let curve_runs  = 0
+if $?kvco_curve
+  let curve_runs = 7
+end
+let runs        = window_runs + curve_runs
 let run_code    = 0*vector(runs)
 let run_vctrl   = 0*vector(runs)
 let run_freq    = 0*vector(runs)
+let curve_vctrl = 0*vector(7)
+let curve_vctrl[0] = 0.35
+let curve_vctrl[1] = 0.45
+let curve_vctrl[2] = 0.50
+let curve_vctrl[3] = 0.55
+let curve_vctrl[4] = 0.60
+let curve_vctrl[5] = 0.65
+let curve_vctrl[6] = 0.75
 let vlow  = 0.25
 let vhigh = 0.85
 
@@ -83,6 +97,8 @@ let failed  = 0
 let f_low   = 0*vector(16)
 let f_high  = 0*vector(16)
 let f_mid   = 0*vector(16)
+let chosen  = 0
+let best    = 0
 let j       = 0
 let code    = 0
 let bit3    = 0
@@ -94,6 +110,8 @@ let vnow    = 0
 let supply  = 0
 let t_end   = 0
 let t_span  = 0
+let curve_f = 0*vector(9)
+let curve_v = 0*vector(9)
 let run_swing    = 0*vector(runs)
 let swing_least  = 0.4
 let swing_keep   = 0.95
@@ -116,6 +134,31 @@ save v(la) v(lb) v(clk0)
 * -----------------------------------------------------------------------------
 let k = 0
 while k < runs
+  if k = window_runs
+    let j = 0
+    while j < 16
+      let f_low[j]  = run_freq[2*j]
+      let f_high[j] = run_freq[2*j+1]
+      let f_mid[j]  = (f_low[j] + f_high[j])/2
+      let j = j + 1
+    end
+    let best = 1e12
+    let j = 0
+    while j < 16
+      if abs(f_mid[j] - 4.0) < best
+        let best   = abs(f_mid[j] - 4.0)
+        let chosen = j
+      end
+      let j = j + 1
+    end
+    let j = 0
+    while j < curve_runs
+      let run_code[window_runs+j]  = chosen
+      let run_vctrl[window_runs+j] = curve_vctrl[j]
+      let j = j + 1
+    end
+  end
+
   let code = run_code[k]
   let bit3 = floor(code/8)
   let bit2 = floor(code/4) - 2*floor(code/8)
@@ -239,10 +282,51 @@ while j < 15
   let j = j + 1
 end
 
-* smallest differential peak swing
+if curve_runs > 0
+  let curve_f[0] = f_low[chosen]
+  let curve_v[0] = vlow
+  let j = 0
+  while j < curve_runs
+    let curve_f[j+1] = run_freq[window_runs+j]
+    let curve_v[j+1] = curve_vctrl[j]
+    let j = j + 1
+  end
+  let curve_f[8] = f_high[chosen]
+  let curve_v[8] = vhigh
+
+* Kvco at 0.55 V from the points at 0.50 and 0.60 V
+  let kvco = (curve_f[5] - curve_f[3])/(curve_v[5] - curve_v[3])*1000
+
+* Kvco over the window on the 0.1 V grid
+  let kvco_min = 1e12
+  let kvco_max = -1e12
+  let grid = vector(7)
+  let grid[0] = 0
+  let grid[1] = 1
+  let grid[2] = 2
+  let grid[3] = 4
+  let grid[4] = 6
+  let grid[5] = 7
+  let grid[6] = 8
+  let j = 0
+  while j < 6
+    let a = grid[j]
+    let b = grid[j+1]
+    let slope = (curve_f[b] - curve_f[a])/(curve_v[b] - curve_v[a])*1000
+    if slope < kvco_min
+      let kvco_min = slope
+    end
+    if slope > kvco_max
+      let kvco_max = slope
+    end
+    let j = j + 1
+  end
+end
+
+* smallest differential peak swing over the window runs
 let swing_min = 1e12
 let j = 0
-while j < runs
+while j < window_runs
   if run_swing[j] < swing_min
     let swing_min   = run_swing[j]
     let swing_band  = run_code[j]
@@ -251,6 +335,11 @@ while j < runs
   let j = j + 1
 end
 echo "osc: smallest swing in band $&swing_band at vctrl $&swing_vctrl"
+
+if curve_runs > 0
+  let f_chosen = curve_f[4]
+  echo "osc: band $&chosen is nearest 4.0 GHz, $&f_chosen GHz at 0.55 V"
+end
 
 * CPU of this ngspice process
 * rusage of this ngspice build gives wall-clock times only, so the user and
@@ -263,6 +352,11 @@ if failed = 0
   echo "fmin_ghz = $&fmin"
   echo "fmax_ghz = $&fmax"
   echo "overlap_steps = $&overlap"
+  if curve_runs > 0
+    echo "kvco_mhz_per_v = $&kvco"
+    echo "kvco_min_mhz_per_v = $&kvco_min"
+    echo "kvco_max_mhz_per_v = $&kvco_max"
+  end
   echo "swing_min_v = $&swing_min"
 else
   echo "osc: a measure failed, no figures printed"

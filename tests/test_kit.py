@@ -105,3 +105,12 @@ def test_stale_output_is_removed_and_missed(tmp_path):
     _, _, failure = kit.batch(folder, "divider", environment, ["other.txt"], lines_failing)
     assert failure == "divider wrote no other.txt"
     assert not (tmp_path / "other.txt").exists()
+
+
+def test_run_sets_each_defined_control_variable(tmp_path):
+    control = ("op\nif $?kvco_curve\n  echo \"curve on\"\nelse\n  echo \"curve off\"\nend\n"
+               "if $?other\n  echo \"other on\"\nend")
+    kit.write_deck(str(tmp_path / "flag.sp"), "Kit flag", [], DIVIDER, control)
+    assert "curve off" in kit.run(str(tmp_path / "flag.sp"), str(tmp_path))
+    output = kit.run(str(tmp_path / "flag.sp"), str(tmp_path), ["kvco_curve"])
+    assert "curve on" in output and "other on" not in output

@@ -67,11 +67,11 @@ The following were not taken.
 
 ## Kvco curve as a make target
 
-The seven Kvco runs in the band nearest 4.0 GHz fed no row, so they were taken out of the bench. osc.sp now runs only the 32 window runs (every band at 0.25 and 0.85 V) and prints fmin_ghz, fmax_ghz, overlap_steps and swing_min_v. The curve is run by benches/osc_kvco.sp, which `make osc-kvco` runs at tt, slow and fast through benches/handrun.py, and its figures are recorded in doc/records/osc-kvco.txt. The curve's band is the one whose window midpoint is nearest 4.0 GHz, so that deck still runs every band's window. It is the osc deck as it was before the change and also prints the range figures.
+The seven Kvco runs in the band nearest 4.0 GHz fed no row, so the bench no longer makes them. osc.sp runs the 32 window runs (every band at 0.25 and 0.85 V) and prints fmin_ghz, fmax_ghz, overlap_steps and swing_min_v. The same deck adds the curve when ngspice is started with the control variable kvco_curve defined (`ngspice -b --define=kvco_curve`), which `make osc-kvco` does through benches/handrun.py at tt, slow and fast, and the curve's figures are recorded in doc/records/osc-kvco.txt. The curve's band is the one whose window midpoint is nearest 4.0 GHz, so the make target runs the window runs as well and also prints the range figures.
 
-The table below compares `signoff sim signoff/lapvane.toml osc --corner CORNER -j 1` on the changed deck with `make osc-kvco`, on the same leaf netlists (schematic). The band of the curve is band 5 at tt (4.0067 GHz at 0.55 V), band 3 at slow (4.01402 GHz) and band 7 at fast (4.01216 GHz), and the smallest swing lies in band 15 at 0.25 V at every corner in both decks. No run stalled and div2_cml divided by 2 in every run.
+The table below compares `signoff sim signoff/lapvane.toml osc --corner CORNER -j 1` on the changed deck with the deck as it was before the change (a scratch copy), on the same leaf netlists (schematic). The band of the curve is band 5 at tt (4.0067 GHz at 0.55 V), band 3 at slow (4.01402 GHz) and band 7 at fast (4.01216 GHz), and the smallest swing lies in band 15 at 0.25 V at every corner in both decks. No run stalled and div2_cml divided by 2 in every run.
 
-| Figure | tt osc.sp | tt osc_kvco.sp | slow osc.sp | slow osc_kvco.sp | fast osc.sp | fast osc_kvco.sp |
+| Figure | tt, window runs | tt, with the curve | slow, window runs | slow, with the curve | fast, window runs | fast, with the curve |
 |---|---|---|---|---|---|---|
 | fmin_ghz | 3.6018 | 3.6018 | 3.50261 | 3.50261 | 3.70011 | 3.70011 |
 | fmax_ghz | 4.294 | 4.294 | 4.21438 | 4.21438 | 4.3692 | 4.3692 |
@@ -82,11 +82,13 @@ The table below compares `signoff sim signoff/lapvane.toml osc --corner CORNER -
 | kvco_max_mhz_per_v | | 196.6 | | 196.57 | | 200.714 |
 | CPU (s) | 154.9 | 221.8 | 154.9 | 202.2 | 174.0 | 245.8 |
 
-Every figure equals the one in the table of the section before. The CPU of the two columns does not compare directly, because osc.sp ran at a load average of about 2 and osc_kvco.sp 20 minutes later at about 8. The iteration counts do not depend on the load. Copies of the two decks at tt that print ngspice's `rusage` at the end, run one after the other at a load average of about 13, gave the following (schematic).
+Every figure equals the one in the table of the section before. The CPU of the two columns does not compare directly, because the window runs ran at a load average of about 2 and the deck with the curve 20 minutes later at about 8. The iteration counts do not depend on the load. Copies of the two decks at tt that print ngspice's `rusage` at the end, run one after the other at a load average of about 13, gave the following (schematic).
 
 | Deck | Runs | Time points | Transient iterations | All iterations | CPU (s) |
 |---|---|---|---|---|---|
-| osc_kvco.sp, the bench before the change | 39 | 41833 | 140440 | 150196 | 205.2 |
-| osc.sp | 32 | 34320 | 115170 | 123211 | 195.2 |
+| With the curve, the bench before the change | 39 | 41833 | 140440 | 150196 | 205.2 |
+| Window runs only | 32 | 34320 | 115170 | 123211 | 195.2 |
 
 The bench now takes 82 % of the iterations it took, so the three corners in CI should take about 11.5 CPU-minutes in place of 14.
+
+`make osc-kvco` on the final deck (window runs and curve in one deck, the curve enabled by the control variable) then printed every figure of the deck before the change to the last digit at tt, slow and fast, and `signoff sim signoff/lapvane.toml osc --corner tt -j 1` on it printed fmin_ghz 3.6018, fmax_ghz 4.294, overlap_steps 1.25988 and swing_min_v 0.867959 in 136.5 s (schematic).
