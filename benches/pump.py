@@ -74,7 +74,7 @@ FIRST_SHIFT    = {"slow": 2}
 SAMPLE_ZEROS   = {"tt":   (124.65e-12, 122.28e-12, 124.62e-12),
                   "slow": (148.21e-12, 149.61e-12, 157.62e-12),
                   "fast": (106.05e-12, 104.26e-12, 102.35e-12)}
-SPUR_CYCLES    = 5                      # the last two are measured
+SPUR_CYCLES    = 4                      # the last two are measured
 STEP_MAX       = (4.9e-12, 4.7e-12)     # oscillator runs, the second for a retry
 # Every charge and ripple run integrates by a tighter error bound and a
 # looser step limit, which costs less than half the CPU and moved the zeros
@@ -84,10 +84,14 @@ CHARGE_STEP    = (19.3e-12, 18.9e-12)
 KLU            = " klu"
 CHARGE_OPTIONS = " reltol=1e-4" + KLU
 QUICK_OP       = ".options noopiter gminsteps=0"
-# The band search starts from the bracket that the nominal run found at each
-# corner, whose two bands are the ones it would reach by bisection.
+# The band is taken from the Kvco pair at 0.55 V, whose mean stands for the
+# frequency there, starting from the band that the nominal run found at each
+# corner. A band within half the least band step of the target is nearest
+# without a run of its neighbour. The bracket bands lay 41 to 49 MHz apart
+# at tt, slow and fast.
 BAND_GUESS     = {"tt": 5, "slow": 3, "fast": 7}
-VCO_STOP       = 6.6e-9
+BAND_STEP_LEAST = 36e6
+VCO_STOP       = 5.6e-9
 VCO_SETTLE     = 2.8e-9
 VCO_SPAN       = 1e-9                   # swing check over the last two spans
 VCO_LEAST      = 0.1                    # differential peak to peak, V
@@ -407,6 +411,7 @@ class Bench:
         self.klu = True
         self.delay = DELAY_GUESS
         self.burst = True
+        self.frequencies = {}
 
     def run(self, name, body, control, outputs, coarse=False):
         # A run of equal steps can land a hair short of a clock breakpoint, where
@@ -642,6 +647,12 @@ class Bench:
     # Oscillator gain
     # -------------------------------------------------------------------------
     def frequency(self, code, vctrl):
+        key = (code, round(vctrl * 1000))
+        if key not in self.frequencies:
+            self.frequencies[key] = self.oscillator_run(code, vctrl)
+        return self.frequencies[key]
+
+    def oscillator_run(self, code, vctrl):
         bits = [(code >> k) & 1 for k in (3, 2, 1, 0)]
         body = "\n".join([
             f".include {self.coil}",
@@ -676,6 +687,9 @@ class Bench:
 
     def nearest_band(self):
         """Band whose frequency at vctrl 0.55 V lies nearest the target."""
+        guess = BAND_GUESS.get(self.corner)
+        if guess is not None:
+            return band_walk(self.centre_frequency, guess)
         known = {}
 
         def at(code):
@@ -683,28 +697,24 @@ class Bench:
                 known[code] = self.frequency(code, 0.55)
             return known[code]
 
-        return band_search(at, BAND_GUESS.get(self.corner))
+        band = band_search(at)
+        check_nearest(known, band)
+        return band
+
+    def centre_frequency(self, code):
+        """Frequency of a band at 0.55 V, the mean of its Kvco pair there."""
+        return (self.frequency(code, 0.55 - KVCO_STEP) + self.frequency(code, 0.55 + KVCO_STEP)) / 2
 
 
 # -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
-def band_search(at, guess=None):
-    """Band nearest the target, from the bracket at guess and the band above it if that holds.
+def band_search(at):
+    """Band nearest the target, by bisection over the bands.
 
-    Otherwise the bracket is found by bisection over the bands that remain.
     The frequency falls as the code rises.
     """
     low, high = 0, 15
-    if guess is not None:
-        if not 0 <= guess < 15:
-            raise MeasureError(f"no band bracket starts at code {guess!r}")
-        if at(guess) <= F_TARGET:
-            high = guess
-        elif at(guess + 1) > F_TARGET:
-            low = guess + 1
-        else:
-            low, high = guess, guess + 1
     while high - low > 1:
         middle = (low + high) // 2
         if at(middle) > F_TARGET:
@@ -712,6 +722,45 @@ def band_search(at, guess=None):
         else:
             high = middle
     return min((low, high), key=lambda code: abs(at(code) - F_TARGET))
+
+
+def band_walk(at, guess):
+    """Band nearest the target, from guess and its neighbours towards the target.
+
+    A guess within half of BAND_STEP_LEAST of the target is taken alone.
+    Otherwise band after band is run towards the target until the target is
+    bracketed or the last band is reached, and the nearer of the last two is
+    taken. The frequency falls as the code rises.
+    """
+    if not (isinstance(guess, int) and 0 <= guess <= 15):
+        raise MeasureError(f"no band {guess!r} to start the walk from")
+    known = {guess: at(guess)}
+    code = guess
+    if abs(known[guess] - F_TARGET) > BAND_STEP_LEAST / 2:
+        step = 1 if known[guess] > F_TARGET else -1
+        while 0 <= code + step <= 15:
+            code += step
+            known[code] = at(code)
+            if (known[code] > F_TARGET) != (step > 0):
+                break
+        if code != guess and abs(known[code - step] - F_TARGET) < abs(known[code] - F_TARGET):
+            code -= step
+    check_nearest(known, code)
+    return code
+
+
+def check_nearest(known, chosen):
+    """Fails unless the chosen band lies nearest the target of the bands run."""
+    if chosen not in known:
+        raise MeasureError(f"band {chosen!r} was not run")
+    values = [float(value) for value in known.values()]
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise MeasureError("a band frequency is not a positive number")
+    nearest = min(known, key=lambda code: abs(known[code] - F_TARGET))
+    if abs(known[nearest] - F_TARGET) < abs(known[chosen] - F_TARGET):
+        raise MeasureError(f"band {nearest} at {known[nearest] / 1e9:.4f} GHz lies nearer "
+                           f"{F_TARGET / 1e9:.1f} GHz than the chosen band {chosen} "
+                           f"at {known[chosen] / 1e9:.4f} GHz")
 
 
 def first_offsets(corner):

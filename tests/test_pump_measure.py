@@ -633,6 +633,7 @@ def ring_bench(monkeypatch, envelope):
     bench.folder = "unused"
     bench.vdd = 1.2
     bench.coil = "coil.spice"
+    bench.frequencies = {}
     time = np.linspace(0, pump.VCO_STOP, 40001)
     swing = envelope(time) * np.sin(2 * np.pi * 4.0e9 * time)
     monkeypatch.setattr(bench, "run", lambda name, body, control, outputs: "log")
@@ -666,33 +667,110 @@ def band_table(nearest_high):
     return {code: 4.0e9 + (nearest_high - code) * 60e6 + 20e6 for code in range(16)}
 
 
-@pytest.mark.parametrize("bracket, guess", [(3, 3), (3, 7), (3, 0), (12, 3), (12, None), (5, 5)])
-def test_band_search_finds_the_bisection_band(bracket, guess):
+@pytest.mark.parametrize("bracket", [0, 3, 7, 12, 14])
+def test_band_search_finds_the_nearest_band(bracket):
     table = band_table(bracket)
-    asked = []
-
-    def at(code):
-        asked.append(code)
-        return table[code]
-
     nearest = min(range(16), key=lambda code: abs(table[code] - 4.0e9))
-    assert pump.band_search(at, guess) == nearest
-    if guess == bracket:
-        assert sorted(set(asked)) == [bracket, bracket + 1]
+    assert pump.band_search(table.__getitem__) == nearest
 
 
 def test_band_search_takes_the_nearer_of_the_bracket():
     table = band_table(6)
     table[6] = 4.0e9 + 50e6
     table[7] = 4.0e9 - 10e6
-    assert pump.band_search(table.__getitem__, 6) == 7
-    assert pump.band_search(table.__getitem__, None) == 7
+    assert pump.band_search(table.__getitem__) == 7
+    table[6] = 4.0e9 + 10e6
+    table[7] = 4.0e9 - 50e6
+    assert pump.band_search(table.__getitem__) == 6
 
 
-@pytest.mark.parametrize("guess", [-1, 15, 16])
-def test_band_search_rejects_a_guess_without_a_bracket(guess):
+def asking(table):
+    asked = []
+
+    def at(code):
+        asked.append(code)
+        return table[code]
+
+    return at, asked
+
+
+def test_band_walk_takes_a_near_guess_alone():
+    table = band_table(5)
+    table[5] = 4.0e9 + 10e6
+    at, asked = asking(table)
+    assert pump.band_walk(at, 5) == 5
+    assert asked == [5]
+
+
+@pytest.mark.parametrize("high, low, nearest", [(4.02e9, 3.96e9, 5), (4.04e9, 3.99e9, 6)])
+def test_band_walk_takes_the_nearer_of_the_bracket(high, low, nearest):
+    table = band_table(5)
+    table[5], table[6] = high, low
+    at, asked = asking(table)
+    assert pump.band_walk(at, 5) == nearest
+    assert asked == [5, 6]
+
+
+def test_band_walk_goes_down_the_codes_to_a_higher_target():
+    table = band_table(2)
+    at, asked = asking(table)
+    assert pump.band_walk(at, 6) == 2
+    assert asked == [6, 5, 4, 3, 2]
+
+
+def test_band_walk_stops_at_the_last_band():
+    table = band_table(15)
+    at, asked = asking(table)
+    assert pump.band_walk(at, 13) == 15
+    assert asked == [13, 14, 15]
+
+
+def test_band_walk_from_the_last_band_takes_it():
+    table = band_table(15)
+    table[15] = 4.2e9
+    at, asked = asking(table)
+    assert pump.band_walk(at, 15) == 15
+    assert asked == [15]
+
+
+@pytest.mark.parametrize("guess", [-1, 16, None, 5.0])
+def test_band_walk_rejects_a_bad_guess(guess):
     with pytest.raises(pump.MeasureError):
-        pump.band_search(band_table(5).__getitem__, guess)
+        pump.band_walk(band_table(5).__getitem__, guess)
+
+
+def test_nearest_band_passes():
+    pump.check_nearest({5: 4.02e9, 6: 3.97e9}, 5)
+    pump.check_nearest({5: 4.03e9, 6: 3.99e9}, 6)
+
+
+@pytest.mark.parametrize("known, chosen", [
+    ({5: 4.02e9, 6: 3.99e9}, 5),
+    ({5: 4.01e9, 6: 3.97e9}, 6),
+    ({5: 4.02e9}, 6),
+    ({5: 4.02e9, 6: float("nan")}, 5),
+    ({5: 4.02e9, 6: -3.99e9}, 5),
+])
+def test_band_farther_than_another_fails(known, chosen):
+    with pytest.raises(pump.MeasureError):
+        pump.check_nearest(known, chosen)
+
+
+def test_band_choice_reuses_the_kvco_pair(monkeypatch):
+    bench = pump.Bench.__new__(pump.Bench)
+    bench.corner = "tt"
+    bench.frequencies = {}
+    runs = []
+
+    def oscillator_run(code, vctrl):
+        runs.append((code, round(vctrl * 1000)))
+        return 4.0e9 + (5 - code) * 45e6 + 8e6 + (vctrl - 0.55) * 200e6
+
+    monkeypatch.setattr(bench, "oscillator_run", oscillator_run)
+    assert bench.nearest_band() == 5
+    assert bench.frequency(5, 0.55 - pump.KVCO_STEP) == pytest.approx(4.003e9)
+    assert bench.frequency(5, 0.55 + pump.KVCO_STEP) == pytest.approx(4.013e9)
+    assert runs == [(5, 525), (5, 575)]
 
 
 # -----------------------------------------------------------------------------
