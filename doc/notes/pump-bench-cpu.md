@@ -204,3 +204,57 @@ The following were tried and dropped.
 - reltol 1e-3 with trtol 0.7. The transient iterations fell by 4 %, and the operating point took 1308 iterations in place of 519.
 - A .nodeset from an earlier run's operating point, to skip the 500 source-stepping iterations of each run. ngspice with KLU refuses a .nodeset on nodes without a matrix element, and the run failed.
 - A delay table in place of each sample's delay run (about 4 s) was not tried. The delays of the samples spread over 489 to 533 ps at slow, and a planned delay that far off would move the counted offsets off the sweep's grid, which moves a zero by about 1 ps for 10 ps of grid.
+
+## Shorter ripple and oscillator runs
+
+The nominal run now reads the spur from four ripple cycles in place of five, still from the last two. The band is taken from the Kvco pair at 0.525 and 0.575 V, whose mean stands for the frequency at 0.55 V, so the two band runs at 0.55 V are no longer made. Every oscillator run stops at 5.6 ns in place of 6.6 ns, and the frequency is still counted from 2.8 ns. The charge, currents and delay runs are not touched, so static_error_ps, up_ua and dn_ua are unchanged to the last digit.
+
+The band search starts from the band that the nominal run found at each corner (5, 3 and 7 at tt, slow and fast). That band is taken without a run of its neighbour when its frequency at 0.55 V lies within 18 MHz of 4.0 GHz, half of a least band step of 36 MHz, which lies below the 41 to 49 MHz between the bracket bands at the three corners. Otherwise the pair of the next band towards the target is run, band after band, until the target is bracketed, and the nearer of the last two is taken. The bench fails if the chosen band is not the nearest to 4.0 GHz of the bands run. A corner without a starting band keeps the bisection with single runs at 0.55 V.
+
+The bench before (694029a) and after the change were run side by side, one on each of two cores, on the netlists of the clean-clone CI run at da7a8d5 (schematic, `--samples 0`, scratch runs). The table below gives the figures that moved. The spur moved by at most 0.63 dB, nearly all of it from the ripple, because the ripple still grows by 2 to 7 % a cycle at the fifth cycle.
+
+| Corner | vctrl (V) | Ripple, 5 and 4 cycles (mV) | Kvco, 6.6 and 5.6 ns (MHz/V) | spur_dbc, before | After |
+|---|---|---|---|---|---|
+| tt | 0.25 | 0.2743, 0.2606 | 142.37, 141.97 | −76.13 | −76.60 |
+| tt | 0.55 | 0.0575, 0.0575 | 200.89, 200.86 | −86.71 | −86.71 |
+| tt | 0.85 | 0.4627, 0.4510 | 143.37, 143.17 | −71.52 | −71.76 |
+| slow | 0.25 | 0.2199, 0.2050 | 150.25, 150.02 | −77.58 | −78.20 |
+| slow | 0.55 | 0.2213, 0.2164 | 195.81, 195.98 | −75.22 | −75.41 |
+| slow | 0.85 | 0.7471, 0.7083 | 126.83, 127.01 | −68.43 | −68.88 |
+| fast | 0.25 | 0.3577, 0.3518 | 134.04, 133.65 | −74.34 | −74.51 |
+| fast | 0.55 | 0.0406, 0.0399 | 190.60, 190.41 | −90.19 | −90.35 |
+| fast | 0.85 | 0.3210, 0.3187 | 169.14, 169.34 | −73.26 | −73.31 |
+
+Kvco moved by at most 0.29 %. The band is the same at every corner. The frequencies at 0.55 V that decide it are given below, from the same runs.
+
+| Corner | Band | Single run at 0.55 V, 6.6 ns (GHz) | Pair mean, 6.6 ns (GHz) | Pair mean, 5.6 ns (GHz) | Next band, single run (GHz) |
+|---|---|---|---|---|---|
+| tt | 5 | 4.00776 | 4.00777 | 4.00685 | 3.96603 |
+| slow | 3 | 4.01456 | 4.01453 | 4.01417 | 3.96532 |
+| fast | 7 | 4.01340 | 4.01350 | 4.01236 | 3.97242 |
+
+The CPU of the same runs is given below with ngspice's count of time points, which does not depend on the load. The nominal run fell by 27 to 51 s a corner, 115 s over the three.
+
+| Corner | Ripple runs, before (s) | After (s) | Oscillator runs, before (s) | After (s) | Nominal run, before (s) | After (s) |
+|---|---|---|---|---|---|---|
+| tt | 116.4 | 94.7 | 47.9 | 29.3 | 276.1 | 238.7 |
+| slow | 109.3 | 94.9 | 61.0 | 45.3 | 260.0 | 233.2 |
+| fast | 162.6 | 137.6 | 74.4 | 46.4 | 381.9 | 331.0 |
+
+| Corner | Ripple time points, before | After | Oscillator time points, before | After |
+|---|---|---|---|---|
+| tt | 7974 | 6362 | 11013 (8 runs) | 7037 (6 runs) |
+| slow | 7066 | 5637 | 11001 | 7031 |
+| fast | 8881 | 7089 | 11047 | 7057 |
+
+The ripple runs take 20 % fewer time points and the oscillator runs 36 % fewer. Applied to the 182/144/153 s of ripple runs and 55/61/82 s of oscillator runs in the CI run at da7a8d5, that is an estimate of about 165 s, near 2.8 CPU-minutes, over the three corners. It was not measured in a CI run.
+
+The following were tried on the waveforms of the CI run at da7a8d5, by reading the spur window one or two periods earlier and by cutting the oscillator waveforms at an earlier stop, and dropped.
+
+| Trial | Largest change | Where |
+|---|---|---|
+| Three ripple cycles | −1.09 dB of spur | slow, 0.25 V (also −1.01 dB at slow, 0.85 V) |
+| Oscillator runs to 4.8 ns | −0.44 % of Kvco | tt, 0.25 V (−0.43 % at fast, 0.25 V) |
+| Oscillator runs to 4.4 ns | +2.6 % of Kvco | tt, 0.25 V |
+
+The 4.8 ns stop lies within 0.06 % of the 0.5 % allowed for Kvco, so the 5.6 ns stop (0.29 % at most) was kept. Running the six Kvco points in one ngspice deck would save reading the models five times, about 3.5 s a corner, and it was not done.
