@@ -211,7 +211,7 @@ The nominal run now reads the spur from four ripple cycles in place of five, sti
 
 The band search starts from the band that the nominal run found at each corner (5, 3 and 7 at tt, slow and fast). That band is taken without a run of its neighbour when its frequency at 0.55 V lies within 18 MHz of 4.0 GHz, half of a least band step of 36 MHz, which lies below the 41 to 49 MHz between the bracket bands at the three corners. Otherwise the pair of the next band towards the target is run, band after band, until the target is bracketed, and the nearer of the last two is taken. The bench fails if the chosen band is not the nearest to 4.0 GHz of the bands run. A corner without a starting band keeps the bisection with single runs at 0.55 V.
 
-The bench before (694029a) and after the change were run side by side, one on each of two cores, on the netlists of the clean-clone CI run at da7a8d5 (schematic, `--samples 0`, scratch runs). The table below gives the figures that moved. The spur moved by at most 0.63 dB, nearly all of it from the ripple, because the ripple still grows by 2 to 7 % a cycle at the fifth cycle.
+The bench before (694029a) and after the change were run side by side, one on each of two cores, on the netlists of the clean-clone CI run at da7a8d5 (schematic, `--samples 0`, scratch runs). The table below gives the figures that moved. The spur moved by at most 0.63 dB, nearly all of it from the ripple, which still grows by up to 7 % from the fourth cycle to the fifth.
 
 | Corner | vctrl (V) | Ripple, 5 and 4 cycles (mV) | Kvco, 6.6 and 5.6 ns (MHz/V) | spur_dbc, before | After |
 |---|---|---|---|---|---|
@@ -233,7 +233,7 @@ Kvco moved by at most 0.29 %. The band is the same at every corner. The frequenc
 | slow | 3 | 4.01456 | 4.01453 | 4.01417 | 3.96532 |
 | fast | 7 | 4.01340 | 4.01350 | 4.01236 | 3.97242 |
 
-The CPU of the same runs is given below with ngspice's count of time points, which does not depend on the load. The nominal run fell by 27 to 51 s a corner, 115 s over the three.
+The CPU of the same runs is given below. The nominal run fell by 27 to 51 s a corner, 115 s over the three.
 
 | Corner | Ripple runs, before (s) | After (s) | Oscillator runs, before (s) | After (s) | Nominal run, before (s) | After (s) |
 |---|---|---|---|---|---|---|
@@ -241,13 +241,15 @@ The CPU of the same runs is given below with ngspice's count of time points, whi
 | slow | 109.3 | 94.9 | 61.0 | 45.3 | 260.0 | 233.2 |
 | fast | 162.6 | 137.6 | 74.4 | 46.4 | 381.9 | 331.0 |
 
+The time points of the same runs are given below.
+
 | Corner | Ripple time points, before | After | Oscillator time points, before | After |
 |---|---|---|---|---|
 | tt | 7974 | 6362 | 11013 (8 runs) | 7037 (6 runs) |
 | slow | 7066 | 5637 | 11001 | 7031 |
 | fast | 8881 | 7089 | 11047 | 7057 |
 
-The ripple runs take 20 % fewer time points and the oscillator runs 36 % fewer. Applied to the 182/144/153 s of ripple runs and 55/61/82 s of oscillator runs in the CI run at da7a8d5, that is an estimate of about 165 s, near 2.8 CPU-minutes, over the three corners. It was not measured in a CI run.
+The ripple runs take 20 % fewer time points and the oscillator runs 36 % fewer, and these counts do not depend on the load. Applied to the 182/144/153 s of ripple runs and 55/61/82 s of oscillator runs in the CI run at da7a8d5, that is an estimate of about 165 s, near 2.8 CPU-minutes, over the three corners. It was not measured in a CI run.
 
 The following were tried on the waveforms of the CI run at da7a8d5, by reading the spur window one or two periods earlier and by cutting the oscillator waveforms at an earlier stop, and dropped.
 
@@ -257,4 +259,4 @@ The following were tried on the waveforms of the CI run at da7a8d5, by reading t
 | Oscillator runs to 4.8 ns | −0.44 % of Kvco | tt, 0.25 V (−0.43 % at fast, 0.25 V) |
 | Oscillator runs to 4.4 ns | +2.6 % of Kvco | tt, 0.25 V |
 
-The 4.8 ns stop lies within 0.06 % of the 0.5 % allowed for Kvco, so the 5.6 ns stop (0.29 % at most) was kept. Running the six Kvco points in one ngspice deck would save reading the models five times, about 3.5 s a corner, and it was not done.
+The 4.8 ns stop moved Kvco by 0.44 %, close to the 0.5 % allowed, so the 5.6 ns stop (0.29 % at most) was kept. Running the six Kvco points in one ngspice deck would save reading the models five times, about 3.5 s a corner, and it was not done.
