@@ -249,7 +249,7 @@ The time points of the same runs are given below.
 | slow | 7066 | 5637 | 11001 | 7031 |
 | fast | 8881 | 7089 | 11047 | 7057 |
 
-The ripple runs take 20 % fewer time points and the oscillator runs 36 % fewer, and these counts do not depend on the load. Applied to the 182/144/153 s of ripple runs and 55/61/82 s of oscillator runs in the CI run at da7a8d5, that is an estimate of about 165 s, near 2.8 CPU-minutes, over the three corners. It was not measured in a CI run.
+A second side-by-side pair at tt, with the cores swapped and the machine more loaded, gave the same figures and took 466.1 s before and 395.7 s after (ripple runs 193.6 and 160.7 s, oscillator runs 99.1 and 64.9 s). The ripple runs take 20 % fewer time points and the oscillator runs 36 % fewer, and these counts do not depend on the load. Applied to the 182/144/153 s of ripple runs and 55/61/82 s of oscillator runs in the CI run at da7a8d5, that is an estimate of about 165 s, near 2.8 CPU-minutes, over the three corners. It was not measured in a CI run.
 
 `signoff sim signoff/lapvane.toml pump --corner tt --samples 0 -j 1`, and then the same at slow and fast with `-j 2`, gave the figures of the runs after the change to the last digit with the committed bench (schematic, netlists of this branch). The nominal runs took 265.2, 209.1 and 275.5 s at tt, slow and fast, on a quieter machine than the runs above and without a run of the old bench beside them.
 
