@@ -252,3 +252,61 @@ The warm pulse pair was then moved closer to the first counted edge, with the wa
 Neither lead holds 0.15 ps at every point, for 7 and 10 % fewer time points, so every sample keeps a full reference period of warm cycle.
 
 With the added runs made rare, a sample still takes about 90, 83 and 117 s of CPU at tt, slow and fast under the load of the CI run (projected from its time points above), against the 60 s aimed at. Nearly all of it is the three charge runs, whose time points the 19.3 ps step limit sets.
+
+## Shorter ripple and oscillator runs
+
+The nominal run now reads the spur from four ripple cycles in place of five, still from the last two. The band is taken from the Kvco pair at 0.525 and 0.575 V, whose mean stands for the frequency at 0.55 V, so the two band runs at 0.55 V are no longer made. Every oscillator run stops at 5.6 ns in place of 6.6 ns, and the frequency is still counted from 2.8 ns. The charge, currents and delay runs are not touched, so static_error_ps, up_ua and dn_ua are unchanged to the last digit.
+
+The band search starts from the band that the nominal run found at each corner (5, 3 and 7 at tt, slow and fast). That band is taken without a run of its neighbour when its frequency at 0.55 V lies within 18 MHz of 4.0 GHz, half of a least band step of 36 MHz, which lies below the 41 to 49 MHz between the bracket bands at the three corners. Otherwise the pair of the next band towards the target is run, band after band, until the target is bracketed, and the nearer of the last two is taken. The bench fails if the chosen band is not the nearest to 4.0 GHz of the bands run. A corner without a starting band keeps the bisection with single runs at 0.55 V.
+
+The bench before (694029a) and after the change were run side by side, one on each of two cores, on the netlists of the clean-clone CI run at da7a8d5 (schematic, `--samples 0`, scratch runs). The table below gives the figures that moved. The spur moved by at most 0.63 dB, nearly all of it from the ripple, which still grows by up to 7 % from the fourth cycle to the fifth.
+
+| Corner | vctrl (V) | Ripple, 5 and 4 cycles (mV) | Kvco, 6.6 and 5.6 ns (MHz/V) | spur_dbc, before | After |
+|---|---|---|---|---|---|
+| tt | 0.25 | 0.2743, 0.2606 | 142.37, 141.97 | −76.13 | −76.60 |
+| tt | 0.55 | 0.0575, 0.0575 | 200.89, 200.86 | −86.71 | −86.71 |
+| tt | 0.85 | 0.4627, 0.4510 | 143.37, 143.17 | −71.52 | −71.76 |
+| slow | 0.25 | 0.2199, 0.2050 | 150.25, 150.02 | −77.58 | −78.20 |
+| slow | 0.55 | 0.2213, 0.2164 | 195.81, 195.98 | −75.22 | −75.41 |
+| slow | 0.85 | 0.7471, 0.7083 | 126.83, 127.01 | −68.43 | −68.88 |
+| fast | 0.25 | 0.3577, 0.3518 | 134.04, 133.65 | −74.34 | −74.51 |
+| fast | 0.55 | 0.0406, 0.0399 | 190.60, 190.41 | −90.19 | −90.35 |
+| fast | 0.85 | 0.3210, 0.3187 | 169.14, 169.34 | −73.26 | −73.31 |
+
+Kvco moved by at most 0.29 %. The band is the same at every corner. The frequencies at 0.55 V that decide it are given below, from the same runs.
+
+| Corner | Band | Single run at 0.55 V, 6.6 ns (GHz) | Pair mean, 6.6 ns (GHz) | Pair mean, 5.6 ns (GHz) | Next band, single run (GHz) |
+|---|---|---|---|---|---|
+| tt | 5 | 4.00776 | 4.00777 | 4.00685 | 3.96603 |
+| slow | 3 | 4.01456 | 4.01453 | 4.01417 | 3.96532 |
+| fast | 7 | 4.01340 | 4.01350 | 4.01236 | 3.97242 |
+
+The CPU of the same runs is given below. The nominal run fell by 27 to 51 s a corner, 115 s over the three.
+
+| Corner | Ripple runs, before (s) | After (s) | Oscillator runs, before (s) | After (s) | Nominal run, before (s) | After (s) |
+|---|---|---|---|---|---|---|
+| tt | 116.4 | 94.7 | 47.9 | 29.3 | 276.1 | 238.7 |
+| slow | 109.3 | 94.9 | 61.0 | 45.3 | 260.0 | 233.2 |
+| fast | 162.6 | 137.6 | 74.4 | 46.4 | 381.9 | 331.0 |
+
+The time points of the same runs are given below.
+
+| Corner | Ripple time points, before | After | Oscillator time points, before | After |
+|---|---|---|---|---|
+| tt | 7974 | 6362 | 11013 (8 runs) | 7037 (6 runs) |
+| slow | 7066 | 5637 | 11001 | 7031 |
+| fast | 8881 | 7089 | 11047 | 7057 |
+
+A second side-by-side pair at tt, with the cores swapped and the machine more loaded, gave the same figures and took 466.1 s before and 395.7 s after (ripple runs 193.6 and 160.7 s, oscillator runs 99.1 and 64.9 s). The ripple runs take 20 % fewer time points and the oscillator runs 36 % fewer, and these counts do not depend on the load. Applied to the 182/144/153 s of ripple runs and 55/61/82 s of oscillator runs in the CI run at da7a8d5, that is an estimate of about 165 s, near 2.8 CPU-minutes, over the three corners. It was not measured in a CI run.
+
+`signoff sim signoff/lapvane.toml pump --corner tt --samples 0 -j 1`, and then the same at slow and fast with `-j 2`, gave the figures of the runs after the change to the last digit with the committed bench (schematic, netlists of this branch). The nominal runs took 265.2, 209.1 and 275.5 s at tt, slow and fast, on a quieter machine than the runs above and without a run of the old bench beside them.
+
+The following were tried on the waveforms of the CI run at da7a8d5, by reading the spur window one or two periods earlier and by cutting the oscillator waveforms at an earlier stop, and dropped.
+
+| Trial | Largest change | Where |
+|---|---|---|
+| Three ripple cycles | −1.09 dB of spur | slow, 0.25 V (also −1.01 dB at slow, 0.85 V) |
+| Oscillator runs to 4.8 ns | −0.44 % of Kvco | tt, 0.25 V (−0.43 % at fast, 0.25 V) |
+| Oscillator runs to 4.4 ns | +2.6 % of Kvco | tt, 0.25 V |
+
+The 4.8 ns stop moved Kvco by 0.44 %, close to the 0.5 % allowed, so the 5.6 ns stop (0.29 % at most) was kept. Running the six Kvco points in one ngspice deck would save reading the models five times, about 3.5 s a corner, and it was not done.
