@@ -431,9 +431,9 @@ run that covers it.
      - ``make core-settle`` (bias leaf, core, coil and real loads, vctrl
        held): 0.119, 0.080 and 0.187 MHz at tt, slow and fast from 50 ns
        after the kick, against 0.2 MHz (``doc/records/core-settle.txt``,
-       schematic). The loop bench's 100 ns open check
-       reads −0.046, −0.054 and −0.027 MHz at tt, slow and fast in the CI
-       run of 8a2d284 (limit 0.2 MHz).
+       schematic). The loop bench's open check (16 to 96 ns)
+       reads −0.046, −0.037 and −0.019 MHz at tt, slow and fast in the CI
+       run of 9101dbd (limit 0.2 MHz).
    * - C2
      - The osc and buffer benches feed the core from ideal current sources
      - The decks set ITAIL, IDIV and IBUF from the supply alone. At slow and
@@ -453,7 +453,7 @@ run that covers it.
      - Duty is counted from 14.5 to 17.5 ns, five time constants of the
        slow corner's 2.9 ns, at a 10 ps step that reads within 0.014 % of
        5 ps. Note ``doc/notes/buffer-bench-cpu.md``.
-     - duty_cycle in the CI run of da7a8d5: 49.06 to 50.92 % (tt),
+     - duty_cycle in the CI run of 9101dbd: 49.06 to 50.92 % (tt),
        49.07 to 50.89 % (slow) and 49.06 to 50.94 % (fast), mean ± 3σ of
        ten samples, schematic. The clk_buf_load fault is caught in the same
        run (41.1 % on the nominal models at tt in a scratch run).
@@ -468,9 +468,9 @@ run that covers it.
        command and is compared with the settling run and with the ten-cycle
        transistor check run (same start, same 20 ps shift). The larger
        difference is model_error_pct.
-     - model_agreement in the CI run of da7a8d5: 9.24 % at tt
-       against the 27-cycle run, 11.27 % (settling run) and 2.73 % (check
-       run) at slow, 3.87 and 3.31 % at fast. Note
+     - model_agreement in the CI run of 9101dbd: 9.24 % at tt
+       against the 27-cycle run, 10.98 % (settling run) and 1.69 % (check
+       run) at slow, 3.85 and 2.90 % at fast. Note
        ``doc/notes/loop-model-comparison.md``.
    * - C5
      - The pump bench drives fb from an ideal ramp
@@ -485,12 +485,14 @@ run that covers it.
        (``doc/notes/pump-bench-cpu.md``). Initial
        conditions set the divide-by-2 state, and a short run measures the
        source-to-fb delay in every run (370, 519 and 266 ps at tt, slow and
-       fast). Notes ``doc/notes/pump-divider-drive.md`` and
+       fast). The delay run holds ref_buf ahead of the detector as the charge
+       runs do, because the mismatch models draw in instance order and a
+       sample's divider otherwise drew other values there. Notes ``doc/notes/pump-divider-drive.md`` and
        ``doc/notes/pump-mismatch-slow.md``.
-     - static_error in the CI run of da7a8d5: −3.5/−5.3/−3.0 ps
+     - static_error in the CI run of 9101dbd: −3.5/−5.3/−3.0 ps
        (tt), −10.4/−8.7/−0.5 ps (slow), +1.2/−0.4/−2.3 ps (fast).
-       static_error_mismatch: −21.6 to 12.1 ps (tt), −16.1 to 16.9 ps
-       (fast), and −36.0 to 18.9 ps at slow, which is unmet and pending
+       static_error_mismatch: −22.1 to 12.3 ps (tt), −16.2 to 17.0 ps
+       (fast), and −35.8 to 18.7 ps at slow, which is unmet and pending
        after the recorded attempts.
    * - C6
      - CI leaves little room for what is still to come
@@ -500,13 +502,16 @@ run that covers it.
      - C1's short core runs, a 7 ps step in the tank runs, a trim that stops
        within 0.3 MHz, and no Kvco runs at tt. KLU and source stepping in
        the whole-loop runs, a 27-cycle typical run, clock bursts in the
-       pump bench, a 10 ps step in the buffer bench. Every bench prints its
-       CPU. Note ``doc/notes/ci-cpu-budget.md``.
-     - Not met. The clean-clone CI run of da7a8d5 took 197.1 CPU-minutes
-       and 46.7 minutes on 8 cores, against 250.5 for 8a2d284: loop 76,
-       pump 73, osc 14, buffer 8, model 7 and the faults 15 CPU-minutes.
-       The runs that make the rows sit at their step limits, so 120 needs
-       benches that simulate less time. Note
+       pump bench, a 10 ps step in the buffer bench. Band searches from a
+       known bracket, a trim run that doubles as the open check at slow and
+       fast, four ripple cycles, the Kvco curve moved to ``make osc-kvco``.
+       Every bench prints its CPU. Note ``doc/notes/ci-cpu-budget.md``.
+     - Not met. The clean-clone CI run of 9101dbd took 140.7 CPU-minutes
+       and 32.3 minutes on 8 cores (loop 52, pump 55, osc 9, buffer 6,
+       model 5 and the faults 11), against 197.1 for da7a8d5, of which
+       about 17 minutes come from the benches and the rest from a lighter
+       load. The runs that make the rows sit at their step limits, so 120
+       needs benches that simulate less time. Note
        ``doc/notes/ci-cpu-budget.md``.
    * - C7
      - The README's main command fails for a new user

@@ -51,11 +51,11 @@ their reasons in `signoff/pending`.
 | Lock from power-up, worst of 122.5, 125 and 127.5 MHz (µs) | ≤ 20 | 11.45 | 11.45 | 11.50 | model bench, real-number model on schematic blocks |
 | Failed model assertions | 0 | 0 | 0 | 0 | model bench, real-number model |
 | Static phase error at 0.25 / 0.55 / 0.85 V (ps) | ±25 | −3.5 / −5.3 / −3.0 | −10.4 / −8.7 / −0.5 | +1.2 / −0.4 / −2.3 | pump bench, fb from the divider cell, schematic |
-| Static phase error, mean ± 3σ of 10 samples, worst point (ps) | ±25 | −21.6 to 12.1 | −36.0 to 18.9 (pending) | −16.1 to 16.9 | pump bench, schematic, mismatch |
-| Reference spur, worst of the three points (dBc) | ≤ −42 | −71.5 | −68.4 | −73.3 | pump bench, schematic |
+| Static phase error, mean ± 3σ of 10 samples, worst point (ps) | ±25 | −22.1 to 12.3 | −35.8 to 18.7 (pending) | −16.2 to 17.0 | pump bench, schematic, mismatch |
+| Reference spur, worst of the three points (dBc) | ≤ −42 | −71.8 | −68.9 | −73.3 | pump bench, schematic |
 | Duty cycle, mean ± 3σ of 10 samples (%) | 47 to 53 | 49.1 to 50.9 | 49.1 to 50.9 | 49.1 to 50.9 | buffer bench on the tank and the bias leaf, schematic, mismatch |
-| Lock error (ps), tt cycles 21 to 26 of the 27-cycle transistor run, slow and fast cycles 65 to 70 of the settling run | ≤ 30 | 15.27 | 8.87 | 3.08 | loop bench, schematic |
-| Model agreement, largest paired difference (%) | ≤ 20 | 9.24 | 11.27 | 3.87 | loop bench, real-number model against the schematic runs |
+| Lock error (ps), tt cycles 21 to 26 of the 27-cycle transistor run, slow and fast cycles 65 to 70 of the settling run | ≤ 30 | 15.27 | 8.75 | 3.08 | loop bench, schematic |
+| Model agreement, largest paired difference (%) | ≤ 20 | 9.24 | 10.98 | 3.85 | loop bench, real-number model against the schematic runs |
 | Power while locked (mW) | ≤ 35 | 11.66 | | | loop bench, 27-cycle transistor run |
 | Logic bench failures and outputs unknown after reset | 0 and 0 | 0 and 0 | | | logic bench, RTL with the real-number model, Icarus |
 | Core frequency from 50 ns after a kick, largest deviation from its final value (MHz) | (plan 0.2) | 0.119 | 0.080 | 0.187 | `make core-settle`, schematic |
@@ -63,35 +63,37 @@ their reasons in `signoff/pending`.
 | cp_opamp offset sigma at 0.25 / 0.55 / 0.85 V, 10 samples (mV) | | 3.4 / 1.0 / 1.0 | 2.3 / 0.9 / 1.1 | 4.2 / 1.2 / 1.0 | `make opamp-bench`, schematic, mismatch |
 | Icp·R1 drift from −40 to 125 °C (%) | (plan ±5) | 0.22 | 0.27 | 0.15 | `make bias-bench`, schematic |
 
-The rows judged by sign-off come from the clean-clone CI run of commit da7a8d5
+The rows judged by sign-off come from the clean-clone CI run of commit 9101dbd
 (`bash .ci/run`, which runs `signoff run signoff/lapvane.toml`), with the
 buffer and pump samples (ten a corner). It ended in SIGNOFF OPEN, with every
 failed item on the pending list. At tt the 27-cycle transistor run gives a
 first paired error of 99.64 ps, a tail error of 14.76 ps (cycles 22 to 27) and an open drift of
-−0.046 MHz, in band 5 at 0.4244 V. At slow the settling run reads 8.87 ps, and
+−0.046 MHz, in band 5 at 0.4244 V. At slow the settling run reads 8.75 ps, and
 the ten-cycle transistor run counts 32 tank cycles in every divided cycle and
-pulls a 19.7 ps shift back by 11.4 ps. At fast the settling run reads 3.08 ps
-in band 7 at 0.3585 V, and the check pulls a 19.9 ps shift back by 11.4 ps.
-The model differs from the settling runs by 11.27 % (slow) and 3.87 % (fast),
-and from the check runs by 2.73 % and 3.31 % of the shift. The pump bench
+pulls a 19.7 ps shift back by 11.5 ps. At fast the settling run reads 3.08 ps
+in band 7 at 0.3586 V, and the check pulls a 19.9 ps shift back by 11.5 ps.
+The model differs from the settling runs by 10.98 % (slow) and 3.85 % (fast),
+and from the check runs by 1.69 % and 2.90 % of the shift. The pump bench
 measures a source-to-fb delay of 370, 519 and 266 ps at tt, slow and fast.
 
-That run took 46.7 minutes of wall time on 8 cores and 197.1 minutes of CPU
-(195.6 user, 1.5 system), against a budget of 120. The budget is not met. The
-loop bench took 1480 s of CPU at tt, 1486 s at slow and 1589 s at fast (76
-minutes), the pump bench 4351 s with its 30 samples (73 minutes), the osc bench
-279, 275 and 299 s, the buffer bench 488 s for its 30 samples, the model bench
-134 to 149 s of ngspice a corner, and the faults 294 s of wall time (the
-clk_buf_load fault reran the 30 buffer samples in 467 s and the
-pump_reference_doubled fault the model bench in 418 s of ngspice). Each bench
+That run took 32.3 minutes of wall time on 8 cores and 140.7 minutes of CPU
+(139.7 user, 1.0 system), against a budget of 120. The budget is not met. The
+loop bench took 1038 s of CPU at tt, 1002 s at slow and 1056 s at fast (52
+minutes), the pump bench 3295 s with its 30 samples (55 minutes), the osc bench
+178, 164 and 174 s, the buffer bench 367 s for its 30 samples, the model bench
+98 to 106 s of ngspice a corner, and the faults 217 s of wall time (the
+clk_buf_load fault reran the 30 buffer samples in 360 s and the
+pump_reference_doubled fault the model bench in 315 s of ngspice). Each bench
 prints its own CPU (loop_cpu_s, pump_cpu_s, osc_cpu_s, buffer_cpu_s, and the
-model bench's `cpu seconds` line). The machine's load stretches these times by
-20 to 40 %: a second clean-clone run on 4996b5b (documentation changes only)
-gave the same figures in 45.8 minutes and 187.5 CPU-minutes.
+model bench's `cpu seconds` line). The machine's load stretches these times:
+the benches that did not change took about a quarter less CPU than in the CI
+run of da7a8d5 (197.1 CPU-minutes), so about 17 of the 56 minutes saved come
+from the benches and the rest from a lighter load
+(`doc/notes/ci-cpu-budget.md`). The same run pinned to two cores is given there too.
 
 The slow corner's static error under mismatch stays unmet. The divider drive
 moves every slow point by about −8.5 ps, and the spread of about 6 ps sigma is
-common to the three points, so the worst point reaches −35.9 ps at three sigma
+common to the three points, so the worst point reaches −35.8 ps at three sigma
 (`doc/notes/pump-mismatch-slow.md`).
 
 The jitter row, the monitor rows, the flow rows and the layout are not built
@@ -188,21 +190,29 @@ oscillator side of the top level (bias, vco_core with the coil, div2_cml,
 cml2cmos, clk_buf, the pump held off and the filter) runs alone for the search,
 because the detector and the divider cells neither load the tank nor move vctrl
 while the pump is off. A binary search at vctrl = 0.55 V picks the band nearest
-4.0 GHz. A 50 ns run then settles every bias node of the core, whose time
-constants are 10 ns or less. Each later run starts from the state that a run
-before it ended in, with every slow node at its mean plus its share of the tank
-kick, less the move that the previous start showed over its first four cycles,
-so 24 ns runs find the control voltage for 4.0 GHz within 0.3 MHz by secant,
-with eight tries. From the final state the oscillator side runs open (pump off,
-no reference) for 100 ns, and the bench fails unless the tank stays within
-0.2 MHz of its first 16 ns window after 16 ns. The bench also fails
+4.0 GHz, starting from the pair of bands that brackets it at each corner and
+falling back to the whole search when they do not. A 50 ns run then settles
+every bias node of the core, whose time constants are 10 ns or less. Each later
+run starts from the state that a run before it ended in, with every slow node
+at its mean plus its share of the tank kick, less the move that the previous
+start showed over its first four cycles, so 24 ns runs find the control voltage
+for 4.0 GHz within 0.3 MHz by secant, with eight tries. The oscillator side
+then runs open (pump off, no reference) from the start of the closed runs to
+96.5 ns, and the bench fails unless the tank stays within 0.2 MHz of its first
+16 ns window after 16 ns. At slow and fast a 2 ns run measures the start
+correction, and a trim whose frequency step its slope should bring within
+0.15 MHz runs on to 96.5 ns as that open check, so the closed runs start where
+the accepted trim started. At tt the closed run starts from the end of the
+accepted trim, whose lock figures follow the start frequency by about 6 ps per
+MHz (`doc/notes/loop-bench-cpu.md`). The bench also fails
 when div2_cml and cml2cmos do not divide the settled tank by two. The search
 reads 6 ns runs, which lie below the settled tank (about 20 MHz at fast), so
 when the settled lock point falls outside 0.30 to 0.80 V the bench moves one
 band and settles again.
 
-The whole loop then starts from the same state. A start run finds the first
-divided edge after 16 ns, and the closed run repeats it, enables the pump and
+The whole loop then starts from the same state. A start run of 22.5 ns (26 ns
+when it shows no edge in time) finds the first divided edge after 16 ns, and the
+closed run repeats it, enables the pump and
 sends a 125 MHz reference through 50 Ω with 200 ps edges, placed 100 ps ahead
 of that edge. A reference pulse before the first divided edge, and where the
 start run shows DN still high another after the last one before the start,

@@ -1,56 +1,73 @@
 # CI CPU
 
-CI must stay within 120 CPU-minutes, and the loop bench's share is about 55 minutes for its three corners. The clean-clone CI run of the review took 2142 s at tt, 1371 s at slow and 1731 s at fast (schematic, 5 ps tank step), about half of it in core runs that waited for the tank, whose tail gate then settled with a 70 ns time constant.
+CI must stay within 120 CPU-minutes until the drawn core, the noise and flow benches and the monitor's transistor run are added, and within 180 after, so that it ends within 120 minutes of wall time on a machine of two cores. The clean-clone CI run of commit 9101dbd took 140.7 CPU-minutes on 8 cores (section 2), so the budget is not met. Section 5 gives what stands between the CI and 120.
 
-The bench prints the start and the CPU of every run it makes (`loop: run NAME ended, N s CPU`), and the following savings are in it:
+The loop bench prints the start and the CPU of every run it makes (`loop: run NAME ended, N s CPU`), and the following savings are in it:
 
 - Every run with the tank takes a 7 ps step (36 steps a cycle). A scratch run of the bench at 7 ps read lock figures within 0.8 ps of the 5 ps CI run.
-- The core settles every bias node within 10 ns, so the settle run lasts 50 ns, the trims and Kvco runs 24 ns and the open check 100 ns.
+- The core settles every bias node within 10 ns, so the settle run lasts 50 ns and the trims and Kvco runs 24 ns.
 - The trim stops within 0.3 MHz of 4 GHz, the repeatability of a corrected trim run.
 - tt runs no Kvco runs, because the model takes the model bench's tank table.
 - A lock point near a window end moves to the next band with a short run started from the settled band, not with a second settle from the operating point.
+- The band search starts from the pair of bands that brackets 4.0 GHz at each corner, and the core runs start their operating point with source stepping.
+- The start run stops at 22.5 ns, and the open check at 96.5 ns, half a nanosecond after its last whole drift window. At slow and fast a 2 ns run measures the start correction, and the trim that is accepted runs on as the open check (doc/notes/loop-bench-cpu.md, section 5).
 
-## 1 CPU of each run
+## 1 CPU of each loop run
 
-The table below gives the CPU of each run of the loop bench in the clean-clone CI run of commit da7a8d5 (schematic), as the bench prints it. The whole loop (start, closed and check runs) and the settling run take KLU, and the whole loop starts its operating point with source stepping (doc/notes/loop-bench-cpu.md). The typical closed run ends after 27 cycles, one after its window.
+The table below gives the CPU of each run of the loop bench in the clean-clone CI run of commit 9101dbd (schematic), as the bench prints it. The whole loop (start, closed and check runs) and the settling run take KLU, and the whole loop starts its operating point with source stepping (doc/notes/loop-bench-cpu.md). At fast the first Kvco run stalled at its start and was repeated with a shorter first step (4.4 s lost).
 
 | Run | tt | slow | fast |
 |---|---|---|---|
-| Band search, 6 ns each | 53 s (4 runs) | 48 s (4 runs) | 56 s (4 runs) |
-| Settle, 50 ns | 82 s | 85 s | 88 s |
-| Trims, 24 ns each | 148 s (3 runs) | 96 s (2 runs) | 155 s (3 runs) |
-| Start run, 26 ns of the whole loop | 105 s | 108 s | 111 s |
-| Kvco runs, 28 ns each | | 108 s (2 runs) | 113 s (2 runs and a repeat) |
-| Open check, 100 ns | 178 s | 162 s | 192 s |
-| 27-cycle closed loop | 862 s | | |
-| Settling run, 70 cycles | | 434 s | 446 s |
-| Check run, 10 cycles | | 392 s | 382 s |
-| Model bench runs (pump, tank table walk, capacitance, detector) | 53 s | 55 s | 46 s |
-| loop_cpu_s | 1480 | 1486 | 1589 |
+| Band search, 6 ns each | 19 s (2 runs) | 19 s (2 runs) | 22 s (2 runs) |
+| Settle, 50 ns | 71 s | 71 s | 76 s |
+| Start correction | 32 s (24 ns) | 5 s (2 ns) | 4 s (2 ns) |
+| Trims, 24 ns, the accepted one at slow and fast to 96.5 ns | 69 s (2 runs) | 133 s (1 run) | 171 s (2 runs) |
+| Start run, 22.5 ns of the whole loop | 79 s | 72 s | 79 s |
+| Kvco runs, 28 ns each | | 79 s (2 runs) | 92 s (2 runs and a repeat) |
+| Open check, 96.5 ns | 137 s | in the trim | in the trim |
+| 27-cycle closed loop | 589 s | | |
+| Settling run, 70 cycles | | 333 s | 328 s |
+| Check run, 10 cycles | | 248 s | 250 s |
+| Model bench runs (pump, tank table walk, capacitance, detector) | 42 s | 43 s | 34 s |
+| loop_cpu_s | 1038 | 1002 | 1056 |
 
-The three corners took 4555 s, or 76 minutes. The runs that make the rows (the closed run at tt, the settling and check runs at slow and fast) take 2516 s of it, and every step of them sits at its step limit, 7 ps with the tank and 10 ps in the settling run. Transistor model evaluation takes about nine tenths of the CPU of a step.
-
-A settling run at a 15 ps step in place of 10 ps (scratch copy of the slow deck of the previous core) took a third fewer steps and moved the paired errors by up to 0.95 ps, which shifts lock_error_ps at slow, so it was not taken.
+The runs that make the rows (the closed run at tt, the settling and check runs at slow and fast) took 1748 s of the 3096, and every step of them sits at its step limit, 7 ps with the tank and 10 ps in the settling run. Transistor model evaluation takes about nine tenths of the CPU of a step. The 27-cycle closed run starts from the same trim path as in the CI run of da7a8d5 and printed the same figures to the last digit, and it took 589 s here against 862 s there, which is the load of the machine (section 3).
 
 ## 2 The whole CI
 
-The clean-clone CI run of commit da7a8d5 (`time bash .ci/run` with an empty HOME and CI=true, 8 cores, schematic) ended in SIGNOFF OPEN with the three faults caught. It took 46.7 minutes of wall time and 197.1 minutes of CPU (195.6 user, 1.5 system), against the budget of 120 and the ceiling of 180. The CPU of each bench, as each prints it, is given below.
+The clean-clone CI run of commit 9101dbd (`time bash .ci/run` with an empty HOME and CI=true, 8 cores, schematic) ended in SIGNOFF OPEN with the three faults caught. It took 32.3 minutes of wall time and 140.7 minutes of CPU (139.7 user, 1.0 system). The CPU of each bench, as each prints it, is given below beside the CI run of da7a8d5 (46.7 minutes, 197.1 CPU-minutes).
 
-| Bench | tt | slow | fast | Total |
+| Bench | da7a8d5 (s) | 9101dbd (s) | Changed |
+|---|---|---|---|
+| loop, three corners | 4555 | 3096 | preparation runs |
+| pump, nominal runs | 1126 | 821 | four ripple cycles, band from the Kvco pair, 5.6 ns oscillator runs |
+| pump, 30 samples | 3226 | 2474 | delay run drawn as the charge runs, this design's nominal zeros |
+| osc, three corners | 853 | 516 | Kvco curve moved to `make osc-kvco` |
+| buffer, 30 samples | 488 | 367 | no |
+| model, three corners (ngspice) | 426 | 304 | no |
+| fault clk_buf_load (30 buffer samples) | 467 | 360 | no |
+| fault pump_reference_doubled (model bench, ngspice) | 418 | 315 | no |
+
+The faults took 217 s of wall time. The rest of the 140.7 minutes, about 3 minutes, is the set-up, the netlists, the Verilator builds and the unit tests.
+
+The benches that did not change (buffer, model and the two faults) took 23 to 29 % less CPU than in the CI run of da7a8d5, and the 27-cycle closed run 32 % less, so most of the drop is the lighter load of this run. The savings of the changed benches, counted by ngspice's time points on side-by-side runs (doc/notes/loop-bench-cpu.md, doc/notes/pump-bench-cpu.md, doc/notes/osc-bench-cpu.md) and scaled to the CPU of the CI run of da7a8d5, are about 355 s in the loop bench (55, 145 and 155 s at tt, slow and fast), 327 s in the pump samples (fewer added charge runs at slow and fast), 165 s in the pump's nominal runs and 154 s in the osc bench, about 1000 s or 17 CPU-minutes in all. At the load of the da7a8d5 run the whole CI would therefore take about 180 CPU-minutes.
+
+## 3 Load of the machine
+
+A charge run of the pump bench (slow sample 3 at 0.55 V, from the CI run of da7a8d5) took 16.3 s of CPU alone on a quiet machine, 17.9 and 18.8 s as two copies at once, 22.3 to 25.6 s as eight copies at once, and 28.1 s in that CI run. A CPU-second of ngspice on this machine therefore costs up to 1.7 times as much when every core is busy, and the CPU of a CI run depends on how many benches overlap, which differs from run to run. Settings are compared side by side, or by ngspice's own counts of time points and iterations.
+
+## 4 On two cores
+
+CI was also run pinned to two cores (`taskset -c 6,7` on `bash .ci/run`, so that `signoff run` sees and uses two), which is the machine the budget is set for.
+
+| Commit | Wall time | CPU | loop_cpu_s at tt, slow, fast | Load on the other six cores |
 |---|---|---|---|---|
-| loop (loop_cpu_s) | 1480 s | 1486 s | 1589 s | 76 min |
-| pump, nominal (pump_cpu_s) | 414 s | 333 s | 379 s | 19 min |
-| pump, 10 samples a corner | 932 s | 951 s | 1343 s | 54 min |
-| osc (osc_cpu_s) | 279 s | 275 s | 299 s | 14 min |
-| buffer, 10 samples a corner | 164 s | 144 s | 180 s | 8 min |
-| model (ngspice) | 149 s | 134 s | 143 s | 7 min |
-| fault clk_buf_load (30 buffer samples) | | | | 8 min |
-| fault pump_reference_doubled (model bench, ngspice) | | | | 7 min |
+| 694029a (the benches of da7a8d5) | 86.1 min | 151.4 min (150.3 user, 1.2 system) | 1104, 1165, 1133 | four helpers' bench runs, load average 7 to 13 |
 
-The faults took 294 s of wall time, and the unit tests 80 s. The rest, about 4 minutes, is the set-up, the netlists and the Verilator builds. Against the CI run of 8a2d284 (250.5 CPU-minutes) the pump bench fell from 105 to 73 minutes with the clock bursts and the band search from a known bracket (doc/notes/pump-bench-cpu.md), the loop bench from 91 to 76 with KLU, source stepping and the 27-cycle typical run, and the buffer and osc benches by about a third and a tenth (doc/notes/buffer-bench-cpu.md, doc/notes/osc-bench-cpu.md).
+Both runs ended with exit 0 and SIGNOFF OPEN. The CI therefore ends within 120 minutes of wall time on two cores today, but with less margin than the 180 CPU-minutes of the final design leave for.
 
-A second clean-clone run on 4996b5b, which changes only documentation and the reason of a project row after da7a8d5, printed the same figure for every row in 45.8 minutes of wall time and 187.5 CPU-minutes (loop 1400/1477/1578 s, pump 3965 s, osc 275/271/284 s, buffer 435 s, faults 288 s of wall time), which shows the spread of the machine between two runs of the same benches.
+## 5 What stands between the CI and 120
 
-Half of the pump's samples add a third charge run at 0.25 V, because the pair of offsets that a sample counts first brackets the nominal zero within 25 ps while the samples spread by about 6 ps sigma (7 of 10 at slow, 5 at fast, 1 at tt).
+The rows themselves fix most of the CPU. In the run of section 2 the runs that make the loop rows took 29 minutes and the pump's charge runs, whose 19.3 ps step limit sets their time points, about 45 minutes (three points of a warm cycle and two counted 8 ns cycles for each of 30 samples, and the nominal sweeps). The osc bench's 32 window runs, the 30 buffer samples twice (bench and fault) and the model bench twice (bench and fault) add about 31 minutes, and none of them has a step or length left that holds its figures (doc/notes/buffer-bench-cpu.md, doc/notes/model-bench-cpu.md). That is about 105 CPU-minutes at the light load of that run, and about 140 at the load of the da7a8d5 run, before the loop's preparation runs, the set-up and the tests.
 
-Savings not made yet, in the order of their size: one ngspice session for the runs of a pump sample, which saves only the model loads (about 1 s a run, 3 % of a sample), because each run needs its own operating point; the buffer started with its gates at their running offset, which reads duty from 3 ns but needs that offset at each corner and sample; the osc bench's seven Kvco points moved to a make target. None of them brings the whole CI to 120 minutes, which needs the pump's samples or the loop's row runs to simulate less time. The CPU times on this machine move by 20 to 40 % with its load, so a comparison of settings must be made within one run or by the count of time points.
+Tried and measured this time and not taken: one ngspice session for the runs of a pump sample (it saves only the model loads, about 3 % of a sample, because every run needs its own operating point), a shorter warm cycle in the pump's charge runs (a 5 or 6 ns lead moved a zero by up to 0.39 ps for 7 to 10 % fewer time points), a buffer start without offset at the gates (duty reads within 0.01 % from 3 ns at tt and slow, but swing and power settle with the core's bias nodes only from 13 to 15 ns), three ripple cycles (the spur moved by 1.09 dB), a first trim shorter than 24 ns and a shorter settle run in the loop bench (the slow nodes still move). Savings not made yet: the six Kvco runs of the pump's nominal run in one deck (about 3.5 s a corner), and a typical run at tt that starts from a trim carried on as the open check, which moves lock_error_ps at tt by 1.4 ps because that figure follows the start frequency at about 6 ps per MHz. A CI under 120 CPU-minutes at the load of the da7a8d5 run needs the rows' own runs to simulate less time, for example fewer pump samples' charge cycles or a shorter closed run at tt, which the rows as written do not allow.
