@@ -510,8 +510,10 @@ run that covers it.
        and 32.3 minutes on 8 cores (loop 52, pump 55, osc 9, buffer 6,
        model 5 and the faults 11), against 197.1 for da7a8d5, of which
        about 17 minutes come from the benches and the rest from a lighter
-       load. The runs that make the rows sit at their step limits, so 120
-       needs benches that simulate less time. Note
+       load. Pinned to two cores it took 96.7 minutes and 167.2
+       CPU-minutes in a slower hour of the machine. The runs that make the
+       rows sit at their step limits, so 120 needs benches that simulate
+       less time. Note
        ``doc/notes/ci-cpu-budget.md``.
    * - C7
      - The README's main command fails for a new user

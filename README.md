@@ -89,7 +89,10 @@ model bench's `cpu seconds` line). The machine's load stretches these times:
 the benches that did not change took about a quarter less CPU than in the CI
 run of da7a8d5 (197.1 CPU-minutes), so about 17 of the 56 minutes saved come
 from the benches and the rest from a lighter load
-(`doc/notes/ci-cpu-budget.md`). The same run pinned to two cores is given there too.
+(`doc/notes/ci-cpu-budget.md`). Pinned to two cores, the same commit took 96.7
+minutes of wall time and 167.2 CPU-minutes, in an hour in which a reference
+deck ran at half the speed of four hours before, so the CPU of a run holds only for
+the hour it was made in.
 
 The slow corner's static error under mismatch stays unmet. The divider drive
 moves every slow point by about −8.5 ps, and the spread of about 6 ps sigma is

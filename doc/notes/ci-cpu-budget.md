@@ -54,7 +54,7 @@ The benches that did not change (buffer, model and the two faults) took 23 to 29
 
 ## 3 Load of the machine
 
-A charge run of the pump bench (slow sample 3 at 0.55 V, from the CI run of da7a8d5) took 16.3 s of CPU alone on a quiet machine, 17.9 and 18.8 s as two copies at once, 22.3 to 25.6 s as eight copies at once, and 28.1 s in that CI run. A CPU-second of ngspice on this machine therefore costs up to 1.7 times as much when every core is busy, and the CPU of a CI run depends on how many benches overlap, which differs from run to run. Settings are compared side by side, or by ngspice's own counts of time points and iterations.
+A charge run of the pump bench (slow sample 3 at 0.55 V, from the CI run of da7a8d5) took 16.3 s of CPU alone on a quiet machine, 17.9 and 18.8 s as two copies at once, 22.3 to 25.6 s as eight copies at once, and 28.1 s in that CI run. A CPU-second of ngspice on this machine therefore costs up to 1.7 times as much when every core is busy, and the CPU of a CI run depends on how many benches overlap, which differs from run to run. The machine's own speed moves as well: the same deck alone on one core took 34.0 s four hours later, with every other core idle (30.3 and 32.0 s as two copies on cores 0 and 1, 28.9 and 28.2 s on cores 0 and 4). Settings are compared side by side, or by ngspice's own counts of time points and iterations, and a CPU figure of a CI run holds only for the hour in which it was made.
 
 ## 4 On two cores
 
@@ -62,9 +62,10 @@ CI was also run pinned to two cores (`taskset -c 6,7` on `bash .ci/run`, so that
 
 | Commit | Wall time | CPU | loop_cpu_s at tt, slow, fast | Load on the other six cores |
 |---|---|---|---|---|
-| 694029a (the benches of da7a8d5) | 86.1 min | 151.4 min (150.3 user, 1.2 system) | 1104, 1165, 1133 | four helpers' bench runs, load average 7 to 13 |
+| 694029a (the benches of da7a8d5), 19:54 to 21:20 | 86.1 min | 151.4 min (150.3 user, 1.2 system) | 1104, 1165, 1133 | other bench runs, load average 7 to 13 |
+| 9101dbd, 22:24 to 00:01 | 96.7 min | 167.2 min (165.9 user, 1.3 system) | 1352, 1575, 1592 | idle |
 
-Both runs ended with exit 0 and SIGNOFF OPEN. The CI therefore ends within 120 minutes of wall time on two cores today, but with less margin than the 180 CPU-minutes of the final design leave for.
+Both runs ended with exit 0 and SIGNOFF OPEN, and the second printed every figure of the eight-core run of 9101dbd. In the second the pump bench took 228/186/354 s nominal and 804/708/947 s for its samples, the osc bench 192/150/164 s, the buffer 440 s, the model bench 90/90/110 s of ngspice, and the faults 476 s of wall time. It ran in the hour in which the reference deck of section 3 took 34 s in place of 16 s, so its CPU is not comparable with the first, nor with the eight-core run made between them. The CI ends within 120 minutes of wall time on two cores, with about 23 minutes to spare in the slow hour, which is less than the drawn core, the noise and flow benches and the monitor's transistor run will need.
 
 ## 5 What stands between the CI and 120
 
