@@ -134,31 +134,6 @@ save v(la) v(lb) v(clk0)
 * -----------------------------------------------------------------------------
 let k = 0
 while k < runs
-  if k = window_runs
-    let j = 0
-    while j < 16
-      let f_low[j]  = run_freq[2*j]
-      let f_high[j] = run_freq[2*j+1]
-      let f_mid[j]  = (f_low[j] + f_high[j])/2
-      let j = j + 1
-    end
-    let best = 1e12
-    let j = 0
-    while j < 16
-      if abs(f_mid[j] - 4.0) < best
-        let best   = abs(f_mid[j] - 4.0)
-        let chosen = j
-      end
-      let j = j + 1
-    end
-    let j = 0
-    while j < curve_runs
-      let run_code[window_runs+j]  = chosen
-      let run_vctrl[window_runs+j] = curve_vctrl[j]
-      let j = j + 1
-    end
-  end
-
   let code = run_code[k]
   let bit3 = floor(code/8)
   let bit2 = floor(code/4) - 2*floor(code/8)
@@ -232,20 +207,38 @@ while k < runs
   end
 
   destroy all
+
+  * band edges once the window runs are done, and the curve's band
+  if k = window_runs - 1
+    let j = 0
+    while j < 16
+      let f_low[j]  = run_freq[2*j]
+      let f_high[j] = run_freq[2*j+1]
+      let f_mid[j]  = (f_low[j] + f_high[j])/2
+      let j = j + 1
+    end
+    let best = 1e12
+    let j = 0
+    while j < 16
+      if abs(f_mid[j] - 4.0) < best
+        let best   = abs(f_mid[j] - 4.0)
+        let chosen = j
+      end
+      let j = j + 1
+    end
+    let j = 0
+    while j < curve_runs
+      let run_code[window_runs+j]  = chosen
+      let run_vctrl[window_runs+j] = curve_vctrl[j]
+      let j = j + 1
+    end
+  end
   let k = k + 1
 end
 
 * -----------------------------------------------------------------------------
 * Figures
 * -----------------------------------------------------------------------------
-let j = 0
-while j < 16
-  let f_low[j]  = run_freq[2*j]
-  let f_high[j] = run_freq[2*j+1]
-  let f_mid[j]  = (f_low[j] + f_high[j])/2
-  let j = j + 1
-end
-
 let fmin = 1e12
 let fmax = 0
 let j = 0
