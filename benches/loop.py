@@ -25,9 +25,10 @@ N_DIVIDE    = 32
 T_REF       = N_DIVIDE / F_TARGET
 EDGE        = 250e-12        # 0 to 100 %, so 200 ps from 10 to 90 %
 LEAD        = 100e-12
-# The typical run ends one cycle after its window, where the reference edge
-# that closes cycle 26 has been paired.
-CYCLES      = 27
+# The typical run lasts 40 reference cycles. Its window ends at cycle 26, so
+# the cycles after it hold the settling tail of the closed-loop pole near the
+# filter zero (about 250 ns) and room for a reference stop after cycle 26.
+CYCLES      = 40
 WINDOW      = (21, 26)
 # 36 steps a tank cycle. The trapezoidal rule then reads the tank 5 MHz low,
 # which the trim takes up in vctrl, and the lock figures stay within 0.8 ps
