@@ -57,9 +57,20 @@ let failures = 0
 * A 5 ps step reads the same duty to 0.014 % at 1.6 times the iterations.
 let t_begin = 14.5n
 let t_end   = 17.5n
-save v(ckp) v(ckn) i(vbuf) v(vdd)
+save v(ckp) v(ckn) i(vbuf) v(vdd) v(la) v(lb) v(divp) v(divn)
 tran 10p $&t_end 0 10p
 let diff = v(ckp) - v(ckn)
+
+* ngspice only warns on a .ic of a missing node, and save skips one without a
+* word, so every node that the deck forces or reads is looked up once
+let nodes_forced = 0
+let nodes_forced = length(v(la)) + length(v(lb)) + length(v(divp)) + length(v(divn))
+let nodes_read   = 0
+let nodes_read   = length(v(ckp)) + length(v(ckn)) + length(v(vdd))
+if nodes_forced = 0 or nodes_read = 0
+  echo "error: a node that the buffer bench forces or reads is missing"
+  quit 1
+end
 
 * crossings of the differential output
 let k = 1

@@ -1243,6 +1243,9 @@ def main():
     full = setup["corner"] == "tt"
 
     try:
+        # the nodes that the core runs force and read, before the first run
+        nodes = bench(setup, 0, "0 0 1 0", 0, cell="lapvane_core") + initial_lines(dict.fromkeys(SLOW_NODES, 0.0))
+        kit.check_nodes(write(setup["dir"], "nodes.sp", nodes + [".save " + " ".join(STATE + ["v(xpll.clk1)"])]))
         band, f_vmid, read = find_band(setup)
         # The typical run's rows read cycles 21 to 26, before the loop has
         # settled, and move by about 6 ps per MHz of start frequency within

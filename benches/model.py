@@ -295,7 +295,7 @@ def model_figures(output):
 # ngspice runs
 # -----------------------------------------------------------------------------
 
-FAILURES = ("simulation(s) aborted", "timestep too small", "no such vector", "non-existent node")
+FAILURES = ("simulation(s) aborted", "timestep too small", *kit.MISSING_NODE)
 
 
 def log_failures(log):
@@ -661,6 +661,7 @@ class Session:
             handle.write("".join(f".include {path}\n" for path in bench.includes))
             handle.write("\n".join(body))
             handle.write("\n.options method=trap\n.end\n")
+        kit.check_nodes(deck)
         self.before = os.times()
         self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=bench.folder, env=bench.environment,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,

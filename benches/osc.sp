@@ -124,6 +124,17 @@ let t_stop       = 0
 
 op
 let supply = v(vdd)
+
+* ngspice only warns on a .ic of a missing node, so every node that the deck
+* forces or reads is looked up in the operating point, and a missing one fails
+let nodes_forced = 0
+let nodes_forced = length(v(divp)) + length(v(divn))
+let nodes_read   = 0
+let nodes_read   = length(v(la)) + length(v(lb)) + length(v(clk0)) + length(v(vdd))
+if nodes_forced = 0 or nodes_read = 0
+  echo "error: a node that the osc bench forces or reads is missing"
+  quit 1
+end
 destroy all
 
 * measured vectors only
