@@ -11,11 +11,12 @@ import sys
 import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.join(HERE, "..")
+ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import handrun  # noqa: E402
 import kit  # noqa: E402
 import loop  # noqa: E402
+import model  # noqa: E402
 
 VCO_CORE = os.path.join(ROOT, "build", "netlist", "vco_core.spice")
 CELL = os.path.join(HERE, "cases", "divider_cell.spice")
@@ -102,6 +103,49 @@ def test_unknown_instance_and_device_inside_fail(tmp_path):
     assert missing == ["xvco.tail: the top level has no instance xvco",
                        "xvco_core.xmn1.di: xmn1 is a sg13_lv_nmos, whose netlist is not in the deck",
                        "lc: the top level has no net lc"]
+
+
+# -----------------------------------------------------------------------------
+# Benches on a vco_core that lacks a net
+# -----------------------------------------------------------------------------
+def signoff_folder(folder, renamed=None):
+    """Header and cell netlist as signoff gives them, with one vco_core net renamed."""
+    header = os.path.join(folder, "header.spice")
+    with open(header, "w") as handle:
+        handle.write(kit.header("tt"))
+    paths = sorted(glob.glob(os.path.join(ROOT, "build", "netlist", "*.spice")))
+    if renamed is not None:
+        paths[paths.index(VCO_CORE)] = renamed_core(folder, renamed)
+    netlist = os.path.join(folder, "cells.spice")
+    with open(netlist, "w") as handle:
+        handle.write("\n".join(open(path).read() for path in paths))
+    return dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist,
+                SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt", SIGNOFF_VDD="1.2", SIGNOFF_TEMP="27")
+
+
+def test_loop_bench_stops_before_its_first_run_on_a_missing_net(tmp_path):
+    environment = signoff_folder(str(tmp_path), "tgate")
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "loop.py")], cwd=ROOT,
+                            env=environment, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert "xpll.xvco_core.tgate: vco_core has no net tgate" in result.stderr
+    assert sorted(os.listdir(tmp_path)) == ["cells.spice", "header.spice", "nodes.sp", "vco_core_renamed.spice"]
+
+
+@pytest.mark.parametrize("renamed", [None, "tail"])
+def test_model_tank_deck_holds_its_tail(tmp_path, monkeypatch, renamed):
+    for name, value in signoff_folder(str(tmp_path), renamed).items():
+        monkeypatch.setenv(name, value)
+    bench = model.Bench()
+    state = {"common": 0.7, "loss": 0.1, "tail": 0.2}
+    deck = os.path.join(str(tmp_path), "tank.sp")
+    kit.write_deck(deck, "Model bench tank", bench.includes,
+                   "\n".join(bench.tank_lines(bench.tank_sources(7, 0.55, state))), "")
+    if renamed is None:
+        kit.check_nodes(deck)
+    else:
+        with pytest.raises(kit.SimulationError, match="xvco.tail: vco_core has no net tail"):
+            kit.check_nodes(deck)
 
 
 # -----------------------------------------------------------------------------
