@@ -188,6 +188,10 @@ The benches are listed below with the rows they serve.
 | loop | command `benches/loop.py`: the whole transistor loop at typical, the two-run scheme at slow and fast, and the real-number model's step response | lock_error_ps, power_mw, model_error_pct |
 | logic | command `benches/logic.py`: lapvane_ctrl around the real-number model in Verilator, lint, synthesis and the Icarus reset test | failures, unknowns |
 
+Every bench fails when a node that it forces or reads is missing from its
+netlist, and the drawn vco_core must carry a label on each internal net that
+the benches name (`doc/notes/vco-core-named-nets.md`).
+
 The loop bench starts the loop settled at the corner it is given. The
 oscillator side of the top level (bias, vco_core with the coil, div2_cml,
 cml2cmos, clk_buf, the pump held off and the filter) runs alone for the search,
