@@ -88,8 +88,6 @@ SHIFT_SEEN      = (10e-12, 30e-12)
 VCTRL_LEAST     = 0.05e-3    # added vctrl rise a cycle after the shift, V
 VCTRL_BEFORE    = 1e-9       # vctrl is sampled this long before each reference edge
 KVCO_STEP       = 0.06       # V, past the vctrl excursion of the 100 ps step
-INJECT          = (20e-6, 2e-9)   # current and length of the vctrl charge pulse
-INJECT_WINDOW   = 1e-9
 
 # The oscillator side of the top level runs alone for the band and vctrl
 # search and for the open check, because the detector and the divider cells
@@ -585,57 +583,49 @@ def start_point(setup, band, f_vmid, read, check=True, quick=True):
     raise kit.SimulationError(f"no vctrl gives {F_TARGET / 1e9} GHz in band {band}")
 
 
-def sensed_run(setup, band, start, tag):
-    """A corrected core run with a charge pulse into vctrl after its frequency window.
+def kvco_run(setup, band, start, tag):
+    """Frequency of a corrected core run over KVCO_FROM to KVCO_STOP."""
+    data = core_run(setup, band, start, KVCO_STOP, tag, TANK[:2])
+    return measure.frequency(tank_edges(data), KVCO_FROM, KVCO_STOP)
 
-    Returns the frequency over that window and the capacitance that
-    vco_core shows at its vctrl pin, from the charge it takes through a
-    sense source in series with the pin while the pulse moves vctrl.
-    """
-    current, length = INJECT
-    on = KVCO_STOP
-    stop = on + length + 2 * INJECT_WINDOW
-    subckt = core_subckt(rename={"xvco_core": "vctrl_core"})
-    lines = bench(setup, band, "0 0 1 0", 0, cell="lapvane_core", subckt=subckt) + initial_lines(start)
-    lines += [
-        "",
-        "* sense source at the vctrl pin of vco_core, and the charge pulse",
-        "vsense xpll.vctrl xpll.vctrl_core 0",
-        f"iinject 0 xpll.vctrl pwl(0 0 {on:.6e} 0 {on + 20e-12:.6e} {current:.4g} "
-        f"{on + length:.6e} {current:.4g} {on + length + 20e-12:.6e} 0)",
-    ]
-    data = simulate(setup, tag, lines, stop, TANK[:2] + ["v(xpll.vctrl)", "i(vsense)"],
-                    quick=True, key=CORE_QUICK)
-    frequency = measure.frequency(tank_edges(data), KVCO_FROM, KVCO_STOP)
-    capacitance = measure.pin_capacitance(data["time"], data["v(xpll.vctrl)"], data["i(vsense)"],
-                                          on - INJECT_WINDOW, on + length + INJECT_WINDOW / 2,
-                                          INJECT_WINDOW)
-    if not 0 < capacitance < 5e-12:
-        raise kit.SimulationError(f"vco_core loads vctrl with {capacitance * 1e12:.3f} pF in {tag}, "
-                                  "outside 0 to 5 pF")
-    return frequency, capacitance
+
+def model_bench():
+    """The model bench's module, whose runs measure the load on vctrl."""
+    path = os.path.join(ROOT, "benches", "model.py")
+    if not os.path.exists(path):
+        raise kit.SimulationError("the model bench is not in this tree, so the load on vctrl is not measured")
+    specification = importlib.util.spec_from_file_location("model_bench", path)
+    blocks = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(blocks)
+    return blocks
 
 
 def oscillator_fit(setup, band, vctrl, frequency, trim):
-    """Local Kvco and the load of vco_core on vctrl, from two corrected core runs.
+    """Local Kvco from two corrected core runs, and the load of vco_core on vctrl at the lock point.
 
     The runs start KVCO_STEP below and above the lock point, as trim steps
-    do, and each ends with a charge pulse on vctrl. The mean of the two
-    capacitances stands for the lock point.
+    do. The load comes from the model bench's step across the lock point on
+    the running tank, fed by the bias leaf, where the charge into the vctrl
+    pin of vco_core is counted over whole tank cycles.
     """
     data, correction = trim
     v_low, v_high = vctrl - KVCO_STEP, vctrl + KVCO_STEP
-    f_low, c_low = sensed_run(setup, band, settled_state(data, v_low, correction)[0], "kvco_low")
-    f_high, c_high = sensed_run(setup, band, settled_state(data, v_high, correction)[0], "kvco_high")
+    f_low = kvco_run(setup, band, settled_state(data, v_low, correction)[0], "kvco_low")
+    f_high = kvco_run(setup, band, settled_state(data, v_high, correction)[0], "kvco_high")
     if not f_low < frequency < f_high:
         raise kit.SimulationError(f"the oscillator gives {f_low / 1e9:.6f}, {frequency / 1e9:.6f} and "
                                   f"{f_high / 1e9:.6f} GHz at {v_low:.4f}, {vctrl:.4f} and {v_high:.4f} V, "
                                   "which do not rise with vctrl")
-    print(f"loop: vco_core loads vctrl with {c_low * 1e12:.4f} pF at {v_low:.4f} V and "
-          f"{c_high * 1e12:.4f} pF at {v_high:.4f} V", file=sys.stderr)
+    progress("load runs on vctrl started")
+    mark = cpu_seconds()
+    try:
+        total, core = model_bench().Bench().vctrl_load(band, (vctrl,))[vctrl]
+    finally:
+        progress(f"load runs on vctrl ended, {cpu_seconds() - mark:.1f} s CPU")
+    print(f"loop: vctrl carries {total * 1e12:.4f} pF at {vctrl:.4f} V, {core * 1e12:.4f} pF of it "
+          "vco_core", file=sys.stderr)
     return {"vctrl": vctrl, "frequency": frequency, "kvco": (f_high - f_low) / (2 * KVCO_STEP),
-            "capacitance": (c_low + c_high) / 2,
-            "table": [(v_low, f_low), (vctrl, frequency), (v_high, f_high)]}
+            "capacitance": core, "table": [(v_low, f_low), (vctrl, frequency), (v_high, f_high)]}
 
 
 def open_end(stop):

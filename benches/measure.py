@@ -236,25 +236,35 @@ def mean_error(errors, first, last):
     return sum(window) / len(window)
 
 
-def pin_capacitance(time, voltage, current, before, after, width):
-    """Charge over voltage at a pin between two windows of a width.
+def step_capacitance(time, voltage, current, edges, before, after, width):
+    """Charge over voltage at a pin, each side counted over the whole cycles of a window.
 
-    The charge is the running integral of the current into the pin, and
-    each side is its mean over the window, so a fast ripple averages out.
-    The mean current of the first window is taken off, so a slow leak that
-    flows before the move does not count as charge.
+    The charge is the running integral of the current into the pin. Each
+    side is its mean over the whole cycles between edges that end a width or
+    less before the window's end (before, after), so a ripple at the cycle
+    rate and its harmonics cancels.
     """
     if len(time) != len(voltage) or len(time) != len(current) or len(time) < 2:
         raise MeasureError("a capacitance needs equal time, voltage and current vectors")
-    leak = mean(time, current, before, before + width)
+    if not all(math.isfinite(v) for v in list(voltage) + list(current)):
+        raise MeasureError("the pin voltage or current is not finite")
     charge = [0.0]
     for index in range(1, len(time)):
-        flow = 0.5 * (current[index] + current[index - 1]) - leak
-        charge.append(charge[-1] + flow * (time[index] - time[index - 1]))
-    move = mean(time, voltage, after, after + width) - mean(time, voltage, before, before + width)
+        charge.append(charge[-1] + 0.5 * (current[index] + current[index - 1]) * (time[index] - time[index - 1]))
+
+    def side(end):
+        inside = [t for t in edges if end - width <= t <= end]
+        if len(inside) < 3:
+            raise MeasureError(f"fewer than two whole cycles end by {end:g} s")
+        first, last = inside[0], inside[-1]
+        return mean(time, charge, first, last), mean(time, voltage, first, last)
+
+    charge_before, voltage_before = side(before)
+    charge_after, voltage_after = side(after)
+    move = voltage_after - voltage_before
     if abs(move) < 1e-4:
         raise MeasureError(f"the pin moves by {move * 1e3:.3f} mV, too little to measure")
-    return (mean(time, charge, after, after + width) - mean(time, charge, before, before + width)) / move
+    return (charge_after - charge_before) / move
 
 
 def model_error_pct(reference, model, step, cycles):

@@ -46,8 +46,17 @@ FIRST_GUESS  = {"common": 0.57, "loss": 0.03, "tail": 0.18}   # share of vdd, V,
 
 # filter fit
 AC_SPAN      = (1e4, 1e8)
-LOOP_CORNER  = 3e6                     # added capacitance is read here
+LOOP_CORNER  = 3e6                     # operating-point capacitance is read here
 FIT_LIMIT    = 0.02
+
+# load on vctrl, a step across each point on a running tank
+LOAD_STEP    = 0.04                    # V, from 20 mV below the point to 20 mV above
+LOAD_TIME_STEP = 10e-12
+LOAD_AT      = 10e-9
+LOAD_STOP    = 30e-9
+LOAD_WINDOW  = 2e-9
+LOAD_RANGE   = (0.0, 5e-12)
+LOAD_TARGET  = REFERENCES[1] * N_DIVIDE   # its lock band is the band of the load runs
 
 # detector run
 REF_PERIOD   = 8e-9
@@ -241,6 +250,14 @@ def table_walk(last=None):
     return [(band, points) for band, points in walk if low <= band <= high]
 
 
+def load_band(cases, vmid):
+    """Band of the lock point at LOAD_TARGET that lies nearest vmid, among the lock cases."""
+    at_target = [case for case in cases if math.isclose(case[0], LOAD_TARGET, rel_tol=1e-9)]
+    if not at_target:
+        raise measure.MeasureError(f"no lock case at {LOAD_TARGET / 1e9:.3f} GHz")
+    return min(at_target, key=lambda case: abs(case[2] - vmid))[1]
+
+
 # -----------------------------------------------------------------------------
 # Model files
 # -----------------------------------------------------------------------------
@@ -313,6 +330,7 @@ class Bench:
         self.includes = [self.header, self.netlist] + ([] if has_coil else [COIL])
         self.environment = kit.spice_folder(self.folder)
         self.cpu = {}
+        self.tank_states = {}
 
     def run(self, name, group, body, control, outputs):
         kit.write_deck(os.path.join(self.folder, name + ".sp"), f"Model bench {name}", self.includes,
@@ -395,7 +413,12 @@ class Bench:
     # Filter and the capacitance on vctrl
     # -------------------------------------------------------------------------
     def capacitances(self, band):
-        """Filter fit, and the capacitance that the pump and the oscillator add at POINTS."""
+        """Filter fit, and the capacitance that the pump, its opamp and the oscillator add at POINTS.
+
+        The added capacitance comes from vctrl_load on the running tank. The
+        same blocks' AC admittance at the operating point, where the tank does
+        not swing, is printed beside it.
+        """
         vdd = self.vdd
         bits = [(band >> k) & 1 for k in (3, 2, 1, 0)]
         wire = wire_capacitance(TOP, "cw_vctrl")
@@ -406,13 +429,14 @@ class Bench:
             "",
             "* pump idle, buffer, oscillator and wire on vctrl",
             f"Vpoint  vctrl   0       dc {POINTS[0]} ac 1",
+            "Vsense  vctrl   vctrlc  0",
             "Vup     up      0       0", f"Vupb    upb     0       {vdd}",
             "Vdn     dn      0       0", f"Vdnb    dnb     0       {vdd}",
             *[f"Vband{k}  band{k}   0       {bit * vdd}" for k, bit in zip((3, 2, 1, 0), bits)],
             "Xbias   en      itail   0       0       iout3   icp     vmid    vdd     0 bias",
             "Xcp     up      upb     dn      dnb     hold    en      icp     idle    vmid vctrl vdd 0 cp",
             "Xbuf    vctrl   idle    idle    iout3   vdd     0       cp_opamp",
-            "Xvco    la      lb      vctrl   band3   band2   band1   band0   itail   vdd 0 vco_core",
+            "Xvco    la      lb      vctrlc  band3   band2   band1   band0   itail   vdd 0 vco_core",
             "Xcoil   la      lb      0       coil",
             f"Cwire   vctrl   0       {wire:.4g}",
         ]
@@ -423,21 +447,80 @@ class Bench:
                         f"ac dec 20 {AC_SPAN[0]:g} {AC_SPAN[1]:g}",
                         "let yr = -real(i(vfilter))", "let yi = -imag(i(vfilter))",
                         "let ar = -real(i(vpoint))", "let ai = -imag(i(vpoint))",
-                        f"wrdata ac_{k}.txt yr yi ar ai"]
+                        "let cr = real(i(vsense))", "let ci = imag(i(vsense))",
+                        f"wrdata ac_{k}.txt yr yi ar ai cr ci"]
             outputs.append(f"ac_{k}.txt")
         self.quick_run("capacitance", "capacitance", body, control, outputs)
-        added = {}
         for k, point in enumerate(POINTS):
             data = np.loadtxt(os.path.join(self.folder, f"ac_{k}.txt"), skiprows=1, ndmin=2)
-            if data.shape[1] != 5 or data.shape[0] < 6 or not np.all(np.isfinite(data)):
+            if data.shape[1] != 7 or data.shape[0] < 6 or not np.all(np.isfinite(data)):
                 raise measure.MeasureError(f"ac_{k}.txt is garbled")
             frequency = data[:, 0]
             if k == 0:
                 r1, c1, c2, error = filter_fit(frequency, data[:, 1] + 1j * data[:, 2])
-            added[point] = capacitance_at(frequency, data[:, 3] + 1j * data[:, 4], LOOP_CORNER)
+            print(f"model: vctrl {point:.2f} V at the operating point, {LOOP_CORNER / 1e6:g} MHz AC: "
+                  f"{capacitance_at(frequency, data[:, 3] + 1j * data[:, 4], LOOP_CORNER) * 1e12:.3f} pF "
+                  f"added, {capacitance_at(frequency, data[:, 5] + 1j * data[:, 6], LOOP_CORNER) * 1e12:.3f} pF "
+                  "of it vco_core", file=sys.stderr)
         if error > FIT_LIMIT:
             raise measure.MeasureError(f"the filter fit misses by {error * 100:.1f} %")
-        return (r1, c1, c2, error), added
+        loads = self.vctrl_load(band, POINTS)
+        return (r1, c1, c2, error), {point: total for point, (total, _) in loads.items()}
+
+    def vctrl_load(self, band, points):
+        """Capacitance on vctrl in all and of vco_core alone, from a step across each point.
+
+        The tank runs in the band, fed by the bias leaf, beside the idle pump
+        and its opamp. Each run starts from the nearest running state of the
+        table in the band, or of a probe when the table holds none, and vctrl
+        steps from LOAD_STEP / 2 below the point to as far above it at
+        LOAD_AT. The charge into vctrl and into the vctrl pin of vco_core is
+        counted over the whole tank cycles of LOAD_WINDOW before the step and
+        before LOAD_STOP.
+        """
+        states = {key: state for key, state in self.tank_states.items() if key[0] == band}
+        if not states:
+            guess = {"common": FIRST_GUESS["common"] * self.vdd, "loss": FIRST_GUESS["loss"],
+                     "tail": FIRST_GUESS["tail"]}
+            _, states[(band, points[0])] = self.tank_run("load_probe", band, points[0], guess, PROBE_STOP)
+
+        def nearest(point):
+            return states[min(states, key=lambda key: abs(key[1] - point))]
+
+        names = ["v(la)", "v(lb)", "v(vctrl)", "i(vctrl)", "i(vsense)"]
+        control = [f"tran {LOAD_TIME_STEP:.3e} {LOAD_STOP:.4e} 0 {LOAD_TIME_STEP:.3e}",
+                   "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+        body = self.tank_lines(self.tank_sources(band, points[0], nearest(points[0])), load=True)
+        loads = {}
+        with Session(self, "load", "load", body + [".options noopiter"]) as session:
+            for point in points:
+                name = f"load_{band}_{point * 1000:.0f}"
+                sources = self.tank_sources(band, point, nearest(point))
+                session.command(name, [f"alter {source} dc = {value}" for source, value in sources.items()]
+                                + control + [f"wrdata {name}.txt " + " ".join(names), "destroy all"],
+                                [name + ".txt"])
+                data = self.waveform(name, names, LOAD_STOP)
+                time = list(data["time"])
+                difference = list(data["v(la)"] - data["v(lb)"])
+                try:
+                    measure.sustained_swing(time, difference, LOAD_STOP, SWING_SPAN, SWING_LEAST)
+                except measure.MeasureError as error:
+                    raise measure.MeasureError(f"band {band} at {point} V does not sustain: {error}") from error
+                edges = measure.crossings(time, difference, 0.0)
+                voltage = list(data["v(vctrl)"])
+                total = measure.step_capacitance(time, voltage, list(-data["i(vctrl)"]), edges,
+                                                 LOAD_AT, LOAD_STOP, LOAD_WINDOW)
+                core = measure.step_capacitance(time, voltage, list(data["i(vsense)"]), edges,
+                                                LOAD_AT, LOAD_STOP, LOAD_WINDOW)
+                for what, value in (("in all", total), ("of vco_core", core)):
+                    if not LOAD_RANGE[0] < value < LOAD_RANGE[1]:
+                        raise measure.MeasureError(
+                            f"the load on vctrl {what} is {value * 1e12:.3f} pF at {point} V in band {band}, "
+                            f"outside {LOAD_RANGE[0] * 1e12:g} to {LOAD_RANGE[1] * 1e12:g} pF")
+                print(f"model: vctrl {point:.4f} V in band {band} on the running tank: {total * 1e12:.3f} pF "
+                      f"added, {core * 1e12:.3f} pF of it vco_core", file=sys.stderr)
+                loads[point] = (total, core)
+        return loads
 
     # -------------------------------------------------------------------------
     # Oscillator table
@@ -452,20 +535,38 @@ class Bench:
                         "vstarttail": f"{tail:.5f}"})
         return sources
 
-    def tank_lines(self, sources, currents=None):
+    def tank_lines(self, sources, load=False):
+        """The tank with its loads, all fed by the bias leaf.
+
+        With load, the deck also holds the idle pump and its opamp on vctrl,
+        which a step source then drives, and a sense source in series with
+        the vctrl pin of vco_core.
+        """
         vdd = self.vdd
-        lines = [f"Vdd     vdd     0       {vdd}", f"Vctrl   vctrl   0       {sources['vctrl']}",
+        lines = [f"Vdd     vdd     0       {vdd}", f"Ven     en      0       {vdd}",
                  *[f"Vband{k}  band{k}   0       {sources[f'vband{k}']}" for k in (3, 2, 1, 0)]]
-        if currents is None:
-            lines += [f"Ven     en      0       {vdd}",
-                      "Xbias   en      itailb  ibdivb  ibbufb  0       0       vmid    vdd     0 bias",
-                      "Vitail  itailb  itail   0", "Vibdiv  ibdivb  ibdiv   0", "Vibbuf  ibbufb  ibbuf   0"]
+        if load:
+            lines += [
+                "Xbias   en      itailb  ibdivb  ibbufb  iout3   icp     vmid    vdd     0 bias",
+                f"Vctrl   vctrl   vstep   {sources['vctrl']}",
+                f"Vstep   vstep   0       pwl(0 {-LOAD_STEP / 2} {LOAD_AT:.4e} {-LOAD_STEP / 2} "
+                f"{LOAD_AT + 20e-12:.4e} {LOAD_STEP / 2})",
+                "Vsense  vctrl   vctrlc  0",
+                "Vhold   hold    0       0",
+                "Vup     up      0       0", f"Vupb    upb     0       {vdd}",
+                "Vdn     dn      0       0", f"Vdnb    dnb     0       {vdd}",
+                "Xcp     up      upb     dn      dnb     hold    en      icp     idle    vmid vctrl vdd 0 cp",
+                "Xop     vctrl   idle    idle    iout3   vdd     0       cp_opamp",
+                *wire_lines(TOP, {"cw_vctrl": "vctrl", "cw_idle": "idle", "cw_vmid": "vmid",
+                                  "cw_icp": "icp", "cw_iout3": "iout3"}),
+            ]
         else:
-            lines += [f"Iitail  vdd     itail   {currents[0]:.6e}",
-                      f"Iibdiv  vdd     ibdiv   {currents[1]:.6e}",
-                      f"Iibbuf  vdd     ibbuf   {currents[2]:.6e}"]
+            lines += [f"Vctrl   vctrlc  0       {sources['vctrl']}",
+                      "Xbias   en      itailb  ibdivb  ibbufb  0       0       vmid    vdd     0 bias"]
         lines += [
-            "Xvco    la      lb      vctrl   band3   band2   band1   band0   itail   vdd 0 vco_core",
+            "Vitail  itailb  itail   0", "Vibdiv  ibdivb  ibdiv   0", "Vibbuf  ibbufb  ibbuf   0",
+            *wire_lines(TOP, {"cw_iout0": "itailb", "cw_iout1": "ibdivb", "cw_iout2": "ibbufb"}),
+            "Xvco    la      lb      vctrlc  band3   band2   band1   band0   itail   vdd 0 vco_core",
             "Xcoil   la      lb      0       coil",
             "Xdiv    la      lb      divp    divn    ibdiv   vdd     0       div2_cml",
             "Xconv   divp    divn    divout  vdd     0       cml2cmos",
@@ -490,12 +591,10 @@ class Bench:
     def tank_run(self, name, band, vctrl, state, stop, session=None):
         """Frequency, swing and running state of one band at one control voltage.
 
-        Without a session the run has a deck of its own and the bias leaf, whose
-        output currents it measures.
+        Without a session the run has a deck of its own. Every run measures the
+        bias leaf's output currents over its last four cycles.
         """
-        names = ["v(la)", "v(lb)", "v(xcoil.mid)", "v(xvco.tail)"]
-        if session is None:
-            names += ["i(vitail)", "i(vibdiv)", "i(vibbuf)"]
+        names = ["v(la)", "v(lb)", "v(xcoil.mid)", "v(xvco.tail)", "i(vitail)", "i(vibdiv)", "i(vibbuf)"]
         sources = self.tank_sources(band, vctrl, state)
         control = [f"tran {TANK_STEP:.3e} {stop:.4e} 0 {TANK_STEP:.3e}",
                    "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
@@ -515,9 +614,8 @@ class Bench:
         edges = measure.crossings(list(time), list(difference), 0.0)
         frequency = measure.frequency(edges, COUNT_FROM, stop)
         running = running_state(data, edges)
-        if session is None:
-            running["currents"] = [measure.mean(list(time), list(data[f"i(vi{source})"]), edges[-5], edges[-1])
-                                   for source in ("tail", "bdiv", "bbuf")]
+        running["currents"] = [measure.mean(list(time), list(data[f"i(vi{source})"]), edges[-5], edges[-1])
+                               for source in ("tail", "bdiv", "bbuf")]
         return frequency, running
 
     def oscillator_table(self, last=None):
@@ -536,7 +634,7 @@ class Bench:
         table, states = {}, {(PROBE_BAND, POINTS[1]): probe}
         # Direct Newton failed on every tank start at typical and fast, so the
         # table's operating points begin with gmin stepping.
-        body = self.tank_lines(self.tank_sources(PROBE_BAND, POINTS[1], probe), currents) + [".options noopiter"]
+        body = self.tank_lines(self.tank_sources(PROBE_BAND, POINTS[1], probe)) + [".options noopiter"]
         with Session(self, "table", "oscillator", body) as session:
             for band, points in table_walk(last):
                 table[band] = []
@@ -546,6 +644,7 @@ class Bench:
                                                        states[nearest], TABLE_STOP, session)
                     states[(band, vctrl)] = running
                     table[band].append((vctrl, frequency))
+        self.tank_states = states
         return table, currents
 
     # -------------------------------------------------------------------------
@@ -827,7 +926,7 @@ def measure_and_model(bench):
               + " GHz", file=sys.stderr)
 
     cases = linear.lock_cases(table, [N_DIVIDE * f for f in REFERENCES], vmid, WINDOW)
-    (r1, c1, c2, fit_error), added = bench.capacitances(cases[0][1])
+    (r1, c1, c2, fit_error), added = bench.capacitances(load_band(cases, vmid))
     print(f"model: R1 {r1 / 1e3:.3f} kohm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF, fit within "
           f"{fit_error * 100:.2f} %, vctrl adds " + " ".join(f"{c * 1e12:.3f}" for c in added.values())
           + " pF", file=sys.stderr)

@@ -107,30 +107,59 @@ def test_mean_error_needs_the_whole_window():
         measure.mean_error([1.0] * 70, 70, 65)
 
 
-# pin capacitance
+# step capacitance
 
-def test_capacitance_of_a_known_pin():
-    # 2 pF charged by 40 fC over 2 ns, with a 4 GHz ripple current on top
-    capacitance, charge, start, length = 2e-12, 40e-15, 10e-9, 2e-9
-    time = [k * 1e-12 for k in range(16001)]
-    current = [(charge / length if start <= t < start + length else 0.0)
-               + 1e-4 * math.cos(2 * math.pi * 4e9 * t) for t in time]
-    voltage = [0.55 + charge / capacitance * min(max((t - start) / length, 0.0), 1.0) for t in time]
-    found = measure.pin_capacitance(time, voltage, current, 9e-9, 12.5e-9, 1e-9)
-    assert found == pytest.approx(capacitance, rel=0.01)
+def stepped_pin(capacitance=0.5e-12, step=0.04, at=15e-9, stop=40e-9, tau=3e-9, period=250e-12):
+    """A pin stepped at a time, whose charge settles with tau and carries a tank ripple.
 
-    # a steady leak of 0.5 uA would add 2 fC, or 5 %, between the windows
-    leaking = [i - 0.5e-6 for i in current]
-    found = measure.pin_capacitance(time, voltage, leaking, 9e-9, 12.5e-9, 1e-9)
-    assert found == pytest.approx(capacitance, rel=0.01)
+    The ripple charge (3 fC at twice the tank rate, 1 fC at its rate) is ten
+    times the charge of the step's settling error at the end.
+    """
+    time = [k * 1e-12 for k in range(int(stop / 1e-12) + 1)]
+    voltage = [0.43 + (step if t >= at else 0.0) for t in time]
+
+    def charge(t):
+        settled = capacitance * step * (1 - math.exp(-(t - at) / tau)) if t >= at else 0.0
+        return settled + 3e-15 * math.sin(4 * math.pi * t / period) + 1e-15 * math.sin(2 * math.pi * t / period)
+
+    current = [(charge(t + 0.5e-12) - charge(t - 0.5e-12)) / 1e-12 for t in time]
+    edges = [k * period for k in range(1, int(stop / period) + 1)]
+    return time, voltage, current, edges
 
 
-def test_a_pin_that_does_not_move_fails():
-    time = [k * 1e-12 for k in range(16001)]
+def test_step_capacitance_of_a_known_pin():
+    time, voltage, current, edges = stepped_pin()
+    found = measure.step_capacitance(time, voltage, current, edges, 15e-9, 40e-9, 2e-9)
+    assert found == pytest.approx(0.5e-12, rel=0.002)
+
+
+def test_step_capacitance_follows_the_sign_and_size_of_the_step():
+    time, voltage, current, edges = stepped_pin(capacitance=1e-12, step=-0.02)
+    assert measure.step_capacitance(time, voltage, current, edges, 15e-9, 40e-9, 2e-9) == \
+        pytest.approx(1e-12, rel=0.002)
+    drained = [-value for value in current]
+    assert measure.step_capacitance(time, voltage, drained, edges, 15e-9, 40e-9, 2e-9) == \
+        pytest.approx(-1e-12, rel=0.002)
+
+
+def test_step_capacitance_counts_whole_cycles():
+    # A window of 0.3 ns holds one edge, so it holds no whole cycle to count.
+    time, voltage, current, edges = stepped_pin()
     with pytest.raises(measure.MeasureError):
-        measure.pin_capacitance(time, [0.55] * len(time), [0.0] * len(time), 9e-9, 12.5e-9, 1e-9)
+        measure.step_capacitance(time, voltage, current, edges, 15e-9, 40e-9, 0.3e-9)
     with pytest.raises(measure.MeasureError):
-        measure.pin_capacitance(time, [0.55] * len(time), [0.0] * 10, 9e-9, 12.5e-9, 1e-9)
+        measure.step_capacitance(time, voltage, current, [], 15e-9, 40e-9, 2e-9)
+
+
+def test_step_capacitance_rejects_a_still_or_garbled_pin():
+    time, voltage, current, edges = stepped_pin()
+    with pytest.raises(measure.MeasureError):
+        measure.step_capacitance(time, [0.43] * len(time), current, edges, 15e-9, 40e-9, 2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.step_capacitance(time, voltage, current[:10], edges, 15e-9, 40e-9, 2e-9)
+    current[20000] = math.nan
+    with pytest.raises(measure.MeasureError):
+        measure.step_capacitance(time, voltage, current, edges, 15e-9, 40e-9, 2e-9)
 
 
 # model comparison
