@@ -115,6 +115,12 @@ osc-kvco: setup netlist
 	@mkdir -p doc/records
 	$(PYTHON) benches/handrun.py --define kvco_curve --record doc/records/osc-kvco.txt benches/osc.sp tt slow fast
 
+# load on vctrl at seven points of the control window, in the band of the 4.0 GHz lock point
+.PHONY: vctrl-load
+vctrl-load: setup netlist
+	@mkdir -p doc/records
+	$(PYTHON) benches/handrun.py --record doc/records/vctrl-load.txt benches/vctrl_load.py tt slow fast
+
 # offset over ten mismatch samples at each corner
 opamp-bench: setup netlist
 	@mkdir -p doc/records

@@ -69,6 +69,20 @@ def test_capacitance_outside_the_sweep_fails():
         bench.capacitance_at(FREQUENCY, admittance(R1, C1, C2), 1e9)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_load_band_is_the_lock_nearest_vmid_at_the_middle_target(order):
+    middle = bench.LOAD_TARGET
+    cases = [(3.92e9, 8, 0.54, 170e6), (middle, 5, 0.39, 176e6), (middle, 6, 0.62, 171e6),
+             (4.08e9, 4, 0.55, 181e6)][::order]
+    assert bench.load_band(cases, 0.55) == 6
+    assert bench.load_band(cases, 0.45) == 5
+
+
+def test_load_band_without_a_middle_lock_fails():
+    with pytest.raises(MeasureError):
+        bench.load_band([(3.92e9, 8, 0.54, 170e6), (4.08e9, 4, 0.55, 181e6)], 0.55)
+
+
 def test_wire_capacitance_from_a_netlist():
     path = os.path.join(HERE, "cases", "wires.spice")
     assert bench.wire_capacitance(path, "cw_vctrl") == pytest.approx(10e-15)

@@ -228,8 +228,8 @@ those cycles. `benches/plot_loop.py` draws the lock transient of a run
 At slow and fast the whole loop is not run to lock, because 70 cycles of it
 would take more than half an hour of CPU. The start run gives the rise time of div_clk.
 Two corrected 24 ns core runs 60 mV either side of the lock point give the local
-Kvco, and each ends with a charge pulse on vctrl that gives vco_core's load on
-vctrl. A settling run then keeps ref_buf, pfd, cp, cp_opamp, bias and
+Kvco. vco_core's load on vctrl at the lock point comes from the model bench's
+step of vctrl on the running tank (`doc/model_bench.md`). A settling run then keeps ref_buf, pfd, cp, cp_opamp, bias and
 loop_filter on transistors, while the oscillator and dividers are a behavioural
 phase integrator that drives div_clk with the measured edge. It starts 100 ps
 off and runs 70 cycles, and lock_error_ps is the largest error over cycles 65
