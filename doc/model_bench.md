@@ -11,18 +11,21 @@ The runs are listed below in the order the bench makes them.
 | Run | Circuit | Analysis | Result |
 |---|---|---|---|
 | pump | bias, cp and cp_opamp, UP or DN held on, vctrl held by a source | DC at vctrl 0.25, 0.55 and 0.85 V | UP and DN currents, vmid |
-| probe | bias, vco_core, coil, div2_cml, cml2cmos, clk_buf with 100 fF a side, band 8 at 0.55 V | 3 ns transient | bias currents of the core and its loads, running state of the tank |
-| tank | as the probe, with the probe's bias currents as sources | 48 transients of 2 ns in one ngspice | tank frequency of every band at 0.25, 0.55 and 0.85 V |
-| capacitance | loop_filter alone, and beside it bias, an idle cp, cp_opamp, vco_core with the coil and the top level's vctrl wire | AC from 10 kHz to 100 MHz at vctrl 0.25, 0.55 and 0.85 V | R1, C1, C2, and the capacitance added on vctrl |
+| probe | bias, vco_core, coil, div2_cml, cml2cmos, clk_buf with 100 fF a side and the top level's wire estimates, band 8 at 0.55 V | 3 ns transient | bias currents of the core and its loads, running state of the tank |
+| tank | as the probe | 48 transients of 2 ns in one ngspice | tank frequency of every band at 0.25, 0.55 and 0.85 V |
+| capacitance | loop_filter alone, and beside it bias, an idle cp, cp_opamp, vco_core with the coil and the top level's vctrl wire | AC from 10 kHz to 100 MHz at vctrl 0.25, 0.55 and 0.85 V | R1, C1, C2, and the capacitance on vctrl at the operating point (printed only) |
+| load | as the probe, with the idle cp and cp_opamp on vctrl and their wire estimates, in the band of the 4.0 GHz lock point | three transients of 30 ns in one ngspice, vctrl stepped by 40 mV across 0.25, 0.55 and 0.85 V | capacitance added on vctrl, in all and of vco_core |
 | detector | ref_buf, pfd, bias, cp and cp_opamp, ref and fb through 50 Ω with the top level's wire and 5 fF of logic, vctrl held at 0.55 V | three reference cycles | static offset, reset pulse |
 | growth | bias, vco_core, coil and the loads at the settled supply, a 0.1 fC kick into la | 10 ns transient | time from the kick to 90 % of the swing |
 | ramp | as the growth run with a 1 Ω short in place of the coil, supply ramped from zero in 200 ns | 700 ns transient, 1 ns step limit | start of the bias |
+
+The bias leaf feeds vco_core, div2_cml and clk_buf in every oscillator run, with en tied to vdd and the top level's 20 fF wire estimate on each of the three lines, as in the osc bench. Its iout3 and icp feed the opamp and the pump in the load runs and are tied to ground elsewhere.
 
 Each tank run starts with la and lb at the running common mode and the coil carrying its peak current, which is set by placing a quarter of the peak-to-peak voltage across the coil's series loss on each side, and with the tail node at its running mean. These values come from the nearest run made before it, and the probe starts from 0.57 VDD. The varactor and bank coupling capacitors then start near their settled charge, so none of the slow nodes of `doc/notes/loop-start-drift.md` has to recover. The frequency is counted from 0.5 to 2 ns with a 5 ps step limit, as in the osc and loop benches. In scratch runs at typical (band 15, 0.25 V) a start matched in this way held its frequency within 0.2 MHz over 20 ns, while a start 17 mV off the running common mode read 0.9 to 2.7 MHz above its value at 16 ns during its first 4 ns. Because each run starts from a neighbour one band step or 0.3 V away, the table is expected within about 1 MHz of a fully settled tank, which is accurate enough for the model but is not a settled measurement. The trapezoidal step adds an error of its own: the same run read 4.9 MHz lower at 7 ps and 15.3 MHz lower at 10 ps, and the error left at 5 ps is shared with every other tank figure of the project. A band fails the bench when its differential swing over the last 0.5 ns is below 0.2 V peak to peak or 5 % below the 0.5 ns before it.
 
 The tank runs share one ngspice, started in pipe mode. The control voltage, the band bits and the start values are sources of its deck, which the bench changes with `alter` before each run, so only the probe pays for starting ngspice and reading the kit's model libraries. Each start node is held during the operating point by a behavioural source of 1e10 S that turns off after time zero, which acts as `.ic` does but needs no reset of the circuit. The table's operating points skip direct Newton, which failed on every tank start at typical and fast. The capacitance, detector and growth decks start their operating points with source stepping and are repeated with the full search when that fails. How these changes were checked is recorded in `doc/notes/model-bench-cpu.md`.
 
-The filter figures come from a least-squares fit of Y = jωC2 + jωC1 / (1 + jωR1C1) to the admittance of loop_filter, and the bench fails when the fit misses any point by more than 2 %. The capacitance added on vctrl is Im(Y)/ω at 3 MHz. It is taken at the DC operating point of the blocks, where the tank does not swing, so the varactors are seen at their bias and not averaged over a cycle.
+The filter figures come from a least-squares fit of Y = jωC2 + jωC1 / (1 + jωR1C1) to the admittance of loop_filter, and the bench fails when the fit misses any point by more than 2 %. The capacitance added on vctrl is read on the running tank, because the varactors' charge follows the swing. Each load run starts from the table's running state at its point and holds vctrl with a source 20 mV below the point, which steps to 20 mV above at 10 ns. The charge through that source and through a sense source at vctrl of vco_core is averaged over the whole tank cycles of the 2 ns before the step and of the 2 ns before 30 ns, so the ripple at the tank rate cancels, and each capacitance is the charge difference over 40 mV. The step is 10 ps. The band is the one whose lock point for 4.0 GHz lies nearest vmid. The bench fails when a reading lies outside 0 to 5 pF or the tank does not sustain. The varactor gates relax through their bias resistors in about 5 ns and the pump and cp_opamp settle over about 30 ns, and the start still drifts, so vco_core's share reads about 4 % high and the load in all within 1 % (`doc/notes/loop-vctrl-load.md`). Im(Y)/ω at 3 MHz from the AC run at the operating point is printed beside each point for comparison. The loop bench reads vco_core's share with the same runs at its own lock point.
 
 The detector run drives fb 60, 85 and 135 ps behind the reference at the sources. The first cycle only settles the pump, and the static offset is the error between the edges at the detector inputs at which the line through the two counted cycles gives no charge (reference leading positive). The step limit is 10 ps against the pump bench's 4.9 ps, which moved the offset from −2.03 to −2.36 ps in a scratch run at typical. The reset pulse is the mean time that UP and DN are high together in the counted cycles.
 
@@ -45,22 +48,27 @@ The bench writes one parameter file for each reference and one oscillator table 
 
 ## 5 Results
 
-The figures below come from `signoff sim signoff/lapvane.toml model --corner tt,slow,fast -j 1` on the schematics (no layout exists). The bandwidth and phase-margin figures are from the linear model and the lock time from the real-number model, both fed with the block runs of the same command.
+The figures below come from `signoff sim signoff/lapvane.toml model --corner CORNER -j 1` at tt, slow and fast, run one after another on the schematics (no layout exists). The bandwidth and phase-margin figures are from the linear model and the lock time from the real-number model, both fed with the block runs of the same command.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| bandwidth_min_mhz | 3.0494 | 2.7571 | 3.1472 |
-| bandwidth_max_mhz | 3.5382 | 3.1330 | 4.3417 |
-| phase_margin_deg | 59.13 | 59.14 | 57.60 |
-| lock_us | 11.274 | 11.781 | 11.968 |
+| bandwidth_min_mhz | 3.0657 | 2.5635 | 3.2373 |
+| bandwidth_max_mhz | 3.4059 | 3.3488 | 3.8995 |
+| phase_margin_deg | 58.86 | 58.26 | 58.40 |
+| lock_us | 11.454 | 11.446 | 11.503 |
 | assertions | 0 | 0 | 0 |
 | UP / DN at 0.55 V (µA) | 502.5 / 502.5 | 429.4 / 429.4 | 589.3 / 589.2 |
+| Bias leaf to the core, divider and buffer in the probe (µA) | 50.43, 49.97, 50.29 | 59.70, 59.09, 59.46 | 45.55, 45.15, 45.45 |
 | R1, C1, C2 (kΩ, pF, pF) | 7.917, 31.18, 0.958 | 8.842, 34.30, 1.052 | 7.093, 28.07, 0.864 |
-| Added on vctrl at 0.25 / 0.55 / 0.85 V (pF) | 0.864 / 0.713 / 0.477 | 0.841 / 0.726 / 0.415 | 0.946 / 0.715 / 0.650 |
-| Static offset, reset pulse (ps) | −2.01, 160.0 | +2.25, 220.0 | +1.57, 110.0 |
-| Start from power-up (ns) | 382.7 | 560.9 | 245.3 |
-| ngspice CPU (s) | 138 | 100 | 120 |
+| Band of the load runs | 6 | 3 | 8 |
+| Added on vctrl at 0.25 / 0.55 / 0.85 V (pF) | 0.830 / 0.685 / 0.540 | 0.836 / 0.699 / 0.501 | 0.913 / 0.717 / 0.639 |
+| of it vco_core (pF) | 0.625 / 0.428 / 0.266 | 0.588 / 0.391 / 0.247 | 0.714 / 0.532 / 0.311 |
+| Added on vctrl at the operating point, AC (pF) | 0.880 / 0.720 / 0.478 | 0.857 / 0.733 / 0.416 | 0.963 / 0.723 / 0.653 |
+| Static offset, reset pulse (ps) | −1.71, 160.0 | +2.65, 220.0 | +1.78, 110.0 |
+| Start from power-up (ns) | 382.0 | 559.7 | 246.0 |
+| ngspice CPU (s) | 131 | 117 | 129 |
+| of it the probe and table, the load runs (s) | 67, 48 | 61, 39 | 60, 51 |
 
-At typical the search can end on either of two bands at 3.92 and 4.08 GHz. The least bandwidth is band 8 at 0.371 V for 3.92 GHz (165.7 MHz/V, 3.049 MHz), the largest band 6 at 0.755 V for 4.08 GHz (190.0 MHz/V, 3.538 MHz), and the least margin band 5 at 0.518 V for 4.08 GHz (188.9 MHz/V, 59.1°). At slow the least bandwidth is band 7 at 0.729 V for 3.92 GHz (154.2 MHz/V, 2.757 MHz) and the least margin band 4 at 0.402 V for 4.00 GHz (182.3 MHz/V, 59.1°). At fast every target has two candidate bands, and band 8 at 0.699 V for 4.08 GHz (225.0 MHz/V) gives both the largest bandwidth and the least margin. The run shared the machine with a run of the bench before its CPU cut, and the CPU of a corner moves by about 20 % with the load (`doc/notes/model-bench-cpu.md`). The bench's own Python and the three model runs add a few seconds.
+At typical the search can end on either of two bands at every target. The least bandwidth is band 7 at 0.388 V for 3.92 GHz (166.1 MHz/V, 3.066 MHz), and band 3 at 0.348 V for 4.08 GHz gives both the largest bandwidth and the least margin (187.1 MHz/V, 3.406 MHz, 58.9°). At slow the least bandwidth is band 6 at 0.759 V for 3.92 GHz (142.7 MHz/V, 2.564 MHz), and band 1 at 0.329 V for 4.08 GHz gives the largest bandwidth and the least margin (198.5 MHz/V, 3.349 MHz, 58.3°). At fast only 3.92 GHz has two candidate bands, and band 8 at 0.634 V for 4.00 GHz (200.1 MHz/V) gives both the largest bandwidth (3.900 MHz) and the least margin (58.4°). The CPU of a corner moves by about 20 % with the load of the machine (`doc/notes/model-bench-cpu.md`). The bench's own Python and the three model runs add a few seconds.
 
 The fault `pump_reference_doubled` draws the pump's reference device MN1 twice as wide, which brings UP and DN to 270 µA at typical and bandwidth_min_mhz to 1.668 MHz at typical and 1.790 MHz at fast (the fault run of `signoff run signoff/lapvane.toml --only faults`). That run was stopped during its clean pass, which reruns the pump bench with its mismatch samples, so signoff's verdict on the fault was not seen, and it was made while the tank still died at slow.
