@@ -141,12 +141,10 @@ def pwl_pulse(start, width, vdd):
     return f"0 0 {rise:.6e} 0 {rise + EDGE:.6e} {vdd} {rise + width:.6e} {vdd} {rise + width + EDGE:.6e} 0"
 
 
-def core_subckt(omit=CORE_OMIT, extra=IDLE_TIES, name="lapvane_core", rename=None):
+def core_subckt(omit=CORE_OMIT, extra=IDLE_TIES, name="lapvane_core"):
     """The top level without the given instances, as a subckt of its own name.
 
     Wire loads left on a net that no remaining instance touches are dropped.
-    rename maps an instance to a new net for its third field (the vctrl pin
-    of vco_core), so a sense source can be placed in series with it.
     """
     with open(TOP) as handle:
         lines = []
@@ -166,13 +164,6 @@ def core_subckt(omit=CORE_OMIT, extra=IDLE_TIES, name="lapvane_core", rename=Non
             if not line.lower().startswith("cw_") or line.split()[1].lower() in used]
     if len(devices) + len(omit) != len([line for line in body if not line.lower().startswith("cw_")]):
         raise kit.SimulationError(f"the top level does not hold every instance that {name} omits")
-    for instance, net in (rename or {}).items():
-        index = next((k for k, line in enumerate(kept) if line.split()[0].lower() == instance), None)
-        if index is None:
-            raise kit.SimulationError(f"the top level has no {instance}")
-        fields = kept[index].split()
-        fields[3] = net
-        kept[index] = " ".join(fields)
     header = lines[start].replace("lapvane_pll", name, 1)
     return [header, *kept, *extra, f".ends {name}"]
 

@@ -50,13 +50,13 @@ LOOP_CORNER  = 3e6                     # operating-point capacitance is read her
 FIT_LIMIT    = 0.02
 
 # load on vctrl, a step across each point on a running tank
-LOAD_STEP    = 0.04                    # V, from 20 mV below the point to 20 mV above
-LOAD_TIME_STEP = 10e-12
-LOAD_AT      = 10e-9
-LOAD_STOP    = 30e-9
-LOAD_WINDOW  = 2e-9
-LOAD_RANGE   = (0.0, 5e-12)
-LOAD_TARGET  = REFERENCES[1] * N_DIVIDE   # its lock band is the band of the load runs
+LOAD_STEP      = 0.04                  # V, from 20 mV below the point to 20 mV above
+LOAD_TIME_STEP = 10e-12                # 25 steps a cycle, within 0.4 % of 5 ps on the charge
+LOAD_AT        = 10e-9
+LOAD_STOP      = 30e-9
+LOAD_WINDOW    = 2e-9
+LOAD_RANGE     = (0.0, 5e-12)
+LOAD_TARGET    = REFERENCES[1] * N_DIVIDE   # its lock band is the band of the load runs
 
 # detector run
 REF_PERIOD   = 8e-9

@@ -172,14 +172,6 @@ def test_settling_cell_keeps_the_detector_side_only():
         assert omitted not in names
 
 
-def test_sense_pin_renames_the_vctrl_of_vco_core():
-    lines = loop.core_subckt(rename={"xvco_core": "vctrl_core"})
-    core = next(line for line in lines if line.lower().startswith("xvco_core"))
-    assert core.split()[1:4] == ["la", "lb", "vctrl_core"]
-    with pytest.raises(kit.SimulationError):
-        loop.core_subckt(rename={"xmissing": "net"})
-
-
 # band search on a dead band
 
 def ring(decay, swing=0.6):

@@ -379,3 +379,55 @@ def test_session_reports_a_stopped_ngspice(tmp_path):
     with pytest.raises(bench.SimulationError):
         with bench.Session(session_owner(tmp_path), "rc", "rc", RC_DECK) as session:
             session.command("rc_quit", ["quit"], [])
+
+
+# -----------------------------------------------------------------------------
+# Load on vctrl
+# -----------------------------------------------------------------------------
+
+class QuietSession:
+    def __init__(self, owner, name, group, body):
+        self.body = body
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *arguments):
+        return False
+
+    def command(self, name, lines, outputs):
+        return ""
+
+
+def load_data(total, core, step=1e-12):
+    """A running tank whose vctrl steps by LOAD_STEP at LOAD_AT, the charge flowing over 20 ps."""
+    time = np.arange(0, bench.LOAD_STOP + step / 2, step)
+    la = 0.7 + 0.3 * np.sin(2 * np.pi * 4e9 * time)
+    ramp = np.clip((time - bench.LOAD_AT) / 20e-12, 0, 1)
+    pulse = np.where((time >= bench.LOAD_AT) & (time < bench.LOAD_AT + 20e-12), bench.LOAD_STEP / 20e-12, 0.0)
+    ripple = 2e-5 * np.cos(4 * np.pi * 4e9 * time)
+    return {"time": time, "v(la)": la, "v(lb)": 1.4 - la, "v(vctrl)": 0.53 + bench.LOAD_STEP * ramp,
+            "i(vctrl)": -(total * pulse + ripple), "i(vsense)": core * pulse + ripple}
+
+
+def loads_of(monkeypatch, total, core):
+    def initial(self):
+        self.vdd, self.folder, self.cpu = 1.2, "", {}
+        self.tank_states = {(6, point): {"common": 0.7, "loss": 0.03, "tail": 0.2} for point in bench.POINTS}
+
+    monkeypatch.setattr(bench.Bench, "__init__", initial)
+    monkeypatch.setattr(bench, "Session", QuietSession)
+    monkeypatch.setattr(bench.Bench, "waveform", lambda self, name, names, stop: load_data(total, core))
+    return bench.Bench().vctrl_load(6, bench.POINTS)
+
+
+def test_load_on_vctrl_in_all_and_of_the_core(monkeypatch):
+    loads = loads_of(monkeypatch, 0.7e-12, 0.45e-12)
+    for point in bench.POINTS:
+        assert loads[point] == pytest.approx((0.7e-12, 0.45e-12), rel=0.01)
+
+
+@pytest.mark.parametrize("total, core", [(6e-12, 0.45e-12), (0.7e-12, -0.1e-12)])
+def test_load_outside_its_range_fails(monkeypatch, total, core):
+    with pytest.raises(MeasureError):
+        loads_of(monkeypatch, total, core)
