@@ -25,7 +25,7 @@ Each tank run starts with la and lb at the running common mode and the coil carr
 
 The tank runs share one ngspice, started in pipe mode. The control voltage, the band bits and the start values are sources of its deck, which the bench changes with `alter` before each run, so only the probe pays for starting ngspice and reading the kit's model libraries. Each start node is held during the operating point by a behavioural source of 1e10 S that turns off after time zero, which acts as `.ic` does but needs no reset of the circuit. The table's operating points skip direct Newton, which failed on every tank start at typical and fast. The capacitance, detector and growth decks start their operating points with source stepping and are repeated with the full search when that fails. How these changes were checked is recorded in `doc/notes/model-bench-cpu.md`.
 
-The filter figures come from a least-squares fit of Y = jωC2 + jωC1 / (1 + jωR1C1) to the admittance of loop_filter, and the bench fails when the fit misses any point by more than 2 %. The capacitance added on vctrl is read on the running tank, because the varactors' charge follows the swing. Each load run starts from the table's running state at its point and holds vctrl with a source 20 mV below the point, which steps to 20 mV above at 10 ns. The charge through that source and through a sense source at vctrl of vco_core is averaged over the whole tank cycles of the 2 ns before the step and of the 2 ns before 30 ns, so the ripple at the tank rate cancels, and each capacitance is the charge difference over 40 mV. The step is 10 ps. The band is the one whose lock point for 4.0 GHz lies nearest vmid. The bench fails when a reading lies outside 0 to 5 pF or the tank does not sustain. The varactor gates relax through their bias resistors in about 5 ns and the pump and cp_opamp settle over about 30 ns, and the start still drifts, so vco_core's share reads about 4 % high and the load in all within 1 % (`doc/notes/loop-vctrl-load.md`). Im(Y)/ω at 3 MHz from the AC run at the operating point is printed beside each point for comparison. The loop bench reads vco_core's share with the same runs at its own lock point.
+The filter figures come from a least-squares fit of Y = jωC2 + jωC1 / (1 + jωR1C1) to the admittance of loop_filter, and the bench fails when the fit misses any point by more than 2 %. The capacitance added on vctrl is read on the running tank, because the varactors' charge follows the swing. Each load run starts from the table's running state at its point and holds vctrl with a source 20 mV below the point, which steps to 20 mV above at 10 ns. The charge through that source and through a sense source at vctrl of vco_core is averaged over the whole tank cycles of the 2 ns before the step and of the 2 ns before 30 ns, so the ripple at the tank rate cancels, and each capacitance is the charge difference over 40 mV. The time step is limited to 10 ps, 25 steps a tank cycle. The band is the one whose lock point for 4.0 GHz lies nearest vmid. The bench fails when a reading lies outside 0 to 5 pF or the tank does not sustain. The varactor gates relax through their bias resistors in about 5 ns and the pump and cp_opamp settle over about 30 ns, and the start still drifts, so vco_core's share reads about 4 % high and the load in all within 1 % (`doc/notes/loop-vctrl-load.md`). Im(Y)/ω at 3 MHz from the AC run at the operating point is printed beside each point for comparison. The loop bench reads vco_core's share with the same runs at its own lock point.
 
 The detector run drives fb 60, 85 and 135 ps behind the reference at the sources. The first cycle only settles the pump, and the static offset is the error between the edges at the detector inputs at which the line through the two counted cycles gives no charge (reference leading positive). The step limit is 10 ps against the pump bench's 4.9 ps, which moved the offset from −2.03 to −2.36 ps in a scratch run at typical. The reset pulse is the mean time that UP and DN are high together in the counted cycles.
 
