@@ -44,19 +44,19 @@ The "before" loads are the AC readings at the operating point, which the bench s
 
 The bias leaf holds 44 transistors and 46 resistors, against 62 transistors in the core and its loads, so it doubles the CPU of the table. The load runs take 39 to 51 s. The bench now takes 117 to 131 s of ngspice a corner against 46 to 55 s, about 75 s more, which CI pays six times with the pump_reference_doubled fault (about 7.5 CPU-minutes). That fault was not rerun.
 
-`signoff sim signoff/lapvane.toml loop --corner slow -j 1` (schematic) gives the figures below, the "before" run a copy of a6c817d in the same hour.
+`signoff sim signoff/lapvane.toml loop --corner CORNER -j 1` (schematic) gives the figures below at slow and fast, the "before" runs from a copy of a6c817d in the same hour.
 
-| Figure | slow before | slow after |
-|---|---|---|
-| vco_vctrl_pf | 0.3204 | 0.4499 |
-| settled_error_ps | −8.50 | −8.49 |
-| lock_error_ps | 8.75 | 8.74 |
-| model_error_settling_pct | 10.98 | 10.88 |
-| model_error_check_pct | 1.69 | 1.89 |
-| model_error_pct | 10.98 | 10.88 |
-| loop_cpu_s | 530 | 578 |
+| Figure | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|
+| vco_vctrl_pf | 0.3204 | 0.4499 | 0.6812 | 0.7096 |
+| settled_error_ps | −8.50 | −8.49 | 2.93 | 2.92 |
+| lock_error_ps | 8.75 | 8.74 | 3.08 | 3.07 |
+| model_error_settling_pct | 10.98 | 10.88 | 3.85 | 3.71 |
+| model_error_check_pct | 1.69 | 1.89 | 2.90 | 3.50 |
+| model_error_pct | 10.98 | 10.88 | 3.85 | 3.71 |
+| loop_cpu_s | 530 | 578 | 560 | 639 |
 
-Before the change the two Kvco runs read 0.2660 and 0.3747 pF for vco_core at 0.3841 and 0.5041 V, and the settling run took their mean. It now takes 0.4499 pF from the load run at the lock point (0.4441 V), against 0.464 pF at 0.45 V in the sweep below. lock_error_ps and the settled error move by 0.01 ps.
+Before the change the two Kvco runs read 0.2660 and 0.3747 pF for vco_core at 0.3841 and 0.5041 V, and the settling run took their mean. It now takes 0.4499 pF from the load run at the lock point (0.4441 V), against 0.464 pF at 0.45 V in the sweep below. At fast the load run reads 0.7096 pF at 0.3586 V in band 7. lock_error_ps and the settled error move by 0.01 ps at both corners. The loop bench takes 48 to 79 s more CPU, from the load run at its lock point (14 s at slow), the load runs of the model under comparison and the bias leaf in its table.
 
 `make vctrl-load` records both loads at seven points of the window at each corner, in the band of the model bench's load runs (doc/records/vctrl-load.txt, schematic). The table below gives the load in all and, after the slash, vco_core's share, in pF.
 
