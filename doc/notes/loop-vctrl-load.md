@@ -42,7 +42,7 @@ The figures below come from `signoff sim signoff/lapvane.toml model --corner COR
 
 The "before" loads are the AC readings at the operating point, which the bench still prints. On the running tank the load reads up to 0.05 pF lower at 0.25 and 0.55 V and up to 0.08 pF higher at 0.85 V, where the varactors are depleted at their bias but inverted for part of each cycle. The phase margin moves by at most 0.33°, and every row keeps its margin.
 
-The bias leaf holds 44 transistors and 46 resistors, against 62 transistors in the core and its loads, so it doubles the CPU of the table. The load runs take 39 to 51 s. The bench now takes 117 to 131 s of ngspice a corner against 46 to 55 s, about 75 s more, which CI pays six times with the pump_reference_doubled fault (about 7.5 CPU-minutes). That fault was not rerun.
+The bias leaf holds 44 transistors and 46 resistors, against 62 transistors in the core and its loads, so it doubles the CPU of the table. The load runs take 39 to 51 s. The bench now takes 117 to 131 s of ngspice a corner against 46 to 55 s, about 75 s more, which CI pays six times with the pump_reference_doubled fault (about 7.5 CPU-minutes). With tests/faults/pump_reference_doubled.patch applied to a copy of the changed tree and `make netlist`, `signoff sim signoff/lapvane.toml model --corner tt -j 1` still misses bandwidth_low at 1.7151 MHz (schematic). Its slow and fast corners were not run.
 
 `signoff sim signoff/lapvane.toml loop --corner CORNER -j 1` (schematic) gives the figures below at slow and fast, the "before" runs from a copy of a6c817d in the same hour.
 
