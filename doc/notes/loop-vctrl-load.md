@@ -12,7 +12,7 @@ Every run of the model bench's tank table now takes its currents from the bias l
 
 The settings were chosen from scratch runs of the load deck at tt, band 5, 0.4244 V, each started from a 3 ns probe (schematic). The reference is a 10 mV step at 30 ns at a 5 ps step, read at 67.7 ns less the charge of the same run without the step. The table below gives the readings.
 
-| Run | Step (ps) | Step at, read at (ns) | In all (pF) | vco_core (pF) | CPU (s) |
+| Run | Time step (ps) | Step at, read at (ns) | In all (pF) | vco_core (pF) | CPU (s) |
 |---|---|---|---|---|---|
 | 10 mV step, less the run without it | 5 | 30, 67.7 | 0.764 | 0.542 | 2 × 55 |
 | 40 mV step | 5 | 15, 60 | 0.784 | 0.561 | 47 |
@@ -40,7 +40,7 @@ The figures below come from `signoff sim signoff/lapvane.toml model --corner COR
 | of it the probe and table (s) | 30 | 67 | 30 | 61 | 36 | 60 |
 | of it the load runs (s) | | 48 | | 39 | | 51 |
 
-The "before" loads are the AC readings at the operating point, which the bench still prints. On the running tank the load reads up to 0.05 pF lower at 0.25 and 0.55 V and up to 0.08 pF higher at 0.85 V, where the varactors are depleted at their bias but inverted for part of each cycle. The phase margin moves by at most 0.33°, and every row keeps its margin.
+The "before" loads are the AC readings at the operating point, which the bench still prints. On the running tank the load reads up to 0.05 pF lower at 0.25 and 0.55 V and up to 0.08 pF higher at 0.85 V. The phase margin moves by at most 0.33°, and every row keeps its margin.
 
 The bias leaf holds 44 transistors and 46 resistors, against 62 transistors in the core and its loads, so it doubles the CPU of the table. The load runs take 39 to 51 s. The bench now takes 117 to 131 s of ngspice a corner against 46 to 55 s, about 75 s more, which CI pays six times with the pump_reference_doubled fault (about 7.5 CPU-minutes). With tests/faults/pump_reference_doubled.patch applied to a copy of the changed tree and `make netlist`, `signoff sim signoff/lapvane.toml model --corner tt -j 1` still misses bandwidth_low at 1.7151 MHz (schematic). Its slow and fast corners were not run.
 
