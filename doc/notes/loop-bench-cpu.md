@@ -85,6 +85,12 @@ The typical closed run at tt now ends after 27 cycles in place of 40. Its rows r
 
 `signoff sim signoff/lapvane.toml loop --corner tt -j 1` on the changed bench (schematic, a quiet machine for the closed run) gave band 5 at 0.4244 V, open_drift_mhz −0.046, first_error_ps 99.64, lock_error_ps 15.27, power_mw 11.657 and model_error_pct 9.24, each as in the CI run. tail_error_ps now reads cycles 22 to 27. loop_cpu_s was 1403, against 1865 for the 40-cycle bench in section 3.
 
+### 4.1 Back to 40 cycles
+
+The typical run lasts 40 reference cycles again, as the specification asks, with the window at cycles 21 to 26. A cycle model of the planned loop at the tt figures gives −14 ps at cycle 27 and −9 ps at cycle 40, so the 27-cycle run ended before the error had settled, and the monitor's reference stop after cycle 26 needs the same run to go on for at least 100 ns. One run now serves the lock rows and will serve the stop.
+
+`signoff sim signoff/lapvane.toml loop --corner tt -j 1` on the 40-cycle bench (schematic, with the model bench's tank table on the bias leaf, on the core before its filtered tail reference, a machine loaded by six other runs) gave band 5 at 0.4244 V, open_drift_mhz −0.046, first_error_ps 99.64, lock_error_ps 15.27, power_mw 11.657 and model_error_pct 9.2, the figures of the 27-cycle run, and tail_error_ps 10.54 over cycles 35 to 40. loop_cpu_s was 750, against 529 for the 27-cycle bench with the earlier model bench in the same hour on the same machine. The CI figures of the final core are in the README.
+
 ## 5 Preparation runs
 
 The runs that prepare the rows (band search, settle, trims, start run, Kvco runs, open check and the model bench runs) took 619, 661 and 761 s at tt, slow and fast in the clean-clone CI run of da7a8d5. The bench now saves the following runs at every corner:
