@@ -74,6 +74,27 @@ FIRST_SHIFT    = {"slow": 2}
 SAMPLE_ZEROS   = {"tt":   (123.92e-12, 122.07e-12, 124.45e-12),
                   "slow": (148.30e-12, 150.96e-12, 158.39e-12),
                   "fast": (106.03e-12, 104.42e-12, 102.43e-12)}
+# After its first point a sample's pair run stops at the end of its lower
+# offset's cycle when that cycle's charge puts the zero within SINGLE_REACH
+# above or below it. The zero is then taken from that one charge and the
+# sample's own slope: the chord of its last bracketing pair, scaled from that
+# pair's interval to this one by the chords below. They are the pair chords of
+# the nominal models with the sample settings, keyed by the lower planned
+# offset in ps, in uA (fC/ps). The samples' chords spread by 4 % around them at
+# a point and by 3 % once scaled by their own, so a zero half a spacing away
+# reads within 0.4 ps of the pair. A sample whose own chord lies outside
+# CHORD_RANGE of the table counts every pair in full.
+SAMPLE_CHORDS  = {"tt":   ({85: 546.7, 110: 557.6, 135: 519.8},
+                           {85: 562.2, 110: 610.3, 135: 557.7},
+                           {85: 544.9, 110: 611.3, 135: 573.5}),
+                  "slow": ({110: 441.2, 135: 469.2, 160: 427.6},
+                           {110: 466.8, 135: 523.8, 160: 477.3},
+                           {110: 443.7, 135: 516.9, 160: 489.6}),
+                  "fast": ({60: 606.7, 85: 672.5, 110: 617.1},
+                           {60: 609.9, 85: 716.5, 110: 656.3},
+                           {60: 594.3, 85: 724.0, 110: 644.7})}
+SINGLE_REACH   = 12.5e-12
+CHORD_RANGE    = (0.92, 1.08)
 SPUR_CYCLES    = 4                      # the last two are measured
 STEP_MAX       = (4.9e-12, 4.7e-12)     # oscillator runs, the second for a retry
 # Every charge and ripple run integrates by a tighter error bound and a
@@ -360,6 +381,97 @@ def bracketing_pair(zero):
     return (lower, lower + spacing)
 
 
+def table_chord(chords, lower):
+    """Chord of the table over the spacing above a planned offset, in A, or None off the table."""
+    if not math.isfinite(lower):
+        raise MeasureError("the planned offset is not finite")
+    chord = chords.get(round(lower * 1e12))
+    if chord is None:
+        return None
+    if not (math.isfinite(chord) and chord > 0):
+        raise MeasureError(f"the chord table holds {chord!r} at {lower * 1e12:.0f} ps")
+    return chord * 1e-6
+
+
+def own_chord(measured, planned, charges):
+    """Lower planned offset and slope (A) of the neighbouring pair whose charges bracket zero."""
+    rows = sorted(zip(planned, measured, charges))
+    spacing = OFFSETS[1] - OFFSETS[0]
+    for (p0, m0, q0), (p1, m1, q1) in zip(rows, rows[1:]):
+        if q0 <= 0 <= q1 and q0 != q1 and abs(p1 - p0 - spacing) < 1e-3 * spacing:
+            if not m1 > m0:
+                raise MeasureError("the measured offsets do not rise with the planned ones")
+            return p0, (q1 - q0) / (m1 - m0)
+    raise MeasureError("no neighbouring pair of charges brackets zero")
+
+
+def own_scale(chords, measured, planned, charges):
+    """A sample's chord over the table's at its bracketing pair, None off the table or outside CHORD_RANGE.
+
+    Counted offsets without a bracketing pair a spacing apart give None too.
+    """
+    try:
+        lower, slope = own_chord(measured, planned, charges)
+    except MeasureError:
+        return None
+    table = table_chord(chords, lower)
+    if table is None:
+        return None
+    scale = slope / table
+    return scale if CHORD_RANGE[0] <= scale <= CHORD_RANGE[1] else None
+
+
+def single_bounds(chords, lower, scale, reach):
+    """Charges of the lower offset's cycle that put its zero within reach of it, or None.
+
+    A side off the table admits no charge of its sign.
+    """
+    if not (math.isfinite(scale) and scale > 0 and math.isfinite(reach) and reach > 0):
+        raise MeasureError("single-cycle bounds need a positive scale and reach")
+    spacing = OFFSETS[1] - OFFSETS[0]
+    above = table_chord(chords, lower)
+    below = table_chord(chords, lower - spacing)
+    if above is None and below is None:
+        return None
+    low = -reach * scale * above if above else 0.0
+    high = reach * scale * below if below else 0.0
+    return low, high
+
+
+def single_zero(measured, planned, charge, chords, scale):
+    """Measured and planned zero from one cycle's charge and the scaled chord on the zero's side."""
+    values = (measured, planned, charge, scale)
+    if not all(math.isfinite(value) for value in values) or not scale > 0:
+        raise MeasureError("a single-cycle zero needs finite offsets, charge and scale")
+    if charge == 0:
+        return measured, planned
+    spacing = OFFSETS[1] - OFFSETS[0]
+    chord = table_chord(chords, planned if charge < 0 else planned - spacing)
+    if chord is None:
+        raise MeasureError(f"no chord beside {planned * 1e12:.0f} ps for a single-cycle zero")
+    distance = -charge / (scale * chord)
+    if abs(distance) > SINGLE_REACH * 1.01:
+        raise MeasureError(f"a single-cycle zero {distance * 1e12:.1f} ps away lies beyond the reach")
+    return measured + distance, planned + distance
+
+
+def single_stop(window, bounds, tran):
+    """Control lines that end a transient with the window unless its charge lies outside bounds."""
+    start, end = window
+    low, high = bounds
+    if not (all(math.isfinite(value) for value in (start, end, low, high)) and start < end and low <= high):
+        raise MeasureError("a single-cycle stop needs a window and ordered bounds")
+    # ngspice meets the stop condition again at once unless it is deleted
+    # before the run resumes.
+    return (f"stop when time > {end:.6e}\n"
+            + tran
+            + f"meas tran first_charge integ i(vpoint) from={start:.6e} to={end:.6e}\n"
+            f"if first_charge < {low:.6e} or first_charge > {high:.6e}\n"
+            "  delete all\n"
+            "  resume\n"
+            "end\n")
+
+
 def warm_schedule(offsets, spacing, warm):
     """fb offsets of a charge run, led by warm cycles a spacing apart."""
     offsets = [float(offset) for offset in offsets]
@@ -553,16 +665,20 @@ class Bench:
             lines.append(f"Vpoint  vctrl   0       {point}")
         return "\n".join(lines) + "\n", stop, centres_fb
 
-    def charge_curve(self, point, offsets=OFFSETS):
+    def charge_curve(self, point, offsets=OFFSETS, bounds=None):
         """Cycle charge into a held vctrl at each planned fb offset.
 
         A charge of one sign over the offsets adds one offset a spacing beyond
         them on the side of the zero, in a short run whose two warm cycles
         continue the sweep, so every counted cycle follows one a spacing earlier.
+        With bounds, a run whose first counted charge lies within them stops
+        there and gives that one charge.
         """
         spacing = offsets[1] - offsets[0]
         name = f"charge_{point:.2f}"
-        measured, planned, charges = self.charge_run(name, point, offsets, spacing, 1)
+        measured, planned, charges = self.charge_run(name, point, offsets, spacing, 1, bounds)
+        if len(charges) == 1 and len(offsets) > 1:
+            return measured, planned, charges
         if max(charges) < 0 or min(charges) > 0:
             extra = added_offsets(planned, charges)
         else:
@@ -575,24 +691,31 @@ class Bench:
         more = self.charge_run(name + "_extra", point, extra, spacing, 2)
         return measured + more[0], planned + more[1], charges + more[2]
 
-    def charge_run(self, name, point, offsets, spacing, warm):
+    def charge_run(self, name, point, offsets, spacing, warm, bounds=None):
         offsets = list(offsets)
         schedule = warm_schedule(offsets, spacing, warm)
         body, stop, planned_fb = self.loop_deck(point, schedule, filtered=False)
-        control = (f"tran 10p {stop + 1e-12:.4e} 0 {{step}}\n"
-                   f"wrdata {name}.txt i(vpoint) v(ref) v(fb)")
+        control = f"tran 10p {stop + 1e-12:.4e} 0 {{step}}\n"
+        if bounds:
+            control = single_stop(cycle_window(warm, stop), bounds, control)
+        control += f"wrdata {name}.txt i(vpoint) v(ref) v(fb)"
         self.run(name, body, control, [name + ".txt"], coarse=True)
         time, (current, ref, fb) = read_columns(os.path.join(self.folder, name + ".txt"), 3)
+        cycles = len(schedule)
+        if bounds and time[-1] < stop - PERIOD / 2:
+            cycles = warm + 1
+            if time[-1] < cycle_window(warm, stop)[1]:
+                raise MeasureError(f"{name}: stopped at {time[-1]:g} s, before its first counted cycle ended")
         ref_edges = crossing_times(time, ref, self.vdd / 2)
         fb_edges = crossing_times(time, fb, self.vdd / 2)
-        if ref_edges.size != len(schedule):
-            raise MeasureError(f"{name}: expected {len(schedule)} rising edges on ref")
-        check_edges(fb_edges, planned_fb, FB_TOLERANCE)
+        if ref_edges.size != cycles:
+            raise MeasureError(f"{name}: expected {cycles} rising edges on ref")
+        check_edges(fb_edges, planned_fb[:cycles], FB_TOLERANCE)
         measured, charges = [], []
-        for k in range(warm, len(schedule)):
+        for k in range(warm, cycles):
             charges.append(cycle_charge(time, current, *cycle_window(k, time[-1])))
             measured.append(fb_edges[k] - ref_edges[k])
-        return measured, offsets, charges
+        return measured, offsets[:len(charges)], charges
 
     def ripple(self, point, planned):
         """Fundamental of the ripple on vctrl with the real filter at the locked offset."""
@@ -787,17 +910,29 @@ def main():
     # At another corner each point counts three offsets centred on the zero
     # of the point before.
     if os.environ.get("SIGNOFF_SEED"):
-        errors, offsets, shift = [], first, 0.0
+        errors, offsets, shift, scale = [], first, 0.0, None
         zeros = SAMPLE_ZEROS.get(bench.corner)
+        chords = SAMPLE_CHORDS.get(bench.corner)
         for index, point in enumerate(POINTS):
+            bounds = None
             if zeros:
                 offsets = bracketing_pair(zeros[index] + shift)
-            measured, planned, charges = bench.charge_curve(point, offsets)
-            locked = zero_crossing(planned, charges)
+                if chords and scale:
+                    bounds = single_bounds(chords[index], offsets[0], scale, SINGLE_REACH)
+            measured, planned, charges = bench.charge_curve(point, offsets, bounds)
+            if len(charges) == 1:
+                error, locked = single_zero(measured[0], planned[0], charges[0], chords[index], scale)
+                print(f"pump: vctrl {point:.2f} V, zero from one cycle at {planned[0] * 1e12:.0f} ps, "
+                      f"own chord scale {scale:.4f}", file=sys.stderr)
+            else:
+                error = zero_crossing(measured, charges)
+                locked = zero_crossing(planned, charges)
+                if chords:
+                    scale = own_scale(chords[index], measured, planned, charges)
             offsets = centred_offsets(locked)
             if zeros:
                 shift = locked - zeros[index]
-            errors.append(zero_crossing(measured, charges))
+            errors.append(error)
         for point, error in zip(POINTS, errors):
             print(f"{point_name(point)} = {error * 1e12:.3f}")
         print(f"static_error_ps = {largest_error(errors) * 1e12:.3f}")

@@ -365,7 +365,7 @@ def curve_bench(monkeypatch, line):
     bench = pump.Bench.__new__(pump.Bench)
     runs = []
 
-    def charge_run(name, point, offsets, spacing, warm):
+    def charge_run(name, point, offsets, spacing, warm, bounds=None):
         runs.append((name, list(offsets), warm))
         offsets = list(offsets)
         return [offset - 120e-12 for offset in offsets], offsets, [line(offset) for offset in offsets]
@@ -534,17 +534,24 @@ def test_bracketing_pair_refuses_a_garbled_zero():
         pump.bracketing_pair(float("nan"))
 
 
-def sample_bench(monkeypatch, errors_by_point, corner="slow"):
-    """A sample whose charge curves cross zero at the given planned offsets."""
+def sample_bench(monkeypatch, errors_by_point, corner="slow", slope=ICP, chords=None):
+    """A sample whose charge curves cross zero at the given planned offsets.
+
+    A run given bounds stops after its lower offset when that charge lies within them.
+    """
     bench = pump.Bench.__new__(pump.Bench)
     bench.corner = corner
     bench.cpu = 0.0
     pairs = []
+    monkeypatch.setattr(pump, "SAMPLE_CHORDS", {} if chords is None else {corner: chords})
 
-    def charge_curve(point, offsets):
+    def charge_curve(point, offsets, bounds=None):
         zero = errors_by_point[point]
-        pairs.append((point, tuple(offsets)))
-        return ([o - 150e-12 for o in offsets], list(offsets), [ICP * (o - zero) for o in offsets])
+        pairs.append((point, tuple(offsets), bounds))
+        charges = [slope * (o - zero) for o in offsets]
+        if bounds and bounds[0] <= charges[0] <= bounds[1]:
+            offsets, charges = offsets[:1], charges[:1]
+        return ([o - 150e-12 for o in offsets], list(offsets), charges)
 
     monkeypatch.setattr(pump, "Bench", lambda: bench)
     monkeypatch.setattr(bench, "charge_curve", charge_curve, raising=False)
@@ -558,8 +565,8 @@ def test_sample_follows_its_shift_from_point_to_point(monkeypatch, capsys):
     shifted = {point: zero + 10e-12 for point, zero in zip(pump.POINTS, zeros)}
     pairs = sample_bench(monkeypatch, shifted)
     pump.main()
-    assert pairs[0] == (0.25, pump.bracketing_pair(zeros[0]))
-    assert pairs[2] == (0.85, pump.bracketing_pair(zeros[2] + 10e-12))
+    assert pairs[0] == (0.25, pump.bracketing_pair(zeros[0]), None)
+    assert pairs[2] == (0.85, pump.bracketing_pair(zeros[2] + 10e-12), None)
     assert pairs[2][1] != pump.bracketing_pair(zeros[2])
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     for point, zero in zip(pump.POINTS, zeros):
@@ -567,6 +574,195 @@ def test_sample_follows_its_shift_from_point_to_point(monkeypatch, capsys):
         assert float(figures[pump.point_name(point)]) == pytest.approx(expected, abs=1e-6)
     assert float(figures["static_error_ps"]) == pytest.approx(
         max(((zero - 140e-12) * 1e12 for zero in zeros), key=abs), abs=1e-6)
+
+
+# -----------------------------------------------------------------------------
+# Single-cycle zeros
+# -----------------------------------------------------------------------------
+FLAT_CHORDS = ({110: 500.0, 135: 500.0, 160: 500.0},) * 3
+
+
+def figures_of(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+
+def test_sample_takes_later_zeros_from_one_cycle_and_its_own_chord(monkeypatch, capsys):
+    # a sample whose chord is 0.95 of the table's reads exact zeros from one cycle
+    planned = {0.25: 140e-12, 0.55: 142e-12, 0.85: 145e-12}
+    pairs = sample_bench(monkeypatch, planned, slope=0.95 * ICP, chords=FLAT_CHORDS)
+    pump.main()
+    assert pairs[0][2] is None
+    assert pairs[1][2] == pytest.approx((-12.5e-12 * 0.95 * ICP, 12.5e-12 * 0.95 * ICP), rel=1e-9)
+    captured = capsys.readouterr()
+    assert captured.err.count("zero from one cycle") == 2
+    figures = dict(line.split(" = ") for line in captured.out.splitlines() if " = " in line)
+    for point, zero in planned.items():
+        assert float(figures[pump.point_name(point)]) == pytest.approx((zero - 150e-12) * 1e12, abs=1e-6)
+    assert float(figures["static_error_ps"]) == pytest.approx(-10.0, abs=1e-6)
+
+
+def test_distant_zero_counts_the_whole_pair(monkeypatch, capsys):
+    # 20 ps above the lower offset lies beyond the reach, so the pair runs on
+    planned = {0.25: 148.3e-12, 0.55: 155e-12, 0.85: 180e-12}
+    pairs = sample_bench(monkeypatch, planned, slope=ICP, chords=FLAT_CHORDS)
+    pump.main()
+    assert pairs[2][1] == pytest.approx((160e-12, 185e-12), abs=1e-18)
+    figures = figures_of(capsys)
+    assert float(figures["static_error_085_ps"]) == pytest.approx(30.0, abs=1e-6)
+    assert float(figures["static_error_055_ps"]) == pytest.approx(5.0, abs=1e-6)
+    assert [bounds is None for _, _, bounds in pairs] == [True, False, False]
+
+
+def test_sample_off_the_chord_range_counts_every_pair(monkeypatch, capsys):
+    zeros = pump.SAMPLE_ZEROS["slow"]
+    pairs = sample_bench(monkeypatch, dict(zip(pump.POINTS, zeros)), slope=0.8 * ICP, chords=FLAT_CHORDS)
+    pump.main()
+    assert [bounds for _, _, bounds in pairs] == [None, None, None]
+
+
+def test_table_chord_in_amperes():
+    assert pump.table_chord({110: 557.6}, 110e-12) == pytest.approx(557.6e-6)
+    assert pump.table_chord({110: 557.6}, 135e-12) is None
+    with pytest.raises(pump.MeasureError):
+        pump.table_chord({110: -1.0}, 110e-12)
+    with pytest.raises(pump.MeasureError):
+        pump.table_chord({110: 557.6}, float("nan"))
+
+
+def test_single_bounds_take_the_chord_on_each_side():
+    chords = {110: 400.0, 135: 600.0}
+    low, high = pump.single_bounds(chords, 135e-12, 0.5, 10e-12)
+    assert low == pytest.approx(-10e-12 * 0.5 * 600e-6)
+    assert high == pytest.approx(10e-12 * 0.5 * 400e-6)
+    assert pump.single_bounds(chords, 160e-12, 1.0, 10e-12) == pytest.approx((0.0, 10e-12 * 600e-6))
+    assert pump.single_bounds(chords, 110e-12, 1.0, 10e-12) == pytest.approx((-10e-12 * 400e-6, 0.0))
+    assert pump.single_bounds(chords, 60e-12, 1.0, 10e-12) is None
+
+
+@pytest.mark.parametrize("scale, reach", [(0.0, 10e-12), (1.0, -1e-12), (float("nan"), 10e-12)])
+def test_single_bounds_reject_bad_input(scale, reach):
+    with pytest.raises(pump.MeasureError):
+        pump.single_bounds({110: 500.0}, 110e-12, scale, reach)
+
+
+def test_single_zero_takes_the_chord_on_the_zero_side():
+    # unequal chords on the two sides catch a swapped side or sign
+    chords = {110: 400.0, 135: 600.0}
+    above = pump.single_zero(-20e-12, 135e-12, -3e-15, chords, 0.5)
+    assert above == pytest.approx((-10e-12, 145e-12), abs=1e-18)
+    below = pump.single_zero(-20e-12, 135e-12, 1e-15, chords, 0.5)
+    assert below == pytest.approx((-25e-12, 130e-12), abs=1e-18)
+    assert pump.single_zero(-20e-12, 135e-12, 0.0, chords, 0.5) == (-20e-12, 135e-12)
+
+
+@pytest.mark.parametrize("charge, chords", [
+    (-5e-15, {135: 300.0}),
+    (1e-15, {135: 600.0}),
+    (float("nan"), {135: 600.0}),
+])
+def test_single_zero_rejects_a_far_zero_a_missing_chord_or_a_garbled_charge(charge, chords):
+    with pytest.raises(pump.MeasureError):
+        pump.single_zero(-20e-12, 135e-12, charge, chords, 1.0)
+
+
+def test_own_chord_of_the_bracketing_pair_in_either_order():
+    planned = [110e-12, 135e-12, 160e-12]
+    measured = [-20e-12, 5e-12, 30e-12]
+    charges = [-12e-15, -2e-15, 11e-15]
+    expected = (135e-12, 13e-15 / 25e-12)
+    assert pump.own_chord(measured, planned, charges) == pytest.approx(expected)
+    assert pump.own_chord(measured[::-1], planned[::-1], charges[::-1]) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("measured, planned, charges", [
+    ([-20e-12, 5e-12], [110e-12, 135e-12], [-3e-15, -1e-15]),
+    ([-20e-12, 30e-12], [110e-12, 160e-12], [-3e-15, 9e-15]),
+    ([5e-12, -20e-12], [110e-12, 135e-12], [-3e-15, 9e-15]),
+])
+def test_own_chord_rejects_a_pair_without_a_bracket_or_out_of_order(measured, planned, charges):
+    with pytest.raises(pump.MeasureError):
+        pump.own_chord(measured, planned, charges)
+
+
+def test_own_scale_over_the_table():
+    measured, planned = [-20e-12, 5e-12], [135e-12, 160e-12]
+    charges = [-5e-15, 7.5e-15]
+    assert pump.own_scale({135: 500.0}, measured, planned, charges) == pytest.approx(1.0)
+    assert pump.own_scale({135: 400.0}, measured, planned, charges) is None
+    assert pump.own_scale({110: 500.0}, measured, planned, charges) is None
+    assert pump.own_scale({135: 500.0}, [-20e-12, 30e-12], [135e-12, 185e-12], charges) is None
+
+
+def test_single_stop_measures_the_window_before_it_resumes():
+    lines = pump.single_stop((10.25e-9, 18.25e-9), (-6e-15, 5e-15), "tran 10p 23n 0 {step}\n").splitlines()
+    assert lines[0] == "stop when time > 1.825000e-08"
+    assert lines[1].startswith("tran ")
+    assert lines[2] == "meas tran first_charge integ i(vpoint) from=1.025000e-08 to=1.825000e-08"
+    assert lines[3] == "if first_charge < -6.000000e-15 or first_charge > 5.000000e-15"
+    assert lines[4:] == ["  delete all", "  resume", "end"]
+
+
+@pytest.mark.parametrize("window, bounds", [
+    ((18e-9, 10e-9), (-1e-15, 1e-15)),
+    ((10e-9, 18e-9), (1e-15, -1e-15)),
+    ((10e-9, 18e-9), (float("nan"), 1e-15)),
+])
+def test_single_stop_rejects_bad_input(window, bounds):
+    with pytest.raises(pump.MeasureError):
+        pump.single_stop(window, bounds, "tran\n")
+
+
+def stopped_bench(monkeypatch, end, offsets=(135e-12, 160e-12)):
+    """A charge run whose waveform ends at end, with one fb and ref edge a cycle."""
+    bench = pump.Bench.__new__(pump.Bench)
+    bench.folder, bench.vdd, bench.corner = "unused", 1.2, "tt"
+    bench.delay, bench.burst = 370e-12, True
+    controls = []
+    time = np.arange(0, end + 0.5e-12, 1e-12)
+    fb = np.zeros_like(time)
+    ref = np.zeros_like(time)
+    current = np.zeros_like(time)
+    for k, offset in enumerate([offsets[0] - 25e-12] + list(offsets)):
+        edge = pump.FIRST_EDGE + k * pump.PERIOD + bench.delay
+        fb[(time >= edge) & (time < edge + 1e-9)] = 1.2
+        ref[(time >= edge - offset) & (time < edge - offset + 1e-9)] = 1.2
+        current[(time >= edge) & (time < edge + 10e-12)] = (k + 1) * 1e-6
+    monkeypatch.setattr(bench, "run", lambda name, body, control, outputs, coarse=False: controls.append(control))
+    monkeypatch.setattr(pump, "read_columns", lambda path, count: (time, [current, ref, fb]))
+    return bench, controls
+
+
+def test_stopped_run_gives_its_first_counted_charge(monkeypatch):
+    end = pump.FIRST_EDGE + 1.75 * pump.PERIOD + 20e-12
+    bench, controls = stopped_bench(monkeypatch, end)
+    measured, planned, charges = bench.charge_run("charge_0.55", 0.55, (135e-12, 160e-12), 25e-12, 1,
+                                                  (-1e-15, 1e-15))
+    assert "stop when time" in controls[0] and "resume" in controls[0]
+    assert planned == [135e-12]
+    assert charges == pytest.approx([2e-6 * 10e-12], rel=1e-3)
+    assert measured == pytest.approx([135e-12], abs=2e-12)
+
+
+def test_run_that_went_on_gives_both_charges(monkeypatch):
+    end = pump.FIRST_EDGE + 2.75 * pump.PERIOD
+    bench, controls = stopped_bench(monkeypatch, end)
+    measured, planned, charges = bench.charge_run("charge_0.55", 0.55, (135e-12, 160e-12), 25e-12, 1,
+                                                  (-1e-15, 1e-15))
+    assert planned == [135e-12, 160e-12]
+    assert charges == pytest.approx([2e-6 * 10e-12, 3e-6 * 10e-12], rel=1e-3)
+
+
+def test_run_stopped_inside_its_counted_cycle_fails(monkeypatch):
+    end = pump.FIRST_EDGE + 1.5 * pump.PERIOD
+    bench, controls = stopped_bench(monkeypatch, end)
+    with pytest.raises(pump.MeasureError):
+        bench.charge_run("charge_0.55", 0.55, (135e-12, 160e-12), 25e-12, 1, (-1e-15, 1e-15))
+
+
+def test_run_without_bounds_has_no_stop(monkeypatch):
+    bench, controls = stopped_bench(monkeypatch, pump.FIRST_EDGE + 2.75 * pump.PERIOD)
+    bench.charge_run("charge_0.55", 0.55, (135e-12, 160e-12), 25e-12, 1)
+    assert "stop" not in controls[0] and "resume" not in controls[0]
 
 
 def deck_bench(monkeypatch):
