@@ -80,10 +80,12 @@ SAMPLE_ZEROS   = {"tt":   (123.92e-12, 122.07e-12, 124.45e-12),
 # sample's own slope: the chord of its last bracketing pair, scaled from that
 # pair's interval to this one by the chords below. They are the pair chords of
 # the nominal models with the sample settings, keyed by the lower planned
-# offset in ps, in uA (fC/ps). The samples' chords spread by 4 % around them at
-# a point and by 3 % once scaled by their own, so a zero half a spacing away
-# reads within 0.4 ps of the pair. A sample whose own chord lies outside
-# CHORD_RANGE of the table counts every pair in full.
+# offset in ps, in uA (fC/ps). The samples' chords spread by 5 % around them at
+# a point and by 4 % once scaled by their own, and a zero within half a spacing
+# read within 0.3 ps of the pair's. The upper offset is never counted alone,
+# because as the third cycle after the operating point its charge differs by
+# up to 0.5 fC from a first counted cycle. A sample whose own chord lies
+# outside CHORD_RANGE of the table counts every pair in full.
 SAMPLE_CHORDS  = {"tt":   ({85: 546.7, 110: 557.6, 135: 519.8},
                            {85: 562.2, 110: 610.3, 135: 557.7},
                            {85: 544.9, 110: 611.3, 135: 573.5}),

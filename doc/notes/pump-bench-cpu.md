@@ -310,3 +310,76 @@ The following were tried on the waveforms of the CI run at da7a8d5, by reading t
 | Oscillator runs to 4.4 ns | +2.6 % of Kvco | tt, 0.25 V |
 
 The 4.8 ns stop moved Kvco by 0.44 %, close to the 0.5 % allowed, so the 5.6 ns stop (0.29 % at most) was kept. Running the six Kvco points in one ngspice deck would save reading the models five times, about 3.5 s a corner, and it was not done.
+
+## One counted cycle after the first point
+
+A mismatch sample still counts a pair of offsets at 0.25 V. From that pair it knows its own chord, the slope of charge against the measured offset between the two counted cycles, and its ratio to the chord of the nominal models over the same interval (its scale). At 0.55 and 0.85 V the pair run now stops at the end of the lower offset's cycle when that cycle's charge puts the zero within 12.5 ps (half a spacing) of it. The zero is then that offset's measured offset less the charge over the scaled chord of the interval on the zero's side. Otherwise the run goes on through the upper offset as before, and the pair and any added run give the zero. The run stops and resumes in ngspice (`stop when`, `meas`, `delete all`, `resume`), so a pair that goes on costs no more than before. The chords of the nominal models (SAMPLE_CHORDS in benches/pump.py) come from pair runs with the sample settings and the clock bursts on the netlists of a6c817d (schematic, scratch runs of the bench's charge_run), three intervals a point and corner. A sample whose scale lies outside 0.92 to 1.08 counts every pair in full, which also catches a table that no longer fits the design. The table and SAMPLE_ZEROS must be renewed together when the detector or the pump changes.
+
+The following were measured on the waveforms of the runs of a6c817d listed below (`signoff sim signoff/lapvane.toml pump --corner CORNER -j 2`, schematic, ten samples each) and decided the rule.
+
+- The lower offset, not the offset nearest the zero. The upper offset's cycle in a pair run is the third cycle after the operating point, and a run that counts it first (warm cycle at the lower offset) gives another charge: −7.234 against −7.691 fC at tt, 0.25 V and 110 ps, 5.615 against 5.362 fC at slow, 0.25 V and 160 ps, 0.979 against 0.811 fC at slow, 0.85 V and 160 ps (nominal models). That is 0.3 to 0.8 ps of zero. The lower offset's cycle is the same cycle of the same run as in the pair.
+- The sample's own scale, not the nominal chord alone. The samples' chords lie 0.950 to 1.031 times the nominal chord of their interval, and a sample keeps much of that ratio from point to point. With the nominal chord alone, the one-cycle zeros within 12.5 ps read up to 0.43, 0.35 and 0.31 ps from the pair at tt, slow and fast, against 0.29, 0.21 and 0.05 ps with the scale. The scaled chords lie within 4.3 % of the samples' own.
+- A chord from the warm cycle and the counted cycle of the same run. The ratio of the counted chord to that one spread from 0.96 to 1.22 between the samples and points at slow, because the warm cycle is the first after the operating point.
+- A pair at 0.25 V. Without a scale the nominal chord is off by up to 3.9 % there (the scales at 0.25 V span 0.961 to 1.023), and the zero at that point lies 13 to 21 ps above the lower offset of the nominal pair at every corner, so few samples would stop there.
+
+The reach was set from the same waveforms, taking each sample's lower offset's charge as the stopped run would give it. The table gives how many of the 20 later points of the ten samples a reach admits, and the largest difference from the two-run zero among them.
+
+| Reach (ps) | tt, admitted | tt, largest (ps) | slow, admitted | slow, largest (ps) | fast, admitted | fast, largest (ps) |
+|---|---|---|---|---|---|---|
+| 10 | 6 | 0.18 | 7 | 0.09 | 1 | 0.02 |
+| 12.5 | 9 | 0.29 | 9 | 0.21 | 3 | 0.05 |
+| 15 | 12 | 0.34 | 12 | 0.35 | 6 | 0.39 |
+| 18 | 18 | 0.35 | 15 | 0.35 | 11 | 0.54 |
+| 25 | 20 | 0.35 | 20 | 0.46 | 20 | 0.54 |
+
+A reach of 15 ps would admit eight more points for at most 0.39 ps, so 12.5 ps was kept for its margin to the 0.5 ps allowed.
+
+On the nominal models a run stopped after its lower offset gives the pair's first counted charge to the last digit (−7.1336 fC at tt, 0.55 V, 110 ps and −7.6648 fC at slow, 0.55 V, 135 ps, scratch runs of the bench's charge_run with the stop). The table below gives the two-run zero of the sample procedure on the nominal models (pairs with the sample settings and bursts, scratch runs) and the one-cycle zero from the same lower offset's charge with the scale of the 0.25 V pair. The table holds these very chords, so the two agree by construction and the figures check the chain and its rounding. The bench would count the pair at three of the four, whose zeros lie 13.9 to 22.9 ps above the lower offset.
+
+| Corner | vctrl (V) | Two-run zero (ps) | One-cycle zero (ps) | Zero above the lower offset (ps) |
+|---|---|---|---|---|
+| tt | 0.55 | −5.346 | −5.348 | 11.7 |
+| tt | 0.85 | −3.115 | −3.116 | 13.9 |
+| slow | 0.55 | −8.755 | −8.754 | 14.6 |
+| slow | 0.85 | −0.524 | −0.524 | 22.9 |
+
+The bench before (a6c817d, in a scratch clone) and after were run side by side at slow, one core each, with `signoff sim signoff/lapvane.toml pump --corner slow -j 1` and the out folders build/signoff/pump_slow_side and build/signoff/pump_slow (schematic). The table gives every sample, whose mismatch seed is its number. A star marks a zero taken from one cycle. Samples 3 and 4 needed an added run before at 0.85 and 0.55 V, and the one cycle replaces it now.
+
+| Sample (seed) | 0.25 V, before (ps) | After | 0.55 V, before | After | 0.85 V, before | After | CPU before (s) | After (s) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | −16.766 | −16.766 | −14.431 | −14.641 * | −7.035 | −7.033 | 31.4 | 28.2 |
+| 2 | −12.795 | −12.795 | −11.285 | −11.285 | −0.287 | −0.287 | 28.6 | 29.0 |
+| 3 | −7.794 | −7.794 | −5.376 | −5.376 | 0.547 | 0.507 * | 43.2 | 33.5 |
+| 4 | −1.987 | −1.987 | −4.284 | −4.254 * | 3.545 | 3.563 * | 49.2 | 26.3 |
+| 5 | −16.123 | −16.123 | −17.156 | −17.188 * | −8.337 | −8.337 | 32.4 | 32.8 |
+| 6 | −7.859 | −7.859 | −5.085 | −5.217 * | 1.836 | 1.835 | 33.3 | 31.7 |
+| 7 | −4.303 | −4.303 | −4.276 | −4.276 | 5.842 | 5.934 * | 33.9 | 30.1 |
+| 8 | −17.417 | −17.417 | −14.858 | −14.781 * | −6.872 | −6.870 | 39.3 | 27.9 |
+| 9 | −14.265 | −14.265 | −8.567 | −8.535 | 1.093 | 1.065 | 32.1 | 35.1 |
+| 10 | −1.697 | −1.697 | 1.445 | 1.445 | 7.100 | 7.204 * | 33.9 | 26.9 |
+
+The largest move of a one-cycle zero is −0.21 ps (sample 1 at 0.55 V). A pair run that stops, finds its charge outside the bounds and resumes takes one to five more time points than a run without the stop, and its zero moves by up to 0.03 ps at slow, 0.18 ps at tt (sample 7, −2.848 to −3.025 ps at 0.55 V) and 0.16 ps at fast (sample 3, 2.651 to 2.496 ps at 0.55 V), which is the spread of the 19.3 ps step limit with a slightly other step sequence. The nominal runs are unchanged to the last digit, because their decks are.
+
+The CPU of the same pair of runs is given below. The machine ran other work in the same hour, so the time points of the waveforms, which do not depend on the load, are given beside it.
+
+| Run at slow | Before | After |
+|---|---|---|
+| Nominal run, CPU (s) | 112.6 | 114.2 |
+| Ten samples, CPU (s) | 357.3 | 301.5 |
+| Bench, CPU (s) | 469.9 | 415.7 |
+| Ten samples, time points | 46361 | 39231 |
+| `time` of the whole command, user (s) | 469.4 | 415.4 |
+
+The samples at slow took 15.6 % less CPU and 15.4 % fewer time points. At tt and fast the bench after was run with `-j 1` at each corner at once (build/signoff/pump_tt and pump_fast), 20 to 30 minutes after the runs of a6c817d with `-j 2`, and the nominal runs, whose decks are the same, took 18 and 6 % more CPU than before, so only the time points compare there. The mismatch row's figures are given below, before (the runs of a6c817d named above) and after.
+
+| Corner | One-cycle zeros of 20 | Largest move of a point (ps) | Mean and 3σ before (ps) | After (ps) | Sample time points, before | After |
+|---|---|---|---|---|---|---|
+| tt | 9 | −0.29 | −4.913, −22.136 to 12.309 | −4.971, −22.254 to 12.311 | 47398 | 42722 |
+| slow | 9 | −0.21 | −8.539, −35.782 to 18.703 | −8.520, −35.886 to 18.846 | 46361 | 39231 |
+| fast | 3 | −0.16 | 0.370, −16.232 to 16.973 | 0.396, −16.108 to 16.900 | 54369 | 51087 |
+
+Every end of the 3σ range moves by 0.15 ps or less, and slow still misses the limit at its lower end as before. The samples take 10, 15 and 6 % fewer time points at tt, slow and fast. Scaled to the 787 to 849 s of samples a corner in the last CI runs, that is about 250 s of CPU over the three corners, an estimate that was not measured in a CI run.
+
+## Tail of the last charge window
+
+The last counted window of a charge run ends about 5.5 ns after its pulses, where only the pump's leakage flows. Taking its last nanosecond at the current of the cut instead of simulating it would change a charge by at most 0.011, 0.005 and 0.013 fC at tt, slow and fast (0.02 ps of zero), on the waveforms of every charge run of the runs of a6c817d above, and 1.5 ns would change one by up to 0.027 fC. A nanosecond is about 52 of the 1500 time points of a pair run, so the saving would be about 3.5 % of a sample, and it was not made, because it would also change the nominal static_error rows and the stop of a one-cycle run.
