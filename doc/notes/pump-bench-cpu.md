@@ -332,7 +332,7 @@ The reach was set from the same waveforms, taking each sample's lower offset's c
 | 18 | 18 | 0.35 | 15 | 0.35 | 11 | 0.54 |
 | 25 | 20 | 0.35 | 20 | 0.46 | 20 | 0.54 |
 
-A reach of 15 ps would admit eight more points for at most 0.39 ps, so 12.5 ps was kept for its margin to the 0.5 ps allowed.
+A reach of 15 ps would admit nine more points for at most 0.39 ps, so 12.5 ps was kept for its margin to the 0.5 ps allowed.
 
 On the nominal models a run stopped after its lower offset gives the pair's first counted charge to the last digit (−7.1336 fC at tt, 0.55 V, 110 ps and −7.6648 fC at slow, 0.55 V, 135 ps, scratch runs of the bench's charge_run with the stop). The table below gives the two-run zero of the sample procedure on the nominal models (pairs with the sample settings and bursts, scratch runs) and the one-cycle zero from the same lower offset's charge with the scale of the 0.25 V pair. The table holds these very chords, so the two agree by construction and the figures check the chain and its rounding. The bench would count the pair at three of the four, whose zeros lie 13.9 to 22.9 ps above the lower offset.
 
