@@ -104,6 +104,12 @@ STEP_MAX       = (4.9e-12, 4.7e-12)     # oscillator runs, the second for a retr
 # by at most 0.35 ps against the 4.9 ps runs at tt, slow and fast. KLU gives
 # the same waveforms about a tenth faster.
 CHARGE_STEP    = (19.3e-12, 18.9e-12)
+# A charge run ends a nanosecond before its last window, about 4.5 ns after
+# the last pulses, where only the pump's leakage still flows, and that
+# nanosecond is counted at the current of the cut. On every charge run of the
+# ten-sample benches at tt, slow and fast this moved a charge by 0.013 fC at
+# most, and it saves about 52 time points a run.
+CHARGE_TAIL    = 1e-9
 KLU            = " klu"
 CHARGE_OPTIONS = " reltol=1e-4" + KLU
 QUICK_OP       = ".options noopiter gminsteps=0"
@@ -141,6 +147,18 @@ def _waveform(time, signal):
     if np.any(np.diff(time) < 0):
         raise MeasureError("time does not increase")
     return time, signal
+
+
+def cut_charge(time, current, start, stop, tail):
+    """Charge over [start, stop] of a run that may end up to tail early, its rest at the current there."""
+    time, current = _waveform(time, current)
+    if stop <= time[-1]:
+        return cycle_charge(time, current, start, stop)
+    cut = stop - tail
+    if not (tail > 0 and cut <= time[-1] + 1e-15):
+        raise MeasureError(f"the run ended at {time[-1]:g} s, more than {tail:g} s before its window")
+    cut = min(cut, time[-1])
+    return cycle_charge(time, current, start, cut) + float(np.interp(cut, time, current)) * (stop - cut)
 
 
 def cycle_charge(time, current, start, stop):
@@ -457,17 +475,24 @@ def single_zero(measured, planned, charge, chords, scale):
     return measured + distance, planned + distance
 
 
-def single_stop(window, bounds, tran):
-    """Control lines that end a transient with the window unless its charge lies outside bounds."""
+def single_stop(window, bounds, tran, tail):
+    """Control lines that end a transient tail before the window's end unless its charge lies outside bounds.
+
+    The charge counts the tail at the current of the cut, as cut_charge does.
+    """
     start, end = window
     low, high = bounds
-    if not (all(math.isfinite(value) for value in (start, end, low, high)) and start < end and low <= high):
-        raise MeasureError("a single-cycle stop needs a window and ordered bounds")
+    cut = end - tail
+    if not (all(math.isfinite(value) for value in (start, end, low, high, tail))
+            and start < cut < end and low <= high):
+        raise MeasureError("a single-cycle stop needs a window longer than its tail and ordered bounds")
     # ngspice meets the stop condition again at once unless it is deleted
     # before the run resumes.
-    return (f"stop when time > {end:.6e}\n"
+    return (f"stop when time > {cut:.6e}\n"
             + tran
-            + f"meas tran first_charge integ i(vpoint) from={start:.6e} to={end:.6e}\n"
+            + f"meas tran first_part integ i(vpoint) from={start:.6e} to={cut:.6e}\n"
+            f"meas tran cut_current find i(vpoint) at={cut:.6e}\n"
+            f"let first_charge = first_part + cut_current * {tail:.6e}\n"
             f"if first_charge < {low:.6e} or first_charge > {high:.6e}\n"
             "  delete all\n"
             "  resume\n"
@@ -697,16 +722,16 @@ class Bench:
         offsets = list(offsets)
         schedule = warm_schedule(offsets, spacing, warm)
         body, stop, planned_fb = self.loop_deck(point, schedule, filtered=False)
-        control = f"tran 10p {stop + 1e-12:.4e} 0 {{step}}\n"
+        control = f"tran 10p {stop - CHARGE_TAIL + 1e-12:.4e} 0 {{step}}\n"
         if bounds:
-            control = single_stop(cycle_window(warm, stop), bounds, control)
+            control = single_stop(cycle_window(warm, stop), bounds, control, CHARGE_TAIL)
         control += f"wrdata {name}.txt i(vpoint) v(ref) v(fb)"
         self.run(name, body, control, [name + ".txt"], coarse=True)
         time, (current, ref, fb) = read_columns(os.path.join(self.folder, name + ".txt"), 3)
         cycles = len(schedule)
         if bounds and time[-1] < stop - PERIOD / 2:
             cycles = warm + 1
-            if time[-1] < cycle_window(warm, stop)[1]:
+            if time[-1] < cycle_window(warm, stop)[1] - CHARGE_TAIL:
                 raise MeasureError(f"{name}: stopped at {time[-1]:g} s, before its first counted cycle ended")
         ref_edges = crossing_times(time, ref, self.vdd / 2)
         fb_edges = crossing_times(time, fb, self.vdd / 2)
@@ -715,7 +740,7 @@ class Bench:
         check_edges(fb_edges, planned_fb[:cycles], FB_TOLERANCE)
         measured, charges = [], []
         for k in range(warm, cycles):
-            charges.append(cycle_charge(time, current, *cycle_window(k, time[-1])))
+            charges.append(cut_charge(time, current, *cycle_window(k, stop), CHARGE_TAIL))
             measured.append(fb_edges[k] - ref_edges[k])
         return measured, offsets[:len(charges)], charges
 

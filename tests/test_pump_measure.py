@@ -694,22 +694,49 @@ def test_own_scale_over_the_table():
 
 
 def test_single_stop_measures_the_window_before_it_resumes():
-    lines = pump.single_stop((10.25e-9, 18.25e-9), (-6e-15, 5e-15), "tran 10p 23n 0 {step}\n").splitlines()
-    assert lines[0] == "stop when time > 1.825000e-08"
+    lines = pump.single_stop((10.25e-9, 18.25e-9), (-6e-15, 5e-15), "tran 10p 23n 0 {step}\n",
+                             1e-9).splitlines()
+    assert lines[0] == "stop when time > 1.725000e-08"
     assert lines[1].startswith("tran ")
-    assert lines[2] == "meas tran first_charge integ i(vpoint) from=1.025000e-08 to=1.825000e-08"
-    assert lines[3] == "if first_charge < -6.000000e-15 or first_charge > 5.000000e-15"
-    assert lines[4:] == ["  delete all", "  resume", "end"]
+    assert lines[2] == "meas tran first_part integ i(vpoint) from=1.025000e-08 to=1.725000e-08"
+    assert lines[3] == "meas tran cut_current find i(vpoint) at=1.725000e-08"
+    assert lines[4] == "let first_charge = first_part + cut_current * 1.000000e-09"
+    assert lines[5] == "if first_charge < -6.000000e-15 or first_charge > 5.000000e-15"
+    assert lines[6:] == ["  delete all", "  resume", "end"]
 
 
-@pytest.mark.parametrize("window, bounds", [
-    ((18e-9, 10e-9), (-1e-15, 1e-15)),
-    ((10e-9, 18e-9), (1e-15, -1e-15)),
-    ((10e-9, 18e-9), (float("nan"), 1e-15)),
+@pytest.mark.parametrize("window, bounds, tail", [
+    ((18e-9, 10e-9), (-1e-15, 1e-15), 1e-9),
+    ((10e-9, 18e-9), (1e-15, -1e-15), 1e-9),
+    ((10e-9, 18e-9), (float("nan"), 1e-15), 1e-9),
+    ((10e-9, 18e-9), (-1e-15, 1e-15), 9e-9),
+    ((10e-9, 18e-9), (-1e-15, 1e-15), -1e-9),
 ])
-def test_single_stop_rejects_bad_input(window, bounds):
+def test_single_stop_rejects_bad_input(window, bounds, tail):
     with pytest.raises(pump.MeasureError):
-        pump.single_stop(window, bounds, "tran\n")
+        pump.single_stop(window, bounds, "tran\n", tail)
+
+
+def test_cut_charge_counts_the_tail_at_the_current_of_the_cut():
+    # a pulse, then a leakage of 20 nA that the cut carries on to the window's end
+    time, current = pulse(1e-9, 100e-12, 500e-6, stop=7e-9)
+    current = current + 20e-9
+    full = 500e-6 * 100e-12 + 20e-9 * 8e-9
+    assert pump.cut_charge(time, current, 0.0, 8e-9, 1e-9) == pytest.approx(full, rel=1e-6)
+    assert pump.cut_charge(time, current, 0.0, 6e-9, 1e-9) == pytest.approx(full - 20e-9 * 2e-9, rel=1e-6)
+
+
+def test_cut_charge_uses_the_current_at_the_cut_not_at_the_end():
+    time = np.array([0.0, 7e-9, 7.5e-9])
+    current = np.array([0.0, 0.0, 1e-6])
+    assert pump.cut_charge(time, current, 0.0, 8e-9, 1e-9) == pytest.approx(0.0, abs=1e-24)
+
+
+@pytest.mark.parametrize("stop, tail", [(9e-9, 1e-9), (8e-9, 0.0), (8e-9, -1e-9)])
+def test_cut_charge_refuses_a_run_that_ended_too_early(stop, tail):
+    time, current = pulse(1e-9, 100e-12, 500e-6, stop=7e-9)
+    with pytest.raises(pump.MeasureError):
+        pump.cut_charge(time, current, 0.0, stop, tail)
 
 
 def stopped_bench(monkeypatch, end, offsets=(135e-12, 160e-12)):
@@ -733,7 +760,7 @@ def stopped_bench(monkeypatch, end, offsets=(135e-12, 160e-12)):
 
 
 def test_stopped_run_gives_its_first_counted_charge(monkeypatch):
-    end = pump.FIRST_EDGE + 1.75 * pump.PERIOD + 20e-12
+    end = pump.FIRST_EDGE + 1.75 * pump.PERIOD - pump.CHARGE_TAIL + 20e-12
     bench, controls = stopped_bench(monkeypatch, end)
     measured, planned, charges = bench.charge_run("charge_0.55", 0.55, (135e-12, 160e-12), 25e-12, 1,
                                                   (-1e-15, 1e-15))
@@ -744,7 +771,7 @@ def test_stopped_run_gives_its_first_counted_charge(monkeypatch):
 
 
 def test_run_that_went_on_gives_both_charges(monkeypatch):
-    end = pump.FIRST_EDGE + 2.75 * pump.PERIOD
+    end = pump.FIRST_EDGE + 2.75 * pump.PERIOD - pump.CHARGE_TAIL + 1e-12
     bench, controls = stopped_bench(monkeypatch, end)
     measured, planned, charges = bench.charge_run("charge_0.55", 0.55, (135e-12, 160e-12), 25e-12, 1,
                                                   (-1e-15, 1e-15))
@@ -760,9 +787,10 @@ def test_run_stopped_inside_its_counted_cycle_fails(monkeypatch):
 
 
 def test_run_without_bounds_has_no_stop(monkeypatch):
-    bench, controls = stopped_bench(monkeypatch, pump.FIRST_EDGE + 2.75 * pump.PERIOD)
+    bench, controls = stopped_bench(monkeypatch, pump.FIRST_EDGE + 2.75 * pump.PERIOD - pump.CHARGE_TAIL + 1e-12)
     bench.charge_run("charge_0.55", 0.55, (135e-12, 160e-12), 25e-12, 1)
     assert "stop" not in controls[0] and "resume" not in controls[0]
+    assert controls[0].startswith(f"tran 10p {pump.FIRST_EDGE + 2.75 * pump.PERIOD - pump.CHARGE_TAIL + 1e-12:.4e} ")
 
 
 def deck_bench(monkeypatch):

@@ -382,4 +382,32 @@ Every end of the 3σ range moves by 0.15 ps or less, and slow still misses the l
 
 ## Tail of the last charge window
 
-The last counted window of a charge run ends about 5.5 ns after its pulses, where only the pump's leakage flows. Taking its last nanosecond at the current of the cut instead of simulating it would change a charge by at most 0.011, 0.005 and 0.013 fC at tt, slow and fast (0.02 ps of zero), on the waveforms of every charge run of the runs of a6c817d above, and 1.5 ns would change one by up to 0.027 fC. A nanosecond is about 52 of the 1500 time points of a pair run, so the saving would be about 3.5 % of a sample, and it was not made, because it would also change the nominal static_error rows and the stop of a one-cycle run.
+The last counted window of a charge run ends about 5.5 ns after its pulses, where only the pump's leakage still flows. Every charge run now ends a nanosecond earlier, and that nanosecond of its last window is counted at the current of the cut, also in the ngspice measure that stops a one-cycle run. On the waveforms of every charge run of the runs of a6c817d above, this changed a charge by at most 0.011, 0.005 and 0.013 fC at tt, slow and fast (about 0.02 ps of zero), and a cut of 1.5 ns by up to 0.027 fC.
+
+The bench with the one-cycle zeros (commit 9cb6c56, in a scratch clone) and the bench with the cut were run side by side at slow, one core each, with `signoff sim signoff/lapvane.toml pump --corner slow -j 1` (schematic). The table gives the figures that could move and the counts of the two runs.
+
+| Figure at slow | One-cycle zeros | With the cut |
+|---|---|---|
+| static_error_ps, nominal, at 0.25 / 0.55 / 0.85 V | −10.395 / −8.694 / −0.524 | −10.395 / −8.694 / −0.524 |
+| static_error_mismatch, mean and 3σ (ps) | −8.520, −35.886 to 18.846 | −8.521, −35.878 to 18.836 |
+| Largest move of a sample's point (ps) | | 0.041 (sample 9, 0.85 V, a resumed pair) |
+| Time points, ten samples | 39231 | 37584 |
+| Time points, nominal run | 18469 | 18301 |
+| CPU, ten samples (s) | 300.3 | 291.7 |
+| CPU, nominal run (s) | 98.4 | 103.8 |
+
+The samples take 4.2 % fewer time points. Their CPU fell by 2.9 %, and the nominal run's rose by 5 % on the same deck changes that cut its time points by 0.9 %, which is the spread of the machine between two runs in the same minutes.
+
+At tt and fast the bench with the cut was run with `-j 1` at each corner at once (build/signoff/pump_tt_tail and pump_fast_tail), against the runs of the one-cycle bench named above. The nominal figures (static_error_ps, spur_dbc, up_ua, dn_ua) printed the same to the last digit at all three corners. The samples took 3.8 % fewer time points at tt (42722 to 41088) and 3.4 % fewer at fast (51087 to 49369). Their points moved by at most 0.16 ps, in pairs that resumed (tt sample 7, −3.025 to −2.863 ps at 0.55 V, and fast sample 3, 2.496 to 2.601 ps at 0.55 V), and by at most 0.07 ps where the zero came from one cycle.
+
+## Bench after both changes
+
+The table compares the runs of a6c817d with those of the bench with both changes, all named above (schematic). The time points count every run of the ten samples and do not depend on the load of the machine.
+
+| Corner | static_error_mismatch, a6c817d (ps) | Now (ps) | Largest move of a sample's point (ps) | Sample time points, a6c817d | Now |
+|---|---|---|---|---|---|
+| tt | −4.913, −22.136 to 12.309 | −4.956, −22.263 to 12.351 | 0.29 | 47398 | 41088 (−13.3 %) |
+| slow | −8.539, −35.782 to 18.703 | −8.521, −35.878 to 18.836 | 0.20 | 46361 | 37584 (−18.9 %) |
+| fast | 0.370, −16.232 to 16.973 | 0.387, −16.149 to 16.922 | 0.09 | 54369 | 49369 (−9.2 %) |
+
+The mean and every end of the 3σ range lie within 0.14 ps of a6c817d, and slow still misses the limit at its lower end. The nominal runs take 0.9 % fewer time points and print the same figures. Scaled to the 787 to 849 s of samples a corner in the last CI runs, the samples would take about 340 s less CPU over the three corners, an estimate that was not measured in a CI run. buffer.sp was not changed, because its levers were already measured and dropped (doc/notes/buffer-bench-cpu.md).
