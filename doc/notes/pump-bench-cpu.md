@@ -411,3 +411,16 @@ The table compares the runs of a6c817d with those of the bench with both changes
 | fast | 0.370, −16.232 to 16.973 | 0.387, −16.149 to 16.922 | 0.09 | 54369 | 49369 (−9.2 %) |
 
 The mean and every end of the 3σ range lie within 0.14 ps of a6c817d, and slow still misses the limit at its lower end. The nominal runs take 0.9 % fewer time points and print the same figures. Scaled to the 787 to 849 s of samples a corner in the last CI runs, the samples would take about 340 s less CPU over the three corners, an estimate that was not measured in a CI run. buffer.sp was not changed, because its levers were already measured and dropped (doc/notes/buffer-bench-cpu.md).
+
+The bench of a6c817d (scratch clone) and the bench with both changes (0ae85a8) were run side by side again at slow, one core each, with `signoff sim signoff/lapvane.toml pump --corner slow -j 1 --out build/signoff/pump_slow_final` (schematic). Both printed the figures of the runs above to the last digit.
+
+| Run at slow | a6c817d | 0ae85a8 |
+|---|---|---|
+| Nominal run, CPU (s) | 134.8 | 112.6 |
+| Ten samples, CPU (s) | 342.7 | 311.9 |
+| Bench, CPU (s) | 477.5 | 424.5 |
+| `time` of the whole command, user (s) | 477.2 | 425.1 |
+| Ten samples, time points | 46361 | 37584 |
+| Nominal run, time points | 18469 | 18301 |
+
+The bench took 11 % less CPU. The nominal runs, whose time points differ by 0.9 %, took 16 % apart, and single samples of the same deck differed by up to a third between this pair and the first, so the 19 % fewer time points of the samples are the better measure of the saving.
