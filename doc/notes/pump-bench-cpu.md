@@ -423,4 +423,4 @@ The bench of a6c817d (scratch clone) and the bench with both changes (0ae85a8) w
 | Ten samples, time points | 46361 | 37584 |
 | Nominal run, time points | 18469 | 18301 |
 
-The bench took 11 % less CPU. The nominal runs, whose time points differ by 0.9 %, took 16 % apart, and single samples of the same deck differed by up to a third between this pair and the first, so the 19 % fewer time points of the samples are the better measure of the saving.
+The bench took 11 % less CPU. The nominal runs, whose time points differ by 0.9 %, took 16 % apart, and sample 1 took 28.2 s in the first pair and 42.9 s here on nearly the same deck, so the 19 % fewer time points of the samples are the better measure of the saving.
