@@ -52,3 +52,67 @@ The table's operating points are already cheap, because the start nodes are held
 KLU saves about 5 % of the table, about 3 s of the bench, and the waveforms of the replayed runs agree within 0.1 nV. On the other decks it changes nothing beyond the noise. KLU lost an operating point in the pump bench, and a session that loses one would need a restart with the other solver, so it was not taken for 3 s. Keeping only the written vectors (`save`) did not change the CPU of the replay either (9.58 to 9.84 s against 9.73 to 9.84 s).
 
 The levers that would bring the bench to 90 s a corner are the length and step of the tank, growth and detector runs, which are recorded above as dropped.
+
+## Load runs and the start of the tank runs
+
+The bench was not changed, because no lever that keeps the load readings within 1 % saves more than the spread of the CPU between two runs of the same bench. Three runs of commit 2652f39 at tt in one hour (`signoff sim signoff/lapvane.toml model --corner tt -j 1`, schematic, the first and second from a scratch copy, the third from this worktree beside the second) printed the same figures. The table below gives the ngspice CPU of each group that the bench prints.
+
+| Group | First run (s) | Second run (s) | Third run (s) |
+|---|---|---|---|
+| pump | 2 | 2 | 2 |
+| oscillator (probe and table) | 70 | 75 | 80 |
+| capacitance | 2 | 1 | 1 |
+| load | 70 | 55 | 60 |
+| detector | 10 | 8 | 8 |
+| start | 7 | 7 | 7 |
+| Total | 161 | 147 | 157 |
+
+All three printed bandwidth_min_mhz 3.0657, bandwidth_max_mhz 3.4059, phase_margin_deg 58.86, lock_us 11.454 and assertions 0. The load runs in band 6 read 0.830, 0.685 and 0.540 pF on vctrl at 0.25, 0.55 and 0.85 V, of which vco_core 0.625, 0.428 and 0.266 pF.
+
+The same bench at slow and fast (`--corner slow` and `--corner fast`, scratch copy, side by side in the same hour) printed the figures below.
+
+| Figure | slow | fast |
+|---|---|---|
+| bandwidth_min_mhz | 2.5635 | 3.2373 |
+| bandwidth_max_mhz | 3.3488 | 3.8995 |
+| phase_margin_deg | 58.26 | 58.40 |
+| lock_us | 11.446 | 11.503 |
+| assertions | 0 | 0 |
+| Load band | 3 | 8 |
+| On vctrl at 0.25, 0.55, 0.85 V (pF) | 0.836, 0.699, 0.501 | 0.913, 0.717, 0.639 |
+| Of it vco_core (pF) | 0.588, 0.391, 0.247 | 0.714, 0.532, 0.311 |
+| ngspice CPU (s) | 118 | 130 |
+| of it the probe and table (s) | 56 | 59 |
+| of it the load runs (s) | 44 | 52 |
+
+A load run at 0.25 V, replayed in batch from the first run's deck, takes 3064 time points and 12884 Newton iterations, and ngspice reports 13.8 to 17.3 s of analysis time for it over four replays. The length of the run is fixed by the readings, because the charge into vctrl still moves at the end of the run. The table below shows how the readings of the first run move when its windows are taken to end earlier (the same waveforms, read again).
+
+| Windows end at, before and after the step (ns) | 0.25 V in all | 0.25 V vco_core | 0.55 V in all | 0.55 V vco_core | 0.85 V in all | 0.85 V vco_core |
+|---|---|---|---|---|---|---|
+| 10 and 30 (bench) | 0.8304 pF | 0.6254 pF | 0.6855 pF | 0.4282 pF | 0.5402 pF | 0.2662 pF |
+| 10 and 28 | +1.04 % | −0.07 % | −0.54 % | −0.05 % | +0.15 % | −0.02 % |
+| 10 and 26 | +2.51 % | −0.20 % | −1.02 % | −0.13 % | +0.45 % | −0.04 % |
+| 8 and 30 | −0.60 % | −0.79 % | −0.54 % | −0.86 % | −0.70 % | −1.42 % |
+
+The share of vco_core still drifts before the step, and the pump and its opamp still settle after it. A run that starts the step and both windows earlier therefore reads less. The table below gives replays with LOAD_AT and LOAD_STOP moved together (tt, scratch decks of the first run).
+
+| LOAD_AT and LOAD_STOP (ns) | Point (V) | Time points | Iterations | In all | vco_core |
+|---|---|---|---|---|---|
+| 10 and 30 (bench) | 0.25 | 3064 | 12884 | 0.8304 pF | 0.6254 pF |
+| 8 and 28 | 0.25 | 2864 | 12050 | −0.42 % | −0.58 % |
+| 8 and 28 | 0.55 | 2854 | 11401 | −0.41 % | −0.86 % |
+| 8 and 28 | 0.85 | 2918 | 12308 | +0.68 % | −0.56 % |
+| 6 and 26 | 0.25 | 2660 | 11211 | −0.96 % | −1.30 % |
+| 4 and 24 | 0.25 | 2458 | 10344 | −1.76 % | −2.40 % |
+
+Runs of 28 ns would save about 6 % of the load runs, about 4 s a corner, and already move vco_core's share at 0.55 V by 0.86 %, so they were dropped with the shorter ones. The following were dropped as well (replays of the first run's decks at tt).
+
+- A load step of 12.5 ps: 2663 time points, but 495 rejected against 121, so 12583 iterations, 2 % fewer. The readings moved by +0.26 % and +0.32 %. A step of 20 ps stopped with a timestep too small at 0.2 ps.
+- KLU on a load run: the same 12884 iterations and the same readings, 17.24 against 17.32 s of analysis time.
+- Keeping only the five written vectors (`save`) in a load run: the same waveform file, 15.09 s against 13.75 and 17.32 s for the bench's run, which is the spread of the machine.
+- The load session's operating point by source stepping in place of gmin stepping: 1.03 against 1.58 s of CPU for a 20 ps run, about 0.5 s a corner.
+- The probe inside the table's session: the probe takes 2.1 to 2.3 s on its own and 2.2 to 3.0 s when it skips direct Newton as the session does, so the session would only save reading the kit's libraries again, about 0.4 s.
+- A cheaper start of the tank runs: the first 25 ps of the table run of band 8 at 0.25 V take 232 of its 1618 iterations at 33 time points, because the common mode of la and lb rises by about 60 mV in the 0.3 ps after the start holds release. This is at most 13 % of the table, about 9 s a corner, but any change to the start moves the trajectory that the table holds within about 1 kHz, and it was not tried.
+- An earlier first edge in the detector run: the detector is static until 1.9 ns (the vctrl source carries 54 to 63 pA), so starting the edges 1.5 ns earlier would save about 6 % of the run, under 1 s.
+
+The table and the load runs are therefore at the cost that their readings set. A shorter load run from a settled start would move the readings by the drift shown above, so it is a change of the measurement and not only of its cost.
