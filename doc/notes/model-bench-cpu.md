@@ -112,7 +112,7 @@ Runs of 28 ns would save about 6 % of the load runs, about 4 s a corner, and alr
 - Keeping only the five written vectors (`save`) in a load run: the same waveform file, 15.09 s against 13.75 and 17.32 s for the bench's run, which is the spread of the machine.
 - The load session's operating point by source stepping in place of gmin stepping: 1.03 against 1.58 s of CPU for a 20 ps run, about 0.5 s a corner.
 - The probe inside the table's session: the probe takes 2.1 to 2.3 s on its own and 2.2 to 3.0 s when it skips direct Newton as the session does, so the session would only save reading the kit's libraries again, about 0.4 s.
-- A cheaper start of the tank runs: the first 25 ps of the table run of band 8 at 0.25 V take 232 of its 1618 iterations at 33 time points, because the common mode of la and lb rises by about 60 mV in the 0.3 ps after the start holds release. This is at most 13 % of the table, about 9 s a corner, but any change to the start moves the trajectory that the table holds within about 1 kHz, and it was not tried.
+- A cheaper start of the tank runs: a run of only the first 25 ps of the table run of band 8 at 0.25 V takes 232 iterations at 33 time points, against 1618 for the whole 2 ns, while the common mode of la and lb rises by about 60 mV in the 0.3 ps after the start holds release. This is at most 13 % of the table, about 9 s a corner, but any change to the start moves the trajectory that the table holds within about 1 kHz, and it was not tried.
 - An earlier first edge in the detector run: the detector is static until 1.9 ns (the vctrl source carries 54 to 63 pA), so starting the edges 1.5 ns earlier would save about 6 % of the run, under 1 s.
 
 The table and the load runs are therefore at the cost that their readings set. A shorter load run from a settled start would move the readings by the drift shown above, so it is a change of the measurement and not only of its cost.
