@@ -12,7 +12,7 @@ CONFIG          := signoff/lapvane.toml
 LEAVES   := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlist test unit signoff loop crossings bias-bench cp-bench opamp-bench startup-bench pfd-bench divider-bench refbuf-bench divider-start core-settle clean
+.PHONY: all setup netlist test unit signoff loop crossings bias-bench cp-bench opamp-bench startup-bench pfd-bench divider-bench refbuf-bench divider-start core-settle tail-noise clean
 
 all: netlist
 
@@ -108,6 +108,11 @@ divider-start: setup netlist
 core-settle: setup netlist
 	@mkdir -p doc/records
 	$(PYTHON) benches/handrun.py --record doc/records/core-settle.txt benches/core_settle.sp tt slow fast
+
+# the tail current's noise and the core's pushing at each corner's lock point
+tail-noise: setup netlist
+	@mkdir -p doc/records
+	$(PYTHON) benches/handrun.py --record doc/records/tail-noise.txt benches/tail_noise.py tt slow fast
 
 # the osc bench with the Kvco curve of the band nearest 4.0 GHz
 .PHONY: osc-kvco
