@@ -5,6 +5,7 @@
 
 import math
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -23,6 +24,11 @@ RUN_STOP          = 120e-9
 COUNT_START       = 70e-9
 SETTLE_WINDOW     = 10e-9
 SETTLE_LIMIT_HZ   = 0.2e6
+
+CONTROLLER        = os.path.join(kit.ROOT, "rtl", "lapvane_ctrl.sv")
+REF_PERIOD_MAX    = 1 / 122.5e6
+START_DELAY       = 10e-9
+START_STOP        = 16e-6
 
 FAILURES = ("simulation(s) aborted", "timestep too small", "no such vector", "non-existent node")
 
@@ -187,6 +193,53 @@ def noise_control():
     ]
 
 
+def start_deck(band, vctrl, vdd, tail):
+    """The noise deck's leaf and core, enabled after START_DELAY."""
+    body = noise_deck(band, vctrl, vdd, tail)
+    return [f"VEN      en       0        pwl(0 0 {START_DELAY * 1e9:g}n 0 {START_DELAY * 1e9 + 1:g}n {vdd})"
+            if line.startswith("VEN") else line for line in body]
+
+
+def start_control():
+    return [
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 2n {START_STOP * 1e6:g}u 0 10n",
+        "wrdata start.txt i(VHOLD) v(xbias.fast)",
+    ]
+
+
+def pole_control():
+    """Transfer of the core's reference filter, from its diode to the mirror gate."""
+    return [
+        "op",
+        "ac dec 50 100 100meg",
+        "let filter_gain = abs(v(xbias.pcore)/v(xbias.pref))",
+        "meas ac pole_hz when filter_gain=0.70711 fall=1",
+    ]
+
+
+def bias_cycles(path=CONTROLLER):
+    """BIAS_CYCLES of the controller's parameter list."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {path}: {error}") from error
+    found = re.findall(r"parameter\s+int\s+BIAS_CYCLES\s*=\s*(\d+)", text)
+    if len(found) != 1:
+        raise measure.MeasureError(f"{path} sets BIAS_CYCLES {len(found)} times, not once")
+    return int(found[0])
+
+
+def share_at(time, value, at, final_start):
+    """Value at a time as a share of its mean from final_start to the end."""
+    final = measure.mean(time, value, final_start, time[-1])
+    if final == 0:
+        raise measure.MeasureError("the final value is zero")
+    return measure.sample(time, value, at) / final
+
+
 # -----------------------------------------------------------------------------
 # Bench
 # -----------------------------------------------------------------------------
@@ -277,6 +330,25 @@ class Bench:
         return held, iref, spectra
 
 
+def start(bench, band, vctrl, tail):
+    """Tail current at the end of the controller's bias start, as a share of its final value."""
+    body = noise_deck(band, vctrl, bench.vdd, tail) + ["IAC      0        xbias.pref 0 ac 1"]
+    log = bench.run("pole", body, pole_control(), [])
+    pole = echoed(log, "pole_hz")
+    bench.run("start", start_deck(band, vctrl, bench.vdd, tail), start_control(), ["start.txt"])
+    data = measure.read_wrdata(os.path.join(bench.folder, "start.txt"), ["i(vhold)", "v(xbias.fast)"])
+    time = data["time"]
+    if time[-1] < START_STOP * 0.999:
+        raise SimulationError(f"the start run stopped at {time[-1]:g} s")
+    end = START_DELAY + bias_cycles() * REF_PERIOD_MAX
+    share = share_at(time, data["i(vhold)"], end, START_STOP - 1e-6)
+    opened = [t for t in measure.crossings(time, data["v(xbias.fast)"], bench.vdd / 2, rising=False)
+              if t > START_DELAY]
+    if not opened:
+        raise SimulationError("the filter switch never opens")
+    return pole, end - START_DELAY, share, opened[0] - START_DELAY
+
+
 def main():
     bench = Bench()
     band, vctrl = LOCK_POINTS[bench.corner]
@@ -284,6 +356,7 @@ def main():
     plus, minus = sides["plus"], sides["minus"]
     tail = (plus["tail"] + minus["tail"]) / 2
     held, iref_noise, (noisy, quiet) = bench.noise(band, vctrl, tail)
+    pole, bias_start, share, opened = start(bench, band, vctrl, tail)
 
     figures = [("iref_ua", iref * 1e6), ("tail_v", tail), ("tail_held_ma", held * 1e3),
                ("ratio", held / iref_noise)]
@@ -297,6 +370,10 @@ def main():
         ("core_plus_ma", plus["core"] * 1e3), ("core_minus_ma", minus["core"] * 1e3),
         ("pushing_mhz_per_ma", pushing_mhz_per_ma(plus["f"], minus["f"], plus["core"], minus["core"])),
         ("pushing_mhz_per_pct", (plus["f"] - minus["f"]) / 1e6 / (200 * PUSH_SHARE)),
+        ("filter_pole_khz", pole / 1e3),
+        ("switch_open_us", opened * 1e6),
+        ("bias_start_us", bias_start * 1e6),
+        ("tail_at_bias_end_pct", (share - 1) * 100),
         ("cpu_s", bench.cpu),
     ]
     for name, value in figures:

@@ -92,12 +92,12 @@ C {lab_pin.sym} -20 600 0 0 {name=l48 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 20 630 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l50 sig_type=std_logic lab=vss}
 T {power-down, minimum} 40 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 600 0 0 {name=Mo0 l=2u w=2u ng=1 m=25 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 600 0 0 {name=Mo0 l=2u w=2u ng=1 m=100 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 630 0 1 {name=l51 sig_type=std_logic lab=iout0}
-C {lab_pin.sym} 500 600 0 0 {name=l52 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 500 600 0 0 {name=l52 sig_type=std_logic lab=pcore}
 C {lab_pin.sym} 540 570 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 600 0 1 {name=l54 sig_type=std_logic lab=vdd}
-T {50 uA, W for 0.9 V compliance at ss} 560 650 0 0 0.2 0.2 {}
+T {200 uA, 2x Mpc, gate behind the Rfc-Cfc filter} 560 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 600 0 0 {name=Mo1 l=2u w=2u ng=1 m=25 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 630 0 1 {name=l55 sig_type=std_logic lab=iout1}
 C {lab_pin.sym} 1020 600 0 0 {name=l56 sig_type=std_logic lab=pbias}
@@ -508,3 +508,111 @@ C {capa.sym} 0 5000 0 0 {name=Cng m=1 value=2.0f footprint=1206 device="wire est
 C {lab_pin.sym} 0 4970 0 1 {name=l289 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 0 5030 0 1 {name=l290 sig_type=std_logic lab=vss}
 T {wire 25 um} 40 5050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 5200 0 0 {name=Mnc l=6u w=0.5u ng=1 m=50 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 5170 0 1 {name=l291 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 500 5200 0 0 {name=l292 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 540 5230 0 1 {name=l293 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 5200 0 1 {name=l294 sig_type=std_logic lab=vss}
+T {100 uA, 5x Mnd, pulls Cfc down at the start} 560 5250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 5200 0 0 {name=Mpc l=2u w=2u ng=1 m=50 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 5230 0 1 {name=l295 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 1020 5200 0 0 {name=l296 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 1060 5170 0 1 {name=l297 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 5200 0 1 {name=l298 sig_type=std_logic lab=vdd}
+T {100 uA diode, slews Cfc without loading pbias} 1080 5250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 5200 0 0 {name=Rfc w=0.5u l=600u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1560 5170 0 1 {name=l299 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 1560 5230 0 1 {name=l300 sig_type=std_logic lab=pcore}
+T {312 kohm, pole 38 kHz at tt with Cfc and about 3 pF of gates on pcore, 32 to 46 kHz at ss and ff} 1600 5250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 5400 0 0 {name=Cfc model=cap_cmim w=58u l=58u m=2 spiceprefix=X}
+C {lab_pin.sym} 0 5370 0 1 {name=l301 sig_type=std_logic lab=pcore}
+C {lab_pin.sym} 0 5430 0 1 {name=l302 sig_type=std_logic lab=vdd}
+T {10 pF, sets the pole with Rfc and holds pcore to vdd against supply noise} 40 5450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 5400 0 0 {name=Md7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 5430 0 1 {name=l303 sig_type=std_logic lab=pcore}
+C {lab_pin.sym} 500 5400 0 0 {name=l304 sig_type=std_logic lab=en}
+C {lab_pin.sym} 540 5370 0 1 {name=l305 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 5400 0 1 {name=l306 sig_type=std_logic lab=vdd}
+T {power-down, minimum} 560 5450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 5400 0 0 {name=Msn l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 5370 0 1 {name=l307 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 1020 5400 0 0 {name=l308 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 1060 5430 0 1 {name=l309 sig_type=std_logic lab=pcore}
+C {lab_pin.sym} 1060 5400 0 1 {name=l310 sig_type=std_logic lab=vss}
+T {shorts Rfc while fast is high, 16u for a start within 0.7 us at ss} 1080 5450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 5400 0 0 {name=Msp l=0.13u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 5430 0 1 {name=l311 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 1540 5400 0 0 {name=l312 sig_type=std_logic lab=fastb}
+C {lab_pin.sym} 1580 5370 0 1 {name=l313 sig_type=std_logic lab=pcore}
+C {lab_pin.sym} 1580 5400 0 1 {name=l314 sig_type=std_logic lab=vdd}
+T {shorts Rfc while fast is high, 32u for a start within 0.7 us at ss} 1600 5450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5600 0 0 {name=Mt1 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 5630 0 1 {name=l315 sig_type=std_logic lab=dly}
+C {lab_pin.sym} -20 5600 0 0 {name=l316 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 20 5570 0 1 {name=l317 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 5600 0 1 {name=l318 sig_type=std_logic lab=vdd}
+T {0.5 uA from pbias charges Ct1} 40 5650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 5600 0 0 {name=Ct1 model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
+C {lab_pin.sym} 520 5570 0 1 {name=l319 sig_type=std_logic lab=dly}
+C {lab_pin.sym} 520 5630 0 1 {name=l320 sig_type=std_logic lab=vss}
+T {1.5 pF, opens the switch about 1.5 us after en} 560 5650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 5600 0 0 {name=Mt2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 5570 0 1 {name=l321 sig_type=std_logic lab=dly}
+C {lab_pin.sym} 1020 5600 0 0 {name=l322 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1060 5630 0 1 {name=l323 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 5600 0 1 {name=l324 sig_type=std_logic lab=vss}
+T {clears the timer while disabled} 1080 5650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 5600 0 0 {name=Mt3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 5630 0 1 {name=l325 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 1540 5600 0 0 {name=l326 sig_type=std_logic lab=dly}
+C {lab_pin.sym} 1580 5570 0 1 {name=l327 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 5600 0 1 {name=l328 sig_type=std_logic lab=vdd}
+T {L 0.5u limits the crowbar current while dly ramps} 1600 5650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5800 0 0 {name=Mt4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 5770 0 1 {name=l329 sig_type=std_logic lab=fast}
+C {lab_pin.sym} -20 5800 0 0 {name=l330 sig_type=std_logic lab=dly}
+C {lab_pin.sym} 20 5830 0 1 {name=l331 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 5800 0 1 {name=l332 sig_type=std_logic lab=vss}
+T {L 0.5u limits the crowbar current while dly ramps} 40 5850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 5800 0 0 {name=Mt5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 5830 0 1 {name=l333 sig_type=std_logic lab=fastb}
+C {lab_pin.sym} 500 5800 0 0 {name=l334 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 540 5770 0 1 {name=l335 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 5800 0 1 {name=l336 sig_type=std_logic lab=vdd}
+T {minimum, drives the PMOS switch} 560 5850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 5800 0 0 {name=Mt6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 5770 0 1 {name=l337 sig_type=std_logic lab=fastb}
+C {lab_pin.sym} 1020 5800 0 0 {name=l338 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 1060 5830 0 1 {name=l339 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 5800 0 1 {name=l340 sig_type=std_logic lab=vss}
+T {minimum, drives the PMOS switch} 1080 5850 0 0 0.2 0.2 {}
+C {capa.sym} 1560 5800 0 0 {name=Cpref m=1 value=3.2f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1560 5770 0 1 {name=l341 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 1560 5830 0 1 {name=l342 sig_type=std_logic lab=vss}
+T {wire 40 um} 1600 5850 0 0 0.2 0.2 {}
+C {capa.sym} 0 6000 0 0 {name=Cpcore m=1 value=4.8f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 0 5970 0 1 {name=l343 sig_type=std_logic lab=pcore}
+C {lab_pin.sym} 0 6030 0 1 {name=l344 sig_type=std_logic lab=vss}
+T {wire 60 um} 40 6050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 6000 0 0 {name=Mpr l=2u w=2u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 6030 0 1 {name=l345 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 500 6000 0 0 {name=l346 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 540 5970 0 1 {name=l347 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 6000 0 1 {name=l348 sig_type=std_logic lab=vdd}
+T {20 uA copy of pbias, Vsd near that of Mp2} 560 6050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 6000 0 0 {name=Mnd l=6u w=0.5u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 5970 0 1 {name=l349 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 1020 6000 0 0 {name=l350 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 1060 6030 0 1 {name=l351 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 6000 0 1 {name=l352 sig_type=std_logic lab=vss}
+T {L 6u puts nref near pref, so Mnd and Mnc see about the same Vds} 1080 6050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 6000 0 0 {name=Md8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 5970 0 1 {name=l353 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 1540 6000 0 0 {name=l354 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1580 6030 0 1 {name=l355 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 6000 0 1 {name=l356 sig_type=std_logic lab=vss}
+T {power-down, minimum} 1600 6050 0 0 0.2 0.2 {}
+C {capa.sym} 0 6200 0 0 {name=Cnref m=1 value=3.2f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 0 6170 0 1 {name=l357 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 0 6230 0 1 {name=l358 sig_type=std_logic lab=vss}
+T {wire 40 um} 40 6250 0 0 0.2 0.2 {}

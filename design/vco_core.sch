@@ -41,22 +41,22 @@ C {lab_pin.sym} 1540 0 0 0 {name=l14 sig_type=std_logic lab=la}
 C {lab_pin.sym} 1580 -30 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {128u, 1.6x the NMOS pair, tank common mode near 0.65 V} 1600 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MB0 l=0.5u w=4u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MB0 l=0.5u w=4u ng=2 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l17 sig_type=std_logic lab=itail}
 C {lab_pin.sym} -20 200 0 0 {name=l18 sig_type=std_logic lab=itail}
 C {lab_pin.sym} 20 230 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {4 units of 12.5 uA} 40 250 0 0 0.2 0.2 {}
+T {16 units of 12.5 uA, 15:1 halves the diode's noise at the tail} 40 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MT l=0.5u w=4u ng=2 m=240 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 170 0 1 {name=l21 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 500 200 0 0 {name=l22 sig_type=std_logic lab=tgate}
 C {lab_pin.sym} 540 230 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 200 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {240 units, 60x mirror, 1.65 mA at ss/-40C with 0.12 V of tail} 560 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 200 0 0 {name=RF w=2u l=3.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {240 units, 15x mirror, 1.65 mA at ss/-40C with 0.12 V of tail} 560 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 200 0 0 {name=RF w=2u l=1.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 170 0 1 {name=l25 sig_type=std_logic lab=itail}
 C {lab_pin.sym} 1040 230 0 1 {name=l26 sig_type=std_logic lab=tgate}
-T {0.5 kohm, with 1/gm of MB0 into the 4.2 pF of MT, about 7 ns} 1080 250 0 0 0.2 0.2 {}
+T {0.25 kohm, with 1/gm of MB0 into the gates of MT and MB0, 1.7 ns at tt} 1080 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CT model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 1 {name=l29 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 0 430 0 1 {name=l30 sig_type=std_logic lab=vss}

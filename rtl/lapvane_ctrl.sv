@@ -3,7 +3,7 @@
 // =============================================================================
 
 module lapvane_ctrl #(
-  parameter int BIAS_CYCLES    = 128,
+  parameter int BIAS_CYCLES    = 256,
   parameter int START_CYCLES   = 32,
   parameter int START_EDGES    = 16,
   parameter int START_TRIES    = 32,

@@ -102,6 +102,27 @@ def test_a_tank_still_moving_is_refused():
         tail_noise.settled_frequency(edges, 70e-9, 120e-9, 10e-9, 0.2e6)
 
 
+# -----------------------------------------------------------------------------
+# Bias start
+# -----------------------------------------------------------------------------
+def test_share_of_a_settling_current():
+    time = [k * 10e-9 for k in range(1601)]
+    value = [3e-3 * (1 - math.exp(-t / 1e-6)) for t in time]
+    assert tail_noise.share_at(time, value, 2e-6, 15e-6) == pytest.approx(1 - math.exp(-2), rel=1e-4)
+
+
+def test_bias_cycles_is_read_once(tmp_path):
+    path = tmp_path / "ctrl.sv"
+    path.write_text("module m #(\n  parameter int BIAS_CYCLES    = 384,\n  parameter int X = 1\n);\n")
+    assert tail_noise.bias_cycles(str(path)) == 384
+    path.write_text("parameter int BIAS_CYCLES = 384,\nparameter int BIAS_CYCLES = 128,\n")
+    with pytest.raises(measure.MeasureError):
+        tail_noise.bias_cycles(str(path))
+    path.write_text("parameter int START_CYCLES = 32,\n")
+    with pytest.raises(measure.MeasureError):
+        tail_noise.bias_cycles(str(path))
+
+
 def test_echoed_value_must_appear_once():
     assert tail_noise.echoed("pole_hz             =  1.250000e+04\n", "pole_hz") == pytest.approx(1.25e4)
     with pytest.raises(measure.MeasureError):

@@ -4,7 +4,7 @@
 
 lapvane_ctrl starts the PLL, picks the oscillator band, enables the loop and watches the lock. It is synthesisable SystemVerilog (`rtl/lapvane_ctrl.sv`) with two clock domains. Everything except the div_clk edge counter runs on ref_clk. Each domain has its own reset synchroniser (asynchronous assertion, release after two clock edges), the div_clk count crosses in Gray code through two flip-flops, and phase_ok passes a two-flop synchroniser.
 
-After reset the sequencer asserts bias_en and waits at least 128 reference cycles for the bias and the tank to start. The wait ends only when div_clk has given 16 or more edges over its last 32 reference cycles, and it is extended in steps of 32 cycles until it does. After 32 such steps (about 9.2 µs) cal_fail is set. The band search then holds vctrl at vmid (hold asserted, cp_en low) and runs a 4-bit binary search from code 8. Each trial waits 32 reference cycles for the code to settle and counts div_clk edges over the next 256. A count of 256 or more accepts the code, because a higher code adds bank capacitance and lowers the frequency. Every trial's count is kept. When every trial was rejected, code 0 is counted as a fifth trial. The search ends on whichever of the last accepted and the last rejected code counted nearer to 256 (the accepted one on a tie). A search takes 9.2 µs, or 11.5 µs with code 0.
+After reset the sequencer asserts bias_en and waits at least 256 reference cycles (2.05 µs) for the bias and the tank to start, which covers the 1.5 µs in which the bias leaf shorts the filter of the core's tail reference. The wait ends only when div_clk has given 16 or more edges over its last 32 reference cycles, and it is extended in steps of 32 cycles until it does. After 32 such steps (about 10.2 µs) cal_fail is set. The band search then holds vctrl at vmid (hold asserted, cp_en low) and runs a 4-bit binary search from code 8. Each trial waits 32 reference cycles for the code to settle and counts div_clk edges over the next 256. A count of 256 or more accepts the code, because a higher code adds bank capacitance and lowers the frequency. Every trial's count is kept. When every trial was rejected, code 0 is counted as a fifth trial. The search ends on whichever of the last accepted and the last rejected code counted nearer to 256 (the accepted one on a tie). A search takes 9.2 µs, or 11.5 µs with code 0.
 
 If the final count misses 256 by more than 3 (one band step), cal_fail is set, vctrl stays at vmid and lock is never claimed. Otherwise acquisition releases hold and enables the pump. Lock is declared after 64 consecutive reference cycles with phase_ok. If 1000 reference cycles (8 µs at 125 MHz) pass without lock, cal_fail is set and the loop is parked at vmid. In lock, four consecutive cycles without phase_ok declare the lock lost and start a new search. cal_fail is left by a search restart or a reset.
 
