@@ -53,10 +53,10 @@ C {lab_pin.sym} 500 200 0 0 {name=l22 sig_type=std_logic lab=tgate}
 C {lab_pin.sym} 540 230 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 200 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {240 units, 15x mirror, 1.65 mA at ss/-40C with 0.12 V of tail} 560 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 200 0 0 {name=RF w=2u l=1.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 200 0 0 {name=RF w=2u l=3.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 170 0 1 {name=l25 sig_type=std_logic lab=itail}
 C {lab_pin.sym} 1040 230 0 1 {name=l26 sig_type=std_logic lab=tgate}
-T {0.25 kohm, with 1/gm of MB0 into the gates of MT and MB0, 1.7 ns at tt} 1080 250 0 0 0.2 0.2 {}
+T {0.5 kohm, with 1/gm of MB0 into the gates of MT and MB0, 2.4 ns at tt} 1080 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CT model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 1 {name=l29 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 0 430 0 1 {name=l30 sig_type=std_logic lab=vss}
