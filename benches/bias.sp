@@ -15,7 +15,7 @@ Vs1    s1 sl1   0
 Vs2    s2 sl2   0
 Vs3    s3 sl3   0
 Vsc    sc slc   0
-XMs0   sl0 sl0 0 0 sg13_lv_nmos w=2u l=1u
+XMs0   sl0 sl0 0 0 sg13_lv_nmos w=8u l=1u   ; iout0 carries 4x the other outputs
 XMs1   sl1 sl1 0 0 sg13_lv_nmos w=2u l=1u
 XMs2   sl2 sl2 0 0 sg13_lv_nmos w=2u l=1u
 XMs3   sl3 sl3 0 0 sg13_lv_nmos w=2u l=1u
@@ -40,7 +40,7 @@ XRr1c  r1c 0   0 rppd w=1u l=10u m=1 b=0
 Vdd2   vdd2 0   pwl(0 0 1u {vdd})
 Xr     vdd2 r0 r1 r2 r3 rc rmid vdd2 0 bias
 
-XMr0   r0 r0 0 0 sg13_lv_nmos w=2u l=1u
+XMr0   r0 r0 0 0 sg13_lv_nmos w=8u l=1u   ; iout0 carries 4x the other outputs
 XMr1   r1 r1 0 0 sg13_lv_nmos w=2u l=1u
 XMr2   r2 r2 0 0 sg13_lv_nmos w=2u l=1u
 XMr3   r3 r3 0 0 sg13_lv_nmos w=2u l=1u
@@ -57,7 +57,7 @@ Vdd3   vdd3 0   {vdd}
 Ven3   en3 0    pwl(0 0 100n 0 100.1n {vdd})
 Xe     en3 e0 e1 e2 e3 ec emid vdd3 0 bias
 
-XMe0   e0 e0 0 0 sg13_lv_nmos w=2u l=1u
+XMe0   e0 e0 0 0 sg13_lv_nmos w=8u l=1u   ; iout0 carries 4x the other outputs
 XMe1   e1 e1 0 0 sg13_lv_nmos w=2u l=1u
 XMe2   e2 e2 0 0 sg13_lv_nmos w=2u l=1u
 XMe3   e3 e3 0 0 sg13_lv_nmos w=2u l=1u
