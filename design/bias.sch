@@ -552,10 +552,10 @@ C {lab_pin.sym} -20 5600 0 0 {name=l316 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 5570 0 1 {name=l317 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 5600 0 1 {name=l318 sig_type=std_logic lab=vdd}
 T {0.5 uA from pbias charges Ct1} 40 5650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 5600 0 0 {name=Ct1 model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 5600 0 0 {name=Ct1 model=cap_cmim w=29u l=29u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 5570 0 1 {name=l319 sig_type=std_logic lab=dly}
 C {lab_pin.sym} 520 5630 0 1 {name=l320 sig_type=std_logic lab=vss}
-T {1.5 pF, opens the switch about 1.5 us after en} 560 5650 0 0 0.2 0.2 {}
+T {1.26 pF, opens the switch 0.85 to 1.9 us after en, before the bias start ends} 560 5650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 5600 0 0 {name=Mt2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 5570 0 1 {name=l321 sig_type=std_logic lab=dly}
 C {lab_pin.sym} 1020 5600 0 0 {name=l322 sig_type=std_logic lab=enb}

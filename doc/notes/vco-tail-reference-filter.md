@@ -10,7 +10,7 @@ iout0 (Mo0, 25 units of 2/2 µm on pbias) fed the core's diode MB0 (4 units), an
 
 The core's reference now has a mirror gate of its own in the bias leaf (pcore), which the tank does not move, behind a low-pass of 312 kΩ (Rfc) and 10 pF (Cfc, to vdd). The gate capacitance of Mo0 and the switch junctions add about 3 pF, so the pole is 38.5 kHz at tt and 32.2 and 46.1 kHz at slow and fast (filter_pole_khz, from an ac run of the leaf). The filter is fed by a branch of its own (Mpr, Mnd, Mnc, Mpc at 100 µA), so that the start does not load pbias. The mirror ratio into the tail falls from 60:1 to 15:1 with four times the reference current, so the diode's own noise at the tail halves and tgate settles faster.
 
-The filter's time constant of about 4 µs would make the bias start far too slow, so a transmission gate (Msn, Msp) shorts Rfc from en until a timer in the leaf (Mt1 charging Ct1 from pbias) opens it about 1.5 µs later. BIAS_CYCLES of lapvane_ctrl grows from 128 to 256 reference cycles (2.05 µs at 125 MHz), so the switch has opened before the band search starts. No port list changes.
+The filter's time constant of about 4 µs would make the bias start far too slow, so a transmission gate (Msn, Msp) shorts Rfc from en until a timer in the leaf (Mt1 charging Ct1 from pbias) opens it 0.85 to 1.9 µs later, the latest at −40 °C. BIAS_CYCLES of lapvane_ctrl grows from 128 to 256 reference cycles (2.05 µs at 125 MHz), so the switch has opened before the band search starts. No port list changes.
 
 The changed devices are listed in the table below.
 
@@ -21,12 +21,12 @@ The changed devices are listed in the table below.
 | bias | Mnc, Mpc | none | 50 units 0.5/6 µm NMOS on nref into 50 units 2/2 µm PMOS diode (pref, 100 µA) |
 | bias | Rfc, Cfc | none | rppd 0.5/600 µm (312 kΩ) from pref to pcore, cap_cmim 2 × 58/58 µm (10 pF) from pcore to vdd |
 | bias | Msn, Msp | none | 16 µm NMOS and 32 µm PMOS across Rfc, gates fast and fastb |
-| bias | Mt1 to Mt6, Ct1 | none | 0.5 µA into 1.5 pF (dly), two inverters give fast and fastb |
+| bias | Mt1 to Mt6, Ct1 | none | 0.5 µA into 1.26 pF (dly), two inverters give fast and fastb |
 | bias | Md7, Md8 | none | power-down of pcore and nref |
 | vco_core | MB0 | 4 units | 16 units (15:1) |
 | lapvane_ctrl | BIAS_CYCLES | 128 | 256 |
 
-Mnd runs at a long length so that nref sits near pref, which gives Mnd and Mnc about the same drain voltage. Fed from nbias instead, the reference came out 8.6 % high at tt and 15.6 % high at fast (scratch runs, schematic). With the chain above the core's reference is 203.1, 231.5 and 189.5 µA at tt, slow and fast, against four times the former iout0 (201.7, 238.8 and 182.2 µA), and 148.8 against 149.2 µA at slow_cold (operating point, scratch deck, schematic). A 10 fC kick on tgate with la and lb held at 0.65 V (scratch deck, tt, schematic) decays to 1/e in 2.4 ns, against 5.2 ns for the former core in the same deck. The leaf draws about 270 µA more (0.33 mW at tt). With RF at 0.25 kΩ, `make tail-noise` read 0.200 nA/√Hz at 1 MHz at tt instead of 0.217, but the osc bench's swing_min fell from 0.684 to 0.650 V at slow_cold, so RF stays at 0.5 kΩ.
+Mnd runs at a long length so that nref sits near pref, which gives Mnd and Mnc about the same drain voltage. Fed from nbias instead, the reference came out 8.6 % high at tt and 15.6 % high at fast (scratch runs, schematic). With the chain above the core's reference is 203.1, 231.5 and 189.5 µA at tt, slow and fast, against four times the former iout0 (201.7, 238.8 and 182.2 µA), and 148.8 against 149.2 µA at slow_cold (operating point, scratch deck, schematic). A 10 fC kick on tgate with la and lb held at 0.65 V (scratch deck, tt, schematic) decays to 1/e in 2.4 ns, against 5.2 ns for the former core in the same deck. `make bias-bench`, with the iout0 load of benches/bias.sp made four times wider to match, gives 201.4, 227.9 and 188.3 µA on iout0 at tt, slow and fast, and 98, 97 and 98 % of that with iout0 at 0.9 V, as before. The leaf draws 580 µA at tt against 308 µA (0.70 mW against 0.37 mW). With RF at 0.25 kΩ, `make tail-noise` read 0.200 nA/√Hz at 1 MHz at tt instead of 0.217, but the osc bench's swing_min fell from 0.684 to 0.650 V at slow_cold, so RF stays at 0.5 kΩ.
 
 ## 3 Results
 
@@ -45,7 +45,7 @@ The table below gives `make tail-noise` on the design as it was (doc/records/tai
 
 Before the change the tt figures agree with the earlier reading of 4.18, 1.66, 1.00 and 0.31 nA/√Hz within 3 %. With a noiseless reference this deck gives 2.06, 0.68, 0.29 and 0.20 nA/√Hz, 5 to 8 % above the earlier 1.91, 0.63, 0.27 and 0.19. The pushing per mA is taken from the change of the core's supply current, which moves less than the mirror's nominal ratio times the reference, so it reads above 33 MHz per mA, while 5 % of tail reference still moves the frequency by 5.1 MHz at tt. At 10 kHz, below the filter's pole, the flicker noise of Mo0, MB0 and the new branch keeps the noise near 4 nA/√Hz, where the loop suppresses the oscillator's own noise.
 
-The same record gives the bias start from a run of the leaf and the core's mirror with en stepped at 10 ns. At the end of the bias start (256 cycles of the slowest reference, 2.09 µs) the tail current lies within 0.35, 0.14 and 0.64 % of its final value at tt, slow and fast, and the switch opens at 1.53, 1.49 and 1.49 µs. The opening moves the tail current by up to 0.7 % at fast, which the filter then removes with its own time constant.
+The same record gives the bias start from a run of the leaf and the core's mirror with en stepped at 10 ns. At the end of the bias start (256 cycles of the slowest reference, 2.09 µs) the tail current lies within 0.30, 0.14 and 0.59 % of its final value at tt, slow and fast, and the switch opens 1.27, 1.26 and 1.22 µs after en. The opening moves the tail current by up to 0.6 % at fast, which the filter then removes with its own time constant. The same run in a scratch deck (tail held at 0.2 V, schematic) opens the switch 1.83 µs after en at slow_cold and 1.91 µs at fast_passives, and 0.85 µs at fast_hot_low and 0.87 µs at slow_passives, with the tail current 2.1 µs after en within 0.82 % of its final value at all four.
 
 ## 4 Other benches
 
