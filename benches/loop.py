@@ -793,7 +793,8 @@ def figures(path, vdd, after=0.0, window=WINDOW):
 # mirror inputs.
 OSCILLATOR_OMIT = ("xvco_core", "xcoil", "xdiv2_cml", "xcml2cmos", "xdiv23_1", "xdiv23_2",
                    "xdiv23_3", "xdiv23_4", "xclk_buf")
-BIAS_LOADS = ["rload0 iout0 VSS 10k", "rload1 iout1 VSS 10k", "rload2 iout2 VSS 10k"]
+# iout0 feeds the 15:1 tail mirror with about 200 uA, whose diode sits near 0.37 V
+BIAS_LOADS = ["rload0 iout0 VSS 1.8k", "rload1 iout1 VSS 10k", "rload2 iout2 VSS 10k"]
 FIRST_DIVIDED = 2e-9
 
 
