@@ -28,9 +28,22 @@ VB0      band0    0        0
 XVCO     la       lb       vctrl    band3    band2    band1    band0    itail    vdd      0        vco_core
 xcoil    la       lb       0        coil
 
-* A 5 mA pulse of 40 ps across the tank starts it at about a quarter of its
-* final swing, and it runs at full swing from about 2 ns.
-IKICK    la       lb       pwl(0 0 10p 5m 50p 5m 60p 0)
+* Every run starts the core in its running state, so the count reads a
+* settled tank. The operating point holds la and lb at the running common
+* mode of the tank, the tail at its running mean, and each pair of varactor
+* gates where its mean lands on its bias once the tank swings. That charges
+* every coupling capacitor as the running core has it and leaves the tail
+* gate at its DC level, which is its running mean. Each run takes these
+* values from the runs before it.
+.param tank_cm=0.7 tail_start=0.25 gate1_start=1.2 gate2_start=0.88 gate3_start=0.56 kick=25m
+.ic v(la)={tank_cm} v(lb)={tank_cm} v(xvco.tail)={tail_start}
+.ic v(xvco.ga1)={gate1_start} v(xvco.gb1)={gate1_start}
+.ic v(xvco.ga2)={gate2_start} v(xvco.gb2)={gate2_start}
+.ic v(xvco.ga3)={gate3_start} v(xvco.gb3)={gate3_start}
+
+* A pulse across the tank then puts the running swing of the run before it
+* on the tank capacitance, so the tank starts at its own swing.
+IKICK    la       lb       pwl(0 0 10p {kick} 50p {kick} 60p 0)
 
 * -----------------------------------------------------------------------------
 * Loads
@@ -60,9 +73,11 @@ set num_threads=1
 * -----------------------------------------------------------------------------
 * Run list
 * -----------------------------------------------------------------------------
-* Every band is run at both ends of the window. Where ngspice is started with
-* -D kvco_curve (make osc-kvco), the band whose window midpoint is nearest
-* 4.0 GHz then gets seven more points for its Kvco curve, which no row reads.
+* The window runs take every band at 0.25 V from band 0 up, then at 0.85 V
+* from band 15 down, so each run starts from a neighbour's running state.
+* Where ngspice is started with -D kvco_curve (make osc-kvco), the band whose
+* window midpoint is nearest 4.0 GHz then gets seven more points for its Kvco
+* curve, which no row reads.
 let window_runs = 32
 let curve_runs  = 0
 if $?kvco_curve
@@ -85,33 +100,90 @@ let vhigh = 0.85
 
 let k = 0
 while k < 16
-  let run_code[2*k]    = k
-  let run_vctrl[2*k]   = vlow
-  let run_code[2*k+1]  = k
-  let run_vctrl[2*k+1] = vhigh
+  let run_code[k]     = k
+  let run_vctrl[k]    = vlow
+  let run_code[31-k]  = k
+  let run_vctrl[31-k] = vhigh
   let k = k + 1
 end
 
+* -----------------------------------------------------------------------------
+* Count and start settings
+* -----------------------------------------------------------------------------
+* The tank is counted over eight cycles from 1.5 ns, and its drift over the
+* count is twice the change from the first four cycles to the last four.
+* The periods alternate by about 10 fs with the state of div2_cml, so each
+* half holds an even number of cycles. A run is repeated from the state it
+* measured while the mean of the common mode or the tail over its count lies
+* more than 0.7 mV from where the run started it, or the mean of a varactor
+* gate pair more than 0.7 mV from its bias, the first run up to eight times
+* because it starts from the operating point. A count that drifts more than
+* 0.2 MHz, or a start still more than 1 mV off, fails the bench. With bias time constants of 10 ns or less,
+* 0.2 MHz over a count of 1.9 to 2.3 ns leaves at most about 1 MHz to settle.
+* The operating point keeps part of each start error in the coupling
+* capacitors, so the start values move by a gain times what a run measured
+* against them. Along each sweep the next start is extrapolated from the
+* last two bands.
+let t_count       = 1.5e-9
+let t_stop        = 4.2e-9
+let cycles        = 8
+let drift_bound   = 0.2
+let offset_repeat = 0.7e-3
+let offset_bound  = 1e-3
+let tries_first   = 8
+let tries_later   = 3
+let gain_mode     = 1.4
+let gain_gate     = 1.3
+let coil          = 1.2e-9
+let kick_width    = 50e-12
+
 * Vectors made while the constants plot is current outlive every run.
-let failed  = 0
-let f_low   = 0*vector(16)
-let f_high  = 0*vector(16)
-let f_mid   = 0*vector(16)
-let chosen  = 0
-let best    = 0
-let j       = 0
-let code    = 0
-let bit3    = 0
-let bit2    = 0
-let bit1    = 0
-let bit0    = 0
-let vbit    = 0
-let vnow    = 0
-let supply  = 0
-let t_end   = 0
-let t_span  = 0
-let curve_f = 0*vector(9)
-let curve_v = 0*vector(9)
+let failed       = 0
+let f_low        = 0*vector(16)
+let f_high       = 0*vector(16)
+let f_mid        = 0*vector(16)
+let chosen       = 0
+let best         = 0
+let j            = 0
+let k            = 0
+let code         = 0
+let vbit         = 0
+let vnow         = 0
+let supply       = 0
+let t_end        = 0
+let t_span       = 0
+let t_half       = 0
+let f_count      = 0
+let f_first      = 0
+let f_second     = 0
+let drift        = 0
+let offset       = 0
+let drift_max    = 0
+let drift_band   = 0
+let drift_vctrl  = 0
+let offset_max   = 0
+let tries        = 0
+let tries_left   = 0
+let repeats      = 0
+let cm_start     = 0
+let tail_start   = 0
+let kick         = 25e-3
+let gate_bias    = 0*vector(3)
+let gate_start   = 0*vector(3)
+let gate_mean    = 0*vector(3)
+let state_cm     = 0*vector(runs)
+let state_tail   = 0*vector(runs)
+let state_kick   = 0*vector(runs)
+let state_gate1  = 0*vector(runs)
+let state_gate2  = 0*vector(runs)
+let state_gate3  = 0*vector(runs)
+let cm_mean      = 0
+let tail_mean    = 0
+let ga_mean      = 0
+let gb_mean      = 0
+let swing_count  = 0
+let curve_f      = 0*vector(9)
+let curve_v      = 0*vector(9)
 let run_swing    = 0*vector(runs)
 let swing_least  = 0.4
 let swing_keep   = 0.95
@@ -120,39 +192,73 @@ let swing_band   = 0
 let swing_vctrl  = 0
 let ratio        = 0
 let vhalf        = 0
-let t_stop       = 0
+let rise_mid     = 1 + cycles/2
+let rise_last    = 1 + cycles
+let t_swing      = t_stop - 1e-9
+let t_before     = t_stop - 2e-9
 
+* -----------------------------------------------------------------------------
+* Operating point
+* -----------------------------------------------------------------------------
+* The first run starts from the DC values, and the varactor gates take their
+* bias from them. The deck stops when it cannot read a net of vco_core that
+* it forces, so a net renamed by an extraction fails the bench.
 op
-let supply = v(vdd)
+let supply        = v(vdd)
+let cm_start      = v(la)
+let tail_start    = v(xvco.tail)
+let gate_bias[0]  = (v(xvco.ga1) + v(xvco.gb1))/2
+let gate_bias[1]  = (v(xvco.ga2) + v(xvco.gb2))/2
+let gate_bias[2]  = (v(xvco.ga3) + v(xvco.gb3))/2
 destroy all
-
-* measured vectors only
-save v(la) v(lb) v(clk0)
+if tail_start <= 0 | gate_bias[0] <= 0 | gate_bias[1] <= 0 | gate_bias[2] <= 0
+  echo "osc: the tail or a varactor gate of vco_core is missing"
+  quit 1
+end
+let gate_start = gate_bias
 
 * -----------------------------------------------------------------------------
 * Sweep
 * -----------------------------------------------------------------------------
 let k = 0
+let tries = 0
 while k < runs
   let code = run_code[k]
-  let bit3 = floor(code/8)
-  let bit2 = floor(code/4) - 2*floor(code/8)
-  let bit1 = floor(code/2) - 2*floor(code/4)
-  let bit0 = code - 2*floor(code/2)
-  let vbit = bit3*supply
-  alter VB3 dc = $&vbit
-  let vbit = bit2*supply
-  alter VB2 dc = $&vbit
-  let vbit = bit1*supply
-  alter VB1 dc = $&vbit
-  let vbit = bit0*supply
-  alter VB0 dc = $&vbit
   let vnow = run_vctrl[k]
+
+  * start extrapolated along the sweep
+  if tries = 0 & k >= 2 & k < window_runs & k <> 16 & k <> 17
+    let cm_start      = 2*state_cm[k-1] - state_cm[k-2]
+    let tail_start    = 2*state_tail[k-1] - state_tail[k-2]
+    let gate_start[0] = 2*state_gate1[k-1] - state_gate1[k-2]
+    let gate_start[1] = 2*state_gate2[k-1] - state_gate2[k-2]
+    let gate_start[2] = 2*state_gate3[k-1] - state_gate3[k-2]
+  end
+
+  * start values, the circuit again with them, then the band and vctrl
+  alterparam tank_cm = $&cm_start
+  alterparam tail_start = $&tail_start
+  let vbit = gate_start[0]
+  alterparam gate1_start = $&vbit
+  let vbit = gate_start[1]
+  alterparam gate2_start = $&vbit
+  let vbit = gate_start[2]
+  alterparam gate3_start = $&vbit
+  alterparam kick = $&kick
+  reset
+  save v(la) v(lb) v(clk0) v(xvco.tail) v(xvco.ga1) v(xvco.gb1) v(xvco.ga2) v(xvco.gb2) v(xvco.ga3) v(xvco.gb3)
+  let vbit = floor(code/8)*supply
+  alter VB3 dc = $&vbit
+  let vbit = (floor(code/4) - 2*floor(code/8))*supply
+  alter VB2 dc = $&vbit
+  let vbit = (floor(code/2) - 2*floor(code/4))*supply
+  alter VB1 dc = $&vbit
+  let vbit = (code - 2*floor(code/2))*supply
+  alter VB0 dc = $&vbit
   alter VCTRL dc = $&vnow
 
   * The kit's NQS varactor model can stall the first time step at isolated
   * bias points, so a run that stops early is repeated with a 4.9 ps limit.
-  let t_stop = 5.2e-9
   tran 5p $&t_stop 0 5p
   let t_end = time[length(time)-1]
   if t_end < t_stop - 1e-11
@@ -162,58 +268,131 @@ while k < runs
     let t_end = time[length(time)-1]
   end
 
-  * The slow bias nodes of the core still raise the frequency by about
-  * 0.45 MHz/ns here, so the count is kept to three cycles centred 6.5 cycles
-  * after 2.8 ns.
+  * eight cycles from 1.5 ns, and each half of them
   let t_first = 0
+  let t_mid   = 0
   let t_last  = 0
-  meas tran t_first when v(la)=v(lb) rise=5 td=2.8n > /dev/null
-  meas tran t_last  when v(la)=v(lb) rise=8 td=2.8n > /dev/null
-  let t_span = t_last - t_first
-  if t_end < t_stop - 1e-11 | t_first < 2.8e-9 | t_span <= 0
+  meas tran t_first when v(la)=v(lb) rise=1 td=$&t_count > /dev/null
+  meas tran t_mid   when v(la)=v(lb) rise=$&rise_mid td=$&t_count > /dev/null
+  meas tran t_last  when v(la)=v(lb) rise=$&rise_last td=$&t_count > /dev/null
+  let t_span  = t_last - t_first
+  let t_half  = t_mid - t_first
+  let f_count = 0
+  let drift   = 1e12
+  let offset  = 1e12
+  if t_end < t_stop - 1e-11 | t_first < t_count | t_half <= 0 | t_span <= t_half
     echo "osc: no frequency in band $&code at vctrl $&vnow"
     let failed = 1
-    let run_freq[k] = 0
   else
-    let run_freq[k] = 3/t_span/1e9
+    let f_count  = cycles/t_span/1e9
+    let f_first  = (cycles/2)/t_half/1e9
+    let f_second = (cycles/2)/(t_span - t_half)/1e9
+    let drift    = 2*(f_second - f_first)*1e3
+  end
+
+  * running state over the count against the start, and the next start
+  let vtank = v(la) - v(lb)
+  if f_count > 0
+    meas tran cm_mean avg v(la) from=$&t_first to=$&t_last > /dev/null
+    meas tran tail_mean avg v(xvco.tail) from=$&t_first to=$&t_last > /dev/null
+    meas tran ga_mean avg v(xvco.ga1) from=$&t_first to=$&t_last > /dev/null
+    meas tran gb_mean avg v(xvco.gb1) from=$&t_first to=$&t_last > /dev/null
+    let gate_mean[0] = (ga_mean + gb_mean)/2
+    meas tran ga_mean avg v(xvco.ga2) from=$&t_first to=$&t_last > /dev/null
+    meas tran gb_mean avg v(xvco.gb2) from=$&t_first to=$&t_last > /dev/null
+    let gate_mean[1] = (ga_mean + gb_mean)/2
+    meas tran ga_mean avg v(xvco.ga3) from=$&t_first to=$&t_last > /dev/null
+    meas tran gb_mean avg v(xvco.gb3) from=$&t_first to=$&t_last > /dev/null
+    let gate_mean[2] = (ga_mean + gb_mean)/2
+    let offset = vecmax(abs(gate_bias - gate_mean))
+    if abs(cm_mean - cm_start) > offset
+      let offset = abs(cm_mean - cm_start)
+    end
+    if abs(tail_mean - tail_start) > offset
+      let offset = abs(tail_mean - tail_start)
+    end
+    let cm_start   = cm_start + gain_mode*(cm_mean - cm_start)
+    let tail_start = tail_start + gain_mode*(tail_mean - tail_start)
+    let gate_start = gate_start + gain_gate*(gate_bias - gate_mean)
+
+    * kick charge for the running swing on the tank capacitance
+    meas tran swing_count pp vtank from=$&t_first to=$&t_last > /dev/null
+    let kick = swing_count/2/((2*pi*f_count*1e9)^2*coil)/kick_width
+  end
+
+  * a start off its running state is repeated
+  let tries_left = tries_later
+  if k = 0
+    let tries_left = tries_first
+  end
+  if f_count > 0 & tries < tries_left & offset > offset_repeat
+    let tries   = tries + 1
+    let repeats = repeats + 1
+    destroy all
+    continue
   end
 
   * A tank that does not sustain still rings after the kick, so the swing of
   * the last nanosecond must be large and must not fall against the one before.
-  let vtank        = v(la) - v(lb)
   let swing_last   = 0
   let swing_before = 0
-  meas tran swing_last   pp vtank from=4.2n to=5.2n > /dev/null
-  meas tran swing_before pp vtank from=3.2n to=4.2n > /dev/null
+  meas tran swing_last   pp vtank from=$&t_swing to=$&t_stop > /dev/null
+  meas tran swing_before pp vtank from=$&t_before to=$&t_swing > /dev/null
   let run_swing[k] = swing_last/2
   if swing_last < swing_least | swing_last < swing_keep*swing_before
     echo "osc: no sustained swing in band $&code at vctrl $&vnow"
     let failed = 1
   end
 
-  * div2_cml and cml2cmos divide by 2 over three clk0 periods after 2.8 ns
+  * div2_cml and cml2cmos divide by 2 over three clk0 periods from 1.5 ns
   let vhalf   = supply/2
   let ratio   = 0
   let t_clock = 0
   let t_later = 0
-  meas tran t_clock when v(clk0)=$&vhalf rise=1 td=2.8n > /dev/null
-  meas tran t_later when v(clk0)=$&vhalf rise=4 td=2.8n > /dev/null
-  if t_clock > 0 & t_later > t_clock & run_freq[k] > 0
-    let ratio = (t_later - t_clock)*run_freq[k]*1e9/3
+  meas tran t_clock when v(clk0)=$&vhalf rise=1 td=$&t_count > /dev/null
+  meas tran t_later when v(clk0)=$&vhalf rise=4 td=$&t_count > /dev/null
+  if t_clock > 0 & t_later > t_clock & f_count > 0
+    let ratio = (t_later - t_clock)*f_count*1e9/3
   end
   if abs(ratio - 2) > 0.1
     echo "osc: div2_cml divides band $&code at vctrl $&vnow by $&ratio, not 2"
     let failed = 1
   end
-
   destroy all
+
+  * settled count
+  if abs(drift) > drift_bound
+    echo "osc: band $&code at vctrl $&vnow drifts $&drift MHz over the count"
+    let failed = 1
+  end
+  if offset > offset_bound
+    echo "osc: band $&code at vctrl $&vnow runs $&offset V off its start"
+    let failed = 1
+  end
+  if abs(drift) > abs(drift_max)
+    let drift_max   = drift
+    let drift_band  = code
+    let drift_vctrl = vnow
+  end
+  if offset > offset_max
+    let offset_max = offset
+  end
+  let run_freq[k] = f_count
+  echo "osc: band $&code at vctrl $&vnow, $&f_count GHz, drift $&drift MHz, start offset $&offset V, $&tries repeats"
+  let tries = 0
+  let state_cm[k]    = cm_start
+  let state_tail[k]  = tail_start
+  let state_kick[k]  = kick
+  let state_gate1[k] = gate_start[0]
+  let state_gate2[k] = gate_start[1]
+  let state_gate3[k] = gate_start[2]
 
   * band edges once the window runs are done, and the curve's band
   if k = window_runs - 1
     let j = 0
     while j < 16
-      let f_low[j]  = run_freq[2*j]
-      let f_high[j] = run_freq[2*j+1]
+      let f_low[j]  = run_freq[j]
+      let f_high[j] = run_freq[31-j]
       let f_mid[j]  = (f_low[j] + f_high[j])/2
       let j = j + 1
     end
@@ -232,9 +411,18 @@ while k < runs
       let run_vctrl[window_runs+j] = curve_vctrl[j]
       let j = j + 1
     end
+
+    * the curve starts from the state of its band at 0.25 V
+    let cm_start      = state_cm[chosen]
+    let tail_start    = state_tail[chosen]
+    let kick          = state_kick[chosen]
+    let gate_start[0] = state_gate1[chosen]
+    let gate_start[1] = state_gate2[chosen]
+    let gate_start[2] = state_gate3[chosen]
   end
   let k = k + 1
 end
+echo "osc: $&repeats runs repeated, largest drift $&drift_max MHz over a count in band $&drift_band at vctrl $&drift_vctrl, largest start offset $&offset_max V"
 
 * -----------------------------------------------------------------------------
 * Figures
