@@ -275,6 +275,42 @@ while k < runs
   meas tran t_first when v(la)=v(lb) rise=1 td=$&t_count > /dev/null
   meas tran t_mid   when v(la)=v(lb) rise=$&rise_mid td=$&t_count > /dev/null
   meas tran t_last  when v(la)=v(lb) rise=$&rise_last td=$&t_count > /dev/null
+
+  * Each crossing is then placed by cubic interpolation of time against the
+  * tank voltage through the four points around it. The straight line of
+  * meas put up to 0.4 MHz of scatter on the drift at fast_hot_low, because
+  * its error follows the crossing's place on the 5 ps grid.
+  let wave     = v(la) - v(lb)
+  let crossing = vector(3)
+  let crossing[0] = t_first
+  let crossing[1] = t_mid
+  let crossing[2] = t_last
+  let c = 0
+  while c < 3
+    let t_line = crossing[c]
+    let after  = floor(mean(time lt t_line)*length(time) + 0.5)
+    if t_line > 0 & after >= 2 & after <= length(time) - 2
+      let t_cubic = 0
+      let p = 0
+      while p < 4
+        let weight = 1
+        let q = 0
+        while q < 4
+          if q <> p
+            let weight = weight*wave[after-2+q]/(wave[after-2+q] - wave[after-2+p])
+          end
+          let q = q + 1
+        end
+        let t_cubic = t_cubic + weight*time[after-2+p]
+        let p = p + 1
+      end
+      let crossing[c] = t_cubic
+    end
+    let c = c + 1
+  end
+  let t_first = crossing[0]
+  let t_mid   = crossing[1]
+  let t_last  = crossing[2]
   let t_span  = t_last - t_first
   let t_half  = t_mid - t_first
   let f_count = 0
