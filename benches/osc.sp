@@ -110,7 +110,7 @@ end
 * -----------------------------------------------------------------------------
 * Count and start settings
 * -----------------------------------------------------------------------------
-* The tank is counted over eight cycles from 1.5 ns, and its drift over the
+* The tank is counted over eight cycles from 1.2 ns, and its drift over the
 * count is twice the change from the first four cycles to the last four.
 * The periods alternate by about 10 fs with the state of div2_cml, so each
 * half holds an even number of cycles. A run is repeated from the state it
@@ -119,13 +119,13 @@ end
 * gate pair more than 0.7 mV from its bias, the first run up to eight times
 * because it starts from the operating point. A count that drifts more than
 * 0.2 MHz, or a start still more than 1 mV off, fails the bench. With bias time constants of 10 ns or less,
-* 0.2 MHz over a count of 1.9 to 2.3 ns leaves at most about 1 MHz to settle.
+* 0.2 MHz over a count of 1.8 to 2.3 ns leaves at most about 1 MHz to settle.
 * The operating point keeps part of each start error in the coupling
 * capacitors, so the start values move by a gain times what a run measured
 * against them. Along each sweep the next start is extrapolated from the
 * last two bands.
-let t_count       = 1.5e-9
-let t_stop        = 4.2e-9
+let t_count       = 1.2e-9
+let t_stop        = 3.9e-9
 let cycles        = 8
 let drift_bound   = 0.2
 let offset_repeat = 0.7e-3
@@ -268,7 +268,7 @@ while k < runs
     let t_end = time[length(time)-1]
   end
 
-  * eight cycles from 1.5 ns, and each half of them
+  * eight cycles from 1.2 ns, and each half of them
   let t_first = 0
   let t_mid   = 0
   let t_last  = 0
@@ -380,7 +380,7 @@ while k < runs
     let failed = 1
   end
 
-  * div2_cml and cml2cmos divide by 2 over three clk0 periods from 1.5 ns
+  * div2_cml and cml2cmos divide by 2 over three clk0 periods from 1.2 ns
   let vhalf   = supply/2
   let ratio   = 0
   let t_clock = 0
