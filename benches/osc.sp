@@ -118,8 +118,9 @@ end
 * more than 0.7 mV from where the run started it, or the mean of a varactor
 * gate pair more than 0.7 mV from its bias, the first run up to eight times
 * because it starts from the operating point. A count that drifts more than
-* 0.2 MHz, or a start still more than 1 mV off, fails the bench. With bias time constants of 10 ns or less,
-* 0.2 MHz over a count of 1.8 to 2.3 ns leaves at most about 1 MHz to settle.
+* 0.2 MHz, or a start still more than 1 mV off, fails the bench. With bias
+* time constants of 10 ns or less, 0.2 MHz over a count of 1.8 to 2.3 ns
+* leaves at most about 1 MHz to settle.
 * The operating point keeps part of each start error in the coupling
 * capacitors, so the start values move by a gain times what a run measured
 * against them. Along each sweep the next start is extrapolated from the
