@@ -40,11 +40,11 @@ their reasons in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | ≤ 3.92 | 3.602 | 3.503 | 3.700 | osc bench, schematic |
-| Highest frequency (GHz) | ≥ 4.08 | 4.294 | 4.214 | 4.369 | osc bench, schematic |
-| Band overlap (steps) | ≥ 0.333 | 1.26 | 1.02 | 1.49 | osc bench, schematic |
-| Kvco over the window in the 4.0 GHz band (MHz/V) | (plan 130 to 215) | 149 to 197 | 140 to 197 | 145 to 201 | `make osc-kvco` (doc/records/osc-kvco.txt), schematic |
-| Smallest tank swing over the bands, differential peak (V) | | 0.868 | 0.810 | 0.885 | osc bench, schematic |
+| Lowest frequency (GHz) | ≤ 3.92 | 3.616 | 3.510 | 3.718 | osc bench, schematic |
+| Highest frequency (GHz) | ≥ 4.08 | 4.315 | 4.222 | 4.395 | osc bench, schematic |
+| Band overlap (steps) | ≥ 0.333 | 1.28 | 1.02 | 1.53 | osc bench, schematic |
+| Kvco over the window in the 4.0 GHz band (MHz/V) | (plan 130 to 215) | 151 to 189 | 136 to 196 | 152 to 192 | `make osc-kvco` (doc/records/osc-kvco.txt), schematic |
+| Smallest tank swing over the bands, differential peak (V) | | 0.794 | 0.759 | 0.816 | osc bench, schematic |
 | Smallest bandwidth over 3.92, 4.00 and 4.08 GHz and every lock point (MHz) | ≥ 2.0 | 3.06 | 2.57 | 3.24 | model bench, linear model on schematic blocks |
 | Largest bandwidth (MHz) | ≤ 4.5 | 3.40 | 3.34 | 3.90 | model bench, linear model on schematic blocks |
 | Smallest phase margin (°) | ≥ 55 | 58.5 | 58.1 | 58.3 | model bench, linear model on schematic blocks |
@@ -181,7 +181,7 @@ The benches are listed below with the rows they serve.
 
 | Bench | Form | Figures |
 |---|---|---|
-| osc | deck `benches/osc.sp`: vco_core with the coil, div2_cml, cml2cmos and clk_buf loads, all fed by the bias leaf, all 16 bands over 0.25 to 0.85 V; fails on a band whose swing is small or falling, or where div2_cml does not divide by 2 | fmin_ghz, fmax_ghz, overlap_steps, swing_min_v |
+| osc | deck `benches/osc.sp`: vco_core with the coil, div2_cml, cml2cmos and clk_buf loads, all fed by the bias leaf, all 16 bands over 0.25 to 0.85 V, each run started in the core's running state (`doc/notes/osc-settled-count.md`); fails on a band whose swing is small or falling, where div2_cml does not divide by 2, or whose count drifts more than 0.2 MHz | fmin_ghz, fmax_ghz, overlap_steps, swing_min_v |
 | pump | command `benches/pump.py`: ref_buf, pfd, bias, cp, cp_opamp and loop_filter, fb from cml2cmos and a div23_tspc cell with their loads, clocked by a 2 GHz sine in one 2 ns burst a reference period except in the nominal 0.55 V runs (the source-to-fb delay measured at each corner), with the VCO for the local Kvco | static_error_ps and spur_dbc at vctrl of 0.25, 0.55 and 0.85 V, UP and DN currents |
 | buffer | deck `benches/buffer.sp`: clk_buf on vco_core and the coil, fed by the bias leaf, band 6 at 0.55 V, into 100 fF each side, counted from 14.5 ns, five time constants of the input coupling at slow | duty_pct |
 | model | command `benches/model.py`: pump currents, a tank table of 16 bands at three control voltages, the filter fit and the capacitance on vctrl, detector offset and reset pulse, start time from a supply ramp, then the linear and real-number models (`doc/model_bench.md`) | bandwidth_min_mhz, bandwidth_max_mhz, phase_margin_deg, lock_us, assertions |
