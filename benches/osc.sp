@@ -115,9 +115,11 @@ end
 * The periods alternate by about 10 fs with the state of div2_cml, so each
 * half holds an even number of cycles. A run is repeated from the state it
 * measured while the mean of the common mode or the tail over its count lies
-* more than 0.7 mV from where the run started it, or the mean of a varactor
-* gate pair more than 0.7 mV from its bias, the first run up to eight times
-* because it starts from the operating point. A count that drifts more than
+* more than 0.7 mV from where the run started it, the mean of a varactor gate
+* pair more than 0.7 mV from its bias, or the swing of the count more than
+* 0.5 % from the swing just after the kick. The first run, which starts from
+* the operating point, and the first at 0.85 V are repeated up to eight
+* times, the others up to three. A count that drifts more than
 * 0.2 MHz, or a start still more than 1 mV off, fails the bench. With bias
 * time constants of 10 ns or less, 0.2 MHz over a count of 1.8 to 2.3 ns
 * leaves at most about 1 MHz to settle.
@@ -169,6 +171,11 @@ let repeats      = 0
 let cm_start     = 0
 let tail_start   = 0
 let kick         = 25e-3
+let kick_scale   = 1
+let swing_early  = 0
+let swing_ratio  = 1
+let swing_repeat = 5e-3
+let state_scale  = 0*vector(runs)
 let gate_bias    = 0*vector(3)
 let gate_start   = 0*vector(3)
 let gate_mean    = 0*vector(3)
@@ -352,17 +359,22 @@ while k < runs
     let tail_start = tail_start + gain_mode*(tail_mean - tail_start)
     let gate_start = gate_start + gain_gate*(gate_bias - gate_mean)
 
-    * kick charge for the running swing on the tank capacitance
+    * Kick charge for the running swing on the tank capacitance, scaled by
+    * the swing it gave. At slow_cold a swing 1 % short of the running one
+    * grew for 3 ns after the kick and took the frequency 0.5 MHz with it.
     meas tran swing_count pp vtank from=$&t_first to=$&t_last > /dev/null
-    let kick = swing_count/2/((2*pi*f_count*1e9)^2*coil)/kick_width
+    meas tran swing_early pp vtank from=0.3n to=0.8n > /dev/null
+    let swing_ratio = swing_count/swing_early
+    let kick_scale  = kick_scale*swing_ratio
+    let kick = kick_scale*swing_count/2/((2*pi*f_count*1e9)^2*coil)/kick_width
   end
 
   * a start off its running state is repeated
   let tries_left = tries_later
-  if k = 0
+  if k = 0 | k = 16
     let tries_left = tries_first
   end
-  if f_count > 0 & tries < tries_left & offset > offset_repeat
+  if f_count > 0 & tries < tries_left & (offset > offset_repeat | abs(swing_ratio - 1) > swing_repeat)
     let tries   = tries + 1
     let repeats = repeats + 1
     destroy all
@@ -420,6 +432,7 @@ while k < runs
   let state_cm[k]    = cm_start
   let state_tail[k]  = tail_start
   let state_kick[k]  = kick
+  let state_scale[k] = kick_scale
   let state_gate1[k] = gate_start[0]
   let state_gate2[k] = gate_start[1]
   let state_gate3[k] = gate_start[2]
@@ -453,6 +466,7 @@ while k < runs
     let cm_start      = state_cm[chosen]
     let tail_start    = state_tail[chosen]
     let kick          = state_kick[chosen]
+    let kick_scale    = state_scale[chosen]
     let gate_start[0] = state_gate1[chosen]
     let gate_start[1] = state_gate2[chosen]
     let gate_start[2] = state_gate3[chosen]
