@@ -43,7 +43,7 @@ their reasons in `signoff/pending`.
 | Lowest frequency (GHz) | ≤ 3.92 | 3.616 | 3.510 | 3.718 | osc bench, schematic |
 | Highest frequency (GHz) | ≥ 4.08 | 4.315 | 4.222 | 4.395 | osc bench, schematic |
 | Band overlap (steps) | ≥ 0.333 | 1.28 | 1.02 | 1.53 | osc bench, schematic |
-| Kvco over the window in the 4.0 GHz band (MHz/V) | (plan 130 to 215) | 151 to 189 | 136 to 196 | 152 to 192 | `make osc-kvco` (doc/records/osc-kvco.txt), schematic |
+| Kvco over the window in the 4.0 GHz band (MHz/V) | (plan 130 to 215) | 152 to 189 | 136 to 196 | 152 to 191 | `make osc-kvco` (doc/records/osc-kvco.txt), schematic |
 | Smallest tank swing over the bands, differential peak (V) | | 0.794 | 0.759 | 0.816 | osc bench, schematic |
 | Smallest bandwidth over 3.92, 4.00 and 4.08 GHz and every lock point (MHz) | ≥ 2.0 | 3.06 | 2.57 | 3.24 | model bench, linear model on schematic blocks |
 | Largest bandwidth (MHz) | ≤ 4.5 | 3.40 | 3.34 | 3.90 | model bench, linear model on schematic blocks |

@@ -16,13 +16,14 @@ Each run now starts the core in its running state, and the bench checks that the
 | xvco.tail | running mean of the tail |
 | xvco.ga1 and gb1, ga2 and gb2, ga3 and gb3 | the value at which the pair's running mean lands on its bias |
 
-A current pulse of 50 ps across la and lb then puts the swing of the run before it on the tank capacitance (charge from the swing, the frequency and the 1.2 nH coil), so the tank starts at its own amplitude. The bench measures the same means over each count and passes them on. The window runs take band 0 to 15 at 0.25 V and then band 15 to 0 at 0.85 V, and each start is extrapolated from the two bands before it. The first run starts from the DC values and repeats until its state holds.
+A current pulse of 50 ps across la and lb then puts the swing of the run before it on the tank capacitance (charge from the swing, the frequency and the 1.2 nH coil), scaled by the ratio of the counted swing to the swing just after the kick in the runs before, so the tank starts at its own amplitude. The bench measures the same means over each count and passes them on. The window runs take band 0 to 15 at 0.25 V and then band 15 to 0 at 0.85 V, and each start is extrapolated from the two bands before it. The first run starts from the DC values and repeats until its state holds.
 
 The tank is counted over eight cycles from 1.2 ns, and runs stop at 3.9 ns in place of 5.2 ns. The drift over the count is twice the difference between its first and last four cycles. Each crossing is placed by cubic interpolation through the four time points around it, because the straight line of `meas` across the 5 ps grid put up to 0.4 MHz of scatter on the drift at fast_hot_low. Each half holds an even number of cycles because the periods alternate by about 10 fs with the state of div2_cml (fast, band 0, 0.85 V). The checks are given in the following table. The swing, division and band order checks and the repeat of a stalled run are kept.
 
 | Check | Limit | Action |
 |---|---|---|
-| Mean of the common mode or the tail against its start, or of a gate pair against its bias | 0.7 mV | run repeated from the measured state, the first run up to eight times and the others up to three |
+| Mean of the common mode or the tail against its start, or of a gate pair against its bias | 0.7 mV | run repeated from the measured state, the first run and the first at 0.85 V up to eight times, the others up to three |
+| Swing of the count against the swing from 0.3 to 0.8 ns | 0.5 % | run repeated with the kick scaled |
 | Same, after the repeats | 1 mV | bench fails |
 | Drift over the count | 0.2 MHz | bench fails |
 
@@ -34,36 +35,36 @@ The table below compares both counts with 100 ns scratch runs from the operating
 
 | Corner, band, vctrl | Settled (MHz) | Old count (MHz) | New count (MHz) | Row |
 |---|---|---|---|---|
-| tt, band 0, 0.85 V | 4315.04 | 4294.00 | 4315.08 | range_high at tt |
-| tt, band 15, 0.25 V | 3616.08 | 3601.80 | 3616.09 | range_low at tt |
+| tt, band 0, 0.85 V | 4315.04 | 4294.00 | 4315.12 | range_high at tt |
+| tt, band 15, 0.25 V | 3616.08 | 3601.80 | 3616.08 | range_low at tt |
 | slow, band 0, 0.85 V | 4222.04 | 4214.38 | 4222.07 | range_high at slow |
-| fast, band 15, 0.25 V | 3718.44 | 3700.11 | 3718.41 | range_low at fast |
-| tt, band 6, 0.55 V | 3984.76 | | 3984.74 | none (Kvco curve) |
+| fast, band 15, 0.25 V | 3718.44 | 3700.11 | 3718.48 | range_low at fast |
+| tt, band 6, 0.55 V | 3984.76 | | 3984.75 | none (Kvco curve) |
 
-The figures of `signoff sim signoff/lapvane.toml osc --corner CORNER -j 1` on the new deck are given below beside those of the deck of a6c817d, run by `benches/handrun.py` from a scratch copy (schematic). The two decks of each corner were started together on the same leaf netlists, at a load average of 5 to 7 on 8 cores.
+The figures of `signoff sim signoff/lapvane.toml osc --corner CORNER -j 1` on the new deck are given below beside those of the deck of a6c817d, run by `benches/handrun.py` from a scratch copy (schematic). The old deck ran at the same time as the new one at tt (03:45 UTC). At slow and fast it ran at the same time as an earlier state of the new deck, which counted the same figures to within 0.1 MHz, about 28 minutes before the new runs below. The load average was 5 to 7 on 8 cores throughout.
 
 | Figure | tt old | tt new | slow old | slow new | fast old | fast new |
 |---|---|---|---|---|---|---|
-| fmin_ghz | 3.6018 | 3.61609 | 3.50261 | 3.50979 | 3.70011 | 3.71841 |
-| fmax_ghz | 4.294 | 4.31508 | 4.21438 | 4.22207 | 4.3692 | 4.3952 |
-| overlap_steps | 1.25988 | 1.27717 | 1.0173 | 1.01526 | 1.49136 | 1.52725 |
-| swing_min_v | 0.867959 | 0.793864 | 0.810126 | 0.759111 | 0.88488 | 0.815937 |
-| osc_cpu_s | 78.98 | 101.35 | 91.1 | 101.93 | 100.07 | 109.9 |
-| Runs repeated | | 12 | | 7 | | 10 |
-| Largest drift over a count (MHz) | | 0.070 | | 0.038 | | 0.105 |
+| fmin_ghz | 3.6018 | 3.61608 | 3.50261 | 3.50977 | 3.70011 | 3.71848 |
+| fmax_ghz | 4.294 | 4.31512 | 4.21438 | 4.22207 | 4.3692 | 4.39528 |
+| overlap_steps | 1.25988 | 1.27742 | 1.0173 | 1.01624 | 1.49136 | 1.527 |
+| swing_min_v | 0.867959 | 0.79388 | 0.810126 | 0.759099 | 0.88488 | 0.815937 |
+| osc_cpu_s | 81.57 | 100.5 | 91.1 | 84.63 | 100.07 | 120.47 |
+| Runs repeated | | 12 | | 7 | | 11 |
+| Largest drift over a count (MHz) | | 0.054 | | 0.030 | | 0.091 |
 
-The new deck takes 1.28, 1.12 and 1.10 times the CPU of the old one at tt, slow and fast, and 1.16 times over the three corners. About a quarter of its CPU goes to the operating point and the reload of each run (0.6 s a run), because the initial conditions can only change with the circuit reloaded.
+The new deck took 1.23 times the CPU of the old one at tt, and 1.12 times summed over the three corners of the table. In the four pairs that ran both decks at once (tt twice, slow and fast, on the earlier state) the ratio was 1.10 to 1.28. About a quarter of the new deck's CPU goes to the operating point and the reload of each run (0.6 s a run), because the initial conditions can only change with the circuit reloaded.
 
 The lowest and highest frequencies moved up by 7 to 26 MHz. The smallest swing, still in band 15 at 0.25 V, fell by 6 to 9 %, because the old count read it at 4.2 to 5.2 ns while the kick's excess swing was still decaying (0.947 V differential peak falling to 0.873 V over 60 ns in band 6 at tt). The range rows keep 142 MHz of margin at slow (4.222 GHz against 4.08).
 
-`make osc-kvco` (doc/records/osc-kvco.txt) on the new deck gives the following Kvco figures (schematic). The band of the curve is band 6 at tt, where band 5 was nearest 4.0 GHz before.
+`make osc-kvco` (doc/records/osc-kvco.txt) on the new deck gives the following Kvco figures (schematic). The band of the curve is band 6 at tt, 3 at slow and 8 at fast, where bands 5, 3 and 7 were nearest 4.0 GHz before.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| kvco_mhz_per_v | 192.097 | 191.474 | 184.276 |
-| kvco_min_mhz_per_v | 151.494 | 136.272 | 151.76 |
-| kvco_max_mhz_per_v | 189.055 | 195.988 | 191.501 |
+| kvco_mhz_per_v | 192.116 | 191.482 | 184.225 |
+| kvco_min_mhz_per_v | 151.602 | 136.331 | 151.796 |
+| kvco_max_mhz_per_v | 189.111 | 195.952 | 191.441 |
 
-The bench fails in the following scratch copies of the new deck at tt. With the old start (DC values and a 5 mA kick) and the new count, every band drifts 0.49 to 4.1 MHz over the count and runs 80 to 108 mV off its start. With the tail forced under a missing name, ngspice stops on the `.ic` line. With 8 uA into the core's current pin, no band sustains its swing, and with cml2cmos fed from la and lb, every band divides by 1.0000.
+By hand (`benches/handrun.py`, scratch record) the new deck passes at slow_cold with a largest drift of 0.079 MHz, after 55 repeated runs and 192 s of CPU, and reads fmin_ghz 3.53611, fmax_ghz 4.29273, overlap_steps 1.13862 and swing_min_v 0.502364. The old deck's record (doc/records/crossings-osc.txt) gives 4.25441 GHz and 0.734 V there, so the cold corner moved most. Before the kick was scaled, 23 of its 32 counts drifted 0.20 to 0.35 MHz with every start within 0.7 mV: in a 10 ns run (band 7, 0.85 V) the kick left the swing about 1 % low, the swing grew for about 3 ns, and the frequency fell 0.5 MHz with it. The state before the kick scaling also passed at fast_hot_low (largest drift 0.049 MHz). `make crossings` was not rerun.
 
-By hand (`benches/handrun.py`, scratch record) the new deck passes at fast_hot_low with a largest drift of 0.049 MHz. It fails at slow_cold, where 23 of the 32 counts drift 0.20 to 0.35 MHz with every start within 0.7 mV. A 10 ns run there (band 7, 0.85 V) shows the cause: the kick leaves the swing about 1 % low, the swing grows for about 3 ns, and the frequency falls 0.5 MHz with it. Scaling the kick by the ratio of the counted swing to the swing just after the kick was not tried. Holding the core's current pin at its running mean as well did not change the drift there.
+The bench fails in the following scratch copies of the state before the kick scaling, at tt. With the old start (DC values and a 5 mA kick) and the new count, every band drifts 0.49 to 4.1 MHz over the count and runs 80 to 108 mV off its start. With the tail forced under a missing name, ngspice stops on the `.ic` line. With 8 uA into the core's current pin, no band sustains its swing, and with cml2cmos fed from la and lb, every band divides by 1.0000.
