@@ -67,4 +67,4 @@ The lowest and highest frequencies moved up by 7 to 26 MHz. The smallest swing, 
 
 By hand (`benches/handrun.py`, scratch record) the new deck passes at slow_cold with a largest drift of 0.079 MHz, after 55 repeated runs and 192 s of CPU, and reads fmin_ghz 3.53611, fmax_ghz 4.29273, overlap_steps 1.13862 and swing_min_v 0.502364. The old deck's record (doc/records/crossings-osc.txt) gives 4.25441 GHz and 0.734 V there, so the cold corner moved most. Before the kick was scaled, 23 of its 32 counts drifted 0.20 to 0.35 MHz with every start within 0.7 mV: in a 10 ns run (band 7, 0.85 V) the kick left the swing about 1 % low, the swing grew for about 3 ns, and the frequency fell 0.5 MHz with it. The state before the kick scaling also passed at fast_hot_low (largest drift 0.049 MHz). `make crossings` was not rerun.
 
-The bench fails in the following scratch copies of the state before the kick scaling, at tt. With the old start (DC values and a 5 mA kick) and the new count, every band drifts 0.49 to 4.1 MHz over the count and runs 80 to 108 mV off its start. With the tail forced under a missing name, ngspice stops on the `.ic` line. With 8 uA into the core's current pin, no band sustains its swing, and with cml2cmos fed from la and lb, every band divides by 1.0000.
+The bench fails in the following scratch copies of the new deck at tt. With the old start (DC values and a 5 mA kick) and the new count, every band drifts 0.49 to 4.1 MHz over the count and runs 80 to 108 mV off its start. With the tail forced under a missing name, ngspice stops on the `.ic` line. With 8 uA into the core's current pin, no band sustains its swing, and with cml2cmos fed from la and lb, every band divides by 1.0000.
