@@ -527,3 +527,160 @@ run that covers it.
      - ``make loop`` in a fresh clone with an empty HOME ended with exit 0
        after 26 minutes of wall time (27-cycle typical run, loop_cpu_s
        1509, lock_error_ps 15.27, schematic, clone of ac18269). Note ``doc/notes/loop-main-command.md``.
+
+6 Findings before the layout
+============================
+
+The landed corners were read as a design review before vco_core is drawn:
+the vco_core and bias netlists, the loop, model and pump benches, the
+controller, the lock transient and a clean-clone CI run with its CPU. Each
+finding below names its failing case and the test or run that covers it. A row
+marked *to come* belongs to a part that is not built yet and stays in
+``signoff/pending``.
+
+.. list-table:: Findings before the layout
+   :header-rows: 1
+   :widths: 3 20 28 6 22 21
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The bias leaf's noise reaches the tail unfiltered
+     - iout0 fed the 60:1 tail mirror with only the pole of RF and 1/gm of
+       MB0 into the mirror's gates (near 20 MHz) in its path. .noise of the
+       tail current at tt gave 4.19, 1.66, 0.976 and 0.301 nA/√Hz at
+       10 kHz, 100 kHz, 1 MHz and 10 MHz, and 5 % more tail reference
+       moved band 5 at 0.4244 V by −5.07 MHz.
+     - high
+     - The core's reference has a mirror gate of its own in the bias leaf
+       (pcore) behind 312 kΩ of rppd and 10 pF of cap_cmim (pole 38.5 kHz
+       at tt, counting about 3 pF of gates), fed by a 100 µA branch of its
+       own. A transmission gate shorts the resistor for 0.85 to 1.9 µs
+       after en, timed inside the leaf, and BIAS_CYCLES grows from 128 to
+       256. The tail mirror falls to 15:1 (MB0 16 units, 200 µA of
+       reference), which halves the diode's own noise at the tail. No port
+       changes. Note ``doc/notes/vco-tail-reference-filter.md``.
+     - ``make tail-noise`` before and after (``doc/records/tail-noise-before.txt``,
+       ``doc/records/tail-noise.txt``, schematic): 0.217, 0.197 and 0.225
+       nA/√Hz at 1 MHz at tt, slow and fast, against a target of 0.33, pushing −1.02,
+       −0.63 and −1.19 MHz per % of reference, tail current within 0.59 % of
+       its final value at the end of the bias start. ``make core-settle``:
+       0.074, 0.047 and 0.078 MHz from 50 ns. The noise bench's tail term
+       is *to come* with the jitter estimate.
+   * - D2
+     - The typical run was 27 reference cycles, not 40
+     - loop.py set CYCLES to 27 with the window at cycles 21 to 26. A cycle
+       model of the planned loop gives −14 ps at cycle 27 and −9 ps at 40,
+       and the monitor's stop after cycle 26 needs the run to go on.
+     - medium
+     - One run of 40 reference cycles, the window kept at cycles 21 to 26.
+       Note ``doc/notes/loop-bench-cpu.md``, section 4.1.
+     - lock_typical, power and model_agreement in the CI run of 498dafe
+       (schematic): 14.47 ps over cycles 21 to 26, 12.01 mW, 9.63 %, first
+       error 99.62 ps, −9 ps at cycle 40 and a tail error of 10.07 ps over
+       cycles 35 to 40 (``doc/lock_transient_tt.png``).
+   * - D3
+     - The controller cannot take part in the typical run from reset
+     - From reset lapvane_ctrl holds the pump off for bias start, band
+       search and 64 cycles of phase_ok, at least 131 cycles, while the run
+       lasts 40.
+     - medium
+     - *To come* with the monitor: the co-simulated controller starts in a
+       defined state (locked, preset band, monitor armed), set through its
+       register block or a parameter of the bench's wrapper.
+     - *To come*: a logic bench case from that state and stop_flag_loop of
+       the typical run (``signoff/pending``).
+   * - D4
+     - Benches force and read internal nets of vco_core by their
+       schematic names
+     - ngspice only warns on a .ic of a missing node, and a source on one
+       makes a floating net, so an extraction that renames an unlabelled
+       net would let a bench run on with a start that never reached the
+       core.
+     - medium
+     - ``benches/kit.py`` reads every deck and its includes before a run
+       and fails on any node forced or read (``.ic``, ``.nodeset``,
+       ``.save``, ``.meas``, source terminals, ``v()`` in the control
+       section) that the circuit lacks, and on the log lines that name one.
+       osc.sp and buffer.sp look up their nodes and quit 1. Note
+       ``doc/notes/vco-core-named-nets.md`` lists the nets of vco_core that
+       the layout must label.
+     - ``tests/test_nodes.py``: each of the 16 named nets of vco_core
+       renamed in turn fails the check, the loop bench exits 1 on a netlist
+       without tgate, the model bench's tank deck fails without tail.
+   * - D5
+     - div_clk, a 0.5 ns pulse, clocks the logic
+     - div_clk is high for 458 to 502 ps with 98 to 182 ps edges, and the
+       slow library gives sg13g2_dfrbp_1 a minimum pulse width of 0.18 to
+       0.85 ns with slew, so the pulse fails after a clock tree.
+     - medium
+     - *To come* with the flow: the logic is clocked from a 50 % square
+       wave, or div_clk is constrained with its real waveform and a 7.3 ns
+       period.
+     - *To come*: the flow bench's minimum-pulse-width slack on div_clk at
+       slow and fast with the derate (``signoff/pending``).
+   * - D6
+     - The osc bench counted the tank before the core settled
+     - Each tank was counted from 2.8 to 5.2 ns after a kick from the DC
+       point, while the coupling capacitors, the tail and the varactor gates
+       were still moving. The old count read 7.7 MHz low at slow (band 0,
+       0.85 V, the row with the least margin) and 14 to 21 MHz low at tt and
+       fast, against 100 ns settled runs.
+     - medium
+     - Every run starts in the core's running state (la, lb, the tail and
+       the varactor gates held at their running means in the operating
+       point, taken from the runs before it), counts eight cycles from
+       1.2 ns and fails when the count drifts by more than 0.2 MHz or the
+       start is more than 1 mV off after its repeats. Note
+       ``doc/notes/osc-settled-count.md``.
+     - range_low, range_high and band_overlap in the CI run of 498dafe
+       (schematic): 3.616, 3.511 and 3.715 GHz, 4.314, 4.224 and 4.389 GHz,
+       1.28, 1.02 and 1.52 steps at tt, slow and fast. The new count lies
+       within 0.01 to 0.08 MHz of 100 ns settled runs, and the largest
+       drift over a count was 0.054, 0.030 and 0.091 MHz.
+   * - D7
+     - The loop's load on vctrl was read on a core that was not oscillating
+       or not settled
+     - The model took the load from an AC run at the operating point, the
+       settling run's oscillator from a charge pulse at 24 ns that read
+       0.27 and 0.37 pF at slow, and the tank table was fed from ideal
+       current sources. With the tt loop, 0.83 pF more on C2 takes the phase
+       margin below 55°.
+     - medium
+     - The tank table takes its currents from the bias leaf. A 40 mV step
+       on vctrl of the running, leaf-fed tank with the idle pump and
+       cp_opamp, counted over whole tank cycles, gives the load at 0.25,
+       0.55 and 0.85 V to the models and vco_core's share at the lock point
+       to the settling run. ``make vctrl-load`` sweeps the window
+       (``doc/records/vctrl-load.txt``). Note
+       ``doc/notes/loop-vctrl-load.md``.
+     - bandwidth_low, bandwidth_high and phase_margin in the CI run of
+       498dafe with the load from the running tank: 3.06 to 3.40, 2.59 to
+       3.36 and 3.16 to 3.80 MHz, 58.9°, 58.2° and 58.5° at tt, slow and
+       fast. Load at 0.25, 0.55 and 0.85 V 0.83, 0.69 and 0.54 pF (tt),
+       0.84, 0.70 and 0.50 pF (slow), 0.90, 0.71 and 0.64 pF (fast). The
+       settling runs take 0.462 pF (slow) and 0.675 pF (fast) for vco_core
+       at the lock point, and agree with the check runs (model_error 10.84
+       and 3.49 % at slow, 3.27 and 3.25 % at fast).
+   * - D8
+     - A CPU-minute budget cannot be judged across machines
+     - The same commit's CI took 140.7 CPU-minutes on one machine and 61.1
+       on another, and a reference deck ran 16 s and 34 s four hours apart
+       on one machine.
+     - medium
+     - CPU is compared side by side on one machine in the same hour, and
+       every bench prints its CPU. Savings come from the benches: a pump
+       sample's later zeros from one counted cycle and its own chord, charge
+       runs that end a nanosecond early (``doc/notes/pump-bench-cpu.md``).
+       The faults stay on their benches and the model bench's load runs
+       keep their length, each with its figures
+       (``doc/notes/fault-bench-cpu.md``, ``doc/notes/model-bench-cpu.md``).
+     - Not met. Side by side on one machine, each pinned to four cores,
+       the CI of 498dafe took 90.9 CPU-minutes against 71.7 for a6c817d,
+       mostly the model bench on the bias leaf with its load runs, which CI
+       runs nine times. Three recorded attempts, note
+       ``doc/notes/ci-cpu-budget.md``, section 6.

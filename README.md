@@ -40,74 +40,76 @@ their reasons in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | ≤ 3.92 | 3.616 | 3.510 | 3.718 | osc bench, schematic |
-| Highest frequency (GHz) | ≥ 4.08 | 4.315 | 4.222 | 4.395 | osc bench, schematic |
-| Band overlap (steps) | ≥ 0.333 | 1.28 | 1.02 | 1.53 | osc bench, schematic |
+| Lowest frequency (GHz) | ≤ 3.92 | 3.616 | 3.511 | 3.715 | osc bench, settled count, schematic |
+| Highest frequency (GHz) | ≥ 4.08 | 4.314 | 4.224 | 4.389 | osc bench, settled count, schematic |
+| Band overlap (steps) | ≥ 0.333 | 1.28 | 1.02 | 1.52 | osc bench, settled count, schematic |
 | Kvco over the window in the 4.0 GHz band (MHz/V) | (plan 130 to 215) | 152 to 189 | 136 to 196 | 152 to 191 | `make osc-kvco` (doc/records/osc-kvco.txt), schematic |
-| Smallest tank swing over the bands, differential peak (V) | | 0.794 | 0.759 | 0.816 | osc bench, schematic |
-| Smallest bandwidth over 3.92, 4.00 and 4.08 GHz and every lock point (MHz) | ≥ 2.0 | 3.06 | 2.57 | 3.24 | model bench, linear model on schematic blocks |
-| Largest bandwidth (MHz) | ≤ 4.5 | 3.40 | 3.34 | 3.90 | model bench, linear model on schematic blocks |
-| Smallest phase margin (°) | ≥ 55 | 58.5 | 58.1 | 58.3 | model bench, linear model on schematic blocks |
-| Lock from power-up, worst of 122.5, 125 and 127.5 MHz (µs) | ≤ 20 | 11.45 | 11.45 | 11.50 | model bench, real-number model on schematic blocks |
+| Smallest tank swing over the bands, differential peak (V) | | 0.797 | 0.747 | 0.831 | osc bench, settled count, schematic |
+| Smallest bandwidth over 3.92, 4.00 and 4.08 GHz and every lock point (MHz) | ≥ 2.0 | 3.06 | 2.59 | 3.16 | model bench, linear model on schematic blocks, vctrl load from the running tank |
+| Largest bandwidth (MHz) | ≤ 4.5 | 3.40 | 3.36 | 3.80 | model bench, linear model on schematic blocks, vctrl load from the running tank |
+| Smallest phase margin (°) | ≥ 55 | 58.9 | 58.2 | 58.5 | model bench, linear model on schematic blocks, vctrl load from the running tank |
+| Lock from power-up, worst of 122.5, 125 and 127.5 MHz (µs) | ≤ 20 | 12.08 | 12.14 | 12.66 | model bench, real-number model on schematic blocks |
 | Failed model assertions | 0 | 0 | 0 | 0 | model bench, real-number model |
 | Static phase error at 0.25 / 0.55 / 0.85 V (ps) | ±25 | −3.5 / −5.3 / −3.0 | −10.4 / −8.7 / −0.5 | +1.2 / −0.4 / −2.3 | pump bench, fb from the divider cell, schematic |
-| Static phase error, mean ± 3σ of 10 samples, worst point (ps) | ±25 | −22.1 to 12.3 | −35.8 to 18.7 (pending) | −16.2 to 17.0 | pump bench, schematic, mismatch |
-| Reference spur, worst of the three points (dBc) | ≤ −42 | −71.8 | −68.9 | −73.3 | pump bench, schematic |
-| Duty cycle, mean ± 3σ of 10 samples (%) | 47 to 53 | 49.1 to 50.9 | 49.1 to 50.9 | 49.1 to 50.9 | buffer bench on the tank and the bias leaf, schematic, mismatch |
-| Lock error (ps), tt cycles 21 to 26 of the 27-cycle transistor run, slow and fast cycles 65 to 70 of the settling run | ≤ 30 | 15.27 | 8.75 | 3.08 | loop bench, schematic |
-| Model agreement, largest paired difference (%) | ≤ 20 | 9.24 | 10.98 | 3.85 | loop bench, real-number model against the schematic runs |
-| Power while locked (mW) | ≤ 35 | 11.66 | | | loop bench, 27-cycle transistor run |
+| Static phase error, mean ± 3σ of 10 samples, worst point (ps) | ±25 | −20.7 to 9.3 | −36.0 to 16.5 (pending) | −15.2 to 15.7 | pump bench, schematic, mismatch |
+| Reference spur, worst of the three points (dBc) | ≤ −42 | −71.6 | −68.8 | −73.2 | pump bench, schematic |
+| Duty cycle, mean ± 3σ of 10 samples (%) | 47 to 53 | 49.2 to 50.9 | 49.2 to 50.9 | 49.2 to 50.9 | buffer bench on the tank and the bias leaf, schematic, mismatch |
+| Lock error (ps), tt cycles 21 to 26 of the 40-cycle transistor run, slow and fast cycles 65 to 70 of the settling run | ≤ 30 | 14.47 | 8.66 | 3.00 | loop bench, schematic |
+| Model agreement, largest paired difference (%) | ≤ 20 | 9.63 | 10.84 | 3.27 | loop bench, real-number model against the schematic runs |
+| Power while locked (mW) | ≤ 35 | 12.01 | | | loop bench, 40-cycle transistor run |
 | Logic bench failures and outputs unknown after reset | 0 and 0 | 0 and 0 | | | logic bench, RTL with the real-number model, Icarus |
-| Core frequency from 50 ns after a kick, largest deviation from its final value (MHz) | (plan 0.2) | 0.119 | 0.080 | 0.187 | `make core-settle`, schematic |
+| Core frequency from 50 ns after a kick, largest deviation from its final value (MHz) | (plan 0.2) | 0.074 | 0.047 | 0.078 | `make core-settle`, schematic |
+| Tail current noise at 1 MHz (nA/√Hz) | (target 0.33) | 0.217 | 0.197 | 0.225 | `make tail-noise` (doc/records/tail-noise.txt), schematic |
+| Load on vctrl at 0.25 / 0.55 / 0.85 V in the lock band (pF) | | 0.83 / 0.69 / 0.54 | 0.84 / 0.70 / 0.50 | 0.90 / 0.71 / 0.64 | model bench, step on the running tank, schematic |
 | UP excess over DN, worst over 0.25 to 0.85 V (%) | (plan 2) | 0.75 | 1.80 | 0.55 | `make cp-bench`, schematic, before the replica branch was doubled |
 | cp_opamp offset sigma at 0.25 / 0.55 / 0.85 V, 10 samples (mV) | | 3.4 / 1.0 / 1.0 | 2.3 / 0.9 / 1.1 | 4.2 / 1.2 / 1.0 | `make opamp-bench`, schematic, mismatch |
 | Icp·R1 drift from −40 to 125 °C (%) | (plan ±5) | 0.22 | 0.27 | 0.15 | `make bias-bench`, schematic |
 
-The rows judged by sign-off come from the clean-clone CI run of commit 9101dbd
+The rows judged by sign-off come from the clean-clone CI run of commit 498dafe
 (`bash .ci/run`, which runs `signoff run signoff/lapvane.toml`), with the
-buffer and pump samples (ten a corner). It ended in SIGNOFF OPEN, with every
-failed item on the pending list. At tt the 27-cycle transistor run gives a
-first paired error of 99.64 ps, a tail error of 14.76 ps (cycles 22 to 27) and an open drift of
-−0.046 MHz, in band 5 at 0.4244 V. At slow the settling run reads 8.75 ps, and
-the ten-cycle transistor run counts 32 tank cycles in every divided cycle and
-pulls a 19.7 ps shift back by 11.5 ps. At fast the settling run reads 3.08 ps
-in band 7 at 0.3586 V, and the check pulls a 19.9 ps shift back by 11.5 ps.
-The model differs from the settling runs by 10.98 % (slow) and 3.85 % (fast),
-and from the check runs by 1.69 % and 2.90 % of the shift. The pump bench
-measures a source-to-fb delay of 370, 519 and 266 ps at tt, slow and fast.
+buffer and pump samples (ten a corner). It ended in SIGNOFF OPEN with 17 of 26
+rows met, every failed item on the pending list and 3 of 3 faults caught. At
+tt the 40-cycle transistor run gives a first paired error of 99.62 ps, a tail
+error of 10.07 ps (cycles 35 to 40) and an open drift of −0.044 MHz, in band 5
+at 0.4274 V (`doc/lock_transient_tt.png`, drawn from that run). At slow the
+settling run reads 8.66 ps, and the ten-cycle transistor run pulls a 19.8 ps
+shift back by 11.2 ps. At fast the settling run reads 3.00 ps in band 7 at
+0.3855 V, and the check pulls a 20.2 ps shift back by 11.3 ps. The settling
+runs' oscillators carry vco_core's load on vctrl read on the running tank at
+the lock point (0.462 pF at slow, 0.675 pF at fast). The model differs from the
+settling runs by 10.84 % (slow) and 3.27 % (fast), and from the check runs by
+3.49 % and 3.25 % of the shift. The pump bench measures a source-to-fb delay
+of 370, 519 and 266 ps at tt, slow and fast.
 
-That run took 32.3 minutes of wall time on 8 cores and 140.7 minutes of CPU
-(139.7 user, 1.0 system), against a budget of 120. The budget is not met. The
-loop bench took 1038 s of CPU at tt, 1002 s at slow and 1056 s at fast (52
-minutes), the pump bench 3295 s with its 30 samples (55 minutes), the osc bench
-178, 164 and 174 s, the buffer bench 367 s for its 30 samples, the model bench
-98 to 106 s of ngspice a corner, and the faults 217 s of wall time (the
-clk_buf_load fault reran the 30 buffer samples in 360 s and the
-pump_reference_doubled fault the model bench in 315 s of ngspice). Each bench
-prints its own CPU (loop_cpu_s, pump_cpu_s, osc_cpu_s, buffer_cpu_s, and the
-model bench's `cpu seconds` line). The machine's load stretches these times:
-the benches that did not change took about a quarter less CPU than in the CI
-run of da7a8d5 (197.1 CPU-minutes), so about 17 of the 56 minutes saved come
-from the benches and the rest from a lighter load
-(`doc/notes/ci-cpu-budget.md`). Pinned to two cores, the same commit took 96.7
-minutes of wall time and 167.2 CPU-minutes, in an hour in which a reference
-deck ran at half the speed of four hours before, so the CPU of a run holds only for
-the hour it was made in.
+CPU is compared side by side on one machine in the same hour, because it moves
+by more than a factor of two between machines and hours. The CI runs of
+498dafe and a6c817d ran at the same time in clean clones on one 8-core
+machine, each pinned to four cores. 498dafe took 90.9 CPU-minutes (5399 s user,
+52 s system) and 32.3 minutes of wall time, a6c817d 71.7 CPU-minutes and 23.0
+minutes. The loop bench took 750, 619 and 655 s at tt, slow and fast (511, 510
+and 532 s), the model bench 157, 123 and 186 s of ngspice (56, 53 and 56 s), the
+pump bench 1597 s with its samples (1645 s), the osc bench 120, 111 and 139 s
+(95, 87 and 101 s) and the buffer bench 189 s for its 30 samples (174 s). The
+pump_reference_doubled fault reran the model bench in 422 s of ngspice (163 s).
+The 40-cycle typical run, the model bench's tank table on the bias leaf with its
+load runs, and the settled osc count cost more than the pump bench's savings
+give back, so the budget of no more CPU than a6c817d is not met
+(`doc/notes/ci-cpu-budget.md`, section 6). Each bench prints its own CPU
+(loop_cpu_s, pump_cpu_s, osc_cpu_s, buffer_cpu_s, and the model bench's `cpu
+seconds` line).
 
 The slow corner's static error under mismatch stays unmet. The divider drive
 moves every slow point by about −8.5 ps, and the spread of about 6 ps sigma is
-common to the three points, so the worst point reaches −35.8 ps at three sigma
+common to the three points, so the worst point reaches −36.0 ps at three sigma
 (`doc/notes/pump-mismatch-slow.md`).
 
 The jitter row, the monitor rows, the flow rows and the layout are not built
-yet. The cp, cp_opamp and bias figures come from the make targets named in the
-table, run on earlier designs: the cp figure before the replica branch was
-doubled, the others before the vco_core change, which does not touch those
-blocks. `make crossings` ran each block's shortest bench on the final core at
+yet. The cp and cp_opamp figures come from the make targets named in the
+table, run on earlier designs (the cp figure before the replica branch was
+doubled), and the bias figure from `make bias-bench` on the filtered tail
+reference. `make crossings` ran each block's shortest bench on the final core at
 slow and cold, fast and hot at 1.14 V and the two passive crossings
-(`doc/records/crossings-*.txt`), except the pump bench, whose crossing record
-is of the earlier ramp-driven bench. Every block works at every crossing. At
-slow and cold the core now swings 0.734 V and the divider divides by 32.
+(`doc/records/crossings-*.txt`). @CROSSINGS@
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Until then
 `signoff run signoff/lapvane.toml` ends in `SIGNOFF OPEN`, with every unmet row,
@@ -221,7 +223,7 @@ The whole loop then starts from the same state. A start run of 22.5 ns (26 ns
 when it shows no edge in time) finds the first divided edge after 16 ns, and the
 closed run repeats it, enables the pump and
 sends a 125 MHz reference through 50 Ω with 200 ps edges, placed 100 ps ahead
-of that edge. A reference pulse before the first divided edge, and where the
+of that edge, for 40 reference cycles. A reference pulse before the first divided edge, and where the
 start run shows DN still high another after the last one before the start,
 leave the detector idle. The bench fails unless
 the first paired error is 100 ± 10 ps. Edges are paired by count, and the
@@ -244,7 +246,7 @@ unless every divided cycle holds 32 tank cycles, the first error lies within
 shift. At every corner the real-number model, with the block parameters and
 the 16-band tank table that the model bench's own runs measure in the same
 command, repeats the step from the same start. At tt it is compared with the
-27-cycle run. At slow and fast it is compared with the settling run (in percent
+40-cycle run. At slow and fast it is compared with the settling run (in percent
 of the 100 ps step) and with the check run, whose 20 ps shift it repeats (in
 percent of the shift), and model_error_pct is the larger of the two.
 

@@ -72,3 +72,27 @@ Both runs ended with exit 0 and SIGNOFF OPEN, and the second printed every figur
 The rows themselves fix most of the CPU. In the run of section 2 the runs that make the loop rows took 29 minutes and the pump's charge runs, whose 19.3 ps step limit sets their time points, about 45 minutes (three points of a warm cycle and two counted 8 ns cycles for each of 30 samples, and the nominal sweeps). The osc bench's 32 window runs, the 30 buffer samples twice (bench and fault) and the model bench twice (bench and fault) add about 31 minutes, and none of them has a step or length left that holds its figures (doc/notes/buffer-bench-cpu.md, doc/notes/model-bench-cpu.md). That is about 105 CPU-minutes at the light load of that run, and about 140 at the load of the da7a8d5 run, before the loop's preparation runs, the set-up and the tests.
 
 Tried and measured this time and not taken: one ngspice session for the runs of a pump sample (it saves only the model loads, about 3 % of a sample, because every run needs its own operating point), a shorter warm cycle in the pump's charge runs (a 5 or 6 ns lead moved a zero by up to 0.39 ps for 7 to 10 % fewer time points), a buffer start without offset at the gates (duty reads within 0.01 % from 3 ns at tt and slow, but swing and power settle with the core's bias nodes only from 13 to 15 ns), three ripple cycles (the spur moved by 1.09 dB), a first trim shorter than 24 ns and a shorter settle run in the loop bench (the slow nodes still move). Savings not made yet: the six Kvco runs of the pump's nominal run in one deck (about 3.5 s a corner), and a typical run at tt that starts from a trim carried on as the open check, which moves lock_error_ps at tt by 1.4 ps because that figure follows the start frequency at about 6 ps per MHz. A CI under 120 CPU-minutes at the load of the da7a8d5 run needs the rows' own runs to simulate less time, for example fewer pump samples' charge cycles or a shorter closed run at tt, which the rows as written do not allow.
+
+## 6 Side by side with a6c817d
+
+The budget is now held against the commit before the quiet core: the CI of the head may take no more CPU than that of a6c817d, both run on one machine in the same hour. Each commit was cloned afresh beside a read-only copy of shared/, and `bash .ci/run` ran under an empty environment (PATH, PDK_ROOT, FLOW_HOME, PYTHON_EXE, an empty HOME and CI=true) with `taskset -c 0-3` for a6c817d and `taskset -c 4-7` for 498dafe, both started within two minutes of each other at 04:04 UTC on an 8-core machine. Both ended in SIGNOFF OPEN with 17 of 26 rows met and 3 of 3 faults caught. The CPU of each bench, summed from the figures that the benches print, is given in the table below (seconds).
+
+| Bench | a6c817d | 498dafe | Change |
+|---|---|---|---|
+| loop, tt / slow / fast | 511 / 510 / 532 | 750 / 619 / 655 | +471 |
+| model, ngspice, tt / slow / fast | 56 / 53 / 56 | 157 / 123 / 186 | +301 |
+| pump, nominal and 30 samples | 1645 | 1597 | −48 |
+| osc, tt / slow / fast | 95 / 87 / 101 | 120 / 111 / 139 | +86 |
+| buffer, 30 samples | 174 | 189 | +15 |
+| fault pump_reference_doubled, model ngspice | 163 | 422 | +259 |
+| fault clk_buf_load, 30 buffer samples | 186 | 230 | +44 |
+| Whole run, user and system | 4302 | 5451 | +1149 |
+| Wall time on four cores (minutes) | 23.0 | 32.3 | |
+
+The head takes 27 % more CPU, so the budget is missed. Most of the difference is the model bench, which CI runs nine times (as its own bench, inside the loop bench and under the pump_reference_doubled fault at each corner): its tank table now takes its currents from the bias leaf, which doubled the table's CPU, and its new load runs read the vctrl load on the running tank (`doc/notes/loop-vctrl-load.md`). The loop bench's typical run grew from 27 to 40 cycles (about 120 s at tt), and the osc bench counts each tank from a settled start (`doc/notes/osc-settled-count.md`). Three attempts at paying for them are recorded, with their figures:
+
+1. The pump samples take their later zeros from one counted cycle and their own chord, and every charge run ends a nanosecond early (`doc/notes/pump-bench-cpu.md`). Side by side at slow it saved 11 % of the pump bench. In the CI pair above it saved 48 s, 3 %.
+2. Both circuit faults were checked against shorter benches. No shorter bench's row moves with either slip, so they stay (`doc/notes/fault-bench-cpu.md`).
+3. Every lever in the model bench was measured (`doc/notes/model-bench-cpu.md`, last section). The load runs read a charge that is still settling, so a shorter run moves the vctrl load by about 1 %, and the other levers save less than the 7 % spread between two runs of the same code.
+
+What would meet the budget is a model bench measured once a corner and shared by the model, loop and fault benches, which signoff does not allow, because benches share no results and nothing writes a cache.
