@@ -43,7 +43,7 @@ their reasons in `signoff/pending`.
 | Lowest frequency (GHz) | ≤ 3.92 | 3.616 | 3.511 | 3.715 | osc bench, settled count, schematic |
 | Highest frequency (GHz) | ≥ 4.08 | 4.314 | 4.224 | 4.389 | osc bench, settled count, schematic |
 | Band overlap (steps) | ≥ 0.333 | 1.28 | 1.02 | 1.52 | osc bench, settled count, schematic |
-| Kvco over the window in the 4.0 GHz band (MHz/V) | (plan 130 to 215) | 152 to 189 | 136 to 196 | 152 to 191 | `make osc-kvco` (doc/records/osc-kvco.txt), schematic |
+| Kvco over the window in the 4.0 GHz band (MHz/V) | (plan 130 to 215) | 152 to 189 | 137 to 196 | 151 to 192 | `make osc-kvco` (doc/records/osc-kvco.txt), settled count, schematic |
 | Smallest tank swing over the bands, differential peak (V) | | 0.797 | 0.747 | 0.831 | osc bench, settled count, schematic |
 | Smallest bandwidth over 3.92, 4.00 and 4.08 GHz and every lock point (MHz) | ≥ 2.0 | 3.06 | 2.59 | 3.16 | model bench, linear model on schematic blocks, vctrl load from the running tank |
 | Largest bandwidth (MHz) | ≤ 4.5 | 3.40 | 3.36 | 3.80 | model bench, linear model on schematic blocks, vctrl load from the running tank |
