@@ -121,7 +121,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages in a virtual environment (`build/venv`), builds the leaf netlists and runs the loop bench at typical, printing each simulation run as it starts and ends with its CPU, then its figures; it exits 0 when the loop locks and non-zero when the bench fails (about 26 minutes of CPU) |
+| `make loop` | installs the Python packages in a virtual environment (`build/venv`), builds the leaf netlists and runs the loop bench at typical, printing each simulation run as it starts and ends with its CPU, then its figures; it exits 0 when the loop locks and non-zero when the bench fails (750 s of CPU at tt in the CI run of 498dafe) |
 | `make test` | the same set-up, then the unit tests and `signoff run` on every configuration in `signoff/` (called by `.ci/run`) |
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2
