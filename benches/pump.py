@@ -113,6 +113,7 @@ CHARGE_TAIL    = 1e-9
 KLU            = " klu"
 CHARGE_OPTIONS = " reltol=1e-4" + KLU
 QUICK_OP       = ".options noopiter gminsteps=0"
+OP_ITERATIONS  = " itl1=1000"
 # The band is taken from the Kvco pair at 0.55 V, whose mean stands for the
 # frequency there, starting from the band that the nominal run found at each
 # corner. A band within half the least band step of the target is nearest
@@ -548,6 +549,7 @@ class Bench:
         self.cpu = 0.0
         self.quick_op = True
         self.klu = True
+        self.op_iterations = False
         self.delay = DELAY_GUESS
         self.burst = True
         self.frequencies = {}
@@ -560,26 +562,38 @@ class Bench:
         # later runs of the bench keep the full search. KLU lost the operating
         # point of one mismatch sample that the default solver finds, so a run
         # whose operating point fails with KLU is repeated without it, and the
-        # later runs keep the default solver.
+        # later runs keep the default solver. At slow_cold the delay deck's
+        # gmin stepping ran into NaN with the default 100 iterations and
+        # converged with 1000, so an operating point that the default solver
+        # also loses is searched once more with that limit. ngspice reports
+        # such a loss as "timestep too small" too, which is no stall.
         if not self.quick_op:
             body = body.replace(QUICK_OP, "")
         steps, options = (CHARGE_STEP, CHARGE_OPTIONS) if coarse else (STEP_MAX, "")
         if not self.klu:
             options = options.replace(KLU, "")
+        if self.op_iterations:
+            options += OP_ITERATIONS
         try:
             return self.attempt(name, body, control.format(step=steps[0]), outputs, options)
         except SimulationError as error:
+            lost = "operating point" in str(error).lower()
             if QUICK_OP in body:
                 print(f"pump: {name} failed from source stepping, repeated with the full "
                       "operating-point search", file=sys.stderr)
                 self.quick_op = False
                 return self.run(name, body, control, outputs, coarse)
-            if KLU in options and "operating point" in str(error).lower():
+            if KLU in options and lost:
                 print(f"pump: {name} lost its operating point with KLU, repeated with the "
                       "default solver", file=sys.stderr)
                 self.klu = False
                 return self.run(name, body, control, outputs, coarse)
-            if "timestep too small" not in str(error).lower():
+            if lost and not self.op_iterations:
+                print(f"pump: {name} lost its operating point with the default solver, repeated "
+                      f"with{OP_ITERATIONS}", file=sys.stderr)
+                self.op_iterations = True
+                return self.run(name, body, control, outputs, coarse)
+            if lost or "timestep too small" not in str(error).lower():
                 raise
             print(f"pump: {name} stalled, repeated with a {steps[1] * 1e12:.1f} ps step limit",
                   file=sys.stderr)

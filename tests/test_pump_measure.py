@@ -447,6 +447,7 @@ def bare_bench(monkeypatch, outcomes):
     bench = pump.Bench.__new__(pump.Bench)
     bench.quick_op = True
     bench.klu = True
+    bench.op_iterations = False
     calls = []
 
     def attempt(name, body, control, outputs, options=""):
@@ -512,6 +513,28 @@ def test_quick_failure_then_lost_operating_point_then_stall(monkeypatch):
     assert [pump.KLU in options for _, _, options in calls] == [True, True, False, False]
     assert pump.QUICK_OP in calls[0][0] and pump.QUICK_OP not in calls[1][0]
     assert calls[3][1].endswith(str(pump.CHARGE_STEP[1]))
+
+
+def test_lost_operating_point_without_klu_repeats_with_more_iterations(monkeypatch):
+    lost = pump.SimulationError("delay: Error: Transient op failed, timestep too small; "
+                                "Error: The operating point could not be simulated successfully.")
+    bench, calls = bare_bench(monkeypatch, [lost, lost, "log", "next"])
+    assert bench.run("delay", "R1 a 0 1k\n", "tran 10p 1n 0 {step}", [], coarse=True) == "log"
+    assert [pump.KLU in options for _, _, options in calls] == [True, False, False]
+    assert [pump.OP_ITERATIONS in options for _, _, options in calls] == [False, False, True]
+    assert all(control.endswith(str(pump.CHARGE_STEP[0])) for _, control, _ in calls)
+    assert bench.run("charge", "R1 a 0 1k\n", "tran 10p 1n 0 {step}", [], coarse=True) == "next"
+    assert pump.OP_ITERATIONS in calls[3][2] and pump.KLU not in calls[3][2]
+
+
+def test_operating_point_lost_with_more_iterations_is_raised(monkeypatch):
+    lost = pump.SimulationError("delay: Error: Transient op failed, timestep too small; "
+                                "Error: The operating point could not be simulated successfully.")
+    bench, calls = bare_bench(monkeypatch, [lost, lost, lost, "log"])
+    with pytest.raises(pump.SimulationError, match="operating point"):
+        bench.run("delay", "R1 a 0 1k\n", "tran 10p 1n 0 {step}", [], coarse=True)
+    assert len(calls) == 3
+    assert not any(control.endswith(str(pump.CHARGE_STEP[1])) for _, control, _ in calls)
 
 
 def test_last_failure_is_raised(monkeypatch):
