@@ -105,9 +105,11 @@ table, run on earlier designs: the cp figure before the replica branch was
 doubled, the others before the vco_core change, which does not touch those
 blocks. `make crossings` ran each block's shortest bench on the final core at
 slow and cold, fast and hot at 1.14 V and the two passive crossings
-(`doc/records/crossings-*.txt`), except the pump bench, whose crossing record
-is of the earlier ramp-driven bench. Every block works at every crossing. At
-slow and cold the core now swings 0.734 V and the divider divides by 32.
+(`doc/records/crossings-*.txt`). Every block works at every crossing. The
+pump bench's record fails at slow_cold and slow_passives, because its sine
+drives cml2cmos with about half the swing of div2_cml
+(`doc/notes/pump-crossing-drive.md`). At slow and cold the core now swings
+0.734 V and the divider divides by 32.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Until then
 `signoff run signoff/lapvane.toml` ends in `SIGNOFF OPEN`, with every unmet row,
