@@ -109,7 +109,11 @@ table, run on earlier designs (the cp figure before the replica branch was
 doubled), and the bias figure from `make bias-bench` on the filtered tail
 reference. `make crossings` ran each block's shortest bench on the final core at
 slow and cold, fast and hot at 1.14 V and the two passive crossings
-(`doc/records/crossings-*.txt`). @CROSSINGS@
+(`doc/records/crossings-*.txt`). Every block works at every crossing, and at
+slow and cold the divider divides by 32. The pump bench fails at slow_cold and
+slow_passives, because its 2 GHz sine drives cml2cmos with about half the swing
+that div2_cml gives, so the converter misses edges there
+(`doc/notes/pump-crossing-drive.md`, listed in `signoff/pending`). @OSC@
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Until then
 `signoff run signoff/lapvane.toml` ends in `SIGNOFF OPEN`, with every unmet row,
