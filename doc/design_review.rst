@@ -394,6 +394,26 @@ slow and cold, and it is mended.
        smallest swing, and the divider bench divides by 31.99 to 32.01 with
        0.502 V at the divider (``doc/records/crossings-osc.txt`` and
        ``crossings-divider.txt``, schematic).
+   * - X2
+     - The pump bench drives cml2cmos with about half of div2_cml's swing
+     - The first crossing run of the divider-driven pump bench failed at
+       slow_cold (no fb edge, after an operating point lost to NaN) and at
+       slow_passives (fb 509 ps early in every second cycle). The bench's
+       sine gives 0.17 V peak at the converter's input against 0.28 to
+       0.34 V from div2_cml on the tank, so cml2cmos misses edges there.
+       The bench of a6c817d fails the same way.
+     - medium
+     - A run whose operating point the default solver loses is repeated
+       with itl1=1000. The drive itself is not mended yet: matched to
+       div2_cml's swing at each corner it ran through every corner and
+       crossing in scratch runs, but it moves the tt, slow and fast figures
+       by up to 0.25 ps and 0.9 dB and needs its samples rerun. Listed as
+       pump_bench_drive in ``signoff/pending``. Note
+       ``doc/notes/pump-crossing-drive.md``.
+     - ``make crossings-pump.py`` (``doc/records/crossings-pump.txt``,
+       schematic): passes at fast_hot_low and fast_passives, fails at
+       slow_cold and slow_passives. The divider bench divides by 32 at
+       every crossing (``crossings-divider.txt``).
 
 5 Findings on the corners
 =========================
