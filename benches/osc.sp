@@ -139,6 +139,8 @@ let gain_mode     = 1.4
 let gain_gate     = 1.3
 let coil          = 1.2e-9
 let kick_width    = 50e-12
+let held_bound    = 1e-4
+let nudges_most   = 4
 
 * Vectors made while the constants plot is current outlive every run.
 let failed       = 0
@@ -235,6 +237,12 @@ if tail_start <= 0 | gate_bias[0] <= 0 | gate_bias[1] <= 0 | gate_bias[2] <= 0
   quit 1
 end
 let gate_start = gate_bias
+let held_cm    = cm_start
+let held_tail  = tail_start
+let held_gate  = gate_start
+let nudges     = 0
+let start_now  = 0*vector(5)
+let start_set  = 0*vector(5)
 
 * -----------------------------------------------------------------------------
 * Sweep
@@ -246,7 +254,7 @@ while k < runs
   let vnow = run_vctrl[k]
 
   * start extrapolated along the sweep
-  if tries = 0 & k >= 2 & k < window_runs & k <> 16 & k <> 17
+  if tries = 0 & nudges = 0 & k >= 2 & k < window_runs & k <> 16 & k <> 17
     let cm_start      = 2*state_cm[k-1] - state_cm[k-2]
     let tail_start    = 2*state_tail[k-1] - state_tail[k-2]
     let gate_start[0] = 2*state_gate1[k-1] - state_gate1[k-2]
@@ -286,6 +294,38 @@ while k < runs
     tran 5p $&t_stop 0 4.9p
     let t_end = time[length(time)-1]
   end
+
+  * When source stepping fails, ngspice finds the operating point by a
+  * transient that drops every .ic, and the run then starts from the DC
+  * values. That run is not measured. Its start is moved halfway back to
+  * the last start that held, up to four times, and the run is made again.
+  let start_now[0] = v(la)[0]
+  let start_now[1] = v(xvco.tail)[0]
+  let start_now[2] = v(xvco.ga1)[0]
+  let start_now[3] = v(xvco.ga2)[0]
+  let start_now[4] = v(xvco.ga3)[0]
+  let start_set[0] = cm_start
+  let start_set[1] = tail_start
+  let start_set[2] = gate_start[0]
+  let start_set[3] = gate_start[1]
+  let start_set[4] = gate_start[2]
+  if vecmax(abs(start_now - start_set)) > held_bound
+    if nudges < nudges_most
+      echo "osc: the operating point of band $&code at vctrl $&vnow dropped its start, moved halfway back"
+      let nudges     = nudges + 1
+      let cm_start   = (cm_start + held_cm)/2
+      let tail_start = (tail_start + held_tail)/2
+      let gate_start = (gate_start + held_gate)/2
+      destroy all
+      continue
+    end
+    echo "osc: the operating point of band $&code at vctrl $&vnow drops its start"
+    let failed = 1
+  end
+  let nudges    = 0
+  let held_cm   = cm_start
+  let held_tail = tail_start
+  let held_gate = gate_start
 
   * eight cycles from 1.2 ns, and each half of them
   let t_first = 0
