@@ -68,3 +68,27 @@ The lowest and highest frequencies moved up by 7 to 26 MHz. The smallest swing, 
 By hand (`benches/handrun.py`, scratch record) the new deck passes at slow_cold with a largest drift of 0.079 MHz, after 55 repeated runs and 192 s of CPU, and reads fmin_ghz 3.53611, fmax_ghz 4.29273, overlap_steps 1.13862 and swing_min_v 0.502364. The old deck's record (doc/records/crossings-osc.txt) gives 4.25441 GHz and 0.734 V there, so the cold corner moved most. Before the kick was scaled, 23 of its 32 counts drifted 0.20 to 0.35 MHz with every start within 0.7 mV: in a 10 ns run (band 7, 0.85 V) the kick left the swing about 1 % low, the swing grew for about 3 ns, and the frequency fell 0.5 MHz with it. The state before the kick scaling also passed at fast_hot_low (largest drift 0.049 MHz). `make crossings` was not rerun.
 
 The bench fails in the following scratch copies of the new deck at tt. With the old start (DC values and a 5 mA kick) and the new count, every band drifts 0.49 to 4.1 MHz over the count and runs 80 to 108 mV off its start. With the tail forced under a missing name, ngspice stops on the `.ic` line. With 8 uA into the core's current pin, no band sustains its swing, and with cml2cmos fed from la and lb, every band divides by 1.0000.
+
+## 4 Dropped start at slow_cold
+
+On the final core (filtered tail reference, 15:1 tail mirror) `benches/handrun.py benches/osc.sp slow_cold` failed. Band 2 at 0.85 V drifted -0.55 MHz over its count and ran 6.1 mV off its start, band 1 at 0.85 V drifted 3.8 MHz and ran 65 mV off, and band 9 at 0.25 V drifted -0.90 MHz and ran 26 mV off. Band 11 at 0.25 V, which started from band 9's state, was still 1.2 mV off after its repeats.
+
+The start iteration itself did not diverge. At a few start values source stepping fails on the operating point, and ngspice then finds it by a transient that drops every `.ic`. Such a run starts from the DC values (la at 0.553 V and the tail at 0.025 V against starts of 0.628 V and 0.165 V, band 9 at 0.25 V) and reads 16 to 36 MHz low with the gate pairs 44 to 56 mV above their bias, as the first run from the DC values does. The bench took that run's means as the next start, and the repeats ran out before the state had come back. This was found with a scratch copy of the deck that printed the start and the means of every run. It failed source stepping three times, and three runs started from the DC values, one each in band 9 at 0.25 V and bands 2 and 1 at 0.85 V.
+
+The bench now reads la, the tail and the three gate pairs at the first time point of each run. Where one lies more than 0.1 mV from its start, the run is not measured, its start is moved halfway back to the last start that held, and the run is made again, up to four times before the bench fails. No limit or check was changed. A scratch copy at tt with the bound set below zero printed the failure at band 0 after four moves, and was stopped there.
+
+With the fix (commit "Make the osc bench repeat a run whose operating point dropped its start values") the bench passes at slow_cold by hand (`benches/handrun.py benches/osc.sp slow_cold`, schematic). Five operating points dropped their start (band 9 and twice band 13 at 0.25 V, band 9 at 0.85 V) and each was caught. The largest drift was 0.096 MHz, the largest start offset 0.69 mV, and 54 runs were repeated. It reads fmin_ghz 3.53612, fmax_ghz 4.2929, overlap_steps 1.13761 and swing_min_v 0.500296, with an osc_cpu_s of 226.62 alongside two other runs.
+
+No operating point dropped its start at tt, slow or fast, so the figures of `signoff sim signoff/lapvane.toml osc --corner CORNER -j 1` (with `--out build/signoff/osc_CORNER`, schematic) are those of CI on this core.
+
+| Figure | tt CI | tt fix | slow CI | slow fix | fast CI | fast fix |
+|---|---|---|---|---|---|---|
+| fmin_ghz | 3.61563 | 3.61563 | 3.51094 | 3.51094 | 3.71512 | 3.71512 |
+| fmax_ghz | 4.31405 | 4.31405 | 4.22419 | 4.22419 | 4.38855 | 4.38855 |
+| overlap_steps | 1.27595 | 1.27595 | 1.02406 | 1.02406 | 1.52463 | 1.52463 |
+| swing_min_v | 0.79699 | 0.79699 | 0.746636 | 0.746636 | 0.831427 | 0.831427 |
+| osc_cpu_s | 120 | 105.66 | 111 | 92.58 | 139 | 129.65 |
+
+The three corners ran two at a time beside other runs on the machine. No run was added there, and the check of the first time point reads five values a run, so the lower osc_cpu_s is not a saving of the deck.
+
+`make crossings-osc.sp` on the fix (doc/records/crossings-osc.txt, schematic) passes at all four crossings. Only slow_cold dropped a start, at the same five points as by hand, and it read the same figures. The largest drift over a count was 0.096 MHz at slow_cold, 0.091 MHz at fast_hot_low, 0.029 MHz at slow_passives and 0.080 MHz at fast_passives, with 54, 11, 10 and 11 runs repeated and osc_cpu_s of 238.81, 93.32, 107.66 and 116.72.
