@@ -77,7 +77,7 @@ The start iteration itself did not diverge. At a few start values source steppin
 
 The bench now reads la, the tail and the three gate pairs at the first time point of each run. Where one lies more than 0.1 mV from its start, the run is not measured, its start is moved halfway back to the last start that held, and the run is made again, up to four times before the bench fails. No limit or check was changed. A scratch copy at tt with the bound set below zero printed the failure at band 0 after four moves, and was stopped there.
 
-With the fix (commit "Make the osc bench repeat a run whose operating point dropped its start values") the bench passes at slow_cold by hand (`benches/handrun.py benches/osc.sp slow_cold`, schematic). Five operating points dropped their start (band 9 and twice band 13 at 0.25 V, band 9 at 0.85 V) and each was caught. The largest drift was 0.096 MHz, the largest start offset 0.69 mV, and 54 runs were repeated. It reads fmin_ghz 3.53612, fmax_ghz 4.2929, overlap_steps 1.13761 and swing_min_v 0.500296, with an osc_cpu_s of 226.62 alongside two other runs.
+With the fix (commit "Make the osc bench repeat a run whose operating point dropped its start values") the bench passes at slow_cold by hand (`benches/handrun.py benches/osc.sp slow_cold`, schematic). Four operating points dropped their start (band 9 and twice band 13 at 0.25 V, band 9 at 0.85 V), and each was caught. The largest drift was 0.096 MHz, the largest start offset 0.69 mV, and 54 runs were repeated. It reads fmin_ghz 3.53612, fmax_ghz 4.2929, overlap_steps 1.13761 and swing_min_v 0.500296, with an osc_cpu_s of 226.62 alongside two other runs.
 
 No operating point dropped its start at tt, slow or fast, so the figures of `signoff sim signoff/lapvane.toml osc --corner CORNER -j 1` (with `--out build/signoff/osc_CORNER`, schematic) are those of CI on this core.
 
@@ -91,4 +91,4 @@ No operating point dropped its start at tt, slow or fast, so the figures of `sig
 
 The three corners ran two at a time beside other runs on the machine. No run was added there, and the check of the first time point reads five values a run, so the lower osc_cpu_s is not a saving of the deck.
 
-`make crossings-osc.sp` on the fix (doc/records/crossings-osc.txt, schematic) passes at all four crossings. Only slow_cold dropped a start, at the same five points as by hand, and it read the same figures. The largest drift over a count was 0.096 MHz at slow_cold, 0.091 MHz at fast_hot_low, 0.029 MHz at slow_passives and 0.080 MHz at fast_passives, with 54, 11, 10 and 11 runs repeated and osc_cpu_s of 238.81, 93.32, 107.66 and 116.72.
+`make crossings-osc.sp` on the fix (doc/records/crossings-osc.txt, schematic) passes at all four crossings. Only slow_cold dropped a start, at the same four points as by hand, and it read the same figures. The largest drift over a count was 0.096 MHz at slow_cold, 0.091 MHz at fast_hot_low, 0.029 MHz at slow_passives and 0.080 MHz at fast_passives, with 54, 11, 10 and 11 runs repeated and osc_cpu_s of 238.81, 93.32, 107.66 and 116.72.
