@@ -389,11 +389,12 @@ slow and cold, and it is mended.
        keep the loop bench's start still. Notes
        ``doc/notes/vco-pair-threshold-cold.md`` and
        ``doc/notes/vco-bias-settling.md``.
-     - ``make crossings`` on the final core: the osc bench at slow and cold
-       reads 3.529 to 4.254 GHz, 1.11 steps of overlap and 0.734 V of
-       smallest swing, and the divider bench divides by 31.99 to 32.01 with
-       0.502 V at the divider (``doc/records/crossings-osc.txt`` and
-       ``crossings-divider.txt``, schematic).
+     - ``make crossings`` on the core with its filtered tail reference: the
+       osc bench at slow and cold reads 3.536 to 4.293 GHz, 1.14 steps of
+       overlap and 0.500 V of smallest swing on its settled count, and the
+       divider bench divides by 32.00 to 32.003 with 0.501 V at the divider
+       (``doc/records/crossings-osc.txt`` and ``crossings-divider.txt``,
+       schematic).
    * - X2
      - The pump bench drives cml2cmos with about half of div2_cml's swing
      - The first crossing run of the divider-driven pump bench failed at
