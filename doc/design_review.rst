@@ -364,7 +364,8 @@ that the supply and temperature ranges allow (``make crossings``, records
 ``doc/records/crossings-*.txt``): slow and cold (ss, 1.14 V, −40 °C), fast and
 hot at low supply (ff, 1.14 V, 125 °C), and passives against transistors (ss
 with res and cap bcs, ff with res and cap wcs). One block stopped working at
-slow and cold, and it is mended.
+slow and cold, and it is mended. The pump bench's own clock drive fails at two
+crossings, and it is listed.
 
 .. list-table:: Findings at the crossings
    :header-rows: 1
