@@ -80,6 +80,9 @@ the lock point (0.462 pF at slow, 0.675 pF at fast). The model differs from the
 settling runs by 10.84 % (slow) and 3.27 % (fast), and from the check runs by
 3.49 % and 3.25 % of the shift. The pump bench measures a source-to-fb delay
 of 370, 519 and 266 ps at tt, slow and fast.
+A clean-clone CI run of 5b6bb22 (the crossing repairs of the osc and pump
+benches and the documents on top of 498dafe) on all eight cores printed the same
+figure for every row, in 23.7 minutes and 86.6 CPU-minutes.
 
 CPU is compared side by side on one machine in the same hour, because it moves
 by more than a factor of two between machines and hours. The CI runs of
