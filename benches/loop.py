@@ -582,10 +582,10 @@ def kvco_run(setup, band, start, tag):
 
 
 def model_bench():
-    """The model bench's module, whose runs measure the load on vctrl."""
+    """The model bench's module, or None where the tree does not hold it."""
     path = os.path.join(ROOT, "benches", "model.py")
     if not os.path.exists(path):
-        raise kit.SimulationError("the model bench is not in this tree, so the load on vctrl is not measured")
+        return None
     specification = importlib.util.spec_from_file_location("model_bench", path)
     blocks = importlib.util.module_from_spec(specification)
     specification.loader.exec_module(blocks)
@@ -609,9 +609,12 @@ def oscillator_fit(setup, band, vctrl, frequency, trim):
                                   f"{f_high / 1e9:.6f} GHz at {v_low:.4f}, {vctrl:.4f} and {v_high:.4f} V, "
                                   "which do not rise with vctrl")
     progress("load runs on vctrl started")
+    blocks = model_bench()
+    if blocks is None:
+        raise kit.SimulationError("the model bench is not in this tree, so the load on vctrl is not measured")
     mark = cpu_seconds()
     try:
-        total, core = model_bench().Bench().vctrl_load(band, (vctrl,))[vctrl]
+        total, core = blocks.Bench().vctrl_load(band, (vctrl,))[vctrl]
     finally:
         progress(f"load runs on vctrl ended, {cpu_seconds() - mark:.1f} s CPU")
     print(f"loop: vctrl carries {total * 1e12:.4f} pF at {vctrl:.4f} V, {core * 1e12:.4f} pF of it "
@@ -1044,12 +1047,9 @@ def model_setup(setup, band):
     between the model bench's three control voltages. The step run starts
     with the tank running, so start_s is zero.
     """
-    path = os.path.join(ROOT, "benches", "model.py")
-    if not os.path.exists(path):
+    blocks = model_bench()
+    if blocks is None:
         return None, "the model bench is not in this tree"
-    specification = importlib.util.spec_from_file_location("model_bench", path)
-    blocks = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(blocks)
     try:
         blocks.build_model()
     except blocks.ModelMissing as error:

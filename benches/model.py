@@ -250,6 +250,15 @@ def table_walk(last=None):
     return [(band, points) for band, points in walk if low <= band <= high]
 
 
+def running_edges(time, difference, stop, band, vctrl):
+    """Zero crossings of a tank run whose swing holds up to stop."""
+    try:
+        measure.sustained_swing(time, difference, stop, SWING_SPAN, SWING_LEAST)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"band {band} at {vctrl} V does not sustain: {error}") from error
+    return measure.crossings(time, difference, 0.0)
+
+
 def load_band(cases, vmid):
     """Band of the lock point at LOAD_TARGET that lies nearest vmid, among the lock cases."""
     at_target = [case for case in cases if math.isclose(case[0], LOAD_TARGET, rel_tol=1e-9)]
@@ -502,11 +511,7 @@ class Bench:
                 data = self.waveform(name, names, LOAD_STOP)
                 time = list(data["time"])
                 difference = list(data["v(la)"] - data["v(lb)"])
-                try:
-                    measure.sustained_swing(time, difference, LOAD_STOP, SWING_SPAN, SWING_LEAST)
-                except measure.MeasureError as error:
-                    raise measure.MeasureError(f"band {band} at {point} V does not sustain: {error}") from error
-                edges = measure.crossings(time, difference, 0.0)
+                edges = running_edges(time, difference, LOAD_STOP, band, point)
                 voltage = list(data["v(vctrl)"])
                 total = measure.step_capacitance(time, voltage, list(-data["i(vctrl)"]), edges,
                                                  LOAD_AT, LOAD_STOP, LOAD_WINDOW)
@@ -607,11 +612,7 @@ class Bench:
         data = self.waveform(name, names, stop)
         time = data["time"]
         difference = data["v(la)"] - data["v(lb)"]
-        try:
-            measure.sustained_swing(list(time), list(difference), stop, SWING_SPAN, SWING_LEAST)
-        except measure.MeasureError as error:
-            raise measure.MeasureError(f"band {band} at {vctrl} V does not sustain: {error}") from error
-        edges = measure.crossings(list(time), list(difference), 0.0)
+        edges = running_edges(list(time), list(difference), stop, band, vctrl)
         frequency = measure.frequency(edges, COUNT_FROM, stop)
         running = running_state(data, edges)
         running["currents"] = [measure.mean(list(time), list(data[f"i(vi{source})"]), edges[-5], edges[-1])
