@@ -62,6 +62,13 @@ signoff: netlist model-sim
 loop: setup netlist
 	$(PYTHON) benches/handrun.py --follow benches/loop.py tt
 
+# the noise bench at tt with the budget by source, and its phase noise plot
+.PHONY: noise
+noise: setup netlist
+	signoff sim $(CONFIG) noise --corner tt -j 1 --out build/signoff/noise_tt
+	$(PYTHON) benches/plot_noise.py build/signoff/noise_tt/spec/noise/tt/noise_spectra.txt doc/phase_noise_tt.png \
+	    "schematic, make noise"
+
 # recorded in doc/records/, failures too
 bias-bench cp-bench startup-bench pfd-bench divider-bench refbuf-bench: %-bench: setup netlist
 	@mkdir -p doc/records

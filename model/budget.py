@@ -107,3 +107,151 @@ def on_grid(frequency, density):
     if not np.all(np.diff(frequency) > 0) or frequency[0] <= 0:
         raise BudgetError("frequencies must be positive and increase")
     return np.exp(np.interp(np.log(GRID), np.log(frequency), np.log(density)))
+
+
+# -----------------------------------------------------------------------------
+# Loop transfer functions
+# -----------------------------------------------------------------------------
+
+def loop_gain(lock):
+    """Open-loop gain G(s) = Icp/2pi * Z(s) * 2pi Kvco/s / N as a control transfer function.
+
+    The detector's half-period sampling delay is applied by loop_response,
+    because a rational function cannot hold it.
+    """
+    import control
+
+    series = lock.c1 * lock.c2 / (lock.c1 + lock.c2)
+    impedance = control.tf([lock.r1 * lock.c1, 1.0], [lock.r1 * series * (lock.c1 + lock.c2), lock.c1 + lock.c2, 0.0])
+    oscillator = control.tf([2 * math.pi * lock.kvco], [1.0, 0.0])
+    return lock.icp / (2 * math.pi) * impedance * oscillator / lock.n
+
+
+def loop_response(lock, frequency):
+    """Open-loop gain with the sampling delay, and the closed-loop low- and high-pass, at frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    omega = 2 * math.pi * frequency
+    gain = loop_gain(lock)(1j * omega) * np.exp(-1j * omega / (2 * lock.f_ref))
+    return gain, gain / (1 + gain), 1 / (1 + gain)
+
+
+def r1_source(lock):
+    """Thermal noise of R1 as the open-loop voltage it gives at vctrl.
+
+    R1's source sees C1 in series and C2 across vctrl, so vctrl takes
+    C1/(C1+C2) of it below the pole of R1 and the series capacitance.
+    """
+    kelvin = lock.temperature + 273.15
+    series = lock.c1 * lock.c2 / (lock.c1 + lock.c2)
+    division = lock.c1 / (lock.c1 + lock.c2) / np.abs(1 + 2j * math.pi * GRID * lock.r1 * series)
+    return Source("R1", "loop_filter R1", "vctrl", GRID, 4 * BOLTZMANN * kelvin * lock.r1 * division ** 2)
+
+
+def output_phase(source, lock, frequency):
+    """Closed-loop phase noise of the output (rad^2/Hz) that one source gives at frequency."""
+    _, low_pass, high_pass = loop_response(lock, frequency)
+    density = np.exp(np.interp(np.log(frequency), np.log(source.frequency),
+                               np.log(np.maximum(source.density, 1e-300))))
+    if source.kind == "timing":
+        return (2 * math.pi * lock.f_out) ** 2 * density * np.abs(low_pass) ** 2
+    if source.kind == "phase":
+        return density * np.abs(high_pass) ** 2
+    return density * (lock.kvco / frequency) ** 2 * np.abs(high_pass) ** 2
+
+
+def free_running(sources, frequency):
+    """Free-running phase noise (rad^2/Hz) of the oscillator's own sources at frequency."""
+    total = np.zeros_like(np.asarray(frequency, dtype=float))
+    for source in sources:
+        if source.kind == "phase":
+            total += np.exp(np.interp(np.log(frequency), np.log(source.frequency),
+                                      np.log(np.maximum(source.density, 1e-300))))
+    return total
+
+
+# -----------------------------------------------------------------------------
+# Integrated jitter
+# -----------------------------------------------------------------------------
+
+BAND = (1e4, 40e6)          # integration band of the jitter row, Hz
+POINTS_PER_DECADE = 200
+
+
+def integration_grid(band=BAND):
+    low, high = band
+    if not 0 < low < high:
+        raise BudgetError(f"the band {band} is not increasing and positive")
+    count = int(math.ceil(POINTS_PER_DECADE * math.log10(high / low))) + 1
+    return np.logspace(math.log10(low), math.log10(high), count)
+
+
+def integrate(frequency, density):
+    """Integral of a one-sided density over frequency, trapezoid on the given points."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    return float(np.sum(0.5 * (density[1:] + density[:-1]) * np.diff(frequency)))
+
+
+def jitter(sources, lock, band=BAND):
+    """rms output jitter in seconds over band, in all and for each source, with their spectra."""
+    if not sources:
+        raise BudgetError("no noise source to integrate")
+    names = [source.name for source in sources]
+    if len(set(names)) != len(names):
+        raise BudgetError("two sources share a name")
+    frequency = integration_grid(band)
+    spectra = {source.name: output_phase(source, lock, frequency) for source in sources}
+    scale = 1 / (2 * math.pi * lock.f_out)
+    shares = {name: math.sqrt(integrate(frequency, density)) * scale for name, density in spectra.items()}
+    total = math.sqrt(sum(share ** 2 for share in shares.values()))
+    return total, shares, frequency, spectra
+
+
+def single_sideband(density):
+    """L(f) in dBc/Hz of a one-sided phase density, small-angle."""
+    return 10 * np.log10(np.asarray(density, dtype=float) / 2)
+
+
+def figure_of_merit(jitter_s, power_w):
+    """Jitter-power figure of merit, 10 log10((jitter / 1 s)^2 * power / 1 mW), dB."""
+    if not (jitter_s > 0 and power_w > 0):
+        raise BudgetError("the figure of merit needs a positive jitter and power")
+    return 10 * math.log10(jitter_s ** 2 * power_w / 1e-3)
+
+
+# -----------------------------------------------------------------------------
+# Spectra file
+# -----------------------------------------------------------------------------
+
+def write_spectra(path, frequency, spectra, groups, free):
+    """Output phase noise of every source, with the total and the free-running oscillator, tab-separated."""
+    names = list(spectra)
+    total = sum(spectra.values())
+    with open(path, "w") as handle:
+        handle.write("\t".join(["frequency", "total", "free running"] + names) + "\n")
+        handle.write("\t".join(["group", "-", "-"] + [groups[name] for name in names]) + "\n")
+        for k, f in enumerate(frequency):
+            values = [f, total[k], free[k]] + [spectra[name][k] for name in names]
+            handle.write("\t".join(f"{value:.6e}" for value in values) + "\n")
+
+
+def read_spectra(path):
+    """Frequency, total, free-running and {name: (group, density)} from a spectra file."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise BudgetError(f"cannot read {path}: {error}") from error
+    if len(lines) < 4:
+        raise BudgetError(f"{path} holds no spectra")
+    header, groups = lines[0].split("\t"), lines[1].split("\t")
+    if header[:3] != ["frequency", "total", "free running"] or groups[0] != "group" or len(groups) != len(header):
+        raise BudgetError(f"{path} does not begin with the spectra header")
+    try:
+        rows = np.array([[float(value) for value in line.split("\t")] for line in lines[2:]])
+    except ValueError as error:
+        raise BudgetError(f"{path}: {error}") from error
+    if rows.ndim != 2 or rows.shape[1] != len(header) or not np.all(np.isfinite(rows)):
+        raise BudgetError(f"{path} has rows of the wrong length or values that are not finite")
+    sources = {name: (groups[k], rows[:, k]) for k, name in enumerate(header) if k >= 3}
+    return rows[:, 0], rows[:, 1], rows[:, 2], sources
