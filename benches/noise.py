@@ -27,8 +27,7 @@ from kit import SimulationError  # noqa: E402
 F_OUT       = 4.0e9
 F_REF       = 125e6
 FILTER_SPAN = (1e4, 1e8)
-REPORT_AT   = {"free_1mhz": 1e6, "free_10mhz": 10e6, "inband_100khz": 1e5}
-SPECTRA     = "noise_spectra.txt"
+WORST       = {"sources": "noise_sources.json", "spectra": "noise_spectra.txt"}
 
 
 # -----------------------------------------------------------------------------
@@ -97,32 +96,6 @@ def lock_points(bench):
 # Main
 # -----------------------------------------------------------------------------
 
-def report(sources, lock, folder):
-    """Prints the budget and writes the output spectra of every source."""
-    total, shares, frequency, spectra = budget.jitter(sources, lock)
-    for source in sources:
-        print(f"noise: {source.name:<24} {source.group:<28} {shares[source.name] * 1e15:8.1f} fs rms",
-              file=sys.stderr)
-    groups = {}
-    for source in sources:
-        groups[source.group] = groups.get(source.group, 0.0) + shares[source.name] ** 2
-    for group, variance in groups.items():
-        print(f"noise: group {group:<34} {math.sqrt(variance) * 1e15:8.1f} fs rms, "
-              f"{variance / total ** 2 * 100:5.1f} % of the variance", file=sys.stderr)
-
-    free = budget.free_running(sources, np.array([REPORT_AT["free_1mhz"], REPORT_AT["free_10mhz"]]))
-    in_band = sum(budget.output_phase(source, lock, np.array([REPORT_AT["inband_100khz"]]))
-                  for source in sources)
-    print(f"noise: free-running oscillator {budget.single_sideband(free[0]):.1f} dBc/Hz at 1 MHz, "
-          f"{budget.single_sideband(free[1]):.1f} dBc/Hz at 10 MHz; locked {budget.single_sideband(in_band)[0]:.1f} "
-          "dBc/Hz at 100 kHz", file=sys.stderr)
-
-    budget.write_spectra(os.path.join(folder, SPECTRA), frequency, spectra,
-                         {source.name: source.group for source in sources},
-                         budget.free_running(sources, frequency))
-    return total
-
-
 def judge(bench, lock):
     """Jitter of one lock point, with its budget printed."""
     print(f"noise: lock at band {lock.band}, vctrl {lock.vctrl:.4f} V, Kvco {lock.kvco / 1e6:.1f} MHz/V, "
@@ -132,10 +105,11 @@ def judge(bench, lock):
     bandwidth, margin = linear.loop_figures(lock.icp, lock.kvco, lock.r1, lock.c1, lock.c2, lock.n, lock.f_ref)
     print(f"noise: loop {bandwidth / 1e6:.3f} MHz, {margin:.1f} deg", file=sys.stderr)
     sources = noise_edges.sources(bench, lock) + noise_tank.sources(bench, lock) + [budget.r1_source(lock)]
-    folder = os.path.join(bench.folder, f"band{lock.band}")
-    os.makedirs(folder, exist_ok=True)
-    total = report(sources, lock, folder)
-    print(f"noise: band {lock.band} jitter {total * 1e12:.4f} ps rms from 10 kHz to 40 MHz", file=sys.stderr)
+    budget.write_sources(os.path.join(bench.folder, f"sources_band{lock.band}.json"), lock, sources)
+    total, frequency, spectra = budget.report(sources, lock, sys.stderr)
+    budget.write_spectra(os.path.join(bench.folder, f"spectra_band{lock.band}.txt"), frequency, spectra,
+                         {source.name: source.group for source in sources},
+                         budget.free_running(sources, frequency))
     return total
 
 
@@ -144,7 +118,10 @@ def main():
     try:
         results = {lock.band: judge(bench, lock) for lock in lock_points(bench)}
         worst = max(results, key=results.get)
-        shutil.copy(os.path.join(bench.folder, f"band{worst}", SPECTRA), os.path.join(bench.folder, SPECTRA))
+        for name in (f"sources_band{worst}.json", f"spectra_band{worst}.txt"):
+            shutil.copy(os.path.join(bench.folder, name), os.path.join(bench.folder, WORST[name.split("_")[0]]))
+        print(f"noise: band {worst} is the worst of bands " + ", ".join(f"{band} ({value * 1e12:.4f} ps)"
+              for band, value in results.items()), file=sys.stderr)
         print(f"jitter_ps = {results[worst] * 1e12:.4f}")
         return 0
     finally:

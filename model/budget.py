@@ -2,7 +2,9 @@
 # budget.py    Jitter budget of the locked loop from its noise sources
 # =============================================================================
 
+import json
 import math
+import sys
 from dataclasses import dataclass
 
 import numpy as np
@@ -255,3 +257,84 @@ def read_spectra(path):
         raise BudgetError(f"{path} has rows of the wrong length or values that are not finite")
     sources = {name: (groups[k], rows[:, k]) for k, name in enumerate(header) if k >= 3}
     return rows[:, 0], rows[:, 1], rows[:, 2], sources
+
+
+# -----------------------------------------------------------------------------
+# Sources file
+# -----------------------------------------------------------------------------
+
+def write_sources(path, lock, sources):
+    """The lock point and every source's open-loop spectrum, as JSON."""
+    document = {"lock": {field: getattr(lock, field) for field in LockPoint.__dataclass_fields__},
+                "sources": [{"name": source.name, "group": source.group, "kind": source.kind,
+                             "frequency": source.frequency.tolist(), "density": source.density.tolist()}
+                            for source in sources]}
+    with open(path, "w") as handle:
+        json.dump(document, handle, indent=1)
+
+
+def read_sources(path):
+    """The lock point and the sources of a file written by write_sources."""
+    try:
+        with open(path) as handle:
+            document = json.load(handle)
+        lock = LockPoint(**document["lock"])
+        sources = [Source(entry["name"], entry["group"], entry["kind"], entry["frequency"], entry["density"])
+                   for entry in document["sources"]]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BudgetError(f"cannot read the sources of {path}: {error}") from error
+    for field in LockPoint.__dataclass_fields__:
+        value = getattr(lock, field)
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise BudgetError(f"{path}: the lock point's {field} is {value!r}")
+    return lock, sources
+
+
+# -----------------------------------------------------------------------------
+# Report
+# -----------------------------------------------------------------------------
+
+REPORT_AT = {"free": (1e6, 10e6), "in_band": 1e5}
+
+
+def report(sources, lock, stream, power=None):
+    """Prints the budget by source and group, the oscillator's and the loop's phase noise, and the total."""
+    total, shares, frequency, spectra = jitter(sources, lock)
+    for source in sources:
+        stream.write(f"budget: {source.name:<24} {source.group:<28} {shares[source.name] * 1e15:8.1f} fs rms, "
+                     f"{shares[source.name] ** 2 / total ** 2 * 100:5.1f} % of the variance\n")
+    groups = {}
+    for source in sources:
+        groups[source.group] = groups.get(source.group, 0.0) + shares[source.name] ** 2
+    for group, variance in groups.items():
+        stream.write(f"budget: group {group:<34} {math.sqrt(variance) * 1e15:8.1f} fs rms, "
+                     f"{variance / total ** 2 * 100:5.1f} % of the variance\n")
+
+    free = single_sideband(free_running(sources, np.array(REPORT_AT["free"])))
+    locked = single_sideband(sum(output_phase(source, lock, np.array([REPORT_AT["in_band"]]))
+                                 for source in sources))
+    stream.write(f"budget: free-running oscillator {free[0]:.1f} dBc/Hz at 1 MHz, {free[1]:.1f} dBc/Hz at "
+                 f"10 MHz; locked {locked[0]:.1f} dBc/Hz at 100 kHz\n")
+    stream.write(f"budget: {total * 1e12:.4f} ps rms from {BAND[0] / 1e3:g} kHz to {BAND[1] / 1e6:g} MHz "
+                 "(estimate from simulated sensitivities and device noise)\n")
+    if power is not None:
+        stream.write(f"budget: figure of merit {figure_of_merit(total, power):.1f} dB at {power * 1e3:.3f} mW\n")
+    return total, frequency, spectra
+
+
+def main(arguments):
+    if len(arguments) not in (1, 3) or (len(arguments) == 3 and arguments[1] != "--power-mw"):
+        sys.stderr.write("usage: budget.py SOURCES.json [--power-mw P]\n")
+        return 2
+    lock, sources = read_sources(arguments[0])
+    power = float(arguments[2]) * 1e-3 if len(arguments) == 3 else None
+    report(sources, lock, sys.stdout, power)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (BudgetError, ValueError) as error:
+        sys.stderr.write(f"budget: {error}\n")
+        sys.exit(1)

@@ -177,3 +177,44 @@ def test_spectra_file_reads_back_and_a_garbled_one_fails(tmp_path):
     (tmp_path / "words.txt").write_text("\n".join(lines[:3] + [lines[3].replace("e", "x", 1)] + lines[4:]) + "\n")
     with pytest.raises(budget.BudgetError):
         budget.read_spectra(tmp_path / "words.txt")
+
+
+# -----------------------------------------------------------------------------
+# Sources file and report
+# -----------------------------------------------------------------------------
+def test_sources_file_reads_back_to_the_same_budget(tmp_path):
+    sources = [flat("pump", "timing", 1e-31), flat("tank", "phase", 1e-14), budget.r1_source(lock())]
+    path = tmp_path / "sources.json"
+    budget.write_sources(path, lock(), sources)
+    read_lock, read_sources = budget.read_sources(path)
+    assert read_lock == lock()
+    assert [s.name for s in read_sources] == ["pump", "tank", "R1"]
+    assert budget.jitter(read_sources, read_lock)[0] == pytest.approx(budget.jitter(sources, lock())[0], rel=1e-12)
+
+
+def test_a_missing_or_garbled_sources_file_fails(tmp_path):
+    with pytest.raises(budget.BudgetError):
+        budget.read_sources(tmp_path / "missing.json")
+    path = tmp_path / "sources.json"
+    budget.write_sources(path, lock(), [flat("pump", "timing", 1e-31)])
+    text = path.read_text()
+    (tmp_path / "cut.json").write_text(text[: len(text) // 2])
+    with pytest.raises(budget.BudgetError):
+        budget.read_sources(tmp_path / "cut.json")
+    (tmp_path / "nan.json").write_text(text.replace('"kvco": 160000000.0', '"kvco": NaN'))
+    with pytest.raises(budget.BudgetError):
+        budget.read_sources(tmp_path / "nan.json")
+    (tmp_path / "kind.json").write_text(text.replace('"timing"', '"jitter"'))
+    with pytest.raises(budget.BudgetError):
+        budget.read_sources(tmp_path / "kind.json")
+
+
+def test_report_prints_the_total_and_the_figure_of_merit(tmp_path):
+    import io
+    stream = io.StringIO()
+    sources = [flat("tank", "phase", 1e-14, group="vco_core and coil")]
+    total, _, _ = budget.report(sources, lock(icp=1e-12), stream, power=10e-3)
+    text = stream.getvalue()
+    assert f"{total * 1e12:.4f} ps rms" in text
+    assert f"figure of merit {budget.figure_of_merit(total, 10e-3):.1f} dB at 10.000 mW" in text
+    assert "100.0 % of the variance" in text
