@@ -46,6 +46,13 @@ PUSH_FROM      = 1.5e-9
 PUSH_WINDOW    = 1e-9
 PUSH_FIT       = 0.01                  # rms residual of the settling fit, share of the pushing
 
+VARACTOR_GATES = (("xvco.ga1", "xvco.gb1"), ("xvco.ga2", "xvco.gb2"), ("xvco.ga3", "xvco.gb3"))
+GATE_CURRENT   = -10e-6                # into each gate of a group, about -50 mV through its own resistor
+GATE_STOP      = 3e-9
+GATE_FROM      = 1.5e-9
+GATE_DRIFT     = 0.05                  # of the change, between the two halves of the count
+GATE_SWEEP     = (1e3, 1e8, 20)
+
 REPORT_AT      = (1e6, 1e7)
 
 
@@ -326,6 +333,24 @@ def pushing_from_runs(plus, minus, starts, width, limit):
     return value, tau, np.asarray(ratios)
 
 
+def gate_sensitivities(frequency_changes, gate_changes):
+    """Frequency change per volt on the gates of each varactor group, Hz/V.
+
+    Each run moves every group's gates a little, because the groups share
+    their bias divider, so the sensitivities solve the runs' frequency
+    changes against the gate changes of all groups.
+    """
+    frequency_changes = np.asarray(frequency_changes, dtype=float)
+    gate_changes = np.asarray(gate_changes, dtype=float)
+    count = frequency_changes.size
+    if gate_changes.shape != (count, count) or not (np.all(np.isfinite(gate_changes))
+                                                    and np.all(np.isfinite(frequency_changes))):
+        raise measure.MeasureError("every run needs one finite frequency change and one gate change a group")
+    if np.linalg.cond(gate_changes) > 1e3:
+        raise measure.MeasureError("the runs do not move the varactor groups apart")
+    return np.linalg.solve(gate_changes, frequency_changes)
+
+
 def dbc(phase_noise):
     return 10 * math.log10(phase_noise / 2)
 
@@ -508,20 +533,34 @@ def impulse_sensitivity(bench, lock, state):
     return isf, points, cycle
 
 
-def noise_lines(bench, lock, state, values, weights):
-    """The running tank's deck with la, lb and the tail held, read through a chain of H sources."""
+def noise_lines(bench, lock, state, values, weights, gate_weights):
+    """The running tank's deck with la, lb and the tail held, read through chains of controlled sources.
+
+    sense carries the ISF-weighted sum of the held currents, gate_sense the
+    varactor gates' voltages weighted as vctrl.
+    """
     body = [line for line in bench.tank_lines(bench.tank_sources(lock.band, lock.vctrl, state))
             if not line.startswith(("Vstart", "Bstart"))]
     body += [f"Vhold_{node.replace('.', '_')} {node} 0 {values[node][0]:.6f}" for node in KICK_NODES]
-    chain = ["sense", "sense_1", "sense_2", "0"]
+    chain = ["sense"] + [f"sense_{k}" for k in range(1, len(KICK_NODES))] + ["0"]
     body += [f"Hweight_{node.replace('.', '_')} {chain[k]} {chain[k + 1]} Vhold_{node.replace('.', '_')} "
              f"{weights[node][0]:.6e}" for k, node in enumerate(KICK_NODES)]
+    gates = [(node, weight) for pair, weight in zip(VARACTOR_GATES, gate_weights) for node in pair]
+    chain = ["gate_sense"] + [f"gate_{k}" for k in range(1, len(gates))] + ["0"]
+    body += [f"Egate_{node.replace('.', '_')} {chain[k]} {chain[k + 1]} {node} 0 {weight:.6e}"
+             for k, (node, weight) in enumerate(gates)]
     body += ["Vnin    nin     0       dc 0 ac 1", "Rnin    nin     0       1k"]
     return body
 
 
-def cycle_levels(bench, lock, state, isf, points, cycle):
-    """ISF-weighted white level of the held currents at each point of the cycle, (rad/s)^2/Hz."""
+def held_noise(bench, lock, state, isf, points, cycle, gate_weights):
+    """ISF-weighted white level of the held currents at each point of the cycle, (rad/s)^2/Hz, and the
+    varactor gates' noise as vctrl noise, V^2/Hz on GRID.
+
+    The gates' noise is read at the last point of the cycle. Below the gates'
+    poles their resistors and the bias divider set it, and la and lb, held or
+    not, are AC ground to them at the offset frequencies.
+    """
     weights, scale = noise_weights(isf, points, "xvco.tail")
     start, stop, density = NOISE_SWEEP
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
@@ -535,8 +574,11 @@ def cycle_levels(bench, lock, state, isf, points, cycle):
         control += [f"noise v(sense) vnin dec {density} {start:g} {stop:g}", "setplot previous",
                     f"wrdata {name} onoise_spectrum"]
         outputs.append(name)
-    body = noise_lines(bench, lock, state, cycle, weights)
-    timed_run(bench, "tank_noise", "tank", body, control, outputs)
+    start, stop, density = GATE_SWEEP
+    control += [f"noise v(gate_sense) vnin dec {density} {start:g} {stop:g}", "setplot previous",
+                "wrdata tank_gate_noise.txt onoise_spectrum"]
+    body = noise_lines(bench, lock, state, cycle, weights, gate_weights)
+    timed_run(bench, "tank_noise", "tank", body, control, outputs + ["tank_gate_noise.txt"])
 
     # The level is read at the carrier, where flicker has died. At offset
     # frequencies the coil shorts la to lb through its 3 ohm and the coupling
@@ -549,7 +591,14 @@ def cycle_levels(bench, lock, state, isf, points, cycle):
           + " ".join(f"{np.degrees(p):.0f}" for p in points) + " deg", file=sys.stderr)
     print(f"noise_tank: the same at {BASEBAND / 1e6:g} MHz, not used, "
           + " ".join(f"{level:.3g}" for level in baseband), file=sys.stderr)
-    return np.asarray(levels)
+
+    frequency, density = tail_noise.read_spectrum(os.path.join(bench.folder, "tank_gate_noise.txt"))
+    if frequency[0] > budget.GRID[0] * 1.001 or frequency[-1] < budget.GRID[-1] * 0.999:
+        raise measure.MeasureError("tank_gate_noise.txt does not span the budget's grid")
+    gate = budget.on_grid(frequency, np.asarray(density) ** 2)
+    print(f"noise_tank: varactor gates as vctrl noise {math.sqrt(gate[60]) * 1e9:.2f} nV/rtHz at 1 MHz, "
+          f"{math.sqrt(gate[90]) * 1e9:.2f} at {budget.GRID[90] / 1e6:.1f} MHz", file=sys.stderr)
+    return np.asarray(levels), gate
 
 
 def push_lines(bench, lock, state):
@@ -563,38 +612,80 @@ def push_lines(bench, lock, state):
     return body + ["Vcore   vdd     vdd_core 0", "Ipush   0       itail   dc 0"]
 
 
-def pushing(bench, lock, state):
-    """Frequency change per tail current, Hz/A, and the running tail voltage, from runs at +-PUSH_SHARE.
+def push_command(name, stop, alters, names):
+    return alters + [f"tran {PUSH_STEP:.3e} {stop:.6e} 0 {PUSH_STEP:.3e}", "set wr_singlescale", "set wr_vecnames",
+                     "option numdgt=12", f"wrdata {name}.txt " + " ".join(names), "destroy all"]
 
-    Both runs start from the running state with their own reference, and
-    the core's current and frequency then still settle with the core's bias
-    nodes, so the ratio of their changes is fitted to its settled value.
+
+def sensitivities(bench, lock, state):
+    """Pushing (Hz/A), running tail voltage and the varactor groups' gate sensitivities (Hz/V).
+
+    The pushing runs start from the running state with their own
+    reference, and the core's current and frequency then still settle with
+    the core's bias nodes, so the ratio of their changes is fitted to its
+    settled value. Each gate run pulls GATE_CURRENT out of both gates of
+    one group and is counted against a run without it over the same cycles.
     """
     reference = state["currents"][0]
+    gates = [node for pair in VARACTOR_GATES for node in pair]
     names = ["v(la)", "v(lb)", "v(xvco.tail)", "i(vcore)"]
-    runs = {}
+    gate_names = ["v(la)", "v(lb)"] + [f"v({node})" for node in gates]
+    pulls = [f"Igate_{node.replace('.', '_')} 0 {node} dc 0" for node in gates]
+    body = push_lines(bench, lock, state) + pulls + [".options noopiter"]
+    runs, counts = {}, {}
     before = bench.cpu.get("tail", 0.0)
-    with model.Session(bench, "tail_push", "tail", push_lines(bench, lock, state) + [".options noopiter"]) \
-            as session:
+    with model.Session(bench, "tail_push", "tail", body) as session:
         for side, sign in (("plus", 1), ("minus", -1)):
             name = f"tail_push_{side}"
-            session.command(name, [f"alter ipush dc = {sign * PUSH_SHARE * reference:.6e}",
-                                   f"tran {PUSH_STEP:.3e} {PUSH_STOP:.6e} 0 {PUSH_STEP:.3e}",
-                                   "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-                                   f"wrdata {name}.txt " + " ".join(names), "destroy all"], [name + ".txt"])
+            alters = [f"alter ipush dc = {sign * PUSH_SHARE * reference:.6e}"]
+            session.command(name, push_command(name, PUSH_STOP, alters, names), [name + ".txt"])
             data = tank_waveform(bench, name, names, PUSH_STOP)
             time = list(data["time"])
             edges = model.running_edges(time, list(data["v(la)"] - data["v(lb)"]), PUSH_STOP, lock.band,
                                         lock.vctrl)
             tail = measure.mean(time, list(data["v(xvco.tail)"]), PUSH_FROM, PUSH_STOP)
             runs[side] = (edges, time, data["i(vcore)"], tail)
+        for group in range(len(VARACTOR_GATES) + 1):
+            name = f"tail_gate_{group}"
+            pulled = VARACTOR_GATES[group - 1] if group else ()
+            alters = ["alter ipush dc = 0"] + [
+                f"alter igate_{node.replace('.', '_')} dc = {GATE_CURRENT if node in pulled else 0}" for node in gates]
+            session.command(name, push_command(name, GATE_STOP, alters, gate_names), [name + ".txt"])
+            data = tank_waveform(bench, name, gate_names, GATE_STOP)
+            time = list(data["time"])
+            edges = model.running_edges(time, list(data["v(la)"] - data["v(lb)"]), GATE_STOP, lock.band,
+                                        lock.vctrl)
+            middle = 0.5 * (GATE_FROM + GATE_STOP)
+            counts[group] = (
+                [measure.frequency(edges, start, stop)
+                 for start, stop in ((GATE_FROM, GATE_STOP), (GATE_FROM, middle), (middle, GATE_STOP))],
+                [0.5 * sum(measure.mean(time, list(data[f"v({node})"]), GATE_FROM, GATE_STOP) for node in pair)
+                 for pair in VARACTOR_GATES])
     print(f"noise_tank: run tail_push took {bench.cpu['tail'] - before:.1f} s of CPU", file=sys.stderr)
+
+    # pushing
     starts = np.arange(PUSH_FROM, PUSH_STOP - PUSH_WINDOW + 1e-12, PUSH_WINDOW / 2)
     value, tau, ratios = pushing_from_runs(runs["plus"][:3], runs["minus"][:3], starts, PUSH_WINDOW, PUSH_FIT)
     print(f"noise_tank: pushing {value / 1e9:.2f} MHz/mA settled (tau {tau * 1e9:.2f} ns), read "
           + " ".join(f"{r / 1e9:.2f}" for r in ratios) + f" MHz/mA in windows of {PUSH_WINDOW * 1e9:g} ns "
           f"from {PUSH_FROM * 1e9:g} ns", file=sys.stderr)
-    return value, 0.5 * (runs["plus"][3] + runs["minus"][3])
+
+    # varactor gates
+    nominal_frequency, nominal_gates = counts[0]
+    frequency_changes, gate_changes = [], []
+    for group in range(1, len(VARACTOR_GATES) + 1):
+        changes = np.asarray(counts[group][0]) - np.asarray(nominal_frequency)
+        if abs(changes[1] - changes[2]) > GATE_DRIFT * abs(changes[0]):
+            raise measure.MeasureError(f"the frequency change of gate run {group} moves from {changes[1] / 1e6:.3f} "
+                                       f"to {changes[2] / 1e6:.3f} MHz")
+        frequency_changes.append(changes[0])
+        gate_changes.append(np.asarray(counts[group][1]) - np.asarray(nominal_gates))
+    slopes = gate_sensitivities(frequency_changes, gate_changes)
+    print("noise_tank: varactor gates move the frequency by " + ", ".join(
+        f"{slope / 1e6:.1f}" for slope in slopes) + f" MHz/V, {-np.sum(slopes) / lock.kvco:.3f} of Kvco in all; "
+          "runs moved the gates by " + "; ".join(" ".join(f"{1e3 * v:.1f}" for v in row) for row in gate_changes)
+          + " mV", file=sys.stderr)
+    return value, 0.5 * (runs["plus"][3] + runs["minus"][3]), slopes
 
 
 def tail_spectra(bench, lock, tail):
@@ -631,14 +722,16 @@ def sources(bench, lock):
     After a kick the phase keeps moving for some 20 ns while the core's bias
     nodes settle, and only the part that has arrived at the read is counted.
     The tail's ISF enters without its mean, whose share the pushing sources
-    carry with the tail current's own spectrum.
+    carry with the tail current's own spectrum. The varactor gate source is
+    the noise of the gates' bias resistors and divider as vctrl noise, each
+    group weighted by its own gate sensitivity against the lock's Kvco.
     """
     state = lock_state(bench, lock)
+    push, tail, slopes = sensitivities(bench, lock, state)
     isf, points, cycle = impulse_sensitivity(bench, lock, state)
-    levels = cycle_levels(bench, lock, state, isf, points, cycle)
+    levels, gate = held_noise(bench, lock, state, isf, points, cycle, slopes / (2 * lock.kvco))
     tank = cycle_phase_noise(levels, budget.GRID)
 
-    push, tail = pushing(bench, lock, state)
     total, quiet = tail_spectra(bench, lock, tail)
     leaf, mirror = split_shares(total, quiet)
     found = [
@@ -647,10 +740,14 @@ def sources(bench, lock):
                       pushed_phase_noise(push, budget.GRID, leaf)),
         budget.Source("tail mirror", "vco_core and coil", "phase", budget.GRID,
                       pushed_phase_noise(push, budget.GRID, mirror)),
+        budget.Source("varactor gate bias", "vco_core and coil", "vctrl", budget.GRID, gate),
     ]
     for source in found:
         levels = [float(np.interp(math.log(at), np.log(source.frequency), source.density)) for at in REPORT_AT]
-        print(f"noise_tank: {source.name}: " + ", ".join(
+        if source.kind == "vctrl":
+            levels = [level * lock.kvco ** 2 / at ** 2 for level, at in zip(levels, REPORT_AT)]
+        label = " (open loop with the lock's Kvco)" if source.kind == "vctrl" else ""
+        print(f"noise_tank: {source.name}{label}: " + ", ".join(
             (f"{dbc(level):.1f}" if level > 0 else "no") + f" dBc/Hz at {at / 1e6:g} MHz"
             for level, at in zip(levels, REPORT_AT)), file=sys.stderr)
     return found

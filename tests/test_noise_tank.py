@@ -214,6 +214,25 @@ def test_shares_of_the_tail_split_the_whole_in_either_order():
     assert np.allclose(leaf, [0.75, 0.0, 3.0])
 
 
+def test_gate_sensitivities_are_solved_through_the_shared_divider():
+    slopes = np.array([-52e6, -57e6, -54e6])
+    moves = np.array([[-0.050, 0.0, 0.0], [0.0, -0.082, -0.020], [0.0, -0.020, -0.088]])
+    found = noise_tank.gate_sensitivities(moves @ slopes, moves)
+    assert np.allclose(found, slopes, rtol=1e-9)
+    found = noise_tank.gate_sensitivities((moves @ slopes)[::-1], moves[::-1])
+    assert np.allclose(found, slopes, rtol=1e-9)
+
+
+@pytest.mark.parametrize("changes, moves", [
+    ([1e6, 2e6, 3e6], [[0.05, 0.0, 0.0], [0.1, 0.0, 0.0], [0.0, 0.0, 0.05]]),
+    ([1e6, 2e6], [[0.05, 0.0, 0.0], [0.0, 0.05, 0.0], [0.0, 0.0, 0.05]]),
+    ([1e6, math.nan, 3e6], [[0.05, 0.0, 0.0], [0.0, 0.05, 0.0], [0.0, 0.0, 0.05]]),
+])
+def test_gate_sensitivities_fail_on_bad_runs(changes, moves):
+    with pytest.raises(measure.MeasureError):
+        noise_tank.gate_sensitivities(changes, moves)
+
+
 def settling_runs(pushing, early, tau, current=0.2e-3, stop=12e-9):
     """Rising crossings of two runs whose frequency change per current settles from early to pushing."""
     time = np.arange(0, stop, 1e-13)
