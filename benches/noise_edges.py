@@ -29,6 +29,7 @@ REF_AT         = 1.49e-9      # ref_clk then crosses with div_clk, due on the th
 RUN_STOP       = 2.4e-9
 RUN_STEP       = 5e-12
 WINDOW_LEVELS  = (0.2, 0.8)
+SLOPE_SPAN     = 2e-12
 STAGE_DELAY    = 150e-12      # longest delay of one stage
 NOISE_SWEEP    = "dec 4 1k 10g"
 WHITE_FROM     = 3e9          # Hz, flicker has died out here
@@ -80,6 +81,20 @@ PATHS = {
     ],
     "feedback": pfd_path("fb", "dn"),
 }
+
+@dataclass(frozen=True)
+class Gate:
+    source: str
+    edge: tuple
+    nodes: tuple
+
+
+# AC-coupled clock gates, whose bias resistors' noise reaches the stage as a
+# voltage at its input, which the stage runs hold
+GATES = [
+    Gate("div2_cml", ("divider", "d2p-d2n"), ("xdiv2_cml.clkp", "xdiv2_cml.clkn")),
+    Gate("cml2cmos", ("divider", "xcml2cmos.firsta"), ("xcml2cmos.gatea",)),
+]
 
 # blocks of the stages, named and joined as in the top level
 BLOCKS = {
@@ -156,6 +171,17 @@ def stage_times(time, signals, stages, levels):
                                        f"{(later - times[index]) * 1e12:.0f} ps")
         later = times[index]
     return times
+
+
+def slope_at(time, value, at, span=SLOPE_SPAN):
+    """Slope of a waveform at a time, from its values span either side."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or value.shape != time.shape or not np.all(np.isfinite(value)):
+        raise measure.MeasureError("a slope needs equal finite time and value vectors")
+    if not time[0] <= at - span < at + span <= time[-1]:
+        raise measure.MeasureError(f"{at:.4g} s lies too near the ends of the run")
+    return float((np.interp(at + span, time, value) - np.interp(at - span, time, value)) / (2 * span))
 
 
 def white_level(frequency, density, start=WHITE_FROM):
@@ -447,7 +473,14 @@ def edge_run(bench, lock):
         raise measure.MeasureError(f"the pump's UP and DN switches conduct together {len(widths)} times, not once")
     skew = edges[("divider", "div_clk")].at - edges[("reference", "ref_clk")].at
     print(f"noise_edges: div_clk crosses {skew * 1e12:.1f} ps after ref_clk", file=sys.stderr)
-    return edges, widths[0]
+
+    slopes = {}
+    for gate in GATES:
+        signal = voltage[gate.nodes[0]] - (voltage[gate.nodes[1]] if len(gate.nodes) == 2 else 0.0)
+        slopes[gate] = slope_at(time, signal, edges[gate.edge].at)
+        if slopes[gate] == 0:
+            raise measure.MeasureError(f"{gate.nodes[0]} holds still as its stage switches")
+    return edges, widths[0], slopes
 
 
 # -----------------------------------------------------------------------------
@@ -495,6 +528,16 @@ def stage_lines(edge, suffix, quiet=False):
     return lines, current
 
 
+def gate_lines(gate, edge, suffix):
+    """A stage's block with every net forced at its crossing value but its clock gates."""
+    fields = BLOCKS[edge.stage.block].split()
+    lines = [" ".join([fields[0] + suffix] + [copy_node(node, suffix) for node in fields[1:-1]] + fields[-1:])]
+    forced = [node for node in edge.nets if node not in gate.nodes]
+    lines += [f"Vf{suffix}_{index} {copy_node(node, suffix)} 0 {edge.values[node]:.6f}"
+              for index, node in enumerate(forced)]
+    return lines, "v(" + ", ".join(copy_node(node, suffix) for node in gate.nodes) + ")"
+
+
 def stage_noise(bench, edges):
     """Noise current into each stage's held output, and the current the stage drives into it there.
 
@@ -519,6 +562,12 @@ def stage_noise(bench, edges):
         control += [f"noise v(n{suffix}) vnin {NOISE_SWEEP}", "setplot previous",
                     f"wrdata stage{suffix}.txt onoise_spectrum"]
     outputs = [f"stage{suffix}.txt" for *_, suffix, _ in copies]
+    for index, gate in enumerate(GATES):
+        lines, voltage = gate_lines(gate, edges[gate.edge], f"_g{index}")
+        body += lines
+        control += [f"noise {voltage} vnin {NOISE_SWEEP}", "setplot previous",
+                    f"wrdata gate_{index}.txt onoise_spectrum"]
+        outputs.append(f"gate_{index}.txt")
     log = bench.run("edges_stages", "edges stage noise", body, control, outputs)
     results = {}
     for key, quiet, suffix, _ in copies:
@@ -526,7 +575,8 @@ def stage_noise(bench, edges):
         if current < LEAST_CURRENT:
             raise measure.MeasureError(f"{key[1]} carries {current:.3g} A at its switching point")
         results[(key, quiet)] = (current, *read_spectrum(os.path.join(bench.folder, f"stage{suffix}.txt")))
-    return results
+    gates = {gate: read_spectrum(os.path.join(bench.folder, f"gate_{index}.txt")) for index, gate in enumerate(GATES)}
+    return results, gates
 
 
 # -----------------------------------------------------------------------------
@@ -638,11 +688,12 @@ def sources(bench, lock):
     output, over the current it drives there (budget.sampled_timing). The
     pump does so over the time UP and DN conduct together, at lock.icp. The
     opamp's noise on idle against vctrl is sampled each time the switches
-    move their nodes' charge to vctrl, so its images fold into the band.
+    move their nodes' charge to vctrl, and the noise of an AC-coupled clock
+    gate each time its stage switches, so their images fold into the band.
     These are estimates from device noise at frozen operating points.
     """
-    edges, overlap = edge_run(bench, lock)
-    stages = stage_noise(bench, edges)
+    edges, overlap, slopes = edge_run(bench, lock)
+    stages, gates = stage_noise(bench, edges)
     shares = {}
 
     def add(name, spectrum):
@@ -664,6 +715,13 @@ def sources(bench, lock):
             add("reference source", rest)
         else:
             add(edge.stage.source, timing)
+
+    for gate, (frequency, density) in gates.items():
+        timing = folded(frequency, density, lock.f_ref) / slopes[gate] ** 2
+        print(f"noise_edges: {gate.edge[0]} {'-'.join(gate.nodes)}: {slopes[gate] / 1e9:.2f} V/ns as "
+              f"{gate.edge[1]} switches, {rms_per_edge(budget.GRID, timing, lock.f_ref) * 1e15:.1f} fs",
+              file=sys.stderr)
+        add(gate.source, timing)
 
     icp_leaf, switched, ((frequency, total), (_, own), (opamp_frequency, opamp)) = pump_noise(bench, lock)
     pump = stage_timing(frequency, total, overlap, lock.icp, lock.f_ref)

@@ -73,6 +73,24 @@ def test_window_refuses_bad_input(value, low, high):
         noise_edges.edge_window(np.linspace(0, 1e-9, 10), value, 5e-10, low, high, True)
 
 
+@pytest.mark.parametrize("rising", [True, False])
+def test_slope_of_a_linear_edge(rising):
+    time, value = ramp(200e-12, 100e-12, rising)
+    assert noise_edges.slope_at(time, value, 250e-12) == pytest.approx((1 if rising else -1) * VDD / 100e-12,
+                                                                        rel=1e-6)
+    assert noise_edges.slope_at(time, value, 100e-12) == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("time, value, at", [
+    (np.linspace(0, 1e-9, 10), np.full(10, np.nan), 5e-10),
+    (np.linspace(0, 1e-9, 10), np.zeros(9), 5e-10),
+    (np.linspace(0, 1e-9, 10), np.zeros(10), 1e-9),
+])
+def test_slope_refuses_bad_input(time, value, at):
+    with pytest.raises(MeasureError):
+        noise_edges.slope_at(time, value, at)
+
+
 def chain(first_edges, delays):
     """Three stages, falling, rising and falling, each following the one before by its delay."""
     stages = [noise_edges.Stage("s", "b", (name,), rising) for name, rising in
@@ -325,3 +343,20 @@ def test_only_the_quiet_copy_has_a_noiseless_source(quiet):
     assert resistor.split()[1:4] == ["refsrc_0", "refin_0", "50"]
     assert ("noisy=0" in resistor) == quiet
     assert not any(line.startswith("Vf") and " refin_0 " in line for line in lines)
+
+
+def test_gate_deck_frees_only_the_gates():
+    stage = noise_edges.Stage("div2_cml", "xdiv2_cml", ("d2p", "d2n"), True)
+    gate = noise_edges.Gate("div2_cml", ("divider", "d2p-d2n"), ("xdiv2_cml.clkp", "xdiv2_cml.clkn"))
+    nets = ["la", "lb", "d2p", "d2n", "xdiv2_cml.clkp", "xdiv2_cml.clkn", "xdiv2_cml.bp"]
+    lines, voltage = noise_edges.gate_lines(gate, edge(stage, nets), "_g0")
+    forced = sorted(line.split()[1] for line in lines if line.startswith("Vf"))
+    assert forced == sorted(["la_g0", "lb_g0", "d2p_g0", "d2n_g0", "xdiv2_cml_g0.bp"])
+    assert voltage == "v(xdiv2_cml_g0.clkp, xdiv2_cml_g0.clkn)"
+
+
+def test_gate_noise_over_its_slope():
+    # 1 uV/rtHz flat to 2 GHz, read against 2 V/ns: 32 images of 1e-12 V^2/Hz over (2e9 V/s)^2
+    frequency = np.logspace(3, math.log10(2e9), 40)
+    timing = noise_edges.folded(frequency, np.full(frequency.shape, 1e-12), F_REF) / 2e9 ** 2
+    assert timing == pytest.approx(np.full(budget.GRID.shape, 32e-12 / 4e18), rel=1e-6)
