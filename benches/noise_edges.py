@@ -26,7 +26,7 @@ TANK_OHMS      = 150          # a side, half the coil's parallel loss at 4 GHz
 TANK_SWING     = 0.4          # V peak a side, 0.8 V differential peak
 TANK_COMMON    = 0.57         # share of vdd
 REF_AT         = 1.49e-9      # ref_clk then crosses with div_clk, due on the third clk1 edge
-RUN_STOP       = 2.4e-9
+RUN_STOP       = 3.0e-9
 RUN_STEP       = 5e-12
 WINDOW_LEVELS  = (0.2, 0.8)
 SLOPE_SPAN     = 2e-12
@@ -362,10 +362,12 @@ def drive(bench, lock):
 def edge_lines(bench, lock):
     """Reference, tank drive, divider chain, detector and pump, all fed by the bias leaf.
 
-    The tank is two noiseless sine sources through the coil's loss, so the
-    divider sees the tank's swing and edge rate while the tank's own noise is
-    left to the oscillator's share of the budget. The cells start with div_clk
-    due on the third clk1 edge, so the run needs no full output period.
+    Two noiseless sine sources at the tank's swing, each through about half
+    the tank's parallel loss, stand in for the core and the coil. The divider
+    then sees the tank's edge rate and source impedance without a settled
+    core, and the tank's own noise stays with the oscillator's share of the
+    budget. The cells start in the state that raises div_clk on the third
+    clk1 edge, so no full output period is run.
     """
     vdd = lock.vdd
     common, swing = drive(bench, lock)
