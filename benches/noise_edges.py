@@ -499,6 +499,11 @@ def copy_node(node, suffix):
     return node + suffix
 
 
+def block_copy(block, suffix):
+    fields = BLOCKS[block].split()
+    return " ".join([fields[0] + suffix] + [copy_node(node, suffix) for node in fields[1:-1]] + fields[-1:])
+
+
 def stage_lines(edge, suffix, quiet=False):
     """One stage's block with its output held and every other net forced at its value at the crossing.
 
@@ -507,8 +512,7 @@ def stage_lines(edge, suffix, quiet=False):
     a thousand Newton steps, and each .noise repeats the operating point.
     """
     stage = edge.stage
-    fields = BLOCKS[stage.block].split()
-    lines = [" ".join([fields[0] + suffix] + [copy_node(node, suffix) for node in fields[1:-1]] + fields[-1:])]
+    lines = [block_copy(stage.block, suffix)]
     free = set(stage.output) | set(stage.inner)
     if stage.resistor:
         free.add("refin")
@@ -532,15 +536,14 @@ def stage_lines(edge, suffix, quiet=False):
 
 def gate_lines(gate, edge, suffix):
     """A stage's block with every net forced at its crossing value but its clock gates."""
-    fields = BLOCKS[edge.stage.block].split()
-    lines = [" ".join([fields[0] + suffix] + [copy_node(node, suffix) for node in fields[1:-1]] + fields[-1:])]
+    lines = [block_copy(edge.stage.block, suffix)]
     forced = [node for node in edge.nets if node not in gate.nodes]
     lines += [f"Vf{suffix}_{index} {copy_node(node, suffix)} 0 {edge.values[node]:.6f}"
               for index, node in enumerate(forced)]
     return lines, "v(" + ", ".join(copy_node(node, suffix) for node in gate.nodes) + ")"
 
 
-def stage_noise(bench, edges):
+def stage_noise(bench, edges, vdd):
     """Noise current into each stage's held output, and the current the stage drives into it there.
 
     The held source's current at the operating point is the devices' current
@@ -548,7 +551,7 @@ def stage_noise(bench, edges):
     capacitance times slope, because the node's capacitance includes the
     Miller share of the stage's own input.
     """
-    body = ["Vdd      vdd      0        {:.4f}".format(bench.vdd), "Vnin     nin      0        0 ac 1",
+    body = [f"Vdd      vdd      0        {vdd}", "Vnin     nin      0        0 ac 1",
             "Rnin     nin      0        1k", ".options rshunt=1e12"]
     control = ["set wr_singlescale", "set wr_vecnames", "op"]
     copies = []
@@ -603,6 +606,8 @@ def pump_lines(lock):
         "Xop      vctrl    idle     idle     iout3    vdd      0        cp_opamp",
         f"Vctrl    vctrl    0        {lock.vctrl}",
         "Hcp      noisy    0        Vctrl    1",
+        # The copy shares the leaf's vmid, which reaches the pump only through
+        # its hold switches, and these are off.
         "Iicpq    0        icpq     0",
         "Iiout3q  0        iout3q   0",
         "Xcpq     up       upb      dn       dnb      hold     en       icpq     idleq    vmid vctrlq vdd 0 cp",
@@ -611,7 +616,7 @@ def pump_lines(lock):
         "Hcpq     quiet    0        Vctrlq   1",
         *model.wire_lines(model.TOP, {"cw_idle": "idle", "cw_vmid": "vmid", "cw_icp": "icpb",
                                       "cw_iout3": "iout3b"}),
-        "Cwidleq  idleq    0        3f",
+        f"Cwidleq  idleq    0        {model.wire_capacitance(model.TOP, 'cw_idle'):.4g}",
         # a unit current into each switched node of the leaf-fed copy, a unit
         # voltage on vctrl of the other
         "Isp      0        xcp.sp   dc 0 ac 1",
@@ -695,7 +700,7 @@ def sources(bench, lock):
     These are estimates from device noise at frozen operating points.
     """
     edges, overlap, slopes = edge_run(bench, lock)
-    stages, gates = stage_noise(bench, edges)
+    stages, gates = stage_noise(bench, edges, lock.vdd)
     shares = {}
 
     def add(name, spectrum):
