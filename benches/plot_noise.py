@@ -34,7 +34,7 @@ def main(spectra, picture, run):
                   np.ceil(budget.single_sideband(free).max() / 10) * 10 + 5)
     axes.set_title(f"Phase noise by source at tt, estimate from .noise and the ISF ({run})", fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, loc="lower left")
+    axes.legend(fontsize=7, loc="upper right")
     figure.tight_layout()
     figure.savefig(picture)
 
