@@ -69,6 +69,12 @@ noise: setup netlist
 	$(PYTHON) benches/plot_noise.py build/signoff/noise_tt/spec/noise/tt/noise_spectra.txt doc/phase_noise_tt.png \
 	    "schematic, make noise"
 
+# the noise bench at tt in every band that the band search can end on
+.PHONY: noise-bands
+noise-bands: setup netlist
+	@mkdir -p doc/records
+	NOISE_BANDS=every $(PYTHON) benches/handrun.py --record doc/records/noise-bands.txt benches/noise.py tt
+
 # recorded in doc/records/, failures too
 bias-bench cp-bench startup-bench pfd-bench divider-bench refbuf-bench: %-bench: setup netlist
 	@mkdir -p doc/records

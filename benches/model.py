@@ -334,8 +334,11 @@ def log_failures(log):
 class Bench:
     def __init__(self):
         self.header, self.netlist, self.folder, self.vdd = kit.signoff_setting()
+        # signoff includes the coil in the header, benches/handrun.py in the netlist
         with open(self.header) as handle:
             has_coil = "coil.spice" in handle.read()
+        with open(self.netlist) as handle:
+            has_coil = has_coil or any(line.lower().split()[:2] == [".subckt", "coil"] for line in handle)
         self.includes = [self.header, self.netlist] + ([] if has_coil else [COIL])
         self.environment = kit.spice_folder(self.folder)
         self.cpu = {}

@@ -18,6 +18,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import budget  # noqa: E402
 import kit  # noqa: E402
 import linear  # noqa: E402
+import loop  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
 import noise_edges  # noqa: E402
@@ -28,6 +29,10 @@ F_OUT       = 4.0e9
 F_REF       = 125e6
 FILTER_SPAN = (1e4, 1e8)
 WORST       = {"sources": "noise_sources.json", "spectra": "noise_spectra.txt"}
+# With NOISE_BANDS=every the bench judges every band that the band search
+# can end on and prints the worst (make noise-bands); by default it judges
+# the band that the loop bench locks in.
+EVERY_BAND  = "every"
 
 
 # -----------------------------------------------------------------------------
@@ -51,6 +56,42 @@ def target_cases(cases):
     return sorted(at_target, key=lambda case: case[1])
 
 
+def loop_case(table, band):
+    """(band, vctrl, Kvco) of the lock point that the loop bench settles in.
+
+    band is the band that the loop bench's search picks at its vmid. A lock
+    point outside loop.LOCK_MARGIN moves to the neighbouring band, as
+    loop.band_step moves the loop bench's settled point.
+    """
+    bands = linear.curves(table)
+    if band not in bands:
+        raise measure.MeasureError(f"band {band} is not in the oscillator table")
+    vctrl = linear.lock_point(bands[band], F_OUT, model.WINDOW)
+    step = loop.band_step(vctrl, band)
+    if step:
+        if band + step not in bands:
+            raise measure.MeasureError(f"band {band} locks at {vctrl:.4f} V and band {band + step} "
+                                       "is not in the oscillator table")
+        band += step
+        vctrl = linear.lock_point(bands[band], F_OUT, model.WINDOW)
+    kvco = float(bands[band].deriv()(vctrl))
+    if not kvco > 0:
+        raise measure.MeasureError(f"band {band} falls with vctrl at {vctrl:.3f} V")
+    return band, vctrl, kvco
+
+
+def loop_band(bench):
+    """The band that the loop bench's search picks at this corner, from the same runs."""
+    setup = {"dir": bench.folder, "header": bench.header, "netlist": bench.netlist, "vdd": bench.vdd,
+             "corner": os.environ.get("SIGNOFF_CORNER", "")}
+    mark = loop.cpu_seconds()
+    try:
+        band, _, _ = loop.find_band(setup)
+    finally:
+        bench.cpu["search"] = bench.cpu.get("search", 0.0) + loop.cpu_seconds() - mark
+    return band
+
+
 def filter_values(bench):
     """R1, C1 and C2 of loop_filter from its admittance."""
     body = [f"Vfilter fnode   0       dc {model.POINTS[1]} ac 1", "Xfilter fnode   0       loop_filter"]
@@ -70,19 +111,24 @@ def filter_values(bench):
     return r1, c1, c2
 
 
-def lock_points(bench):
-    """Every typical lock point at F_OUT that the band search can choose, measured at this corner.
+def lock_points(bench, every=False):
+    """The typical lock point of the loop bench at F_OUT, measured at this corner.
 
-    Two bands can lie within a count of the target at vmid, and the loop
-    locks in either, so the jitter is judged in each.
+    With every, each lock point that the band search can choose: two bands
+    can lie within a count of the target at vmid, and the loop locks in
+    either.
     """
     currents, vmid = bench.pump_currents()
     table, _ = bench.oscillator_table()
     r1, c1, c2 = filter_values(bench)
     up = {point: value[0] for point, value in currents.items()}
     dn = {point: value[1] for point, value in currents.items()}
+    if every:
+        cases = [case[1:] for case in target_cases(linear.lock_cases(table, [F_OUT], vmid, model.WINDOW))]
+    else:
+        cases = [loop_case(table, loop_band(bench))]
     points = []
-    for _, band, vctrl, kvco in target_cases(linear.lock_cases(table, [F_OUT], vmid, model.WINDOW)):
+    for band, vctrl, kvco in cases:
         load, _ = bench.vctrl_load(band, [vctrl])[vctrl]
         points.append(budget.LockPoint(
             band=band, vctrl=vctrl, f_ref=F_REF, n=round(F_OUT / F_REF), f_out=F_OUT,
@@ -114,14 +160,20 @@ def judge(bench, lock):
 
 
 def main():
+    choice = os.environ.get("NOISE_BANDS", "")
+    if choice not in ("", EVERY_BAND):
+        raise measure.MeasureError(f"NOISE_BANDS is {choice!r}, not {EVERY_BAND!r} or unset")
     bench = model.Bench()
     try:
-        results = {lock.band: judge(bench, lock) for lock in lock_points(bench)}
+        results = {lock.band: judge(bench, lock) for lock in lock_points(bench, choice == EVERY_BAND)}
         worst = max(results, key=results.get)
         for name in (f"sources_band{worst}.json", f"spectra_band{worst}.txt"):
             shutil.copy(os.path.join(bench.folder, name), os.path.join(bench.folder, WORST[name.split("_")[0]]))
-        print(f"noise: band {worst} is the worst of bands " + ", ".join(f"{band} ({value * 1e12:.4f} ps)"
-              for band, value in results.items()), file=sys.stderr)
+        if len(results) > 1:
+            print(f"noise: band {worst} is the worst of bands " + ", ".join(f"{band} ({value * 1e12:.4f} ps)"
+                  for band, value in results.items()), file=sys.stderr)
+            for band, value in results.items():
+                print(f"jitter_band{band}_ps = {value * 1e12:.4f}")
         print(f"jitter_ps = {results[worst] * 1e12:.4f}")
         return 0
     finally:

@@ -591,8 +591,10 @@ marked *to come* belongs to a part that is not built yet and stays in
        nA/√Hz at 1 MHz at tt, slow and fast, against a target of 0.33, pushing −1.02,
        −0.63 and −1.19 MHz per % of reference, tail current within 0.59 % of
        its final value at the end of the bias start. ``make core-settle``:
-       0.074, 0.047 and 0.078 MHz from 50 ns. The noise bench's tail term
-       is *to come* with the jitter estimate.
+       0.074, 0.047 and 0.078 MHz from 50 ns. The noise bench
+       (``make noise``, schematic, estimate) carries the tail through the
+       pushing at the lock point (−46.3 MHz/mA): the bias leaf's share gives
+       145.4 fs and the core's own mirror 247.7 fs of the 367.6 fs at tt.
    * - D2
      - The typical run was 27 reference cycles, not 40
      - loop.py set CYCLES to 27 with the window at cycles 21 to 26. A cycle

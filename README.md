@@ -33,7 +33,9 @@ drain voltage over the whole control range.
 The table below gives the figures of this design, each from the `signoff sim`
 or `signoff run` bench named in its last column. Every figure is a schematic
 simulation in ngspice (no block is drawn yet) or a model run on block
-parameters measured from the schematic at the same corner.
+parameters measured from the schematic at the same corner. The jitter and
+phase noise figures are estimates from simulated sensitivities and device
+noise (`doc/noise.md`), never from a noiseless transient.
 The corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C, wcs passives)
 and fast (ff, 1.26 V, −40 °C, bcs passives). Rows marked pending are listed with
 their reasons in `signoff/pending`.
@@ -57,6 +59,10 @@ their reasons in `signoff/pending`.
 | Lock error (ps), tt cycles 21 to 26 of the 40-cycle transistor run, slow and fast cycles 65 to 70 of the settling run | ≤ 30 | 14.47 | 8.66 | 3.00 | loop bench, schematic |
 | Model agreement, largest paired difference (%) | ≤ 20 | 9.63 | 10.84 | 3.27 | loop bench, real-number model against the schematic runs |
 | Power while locked (mW) | ≤ 35 | 12.01 | | | loop bench, 40-cycle transistor run |
+| rms jitter from 10 kHz to 40 MHz, estimate (ps) | ≤ 1.5, stretch ≤ 1.2 | 0.3676 | | | noise bench, estimate from simulated sensitivities and device noise on the schematic, band 5 at 0.3916 V |
+| Free-running oscillator phase noise at 1 MHz / 10 MHz, estimate (dBc/Hz) | | −102.8 / −124.7 | | | noise bench, estimate, schematic |
+| Locked phase noise at 100 kHz, estimate (dBc/Hz) | | −111.0 | | | noise bench, estimate, schematic |
+| Jitter-power figure of merit, estimate (dB) | | −237.9 | | | noise bench's jitter with the power row's 12.007 mW |
 | Logic bench failures and outputs unknown after reset | 0 and 0 | 0 and 0 | | | logic bench, RTL with the real-number model, Icarus |
 | Core frequency from 50 ns after a kick, largest deviation from its final value (MHz) | (plan 0.2) | 0.074 | 0.047 | 0.078 | `make core-settle`, schematic |
 | Tail current noise at 1 MHz (nA/√Hz) | (target 0.33) | 0.217 | 0.197 | 0.225 | `make tail-noise` (doc/records/tail-noise.txt), schematic |
@@ -106,8 +112,18 @@ moves every slow point by about −8.5 ps, and the spread of about 6 ps sigma is
 common to the three points, so the worst point reaches −36.0 ps at three sigma
 (`doc/notes/pump-mismatch-slow.md`).
 
-The jitter row, the monitor rows, the flow rows and the layout are not built
-yet. The cp and cp_opamp figures come from the make targets named in the
+The noise figures come from `signoff sim signoff/lapvane.toml noise --corner tt`
+(`make noise`) on the schematic of the commit that added this sentence, at the
+loop bench's lock point (band 5 at 0.3916 V, loop 3.231 MHz and 59.5°). The
+jitter meets its limit with 1.13 ps of margin and the stretch goal with 0.83
+ps. The core's own tail mirror carries 45 % of the variance through the
+pushing, the bias leaf's share of the tail 16 % and the pump 11 %
+(`doc/noise.md` gives every source). `make noise-bands` judges band 6 as
+well, where the loop can also lock, and reads 0.3626 ps there
+(`doc/records/noise-bands.txt`). The bench took 315 s of ngspice CPU at tt
+alone on the machine and prints it as noise_cpu_s.
+
+The monitor rows, the flow rows and the layout are not built yet. The cp and cp_opamp figures come from the make targets named in the
 table, run on earlier designs (the cp figure before the replica branch was
 doubled), and the bias figure from `make bias-bench` on the filtered tail
 reference. `make crossings` ran each block's shortest bench on the final core at
@@ -142,7 +158,9 @@ sweeps are make targets whose output is recorded in `doc/records/`, failures
 too: `make bias-bench`, `cp-bench`, `opamp-bench` (ten mismatch samples a
 corner), `startup-bench`, `pfd-bench`, `divider-bench`, `divider-start` (the
 divider chain from balance at half the smallest slow tank swing),
-`refbuf-bench`, `core-settle` (the core's frequency from 50 ns after a kick
+`refbuf-bench`, `noise` (the noise bench at tt, which redraws
+`doc/phase_noise_tt.png`), `noise-bands` (the same in every band the search
+can end on), `core-settle` (the core's frequency from 50 ns after a kick
 with vctrl held, which must stay within 0.2 MHz of its final value), and
 `crossings` (each block's shortest bench at slow and cold,
 fast and hot at 1.14 V, and passives against transistors).
@@ -197,6 +215,7 @@ The benches are listed below with the rows they serve.
 | buffer | deck `benches/buffer.sp`: clk_buf on vco_core and the coil, fed by the bias leaf, band 6 at 0.55 V, into 100 fF each side, counted from 14.5 ns, five time constants of the input coupling at slow | duty_pct |
 | model | command `benches/model.py`: pump currents, a tank table of 16 bands at three control voltages, the filter fit and the capacitance on vctrl, detector offset and reset pulse, start time from a supply ramp, then the linear and real-number models (`doc/model_bench.md`) | bandwidth_min_mhz, bandwidth_max_mhz, phase_margin_deg, lock_us, assertions |
 | loop | command `benches/loop.py`: the whole transistor loop at typical, the two-run scheme at slow and fast, and the real-number model's step response | lock_error_ps, power_mw, model_error_pct |
+| noise | command `benches/noise.py`: the lock point of the loop bench's search on the blocks' measured currents, table and filter, then every source's spectrum (`benches/noise_edges.py` for the reference, ref_buf, pfd, pump, opamp, bias through the pump and the divider edges; `benches/noise_tank.py` for the tank through its ISF from charge kicks and the tail through the pushing), shaped and integrated by `model/budget.py` (`doc/noise.md`) | jitter_ps, an estimate |
 | logic | command `benches/logic.py`: lapvane_ctrl around the real-number model in Verilator, lint, synthesis and the Icarus reset test | failures, unknowns |
 
 Every bench fails when a node that it forces or reads is missing from its

@@ -96,3 +96,10 @@ The head takes 27 % more CPU, so the budget is missed. Most of the difference is
 3. Every lever in the model bench was measured (`doc/notes/model-bench-cpu.md`, last section). The load runs read a charge that is still settling, so a shorter run moves the vctrl load by about 1 %, and the other levers save less than the 7 % spread between two runs of the same code.
 
 What would meet the budget is a model bench measured once a corner and shared by the model, loop and fault benches, which signoff does not allow, because benches share no results and nothing writes a cache.
+
+## 7 The noise bench against e8a2461
+
+The noise bench may add at most 8 % to the CPU of CI, side by side with e8a2461 (the head of the quiet core) on one machine in the same hour, each CI run in a clean clone under the empty environment of section 6.
+
+1. The bench judged both bands that reach 4.0 GHz at tt (band 5 and band 6). CI of 547d58c on cores 0 to 3 and of e8a2461 on cores 4 to 7, started together: 5538 s (5485 user, 53 system) and 31.5 minutes against 5074 s (5025, 49) and 29.6 minutes. The noise bench took 483 s of ngspice, and the head's CI 464 s (9.1 %) more than the base, so the budget was missed. Loop 1892 against 1869 s, pump 1619 against 1662 s, model 370 against 378 s, the fault's model 376 against 373 s.
+2. The bench judges the loop bench's lock point alone (band 5 at tt), found by the loop bench's own search, and `make noise-bands` keeps both bands outside CI. Alone on the machine the bench took 315 s of ngspice at tt in place of about 410 s, and printed the same 0.3676 ps. The side-by-side CI of this attempt is recorded below once run.
