@@ -16,6 +16,7 @@ import budget  # noqa: E402
 import kit  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
+import tail_noise  # noqa: E402
 from kit import SimulationError  # noqa: E402
 
 # -----------------------------------------------------------------------------
@@ -299,40 +300,20 @@ def density_at(frequency, density, at):
 # Run files
 # -----------------------------------------------------------------------------
 
-def echoed(log, name):
-    """Value of the one 'name = number' line of a log."""
-    values = []
-    for line in log.splitlines():
-        fields = line.split("=")
-        if len(fields) == 2 and fields[0].strip() == name:
-            try:
-                values.append(float(fields[1]))
-            except ValueError as error:
-                raise measure.MeasureError(f"garbled line: {line!r}") from error
-    if len(values) != 1 or not math.isfinite(values[0]):
-        raise measure.MeasureError(f"{name} echoed {len(values)} times, not once")
-    return values[0]
+# the value of the one 'name = number' line of a log
+echoed = tail_noise.echoed
 
 
 def read_spectrum(path):
-    """Frequency and density columns of an ngspice wrdata file of one noise vector."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise measure.MeasureError(f"cannot read {path}: {error}") from error
-    if len(header) != 2 or header[0].lower() != "frequency" or len(rows) < 2:
-        raise measure.MeasureError(f"{path} is not a frequency and density table")
-    try:
-        table = np.array([[float(value) for value in row] for row in rows])
-    except ValueError as error:
-        raise measure.MeasureError(f"{path}: {error}") from error
-    if table.shape[1] != 2 or not np.all(np.isfinite(table)) or not np.all(table[:, 1] > 0):
+    """Frequency and squared density of an ngspice wrdata file of one noise vector, checked."""
+    frequency, density = (np.asarray(column, dtype=float) for column in tail_noise.read_spectrum(path))
+    if frequency.size < 2:
+        raise measure.MeasureError(f"{path} holds fewer than two rows")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density)) and np.all(density > 0)):
         raise measure.MeasureError(f"{path} holds a garbled row")
-    if not np.all(np.diff(table[:, 0]) > 0):
+    if not np.all(np.diff(frequency) > 0):
         raise measure.MeasureError(f"{path}: frequencies do not increase")
-    return table[:, 0], table[:, 1] ** 2
+    return frequency, density ** 2
 
 
 def waveform(folder, name, names, stop):

@@ -251,7 +251,7 @@ def log_failures(log):
 
 
 def echoed(log, name):
-    """The value of a 'name = number' line that a control block echoed."""
+    """The finite value of the one 'name = number' line that a control block echoed."""
     values = []
     for line in log.splitlines():
         fields = line.split("=")
@@ -260,8 +260,8 @@ def echoed(log, name):
                 values.append(float(fields[1]))
             except ValueError as error:
                 raise measure.MeasureError(f"garbled line: {line!r}") from error
-    if len(values) != 1:
-        raise measure.MeasureError(f"{name} echoed {len(values)} times, not once")
+    if len(values) != 1 or not math.isfinite(values[0]):
+        raise measure.MeasureError(f"{name} echoed {len(values)} times, not once, or not finite")
     return values[0]
 
 

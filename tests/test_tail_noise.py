@@ -131,3 +131,5 @@ def test_echoed_value_must_appear_once():
         tail_noise.echoed("other = 1\n", "pole_hz")
     with pytest.raises(measure.MeasureError):
         tail_noise.echoed("pole_hz = failed\n", "pole_hz")
+    with pytest.raises(tail_noise.measure.MeasureError):
+        tail_noise.echoed("pole_hz = nan\n", "pole_hz")
