@@ -121,7 +121,11 @@ pushing, the bias leaf's share of the tail 16 % and the pump 11 %
 (`doc/noise.md` gives every source). `make noise-bands` judges band 6 as
 well, where the loop can also lock, and reads 0.3626 ps there
 (`doc/records/noise-bands.txt`). The bench took 315 s of ngspice CPU at tt
-alone on the machine and prints it as noise_cpu_s.
+alone on the machine and prints it as noise_cpu_s. A clean-clone CI run of 80757f2 on four cores ended
+with exit 0 in SIGNOFF OPEN, 18 of 26 rows met (jitter among them) and 3 of 3
+faults caught, in 26.0 minutes and 4466 s of CPU, where the noise bench took
+225 s. Side by side with e8a2461 in the same hour (4256 s) that is 4.9 % more
+(`doc/notes/ci-cpu-budget.md`, section 7).
 
 The monitor rows, the flow rows and the layout are not built yet. The cp and cp_opamp figures come from the make targets named in the
 table, run on earlier designs (the cp figure before the replica branch was

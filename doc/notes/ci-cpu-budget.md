@@ -102,4 +102,4 @@ What would meet the budget is a model bench measured once a corner and shared by
 The noise bench may add at most 8 % to the CPU of CI, side by side with e8a2461 (the head of the quiet core) on one machine in the same hour, each CI run in a clean clone under the empty environment of section 6.
 
 1. The bench judged both bands that reach 4.0 GHz at tt (band 5 and band 6). CI of 547d58c on cores 0 to 3 and of e8a2461 on cores 4 to 7, started together: 5538 s (5485 user, 53 system) and 31.5 minutes against 5074 s (5025, 49) and 29.6 minutes. The noise bench took 483 s of ngspice, and the head's CI 464 s (9.1 %) more than the base, so the budget was missed. Loop 1892 against 1869 s, pump 1619 against 1662 s, model 370 against 378 s, the fault's model 376 against 373 s.
-2. The bench judges the loop bench's lock point alone (band 5 at tt), found by the loop bench's own search, and `make noise-bands` keeps both bands outside CI. Alone on the machine the bench took 315 s of ngspice at tt in place of about 410 s, and printed the same 0.3676 ps. The side-by-side CI of this attempt is recorded below once run.
+2. The bench judges the loop bench's lock point alone (band 5 at tt), found by the loop bench's own search, and `make noise-bands` keeps both bands outside CI. Alone on the machine the bench took 315 s of ngspice at tt in place of about 410 s, and printed the same 0.3676 ps. CI of 80757f2 on cores 0 to 3 and of e8a2461 on cores 4 to 7 of one 8-core machine, started 14 minutes apart (18:19 and 18:33 UTC): 4466 s (4444 user, 22 system) and 26.0 minutes against 4256 s (4237, 20) and 25.1 minutes. The noise bench took 225 s of ngspice, and the head 210 s (4.9 %) more than the base, so the budget is met. Loop 1665 against 1669 s, pump 1249 against 1260 s, model 329 against 335 s, the fault's model 339 against 337 s. Both ended with exit 0 in SIGNOFF OPEN, the head with 18 of 26 rows met (jitter met) and the base with 17, each with 3 of 3 faults caught.
