@@ -5,6 +5,7 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 BASE_PYTHON     ?= python3
+PYTHON_EXE      ?= /opt/eda/bin/python3
 VENV            := build/venv
 PYTHON          := $(VENV)/bin/python
 CONFIG          := signoff/lapvane.toml
@@ -41,6 +42,45 @@ build/netlist/%.spice: design/%.sch design/%.sym design/xschemrc design/ports
 	 [ -n "$$want" ] && [ "$$want" = "$$got" ] || { echo "$*: ports '$$got', expected '$$want'"; rm -f $@; exit 1; }
 
 # -----------------------------------------------------------------------------
+# Drawn core
+# -----------------------------------------------------------------------------
+
+.PHONY: layout
+
+layout: build/gds/vco_core.gds
+
+# KLayout's Python, which carries the kit's PCells
+build/gds/vco_core.gds: layout/vco_core.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/vco_core.py $@
+
+# -----------------------------------------------------------------------------
+# Extracted core
+# -----------------------------------------------------------------------------
+
+.PHONY: extracted extracted-check
+
+extracted: build/extracted/vco_core_merged.spice
+
+# One transistor line for each gate finger. While the configuration names an
+# extracted view, signoff extract writes that view in place of Magic's netlist,
+# so the view is emptied here and Magic's netlist goes to a folder of its own.
+FINGERS := build/extracted/per_finger
+
+$(FINGERS)/vco_core.spice: build/gds/vco_core.gds build/netlist/vco_core.spice signoff/vco_core.toml signoff/vco_core.limits.toml
+	@mkdir -p $(FINGERS)
+	signoff extract -D merged= signoff/vco_core.toml --to $(FINGERS) --out build/signoff/vco_core_per_finger
+
+# parallel fingers as one instance, which the benches simulate
+build/extracted/vco_core_merged.spice: $(FINGERS)/vco_core.spice benches/merge_fingers.py | build/.setup
+	$(PYTHON) benches/merge_fingers.py $< $@
+
+# the merged netlist against the per-finger one at each corner, recorded in doc/records/, failures too
+extracted-check: setup netlist extracted
+	@mkdir -p doc/records
+	$(PYTHON) benches/handrun.py --follow --record doc/records/extracted-check.txt benches/extracted_check.py tt slow fast
+
+# -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
@@ -49,10 +89,16 @@ test: setup netlist unit signoff
 unit: setup netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist model-sim
+# every configuration is run, and the target fails after them if any failed
+signoff: netlist model-sim layout extracted
 	@echo "== signoff/pending"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	@failed=""; \
+	 for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	   echo "== signoff run $$config"; \
+	   signoff run $$config || failed="$$failed $$config"; \
+	 done; \
+	 [ -z "$$failed" ] || { echo "signoff failed on:$$failed"; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Main job and longer runs

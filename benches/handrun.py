@@ -17,7 +17,11 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def assemble(deck, corner, cells=None, seed=None):
-    """The deck with the corner's models and the leaf netlists (all, with the coil, by default)."""
+    """The deck with the corner's models and the leaf netlists (all, with the coil, by default).
+
+    The deck's own includes are taken from its folder, and one of a netlist
+    that is already included is dropped, as signoff drops its cells' copies.
+    """
     with open(deck) as handle:
         title, *body = handle.read().splitlines()
     netlists = os.path.join(kit.ROOT, "build", "netlist")
@@ -28,7 +32,18 @@ def assemble(deck, corner, cells=None, seed=None):
         paths = [os.path.join(netlists, f"{cell}.spice") for cell in cells]
     lines = [title, kit.header(corner, seed).rstrip()]
     lines += [f".include {path}" for path in paths]
-    return "\n".join(lines + body) + "\n"
+
+    # own includes
+    folder = os.path.dirname(os.path.abspath(deck))
+    for line in body:
+        fields = line.split(None, 1)
+        if len(fields) == 2 and fields[0].lower() in (".include", ".inc"):
+            path = os.path.normpath(os.path.join(folder, fields[1].strip().strip("'\"")))
+            if path in map(os.path.normpath, paths):
+                continue
+            line = f".include {path}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def spread(values):

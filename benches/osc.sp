@@ -4,6 +4,19 @@ Lapvane oscillator range and gain bench
 * =============================================================================
 
 * -----------------------------------------------------------------------------
+* Leaf netlists
+* -----------------------------------------------------------------------------
+* signoff drops the copy of every cell that its configuration lists and
+* keeps the others. Every leaf is listed in lapvane.toml and vco_core alone in
+* vco_core.toml, so the core bench runs its loads and the bias leaf from the
+* schematic netlists below.
+.include ../build/netlist/vco_core.spice
+.include ../build/netlist/bias.spice
+.include ../build/netlist/div2_cml.spice
+.include ../build/netlist/cml2cmos.spice
+.include ../build/netlist/clk_buf.spice
+
+* -----------------------------------------------------------------------------
 * Supplies and bias
 * -----------------------------------------------------------------------------
 VDD      vdd      0        {vdd}

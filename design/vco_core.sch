@@ -17,42 +17,42 @@ C {ipin.sym} -400 240 0 0 {name=p7 lab=band0}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=itail}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.18u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.18u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=la}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {80u, L 0.18u for a lower threshold at ss/-40C} 40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MN2 l=0.18u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {80u in 8 fingers, L 0.18u for a lower threshold at ss/-40C} 40 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MN2 l=0.18u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l5 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=la}
 C {lab_pin.sym} 540 30 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 540 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {80u, L 0.18u for a lower threshold at ss/-40C} 560 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MP1 l=0.13u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {80u in 8 fingers, L 0.18u for a lower threshold at ss/-40C} 560 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MP1 l=0.13u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 30 0 1 {name=l9 sig_type=std_logic lab=la}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 1060 -30 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {128u, 1.6x the NMOS pair, tank common mode near 0.65 V} 1080 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MP2 l=0.13u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {128u in 16 fingers, 1.6x the NMOS pair, tank common mode near 0.65 V} 1080 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MP2 l=0.13u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 30 0 1 {name=l13 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 1540 0 0 0 {name=l14 sig_type=std_logic lab=la}
 C {lab_pin.sym} 1580 -30 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {128u, 1.6x the NMOS pair, tank common mode near 0.65 V} 1600 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MB0 l=0.5u w=4u ng=2 m=16 model=sg13_lv_nmos spiceprefix=X}
+T {128u in 16 fingers, 1.6x the NMOS pair, tank common mode near 0.65 V} 1600 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MB0 l=0.5u w=64u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l17 sig_type=std_logic lab=itail}
 C {lab_pin.sym} -20 200 0 0 {name=l18 sig_type=std_logic lab=itail}
 C {lab_pin.sym} 20 230 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {16 units of 12.5 uA, 15:1 halves the diode's noise at the tail} 40 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MT l=0.5u w=4u ng=2 m=240 model=sg13_lv_nmos spiceprefix=X}
+T {2 fingers of 32u, 200 uA, 15:1 halves the diode's noise at the tail} 40 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MT l=0.5u w=960u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 170 0 1 {name=l21 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 500 200 0 0 {name=l22 sig_type=std_logic lab=tgate}
 C {lab_pin.sym} 540 230 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 200 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {240 units, 15x mirror, 1.65 mA at ss/-40C with 0.12 V of tail} 560 250 0 0 0.2 0.2 {}
+T {30 fingers of 32u, 15x mirror, 1.65 mA at ss/-40C with 0.12 V of tail} 560 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 200 0 0 {name=RF w=2u l=3.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 170 0 1 {name=l25 sig_type=std_logic lab=itail}
 C {lab_pin.sym} 1040 230 0 1 {name=l26 sig_type=std_logic lab=tgate}
@@ -61,10 +61,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CT model=cap_cmim w=20u l=20u m=1 spi
 C {lab_pin.sym} 0 370 0 1 {name=l29 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 0 430 0 1 {name=l30 sig_type=std_logic lab=vss}
 T {0.6 pF, shorts the tail at 2f} 40 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 400 0 0 {name=CX model=cap_cmim w=20.8u l=20.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 400 0 0 {name=CX model=cap_cmim w=19.5u l=19.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 370 0 1 {name=l31 sig_type=std_logic lab=la}
 C {lab_pin.sym} 520 430 0 1 {name=l32 sig_type=std_logic lab=lb}
-T {0.65 pF, puts band 6 near 4.0 GHz} 560 450 0 0 0.2 0.2 {}
+T {0.57 pF, centres the extracted range at slow and fast} 560 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 400 0 0 {name=CCA1 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 370 0 1 {name=l33 sig_type=std_logic lab=la}
 C {lab_pin.sym} 1040 430 0 1 {name=l34 sig_type=std_logic lab=ga1}
@@ -181,12 +181,12 @@ C {sg13g2_pr/cap_cmim.sym} 1040 1600 0 0 {name=C0B model=cap_cmim w=6.5u l=6.5u 
 C {lab_pin.sym} 1040 1570 0 1 {name=l97 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 1040 1630 0 1 {name=l98 sig_type=std_logic lab=s0b}
 T {64 fF, 44 MHz step at 4 GHz} 1080 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1600 0 0 {name=S0 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1600 0 0 {name=S0 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1570 0 1 {name=l99 sig_type=std_logic lab=s0a}
 C {lab_pin.sym} 1540 1600 0 0 {name=l100 sig_type=std_logic lab=band0}
 C {lab_pin.sym} 1580 1630 0 1 {name=l101 sig_type=std_logic lab=s0b}
 C {lab_pin.sym} 1580 1600 0 1 {name=l102 sig_type=std_logic lab=vss}
-T {16u per unit, bank Q near 30} 1600 1650 0 0 0.2 0.2 {}
+T {16u per unit in 2 fingers, bank Q near 30} 1600 1650 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=R0A w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1770 0 1 {name=l103 sig_type=std_logic lab=s0a}
 C {lab_pin.sym} 0 1830 0 1 {name=l104 sig_type=std_logic lab=b0n}
@@ -215,7 +215,7 @@ C {sg13g2_pr/cap_cmim.sym} 520 2000 0 0 {name=C1B model=cap_cmim w=6.5u l=6.5u m
 C {lab_pin.sym} 520 1970 0 1 {name=l117 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 520 2030 0 1 {name=l118 sig_type=std_logic lab=s1b}
 T {2 units} 560 2050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2000 0 0 {name=S1 l=0.13u w=16u ng=8 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2000 0 0 {name=S1 l=0.13u w=16u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1970 0 1 {name=l119 sig_type=std_logic lab=s1a}
 C {lab_pin.sym} 1020 2000 0 0 {name=l120 sig_type=std_logic lab=band1}
 C {lab_pin.sym} 1060 2030 0 1 {name=l121 sig_type=std_logic lab=s1b}
@@ -249,7 +249,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=C2B model=cap_cmim w=6.5u l=6.5u m=4
 C {lab_pin.sym} 0 2370 0 1 {name=l137 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 0 2430 0 1 {name=l138 sig_type=std_logic lab=s2b}
 T {4 units} 40 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2400 0 0 {name=S2 l=0.13u w=16u ng=8 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2400 0 0 {name=S2 l=0.13u w=16u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 2370 0 1 {name=l139 sig_type=std_logic lab=s2a}
 C {lab_pin.sym} 500 2400 0 0 {name=l140 sig_type=std_logic lab=band2}
 C {lab_pin.sym} 540 2430 0 1 {name=l141 sig_type=std_logic lab=s2b}
@@ -283,7 +283,7 @@ C {sg13g2_pr/cap_cmim.sym} 1560 2600 0 0 {name=C3B model=cap_cmim w=6.5u l=6.5u 
 C {lab_pin.sym} 1560 2570 0 1 {name=l157 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 1560 2630 0 1 {name=l158 sig_type=std_logic lab=s3b}
 T {8 units} 1600 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=S3 l=0.13u w=16u ng=8 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=S3 l=0.13u w=16u ng=2 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2770 0 1 {name=l159 sig_type=std_logic lab=s3a}
 C {lab_pin.sym} -20 2800 0 0 {name=l160 sig_type=std_logic lab=band3}
 C {lab_pin.sym} 20 2830 0 1 {name=l161 sig_type=std_logic lab=s3b}
@@ -297,47 +297,3 @@ C {sg13g2_pr/rppd.sym} 1040 2800 0 0 {name=R3B w=0.5u l=15u model=rppd body=vss 
 C {lab_pin.sym} 1040 2770 0 1 {name=l165 sig_type=std_logic lab=s3b}
 C {lab_pin.sym} 1040 2830 0 1 {name=l166 sig_type=std_logic lab=b3n}
 T {7.8 kohm, 5.7 ns with 8 units} 1080 2850 0 0 0.2 0.2 {}
-C {capa.sym} 1560 2800 0 0 {name=C1 m=1 value=12f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1560 2770 0 1 {name=l167 sig_type=std_logic lab=la}
-C {lab_pin.sym} 1560 2830 0 1 {name=l168 sig_type=std_logic lab=vss}
-T {wire 150 um} 1600 2850 0 0 0.2 0.2 {}
-C {capa.sym} 0 3000 0 0 {name=C2 m=1 value=12f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 0 2970 0 1 {name=l169 sig_type=std_logic lab=lb}
-C {lab_pin.sym} 0 3030 0 1 {name=l170 sig_type=std_logic lab=vss}
-T {wire 150 um} 40 3050 0 0 0.2 0.2 {}
-C {capa.sym} 520 3000 0 0 {name=C3 m=1 value=8f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 520 2970 0 1 {name=l171 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 520 3030 0 1 {name=l172 sig_type=std_logic lab=vss}
-T {wire 100 um} 560 3050 0 0 0.2 0.2 {}
-C {capa.sym} 1040 3000 0 0 {name=C4 m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1040 2970 0 1 {name=l173 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1040 3030 0 1 {name=l174 sig_type=std_logic lab=vss}
-T {wire 40 um} 1080 3050 0 0 0.2 0.2 {}
-C {capa.sym} 1560 3000 0 0 {name=C5 m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1560 2970 0 1 {name=l175 sig_type=std_logic lab=vbm}
-C {lab_pin.sym} 1560 3030 0 1 {name=l176 sig_type=std_logic lab=vss}
-T {wire 60 um} 1600 3050 0 0 0.2 0.2 {}
-C {capa.sym} 0 3200 0 0 {name=C6 m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 0 3170 0 1 {name=l177 sig_type=std_logic lab=vbl}
-C {lab_pin.sym} 0 3230 0 1 {name=l178 sig_type=std_logic lab=vss}
-T {wire 60 um} 40 3250 0 0 0.2 0.2 {}
-C {capa.sym} 520 3200 0 0 {name=C7 m=1 value=4f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 520 3170 0 1 {name=l179 sig_type=std_logic lab=band3}
-C {lab_pin.sym} 520 3230 0 1 {name=l180 sig_type=std_logic lab=vss}
-T {wire 50 um} 560 3250 0 0 0.2 0.2 {}
-C {capa.sym} 1040 3200 0 0 {name=C8 m=1 value=4f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1040 3170 0 1 {name=l181 sig_type=std_logic lab=band2}
-C {lab_pin.sym} 1040 3230 0 1 {name=l182 sig_type=std_logic lab=vss}
-T {wire 50 um} 1080 3250 0 0 0.2 0.2 {}
-C {capa.sym} 1560 3200 0 0 {name=C9 m=1 value=4f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1560 3170 0 1 {name=l183 sig_type=std_logic lab=band1}
-C {lab_pin.sym} 1560 3230 0 1 {name=l184 sig_type=std_logic lab=vss}
-T {wire 50 um} 1600 3250 0 0 0.2 0.2 {}
-C {capa.sym} 0 3400 0 0 {name=C10 m=1 value=4f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 0 3370 0 1 {name=l185 sig_type=std_logic lab=band0}
-C {lab_pin.sym} 0 3430 0 1 {name=l186 sig_type=std_logic lab=vss}
-T {wire 50 um} 40 3450 0 0 0.2 0.2 {}
-C {capa.sym} 520 3400 0 0 {name=C11 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 520 3370 0 1 {name=l187 sig_type=std_logic lab=itail}
-C {lab_pin.sym} 520 3430 0 1 {name=l188 sig_type=std_logic lab=vss}
-T {wire 30 um} 560 3450 0 0 0.2 0.2 {}

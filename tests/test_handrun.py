@@ -83,3 +83,36 @@ def test_main_passes_the_figures_and_fails_on_a_failed_bench(tmp_path, capsys):
     bad = bench_script(tmp_path, "print('lock_error_ps = 12.5')\nsys.exit(1)\n")
     assert handrun.main(bad, ["tt"]) == 1
     assert "tt: FAILED" in capsys.readouterr().out
+
+
+# decks with their own includes
+
+def own_include_deck(tmp_path, include):
+    folder = tmp_path / "benches"
+    folder.mkdir()
+    (tmp_path / "parts.spice").write_text(".subckt part a b\nr1 a b 1k\n.ends\n")
+    path = folder / "own.sp"
+    path.write_text(f"own include deck\n{include}\nx1 in 0 part\nv1 in 0 1\n.end\n")
+    return str(path)
+
+
+def test_an_own_include_of_a_leaf_is_dropped(tmp_path):
+    leaf = os.path.join(kit.ROOT, "build", "netlist", "loop_filter.spice")
+    deck = own_include_deck(tmp_path, f".include {os.path.relpath(leaf, tmp_path / 'benches')}")
+    lines = handrun.assemble(deck, "tt", ["loop_filter"]).splitlines()
+    assert [line for line in lines if line.startswith(".include")] == [f".include {leaf}"]
+
+
+def test_an_own_include_is_taken_from_the_deck_folder(tmp_path):
+    deck = own_include_deck(tmp_path, ".include ../parts.spice")
+    lines = handrun.assemble(deck, "tt", ["loop_filter"]).splitlines()
+    assert f".include {tmp_path / 'parts.spice'}" in lines
+    assert lines[0] == "own include deck" and lines[-1] == ".end"
+
+
+def test_a_missing_own_include_fails_the_node_check(tmp_path):
+    deck = own_include_deck(tmp_path, ".include ../nowhere.spice")
+    path = tmp_path / "assembled.sp"
+    path.write_text(handrun.assemble(deck, "tt", ["loop_filter"]))
+    with pytest.raises(kit.SimulationError, match="cannot read"):
+        kit.check_nodes(str(path))

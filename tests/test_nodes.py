@@ -17,6 +17,7 @@ import handrun  # noqa: E402
 import kit  # noqa: E402
 import loop  # noqa: E402
 import model  # noqa: E402
+import noise_tank  # noqa: E402
 
 VCO_CORE = os.path.join(ROOT, "build", "netlist", "vco_core.spice")
 CELL = os.path.join(HERE, "cases", "divider_cell.spice")
@@ -108,14 +109,16 @@ def test_unknown_instance_and_device_inside_fail(tmp_path):
 # -----------------------------------------------------------------------------
 # Benches on a vco_core that lacks a net
 # -----------------------------------------------------------------------------
-def signoff_folder(folder, renamed=None):
-    """Header and cell netlist as signoff gives them, with one vco_core net renamed."""
+def signoff_folder(folder, renamed=None, core=None):
+    """Header and cell netlist as signoff gives them, with one vco_core net renamed or another core."""
     header = os.path.join(folder, "header.spice")
     with open(header, "w") as handle:
         handle.write(kit.header("tt"))
     paths = sorted(glob.glob(os.path.join(ROOT, "build", "netlist", "*.spice")))
     if renamed is not None:
         paths[paths.index(VCO_CORE)] = renamed_core(folder, renamed)
+    if core is not None:
+        paths[paths.index(VCO_CORE)] = core
     netlist = os.path.join(folder, "cells.spice")
     with open(netlist, "w") as handle:
         handle.write("\n".join(open(path).read() for path in paths))
@@ -146,6 +149,79 @@ def test_model_tank_deck_holds_its_tail(tmp_path, monkeypatch, renamed):
     else:
         with pytest.raises(kit.SimulationError, match="xvco.tail: vco_core has no net tail"):
             kit.check_nodes(deck)
+
+
+# -----------------------------------------------------------------------------
+# Benches on a flat extraction of vco_core
+# -----------------------------------------------------------------------------
+# nets that the drawn vco_core labels in its top cell besides its ports
+LABELLED = (["tail", "tgate", "ga1", "gb1", "ga2", "gb2", "ga3", "gb3"]
+            + [f"s{bit}{side}" for bit in range(4) for side in "ab"])
+
+
+def flat_core(folder):
+    """vco_core as a merged extraction: devices renumbered, unlabelled nets renamed, wiring capacitance."""
+    cards = kit.spice_cards(VCO_CORE)
+    ports = cards[0].split()[2:]
+    renamed = {}
+    lines = [cards[0]]
+    for number, card in enumerate(cards[1:-1]):
+        fields = card.split()
+        nodes = kit.device_nodes(fields)
+        nets = [node if node in ports or node in LABELLED
+                else renamed.setdefault(node, f"a_{1200 + 37 * len(renamed)}_n340#") for node in nodes]
+        lines.append(" ".join([f"X{number}", *nets, *fields[1 + len(nodes):]]))
+    lines += [f"C{number} {net} vss 1.5f" for number, net in enumerate(LABELLED + list(renamed.values()))]
+    path = os.path.join(folder, "vco_core_flat.spice")
+    with open(path, "w") as handle:
+        handle.write("* vco_core, flat\n" + "\n".join(lines) + "\n.ends vco_core\n")
+    return path
+
+
+def test_the_flat_core_keeps_only_ports_and_labels(tmp_path):
+    circuit = kit.Circuit(flat_core(str(tmp_path)))
+    nets = circuit.scopes["vco_core"]["nets"]
+    assert set(LABELLED) <= nets and not {"vbm", "vbl", "b0n"} & nets
+    instances = circuit.scopes["vco_core"]["instances"]
+    assert "xmt" not in instances and "x0" in instances
+    assert len(instances) == len(kit.Circuit(VCO_CORE).scopes["vco_core"]["instances"])
+
+
+@pytest.mark.parametrize("deck", sorted(glob.glob(os.path.join(ROOT, "benches", "*.sp"))))
+def test_every_bench_deck_names_only_labelled_nets_of_a_flat_core(tmp_path, deck):
+    text = handrun.assemble(deck, "tt")
+    assert f".include {VCO_CORE}\n" in text
+    path = os.path.join(str(tmp_path), os.path.basename(deck))
+    with open(path, "w") as handle:
+        handle.write(text.replace(f".include {VCO_CORE}\n", f".include {flat_core(str(tmp_path))}\n"))
+    assert kit.missing_nodes(path) == []
+
+
+def test_command_bench_nodes_are_labelled_on_a_flat_core(tmp_path):
+    gates = [node for pair in noise_tank.VARACTOR_GATES for node in pair]
+    names = [node.replace("xvco.", "xvco_core.") for node in [*noise_tank.KICK_NODES, *gates]
+             if node.startswith("xvco.")]
+    assert len(names) == 7
+    deck = core_deck(str(tmp_path), flat_core(str(tmp_path)))
+    assert kit.missing_nodes(deck, names) == []
+
+
+def test_model_tank_deck_holds_its_tail_on_a_flat_core(tmp_path, monkeypatch):
+    for name, value in signoff_folder(str(tmp_path), core=flat_core(str(tmp_path))).items():
+        monkeypatch.setenv(name, value)
+    bench = model.Bench()
+    state = {"common": 0.7, "loss": 0.1, "tail": 0.2}
+    body = "\n".join(bench.tank_lines(bench.tank_sources(7, 0.55, state)))
+    deck = os.path.join(str(tmp_path), "tank.sp")
+    kit.write_deck(deck, "Model bench tank", bench.includes, body, "")
+    kit.check_nodes(deck)
+
+
+def test_an_unlabelled_net_or_a_device_of_a_flat_core_fails(tmp_path):
+    deck = core_deck(str(tmp_path), flat_core(str(tmp_path)), [".save v(xvco_core.vbm)"])
+    assert kit.missing_nodes(deck, ["xvco_core.xmt.d"]) == [
+        "xvco_core.vbm: vco_core has no net vbm",
+        "xvco_core.xmt.d: vco_core has no instance xmt"]
 
 
 # -----------------------------------------------------------------------------
