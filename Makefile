@@ -84,9 +84,9 @@ extracted-check: setup netlist extracted
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
-test: setup netlist unit signoff
+test: setup netlist extracted unit signoff
 
-unit: setup netlist
+unit: setup netlist extracted
 	$(PYTHON) -m pytest -q tests
 
 # every configuration is run, and the target fails after them if any failed
@@ -105,24 +105,24 @@ signoff: netlist model-sim layout extracted
 # -----------------------------------------------------------------------------
 
 # the loop bench at tt, each run shown as it starts and ends
-loop: setup netlist
+loop: setup netlist extracted
 	$(PYTHON) benches/handrun.py --follow benches/loop.py tt
 
 # the noise bench at tt with the budget by source, and its phase noise plot
 .PHONY: noise
-noise: setup netlist
+noise: setup netlist extracted
 	signoff sim $(CONFIG) noise --corner tt -j 1 --out build/signoff/noise_tt
 	$(PYTHON) benches/plot_noise.py build/signoff/noise_tt/spec/noise/tt/noise_spectra.txt doc/phase_noise_tt.png \
 	    "schematic, make noise"
 
 # the noise bench at tt in every band that the band search can end on
 .PHONY: noise-bands
-noise-bands: setup netlist
+noise-bands: setup netlist extracted
 	@mkdir -p doc/records
 	NOISE_BANDS=every $(PYTHON) benches/handrun.py --record doc/records/noise-bands.txt benches/noise.py tt
 
 # recorded in doc/records/, failures too
-bias-bench cp-bench startup-bench pfd-bench divider-bench refbuf-bench: %-bench: setup netlist
+bias-bench cp-bench startup-bench pfd-bench divider-bench refbuf-bench: %-bench: setup netlist extracted
 	@mkdir -p doc/records
 	$(PYTHON) benches/handrun.py --record doc/records/$*.txt benches/$*.sp tt slow fast
 
@@ -133,7 +133,7 @@ CROSSING_CORNERS := slow_cold fast_hot_low slow_passives fast_passives
 
 crossings: $(CROSSING_BENCHES:%=crossings-%)
 
-crossings-%: setup netlist
+crossings-%: setup netlist extracted
 	@mkdir -p doc/records
 	-$(PYTHON) benches/handrun.py --record doc/records/crossings-$(basename $*).txt benches/$* $(CROSSING_CORNERS)
 
@@ -159,34 +159,34 @@ logic: setup
 	$(PYTHON) benches/logic.py
 
 # the divider chain from balance at half the smallest slow tank swing
-divider-start: setup netlist
+divider-start: setup netlist extracted
 	@mkdir -p doc/records
 	$(PYTHON) benches/handrun.py --record doc/records/divider-start.txt benches/divider_start.sp tt slow fast
 
 # the core's frequency from 50 ns after a kick, vctrl held
-core-settle: setup netlist
+core-settle: setup netlist extracted
 	@mkdir -p doc/records
 	$(PYTHON) benches/handrun.py --record doc/records/core-settle.txt benches/core_settle.sp tt slow fast
 
 # the tail current's noise and the core's pushing at each corner's lock point
-tail-noise: setup netlist
+tail-noise: setup netlist extracted
 	@mkdir -p doc/records
 	$(PYTHON) benches/handrun.py --record doc/records/tail-noise.txt benches/tail_noise.py tt slow fast
 
 # the osc bench with the Kvco curve of the band nearest 4.0 GHz
 .PHONY: osc-kvco
-osc-kvco: setup netlist
+osc-kvco: setup netlist extracted
 	@mkdir -p doc/records
 	$(PYTHON) benches/handrun.py --define kvco_curve --record doc/records/osc-kvco.txt benches/osc.sp tt slow fast
 
 # load on vctrl at seven points of the control window, in the band of the 4.0 GHz lock point
 .PHONY: vctrl-load
-vctrl-load: setup netlist
+vctrl-load: setup netlist extracted
 	@mkdir -p doc/records
 	$(PYTHON) benches/handrun.py --record doc/records/vctrl-load.txt benches/vctrl_load.py tt slow fast
 
 # offset over ten mismatch samples at each corner
-opamp-bench: setup netlist
+opamp-bench: setup netlist extracted
 	@mkdir -p doc/records
 	$(PYTHON) benches/handrun.py --record doc/records/opamp.txt --samples 10 benches/opamp.sp tt slow fast
 

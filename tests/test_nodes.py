@@ -188,12 +188,12 @@ def test_the_flat_core_keeps_only_ports_and_labels(tmp_path):
 
 
 @pytest.mark.parametrize("deck", sorted(glob.glob(os.path.join(ROOT, "benches", "*.sp"))))
-def test_every_bench_deck_names_only_labelled_nets_of_a_flat_core(tmp_path, deck):
+def test_every_bench_deck_names_only_labelled_nets_of_the_extracted_core(tmp_path, deck):
     text = handrun.assemble(deck, "tt")
-    assert f".include {VCO_CORE}\n" in text
+    assert f".include {handrun.DRAWN['vco_core']}\n" in text and f".include {VCO_CORE}\n" not in text
     path = os.path.join(str(tmp_path), os.path.basename(deck))
     with open(path, "w") as handle:
-        handle.write(text.replace(f".include {VCO_CORE}\n", f".include {flat_core(str(tmp_path))}\n"))
+        handle.write(text)
     assert kit.missing_nodes(path) == []
 
 
