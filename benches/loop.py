@@ -87,7 +87,8 @@ CHECK_SHIFT     = 20e-12
 IN_LOCK         = 10e-12     # first error of the check run against the settled error
 SHIFT_SEEN      = (10e-12, 30e-12)
 VCTRL_LEAST     = 0.05e-3    # added vctrl rise a cycle after the shift, V
-VCTRL_BEFORE    = 1e-9       # vctrl is sampled this long before each reference edge
+VCTRL_BEFORE    = 1e-9       # vctrl is averaged up to this long before each reference edge
+VCTRL_CYCLES    = 8          # over this many whole tank cycles
 KVCO_STEP       = 0.06       # V, past the vctrl excursion of the 100 ps step
 
 # The oscillator side of the top level runs alone for the band and vctrl
@@ -879,8 +880,9 @@ def check_figures(path, vdd, after, settled):
     if len(errors) < CHECK_CYCLES:
         raise measure.MeasureError(f"the check run pairs {len(errors)} cycles, not {CHECK_CYCLES}")
     errors = errors[:CHECK_CYCLES]
-    counts = measure.cycles_per_period(tank_edges(data), divided[:CHECK_CYCLES])
-    samples = [measure.sample(time, data["v(xpll.vctrl)"], edge - VCTRL_BEFORE)
+    tank = tank_edges(data)
+    counts = measure.cycles_per_period(tank, divided[:CHECK_CYCLES])
+    samples = [measure.cycle_mean(time, data["v(xpll.vctrl)"], tank, edge - VCTRL_BEFORE, VCTRL_CYCLES)
                for edge in reference[:CHECK_CYCLES]]
     result = correction(errors, samples, settled)
     result["counts"] = counts

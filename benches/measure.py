@@ -199,6 +199,19 @@ def sample(time, value, at):
     return value[low] + share * (value[high] - value[low])
 
 
+def cycle_mean(time, value, edges, at, cycles):
+    """Mean of value over the last whole cycles of edges that end at or before at.
+
+    A point sample of vctrl reads the varactors' ripple at twice the tank
+    frequency, whose phase moves with the sampling instant, so the check run
+    averages over whole tank cycles instead.
+    """
+    ends = [edge for edge in edges if edge <= at]
+    if cycles < 1 or len(ends) < cycles + 1:
+        raise MeasureError(f"{len(ends)} edges up to {at:.4g} s, {cycles} whole cycles wanted")
+    return mean(time, value, ends[-cycles - 1], ends[-1])
+
+
 def rise_time(time, value, low, high, after=0.0):
     """Mean 10 to 90 % time of the rising edges after a time, between levels low and high."""
     if not high > low:

@@ -52,6 +52,9 @@ FIT_LIMIT    = 0.02
 # load on vctrl, a step across each point on a running tank
 LOAD_STEP      = 0.04                  # V, from 20 mV below the point to 20 mV above
 LOAD_TIME_STEP = 10e-12                # 25 steps a cycle, within 0.4 % of 5 ps on the charge
+# The print step sets ngspice's first step. With 10 ps the first step failed on
+# the drawn core at fast (band 8, 0.25 V) when the start clamps let go.
+LOAD_PRINT     = 1e-12
 LOAD_AT        = 10e-9
 LOAD_STOP      = 30e-9
 LOAD_WINDOW    = 2e-9
@@ -500,7 +503,7 @@ class Bench:
             return states[min(states, key=lambda key: abs(key[1] - point))]
 
         names = ["v(la)", "v(lb)", "v(vctrl)", "i(vctrl)", "i(vsense)"]
-        control = [f"tran {LOAD_TIME_STEP:.3e} {LOAD_STOP:.4e} 0 {LOAD_TIME_STEP:.3e}",
+        control = [f"tran {LOAD_PRINT:.3e} {LOAD_STOP:.4e} 0 {LOAD_TIME_STEP:.3e}",
                    "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
         body = self.tank_lines(self.tank_sources(band, points[0], nearest(points[0])), load=True)
         loads = {}

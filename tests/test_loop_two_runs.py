@@ -91,8 +91,8 @@ def level(t, edges, width=0.5e-9, rise=100e-12):
     return 0.0
 
 
-def write_check_run(path, errors, tank_cycles=32):
-    reference = [2e-9 + k * T_REF for k in range(len(errors))]
+def write_check_run(path, errors, tank_cycles=32, ripple=12e-3):
+    reference = [4e-9 + k * T_REF for k in range(len(errors))]
     divided = [r + e for r, e in zip(reference, errors)]
     step = 5e-12
     with open(path, "w") as handle:
@@ -101,7 +101,7 @@ def write_check_run(path, errors, tank_cycles=32):
         while t < reference[-1] + T_REF / 2:
             # the tank starts a quarter cycle before the first divided edge
             phase = 2 * math.pi * tank_cycles / T_REF * (t - divided[0] + T_REF / tank_cycles / 4)
-            vctrl = 0.55 + 0.3e-3 * max(0.0, (t - reference[4] + 1e-9) / T_REF)
+            vctrl = 0.55 + 0.3e-3 * max(0.0, (t - reference[4] + 1e-9) / T_REF) + ripple * math.sin(2 * phase)
             handle.write(f"{t:.6e} {level(t, reference):.6f} {level(t, divided):.6f} {vctrl:.6e} "
                          f"-1e-2 {0.6 + 0.3 * math.sin(phase):.6f} {0.6 - 0.3 * math.sin(phase):.6f}\n")
             t += step
@@ -115,7 +115,25 @@ def test_check_run_of_a_known_response(tmp_path):
     assert paired == pytest.approx(errors, abs=0.3e-12)
     assert result["counts"] == [32] * 9
     assert result["failed"] == []
-    assert result["vctrl_rise"] == pytest.approx(0.3e-3, rel=0.01)
+    # vctrl is averaged over 2 ns ending 1 ns before each edge, so the first
+    # window after the shift holds 7 of 8 ns of ramp: (0.2625 + 4 * 0.3) / 5 mV
+    assert result["vctrl_rise"] == pytest.approx(0.2925e-3, rel=0.01)
+
+
+def test_check_run_of_a_falling_vctrl_fails(tmp_path):
+    errors, _ = locked_run()
+    path = str(tmp_path / "check.txt")
+    write_check_run(path, errors)
+    with open(path) as handle:
+        rows = [line.split() for line in handle]
+    with open(path, "w") as handle:
+        handle.write(" ".join(rows[0]) + "\n")
+        for row in rows[1:]:
+            row[3] = f"{1.1 - float(row[3]):.6e}"
+            handle.write(" ".join(row) + "\n")
+    _, result = loop.check_figures(path, VDD, 0.0, -5e-12)
+    assert result["vctrl_rise"] == pytest.approx(-0.2925e-3, rel=0.01)
+    assert any("vctrl rises" in reason for reason in result["failed"])
 
 
 def test_check_run_with_the_wrong_division_fails(tmp_path):

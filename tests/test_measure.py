@@ -189,6 +189,48 @@ def test_mean_of_a_sine_with_offset():
     assert measure.mean(time, value, 0.0, 0.5e-9) == pytest.approx(0.6 + 0.8 / math.pi, abs=1e-5)
 
 
+
+def ripple_on_ramp(slope=2e6, ripple=12e-3, tank=4e9):
+    """vctrl rising at slope V/s with a ripple at twice the tank frequency, and the tank's edges."""
+    time = [k * 1e-12 for k in range(20001)]
+    value = [0.6 + slope * t + ripple * math.sin(2 * math.pi * 2 * tank * t + 0.7) for t in time]
+    edges = [k / tank for k in range(1, int(20e-9 * tank))]
+    return time, value, edges
+
+
+def test_cycle_mean_reads_the_ramp_under_the_ripple():
+    time, value, edges = ripple_on_ramp()
+    at = 10.1e-9
+    last = max(edge for edge in edges if edge <= at)
+    middle = last - 4 / 4e9
+    assert measure.cycle_mean(time, value, edges, at, 8) == pytest.approx(0.6 + 2e6 * middle, abs=2e-6)
+
+
+def test_cycle_mean_does_not_follow_a_shifted_instant():
+    time, value, edges = ripple_on_ramp(slope=0.0)
+    early = measure.cycle_mean(time, value, edges, 10.1e-9 - 20e-12, 8)
+    late = measure.cycle_mean(time, value, edges, 10.1e-9, 8)
+    assert early == pytest.approx(0.6, abs=2e-6) and late == pytest.approx(0.6, abs=2e-6)
+    jump = measure.sample(time, value, 10.1e-9) - measure.sample(time, value, 10.1e-9 - 20e-12)
+    assert abs(jump) > 5e-3
+
+
+def test_cycle_mean_keeps_the_sign_of_a_falling_ramp():
+    time, value, edges = ripple_on_ramp(slope=-2e6)
+    assert (measure.cycle_mean(time, value, edges, 12e-9, 8)
+            < measure.cycle_mean(time, value, edges, 10e-9, 8))
+
+
+def test_cycle_mean_fails_without_enough_cycles():
+    time, value, edges = ripple_on_ramp()
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_mean(time, value, edges, 1.5e-9, 8)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_mean(time, value, [], 10e-9, 8)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_mean(time, value[:-1], edges, 10e-9, 8)
+
+
 # sustained oscillation
 
 def ring(amplitude, decay_per_ns, stop=6e-9):

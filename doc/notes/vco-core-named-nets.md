@@ -27,10 +27,14 @@ The following internal nets of the other leaf cells are forced or read as well, 
 | div23_tspc | q, firstq, secondq, mb, firstm, secondm | benches/pump.py |
 | div23_tspc | q | benches/divider.sp, benches/divider_start.sp |
 
-benches/osc.sp and benches/buffer.sp force and read only nets of their own top level.
+benches/osc.sp (also the core bench of signoff/vco_core.toml) starts xvco.tail and the six varactor gates of vco_core in its operating point. benches/buffer.sp forces and reads only nets of its own top level.
 
 ## 3. How a missing net fails a bench
 
 Every run through `kit.run` or `kit.batch` (the command benches and the decks of benches/handrun.py) is checked against its netlist before ngspice starts. The check follows the deck's instances through the included netlists and fails on a node that names a port, an unknown instance or a net that the cell does not hold, whether it appears in `.ic`, `.nodeset`, `.save`, `.meas`, a source's terminals or a `v()` of the control section. The run also fails on ngspice's own lines for a missing node or vector (`IC on non-existent node`, `Nodeset on non-existent node`, `no such vector`, `is not available or has zero length`, `can't parse`). benches/loop.py checks the nodes of all its core runs before its first run. benches/osc.sp and benches/buffer.sp, which signoff runs itself, look every forced or read node up as a vector and quit with status 1 when one is missing.
 
 tests/test_nodes.py renames each vco_core net of section 1 in turn in a copy of build/netlist/vco_core.spice, and the check then fails on exactly that net. The same check passes on the real netlist and on every deck in benches/ at tt.
+
+## 4. The drawn core
+
+layout/vco_core.py labels every net of section 1 on metal in the top cell, under exactly its schematic name, beside the ten ports. The benches simulate the merged extraction (build/extracted/vco_core_merged.spice), whose internal nets keep these names and lose every other one (vbm, vbl and b0n to b3n become Magic's own names). tests/test_nodes.py runs the node check of every deck in benches/ on the real extraction, through benches/handrun.py, which takes vco_core from that netlist.
