@@ -113,7 +113,7 @@ loop: setup netlist extracted
 noise: setup netlist extracted
 	signoff sim $(CONFIG) noise --corner tt -j 1 --out build/signoff/noise_tt
 	$(PYTHON) benches/plot_noise.py build/signoff/noise_tt/spec/noise/tt/noise_spectra.txt doc/phase_noise_tt.png \
-	    "schematic, make noise"
+	    "extracted vco_core, make noise"
 
 # the noise bench at tt in every band that the band search can end on
 .PHONY: noise-bands

@@ -452,8 +452,9 @@ run that covers it.
        100 ns open. Note ``doc/notes/vco-bias-settling.md``.
      - ``make core-settle`` (bias leaf, core, coil and real loads, vctrl
        held): 0.119, 0.080 and 0.187 MHz at tt, slow and fast from 50 ns
-       after the kick, against 0.2 MHz (``doc/records/core-settle.txt``,
-       schematic). The loop bench's open check (16 to 96 ns)
+       after the kick, against 0.2 MHz (schematic at the time;
+       ``doc/records/core-settle.txt`` now holds the drawn core's 0.050,
+       0.096 and 0.104 MHz). The loop bench's open check (16 to 96 ns)
        reads −0.046, −0.037 and −0.019 MHz at tt, slow and fast in the CI
        run of 9101dbd (limit 0.2 MHz).
    * - C2
@@ -591,7 +592,9 @@ marked *to come* belongs to a part that is not built yet and stays in
        nA/√Hz at 1 MHz at tt, slow and fast, against a target of 0.33, pushing −1.02,
        −0.63 and −1.19 MHz per % of reference, tail current within 0.59 % of
        its final value at the end of the bias start. ``make core-settle``:
-       0.074, 0.047 and 0.078 MHz from 50 ns. The noise bench
+       0.074, 0.047 and 0.078 MHz from 50 ns. ``doc/records/tail-noise.txt``
+       and ``doc/records/core-settle.txt`` now hold the drawn core's figures
+       (0.227, 0.202 and 0.237 nA/√Hz, 0.050, 0.096 and 0.104 MHz). The noise bench
        (``make noise``, schematic, estimate) carries the tail through the
        pushing at the lock point (−46.3 MHz/mA): the bias leaf's share gives
        145.4 fs and the core's own mirror 247.7 fs of the 367.6 fs at tt.
@@ -708,3 +711,74 @@ marked *to come* belongs to a part that is not built yet and stays in
        mostly the model bench on the bias leaf with its load runs, which CI
        runs nine times. Three recorded attempts, note
        ``doc/notes/ci-cpu-budget.md``, section 6.
+
+7 Findings before the drawn core
+================================
+
+The landings of the quiet core and the jitter estimate were read as a design
+review before vco_core was drawn: the bias and vco_core netlists, the lock
+transient, the noise bench and its budget, and a clean-clone CI run beside the
+one before it. Each finding below names its failing case and the test or run
+that covers it. A row marked *to come* belongs to a part that is not built yet
+and stays in ``signoff/pending``.
+
+.. list-table:: Findings before the drawn core
+   :header-rows: 1
+   :widths: 3 20 28 6 22 21
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - The drawn core would simulate one transistor per gate finger
+     - The extraction writes a device for every gate finger, and the
+       schematic's 24 transistor lines stood for 828 fingers (480 in the
+       tail mirror). A 20 ns core run took 1.9 s on the schematic's devices
+       and 61.8 s with every finger an instance, which would take CI to
+       about 300 CPU-minutes.
+     - high
+     - The tail mirror (MT 30 and MB0 2 fingers of 32 µm), the bank switches
+       (2 fingers of 8 µm a unit) and the pairs (8 fingers of 10 µm and 16 of
+       8 µm) are drawn with long fingers, 208 transistor lines in the
+       extraction. ``benches/merge_fingers.py`` writes each set of parallel
+       fingers as one instance of m copies of the finger with the mean
+       junction areas (30 lines), named as vco_core's ``extracted`` view in
+       both configurations. An ng merge was tried first and read the tank
+       136 MHz high, because the kit's model gives ng gates 6 to 18 % less
+       gate capacitance than ng separate fingers. Note
+       ``doc/notes/extracted-finger-merge.md``.
+     - ``make extracted-check`` (``doc/records/extracted-check.txt``,
+       extracted layout): the merged netlist against the per-finger one in
+       the band nearest 4.0 GHz at 0.50 and 0.60 V lies within 0.09 MHz,
+       0.004 % of swing and 0.46 % of Kvco at tt, slow and fast. A
+       transient of the core with its loads took 10.5 s of CPU per finger
+       and 3.4 s merged. Side by side with the schematic head 4dabf08 on
+       one machine, CI of 78a2412 on the drawn core took 117.4 against
+       103.1 CPU-minutes, the 40-cycle run at tt 911 against 805 s
+       (``doc/notes/ci-cpu-budget.md``, section 8).
+   * - E2
+     - The missing-reference detector flags a running reference after a
+       reset or at power-up
+     - A release of the div_clk domain's reset just before a change of the
+       synchronised toggle lets the count reach 4 before the next change is
+       seen.
+     - high
+     - *To come* with the monitor: the count arms on the first synchronised
+       change after the release, flags 8 div_clk cycles after a release that
+       sees none, and keeps 4 cycles once armed.
+     - *To come*: logic bench cases over the release phase and power-up
+       (``signoff/pending``).
+   * - E3
+     - The band search of the ref_clk domain misses timing at slow
+     - Yosys and OpenSTA on the slow library with the 5 % derate gave −3.92
+       ns of setup slack, from the ripple of the Gray decode and a one-cycle
+       DECIDE step.
+     - medium
+     - *To come* with the flow: the decoded count is registered, each trial's
+       distance is stored when COUNT ends, and DECIDE is split into a pick
+       and a compare.
+     - *To come*: the flow bench's setup slack at slow and fast
+       (``signoff/pending``).

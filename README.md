@@ -31,9 +31,11 @@ drain voltage over the whole control range.
 ## 2 Results
 
 The table below gives the figures of this design, each from the `signoff sim`
-or `signoff run` bench named in its last column. Every figure is a schematic
-simulation in ngspice (no block is drawn yet) or a model run on block
-parameters measured from the schematic at the same corner. The jitter and
+or `signoff run` bench named in its last column. vco_core is simulated from its
+extracted layout (section 5), merged finger by finger, and every other block
+from its schematic, so every transistor figure is a simulation in ngspice of
+the drawn core with schematic blocks around it, and every model figure a model
+run on block parameters measured from them at the same corner. The jitter and
 phase noise figures are estimates from simulated sensitivities and device
 noise (`doc/noise.md`), never from a noiseless transient.
 The corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C, wcs passives)
@@ -42,70 +44,74 @@ their reasons in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | ≤ 3.92 | 3.616 | 3.511 | 3.715 | osc bench, settled count, schematic |
-| Highest frequency (GHz) | ≥ 4.08 | 4.314 | 4.224 | 4.389 | osc bench, settled count, schematic |
-| Band overlap (steps) | ≥ 0.333 | 1.28 | 1.02 | 1.52 | osc bench, settled count, schematic |
-| Kvco over the window in the 4.0 GHz band (MHz/V) | (plan 130 to 215) | 152 to 189 | 137 to 196 | 151 to 192 | `make osc-kvco` (doc/records/osc-kvco.txt), settled count, schematic |
-| Smallest tank swing over the bands, differential peak (V) | | 0.797 | 0.747 | 0.831 | osc bench, settled count, schematic |
-| Smallest bandwidth over 3.92, 4.00 and 4.08 GHz and every lock point (MHz) | ≥ 2.0 | 3.06 | 2.59 | 3.16 | model bench, linear model on schematic blocks, vctrl load from the running tank |
-| Largest bandwidth (MHz) | ≤ 4.5 | 3.40 | 3.36 | 3.80 | model bench, linear model on schematic blocks, vctrl load from the running tank |
-| Smallest phase margin (°) | ≥ 55 | 58.9 | 58.2 | 58.5 | model bench, linear model on schematic blocks, vctrl load from the running tank |
-| Lock from power-up, worst of 122.5, 125 and 127.5 MHz (µs) | ≤ 20 | 12.08 | 12.14 | 12.66 | model bench, real-number model on schematic blocks |
+| Lowest frequency (GHz) | ≤ 3.92 | 3.648 | 3.547 | 3.746 | osc bench, settled count, extracted vco_core |
+| Highest frequency (GHz) | ≥ 4.08 | 4.308 | 4.228 | 4.378 | osc bench and core bench, settled count, extracted vco_core |
+| Band overlap (steps) | ≥ 0.333 | 1.05 | 0.81 | 1.27 | osc bench, settled count, extracted vco_core |
+| Kvco over the window in the 4.0 GHz band (MHz/V) | (plan 130 to 215) | 150 to 189 | 132 to 189 | 148 to 192 | `make osc-kvco` (doc/records/osc-kvco.txt), settled count, extracted vco_core |
+| Smallest tank swing over the bands, differential peak (V) | | 0.842 | 0.798 | 0.871 | osc bench, settled count, extracted vco_core |
+| Smallest bandwidth over 3.92, 4.00 and 4.08 GHz and every lock point (MHz) | ≥ 2.0 | 3.05 | 2.69 | 3.09 | model bench, linear model on the blocks' figures, vctrl load from the running tank |
+| Largest bandwidth (MHz) | ≤ 4.5 | 3.30 | 3.14 | 3.72 | model bench, linear model on the blocks' figures, vctrl load from the running tank |
+| Smallest phase margin (°) | ≥ 55 | 59.3 | 58.0 | 58.3 | model bench, linear model on the blocks' figures, vctrl load from the running tank |
+| Lock from power-up, worst of 122.5, 125 and 127.5 MHz (µs) | ≤ 20 | 12.72 | 12.21 | 12.52 | model bench, real-number model on the blocks' figures |
 | Failed model assertions | 0 | 0 | 0 | 0 | model bench, real-number model |
 | Static phase error at 0.25 / 0.55 / 0.85 V (ps) | ±25 | −3.5 / −5.3 / −3.0 | −10.4 / −8.7 / −0.5 | +1.2 / −0.4 / −2.3 | pump bench, fb from the divider cell, schematic |
 | Static phase error, mean ± 3σ of 10 samples, worst point (ps) | ±25 | −20.7 to 9.3 | −36.0 to 16.5 (pending) | −15.2 to 15.7 | pump bench, schematic, mismatch |
-| Reference spur, worst of the three points (dBc) | ≤ −42 | −71.6 | −68.8 | −73.2 | pump bench, schematic |
-| Duty cycle, mean ± 3σ of 10 samples (%) | 47 to 53 | 49.2 to 50.9 | 49.2 to 50.9 | 49.2 to 50.9 | buffer bench on the tank and the bias leaf, schematic, mismatch |
-| Lock error (ps), tt cycles 21 to 26 of the 40-cycle transistor run, slow and fast cycles 65 to 70 of the settling run | ≤ 30 | 14.47 | 8.66 | 3.00 | loop bench, schematic |
-| Model agreement, largest paired difference (%) | ≤ 20 | 9.63 | 10.84 | 3.27 | loop bench, real-number model against the schematic runs |
-| Power while locked (mW) | ≤ 35 | 12.01 | | | loop bench, 40-cycle transistor run |
-| rms jitter from 10 kHz to 40 MHz, estimate (ps) | ≤ 1.5, stretch ≤ 1.2 | 0.3676 | | | noise bench, estimate from simulated sensitivities and device noise on the schematic, band 5 at 0.3916 V |
-| Free-running oscillator phase noise at 1 MHz / 10 MHz, estimate (dBc/Hz) | | −102.8 / −124.7 | | | noise bench, estimate, schematic |
-| Locked phase noise at 100 kHz, estimate (dBc/Hz) | | −111.0 | | | noise bench, estimate, schematic |
-| Jitter-power figure of merit, estimate (dB) | | −237.9 | | | noise bench's jitter with the power row's 12.007 mW |
+| Reference spur, worst of the three points (dBc) | ≤ −42 | −71.8 | −69.3 | −73.8 | pump bench, schematic, Kvco of the extracted vco_core |
+| Duty cycle, mean ± 3σ of 10 samples (%) | 47 to 53 | 49.3 to 50.6 | 49.3 to 50.6 | 49.2 to 50.6 | buffer bench on the extracted tank and the bias leaf, mismatch |
+| Lock error (ps), tt cycles 21 to 26 of the 40-cycle transistor run, slow and fast cycles 65 to 70 of the settling run | ≤ 30 | 16.53 | 8.80 | 0.79 | loop bench, extracted vco_core |
+| Model agreement, largest paired difference (%) | ≤ 20 | 17.16 | 7.97 | 5.63 | loop bench, real-number model against the transistor runs |
+| Power while locked (mW) | ≤ 35 | 12.20 | | | loop bench, 40-cycle transistor run, extracted vco_core |
+| rms jitter from 10 kHz to 40 MHz, estimate (ps) | ≤ 1.5, stretch ≤ 1.2 | 0.3608 | | | noise bench, estimate from simulated sensitivities and device noise, extracted vco_core, band 6 at 0.5488 V |
+| Free-running oscillator phase noise at 1 MHz / 10 MHz, estimate (dBc/Hz) | | −103.1 / −125.0 | | | noise bench, estimate, extracted vco_core |
+| Locked phase noise at 100 kHz, estimate (dBc/Hz) | | −111.1 | | | noise bench, estimate, extracted vco_core |
+| Jitter-power figure of merit, estimate (dB) | | −238.0 | | | noise bench's jitter with the power row's 12.198 mW |
 | Logic bench failures and outputs unknown after reset | 0 and 0 | 0 and 0 | | | logic bench, RTL with the real-number model, Icarus |
-| Core frequency from 50 ns after a kick, largest deviation from its final value (MHz) | (plan 0.2) | 0.074 | 0.047 | 0.078 | `make core-settle`, schematic |
-| Tail current noise at 1 MHz (nA/√Hz) | (target 0.33) | 0.217 | 0.197 | 0.225 | `make tail-noise` (doc/records/tail-noise.txt), schematic |
-| Load on vctrl at 0.25 / 0.55 / 0.85 V in the lock band (pF) | | 0.83 / 0.69 / 0.54 | 0.84 / 0.70 / 0.50 | 0.90 / 0.71 / 0.64 | model bench, step on the running tank, schematic |
+| Core frequency from 50 ns after a kick, largest deviation from its final value (MHz) | (plan 0.2) | 0.050 | 0.096 | 0.104 | `make core-settle`, extracted vco_core |
+| Tail current noise at 1 MHz (nA/√Hz) | (target 0.33) | 0.227 | 0.202 | 0.237 | `make tail-noise` (doc/records/tail-noise.txt), extracted vco_core |
+| Load on vctrl at 0.25 / 0.55 / 0.85 V in the lock band (pF) | | 0.93 / 0.78 / 0.63 | 0.95 / 0.79 / 0.60 | 1.00 / 0.80 / 0.71 | model bench, step on the running tank, extracted vco_core |
 | UP excess over DN, worst over 0.25 to 0.85 V (%) | (plan 2) | 0.75 | 1.80 | 0.55 | `make cp-bench`, schematic, before the replica branch was doubled |
 | cp_opamp offset sigma at 0.25 / 0.55 / 0.85 V, 10 samples (mV) | | 3.4 / 1.0 / 1.0 | 2.3 / 0.9 / 1.1 | 4.2 / 1.2 / 1.0 | `make opamp-bench`, schematic, mismatch |
 | Icp·R1 drift from −40 to 125 °C (%) | (plan ±5) | 0.22 | 0.27 | 0.15 | `make bias-bench`, schematic |
 
-The rows judged by sign-off come from the clean-clone CI run of commit 498dafe
-(`bash .ci/run`, which runs `signoff run signoff/lapvane.toml`), with the
-buffer and pump samples (ten a corner). It ended in SIGNOFF OPEN with 17 of 26
-rows met, every failed item on the pending list and 3 of 3 faults caught. At
-tt the 40-cycle transistor run gives a first paired error of 99.62 ps, a tail
-error of 10.07 ps (cycles 35 to 40) and an open drift of −0.044 MHz, in band 5
-at 0.4274 V (`doc/lock_transient_tt.png`, drawn from that run). At slow the
-settling run reads 8.66 ps, and the ten-cycle transistor run pulls a 19.8 ps
-shift back by 11.2 ps. At fast the settling run reads 3.00 ps in band 7 at
-0.3855 V, and the check pulls a 20.2 ps shift back by 11.3 ps. The settling
-runs' oscillators carry vco_core's load on vctrl read on the running tank at
-the lock point (0.462 pF at slow, 0.675 pF at fast). The model differs from the
-settling runs by 10.84 % (slow) and 3.27 % (fast), and from the check runs by
-3.49 % and 3.25 % of the shift. The pump bench measures a source-to-fb delay
-of 370, 519 and 266 ps at tt, slow and fast.
-A clean-clone CI run of 5b6bb22 (the crossing repairs of the osc and pump
-benches and the documents on top of 498dafe) on all eight cores printed the same
-figure for every row, in 23.7 minutes and 86.6 CPU-minutes.
+The rows judged by sign-off come from the clean-clone CI run of commit 78a2412
+(`bash .ci/run`, which runs `signoff run` on `signoff/lapvane.toml` and
+`signoff/vco_core.toml`), with the buffer and pump samples (ten a corner).
+`signoff/lapvane.toml` ended in SIGNOFF OPEN with 18 of 26 rows met, every
+failed item on the pending list and 3 of 3 faults caught, and
+`signoff/vco_core.toml` in SIGNOFF PASS. Every row met on the schematic is met on
+the drawn core. At tt the 40-cycle transistor run locks in band 6 at 0.5721 V,
+with a first paired error of 99.63 ps, a tail error of 12.89 ps (cycles 35 to
+40) and an open drift of −0.038 MHz (`doc/lock_transient_tt.png`, drawn from
+that run). At slow (band 4, 0.6249 V, local Kvco 168 MHz/V) the settling run
+reads 8.80 ps, and the ten-cycle transistor run pulls a 20.3 ps shift back by
+8.6 ps. At fast (band 8, 0.5559 V, 188 MHz/V) the settling run reads 0.79 ps,
+and the check pulls a 20.1 ps shift back by 13.2 ps. The settling runs'
+oscillators carry vco_core's load on vctrl read on the running tank at the lock
+point (0.428 pF at slow, 0.639 pF at fast). The model differs from the settling
+runs by 7.97 % (slow) and 3.85 % (fast), and from the check runs by 3.68 % and
+5.63 % of the shift. At tt it follows the transistor run within 17.16 %, because
+its three-point tank table reads the band's slope 15 % low at the lock point
+(`doc/notes/loop-model-kvco-table.md`). The pump bench measures a source-to-fb
+delay of 370, 519 and 266 ps at tt, slow and fast. The loop is designed from
+the measured gain of the extracted core: R1, C1, C2 and Icp are kept, since
+with the extracted Kvco the bandwidth stays between 2.69 and 3.72 MHz and the
+phase margin at or above 58.0° at every corner and lock point.
 
 CPU is compared side by side on one machine in the same hour, because it moves
 by more than a factor of two between machines and hours. The CI runs of
-498dafe and a6c817d ran at the same time in clean clones on one 8-core
-machine, each pinned to four cores. 498dafe took 90.9 CPU-minutes (5399 s user,
-52 s system) and 32.3 minutes of wall time, a6c817d 71.7 CPU-minutes and 23.0
-minutes. The loop bench took 750, 619 and 655 s at tt, slow and fast (511, 510
-and 532 s), the model bench 157, 123 and 186 s of ngspice (56, 53 and 56 s), the
-pump bench 1597 s with its samples (1645 s), the osc bench 120, 111 and 139 s
-(95, 87 and 101 s) and the buffer bench 189 s for its 30 samples (174 s). The
-pump_reference_doubled fault reran the model bench in 422 s of ngspice (163 s).
-The 40-cycle typical run, the model bench's tank table on the bias leaf with its
-load runs, and the settled osc count cost more than the pump bench's savings
-give back, so the budget of no more CPU than a6c817d is not met
-(`doc/notes/ci-cpu-budget.md`, section 6). Each bench prints its own CPU
-(loop_cpu_s, pump_cpu_s, osc_cpu_s, buffer_cpu_s, and the model bench's `cpu
-seconds` line).
+78a2412 (the drawn core) and 4dabf08 (the schematic head before it) ran at the
+same time in clean clones on one 8-core machine, each pinned to four cores.
+78a2412 took 117.4 CPU-minutes (6978 s user, 65 s system) and 41.0 minutes of
+wall time, 4dabf08 103.1 CPU-minutes and 35.3 minutes, both within the 180
+CPU-minutes allowed for the drawn core. The loop bench took 911, 693 and 777 s
+at tt, slow and fast (805, 674 and 701 s), so the 40-cycle run on the drawn
+core takes 911 s of CPU. The osc bench took 159, 151 and 171 s (108, 111 and
+130 s), the model bench 192, 167 and 195 s of ngspice (193, 155 and 149 s), the
+noise bench 363 s (365 s), the pump bench 1819 s with its samples (1818 s), the
+buffer bench 239 s for its 30 samples (198 s), and the core bench of
+`signoff/vco_core.toml` 123, 106 and 111 s (`doc/notes/ci-cpu-budget.md`,
+section 8). Each bench prints its own CPU (loop_cpu_s, pump_cpu_s, osc_cpu_s,
+buffer_cpu_s, noise_cpu_s, and the model bench's `cpu seconds` line).
 
 The slow corner's static error under mismatch stays unmet. The divider drive
 moves every slow point by about −8.5 ps, and the spread of about 6 ps sigma is
@@ -113,24 +119,20 @@ common to the three points, so the worst point reaches −36.0 ps at three sigma
 (`doc/notes/pump-mismatch-slow.md`).
 
 The noise figures come from `signoff sim signoff/lapvane.toml noise --corner tt`
-(`make noise`) on the schematic of the commit that added this sentence, at the
-loop bench's lock point (band 5 at 0.3916 V, loop 3.231 MHz and 59.5°). The
-jitter meets its limit with 1.13 ps of margin and the stretch goal with 0.83
-ps. The core's own tail mirror carries 45 % of the variance through the
-pushing, the bias leaf's share of the tail 16 % and the pump 11 %
-(`doc/noise.md` gives every source). `make noise-bands` judges band 6 as
-well, where the loop can also lock, and reads 0.3626 ps there
-(`doc/records/noise-bands.txt`). The bench took 315 s of ngspice CPU at tt
-alone on the machine and prints it as noise_cpu_s. A clean-clone CI run of 80757f2 on four cores ended
-with exit 0 in SIGNOFF OPEN, 18 of 26 rows met (jitter among them) and 3 of 3
-faults caught, in 26.0 minutes and 4466 s of CPU, where the noise bench took
-225 s. Side by side with e8a2461 in the same hour (4256 s) that is 4.9 % more
-(`doc/notes/ci-cpu-budget.md`, section 7).
+(`make noise`) on the extracted core, at the lock point that the model's
+oscillator table gives in the band of the loop bench's search (band 6 at
+0.5488 V, loop 3.152 MHz and 59.4°). The jitter meets its limit with 1.14 ps of
+margin and the stretch goal with 0.84 ps. The core's own tail mirror carries
+46 % of the variance through the pushing, the bias leaf's share of the tail
+15 % and the pump 11 % (`doc/noise.md` gives every source). On the drawn core
+the band search can end on band 6 alone, so `make noise-bands` judges the same
+lock point (`doc/records/noise-bands.txt`). The bench took 363 s of ngspice CPU
+at tt in the CI run of 78a2412 and prints it as noise_cpu_s.
 
-The monitor rows, the flow rows and the layout are not built yet. The cp and cp_opamp figures come from the make targets named in the
+The monitor rows and the flow rows are not built yet. The cp and cp_opamp figures come from the make targets named in the
 table, run on earlier designs (the cp figure before the replica branch was
 doubled), and the bias figure from `make bias-bench` on the filtered tail
-reference. `make crossings` ran each block's shortest bench on the final core at
+reference. `make crossings` ran each block's shortest bench on the schematic core at
 slow and cold, fast and hot at 1.14 V and the two passive crossings
 (`doc/records/crossings-*.txt`). Every block works at every crossing, and at
 slow and cold the divider divides by 32. The pump bench fails at slow_cold and
@@ -150,14 +152,15 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages in a virtual environment (`build/venv`), builds the leaf netlists and runs the loop bench at typical, printing each simulation run as it starts and ends with its CPU, then its figures; it exits 0 when the loop locks and non-zero when the bench fails (750 s of CPU at tt in the CI run of 498dafe) |
+| `make loop` | installs the Python packages in a virtual environment (`build/venv`), builds the leaf netlists, draws and extracts vco_core, and runs the loop bench at typical, printing each simulation run as it starts and ends with its CPU, then its figures; it exits 0 when the loop locks and non-zero when the bench fails (911 s of CPU at tt in the CI run of 78a2412) |
 | `make test` | the same set-up, then the unit tests and `signoff run` on every configuration in `signoff/` (called by `.ci/run`) |
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2
-models under `$PDK_ROOT`, xschem, Verilator 5, Icarus Verilog, Yosys, a C++
+models and KLayout PCells under `$PDK_ROOT`, KLayout's Python (`$PYTHON_EXE`), xschem, Verilator 5, Icarus Verilog, Yosys, a C++
 compiler, Python 3.11 with its venv module, and `signoff`, the sign-off command
 of this machine, which judges every row. `make model-sim` builds the
-real-number model and `make logic` runs the logic bench. The longer bench
+real-number model, `make logic` runs the logic bench, `make layout` draws
+vco_core and `make extracted` extracts it and merges its fingers. The longer bench
 sweeps are make targets whose output is recorded in `doc/records/`, failures
 too: `make bias-bench`, `cp-bench`, `opamp-bench` (ten mismatch samples a
 corner), `startup-bench`, `pfd-bench`, `divider-bench`, `divider-start` (the
@@ -165,7 +168,9 @@ divider chain from balance at half the smallest slow tank swing),
 `refbuf-bench`, `noise` (the noise bench at tt, which redraws
 `doc/phase_noise_tt.png`), `noise-bands` (the same in every band the search
 can end on), `core-settle` (the core's frequency from 50 ns after a kick
-with vctrl held, which must stay within 0.2 MHz of its final value), and
+with vctrl held, which must stay within 0.2 MHz of its final value),
+`extracted-check` (the merged extraction of vco_core against the per-finger
+one), and
 `crossings` (each block's shortest bench at slow and cold,
 fast and hot at 1.14 V, and passives against transistors).
 
@@ -178,8 +183,8 @@ connected by a net label. `make netlist` turns the leaves into
 level (`netlist/lapvane_pll.spice`) and the coil (`netlist/coil.spice`, a pi
 model of 1.2 nH with a Q of 10 at 4 GHz, because the kit has no inductor model)
 are hand-written SPICE. The kit's transistor subcircuits compute junction areas
-and perimeters from the width and finger count, and nets longer than 20 µm
-carry estimated wire capacitance.
+and perimeters from the width and finger count, and in every leaf but the drawn
+vco_core nets longer than 20 µm carry estimated wire capacitance.
 
 The blocks are listed below.
 
@@ -191,7 +196,7 @@ The blocks are listed below.
 | cp_opamp | folded-cascode unity-gain buffer with complementary long-channel input pairs and a class-AB output |
 | loop_filter | R1 of three rppd units (7.9 kΩ) in series with C1 (31 pF), and C2 (0.94 pF), all kit devices |
 | bias | beta multiplier with start-up for the 50 µA outputs, pump current as a fixed fraction of VDD across rppd units matched to R1, buffered vmid |
-| vco_core | complementary cross-coupled LC core, 3 mA tail mirrored 60:1 from the bias, 4-bit binary cap_cmim bank, three MOS varactor groups, every bias node settling within 10 ns |
+| vco_core | complementary cross-coupled LC core, tail mirrored 15:1 from a filtered reference of the bias leaf, 4-bit binary cap_cmim bank, three MOS varactor groups, every bias node settling within 10 ns, drawn (section 5) |
 | div2_cml | CML master-slave divide-by-2, AC-coupled to the tank through 150 fF, clock switches to ground biased from a replica near 0.6 V, symmetric loads |
 | cml2cmos | AC-coupled self-biased inverters with a cross-coupled keeper |
 | div23_tspc | TSPC 2/3 cell, four in a modular chain held at 16 |
@@ -208,7 +213,54 @@ must run one fresh frequency-check window and set freq_err before band search
 takes the shared counter. The real-number model (`model/`, `doc/model.md`)
 runs the loop around the controller in Verilator.
 
-## 5 Benches
+## 5 Drawn core
+
+vco_core is drawn by `layout/vco_core.py`, a KLayout script run by
+`$PYTHON_EXE` that places the kit's own PCells (nmos, pmos, rfnmos, cmim, rppd,
+ptap1, ntap1, via_stack) and every wire by hand. `make layout` writes
+`build/gds/vco_core.gds`, and no GDS is committed. The cell is 137.1 by
+156.1 µm (21,390 µm²). The coil stays outside, and la and lb are TopMetal2 pins
+on the north edge, 81 µm apart, on two 14 µm TopMetal2 trunks under which each
+side's coupling and bank capacitors sit. The layout is mirror-symmetric about
+the vertical axis, and the la half is drawn once and mirrored with its nets
+renamed. The cross-coupled pairs are A B B A rows with a tied dummy at each end
+on the axis, the bank switches sit in rows between the two halves, the
+varactor groups on the outer edges, and the tail mirror with MB0 inside it
+under CT on the axis. The control pins are on the south edge, and a ptap ring
+on vss surrounds the cell. Every port and every internal net that a bench
+forces or reads carries a label (`doc/notes/vco-core-named-nets.md`).
+`layout/plot_layout.py` draws `doc/vco_core_layout.png`.
+
+![vco_core layout](doc/vco_core_layout.png)
+
+`make extracted` takes Magic's netlist with one transistor per gate finger
+(208 lines) from `signoff extract`, and `benches/merge_fingers.py` writes each
+set of parallel fingers as one instance of m copies (30 lines), with every
+extracted capacitor kept. That netlist is vco_core's `extracted` view in both
+configurations, so every bench of `signoff/lapvane.toml` simulates the drawn
+core. `make extracted-check` holds it against the per-finger netlist at each
+corner (`doc/records/extracted-check.txt`, within 0.09 MHz and 0.46 % of Kvco).
+The extraction puts 87.7 fF on la and 90.6 fF on lb, and the per-finger
+transistors carry more gate capacitance than the schematic's finger count gives
+(`doc/notes/extracted-finger-merge.md`). Together they took the range 3 % down
+(4.081 GHz at slow against 4.08), so CX was reduced from 0.65 to 0.57 pF, which
+gives the core bench the figures below (extracted layout,
+`signoff sim signoff/vco_core.toml core`).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Lowest frequency (GHz) | 3.648 | 3.547 | 3.746 |
+| Highest frequency, core_range_high, at least 4.08 (GHz) | 4.308 | 4.228 | 4.378 |
+| Band overlap (steps) | 1.05 | 0.81 | 1.27 |
+| Smallest tank swing, differential peak (V) | 0.842 | 0.798 | 0.871 |
+
+`signoff run signoff/vco_core.toml` ends in SIGNOFF PASS: zero DRC errors in
+the kit's deck, an LVS match, the capacitance-only extraction, core_range_high
+at the three corners, and the layout fault caught. The fault
+(`tests/faults/vco_core_varactor_via.patch`) stops the via stack of every
+varactor gate line one metal short of the coupling capacitors, and LVS fails.
+
+## 6 Benches
 
 The benches are listed below with the rows they serve.
 
@@ -216,6 +268,7 @@ The benches are listed below with the rows they serve.
 |---|---|---|
 | osc | deck `benches/osc.sp`: vco_core with the coil, div2_cml, cml2cmos and clk_buf loads, all fed by the bias leaf, all 16 bands over 0.25 to 0.85 V, each run started in the core's running state (`doc/notes/osc-settled-count.md`); fails on a band whose swing is small or falling, where div2_cml does not divide by 2, or whose count drifts more than 0.2 MHz | fmin_ghz, fmax_ghz, overlap_steps, swing_min_v |
 | pump | command `benches/pump.py`: ref_buf, pfd, bias, cp, cp_opamp and loop_filter, fb from cml2cmos and a div23_tspc cell with their loads, clocked by a 2 GHz sine in one 2 ns burst a reference period except in the nominal 0.55 V runs (the source-to-fb delay measured at each corner), with the VCO for the local Kvco | static_error_ps and spur_dbc at vctrl of 0.25, 0.55 and 0.85 V, UP and DN currents |
+| core | deck `benches/osc.sp` in `signoff/vco_core.toml`, which lists vco_core alone and includes the schematics of its loads and of the bias leaf from the deck | fmax_ghz (core_range_high) |
 | buffer | deck `benches/buffer.sp`: clk_buf on vco_core and the coil, fed by the bias leaf, band 6 at 0.55 V, into 100 fF each side, counted from 14.5 ns, five time constants of the input coupling at slow | duty_pct |
 | model | command `benches/model.py`: pump currents, a tank table of 16 bands at three control voltages, the filter fit and the capacitance on vctrl, detector offset and reset pulse, start time from a supply ramp, then the linear and real-number models (`doc/model_bench.md`) | bandwidth_min_mhz, bandwidth_max_mhz, phase_margin_deg, lock_us, assertions |
 | loop | command `benches/loop.py`: the whole transistor loop at typical, the two-run scheme at slow and fast, and the real-number model's step response | lock_error_ps, power_mw, model_error_pct |
@@ -282,7 +335,7 @@ command, repeats the step from the same start. At tt it is compared with the
 of the 100 ps step) and with the check run, whose 20 ps shift it repeats (in
 percent of the shift), and model_error_pct is the larger of the two.
 
-## 6 Repository
+## 7 Repository
 
 | Folder | Contents |
 |---|---|
@@ -292,6 +345,7 @@ percent of the shift), and model_error_pct is the larger of the two.
 | rtl/ | lapvane_ctrl |
 | model/ | real-number SystemVerilog model and the linear loop model |
 | tb/ | model harness and the Icarus reset test |
-| signoff/ | configuration, locked limits copy, pending list |
+| layout/ | layout script of vco_core and its plot |
+| signoff/ | configurations, locked limits copies, pending list |
 | doc/ | design review, design notes, recorded runs |
 | tests/ | unit tests, test decks in tests/cases/ |

@@ -103,3 +103,24 @@ The noise bench may add at most 8 % to the CPU of CI, side by side with e8a2461 
 
 1. The bench judged both bands that reach 4.0 GHz at tt (band 5 and band 6). CI of 547d58c on cores 0 to 3 and of e8a2461 on cores 4 to 7, started together: 5538 s (5485 user, 53 system) and 31.5 minutes against 5074 s (5025, 49) and 29.6 minutes. The noise bench took 483 s of ngspice, and the head's CI 464 s (9.1 %) more than the base, so the budget was missed. Loop 1892 against 1869 s, pump 1619 against 1662 s, model 370 against 378 s, the fault's model 376 against 373 s.
 2. The bench judges the loop bench's lock point alone (band 5 at tt), found by the loop bench's own search, and `make noise-bands` keeps both bands outside CI. Alone on the machine the bench took 315 s of ngspice at tt in place of about 410 s, and printed the same 0.3676 ps. CI of 80757f2 on cores 0 to 3 and of e8a2461 on cores 4 to 7 of one 8-core machine, started 14 minutes apart (18:19 and 18:33 UTC): 4466 s (4444 user, 22 system) and 26.0 minutes against 4256 s (4237, 20) and 25.1 minutes. The noise bench took 225 s of ngspice, and the head 210 s (4.9 %) more than the base, so the budget is met. Loop 1665 against 1669 s, pump 1249 against 1260 s, model 329 against 335 s, the fault's model 339 against 337 s. Both ended with exit 0 in SIGNOFF OPEN, the head with 18 of 26 rows met (jitter met) and the base with 17, each with 3 of 3 faults caught.
+
+## 8 The drawn core against 4dabf08
+
+The drawn core may take CI up to 180 CPU-minutes in all. It was timed side by side with 4dabf08 (the schematic head before the layout), each CI run in a clean clone under the empty environment of section 6, with a read-only copy of shared/ beside it. CI of 78a2412 ran on cores 0 to 3 and CI of 4dabf08 on cores 4 to 7 of one 8-core machine, started one minute apart (23:36 and 23:37 UTC) so that their package installs did not meet.
+
+The table below gives the CPU of each bench in seconds, as the benches print it.
+
+| Bench | 4dabf08 (schematic) | 78a2412 (drawn core) |
+|---|---|---|
+| loop at tt, slow and fast | 805, 674, 701 | 911, 693, 777 |
+| osc at tt, slow and fast | 108, 111, 130 | 159, 151, 171 |
+| model, ngspice, at tt, slow and fast | 193, 155, 149 | 192, 167, 195 |
+| noise at tt | 365 | 363 |
+| pump, nominal and ten samples, three corners | 1818 | 1819 |
+| buffer, 30 samples | 198 | 239 |
+| core (signoff/vco_core.toml) at tt, slow and fast | | 123, 106, 111 |
+| faults of signoff/lapvane.toml, wall time | 421 | 469 |
+| Whole run, user and system | 6185 (103.1 minutes) | 7043 (117.4 minutes) |
+| Wall time on four cores (minutes) | 35.3 | 41.0 |
+
+The drawn core adds 858 s (13.9 %), and the run stays well inside 180 CPU-minutes. About two fifths of the difference is the second configuration (the core bench with 340 s, the kit's DRC deck, LVS, extraction and the layout fault), and most of the rest is the loop (+201 s), osc (+132 s), model (+57 s) and buffer (+41 s) benches, whose tank now carries 375 extracted capacitors and the per-finger gate capacitance (`doc/notes/extracted-finger-merge.md`). Both runs ended with exit 0. 4dabf08 ended in SIGNOFF OPEN with 18 of 26 rows met and 3 of 3 faults caught; 78a2412 ended the same for signoff/lapvane.toml and in SIGNOFF PASS for signoff/vco_core.toml. The base took 103.1 CPU-minutes here against 74.4 in section 7 on another machine, which is why the comparison is made side by side.

@@ -31,7 +31,7 @@ With the core's bias time constants of 10 ns or less, 0.2 MHz over a count of 1.
 
 ## 3 Runs
 
-The table below compares both counts with 100 ns scratch runs from the operating point, counted over four cycles at the end (5 ps step limit, schematic). Band 6 at 0.55 V is compared with the 200 ns run of `make core-settle` (doc/records/core-settle.txt).
+The table below compares both counts with 100 ns scratch runs from the operating point, counted over four cycles at the end (5 ps step limit, schematic). Band 6 at 0.55 V is compared with the 200 ns run of `make core-settle` on the schematic (doc/records/core-settle.txt, since rerun on the extracted core).
 
 | Corner, band, vctrl | Settled (MHz) | Old count (MHz) | New count (MHz) | Row |
 |---|---|---|---|---|

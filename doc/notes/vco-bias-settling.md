@@ -38,7 +38,7 @@ The lower gate resistors cost the tank about 2 % of its loss for each varactor g
 
 ## 3 Results
 
-The table below gives the core start runs of `make core-settle` (benches/core_settle.sp, bias leaf, vco_core, coil, div2_cml, cml2cmos and clk_buf with their loads, band 6, vctrl 0.55 V, schematic). The frequency is read over 16 cycles every 4 ns from 50 ns after the kick, and the final frequency is the mean of the windows from 180 ns. The before row is the same deck on the core as it was before this change, by hand at tt.
+The table below gives the core start runs of `make core-settle` (benches/core_settle.sp, bias leaf, vco_core, coil, div2_cml, cml2cmos and clk_buf with their loads, band 6, vctrl 0.55 V, schematic). doc/records/core-settle.txt has since been rerun on the extracted core (0.050, 0.096 and 0.104 MHz), and the table keeps the schematic figures. The frequency is read over 16 cycles every 4 ns from 50 ns after the kick, and the final frequency is the mean of the windows from 180 ns. The before row is the same deck on the core as it was before this change, by hand at tt.
 
 | Core | Corner | settle_dev_mhz | f_final_ghz | swing_v | tail_v | core_ma |
 |---|---|---|---|---|---|---|

@@ -30,7 +30,7 @@ Mnd runs at a long length so that nref sits near pref, which gives Mnd and Mnc a
 
 ## 3 Results
 
-The table below gives `make tail-noise` on the design as it was (doc/records/tail-noise-before.txt) and as it is now (doc/records/tail-noise.txt), both schematic. The noise is .noise of the tail current with the leaf and the core's mirror, the tail held at the mean of its two running averages. The pushing comes from two 120 ns runs at ±5 % of the tail reference at each corner's lock point (tt band 5 at 0.4244 V, slow band 3 at 0.4441 V, fast band 7 at 0.3586 V) with the coil, the leaf and the loads of benches/core_settle.sp, each counted from 70 ns once every 10 ns window lies within 0.2 MHz of the mean.
+The table below gives `make tail-noise` on the design as it was (doc/records/tail-noise-before.txt) and as it is now (doc/records/tail-noise.txt), both schematic. The second record has since been rerun on the extracted core (0.227, 0.202 and 0.237 nA/√Hz at 1 MHz), and the table keeps the schematic figures. The noise is .noise of the tail current with the leaf and the core's mirror, the tail held at the mean of its two running averages. The pushing comes from two 120 ns runs at ±5 % of the tail reference at each corner's lock point (tt band 5 at 0.4244 V, slow band 3 at 0.4441 V, fast band 7 at 0.3586 V) with the coil, the leaf and the loads of benches/core_settle.sp, each counted from 70 ns once every 10 ns window lies within 0.2 MHz of the mean.
 
 | Figure | tt before | tt after | slow before | slow after | fast before | fast after |
 |---|---|---|---|---|---|---|
