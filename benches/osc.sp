@@ -297,14 +297,17 @@ while k < runs
   alter VB0 dc = $&vbit
   alter VCTRL dc = $&vnow
 
-  * The kit's NQS varactor model can stall the first time step at isolated
-  * bias points, so a run that stops early is repeated with a 4.9 ps limit.
-  tran 5p $&t_stop 0 5p
+  * The 1 ps print step sets ngspice's first step. With 5 ps the extracted
+  * core stalled there in band 0 at 0.25 V at the slow_passives crossing.
+  * The kit's NQS varactor model can still stall the first time step at
+  * isolated bias points, so a run that stops early is repeated with a
+  * 4.9 ps limit.
+  tran 1p $&t_stop 0 5p
   let t_end = time[length(time)-1]
   if t_end < t_stop - 1e-11
     echo "osc: band $&code vctrl $&vnow stalled, repeated with 4.9 ps steps"
     destroy all
-    tran 5p $&t_stop 0 4.9p
+    tran 1p $&t_stop 0 4.9p
     let t_end = time[length(time)-1]
   end
 
