@@ -138,9 +138,15 @@ slow and cold, fast and hot at 1.14 V and the two passive crossings
 slow and cold the divider divides by 32. The pump bench fails at slow_cold and
 slow_passives, because its 2 GHz sine drives cml2cmos with about half the swing
 that div2_cml gives, so the converter misses edges there
-(`doc/notes/pump-crossing-drive.md`, listed in `signoff/pending`). On the
-settled count the osc bench reads 3.536 to 4.293 GHz, 1.14 steps of overlap and
-0.500 V of smallest swing at slow and cold.
+(`doc/notes/pump-crossing-drive.md`, listed in `signoff/pending`). The three
+benches that run vco_core (osc, buffer and divider) were run again at the four
+crossings on the extracted core (`doc/records/crossings-osc.txt`,
+`crossings-buffer.txt` and `crossings-divider.txt`). Every band runs at every
+crossing once each osc run starts with a 1 ps print step
+(`doc/notes/osc-first-step.md`). At slow and cold the osc bench reads 3.577 to
+4.288 GHz, 0.91 steps of overlap and 0.605 V of smallest swing, the divider
+divides by 32.00, and the buffer's duty lies within 49.995 and 50.012 % at the
+four crossings.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Until then
 `signoff run signoff/lapvane.toml` ends in `SIGNOFF OPEN`, with every unmet row,
