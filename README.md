@@ -95,7 +95,10 @@ its three-point tank table reads the band's slope 15 % low at the lock point
 delay of 370, 519 and 266 ps at tt, slow and fast. The loop is designed from
 the measured gain of the extracted core: R1, C1, C2 and Icp are kept, since
 with the extracted Kvco the bandwidth stays between 2.69 and 3.72 MHz and the
-phase margin at or above 58.0° at every corner and lock point.
+phase margin at or above 58.0° at every corner and lock point. A clean-clone
+CI run of 64b196b (the osc bench's 1 ps print step on top of 78a2412) on all
+eight cores printed the same figure for every row to the shown digits, ended
+with exit 0 in the same verdicts, and took 27.3 minutes and 95.6 CPU-minutes.
 
 CPU is compared side by side on one machine in the same hour, because it moves
 by more than a factor of two between machines and hours. The CI runs of

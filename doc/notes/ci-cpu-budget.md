@@ -124,3 +124,5 @@ The table below gives the CPU of each bench in seconds, as the benches print it.
 | Wall time on four cores (minutes) | 35.3 | 41.0 |
 
 The drawn core adds 858 s (13.9 %), and the run stays well inside 180 CPU-minutes. About two fifths of the difference is the second configuration (the core bench with 340 s, the kit's DRC deck, LVS, extraction and the layout fault), and most of the rest is the loop (+201 s), osc (+132 s), model (+57 s) and buffer (+41 s) benches, whose tank now carries 375 extracted capacitors and the per-finger gate capacitance (`doc/notes/extracted-finger-merge.md`). Both runs ended with exit 0. 4dabf08 ended in SIGNOFF OPEN with 18 of 26 rows met and 3 of 3 faults caught; 78a2412 ended the same for signoff/lapvane.toml and in SIGNOFF PASS for signoff/vco_core.toml. The base took 103.1 CPU-minutes here against 74.4 in section 7 on another machine, which is why the comparison is made side by side.
+
+A later clean-clone CI run of 64b196b (every osc run started with a 1 ps print step, `doc/notes/osc-first-step.md`) on all eight cores, alone on the machine, ended with exit 0 in the same verdicts and figures, in 27.3 minutes and 5737 s (94.7 CPU-minutes user, 0.9 system). Its loop bench took 626, 558 and 715 s and its osc bench 127, 113 and 122 s at tt, slow and fast.
