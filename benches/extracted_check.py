@@ -11,6 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
 import measure  # noqa: E402
 import merge_fingers  # noqa: E402
+from tail_noise import echoed  # noqa: E402
 from kit import SimulationError  # noqa: E402
 
 PER_FINGER = os.path.join(kit.ROOT, "build", "extracted", "per_finger", "vco_core.spice")
@@ -145,17 +146,6 @@ BIAS_CONTROL = ["op"] + [f"echo \"dc_{name} = $&v({node})\"" for name, node in B
 def failures(log):
     return [line for line in log.splitlines()
             if line.lower().lstrip().startswith(("error", "fatal")) or any(text in line.lower() for text in FAILURES)]
-
-
-def echoed(log, name):
-    values = []
-    for line in log.splitlines():
-        left, sign, right = line.partition("=")
-        if sign and left.strip() == name:
-            values.append(float(right))
-    if len(values) != 1 or not math.isfinite(values[0]):
-        raise measure.MeasureError(f"{name} echoed {len(values)} times, not once, or not finite")
-    return values[0]
 
 
 # -----------------------------------------------------------------------------
