@@ -37,4 +37,4 @@ tests/test_nodes.py renames each vco_core net of section 1 in turn in a copy of 
 
 ## 4. The drawn core
 
-layout/vco_core.py labels every net of section 1 on metal in the top cell, under exactly its schematic name, beside the ten ports. The benches simulate the merged extraction (build/extracted/vco_core_merged.spice), whose internal nets keep these names and lose every other one (vbm, vbl and b0n to b3n become Magic's own names). tests/test_nodes.py runs the node check of every deck in benches/ on the real extraction, through benches/handrun.py, which takes vco_core from that netlist.
+layout/vco_core.py labels every net of section 1 on metal in the top cell, under exactly its schematic name, beside the ten ports. The benches simulate the merged extraction (build/extracted/vco_core_merged.spice), whose internal nets keep these names. The layout also labels vbm, vbl and b0n to b3n, so every net of the schematic keeps its name there, and only the 19 nets that the schematic lacks (resistor bodies and wiring islands) carry Magic's own names. tests/test_nodes.py still checks a hand-made flat core whose unlabelled nets are renamed, because that is what a dropped label would give. tests/test_nodes.py runs the node check of every deck in benches/ on the real extraction, through benches/handrun.py, which takes vco_core from that netlist.
