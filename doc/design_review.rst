@@ -67,8 +67,8 @@ is listed in ``signoff/pending``.
      - With div leading, DN resets shortly after the reference edge, so a
        check of both at ref + 500 ps reads lock at 1.3 % open-loop offset.
      - medium
-     - phase_ok is low when UP or DN stays high more than 500 ps after its own
-       rising edge.
+     - phase_ok is low when UP or DN stays high too long (100 ps passes and
+       700 ps fails at tt, slow and fast) after its own rising edge.
      - Built in the pfd leaf (``benches/pfd.sp`` shows both signs). The logic
        bench opens the loop at ±0.3, ±1.0 and ±1.3 % and fails if locked
        rises. The model bench's monitor rows come with the monitor.

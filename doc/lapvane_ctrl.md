@@ -27,7 +27,7 @@ The ports are listed below. The bus is synchronous to ref_clk.
 | hold | out | 1 | ties vctrl to vmid and stops the pump |
 | cp_en | out | 1 | pump enable |
 | bias_en | out | 1 | bias enable |
-| phase_ok | in | 1 | low in a cycle where UP or DN stayed high 500 ps past its own rising edge |
+| phase_ok | in | 1 | low in a cycle where UP or DN stayed high too long past its own rising edge. It stays high for 100 ps pulses and falls for 700 ps pulses at tt, slow and fast, and the width at which it falls moves with the corner. |
 | flags | out | 3 | monitor flags, tied low until the monitor is built |
 
 ## 3 Registers

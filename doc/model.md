@@ -9,7 +9,7 @@ The blocks are listed below with the equations they hold.
 | Block | File | Model |
 |---|---|---|
 | reference | model/reference.sv | edges at t_k = t_first + k / f_ref, with an optional frequency change, phase jump and stop, each from a given time |
-| pfd | model/pfd.sv | three-state detector, UP and DN reset together reset_s after both are high. The static offset delays the reference path (positive) or the divided path (negative). phase_ok is latched at reset and retimed to the next reference edge |
+| pfd | model/pfd.sv | three-state detector, UP and DN reset together reset_s after both are high. The static offset delays the reference path (positive) or the divided path (negative). phase_ok is latched at reset and retimed to the next reference edge. phase_ok falls for a pulse longer than a fixed 500 ps, which is not taken from the pfd bench. |
 | cp | model/cp.sv | i = Icp,up·UP − Icp,dn·DN while cp_en is high and hold is low |
 | loop_filter | model/loop_filter.sv | R1 in series with C1, C2 in parallel, solved exactly for constant i. Hold ties vctrl to vmid and relaxes C1 through R1 |
 | vco | model/vco.sv | f(band, vctrl) interpolated linearly in a measured table and clamped at its ends. The tank starts start_s after bias_en rises, and its phase is integrated exactly over each interval |
